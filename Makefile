@@ -1,0 +1,46 @@
+# Rockphase: build and check.
+#   make netlist   xschem leaf cells (cells/*.sch) to build/spice/*.spice
+#   make lockdet   Verilator build of rp_lockdet for ngspice's d_cosim
+#   make lock      the typical-corner closed-loop run (figures and lock transient plot)
+#   make check     unit tests, then `signoff run` on each configuration in signoff/
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON     ?= python3
+SCH        := $(wildcard cells/*.sch)
+NETLISTS   := $(patsubst cells/%.sch,build/spice/%.spice,$(SCH))
+
+.PHONY: all netlist lock check test plots clean
+all: netlist lockdet
+
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# The tests of the project's own code (measurement, model, logic).
+test: netlist lockdet
+	$(PYTHON) -m pytest -q tests
+
+# The README's test command: the tests, then signoff on every configuration, whole.
+check: test
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+# The main job: the closed loop on transistors at the typical corner, its figures and plot.
+lock: netlist lockdet
+	signoff sim signoff/rockphase.toml loop --corner tt
+	$(PYTHON) -m model.plots lock build/signoff/rockphase.sim.loop/spec/loop/tt
+
+plots: lock
+
+netlist: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder; undo in memory keeps parallel runs apart.
+build/spice/%.spice: cells/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/spice $< >build/spice/$*.log 2>&1 || { cat build/spice/$*.log; exit 1; }
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; cat build/spice/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+-include mk/*.mk
+
+clean:
+	rm -rf build

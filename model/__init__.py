@@ -1,0 +1,1 @@
+"""Rockphase behavioural model and the measurement code of its benches."""

@@ -1,0 +1,315 @@
+"""Figures from ngspice waveforms: the measurement code of the Rockphase benches.
+
+Every function raises MeasureError on a missing, empty, garbled or too-short input;
+none returns 0 or nan in place of a figure.
+
+ngspice's `wrdata FILE v1 v2 ...` writes whitespace columns, one row a time point, each number as
+%e with 8 digits after the point (`set numdgt=N` changes that), a space before each column:
+  - wr_singlescale unset (default): "time v1 time v2 ..." (a time column before every vector);
+  - wr_singlescale set: "time v1 v2 ...";
+  - wr_vecnames set: a first line of names ("time v(a) v(b)"), else no header;
+  - appendwrite set: appends, so two runs in one file show time stepping back.
+A supply's current i(vsrc) is negative while the source delivers current.
+A wrdata naming a vector that does not exist writes no file, and `ngspice -b` still exits 0.
+"""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or a set of figures that cannot give the asked figure."""
+
+
+# ---------------------------------------------------------------- helpers
+
+def _vec(x, name, n_min=1):
+    """x as a finite 1-D float array of at least n_min points, else MeasureError."""
+    try:
+        a = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"{name}: not numeric ({exc})") from None
+    if a.ndim != 1:
+        raise MeasureError(f"{name}: expected a 1-D array, got shape {a.shape}")
+    if a.size < n_min:
+        raise MeasureError(f"{name}: {a.size} points, at least {n_min} needed")
+    if not np.all(np.isfinite(a)):
+        raise MeasureError(f"{name}: holds nan or inf")
+    return a
+
+
+def _wave(t, v):
+    """t and v as equal-length finite arrays of 2 or more points, t strictly increasing."""
+    t = _vec(t, "t", 2)
+    v = _vec(v, "v", 2)
+    if t.size != v.size:
+        raise MeasureError(f"t has {t.size} points but v has {v.size}")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("t is not strictly increasing")
+    return t, v
+
+
+def _bands(bands):
+    """bands {(rng, code): (f_lo, f_hi)} checked: non-empty, finite, f_lo < f_hi."""
+    if not bands:
+        raise MeasureError("no bands")
+    out = {}
+    for key, val in bands.items():
+        try:
+            lo, hi = (float(x) for x in val)
+        except (TypeError, ValueError):
+            raise MeasureError(f"band {key}: expected (f_lo, f_hi), got {val!r}") from None
+        if not (np.isfinite(lo) and np.isfinite(hi)):
+            raise MeasureError(f"band {key}: nan or inf")
+        if not lo < hi:
+            raise MeasureError(f"band {key}: f_lo {lo:g} is not below f_hi {hi:g}")
+        out[key] = (lo, hi)
+    return out
+
+
+# ---------------------------------------------------------------- reading
+
+def load_wrdata(path, names):
+    """Read an ngspice wrdata file of the vectors `names` (either time layout, optional header).
+
+    Returns (t, {name: array}); lines starting with '#' are comments.
+    """
+    names = list(names)
+    if not names or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: names must be a non-empty list without repeats, got {names}")
+    n = len(names)
+    try:
+        with open(path) as fh:
+            lines = fh.read().splitlines()
+    except OSError as exc:
+        raise MeasureError(f"{path}: cannot read ({exc.strerror})") from None
+    rows = [(i + 1, ln.split()) for i, ln in enumerate(lines)
+            if ln.strip() and not ln.lstrip().startswith("#")]
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+
+    single_hdr = ["time"] + [s.lower() for s in names]
+    pairs_hdr = [x for s in names for x in ("time", s.lower())]
+    header = None
+    try:
+        [float(x) for x in rows[0][1]]
+    except ValueError:
+        header = [x.lower() for x in rows[0][1]]
+        if header not in (single_hdr, pairs_hdr):
+            raise MeasureError(f"{path}:{rows[0][0]}: header {rows[0][1]} names neither "
+                               f"{single_hdr} nor {pairs_hdr}") from None
+        rows = rows[1:]
+
+    ncol = len(rows[0][1]) if rows else 0
+    if header is not None:
+        ncol = len(header)
+    if ncol not in (n + 1, 2 * n):
+        raise MeasureError(f"{path}: {ncol} columns; {n} vectors need {n + 1} (single scale) "
+                           f"or {2 * n} (a time column each)")
+    data = np.empty((len(rows), ncol))
+    for r, (lineno, toks) in enumerate(rows):
+        if len(toks) != ncol:
+            raise MeasureError(f"{path}:{lineno}: {len(toks)} columns, expected {ncol}")
+        try:
+            data[r] = [float(x) for x in toks]
+        except ValueError:
+            raise MeasureError(f"{path}:{lineno}: not a number in {' '.join(toks)!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data row(s), at least 2 needed")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+
+    t = data[:, 0]
+    if ncol == n + 1:                       # single scale (also the n == 1 pairs layout)
+        if n > 1 and any(np.array_equal(data[:, k], t) for k in range(1, ncol)):
+            raise MeasureError(f"{path}: a vector column equals the time column: a file with a "
+                               f"time column each, read with the wrong names ({names})")
+        vals = {s: data[:, 1 + k].copy() for k, s in enumerate(names)}
+    else:
+        for k in range(1, n):
+            if not np.array_equal(data[:, 2 * k], t):
+                raise MeasureError(f"{path}: the time column of {names[k]} differs from the first")
+        vals = {s: data[:, 2 * k + 1].copy() for k, s in enumerate(names)}
+    bad = np.flatnonzero(np.diff(t) <= 0)
+    if bad.size:
+        raise MeasureError(f"{path}: time does not increase at data row {bad[0] + 2} "
+                           f"({t[bad[0]]:.9e} then {t[bad[0] + 1]:.9e}); appended runs, or raise numdgt")
+    return t.copy(), vals
+
+
+# ---------------------------------------------------------------- edges and frequency
+
+def edges(t, v, level, rising=True):
+    """Times where v crosses `level` upwards (rising) or downwards, linearly interpolated.
+
+    v >= level counts as high, so rising and falling crossings alternate.
+    """
+    t, v = _wave(t, v)
+    level = float(level)
+    hi = v >= level
+    idx = np.flatnonzero(~hi[:-1] & hi[1:]) if rising else np.flatnonzero(hi[:-1] & ~hi[1:])
+    v0, v1 = v[idx], v[idx + 1]
+    return t[idx] + (level - v0) / (v1 - v0) * (t[idx + 1] - t[idx])
+
+
+def frequency(t, v, level, skip_edges=2):
+    """Frequency in Hz from the mean period of the rising crossings left after skip_edges."""
+    e = edges(t, v, level, rising=True)
+    if skip_edges < 0:
+        raise MeasureError(f"skip_edges {skip_edges} is negative")
+    e = e[int(skip_edges):]
+    if e.size < 3:
+        raise MeasureError(f"{e.size} rising edges after skipping {skip_edges}, at least 3 needed")
+    return (e.size - 1) / (e[-1] - e[0])
+
+
+# ---------------------------------------------------------------- tuning curves
+
+def step_dev_pct(f_by_code):
+    """Worst |step - mean step| / mean step in percent over codes 0..8 of one range (code 0 fastest)."""
+    if isinstance(f_by_code, dict):
+        keys = sorted(f_by_code)
+        if keys != list(range(len(keys))):
+            raise MeasureError(f"codes {keys} are not 0..{len(keys) - 1}")
+        f_by_code = [f_by_code[k] for k in keys]
+    f = _vec(f_by_code, "f_by_code", 3)
+    steps = f[:-1] - f[1:]
+    mean = steps.mean()
+    if not mean > 0:
+        raise MeasureError(f"mean step {mean:g} Hz is not positive (code 0 must be fastest)")
+    return float(np.max(np.abs(steps - mean)) / mean * 100.0)
+
+
+def band_overlap(bands, f_min=400e6, f_max=800e6):
+    """Least overlap of neighbouring bands (by midpoint) over [f_min, f_max], as a fraction of
+    the lower band's width; negative is a gap."""
+    b = sorted(_bands(bands).values(), key=lambda x: x[0] + x[1])
+    worst = None
+    for (lo1, hi1), (lo2, hi2) in zip(b[:-1], b[1:]):
+        if max(hi1, hi2) < f_min or min(lo1, lo2) > f_max:
+            continue
+        ov = (hi1 - lo2) / (hi1 - lo1)
+        worst = ov if worst is None else min(worst, ov)
+    if worst is None:
+        raise MeasureError(f"no pair of neighbouring bands reaches [{f_min:g}, {f_max:g}] Hz")
+    return float(worst)
+
+
+def fine_steps(bands, f_mid):
+    """Least (f_hi - f_lo) / step over bands, step being the larger frequency difference at the
+    fine range's middle to a neighbouring code of the same range."""
+    b = _bands(bands)
+    fm = {}
+    for key in b:
+        if key not in f_mid:
+            raise MeasureError(f"no f_mid for band {key}")
+        fm[key] = float(f_mid[key])
+        if not np.isfinite(fm[key]):
+            raise MeasureError(f"f_mid of band {key} is nan or inf")
+    worst = None
+    for (rng, code), (lo, hi) in b.items():
+        diffs = [abs(fm[(rng, code)] - fm[(rng, c)]) for c in (code - 1, code + 1) if (rng, c) in b]
+        if not diffs:
+            raise MeasureError(f"band {(rng, code)} has no neighbouring code in its range")
+        step = max(diffs)
+        if step == 0:
+            raise MeasureError(f"band {(rng, code)}: zero step to its neighbours")
+        ratio = (hi - lo) / step
+        worst = ratio if worst is None else min(worst, ratio)
+    return float(worst)
+
+
+def f_range(bands):
+    """(lowest f_lo, highest f_hi) over all bands."""
+    b = _bands(bands).values()
+    return min(x[0] for x in b), max(x[1] for x in b)
+
+
+# ---------------------------------------------------------------- the injected cycle and phases
+
+def injected_error(fb_edges, ref_edges, n=8):
+    """Injected ring period minus the mean of the n-1 ring periods before it, in seconds,
+    one figure per reference edge with n+1 ring edges up to its nearest one."""
+    e = _vec(fb_edges, "fb_edges", n + 1)
+    r = _vec(ref_edges, "ref_edges", 1)
+    if not np.all(np.diff(e) > 0):
+        raise MeasureError("fb_edges are not strictly increasing")
+    out = []
+    for tr in r:
+        if tr > e[-1]:
+            continue                          # a later ring edge, not recorded, may be nearer
+        i = int(np.argmin(np.abs(e - tr)))
+        if i < n:
+            continue                          # too few ring edges before it
+        t_ring = (e[i] - e[i - n]) / n
+        if abs(e[i] - tr) > t_ring / 4:
+            raise MeasureError(f"reference edge at {tr:.6e} s is {abs(e[i] - tr):.3e} s from the "
+                               f"nearest ring edge, over a quarter ring period ({t_ring / 4:.3e} s): "
+                               "not locked")
+        others = e[i - n + 1:i] - e[i - n:i - 1]
+        out.append((e[i] - e[i - 1]) - others.mean())
+    if not out:
+        raise MeasureError(f"no reference edge has {n + 1} ring edges up to its nearest one")
+    return np.array(out)
+
+
+def spacing_error(edges_by_phase):
+    """Worst |mean spacing_k - T/8| over the 8 phases of one lane, and the 8 signed mean errors
+    (spacing_k = phase k+1's edge minus phase k's, phase 8 being the next phase-0 edge)."""
+    if len(edges_by_phase) != 8:
+        raise MeasureError(f"{len(edges_by_phase)} phases given, 8 needed")
+    ph = [_vec(x, f"phase {k} edges", 1) for k, x in enumerate(edges_by_phase)]
+    for k, x in enumerate(ph):
+        if not np.all(np.diff(x) > 0):
+            raise MeasureError(f"phase {k} edges are not strictly increasing")
+    p0 = ph[0]
+    cycles = []
+    for m in range(p0.size - 1):
+        ts = [p0[m]]
+        for k in range(1, 8):
+            j = np.searchsorted(ph[k], p0[m], side="left")
+            if j == ph[k].size:
+                ts = None                     # phase k ends before this cycle: not whole
+                break
+            ts.append(ph[k][j])
+        if ts is None:
+            break
+        ts.append(p0[m + 1])
+        late = [k for k in range(1, 8) if ts[k] >= ts[8]]
+        if late:
+            raise MeasureError(f"cycle from {p0[m]:.6e} s: phase {late[0]}'s first edge is not before "
+                               "the next phase-0 edge: a missing edge or phases out of order")
+        cycles.append(ts)
+    if len(cycles) < 2:
+        raise MeasureError(f"{len(cycles)} whole cycle(s), at least 2 needed")
+    c = np.array(cycles)
+    period = np.mean(c[:, 8] - c[:, 0])
+    err = np.mean(np.diff(c, axis=1), axis=0) - period / 8
+    return float(np.max(np.abs(err))), err
+
+
+# ---------------------------------------------------------------- power and runts
+
+def avg_power(t, i_supply, vdd, t0, t1):
+    """vdd times |mean supply current| over [t0, t1], trapezoidal (ngspice: negative when sourcing)."""
+    t, i = _wave(t, i_supply)
+    t0, t1, vdd = float(t0), float(t1), float(vdd)
+    if not (np.isfinite(t0) and np.isfinite(t1) and np.isfinite(vdd)):
+        raise MeasureError("t0, t1 or vdd is nan or inf")
+    if not t0 < t1:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] is empty")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] s lies outside the data [{t[0]:g}, {t[-1]:g}] s")
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    iw = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
+    charge = np.sum((iw[1:] + iw[:-1]) * np.diff(tw)) / 2
+    return vdd * abs(charge / (t1 - t0))
+
+
+def min_pulse_width(t, v, level):
+    """Narrowest high or low pulse of v about `level`, between successive crossings, in seconds."""
+    t, v = _wave(t, v)
+    x = np.sort(np.concatenate((edges(t, v, level, True), edges(t, v, level, False))))
+    if x.size < 2:
+        raise MeasureError(f"{x.size} crossing(s) of {level:g}, at least 2 needed")
+    return float(np.min(np.diff(x)))

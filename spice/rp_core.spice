@@ -1,0 +1,59 @@
+* rp_core: the Rockphase analog core, hand-written level above the leaf cells.
+* Needs: the leaf cells (rp_*), spice/rp_ring.spice, spice/rp_spine.spice and the kit's
+* sky130_fd_sc_hd SPICE (rp_pfd and rp_div8 use kit flip-flops).
+*
+* Ports: reference input; the controller's outputs (ring_en, rng, th, slow, open_n, inj_en,
+* cp_en, preset); the flags it reads (near, vc_lo, vc_hi, div128, skip); the lanes' eight phases
+* (l1_* nearest .. l4_* farthest, 600 um); supplies.
+.subckt rp_core ref ring_en rng0 rng1 th0 th1 th2 th3 th4 th5 th6 th7 slow open_n inj_en
++ cp_en preset near vc_lo vc_hi div128 skip
++ l1_0 l1_1 l1_2 l1_3 l1_4 l1_5 l1_6 l1_7 l2_0 l2_1 l2_2 l2_3 l2_4 l2_5 l2_6 l2_7
++ l3_0 l3_1 l3_2 l3_3 l3_4 l3_5 l3_6 l3_7 l4_0 l4_1 l4_2 l4_3 l4_4 l4_5 l4_6 l4_7 vdd vss
+
+* Bias: one beta-multiplier reference, one output each for the ring's replica bias and the pump.
+xibias iref_vb iref_cp vdd vss rp_ibias
+
+* The ring: four stages, varactor arrays, code drivers and replica bias.
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 refp refn sel seln th0 th1 th2 th3 th4 th5 th6 th7 slow
++ vctrl rng0 rng1 ring_en iref_vb vdd vss rp_ring
+
+* Two identical taps on every ring node (DR-7): primary to the spine, secondary to the PFD,
+* the counter or nothing (its output still carries the counter's or the PFD's pin load).
+xtp0 ph0 a0 vdd vss rp_spbuf
+xtp1 ph1 a1 vdd vss rp_spbuf
+xtp2 ph2 a2 vdd vss rp_spbuf
+xtp3 ph3 a3 vdd vss rp_spbuf
+xtp4 ph4 a4 vdd vss rp_spbuf
+xtp5 ph5 a5 vdd vss rp_spbuf
+xtp6 ph6 a6 vdd vss rp_spbuf
+xtp7 ph7 a7 vdd vss rp_spbuf
+xts0 ph0 t0 vdd vss rp_spbuf
+xts1 ph1 t1 vdd vss rp_spbuf
+xts2 ph2 t2 vdd vss rp_spbuf
+xts3 ph3 t3 vdd vss rp_spbuf
+xts4 ph4 t4 vdd vss rp_spbuf
+xts5 ph5 t5 vdd vss rp_spbuf
+xts6 ph6 t6 vdd vss rp_spbuf
+xts7 ph7 t7 vdd vss rp_spbuf
+
+* Reference: complementary injection pair; ref_t is a tap identical to the ring's, on refp, so
+* the PFD's two inputs pass through equal buffers; refn carries an equal tap as a dummy load.
+xrefbuf ref refp refn vdd vss rp_refbuf
+xtref refp ref_t vdd vss rp_spbuf
+xtrefd refn ref_td vdd vss rp_spbuf
+
+* Counter, select window, PFD gate and prescaler.
+xdiv t0 t1 t2 t3 t4 t5 t6 t7 ref_t open_n inj_en ring_en sel seln win div128 skip vdd vss rp_div8
+
+* Gated PFD on the reference tap and the tap of stage 1's ring input (ph3).
+xpfd ref_t t3 win up upb dn dnb near vdd vss rp_pfd
+
+* Pump and integrator; window comparators with the ladder that gives vmid.
+xcp up upb dn dnb cp_en preset vmid vctrl iref_cp vdd vss rp_cp
+xvwin vctrl vc_lo vc_hi vmid vdd vss rp_vwin
+
+* Spine to the four lanes.
+xspine a0 a1 a2 a3 a4 a5 a6 a7
++ l1_0 l1_1 l1_2 l1_3 l1_4 l1_5 l1_6 l1_7 l2_0 l2_1 l2_2 l2_3 l2_4 l2_5 l2_6 l2_7
++ l3_0 l3_1 l3_2 l3_3 l3_4 l3_5 l3_6 l3_7 l4_0 l4_1 l4_2 l4_3 l4_4 l4_5 l4_6 l4_7 vdd vss rp_spine
+.ends rp_core

@@ -1,0 +1,382 @@
+"""Tests of model.measure: known answers, both orders where a worst or a nearest is picked,
+and missing or garbled inputs. Run: python3 -m pytest -q tests/test_measure.py"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.measure import (MeasureError, avg_power, band_overlap, edges, f_range, fine_steps,
+                           frequency, injected_error, load_wrdata, min_pulse_width, spacing_error,
+                           step_dev_pct)
+
+CASES = Path(__file__).parent / "cases"
+NAMES = ["v(a)", "v(b)", "i(vdd)"]
+PS = 1e-12
+T = 1.25e-9                                           # 800 MHz
+
+
+def pwl(corners, dt=5e-12, t_end=None):
+    """A piecewise-linear wave (corners [(t, v), ...]) sampled every dt: crossings on its
+    ramps are exact under linear interpolation."""
+    tc, vc = np.array(corners, dtype=float).T
+    t = np.arange(0.0, tc[-1] if t_end is None else t_end, dt)
+    return t, np.interp(t, tc, vc)
+
+
+def clock(period, n, high, edge=60e-12, t0=0.0, vdd=1.8):
+    """Corners of n cycles of a 0..vdd clock: rising ramp from t0 + k*period, high for `high`
+    between the 50 % points, so the rising 50 % crossings sit at t0 + edge/2 + k*period."""
+    c = [(0.0, 0.0)]
+    for k in range(n):
+        s = t0 + k * period
+        c += [(s, 0.0), (s + edge, vdd), (s + high, vdd), (s + high + edge, 0.0)]
+    c.append((t0 + n * period, 0.0))
+    return c
+
+
+# ---------------------------------------------------------------- load_wrdata
+
+@pytest.mark.parametrize("name", ["wrdata_800mhz_pairs.txt", "wrdata_800mhz_single.txt",
+                                  "wrdata_800mhz_names.txt"])
+def test_load_wrdata_layouts_from_ngspice(name):
+    t, v = load_wrdata(CASES / name, NAMES)
+    assert set(v) == set(NAMES) and all(x.size == t.size for x in v.values())
+    assert t[0] == 0.0 and t[-1] == pytest.approx(10e-9)
+    assert v["v(a)"].max() == pytest.approx(1.8) and v["v(a)"].min() == pytest.approx(0.0)
+    assert np.allclose(v["i(vdd)"], -1.8e-3)          # a sourcing supply reads negative
+    assert frequency(t, v["v(a)"], 0.9) == pytest.approx(800e6, rel=1e-3)
+    assert frequency(t, v["v(b)"], 0.9) == pytest.approx(800e6, rel=1e-3)
+    assert edges(t, v["v(a)"], 0.9)[0] == pytest.approx(30 * PS, abs=0.1 * PS)
+    assert edges(t, v["v(a)"], 0.9, rising=False)[0] == pytest.approx(530 * PS, abs=0.1 * PS)
+    assert min_pulse_width(t, v["v(a)"], 0.9) == pytest.approx(500 * PS, abs=0.1 * PS)
+    assert avg_power(t, v["i(vdd)"], 1.8, 1e-9, 9e-9) == pytest.approx(3.24e-3, rel=1e-6)
+
+
+def test_load_wrdata_layouts_agree():
+    a = load_wrdata(CASES / "wrdata_800mhz_pairs.txt", NAMES)
+    b = load_wrdata(CASES / "wrdata_800mhz_single.txt", NAMES)
+    assert np.array_equal(a[0], b[0])
+    assert all(np.array_equal(a[1][k], b[1][k]) for k in NAMES)
+
+
+@pytest.mark.parametrize("name,names", [
+    ("no_such_file.txt", NAMES),
+    ("wrdata_garbled_text.txt", ["v(a)", "v(b)"]),
+    ("wrdata_short_row.txt", ["v(a)", "v(b)"]),
+    ("wrdata_one_row.txt", ["v(a)", "v(b)"]),
+    ("wrdata_time_back.txt", ["v(a)", "v(b)"]),
+    ("wrdata_scales_differ.txt", ["v(a)", "v(b)"]),
+    ("wrdata_comments_only.txt", ["v(a)", "v(b)"]),
+    ("wrdata_800mhz_single.txt", NAMES[:2]),          # 4 columns read as 2 vectors with times
+    ("wrdata_800mhz_single.txt", NAMES + ["v(c)"]),   # too few columns
+    ("wrdata_800mhz_pairs.txt", NAMES[:2]),           # 6 columns for 2 vectors
+    ("wrdata_800mhz_pairs.txt", NAMES + ["v(c)", "v(d)"]),  # 6 columns read as single scale
+    ("wrdata_800mhz_names.txt", ["v(b)", "v(a)", "i(vdd)"]),  # header disagrees with the names
+])
+def test_load_wrdata_rejects(name, names):
+    with pytest.raises(MeasureError):
+        load_wrdata(CASES / name, names)
+
+
+def test_load_wrdata_rejects_empty_file_and_no_names(tmp_path):
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(MeasureError):
+        load_wrdata(empty, ["v(a)"])
+    with pytest.raises(MeasureError):
+        load_wrdata(CASES / "wrdata_800mhz_single.txt", [])
+
+
+# ---------------------------------------------------------------- edges and frequency
+
+def test_edges_rising_and_falling_are_distinct():
+    t, v = pwl(clock(T, 4, 500 * PS), t_end=4 * T)
+    up = edges(t, v, 0.9)
+    down = edges(t, v, 0.9, rising=False)
+    assert np.allclose(up, 30 * PS + T * np.arange(4), atol=1e-15)
+    assert np.allclose(down, 530 * PS + T * np.arange(4), atol=1e-15)
+
+
+def test_edges_interpolate_between_coarse_samples():
+    t = np.array([0.0, 10 * PS, 20 * PS])
+    v = np.array([0.0, 0.5, 2.1])                     # crosses 0.9 a quarter of the way into 10..20 ps
+    assert edges(t, v, 0.9) == pytest.approx([12.5 * PS], abs=1e-18)
+    assert edges(t, v[::-1], 0.9, rising=False) == pytest.approx([7.5 * PS], abs=1e-18)
+
+
+@pytest.mark.parametrize("t,v", [([], []), ([0.0, 1.0], [0.0]), ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0]),
+                                 ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]), ([0.0], [1.0])])
+def test_edges_rejects(t, v):
+    with pytest.raises(MeasureError):
+        edges(t, v, 0.5)
+
+
+def test_frequency_800mhz_to_0p1_percent():
+    t, v = pwl(clock(T, 10, 625 * PS), dt=T / 50, t_end=10 * T)
+    f = frequency(t, v, 0.9)
+    assert abs(f / 800e6 - 1) < 1e-3
+
+
+def test_frequency_skips_the_start_up_edges():
+    # two slow 2 ns cycles, then eight at 1.25 ns: skipping 2 edges sees only 800 MHz
+    c = clock(2e-9, 2, 800 * PS) + clock(T, 8, 500 * PS, t0=4e-9)[1:]
+    t, v = pwl(c, t_end=4e-9 + 8 * T)
+    assert frequency(t, v, 0.9) == pytest.approx(800e6, rel=1e-4)
+    assert frequency(t, v, 0.9, skip_edges=0) < 0.95 * 800e6
+
+
+def test_frequency_too_few_edges():
+    t, v = pwl(clock(T, 4, 500 * PS), t_end=4 * T)   # 4 rising edges, 2 after skipping
+    with pytest.raises(MeasureError):
+        frequency(t, v, 0.9)
+    assert frequency(t, v, 0.9, skip_edges=1) == pytest.approx(800e6, rel=1e-6)
+    with pytest.raises(MeasureError):
+        frequency(t, np.zeros_like(t), 0.9)         # a dead node
+
+
+# ---------------------------------------------------------------- step_dev_pct
+
+def _codes(steps, f0=800e6):
+    return f0 - np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def test_step_dev_pct_equal_steps():
+    assert step_dev_pct(_codes([50e6] * 8)) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("steps", [[62e6] + [50e6] * 7, [50e6] * 7 + [62e6],
+                                   [40e6] + [51e6] * 6 + [55e6], [55e6] + [51e6] * 6 + [40e6]])
+def test_step_dev_pct_worst_first_or_last(steps):
+    s = np.array(steps)
+    want = np.max(np.abs(s - s.mean())) / s.mean() * 100
+    assert step_dev_pct(_codes(steps)) == pytest.approx(want, rel=1e-9)
+
+
+def test_step_dev_pct_value():
+    # steps 62, 50 x 7: mean 51.5, worst (62 - 51.5) / 51.5 = 20.39 %
+    assert step_dev_pct(_codes([62e6] + [50e6] * 7)) == pytest.approx(10.5 / 51.5 * 100, rel=1e-9)
+    d = {k: f for k, f in enumerate(_codes([62e6] + [50e6] * 7))}
+    assert step_dev_pct(d) == pytest.approx(10.5 / 51.5 * 100, rel=1e-9)
+
+
+@pytest.mark.parametrize("f", [[800e6, 750e6], _codes([50e6] * 8)[::-1],  # code 0 slowest
+                               [800e6, np.nan, 700e6, 650e6], [800e6] * 9, {0: 8e8, 2: 7e8, 3: 6e8}])
+def test_step_dev_pct_rejects(f):
+    with pytest.raises(MeasureError):
+        step_dev_pct(f)
+
+
+# ---------------------------------------------------------------- band_overlap, fine_steps, f_range
+
+def test_band_overlap_two_bands_and_a_gap():
+    assert band_overlap({(0, 0): (400e6, 520e6), (0, 1): (500e6, 640e6)}) == pytest.approx(20 / 120)
+    assert band_overlap({(0, 0): (400e6, 500e6), (0, 1): (520e6, 650e6)}) == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("bands,want", [
+    ({(0, 0): (400e6, 520e6), (0, 1): (500e6, 640e6), (0, 2): (630e6, 800e6)}, 10 / 140),
+    ({(0, 0): (400e6, 520e6), (0, 1): (510e6, 640e6), (0, 2): (600e6, 800e6)}, 10 / 120),
+    # the same, listed out of frequency order
+    ({(0, 2): (630e6, 800e6), (0, 0): (400e6, 520e6), (0, 1): (500e6, 640e6)}, 10 / 140),
+    ({(1, 5): (600e6, 800e6), (0, 7): (510e6, 640e6), (3, 0): (400e6, 520e6)}, 10 / 120),
+])
+def test_band_overlap_worst_pair_in_either_order(bands, want):
+    assert band_overlap(bands) == pytest.approx(want)
+
+
+@pytest.mark.parametrize("bands,want", [
+    ({(0, 0): (400e6, 620e6), (0, 1): (480e6, 560e6)}, 140 / 220),   # by f_hi the order would swap
+    ({(0, 0): (400e6, 620e6), (0, 1): (390e6, 640e6)}, 230 / 220),   # by f_lo the order would swap
+])
+def test_band_overlap_orders_by_midpoint(bands, want):
+    assert band_overlap(bands) == pytest.approx(want)
+
+
+def test_band_overlap_ignores_pairs_outside_the_range():
+    bands = {(0, 0): (400e6, 520e6), (0, 1): (500e6, 640e6), (0, 2): (630e6, 920e6),
+             (1, 0): (900e6, 950e6), (1, 1): (960e6, 1000e6)}   # a gap at 950..960 MHz, outside
+    assert band_overlap(bands) == pytest.approx(20 / 290)
+    assert band_overlap(bands, f_min=400e6, f_max=1000e6) == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("bands", [{}, {(0, 0): (500e6, 500e6), (0, 1): (450e6, 600e6)},
+                                   {(0, 0): (600e6, 500e6), (0, 1): (450e6, 600e6)},
+                                   {(0, 0): (900e6, 950e6), (0, 1): (940e6, 990e6)},  # none in range
+                                   {(0, 0): (400e6, 800e6)}, {(0, 0): (np.nan, 5e8), (0, 1): (4e8, 6e8)}])
+def test_band_overlap_rejects(bands):
+    with pytest.raises(MeasureError):
+        band_overlap(bands)
+
+
+def _fine_case(f1):
+    bands = {(0, 0): (700e6, 900e6), (0, 1): (675e6, 825e6), (0, 2): (590e6, 790e6),
+             (1, 0): (500e6, 560e6), (1, 1): (480e6, 540e6)}
+    f_mid = {(0, 0): 800e6, (0, 1): f1, (0, 2): 690e6, (1, 0): 530e6, (1, 1): 510e6}
+    return bands, f_mid
+
+
+@pytest.mark.parametrize("f1", [750e6, 740e6])    # the larger step on either side of code 1
+def test_fine_steps_uses_the_larger_neighbour_step(f1):
+    bands, f_mid = _fine_case(f1)
+    bands[(1, 0)] = bands[(1, 1)] = (0.0, 1e9)        # range 1 out of the way
+    # code 1: width 150 MHz over a 60 MHz step = 2.5 (the smaller step, 50 MHz, would give 3.0)
+    assert fine_steps(bands, f_mid) == pytest.approx(2.5)
+
+
+def test_fine_steps_keeps_ranges_apart():
+    bands, f_mid = _fine_case(750e6)
+    # range 1: 60 MHz over a 20 MHz step = 3.0; were (1,0) a neighbour of (0,2), 60/160 would win
+    bands[(0, 0)] = bands[(0, 1)] = bands[(0, 2)] = (0.0, 1e9)
+    assert fine_steps(bands, f_mid) == pytest.approx(3.0)
+
+
+def test_fine_steps_rejects():
+    bands, f_mid = _fine_case(750e6)
+    del f_mid[(0, 2)]
+    with pytest.raises(MeasureError):
+        fine_steps(bands, f_mid)
+    bands, f_mid = _fine_case(750e6)
+    f_mid[(1, 1)] = f_mid[(1, 0)]
+    with pytest.raises(MeasureError):
+        fine_steps(bands, f_mid)
+    with pytest.raises(MeasureError):
+        fine_steps({(0, 0): (4e8, 5e8)}, {(0, 0): 4.5e8})   # no neighbour to step to
+
+
+def test_f_range():
+    bands = {(2, 3): (455e6, 520e6), (0, 0): (700e6, 910e6), (3, 8): (380e6, 430e6)}
+    assert f_range(bands) == pytest.approx((380e6, 910e6))
+    with pytest.raises(MeasureError):
+        f_range({})
+    with pytest.raises(MeasureError):
+        f_range({(0, 0): (5e8, 4e8)})
+
+
+# ---------------------------------------------------------------- injected_error
+
+def _ring(n_ref, injected_extra, n=8, t_ring=T, ref_offset=20 * PS):
+    """Ring edges with every n-th period made longer by injected_extra (others alternate
+    +-3 ps about t_ring), and a reference edge ref_offset after each such edge."""
+    per = []
+    for _ in range(n_ref + 1):
+        per += [t_ring + (3 * PS if j % 2 else -3 * PS) for j in range(n - 1)] + [t_ring + injected_extra]
+    e = np.concatenate(([0.0], np.cumsum(per)))
+    ref = e[n::n] + ref_offset
+    return e, ref
+
+
+@pytest.mark.parametrize("extra", [20 * PS, -20 * PS])
+def test_injected_error_sign(extra):
+    e, ref = _ring(5, extra)
+    # the other seven alternate -3, +3, ... ps: their mean is t_ring - 3/7 ps
+    got = injected_error(e, ref)
+    assert got.size == 5                              # the 6th reference edge is past the last ring edge
+    assert np.allclose(got, extra + 3 * PS / 7, atol=1e-16)
+
+
+@pytest.mark.parametrize("offset", [0.2 * T, -0.2 * T])   # nearest edge after, then before
+def test_injected_error_takes_the_nearest_edge(offset):
+    e, ref = _ring(4, 20 * PS, ref_offset=offset)
+    assert np.allclose(injected_error(e, ref), 20 * PS + 3 * PS / 7, atol=1e-16)
+
+
+def test_injected_error_not_locked_or_unusable():
+    e, ref = _ring(4, 20 * PS, ref_offset=0.4 * T)
+    with pytest.raises(MeasureError):
+        injected_error(e, ref)                        # reference edge 0.4 T from any ring edge
+    e, _ = _ring(4, 20 * PS)
+    with pytest.raises(MeasureError):
+        injected_error(e, e[:3] + 10 * PS)           # fewer than 8 ring periods before each
+    with pytest.raises(MeasureError):
+        injected_error(e[:5], e[4:5])
+    with pytest.raises(MeasureError):
+        injected_error(e, [])
+
+
+# ---------------------------------------------------------------- spacing_error
+
+def _phases(cycles=6, shift=None):
+    ph = [T * np.arange(cycles) + k * T / 8 + 0.1 * T for k in range(8)]
+    for k, dt in (shift or {}).items():
+        ph[k] = ph[k] + dt
+    return ph
+
+
+@pytest.mark.parametrize("k,dt", [(3, 6 * PS), (3, -6 * PS), (7, 6 * PS), (1, -6 * PS)])
+def test_spacing_error_finds_the_phase(k, dt):
+    worst, err = spacing_error(_phases(shift={k: dt}))
+    want = np.zeros(8)
+    want[k - 1] += dt                                 # phase k is late: the spacing into it grows
+    want[k] -= dt                                     # and the spacing out of it shrinks
+    assert worst == pytest.approx(6 * PS, abs=1e-16)
+    assert np.allclose(err, want, atol=1e-16)
+
+
+def test_spacing_error_pairs_cycles_from_phase_0():
+    ph = _phases(shift={3: 6 * PS})
+    ph[5] = np.concatenate(([ph[5][0] - T], ph[5]))   # phase 5 starts a cycle before phase 0
+    ph[2] = ph[2][:-1]                                # and phase 2 ends a cycle early
+    worst, err = spacing_error(ph)
+    assert worst == pytest.approx(6 * PS, abs=1e-16)
+    assert err[2] == pytest.approx(6 * PS, abs=1e-16) and err[3] == pytest.approx(-6 * PS, abs=1e-16)
+
+
+def test_spacing_error_rejects():
+    with pytest.raises(MeasureError):
+        spacing_error(_phases(cycles=2))              # one whole cycle
+    with pytest.raises(MeasureError):
+        spacing_error(_phases()[:7])
+    ph = _phases()
+    ph[4] = np.delete(ph[4], 2)                       # a missing edge in the middle
+    with pytest.raises(MeasureError):
+        spacing_error(ph)
+    ph = _phases()
+    ph[6] = np.array([])
+    with pytest.raises(MeasureError):
+        spacing_error(ph)
+
+
+# ---------------------------------------------------------------- avg_power
+
+def test_avg_power_window_and_sign():
+    t = np.array([0.0, 1e-9, 1.5e-9, 4e-9, 7e-9, 10e-9])
+    i = -1e6 * t                                      # -1 mA/ns ramp: mean over [t0, t1] is -(t0+t1)/2 mA/ns
+    assert avg_power(t, i, 1.8, 2e-9, 6e-9) == pytest.approx(1.8 * 4e-3, rel=1e-12)
+    assert avg_power(t, i, 1.8, 0.5e-9, 1.2e-9) == pytest.approx(1.8 * 0.85e-3, rel=1e-12)
+    assert avg_power(t, -i, 1.8, 2e-9, 6e-9) == pytest.approx(1.8 * 4e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("t0,t1", [(-1e-9, 5e-9), (2e-9, 11e-9), (5e-9, 5e-9), (6e-9, 2e-9)])
+def test_avg_power_rejects_windows(t0, t1):
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        avg_power(t, -1e-3 * np.ones_like(t), 1.8, t0, t1)
+
+
+# ---------------------------------------------------------------- min_pulse_width
+
+def _runt(first):
+    """Clock of 500 ps high / 750 ps low, with an 80 ps runt high pulse first or last."""
+    c = clock(T, 4, 500 * PS, t0=T)
+    runt = [(0.2e-9, 0.0), (0.26e-9, 1.8), (0.28e-9, 1.8), (0.34e-9, 0.0)]   # 80 ps at 0.9 V
+    if first:
+        return pwl(c[:1] + runt + c[1:], t_end=5 * T + 0.5e-9)
+    end = 5 * T + 0.2e-9
+    return pwl(c + [(end + s - 0.2e-9, v) for s, v in runt] + [(end + 0.5e-9, 0.0)])
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_min_pulse_width_finds_the_runt(first):
+    t, v = _runt(first)
+    assert min_pulse_width(t, v, 0.9) == pytest.approx(80 * PS, abs=1e-15)
+
+
+def test_min_pulse_width_low_pulse_and_rejects():
+    t, v = pwl(clock(T, 4, 1.1e-9), t_end=4 * T)      # high 1.1 ns, low 150 ps
+    assert min_pulse_width(t, v, 0.9) == pytest.approx(150 * PS, abs=1e-15)
+    t, v = pwl([(0, 0), (1e-9, 0), (1.06e-9, 1.8), (3e-9, 1.8)])  # one step, one crossing
+    with pytest.raises(MeasureError):
+        min_pulse_width(t, v, 0.9)
+    with pytest.raises(MeasureError):
+        min_pulse_width([0.0, 1e-9], [0.0], 0.9)
