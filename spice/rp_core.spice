@@ -37,10 +37,9 @@ xts6 ph6 t6 vdd vss rp_spbuf
 xts7 ph7 t7 vdd vss rp_spbuf
 
 * Reference: complementary injection pair; ref_t is a tap identical to the ring's, on refp, so
-* the PFD's two inputs pass through equal buffers; refn carries an equal tap as a dummy load.
+* the PFD's two inputs pass through equal buffers (rp_refbuf carries the equal dummy on refn).
 xrefbuf ref refp refn vdd vss rp_refbuf
 xtref refp ref_t vdd vss rp_spbuf
-xtrefd refn ref_td vdd vss rp_spbuf
 
 * Counter, select window, PFD gate and prescaler.
 xdiv t0 t1 t2 t3 t4 t5 t6 t7 ref_t open_n inj_en ring_en sel seln win div128 skip vdd vss rp_div8

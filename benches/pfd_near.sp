@@ -1,0 +1,70 @@
+* pfd_near: rp_pfd alone (schematic netlist): near and the reset pulse against the phase error.
+* The run script links corner.spice (the corner's header), sky130_fd_sc_hd.spice and rp_pfd.spice.
+* One comparison every 10 ns (fb_t an 800 MHz clock, win +-T/2 around every eighth rising edge);
+* ref_t's period is 10 ns - 10 ps, so the reference leads by e_k = -120 ps + 10 ps k in cycle k
+* (k = 0..24, -120 to +120 ps). near is read 1.3 ns after the expected edge and 4.5 ns after.
+* ref_t, fb_t and win come from ideal 50 ps edges through kit buf_2 drivers (real edges and source
+* impedance); each output carries the pump's switch-driver gates and wire as 8 fF (estimate).
+.include corner.spice
+.include sky130_fd_sc_hd.spice
+.include rp_pfd.spice
+vdd vdd 0 {vdd}
+.param t0=5n
+vfbs fbs 0 pulse(0 {vdd} 0 50p 50p 575p 1.25n)
+vwins wins 0 pulse(0 {vdd} {t0-0.625n} 50p 50p 1.2n 10n)
+vrefs refs 0 pulse(0 {vdd} {t0+120p} 50p 50p {5n-60p} {10n-10p})
+xd1 refs 0 0 vdd vdd ref_t sky130_fd_sc_hd__buf_2
+xd2 fbs 0 0 vdd vdd fb_t sky130_fd_sc_hd__buf_2
+xd3 wins 0 0 vdd vdd win sky130_fd_sc_hd__buf_2
+xpfd ref_t fb_t win up upb dn dnb near vdd 0 rp_pfd
+cw1 up 0 8f
+cw2 upb 0 8f
+cw3 dn 0 8f
+cw4 dnb 0 8f
+cw5 near 0 5f
+.control
+set num_threads=1
+option method=trap
+op
+let tmp = 0.5*v(vdd)
+set vh = $&tmp
+tran 5p 255n
+let vhv = $vh
+let k = 0
+let lo = 0
+let hi = 0
+let nlo = 1000
+let nhi = -1000
+while k < 25
+  let e = -120 + 10*k
+  let ta = 5n + 10n*k + 1.3n
+  let tb = 5n + 10n*k + 4.5n
+  meas tran na find v(near) at=$&ta
+  meas tran nb find v(near) at=$&tb
+  let a = na gt vhv
+  let b = nb gt vhv
+  echo "near_row $&e $&a $&b"
+  if (a and b)
+    if e lt nlo
+      let nlo = e
+    end
+    if e gt nhi
+      let nhi = e
+    end
+  end
+  let k = k + 1
+end
+* pulse of the later output = reset pulse: ref leads 100 ps (k = 22) -> dn; lags 100 ps (k = 2) -> up
+meas tran dnr when v(dn)=$vh rise=1 td=224n
+meas tran dnf when v(dn)=$vh fall=1 td=224n
+meas tran upr when v(up)=$vh rise=1 td=24n
+meas tran upf when v(up)=$vh fall=1 td=24n
+let pfd_reset_ps = 1e12*(dnf - dnr)
+let pfd_reset_up_ps = 1e12*(upf - upr)
+echo "near_from_ps = $&nlo"
+echo "near_to_ps = $&nhi"
+echo "pfd_reset_ps = $&pfd_reset_ps"
+echo "pfd_reset_up_ps = $&pfd_reset_up_ps"
+quit
+.endc
+.end
