@@ -3,14 +3,17 @@
 #   make lockdet   Verilator build of rp_lockdet for ngspice's d_cosim
 #   make lock      the typical-corner closed-loop run (figures and lock transient plot)
 #   make check     unit tests, then `signoff run` on each configuration in signoff/
+#   make hdr       corner headers for the block benches in benches/ (build/hdr/)
 SHELL      := /bin/bash
-PDK_ROOT   ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it names the folder holding the sky130A kit)
+endif
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
 SCH        := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/spice/%.spice,$(SCH))
 
-.PHONY: all netlist lock check test plots clean
+.PHONY: all netlist lock check test plots hdr clean
 all: netlist lockdet
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -29,6 +32,13 @@ lock: netlist lockdet
 	$(PYTHON) -m model.plots lock build/signoff/rockphase.sim.loop/spec/loop/tt
 
 plots: lock
+
+# Corner headers for the block benches in benches/ (build/hdr/tt.spice, ss.spice, ff.spice),
+# written by signoff itself so that they load the kit exactly as the sign-off runs do.
+hdr: build/spice/rp_ibias.spice
+	@for c in tt ss ff; do signoff sim mk/hdr.toml osc --corner $$c >/dev/null 2>&1; \
+	  test -s build/hdr/$$c.spice || { echo "hdr: no header for $$c"; exit 1; }; done
+	@ls build/hdr
 
 netlist: $(NETLISTS)
 

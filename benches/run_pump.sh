@@ -1,5 +1,5 @@
 #!/bin/bash
-# Runs a pump-designer bench (pfd_cp, refbuf, vwin) at the corners given (default tt ss ff).
+# Runs a pump bench (pfd_cp, refbuf, vwin) at the corners given (default tt ss ff).
 # Usage: benches/run_pump.sh BENCH [corner ...]; corner names are headers in build/hdr/
 # (tt ss ff; HDRDIR=dir takes the headers from another folder, e.g. the crossings). Output: RUNDIR/BENCH_CORNER.log
 set -e

@@ -38,15 +38,18 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - serious
      - End the search on the nearer bracketing code; win spans +-T/2; skip the injection when
        ref_t is already high as sel opens.
-     - Skip built in rp_div8 (div8.sp shows it); the transistor loop run with the reference
-       0.45 T early and late (minimum pulse width, pump sign) is the loop bench's step case.
+     - Skip built in rp_div8, its decision latched at t7's rise; benches/div8.sp (stand-in taps)
+       runs the reference 0.45 to 0.52 T early: the open completes, no partial sel. The loop
+       bench prints the ring input's narrowest pulse at lock (ph3_min_pulse_ps). The transistor
+       loop run with the reference 0.45 T early and late (pump sign) is not built yet.
    * - DR-4
      - A re-centring code step while locked throws the edge out of the window and drops lock.
      - serious
      - Slow code lines in tracking (ramp of at least 10 us), fast for the search; no range
        crossing while locked (range_limit).
-     - rp_codedrv's slow mode is built (osc designer's ramp bench); row recentre_error (model)
-       and the logic bench's drift case are not built yet.
+     - rp_codedrv's slow mode is built: benches/osc_codedrv.sp ramps a code line over 19.8 /
+       35.9 / 13.2 us (tt / ss / ff, 10 to 90 %); row recentre_error (model) and the logic
+       bench's drift case are not built yet.
    * - DR-5
      - The Johnson counter has an illegal loop (divide by 8/3) and no reset before the search.
      - serious
@@ -59,15 +62,17 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - serious
      - Window from one stage after the ring input falls to three stages after it rises
        (-3T/8 .. +3T/8).
-     - Row injected_error at every corner (loop bench); the loop bench prints sel's edges
-       against the ring input's at lock.
+     - Row injected_error at every corner (loop bench); the loop bench prints sel's open and
+       close against the reference edge at lock (sel_open_ps, sel_close_ps).
    * - DR-7
      - Extra taps load one or two ring nodes: 6 to 9 ps on one stage against 1 ps of budget.
      - serious
      - Two identical rp_spbuf taps on every node; the secondary one drives the PFD, the counter
        or an equal dummy.
-     - Row phase_spacing_locked (loop.spacing_ps from the locked transistor loop); row
-       phase_spacing_corners (spacing bench) is not built yet.
+     - Row phase_spacing_locked (loop.spacing_ps from the locked transistor loop), unmet: stage
+       1's ring inputs lack the idle injection-input load that stages 2 to 4 put on their
+       driving nodes (ph3 and ph7 run about 45 ps early). Row phase_spacing_corners (spacing
+       bench) is not built yet.
    * - DR-8
      - A peaking row on a first-order loop reads 0 whatever is built.
      - serious (partly adopted)
@@ -89,8 +94,9 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - Reset width times up/down mismatch takes 10.5 ps of the injected-cycle budget.
      - minor
      - Reset times mismatch at most 5 ps.
-     - The pump bench (benches/pfd_cp.sp) prints the up/down mismatch over the window and the
-       PFD's reset width at every corner; row injected_error.
+     - benches/pfd_cp.sp prints the up/down mismatch over the window and the PFD's reset width
+       at every corner: reset x mismatch 3.7 / 6.1 / 3.6 ps (tt / ss / ff), unmet at ss; row
+       injected_error.
    * - R2-1
      - Re-centring issues a new code step every 64 cycles while the first still ramps over
        10 us; seven steps pile up and lock is lost.
@@ -104,24 +110,29 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - serious
      - Ranges about 1.42 apart, so that the bands at vmid alone cover 400 to 800 MHz at every
        corner.
-     - The osc bench prints the span of the bands at vmid (f_mid_lo_mhz, f_mid_hi_mhz) at every
-       corner; model cold starts at 50 and 100 MHz at each corner are not built yet.
+     - The project's rows vmid_cover_high and vmid_cover_low (osc bench: f_mid_max_mhz,
+       f_mid_min_mhz at every corner). The ranges ended about 2x apart in current, since the
+       stage is not fully current-limited. Model cold starts at 50 and 100 MHz at each corner are
+       not built yet.
    * - R2-3
      - A permitted search residual of 0.44 T makes the first injection skip, and the loop then
        pumps the wrong way.
      - serious
      - rp_div8 reports skip; during acquisition the controller repeats the alignment after a
        skipped injection, keeping the corrected vctrl.
-     - skip built in rp_div8; the controller's use of it and model cases with the largest
-       residual of each sign are not built yet.
+     - skip built in rp_div8 (held for the eight ring cycles after a skipped injection); the
+       controller's use of it and model cases with the largest residual of each sign are not
+       built yet.
    * - R2-4
      - A reference that stops low holds the select window open, so the ring stops and loss of
        reference is never flagged.
      - serious
      - The window also closes from the ring input's tap (upstream of stage 1) through a
        separate delay, so the ring free-runs with the reference stopped.
-     - benches/div8.sp with the reference stopped low and high; a transistor loop run with the
-       reference stopped is not built yet.
+     - The close is timed from t3 and t2 (upstream of stage 1) through rp_div8's drivers;
+       benches/div8.sp shows sel closing and div128 toggling with the reference stopped low and
+       high (stand-in taps, and a case with the downstream taps frozen). A transistor loop run
+       with the reference stopped is not built yet.
    * - R2-5
      - vctrl is pumped away before lor rises, and the recovery skips the band search.
      - serious

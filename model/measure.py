@@ -313,3 +313,27 @@ def min_pulse_width(t, v, level):
     if x.size < 2:
         raise MeasureError(f"{x.size} crossing(s) of {level:g}, at least 2 needed")
     return float(np.min(np.diff(x)))
+
+
+def lock_time(t, lock, level):
+    """Time at which a lock flag rose and then held high to the end of the run, in seconds;
+    None when it ends low or fell again after its first rise (lock not held)."""
+    t, lock = _wave(t, lock)
+    up = edges(t, lock, level, True)
+    down = edges(t, lock, level, False)
+    if lock[-1] < level or up.size == 0:
+        return None
+    if np.any(down > up[0]):
+        return None
+    return float(up[0])
+
+
+def edge_offsets(t, v, level, ref_times, rising=True):
+    """For each reference time, the signed offset of v's nearest crossing (rising or falling)
+    from it, in seconds (positive: v crosses after the reference)."""
+    e = edges(t, v, level, rising)
+    r = _vec(ref_times, "ref_times", 1)
+    if e.size == 0:
+        raise MeasureError("no crossing of the asked direction")
+    return np.array([e[np.argmin(np.abs(e - x))] - x for x in r])
+

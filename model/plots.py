@@ -29,6 +29,7 @@ def lock(run_dir, corner="tt"):
     half = vdd / 2
     ref_e = ms.edges(t, w["v(xcore.ref_t)"], half)
     fb_e = ms.edges(t, w["v(xcore.t3)"], half)
+    ref_e = ref_e[ref_e > 45e-9]                  # from the first edge after the align step
     err = np.array([fb_e[np.argmin(abs(fb_e - r))] - r for r in ref_e])
     fig, ax = plt.subplots(3, 1, figsize=(6.4, 5.2), sharex=True)
     ax[0].plot(t * 1e9, w["v(xcore.vctrl)"], lw=1)

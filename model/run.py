@@ -31,6 +31,7 @@ from model import measure as ms
 FREF = 100e6                # reference of the loop run: 800 MHz out
 N_MULT = 8
 T_REF = 1.0 / FREF
+MEAS_CYCLES = 12          # reference cycles at the end of the run that the figures average
 
 
 def env(name):
@@ -43,7 +44,9 @@ def env(name):
 def kit_cells(netlist, workdir):
     """A file holding only the kit standard cells (sky130_fd_sc_hd) that the netlist uses, cut
     from the kit's SPICE library: the whole library takes ngspice about 50 s to parse."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("loop: PDK_ROOT is not set")
     path = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
                         "sky130_fd_sc_hd.spice")
     if not os.path.isfile(path):
@@ -163,7 +166,7 @@ def schedule(t_release):
     }
 
 
-PROBES = (["v(ref)", "v(xcore.ref_t)", "v(xcore.t3)", "v(xcore.ph3)", "v(xcore.sel)",
+PROBES = (["v(ref)", "v(xcore.ref_t)", "v(xcore.t3)", "v(xcore.ph3)", "v(xcore.ph4)", "v(xcore.sel)",
            "v(xcore.win)", "v(xcore.vctrl)", "v(near)", "v(lock)", "v(xcore.up)", "v(xcore.dn)",
            "i(vdd)"] + [f"v(l4_{j})" for j in range(8)])
 
@@ -182,7 +185,7 @@ def pick_band(header, netlist, workdir):
 def loop(argv):
     header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
     root = os.getcwd()
-    t_stop = float(os.environ.get("LOOP_T_STOP", "1.2e-6"))
+    t_stop = float(os.environ.get("LOOP_T_STOP", "500e-9"))   # 46 reference cycles after release
     cpu0 = time.process_time()
     wall0 = time.time()
     band, f_band, _ = pick_band(header, netlist, os.path.join(work, "sweep"))
@@ -208,35 +211,47 @@ def loop(argv):
 
 
 def figures(t, w, vdd, t_rel, t_stop):
-    """Print the loop's figures from its waveforms."""
+    """Print the loop's figures from its waveforms (the measurement window is the last
+    MEAS_CYCLES reference cycles of the run)."""
     half = vdd / 2
-    lock = w["v(lock)"]
-    hi = lock > half
-    rises = ms.edges(t, lock, half, rising=True)
-    falls = ms.edges(t, lock, half, rising=False)
-    locked = bool(hi[-1]) and rises.size >= 1 and not np.any(falls > rises[0])
-    print(f"locked = {1 if locked else 0}")
-    if rises.size:
-        print(f"lock_ns = {(rises[0] - t_rel) * 1e9:.1f}")
-    # Measured over the last 16 reference cycles (locked part of the run).
-    t0 = t_stop - 16 * T_REF
+    t_lock = ms.lock_time(t, w["v(lock)"], half)
+    print(f"locked = {0 if t_lock is None else 1}")
+    if t_lock is not None:
+        print(f"lock_ns = {(t_lock - t_rel) * 1e9:.1f}")
+    t0 = t_stop - MEAS_CYCLES * T_REF
+    print(f"vctrl_final_v = {np.interp(t_stop, t, w['v(xcore.vctrl)']):.4f}")
+    if t_lock is None or t_lock > t0:
+        print("loop: not locked before the measurement window: the figures of the locked loop "
+              "(power_mw, inj_err_ps, spacing_ps, sel edges) are not measured in this run")
+        return
+    p = ms.avg_power(t, w["i(vdd)"], vdd, t0, t_stop)
+    print(f"power_mw = {p * 1e3:.3f}")
     ref_e = ms.edges(t, w["v(xcore.ref_t)"], half)
-    fb_e = ms.edges(t, w["v(xcore.t3)"], half)
-    ref_e = ref_e[ref_e > t0]
-    err = ms.injected_error(fb_e, ref_e)
+    ref_e = ref_e[(ref_e > t0) & (ref_e < t_stop - T_REF / 2)]
+    # The ring's own edge (tap of stage 1's ring input) against the reference tap.
+    off = ms.edge_offsets(t, w["v(xcore.t3)"], half, ref_e)
+    print(f"phase_err_ps = {np.mean(off) * 1e12:.2f}")
+    # Injected-cycle error: at ph4, stage 1's output, whose rising edge is the injected one (it
+    # follows refp by about one stage delay while ref_t follows it by a tap delay, so the ph4
+    # edge nearest each ref_t edge is the injected one); the period that ends there against the
+    # mean of the other seven.
+    # The spine adds the same delay to every cycle, so the lanes see the same error.
+    inj = ms.edges(t, w["v(xcore.ph4)"], half)
+    err = ms.injected_error(inj[inj > t0 - 2 * T_REF], ref_e)
     print(f"inj_err_ps = {abs(np.mean(err)) * 1e12:.2f}")
     print(f"inj_err_signed_ps = {np.mean(err) * 1e12:.2f}")
     ph = [ms.edges(t, w[f"v(l4_{j})"], half) for j in range(8)]
     ph = [e[e > t0] for e in ph]
-    worst, errs = ms.spacing_error(ph)
+    worst, _ = ms.spacing_error(ph)
     print(f"spacing_ps = {worst * 1e12:.2f}")
-    p = ms.avg_power(t, w["i(vdd)"], vdd, t0, t_stop)
-    print(f"power_mw = {p * 1e3:.3f}")
-    # Phase error of ring against reference at the end (ring edge minus reference tap edge).
-    near = ms.edges(t, w["v(xcore.t3)"], half)
-    e_last = [near[np.argmin(abs(near - r))] - r for r in ref_e]
-    print(f"final_phase_err_ps = {np.mean(e_last) * 1e12:.2f}")
-    print(f"vctrl_final_v = {np.interp(t_stop, t, w['v(xcore.vctrl)']):.4f}")
+    # DR-6: the select's edges against the reference edge (the expected ring edge at lock).
+    sel_open = ms.edge_offsets(t, w["v(xcore.sel)"], half, ref_e, rising=True)
+    sel_close = ms.edge_offsets(t, w["v(xcore.sel)"], half, ref_e, rising=False)
+    print(f"sel_open_ps = {np.mean(sel_open) * 1e12:.1f}")
+    print(f"sel_close_ps = {np.mean(sel_close) * 1e12:.1f}")
+    # DR-3: no runt on the ring's input node in the window.
+    m = t > t0
+    print(f"ph3_min_pulse_ps = {ms.min_pulse_width(t[m], w['v(xcore.ph3)'][m], half) * 1e12:.1f}")
 
 
 def main(argv):

@@ -7,7 +7,9 @@ reason for its size. Ports are ipin/opin/iopin in the order given.
 """
 import os, re, sys
 
-SYMROOT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/xschem")
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("pump_sch: PDK_ROOT is not set")
+SYMROOT = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/xschem")
 _pins = {}
 
 

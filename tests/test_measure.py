@@ -380,3 +380,58 @@ def test_min_pulse_width_low_pulse_and_rejects():
         min_pulse_width(t, v, 0.9)
     with pytest.raises(MeasureError):
         min_pulse_width([0.0, 1e-9], [0.0], 0.9)
+
+
+# ---------------------------------------------------------------- lock_time, edge_offsets
+
+from model.measure import edge_offsets, lock_time  # noqa: E402
+
+
+def test_lock_time_held_and_lost():
+    # Rises at 100 ns (ramp 0..1.8 V over 100..100.1 ns: 0.9 V at 100.05 ns) and holds: locked.
+    t, v = pwl([(0, 0), (100e-9, 0), (100.1e-9, 1.8), (300e-9, 1.8)])
+    assert lock_time(t, v, 0.9) == pytest.approx(100.05e-9, abs=1e-12)
+    # The same flag dropping again at 200 ns is not a held lock, nor is one that never rose.
+    t2, v2 = pwl([(0, 0), (100e-9, 0), (100.1e-9, 1.8), (200e-9, 1.8), (200.1e-9, 0), (300e-9, 0)])
+    assert lock_time(t2, v2, 0.9) is None
+    t3, v3 = pwl([(0, 0), (300e-9, 0)])
+    assert lock_time(t3, v3, 0.9) is None
+    # A flag that glitched low once after its first rise and ended high is not held either.
+    t4, v4 = pwl([(0, 0), (100e-9, 0), (100.1e-9, 1.8), (150e-9, 1.8), (150.1e-9, 0),
+                  (160e-9, 0), (160.1e-9, 1.8), (300e-9, 1.8)])
+    assert lock_time(t4, v4, 0.9) is None
+
+
+def test_lock_time_rejects_garbage():
+    with pytest.raises(MeasureError):
+        lock_time([0.0, 1.0], [0.0], 0.9)
+    with pytest.raises(MeasureError):
+        lock_time([0.0, 1.0, 0.5], [0.0, 1.0, 1.0], 0.9)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_edge_offsets_sign_and_direction(sign):
+    # Rising edges 30 ps after (or before) each reference time; falling ones half a period on.
+    refs = np.array([2e-9, 4e-9])
+    corners = [(0, 0)]
+    for r in refs:
+        c = r + sign * 30 * PS
+        corners += [(c - 30 * PS, 0), (c + 30 * PS, 1.8), (c + 1e-9 - 30 * PS, 1.8),
+                    (c + 1e-9 + 30 * PS, 0)]
+    corners.append((6e-9, 0))
+    t, v = pwl(corners, dt=1e-12)
+    off = edge_offsets(t, v, 0.9, refs, rising=True)
+    assert off == pytest.approx([sign * 30 * PS] * 2, abs=0.5 * PS)
+    # Falling edges are 1 ns later than the rising ones: a swapped edge would read 1 ns off.
+    offf = edge_offsets(t, v, 0.9, refs + 1e-9, rising=False)
+    assert offf == pytest.approx([sign * 30 * PS] * 2, abs=0.5 * PS)
+
+
+def test_edge_offsets_rejects():
+    t, v = pwl([(0, 0), (1e-9, 0), (2e-9, 0)])
+    with pytest.raises(MeasureError):
+        edge_offsets(t, v, 0.9, [1e-9])
+    t, v = pwl([(0, 0), (1e-9, 0), (1.1e-9, 1.8), (2e-9, 1.8)])
+    with pytest.raises(MeasureError):
+        edge_offsets(t, v, 0.9, [])
+

@@ -1,0 +1,224 @@
+# Rockphase: design failures
+
+Each entry: what failed, its cause, its fix (or that it is still open). Figures come from the
+schematic (no layout exists yet) and name the bench that showed them.
+
+## The whole core and the loop bench (rp_core, model/run.py)
+
+- **Whole-core deck spent 50 s parsing before the first time step.** Cause: the deck included the
+  kit's whole sky130_fd_sc_hd SPICE library (about 280,000 lines) for the few flip-flops and gates
+  of rp_pfd and rp_div8. Fix: the loop bench cuts the used kit cells out of the library into its
+  run folder; KLU as the solver gave another 15 %.
+- **Align step: the ring started half a reference period late and injection was skipped for
+  ever** (loop bench, tt, schematic). After open_n's release the select did not close on the
+  reference's rising edge, so the ring stayed frozen until the reference fell; every later window
+  missed the reference edge and the PFD saw only ring edges, pumping vctrl down. Cause and fix in
+  rp_div8 (its entry below).
+- **Without the align step the loop pumps vctrl to the rail** (loop bench at tt with open_n held
+  high, a deliberate trial): with the counter's window at a random phase against the reference,
+  the reference edge fell outside the window, the gated PFD compared the ring edge alone and
+  pumped down every cycle (the second review's case R2-3). Not a fix but a rule: acquisition
+  always goes through the align step; the controller's repeat of it after a skip is not built
+  yet.
+- **Loop gain five times below the plan.** The ring's measured fine gain d ln f / dV at the
+  800 MHz band is 0.07 to 0.09 /V at tt (osc bench), not the plan's 0.45 /V, so with 60 uA on
+  3 pF the loop gain per reference cycle was g = 0.013 to 0.018 and lock took well over a
+  microsecond of simulated time (loop bench, tt: the phase error fell by about 2.5 % a cycle).
+  Fix: the integrator is 1 pF (rp_cp), designed from the measured gain as the notes on this kit
+  advise; the ring's weak fine path itself stays open (osc entries).
+
+## Oscillator (rp_dstage, rp_vararray, rp_codedrv, rp_vbias, rp_ring, osc bench)
+
+Schematic runs at tt unless said; the ring figures come from the osc bench (model/osc.py).
+
+- **Cross-coupled pair on the stage's own starve rails held both outputs at mid-rail.** The pair
+  and the input devices drew from the same starve devices, so a DC state with every device at half
+  the starve current existed and the ring sat in it. Fix: the cross-coupled pair has its own
+  starve devices (a fixed share of the main starve), so it is always weaker than the input path.
+- **Ring latched in the even (common) mode at start.** With the input devices enlarged and the
+  cross-coupled pair left at 0.2 of their width (and at 0.15 of the starve), the eight-inverter
+  single-ended loop won the start-up race (ph0 = ph4). Fix: pair at half the input width with a
+  half-size starve; every band at tt, ss and ff now starts in the differential mode.
+- **Transmission-gate select was slow.** A gate in front of a starved inverter reached only about
+  730 MHz at range 3 code 0 (its mid-rail resistance with the inverter's gate). Fix: select
+  devices in the stack (rail side, static, 8x the input width) with the input devices next to the
+  output; about 1080 MHz.
+- **Stage not current-limited in the upper ranges (open).** With the select in the stack, the
+  stage at 1.71 to 1.8 V saturates above about 0.3 to 0.5 mA: d ln f / d ln I is about 0.44 in
+  range 0 and 0.05 in range 3. DR-9's starve-to-switch ratio of 6 is not reached; the top bands
+  are nearly flat in vctrl, so fine_steps stays below 3 at every corner and the bands leave gaps
+  at ss. Tried: bigger select (faster, no better control), reservoir capacitors on the starve
+  drains (faster, but the swing and frequency collapse at low current), stronger vctrl gain (the
+  top stays flat, the top band's tuning at ss turned non-monotonic). Needs a faster stage or a
+  different select (see the report).
+- **Idle injection branch loads stage 1 (open).** With the injection inputs at a static level, the
+  on input device hangs the idle branch's internal node (the 80 um select junction) on the output;
+  in the core the load follows refp. Not fixed in this cut.
+- **Bias lines too slow: vctrl steps not settled in the bench.** With the range set by the leg
+  current, range 0 ran its pbias diode at 29 uA and the line settled with a 7 ns time constant;
+  the readings after each vctrl step were non-monotonic. Fix: the same I_r in every range, the
+  range switching the pbias diode width.
+- **Start from rest slow.** nbias slewed from 0 on I_r (10 ns and more in range 0). Fix: pbias stays
+  settled while ring_en is low (only nbias is pulled low) and a 7x7 um MIM kick from a buffered
+  ring_en lifts nbias at once; start-up within 1.6 to 9 ns.
+- **Varactors sized from a guessed node capacitance.** A guess of 157 fF gave f(0)/f(8) = 1.98.
+  Fix: widths scaled to the measured node (0.42x); f(0)/f(8) = 1.41 to 1.47.
+- **Bench: mode check on vdd/2 failed on reduced-swing waveforms** (range 0 swings 0.1 to 1.45 V).
+  Fix: correlation of ph0 and ph4 about their own means.
+- **Bench: a 10 ns window held only two rising edges at 280 MHz (ff, range 0 code 8, vlo).**
+  Fix: 12.5 ns windows.
+- **Select moved to the output side: slow and still flat at the top.** Order starve - input -
+  select (16/8 um) - output, stages 2..4 with their injection inputs at static levels: range 3
+  code 0 fell from 1080 to 537 MHz and d ln f / dV there stayed at 0.07 /V (partial osc sweep,
+  ranges 2 and 3, codes 0 and 8, tt). The series select halves the drive. Not kept.
+- **Injection inputs of stages 2..4 at static levels with the rail-side select: slower.** The on
+  idle input device hangs the 80 um select junction on the output (range 2 code 0: 936 to 864
+  MHz), the same fault as stage 1's idle branch. Not kept.
+- **Select by steering: the idle path hangs its starve devices on the output (open).** Each path
+  (ring, injection) with its own starve devices behind wide rail-side enables, the inputs straight to
+  the output (two devices in the stack): stages 2..4 then start and run in the differential mode,
+  and with a negligible idle path the ring reaches 1.59 GHz at range 3 code 0 (starve fully on) against
+  1.07 GHz for the stacked select. But a full-size idle injection input that is on joins the output to
+  its path's starve drain and, through it, the starve device's channel (72 x 0.3 um, some 0.2 pF to
+  pbias): 1.0 GHz. With the idle inputs of stages 2..4 held high (only the n chain hangs) 1.46 GHz, yet
+  at the normal bias range 3 still saturates (964 MHz at code 0, 0.09 /V): the ring's supply current
+  follows the starve current only up to about 600 MHz. Not kept; the cells are the first cut's.
+- **Ring too slow for a current-limited 800 MHz (open).** Range 3 code 0 with the starve devices fully
+  on (stacked select with 20/10 um selects and a starve a half, weaker latch): 1.07 GHz with the whole
+  load, 1.35 GHz without the varactor arrays, 1.18 GHz without the two taps, 1.53 GHz without both:
+  about 70 percent of the node's charge belongs to the stage and the wire (next stage's inputs, latch,
+  select). At code 8 the limit is 0.77 GHz, so 800 MHz sits at 75 percent of it or above, where every
+  variant measured 0.04 to 0.1 /V. Doubling every width and the current raised the limit by only 13
+  percent; a starved inverter follows its current well only below about half its limit.
+- **A small vctrl varactor on every node barely adds fine gain.** An nfet_01v8 (4 x 0.5 um) per node,
+  gate on the node, source and drain on vctrl through an RC: d ln f / dV rose by about 0.01 /V in
+  ranges 2 and 3 (0.09 and 0.05 /V) and the top frequency fell 7 percent. Not kept.
+
+## Phase detector, charge pump, window comparators, reference buffer
+
+Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss and ff.
+
+- Pump offset of -46 ps at zero phase error (tt). Cause: the down pair's gates came from a NAND and a
+  NOR, so the n-side broke before it made; the sink pulled its drain node down and vctrl refilled it
+  at every comparison. Fix: one inverter per steering gate from the detector's matched complementary
+  pairs; the p-side drivers cross low, the n-side drivers cross high (both pairs make before break);
+  the enable moved to a pass gate between the pump's output and vctrl.
+- Pump offset of -25 ps after that fix. Cause: upb and dnb, through a minimum always-on pass gate
+  from an x1 inverter, rose in 300 ps, so each steering pair crossed far from mid-swing. Fix: x2
+  inverters and W = 2 um pass gates on both polarities (edges about 50 ps).
+- Up/down mismatch 5.95 % at ss over vctrl = 0.3 .. 0.7 vdd (limit 5 %). Cause: L = 1 um sources
+  and sinks; channel-length modulation moves the two currents in opposite directions across the
+  window. Fix: L = 2 um (W/L kept for the same Vdsat) and wider switches: 1.63 % tt, 1.83 % ss,
+  2.16 % ff.
+- Reset pulse of 230 ps (tt) and 333 ps (ss), against 100 ps at ss in the design review's pump
+  finding. Cause: the kit flip-flop's RESET_B to Q path. Tried: ending the outputs one gate after
+  the reset decision (NAND with rstb, then with rstb through clkbuf_1): reset 77 to 158 ps, but the
+  later output became a partial pulse the pump could not follow, and the offset rose to 18 to 57 ps
+  with a gain step of 10 ps at zero error. Reverted to the flops' own reset path. Left open:
+  reset x mismatch is 230 x 1.63 % = 3.7 ps at tt, 168 x 2.16 % = 3.6 ps at ff, but
+  333 x 1.83 % = 6.1 ps at ss at the window's ends (limit 5 ps; within it near vmid).
+- near's threshold was +-15 ps or +-75 ps with any one- or two-cell delay. Cause: the threshold is
+  the clock delay less the sampling flop's setup, and kit delay cells come in steps of about 55 ps
+  in place. Fix: two clkbuf_1 on the sampling clock and an inv_4 on the data into a dfxbp (Q_N out):
+  -40..+50 ps at tt (pfd_near bench).
+- vmid fell 0.54 V when the preset switch connected the pump's 3 pF and took 5 us to recover to 1 %.
+  Cause: the ladder's 225 kohm Thevenin resistance on 2 pF. Fix: a 4.8 uA unity-gain buffer on the
+  middle tap: vctrl within 1 % in 0.7 to 1.4 us. Left open: the first dip (charge sharing with the
+  2 pF) is still about 0.5 V for some tens of ns.
+- Reference buffer skew under 3 ps at tt only (1.5 ps), 13 ps at ss, 5.8 ps at ff, 6.6 ps and
+  5.6 ps at the crossings. Cause: the refp edge and the refn edge of each pair come from opposite
+  device types in the output drivers, and the p/n strength ratio moves with the corner; a stronger
+  cross-coupled pair on the outputs trades ss against ff (tried 0.42, 0.84, 1.3 um). Left open.
+
+## Counter, select timing and spine (rp_div8, rp_spbuf, rp_spine)
+
+- rp_div8, first cut: sel set and reset through a small latch node and a three-inverter taper
+  opened 150 ps and closed 640 ps after the expected edge at tt (the close must come before ph3
+  falls at +T/2 = 625 ps at 800 MHz). Cause: stage 1's select is about 135 fF a side (the mux
+  switches of rp_dstage), so a latch plus taper added about 350 ps to the tap's own 110 ps. Fix:
+  sel and seln are driven directly by one kit gate and one large device per edge from the taps,
+  held by a weak cross-coupled pair; the open uses t7 (the fall of ph3) instead of t0.
+- rp_div8: the close timed from the injected edge (t4, one stage after it) lands after T/2 at ss
+  (tap, gate and 150 fF take about 450 ps at ss). Cause: latency of the select path. Fix: the
+  close is timed from t3 (the ring input, upstream of stage 1) through the same path, so it also
+  closes with the reference stopped; with the reference late by more than the close delay the
+  ring's own edge comes out at the close (DR-3's clean edge).
+- rp_div8: a close window made of t3 delayed overlapped the next open (t7 rising) and held sel at
+  mid-rail. Cause: the delayed t3 stays high past t3's fall. Fix: the close window is t3 & t2
+  (positions 3..6), clear of the open window (t7 & t5, positions -1..1).
+- rp_div8: at ss the open's arm (state decode after the counter flops, two kit and2 gates) came
+  after t7, so the open window ended before the select pair flipped and sel and seln stayed
+  near mid-rail. Cause: decode delay after a 370 ps clock-to-Q at ss. Fix: the decodes g, ge and
+  s0 are retimed by three flops on the counter's clock, so they come straight from flop outputs.
+- rp_div8: skip stayed high after a normal injection. Cause: its 4-stack reset (2 um pfets) could
+  not overcome the keeper within the 300 ps window. Fix: 4 um pfets and a longer keeper.
+- rp_spbuf: duty-cycle distortion at lane 4 was +42 ps at tt with a 2:1 input inverter (0.55/1.1).
+  Cause: each of the five buffers in the chain stretched the high time by about 8 ps. Fix:
+  0.5/1.1 input and 2.4/5.6 output devices: +7 ps at tt (-33 ss, +21 ff).
+- rp_div8: with the reference 0.45 T early, sel rose to 0.72 V at ff (0.20 V tt, 0.04 V ss)
+  before falling back, with skip set. Cause: the reference reaches the open gate (through ger)
+  about 60 ps after t7 has started the open drive, so the drive runs briefly and stops. Open: the
+  fix is a decision held from t7 rising (a latch on ref_t) so an open, once started, completes;
+  not done in this cut, listed.
+- rp_spbuf / rp_spine: the chain's delay sigma at lane 4 (tap plus four repeaters, 12 samples of
+  the kit's mismatch at tt) is 15.6 ps on rising and 4.2 ps on falling edges, against 1.0 ps
+  (DR-10). Cause: the 0.5/0.15 input nfet (the 2-3 fF tap limit) dominates, the kit's mismatch of
+  narrow devices being large; a 2.0/3.0 input with a 3/7 output gives 2.2 and 1.9 ps at about
+  6-7 fF input. Unmet: one cell can't give both a 2-3 fF tap and 1.0 ps, listed with its figures.
+- rp_div8, align step: after open_n's release (reference low, ring frozen with ph0..ph3 high) sel
+  did not close on the reference's rising edge; on the whole core at tt it closed only 1.4 ns after
+  the reference fell, so the ring started half a reference period late, every later window missed
+  the reference edge and injection was skipped for ever. Cause: the close was blocked (aq) until
+  the first t3 & t4, whose overlap with t3 & t2 after the edge is about two stages less the gate
+  delays, and the close came too late or not at all. Fix: aqn (close allowed) is set by ref_t's
+  rising edge once ref_t has been low after the release (rdy), or by t3 & t4 (a ring already
+  running); the align close itself is a pair of stacks driven from ref_t directly (sel pull-down
+  MA1/MA2, seln pull-up MA3/MA4, armed by al = rdy & ~aqn): on the real ring (div8_align bench)
+  sel closes 249 ps (tt), 332 ps (ss), 188 ps (ff) after refp rises at 800 MHz, before ph3 falls
+  (517, 585, 462 ps).
+- rp_div8, first cut of that fix: with aqn set only by ref_t, the close stayed blocked with open_n
+  high from power-up and the reference stopped low (div8 bench case 3: sel stuck high). Cause: no
+  reference edge ever set aqn. Fix: t3 & t4 (never true in a frozen ring) also sets it.
+- rp_div8, skip glitch (the open item above): the reference tap is now latched from t7's rise
+  (kit dlxbn, D = ref_t, GATE_N = t7, output refl) and the open's arm (ger = ge & ~refl) and both
+  skip stacks use the held value, so a reference edge after t7's rise no longer stops an open that
+  has started. With the reference 0.45 T early the reference tap rises after t7, so that cycle now
+  opens (and injects) instead of skipping; the skip case is the reference high at t7's rise.
+- rp_div8, first cut of that latch (D = ger): the open came 140 ps later at ss (sel_open -86 ps
+  against -227 ps, div8 bench case 0). Cause: ge arrives about 450 ps before t7 at ss and the
+  latch's D to Q (about 390 ps at ss) put ger after t7. Fix: the latch holds ref_t, which settles
+  long before t7 in a normal cycle, and ge reaches the open gate through the nor2 only (-222 ps).
+- Align step on the real ring (div8_align bench, schematic): the ring's first laps after the
+  freeze run fast (the frozen stages start unstarved), so the first injection window lands early:
+  it caught the reference edge at tt and ss at 800 MHz, but missed at ff 800 MHz (window -782 to
+  -132 ps of the edge) and at 400 MHz at all corners (tt -2127 to -847 ps); the late-reference
+  path (the close timed from the ring's own edge) pulls the ring later each time and the second
+  (ff 800 MHz) or third (400 MHz) injection catches the edge. Cause: in rp_dstage, not the counter
+  (at tt 400 MHz ph3 falls 610 ps after refp, against T/2 = 1250 ps). Open, listed with these
+  figures.
+- rp_div8, skip latch (kit dlxbn_1): its D to Q is about 260 ps at ff, so a reference edge up to
+  that long before t7 still reaches ger after t7 has started the open; at ff with the reference
+  0.45 to 0.60 T early sel opened fully in every case run (sel_max 1.94-1.96 V), but the race
+  point has moved to about 0.65-0.7 T early and was not run. Open: a faster latch (or a mutual
+  exclusion element between t7 and ref_t) is the remaining fix.
+
+## rp_lockdet and rp_ibias
+
+- **vlnggen wrote a shared object named `.so`.** ngspice's vlnggen script takes the output name
+  from a source ending in `.v`; with `rp_lockdet.sv` it found no name and wrote `.so` and
+  `_obj_dir`. Fix: mk/lockdet.mk copies the source to `rp_lockdet.v` in the build folder
+  (Verilator still parses it as SystemVerilog) and vlnggen names its output `rp_lockdet.so`.
+- **rp_ibias start-up pull-up stopped the ss corner.** A 0.42/20 pfet_01v8 (one long weak device)
+  fails the BSIM4 parameter check at ss (Pclm negative: L = 20 um is outside the kit's bins), so
+  the simulation aborts. Fix: two 0.42/8 pfets in series, inside the bins.
+- **First rp_ibias sizing came up only above about 1.5 V and moved 3.9% over 1.71..1.89 V**
+  (nfets 2/2, pfets 4/2 x4: Vgs 0.76 V, pfet Vsg 1.2 V, and the core's and outputs' drain
+  voltages follow vdd). Fix: pfet mirror 4/2 x16 (W/L 32, least Vsg), nfets 4/4 (L = 4 for output
+  resistance), R1 retuned to L 3.2 um: 2.3 to 3.4% over the supply range at each corner
+  (benches/ibias.sp, schematic). Still open: no cascodes, so the outputs keep this supply term.
+- **Open: rp_ibias current moves with temperature** from 6.6 uA (ss, -40 C) to 17.2 uA (ff,
+  125 C, 1.71 V) on benches/ibias.sp, schematic. A constant-gm reference sets gm, not current:
+  I ~ 1/(mu R^2), and mobility falls about 2.2x from -40 to 125 C (the T^-1.5 textbook estimate) while the xhigh poly stays
+  within 0.4% (6.81 to 6.79 kohm, W 1 L 3.2, tt models, one operating-point run a temperature).
+  So this is its nature, not a fault; the consumers' ranges must cover it. Not changed.
+
