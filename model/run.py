@@ -5,8 +5,8 @@
 Run by signoff at one corner ($SIGNOFF_HEADER: models, temperature and vdd; $SIGNOFF_NETLIST:
 the leaf cells, schematic or extracted; $SIGNOFF_DIR: the run folder). It
 
-1. sweeps the ring at vctrl = vmid over every range and code (model.osc) and picks the band whose
-   frequency at vmid is nearest 8 x fref, as the band search will;
+1. sweeps the ring at vctrl = vmid over every range and code (model.osc) and picks the band as
+   the band search will: the range that puts 8 x fref nearest code 4, then the nearest code;
 2. runs the corner's whole transistor deck: the reference at 100 MHz through a 50 ohm source
    with 100 ps edges, rp_core (bias, ring, taps, counter, PFD, pump, window comparators, spine
    with its lane loads) and rp_lockdet co-simulated through d_cosim. The controller (rp_ctrl, not
@@ -172,14 +172,26 @@ PROBES = (["v(ref)", "v(xcore.ref_t)", "v(xcore.t3)", "v(xcore.ph3)", "v(xcore.p
 
 
 def pick_band(header, netlist, workdir):
-    """The band the search would choose: the (range, code) whose frequency at vmid is nearest
-    8 x fref (from this corner's own sweep of the ring at vmid)."""
+    """The band the search would choose (Rockphase architecture, modes and sequences, step 3):
+    among the ranges whose codes bracket 8 x fref at vmid, the one whose nearest code lies nearest
+    code 4; in it, the code whose frequency at vmid is nearest 8 x fref (this corner's own sweep
+    of the ring at vmid)."""
     from model import osc
     os.makedirs(workdir, exist_ok=True)
     f = osc.sweep(header, netlist, workdir, vctrls=(0.5,))
     target = N_MULT * FREF
-    (r, c, _), fb = min(f.items(), key=lambda kv: abs(kv[1] - target))
-    return (r, c), fb, f
+    best = None
+    for r in sorted({k[0] for k in f}):
+        fr = {c: f[(rr, c, x)] for (rr, c, x) in f if rr == r}
+        if not min(fr.values()) <= target <= max(fr.values()):
+            continue
+        c = min(fr, key=lambda k: abs(fr[k] - target))
+        score = (abs(c - 4), abs(fr[c] - target))
+        if best is None or score < best[0]:
+            best = (score, (r, c), fr[c])
+    if best is None:
+        raise ms.MeasureError(f"no range brackets {target / 1e6:.0f} MHz at vmid")
+    return best[1], best[2], f
 
 
 def loop(argv):

@@ -20,6 +20,15 @@ schematic (no layout exists yet) and name the bench that showed them.
   pumped down every cycle (the second review's case R2-3). Not a fix but a rule: acquisition
   always goes through the align step; the controller's repeat of it after a skip is not built
   yet.
+- **The loop bench's band choice flipped between runs and the loop then missed lock at tt** (CI's
+  first whole run). The bench took the band whose frequency at vmid was nearest 800 MHz; at tt
+  range 2 code 4 (792 MHz) and range 3 code 7 (808 MHz) are about equally near, and the osc
+  sweep's short window after the ring starts (about 12 ns, while the bias settles for up to
+  16 ns) let round-off in the start from rest move the readings by a few MHz, so the CI run chose
+  range 3 code 7, where the fine gain is weaker still, and did not lock. Fix: the bench picks the
+  band by the band search's own rule (the range that puts the target nearest code 4, then the
+  nearest code), which is not a near tie. Still open: the osc bench's measuring windows overlap
+  the bias settling (its figures move by a few per cent from run to run).
 - **Loop gain five times below the plan.** The ring's measured fine gain d ln f / dV at the
   800 MHz band is 0.07 to 0.09 /V at tt (osc bench), not the plan's 0.45 /V, so with 60 uA on
   3 pF the loop gain per reference cycle was g = 0.013 to 0.018 and lock took well over a
