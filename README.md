@@ -35,9 +35,9 @@ spacing bench are not built yet; signoff/pending lists every row that is not met
 
 | row (limit) | tt | ss | ff | run, source |
 |---|---|---|---|---|
-| lock_typical, lock: locked at 800 MHz (1) | 1, 333 ns after release | 0 (not locked) | see CI | loop bench, schematic |
-| injected_error (< 25 ps) | 57 ps (unmet) | not measured | | loop bench, schematic |
-| phase_spacing_locked (< 8 ps) | 55 ps (unmet) | not measured | | loop bench, schematic |
+| lock_typical, lock: locked at 800 MHz (1) | 1, 323 ns after release | 0 (not locked) | 1, 223 ns (run outside CI) | loop bench, schematic |
+| injected_error (< 25 ps) | 55 ps (unmet) | not measured | 78 ps (run outside CI) | loop bench, schematic |
+| phase_spacing_locked (< 8 ps) | 54 ps (unmet) | not measured | 50 ps (run outside CI) | loop bench, schematic |
 | power, tt (< 20 mW) | 10.6 mW | | | loop bench, schematic |
 | range_low (<= 400 MHz) | 284 | 287 | 278 | osc bench, schematic |
 | range_high (>= 800 MHz) | 1087 | 888 | 1343 | osc bench, schematic |
@@ -47,11 +47,14 @@ spacing bench are not built yet; signoff/pending lists every row that is not met
 | vmid cover (project rows: <= 400, >= 800 MHz) | 328 to 1078 | 311 to 883 | 345 to 1319 | osc bench, schematic |
 | model, logic, flow, spacing, noise rows | not built | | | |
 
-The tt loop figures come from the loop bench (`python3 -m model.run loop`, the command that
-`signoff run` calls) at the typical corner on the schematic netlists of this commit; the osc
-figures from `signoff run` of the osc bench on the same netlists. CI's own `signoff run` prints
+The tt and ss loop figures and the osc figures come from `signoff run signoff/rockphase.toml` in
+.ci/run on a clean clone of this design (verdict SIGNOFF OPEN: lock_typical met, the planted
+varactor fault caught, every failing row on the pending list). In that run the ff loop hit the
+bench's former 30-minute limit; its figures come from the same bench command run outside CI on
+the same netlists (the earlier band rule picked the same band there). The lock plot is from a tt
+run of the same bench outside CI (locked 333 ns after release; CI's run locked at 323 ns). CI's own `signoff run` prints
 the figures of every corner and writes them to build/signoff/rockphase/report.json. Other figures
-at lock (tt, loop bench): ring edge against the reference tap -4 ps, sel opens 417 ps before and
+at lock (tt, loop bench, run outside CI): ring edge against the reference tap -4 ps, sel opens 417 ps before and
 closes 259 ps after the reference edge (design review DR-6), narrowest pulse on the ring input
 560 ps (DR-3), vctrl 0.69 V.
 
