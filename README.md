@@ -64,9 +64,9 @@ Plots (doc/plots/, drawn by `python3 -m model.plots`): tuning_tt.png, the ring's
 CPU time of each bench at tt (this machine, one ngspice thread a run): osc, about 6 CPU-minutes
 (36 transients, three at a time, about 2.5 minutes wall); loop, about 26 CPU-minutes (24 minutes
 wall: a 36-point sweep at vmid, then 500 ns of the whole transistor deck). signoff runs the three
-corners side by side, so a whole `signoff run` takes about 30 minutes on 8 cores; the planted
-fault adds an osc run at each corner. The loop is the long pole: CI aims at 30 minutes and just
-reaches it here; on a 2-core machine it would take about an hour and a half.
+corners side by side, so a whole `signoff run` takes about 40 minutes on 8 cores (36 in the CI run here, with the ff loop cut at 30 minutes); the planted
+fault adds an osc run at each corner (3 minutes). The loop is the long pole: CI aims at 30 minutes and
+misses it here; on a 2-core machine it would take about an hour and a half.
 
 ## Commands
 
