@@ -36,9 +36,9 @@ def pfd():
     d.append(cell("clkbuf_1", "x12", {"A": "xr", "X": "dr1"}, "clock delay, first half"))
     d.append(cell("clkbuf_1", "x17", {"A": "dr1", "X": "dr"}, "clock delay, second half"))
     d.append(cell("clkbuf_1", "x13", {"A": "xf", "X": "df1"}, "same on the other flag"))
-    d.append(cell("clkbuf_1", "x18", {"A": "df1", "X": "df"}, ""))
+    d.append(cell("clkbuf_1", "x18", {"A": "df1", "X": "df"}, "second half of the same clock delay"))
     d.append(cell("inv_4", "x22", {"A": "xf", "Y": "xfb"}, "data path: one fast inverter, trims the threshold to about 50 ps"))
-    d.append(cell("inv_4", "x23", {"A": "xr", "Y": "xrb"}, ""))
+    d.append(cell("inv_4", "x23", {"A": "xr", "Y": "xrb"}, "same on the other flag"))
     d.append(cell("dfxbp_1", "x14", {"CLK": "dr", "D": "xfb", "Q": "sab", "Q_N": "sa"}, "sa: fb_t came no later than ref_t + threshold"))
     d.append(cell("dfxbp_1", "x15", {"CLK": "df", "D": "xrb", "Q": "sbb", "Q_N": "sb"}, "sb: ref_t came no later than fb_t + threshold"))
     d.append(cell("and2_1", "x16", {"A": "sa", "B": "sb", "X": "near"}, "near = both within the threshold; holds until the next comparison"))
@@ -71,7 +71,8 @@ def cp():
                                   ("20", "dnb", "gn_on", WNN, WNP, "n-side driver: strong pull-up, weak pull-down: the pair crosses high, both on"),
                                   ("22", "dn", "gn_off", WNN, WNP, "as M20")):
         d.append(fet("M" + nm, N, y, a, "vss", "vss", wn, 0.15, why=why))
-        d.append(fet("M%d" % (int(nm) + 1), P, y, a, "vdd", "vdd", wp, 0.15))
+        d.append(fet("M%d" % (int(nm) + 1), P, y, a, "vdd", "vdd", wp, 0.15,
+                     why="p half of the M%s driver, sized by the same skew rule" % nm))
     # enable: pass gate between the pump's output and vctrl, closed while cp_en and not preset
     d.append(fet("M24", N, "vctrl", "en", "vo", "vss", 4, 0.15, why="enable pass gate n, about 400 ohm with M25: 25 mV at 60 uA"))
     d.append(fet("M25", P, "vo", "enb", "vctrl", "vdd", 8, 0.15, why="enable pass gate p; while open vctrl holds, vo's 30 fF shares onto the 1 pF integrator on closing (3 mV for each 0.1 V of drift)"))
@@ -85,10 +86,10 @@ def cp():
     d.append(mim("C2", "vctrl", "vss", 22.2, 22.2, MF=1, why="integrator 1 pF: the measured ring gain d ln f/dV is 0.05 to 0.35 /V, not 0.45, so 1 pF keeps the loop gain g = Tref (dlnf/dV) Icp/C near the plan"))
     d.append(fet("M14", N, "vctrl", "preset", "vmid", "vss", 1, 0.15, why="preset pass gate n"))
     d.append(fet("M15", P, "vmid", "presetb", "vctrl", "vdd", 2, 0.15, why="preset pass gate p: about 3 kohm, the 1 pF integrator settles in 3 ns"))
-    d.append(cell("inv_1", "x1", {"A": "preset", "Y": "presetb"}, ""))
-    d.append(cell("inv_1", "x2", {"A": "cp_en", "Y": "cpenb"}, ""))
+    d.append(cell("inv_1", "x1", {"A": "preset", "Y": "presetb"}, "presetb for the preset pass gate's p side; minimum size, static"))
+    d.append(cell("inv_1", "x2", {"A": "cp_en", "Y": "cpenb"}, "cpenb for the enable logic; minimum size, static"))
     d.append(cell("nor2_1", "x3", {"A": "cpenb", "B": "preset", "Y": "en"}, "en = cp_en and not preset: no pump current into vmid while preset"))
-    d.append(cell("inv_1", "x4", {"A": "en", "Y": "enb"}, ""))
+    d.append(cell("inv_1", "x4", {"A": "en", "Y": "enb"}, "enb for the enable pass gate's p side; minimum size, static"))
     ports = [("i", "up"), ("i", "upb"), ("i", "dn"), ("i", "dnb"), ("i", "cp_en"), ("i", "preset"), ("i", "vmid"),
              ("io", "vctrl"), ("io", "iref"), ("io", "vdd"), ("io", "vss")]
     write(os.path.join(CELLS, "rp_cp.sch"),
@@ -103,12 +104,12 @@ def vwin():
     nodes = ["vss", "r1", "r2", "vlo", "r4", "vmr", "r6", "vhi", "r8", "r9", "vdd"]
     for k in range(10):
         d.append(res("R%d" % (k + 1), XH, nodes[k + 1], nodes[k], "vss", 0.35, 13.2,
-                     why="ladder unit, about 90 kohm (2 kohm/sq, 0.35 x 13.2 um): ten units, 2 uA at 1.8 V; equal units so the taps are ratios" if k == 0 else ""))
+                     why="ladder unit, about 90 kohm (2 kohm/sq, 0.35 x 13.2 um): ten units, 2 uA at 1.8 V; equal units so the taps are ratios" if k == 0 else "ladder unit, equal to R1"))
     # vmid: unity-gain buffer of the ladder's middle tap, so the preset switch's 1 pF does not pull it
     d.append(fet("M26", NL, "ob", "vmr", "btail", "vss", 2, 0.5, why="vmid buffer + input (lvt: works at 0.5 vdd at ss)"))
     d.append(fet("M27", NL, "vmid", "vmid", "btail", "vss", 2, 0.5, why="vmid buffer - input = output"))
     d.append(fet("M28", P, "ob", "ob", "vdd", "vdd", 1, 1, why="mirror load"))
-    d.append(fet("M29", P, "vmid", "ob", "vdd", "vdd", 1, 1, why=""))
+    d.append(fet("M29", P, "vmid", "ob", "vdd", "vdd", 1, 1, why="mirror output, equal to M28"))
     d.append(fet("M30", N, "btail", "nbv", "vss", "vss", 1, 4, mult=4, why="buffer tail 4 x 1.2 uA: slews the pump's 1 pF integrator at about 3 V/us (sized for 3 pF)"))
     d.append(mim("C1", "vmid", "vss", 31.5, 31.5, why="2 pF on vmid: the buffer's dominant pole, and charge for the preset switch's first moment"))
     # bias: about 1.2 uA from a kit poly resistor into an n diode
@@ -119,32 +120,32 @@ def vwin():
     d.append(fet("M3", P, "pbv", "pbv", "vdd", "vdd", 2, 4, why="p bias diode"))
     # hi comparator: n pair (vhi is 0.7 vdd), hysteresis by cross-coupled p loads (beta 1.5)
     d.append(fet("M4", N, "htail", "nbv", "vss", "vss", 1, 4, why="tail, 1.2 uA"))
-    d.append(fet("M5", N, "ha", "vhi", "htail", "vss", 2, 1, why="input pair, L=1 for offset; vctrl sees only this gate (no kickback path but Cgd)"))
-    d.append(fet("M6", N, "hb", "vctrl", "htail", "vss", 2, 1, why=""))
+    d.append(fet("M5", N, "ha", "vhi", "htail", "vss", 2, 1, why="input pair, L=1 for offset (vhi on this gate)"))
+    d.append(fet("M6", N, "hb", "vctrl", "htail", "vss", 2, 1, why="input pair's other half, equal to M5; vctrl sees only this gate (no kickback path but Cgd)"))
     d.append(fet("M7", P, "ha", "ha", "vdd", "vdd", 1, 1, why="diode load"))
-    d.append(fet("M8", P, "hb", "hb", "vdd", "vdd", 1, 1, why=""))
+    d.append(fet("M8", P, "hb", "hb", "vdd", "vdd", 1, 1, why="diode load, equal to M7"))
     d.append(fet("M9", P, "ha", "hb", "vdd", "vdd", HYH, 1, why="cross-coupled load, W/L 2x the diode's: hysteresis of some tens of mV"))
-    d.append(fet("M10", P, "hb", "ha", "vdd", "vdd", HYH, 1, why=""))
+    d.append(fet("M10", P, "hb", "ha", "vdd", "vdd", HYH, 1, why="cross-coupled load, equal to M9"))
     d.append(fet("M11", P, "hc", "ha", "vdd", "vdd", 1, 1, why="output stage: differential to single-ended"))
-    d.append(fet("M12", P, "ho", "hb", "vdd", "vdd", 1, 1, why=""))
-    d.append(fet("M13", N, "hc", "hc", "vss", "vss", 1, 1, why=""))
-    d.append(fet("M14", N, "ho", "hc", "vss", "vss", 1, 1, why=""))
+    d.append(fet("M12", P, "ho", "hb", "vdd", "vdd", 1, 1, why="output stage, equal to M11"))
+    d.append(fet("M13", N, "hc", "hc", "vss", "vss", 1, 1, why="output mirror diode, L=1 like the stage"))
+    d.append(fet("M14", N, "ho", "hc", "vss", "vss", 1, 1, why="output mirror, equal to M13"))
     d.append(cell("inv_1", "x1", {"A": "ho", "Y": "hob"}, "logic buffer"))
-    d.append(cell("inv_1", "x2", {"A": "hob", "Y": "vc_hi"}, ""))
+    d.append(cell("inv_1", "x2", {"A": "hob", "Y": "vc_hi"}, "second buffer, vc_hi in the comparator's polarity; minimum size, drives a logic input"))
     # lo comparator: p pair (vlo is 0.3 vdd), the mirror image
     d.append(fet("M15", P, "ltail", "pbv", "vdd", "vdd", 2, 4, why="tail, 1.2 uA"))
     d.append(fet("M16", P, "la", "vctrl", "ltail", "vdd", 2, 1, why="input pair, p for the low input level"))
-    d.append(fet("M17", P, "lb", "vlo", "ltail", "vdd", 2, 1, why=""))
+    d.append(fet("M17", P, "lb", "vlo", "ltail", "vdd", 2, 1, why="input pair's other half, equal to M16 (vlo on this gate)"))
     d.append(fet("M18", N, "la", "la", "vss", "vss", 0.5, 1, why="diode load"))
-    d.append(fet("M19", N, "lb", "lb", "vss", "vss", 0.5, 1, why=""))
+    d.append(fet("M19", N, "lb", "lb", "vss", "vss", 0.5, 1, why="diode load, equal to M18"))
     d.append(fet("M20", N, "la", "lb", "vss", "vss", 0.5 * HYL, 1, why="cross-coupled load, 1.25x the diode (the n loads run nearer strong inversion)"))
-    d.append(fet("M21", N, "lb", "la", "vss", "vss", 0.5 * HYL, 1, why=""))
+    d.append(fet("M21", N, "lb", "la", "vss", "vss", 0.5 * HYL, 1, why="cross-coupled load, equal to M20"))
     d.append(fet("M22", N, "lc", "la", "vss", "vss", 0.5, 1, why="output stage"))
-    d.append(fet("M23", N, "lo", "lb", "vss", "vss", 0.5, 1, why=""))
-    d.append(fet("M24", P, "lc", "lc", "vdd", "vdd", 1, 1, why=""))
-    d.append(fet("M25", P, "lo", "lc", "vdd", "vdd", 1, 1, why=""))
+    d.append(fet("M23", N, "lo", "lb", "vss", "vss", 0.5, 1, why="output stage, equal to M22"))
+    d.append(fet("M24", P, "lc", "lc", "vdd", "vdd", 1, 1, why="output mirror diode, L=1 like the stage"))
+    d.append(fet("M25", P, "lo", "lc", "vdd", "vdd", 1, 1, why="output mirror, equal to M24"))
     d.append(cell("inv_1", "x3", {"A": "lo", "Y": "lob"}, "logic buffer"))
-    d.append(cell("inv_1", "x4", {"A": "lob", "Y": "vc_lo"}, ""))
+    d.append(cell("inv_1", "x4", {"A": "lob", "Y": "vc_lo"}, "second buffer, vc_lo in the comparator's polarity; minimum size, drives a logic input"))
     ports = [("i", "vctrl"), ("o", "vc_lo"), ("o", "vc_hi"), ("o", "vmid"), ("io", "vdd"), ("io", "vss")]
     write(os.path.join(CELLS, "rp_vwin.sch"),
           "rp_vwin: window comparators with hysteresis and the kit poly ladder for vlo, vmid, vhi", ports, d)
@@ -157,22 +158,23 @@ def refbuf():
     d = []
     def inv(nm, a, y, wn, wp, why=""):
         d.append(fet("M%dn" % nm, N, y, a, "vss", "vss", wn, 0.15, why=why))
-        d.append(fet("M%dp" % nm, P, y, a, "vdd", "vdd", wp, 0.15))
+        d.append(fet("M%dp" % nm, P, y, a, "vdd", "vdd", wp, 0.15,
+                     why="p half of M%dn: about twice its width for matched rise and fall" % nm))
     inv(1, "ref", "r1", 1, 2, "input inverter: 1/2 um, sees the reference through the pad's source impedance")
     inv(2, "r1", "pa", 1, 2, "refp path, 1 of 3")
     inv(3, "pa", "pb", 1, 2, "refp path, 2 of 3")
     inv(4, "pb", "refp", FW, round(RB_R * FW, 2), "refp driver: sized for a ring node's slew (50-80 ps 20-80%) into its load")
     inv(5, "r1", "na", NAW, 2 * NAW, "refn path, 1 of 2; wider than the refp path's (it drives the pass gate) to equalise the two paths")
     d.append(fet("M6n", N, "nb", "vdd", "na", "vss", TG2, 0.15, why="always-on pass gate: stands in for the refp path's extra inverter"))
-    d.append(fet("M6p", P, "na", "vss", "nb", "vdd", TG2, 0.15, why=""))
+    d.append(fet("M6p", P, "na", "vss", "nb", "vdd", TG2, 0.15, why="p half of the always-on pass gate, with M6n"))
     inv(7, "nb", "refn", FW, round(RB_R * FW, 2), "refn driver, as M4")
     inv(8, "pb", "nb", XW, 2 * XW, "weak cross-coupled pair: pulls pb and nb to cross at mid-swing (skew trim)")
-    inv(9, "nb", "pb", XW, 2 * XW, "")
+    inv(9, "nb", "pb", XW, 2 * XW, "the other half of the weak cross-coupled pair, as M8")
     if OXW > 0:
         inv(12, "refp", "refn", OXW, 2 * OXW, "weak cross-coupled pair on the outputs: aligns refp's and refn's crossings")
-        inv(13, "refn", "refp", OXW, 2 * OXW, "")
-    inv(10, "refn", "dmy1", 1, 2, "dummy load on refn equal to the rp_spbuf tap on refp (1/2 um inverter pair), so both outputs see the same load")
-    inv(11, "refn", "dmy2", 1, 2, "")
+        inv(13, "refn", "refp", OXW, 2 * OXW, "the other half of the output cross-coupled pair, as M12")
+    inv(10, "refn", "dmy1", 1, 2, "dummy load on refn standing for the rp_spbuf tap on refp, drawn as a 1/2 um inverter; rp_spbuf's own input is 0.5/1.1 um, so refn is loaded a little more than refp (open, part of the skew budget miss)")
+    inv(11, "refn", "dmy2", 1, 2, "second dummy, as M10: the refp side also carries stage 1's injection input")
     ports = [("i", "ref"), ("o", "refp"), ("o", "refn"), ("io", "vdd"), ("io", "vss")]
     write(os.path.join(CELLS, "rp_refbuf.sch"),
           "rp_refbuf: complementary reference edges with matched timing and a ring node's slew", ports, d)
