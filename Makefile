@@ -29,7 +29,7 @@ check: test
 # The main job: the closed loop on transistors at the typical corner, its figures and plot.
 lock: netlist lockdet
 	signoff sim signoff/rockphase.toml loop --corner tt
-	$(PYTHON) -m model.plots lock build/signoff/rockphase.sim.loop/spec/loop/tt
+	$(PYTHON) -m benches.plots lock build/signoff/rockphase.sim.loop/spec/loop/tt
 
 plots: lock
 

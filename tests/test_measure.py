@@ -1,4 +1,4 @@
-"""Tests of model.measure: known answers, both orders where a worst or a nearest is picked,
+"""Tests of benches.measure: known answers, both orders where a worst or a nearest is picked,
 and missing or garbled inputs. Run: python3 -m pytest -q tests/test_measure.py"""
 
 from pathlib import Path
@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (MeasureError, avg_power, band_overlap, edges, f_range, fine_steps,
+from benches.measure import (MeasureError, avg_power, band_overlap, edges, f_range, fine_steps,
                            frequency, injected_error, load_wrdata, min_pulse_width, spacing_error,
                            step_dev_pct)
 
@@ -384,7 +384,7 @@ def test_min_pulse_width_low_pulse_and_rejects():
 
 # ---------------------------------------------------------------- lock_time, edge_offsets
 
-from model.measure import edge_offsets, lock_time  # noqa: E402
+from benches.measure import edge_offsets, lock_time  # noqa: E402
 
 
 def test_lock_time_held_and_lost():

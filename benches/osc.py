@@ -1,13 +1,13 @@
 """Rockphase osc bench: the ring's tuning curves at one corner.
 
-Run as `python3 -m model.osc`. Reads $SIGNOFF_HEADER (models, .temp, .param vdd), $SIGNOFF_NETLIST
+Run as `python3 -m benches.osc`. Reads $SIGNOFF_HEADER (models, .temp, .param vdd), $SIGNOFF_NETLIST
 (the leaf cells rp_dstage, rp_vararray, rp_codedrv, rp_vbias) and works in $SIGNOFF_DIR. For every
 current range (4) and code (9) one transient (benches/osc.sp) starts the ring from rest by raising
 ring_en at vctrl = vmid, then steps vctrl to vlo (0.3 vdd) and to vhi (0.7 vdd); the frequency is
 measured on ph0 in a window at the end of each vctrl segment. Prints `name = number` lines (the
 figures f_lo_mhz, f_hi_mhz, overlap_min, step_dev_pct, fine_steps and extra figures) and writes
 osc.csv (range, code, vctrl, f). Exits non-zero when a simulation fails or a figure can't be
-measured (model.measure raises MeasureError).
+measured (benches.measure raises MeasureError).
 """
 
 import os
@@ -18,7 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from model import measure
+from benches import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "benches", "osc.sp")

@@ -1,7 +1,7 @@
 """Datasheet plots of Rockphase (small PNGs in doc/plots/), drawn from a bench's run folder.
 
-    python3 -m model.plots lock RUN_DIR     lock transient of the loop bench (loop.dat)
-    python3 -m model.plots tuning RUN_DIR   tuning curves of the osc bench (osc.csv)
+    python3 -m benches.plots lock RUN_DIR     lock transient of the loop bench (loop.dat)
+    python3 -m benches.plots tuning RUN_DIR   tuning curves of the osc bench (osc.csv)
 
 Each plot's title names the run and its source (schematic netlists).
 """
@@ -16,14 +16,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from model import measure as ms  # noqa: E402
+from benches import measure as ms  # noqa: E402
 
 OUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc", "plots")
 
 
 def lock(run_dir, corner="tt"):
     """vctrl, the per-cycle phase error and the lock flag of the loop bench."""
-    from model.run import PROBES
+    from benches.loop import PROBES
     t, w = ms.load_wrdata(os.path.join(run_dir, "loop.dat"), PROBES)
     vdd = float(np.max(w["v(ref)"]))
     half = vdd / 2

@@ -1,11 +1,11 @@
 """The loop bench: the whole Rockphase core on transistors, closed at 800 MHz.
 
-    python3 -m model.run loop
+    python3 -m benches.loop loop
 
 Run by signoff at one corner ($SIGNOFF_HEADER: models, temperature and vdd; $SIGNOFF_NETLIST:
 the leaf cells, schematic or extracted; $SIGNOFF_DIR: the run folder). It
 
-1. sweeps the ring at vctrl = vmid over every range and code (model.osc) and picks the band as
+1. sweeps the ring at vctrl = vmid over every range and code (benches.osc) and picks the band as
    the band search will: the range that puts 8 x fref nearest code 4, then the nearest code;
 2. runs the corner's whole transistor deck: the reference at 100 MHz through a 50 ohm source
    with 100 ps edges, rp_core (bias, ring, taps, counter, PFD, pump, window comparators, spine
@@ -26,7 +26,7 @@ import time
 
 import numpy as np
 
-from model import measure as ms
+from benches import measure as ms
 
 FREF = 100e6                # reference of the loop run: 800 MHz out
 N_MULT = 8
@@ -176,7 +176,7 @@ def pick_band(header, netlist, workdir):
     among the ranges whose codes bracket 8 x fref at vmid, the one whose nearest code lies nearest
     code 4; in it, the code whose frequency at vmid is nearest 8 x fref (this corner's own sweep
     of the ring at vmid)."""
-    from model import osc
+    from benches import osc
     os.makedirs(workdir, exist_ok=True)
     f = osc.sweep(header, netlist, workdir, vctrls=(0.5,))
     target = N_MULT * FREF
@@ -268,7 +268,7 @@ def figures(t, w, vdd, t_rel, t_stop):
 
 def main(argv):
     if len(argv) < 2 or argv[1] not in ("loop",):
-        raise SystemExit("usage: python3 -m model.run loop")
+        raise SystemExit("usage: python3 -m benches.loop loop")
     try:
         loop(argv)
     except ms.MeasureError as exc:

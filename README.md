@@ -58,7 +58,7 @@ at lock (tt, loop bench, run outside CI): ring edge against the reference tap -4
 closes 259 ps after the reference edge (design review DR-6), narrowest pulse on the ring input
 560 ps (DR-3), vctrl 0.69 V.
 
-Plots (doc/plots/, drawn by `python3 -m model.plots`): tuning_tt.png, the ring's tuning curves
+Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, the ring's tuning curves
 (osc bench, tt, schematic); lock_tt.png, the lock transient (loop bench, tt, schematic).
 
 CPU time of each bench at tt (this machine, one ngspice thread a run): osc, about 6 CPU-minutes
@@ -94,7 +94,6 @@ build/venv.
 | folder | what |
 |---|---|
 | cells/ | xschem leaf cells (one block a file; each device's size explained beside it) |
-| scripts/ | generators of some leaf cells' schematics (each generated cell says so) |
 | spice/ | hand-written levels: rp_ring, rp_spine, rp_core |
 | benches/ | ngspice decks of the block benches |
 | rtl/ | SystemVerilog: rp_lockdet |
