@@ -1,9 +1,3 @@
-# Rockphase: build and check.
-#   make netlist   xschem leaf cells (cells/*.sch) to build/spice/*.spice
-#   make lockdet   Verilator build of rp_lockdet for ngspice's d_cosim
-#   make lock      the typical-corner closed-loop run (figures and lock transient plot)
-#   make check     unit tests, then `signoff run` on each configuration in signoff/
-#   make hdr       corner headers for the block benches in benches/ (build/hdr/)
 SHELL      := /bin/bash
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the folder holding the sky130A kit)
