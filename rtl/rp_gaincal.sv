@@ -1,0 +1,94 @@
+// rp_gaincal: pump current and vctrl preset level from the ring's counts at vlo and vhi.
+
+`timescale 1ps / 1ps
+
+module rp_gaincal #(
+    // alpha Icp / C_int aimed at, in 0.1 V^-1 us^-1 (the loop's gain calibration)
+    parameter int unsigned G_X10     = 106,
+    parameter int unsigned C_INT_FF  = 3000,   // pump integrator (rp_cp)
+    parameter int unsigned I_UNIT_NA = 15000,  // pump current step: Icp = (ics + 1) I_unit
+    parameter int unsigned DV_MV     = 720     // vhi - vlo = 0.4 vdd at 1.8 V (rp_vwin ladder)
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [11:0] n_lo,   // ref cycles over the count at vlo (psel 0): the slower
+    input  logic [11:0] n_hi,   // at vhi (psel 8)
+    input  logic [11:0] n_t,    // the target's count (8 fref) over the same periods
+    output logic        done,
+    output logic [2:0]  ics,
+    output logic [3:0]  psel
+);
+  // alpha ~ ln(n_lo/n_hi)/dV ~ 2 d/(s dV), d = n_lo - n_hi, s = n_lo + n_hi;
+  // ics + 1 = G C_int / (alpha I_unit) = A s / d with A = G C_int dV / (2 I_unit).
+  localparam longint unsigned A_Q8 =
+      (longint'(G_X10) * C_INT_FF * DV_MV * 256 + 3000 * longint'(I_UNIT_NA))
+      / (6000 * longint'(I_UNIT_NA));
+
+  // geometric mid-points between m and m + 1, in 1/256: sqrt(m (m + 1))
+  function automatic logic [11:0] mid_q8(input logic [2:0] m);
+    case (m)
+      3'd1: mid_q8 = 12'd362;
+      3'd2: mid_q8 = 12'd627;
+      3'd3: mid_q8 = 12'd887;
+      3'd4: mid_q8 = 12'd1145;
+      3'd5: mid_q8 = 12'd1402;
+      3'd6: mid_q8 = 12'd1659;
+      default: mid_q8 = 12'd1915;
+    endcase
+  endfunction
+
+  logic       busy;
+  logic [2:0] j;
+  logic [3:0] k_acc;
+  logic [2:0] m_acc;
+
+  logic signed [15:0] d, lo_t;
+  logic        [12:0] s;
+  logic signed [47:0] a_s, mid_d, lhs_k, rhs_k;
+  assign d     = $signed({4'd0, n_lo}) - $signed({4'd0, n_hi});
+  assign s     = {1'b0, n_lo} + {1'b0, n_hi};
+  assign lo_t  = $signed({4'd0, n_lo}) - $signed({4'd0, n_t});
+  assign a_s   = $signed({1'b0, A_Q8[22:0]}) * $signed({35'd0, s});
+  assign mid_d = $signed({36'd0, mid_q8(j)}) * d;
+  // vctrl level k (0..8) by interpolation in frequency: k > j + 1/2 when
+  // 16 (n_lo - n_t) n_hi > (2 j + 1) d n_t
+  assign lhs_k = 48'sd16 * lo_t * $signed({36'd0, n_hi});
+  assign rhs_k = $signed({44'd0, {j, 1'b1}}) * d * $signed({36'd0, n_t});
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      busy  <= 1'b0;
+      done  <= 1'b0;
+      j     <= '0;
+      k_acc <= '0;
+      m_acc <= '0;
+      ics   <= 3'd7;
+      psel  <= 4'd4;
+    end else begin
+      done <= 1'b0;
+      if (start) begin
+        busy  <= 1'b1;
+        j     <= '0;
+        k_acc <= '0;
+        m_acc <= '0;
+      end else if (busy) begin
+        if (j != 3'd0 && a_s > mid_d) m_acc <= m_acc + 3'd1;
+        if (lhs_k > rhs_k) k_acc <= k_acc + 4'd1;
+        j <= j + 3'd1;
+        if (j == 3'd7) begin
+          busy <= 1'b0;
+          done <= 1'b1;
+          if (d <= 16'sd0) begin
+            ics  <= 3'd7;                  // no fine gain seen: the most pump current
+            psel <= 4'd4;
+          end else begin
+            ics  <= m_acc + ((a_s > mid_d) ? 3'd1 : 3'd0);
+            psel <= k_acc + ((lhs_k > rhs_k) ? 4'd1 : 4'd0);
+          end
+        end
+      end
+    end
+  end
+
+endmodule
