@@ -208,7 +208,7 @@ def planned(vdd):
     return {
         "pump": {"icp_up_a": [(n + 1) * i_unit for n in range(8)],
                  "icp_dn_a": [(n + 1) * i_unit for n in range(8)],
-                 "c_int_f": 1e-12, "offset_s": 0.0, "delay_s": 0.3e-9},
+                 "c_int_f": 3e-12, "offset_s": 0.0, "delay_s": 0.3e-9},
         "bias": {"tau_s": 1e-9, "start_s": 5e-9},
         "code_line": {"tau_fast_s": 10e-9, "t_slow_s": 25e-6 / 0.45,
                       "share_v": [0.0, 0.3, 0.75, 1.0], "share": [0.0, 0.0, 1.0, 1.0]},

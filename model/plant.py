@@ -34,7 +34,7 @@ class Plant:
         self.f_scale = f_scale
         self.rand = random.Random(seed)
         self.k = 0
-        self.ref_phase = 0.0
+        self.ref_steps = []
         self.ctrl = dict(ring_en=0, rng=0, th=0, slow=0, open_n=1, inj_en=0, cp_en=0, preset=1,
                          psel=4, ics=0)
         self.vctrl = fit.vmid
@@ -58,11 +58,12 @@ class Plant:
 
     # ---- the reference
     def t_ref(self, k):
-        return k * self.T + self.ref_phase
+        return k * self.T + sum(s for k0, s in self.ref_steps if k >= k0)
 
     def shift_reference(self, s):
-        """Move every reference edge after the current one by s (a phase step)."""
-        self.ref_phase += s
+        """Move the reference's edges by s (later when positive) from the one that ends the
+        next step on: the step after next reports the first comparison with a moved edge."""
+        self.ref_steps.append((self.k + 1, s))
 
     # ---- controls, at reference edge k
     def apply(self, ctrl):

@@ -1,0 +1,233 @@
+"""The loop's sampled transfer, rp_ctrl's gain calibration, and the model's step responses.
+
+Locked, a vctrl step made at pump_delay after reference edge k reaches the ring through the
+bias's lag tau; over the next cycles the ring's period sees the shares a_1, a_2, ... of it:
+
+    a_1 = 1 - (d + tau (1 - exp(-(T - d)/tau))) / T,    d = pump_delay
+    a_n = (tau / T) exp(-(T - d)/tau) (1 - exp(-T/tau)) exp(-(n - 2) T/tau),   n >= 2
+
+With g = alpha T Icp / C_int the loop is
+
+    L(z) = g sum_n a_n z^-n / (1 - z^-1),    H(z) = L / (1 + L)
+
+(H = g / (z - 1 + g) with no delay), and the transfer from the reference's phase to output edge
+j of eight is  J_j(z) = 1 + (j/8) (z - 1) H(z).
+"""
+
+import math
+
+import numpy as np
+
+from model.plant import Plant
+
+# rp_ctrl's gain calibration (rtl/rp_gaincal.sv): its design constants, not the fit's
+CAL_G = 10.6e6          # alpha Icp / C_int aimed at, 1/(V s)
+CAL_C_INT = 3e-12
+CAL_I_UNIT = 15e-6
+CAL_PERIODS = 32        # div128 periods of each count
+N_TAPS = 8
+
+
+def delay_shares(T, delay_s, tau_s, n=4):
+    """a_1..a_n: the share of a vctrl step seen by each following cycle's period."""
+    d = min(delay_s, T)
+    if tau_s <= 0:
+        a = [1 - d / T, d / T] + [0.0] * (n - 2)
+        return a[:n]
+    rest = math.exp(-(T - d) / tau_s)
+    a = [1 - (d + tau_s * (1 - rest)) / T]
+    for k in range(2, n + 1):
+        a.append((tau_s / T) * rest * (1 - math.exp(-T / tau_s)) * math.exp(-(k - 2) * T / tau_s))
+    a[-1] += 1 - sum(a)
+    return a
+
+
+def closed_loop(g, a, w):
+    """H(e^jw) for loop gain g and delay shares a."""
+    z = np.exp(1j * np.asarray(w, dtype=float))
+    num = sum(an * z ** -(n + 1) for n, an in enumerate(a))
+    L = g * num / (1 - 1 / z)
+    return L / (1 + L)
+
+
+def _grid(n=4000):
+    return np.pi * np.logspace(-5, 0, n)
+
+
+def bandwidth_hz(g, a, fref):
+    """-3 dB frequency of H; fref/2 when H stays above -3 dB up to the Nyquist frequency."""
+    if not g > 0:
+        raise ValueError(f"loop gain {g!r}: no loop")
+    w = _grid()
+    m = np.abs(closed_loop(g, a, w))
+    below = np.nonzero(m < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        return fref / 2
+    i = below[0]
+    if i == 0:
+        raise ValueError("H is below -3 dB at the lowest frequency: no loop")
+    lo, hi = w[i - 1], w[i]
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if abs(closed_loop(g, a, [mid])[0]) < 1 / math.sqrt(2):
+            hi = mid
+        else:
+            lo = mid
+    return 0.5 * (lo + hi) / (2 * math.pi) * fref
+
+
+def peaking_db(g, a):
+    w = _grid()
+    return max(0.0, float(20 * np.log10(np.abs(closed_loop(g, a, w)).max())))
+
+
+def jtx_peaking_db(g, a):
+    """Greatest peaking of the reference-to-edge transfer over the eight output edges."""
+    w = _grid()
+    z = np.exp(1j * w)
+    h = closed_loop(g, a, w)
+    worst = 0.0
+    for j in range(1, N_TAPS + 1):
+        worst = max(worst, float(20 * np.log10(np.abs(1 + (j / N_TAPS) * (z - 1) * h).max())))
+    return worst
+
+
+def count(fit, band, v, fref, periods=CAL_PERIODS):
+    """rp_ctrl's count: reference cycles over `periods` div128 periods at vctrl v."""
+    r, c = band
+    return int(round(periods * 128 * fref / fit.f(r, c, v)))
+
+
+def calibrate(fit, band, fref):
+    """ics and psel as rp_ctrl's gain calibration sets them from its counts at vlo and vhi
+    (the preset levels psel 0 and 8)."""
+    n_lo, n_hi = count(fit, band, fit.preset_v(0), fref), count(fit, band, fit.preset_v(8), fref)
+    n_t = CAL_PERIODS * 16
+    d, s = n_lo - n_hi, n_lo + n_hi
+    if d <= 0:
+        return 7, 4
+    dv = fit.preset_v(8) - fit.preset_v(0)
+    x = CAL_G * CAL_C_INT * dv * s / (2 * CAL_I_UNIT * d)
+    ics = sum(1 for j in range(1, 8) if x > math.sqrt(j * (j + 1)))
+    # vctrl level by interpolation in frequency (1/n) between the two counts
+    k = sum(1 for j in range(8) if 16 * (n_lo - n_t) * n_hi > (2 * j + 1) * d * n_t)
+    return ics, k
+
+
+def lock_v(fit, band, fref):
+    """vctrl at which 8/f = T in band, or None when the band's fine range misses it."""
+    r, c = band
+    target = math.log(N_TAPS * fref)
+    lo, hi = 0.0, fit.vdd
+    if not fit.ln_f(r, c, lo) <= target <= fit.ln_f(r, c, hi):
+        return None
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if fit.ln_f(r, c, mid) < target:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def search_band(fit, fref):
+    """The band search's choice (architecture, modes and sequences, step 3): at code 8, the
+    highest range not above 8 fref; where the range below also holds it, the one nearer code 4;
+    then the nearer of the two bracketing codes, all at vmid."""
+    target = N_TAPS * fref
+    fm = {b: fit.f(b[0], b[1], fit.vmid) for b in fit.bands()}
+    last = fit.codes[-1]
+    ok = [r for r in fit.ranges if fm[(r, last)] <= target]
+    if not ok:
+        return None
+    cands = [r for r in ok[-2:] if fm[(r, 0)] >= target] or [ok[-1]]
+
+    def code_of(r):
+        up = [c for c in fit.codes if fm[(r, c)] >= target]
+        c = max(up) if up else 0
+        if c < last and abs(fm[(r, c + 1)] - target) < abs(fm[(r, c)] - target):
+            c += 1
+        return c
+    r = min(cands, key=lambda r: (abs(code_of(r) - 4), -r))
+    return r, code_of(r)
+
+
+def loop_gain(fit, band, v, ics, fref):
+    r, c = band
+    return fit.alpha(r, c, v) * fit.icp(ics) / fit.c_int / fref
+
+
+def operating_points(fit, frefs, bands=None):
+    """(fref, band, vctrl at lock, ics, g) for every reference and every band whose fine range
+    holds 8 fref (or only the searched band with bands='search')."""
+    pts = []
+    for fref in frefs:
+        if bands == "search":
+            b = search_band(fit, fref)
+            cand = [b] if b else []
+        else:
+            cand = fit.bands()
+        for b in cand:
+            v = lock_v(fit, b, fref)
+            if v is None or not fit.vlo <= v <= fit.vhi:
+                continue
+            ics, _ = calibrate(fit, b, fref)
+            pts.append((fref, b, v, ics, loop_gain(fit, b, v, ics, fref)))
+    return pts
+
+
+def shares(fit, fref):
+    return delay_shares(1 / fref, fit.pump_delay_s, fit.tau_bias_s)
+
+
+def locked_plant(fit, band, vctrl, ics, fref_hz, settle=40):
+    """A Plant locked in band at vctrl: the band's curve scaled so that 8/f = T there."""
+    r, c = band
+    scale = N_TAPS * fref_hz / fit.f(r, c, vctrl)
+    p = Plant(fit, fref_hz, f_scale=scale)
+    th = (1 << c) - 1
+    p.apply(dict(ring_en=1, rng=r, th=th, slow=1, open_n=1, inj_en=0, cp_en=0, preset=0, ics=ics))
+    p.line = [1.0 if n < c else 0.0 for n in range(8)]
+    p.vctrl = p.vb = vctrl
+    p.step()
+    p.apply(dict(open_n=0))
+    p.step()
+    p.apply(dict(open_n=1, inj_en=1, cp_en=1))
+    for _ in range(settle):
+        p.step()
+    return p
+
+
+def step_response(fit, band, vctrl, ics, fref_hz, step_s, n_cycles):
+    """e_k (s) after the reference's phase moves by step_s (later when positive), from a loop
+    locked in band at vctrl: e_0 is the first comparison with the moved reference, and the
+    locked loop's static error is taken off."""
+    p = locked_plant(fit, band, vctrl, ics, fref_hz)
+    base = p.step()["e_s"]
+    p.shift_reference(step_s)
+    p.step()
+    return np.array([p.step()["e_s"] - base for _ in range(n_cycles)])
+
+
+def with_step(fit, band, step_ln):
+    """A copy of the fit whose next code in band is step_ln away in ln f (slower, or faster at
+    the range's last code)."""
+    import copy
+    from model.fit import Fit
+    r, c = band
+    d = copy.deepcopy(fit.raw)
+    c1 = c + 1 if c < fit.codes[-1] else c - 1
+    sign = -1 if c1 > c else 1
+    d["band"]["f_hz"][r][c1] = [x * math.exp(sign * step_ln) for x in d["band"]["f_hz"][r][c]]
+    return Fit(d), c1
+
+
+def recentre_error(fit, band, vctrl, ics, fref_hz, step_ln, n_cycles=None):
+    """Largest |e| (s) while a code step of step_ln in ln f ramps in on the slow code lines, the
+    loop locked in band at vctrl (static error taken off)."""
+    fs, c1 = with_step(fit, band, step_ln)
+    p = locked_plant(fs, band, vctrl, ics, fref_hz)
+    base = p.step()["e_s"]
+    p.apply(dict(th=(1 << c1) - 1, slow=1))
+    n = n_cycles or int(1.2 * fs.t_slow_s * fref_hz) + 100
+    return max(abs(p.step()["e_s"] - base) for _ in range(n))
