@@ -231,3 +231,20 @@ def recentre_error(fit, band, vctrl, ics, fref_hz, step_ln, n_cycles=None):
     p.apply(dict(th=(1 << c1) - 1, slow=1))
     n = n_cycles or int(1.2 * fs.t_slow_s * fref_hz) + 100
     return max(abs(p.step()["e_s"] - base) for _ in range(n))
+
+
+def figures(points, shares_of):
+    """The bench model's transfer figures over operating points (fref, band, vctrl, ics, g);
+    shares_of(fref) gives the delay shares at that reference."""
+    if not points:
+        raise ValueError("no operating point: no band holds 8 fref inside the window")
+    bw, ratio, peak, jtx = [], [], [], []
+    for fref, band, v, ics, g in points:
+        a = shares_of(fref)
+        b = bandwidth_hz(g, a, fref)
+        bw.append(b)
+        ratio.append(b / fref)
+        peak.append(peaking_db(g, a))
+        jtx.append(jtx_peaking_db(g, a))
+    return {"bw_min_mhz": min(bw) / 1e6, "bw_max_mhz": max(bw) / 1e6,
+            "bw_ref_ratio": max(ratio), "peaking_db": max(peak), "jtx_peaking_db": max(jtx)}
