@@ -81,15 +81,19 @@ module rp_ctrl #(
   assign edge_p = d128_s & ~d128_d;
 
   // --- loss of reference: a ref-clocked flop toggled once a div128 period, watched on div128
-  logic tog;
+  logic tog, ring_en_q, lor_clr_n;
   always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n)      tog <= 1'b0;
-    else if (edge_p) tog <= ~tog;
-  rp_lor u_lor (.div128, .rst_n, .tog, .lor);
+    if (!rst_n) begin
+      tog       <= 1'b0;
+      lor_clr_n <= 1'b0;
+    end else begin
+      if (edge_p) tog <= ~tog;
+      lor_clr_n <= ring_en_q;              // the detector is cleared while the ring is held
+    end
+  rp_lor u_lor (.div128, .clr_n(lor_clr_n), .tog, .lor);
 
   // --- ring watchdog: div128 silent for T_STOP reference cycles while the ring is enabled
   logic [6:0] stop_cnt;
-  logic       ring_en_q;
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       stop_cnt  <= '0;
@@ -283,14 +287,15 @@ module rp_ctrl #(
           end
 
           // range: the highest at code 8 not above 8 fref, or the one below where it puts
-          // the target nearer code 4
+          // the target nearer code 4; each count starts a whole div128 period after the change,
+          // so the range's step (30 to 40 %) does not bias it
           S_RANGE: if (fc_done) begin
             case (sub)
               R_A: begin
                 c_prev <= fc_count;
                 if (fc_count >= ct2) begin rng <= 2'd3; sub <= R_B; end
                 else                 begin rng <= 2'd1; sub <= R_C; end
-                measure(1'b0, 1'b0);
+                measure(1'b1, 1'b0);
               end
               R_B: begin
                 r_sel <= (fc_count >= ct2) ? 2'd3 : 2'd2;
@@ -298,7 +303,7 @@ module rp_ctrl #(
                 rng   <= (fc_count >= ct2) ? 2'd2 : 2'd1;
                 code  <= 4'd0;
                 sub   <= R_D;
-                measure(1'b0, 1'b0);
+                measure(1'b1, 1'b0);
               end
               R_C: begin
                 if (fc_count >= ct2) begin
@@ -311,7 +316,7 @@ module rp_ctrl #(
                   rng <= 2'd0;
                   sub <= R_E;
                 end
-                measure(1'b0, 1'b0);
+                measure(1'b1, 1'b0);
               end
               R_E: begin
                 if (fc_count >= ct2) begin
@@ -324,7 +329,7 @@ module rp_ctrl #(
                   v_lo  <= 1'b0;
                   v_hi  <= 1'b1;
                   code  <= 4'd4;
-                  measure(1'b0, 1'b1);
+                  measure(1'b1, 1'b1);
                 end else begin
                   state <= S_FAIL;
                   cause <= CAUSE_SLOW;
@@ -347,7 +352,7 @@ module rp_ctrl #(
                   v_lo <= 1'b0;
                   v_hi <= 1'b1;
                 end
-                measure(1'b0, 1'b1);
+                measure(1'b1, 1'b1);
               end
             endcase
           end
