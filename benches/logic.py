@@ -55,16 +55,48 @@ def cocotb_cases(work):
     return recs, tests
 
 
-def listed_misses():
-    path = os.path.join(ROOT, "tb", "misses.txt")
+def listed_misses(path=os.path.join(ROOT, "tb", "misses.txt")):
+    """Case name -> reason; a line without a reason, or a name twice, is an error."""
     out = {}
     with open(path) as fh:
-        for line in fh:
+        for n, line in enumerate(fh, 1):
             line = line.strip()
-            if line and not line.startswith("#"):
-                name, _, reason = line.partition(" ")
-                out[name] = reason.strip()
+            if not line or line.startswith("#"):
+                continue
+            name, _, reason = line.partition(" ")
+            if not reason.strip() or name in out:
+                raise CantRun(f"{path}:{n}: a case name, then its reason, once")
+            out[name] = reason.strip()
     return out
+
+
+def tally(recs, tests, listed):
+    """(failures, checks, misses, fails) from the case records, the cases cocotb ran and the
+    listed misses. misses and fails are lists of (case, failed checks)."""
+    failures, checks, misses, fails = 0, 0, [], []
+    for r in recs:
+        if not isinstance(r, dict) or "case" not in r or not isinstance(r.get("checks"), list):
+            raise CantRun(f"garbled case record: {r!r}")
+        bad = [c for c in r["checks"] if not c["ok"]]
+        checks += len(r["checks"])
+        if bad and r["case"] in listed:
+            misses.append((r["case"], bad))
+        elif bad:
+            failures += len(bad)
+            fails.append((r["case"], bad))
+        elif r["case"] in listed:
+            failures += 1
+            fails.append((r["case"], [dict(check="listed as a miss in tb/misses.txt but passes",
+                                           detail="remove its line")]))
+    for name in sorted(set(listed) - {r["case"] for r in recs}):
+        failures += 1
+        fails.append((name, [dict(check="listed as a miss but not run", detail="")]))
+    # a case that crashed before recording its checks counts as a failed check
+    crashed = len(tests) - len(recs)
+    if crashed > 0:
+        failures += crashed
+        fails.append((f"{crashed} case(s) ended without a record", []))
+    return failures, checks, misses, fails
 
 
 def main():
@@ -86,28 +118,12 @@ def main():
     except Exception as exc:
         print(f"logic bench: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
-    listed = listed_misses()
-    failures, checks, misses, fails = 0, 0, [], []
-    for r in recs:
-        bad = [c for c in r["checks"] if not c["ok"]]
-        checks += len(r["checks"])
-        if bad and r["case"] in listed:
-            misses.append((r["case"], bad))
-        elif bad:
-            failures += len(bad)
-            fails.append((r["case"], bad))
-        elif r["case"] in listed:
-            failures += 1
-            fails.append((r["case"], [dict(check="listed as a miss in tb/misses.txt but passes",
-                                           detail="remove its line")]))
-    for name in sorted(set(listed) - {r["case"] for r in recs}):
-        failures += 1
-        fails.append((name, [dict(check="listed as a miss but not run", detail="")]))
-    # a case that crashed before recording its checks counts as a failed check
-    crashed = len(tests) - len(recs)
-    if crashed > 0:
-        failures += crashed
-        fails.append((f"{crashed} case(s) ended without a record", []))
+    try:
+        listed = listed_misses()
+        failures, checks, misses, fails = tally(recs, tests, listed)
+    except (CantRun, OSError) as exc:
+        print(f"logic bench: {exc}", file=sys.stderr)
+        return 1
     for name, bad in fails:
         print(f"# FAIL {name}")
         for c in bad:

@@ -130,7 +130,7 @@ module rp_ctrl #(
   logic [3:0]  gc_psel;
   logic [11:0] n_lo, n_hi;
   rp_gaincal u_gc (
-      .clk(ref_clk), .rst_n, .start(gc_start), .n_lo, .n_hi, .n_t(ct4),
+      .clk(ref_clk), .rst_n, .start(gc_start), .n_lo, .n_hi, .m,
       .done(gc_done), .ics(gc_ics), .psel(gc_psel)
   );
 
@@ -167,7 +167,7 @@ module rp_ctrl #(
   // products for the range preference and the nearer code
   logic [23:0] pr_band, pr_ct2, pr_lo, pr_hi;
   assign pr_band = 24'(c8) * 24'(fc_count);             // T nearer code 4 of r than of r - 1 if above ct2^2
-  assign pr_ct2  = 24'(ct2) * 24'(ct2);
+  assign pr_ct2  = 24'd1024 << {m, 1'b0};     // ct2 squared
   assign pr_lo   = 24'(ct4 - c_lo) * 24'(c_hi);        // distance to code lo, in frequency (scaled)
   assign pr_hi   = 24'(c_hi - ct4) * 24'(c_lo);        // distance to code hi
 

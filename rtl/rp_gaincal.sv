@@ -14,7 +14,7 @@ module rp_gaincal #(
     input  logic        start,
     input  logic [11:0] n_lo,   // ref cycles over the count at vlo (psel 0): the slower
     input  logic [11:0] n_hi,   // at vhi (psel 8)
-    input  logic [11:0] n_t,    // the target's count (8 fref) over the same periods
+    input  logic [1:0]  m,      // the counts ran over 4 << m div128 periods: target 64 << m
     output logic        done,
     output logic [2:0]  ics,
     output logic [3:0]  psel
@@ -26,8 +26,8 @@ module rp_gaincal #(
       / (6000 * longint'(I_UNIT_NA));
 
   // geometric mid-points between m and m + 1, in 1/256: sqrt(m (m + 1))
-  function automatic logic [11:0] mid_q8(input logic [2:0] m);
-    case (m)
+  function automatic logic [11:0] mid_q8(input logic [2:0] i);
+    case (i)
       3'd1: mid_q8 = 12'd362;
       3'd2: mid_q8 = 12'd627;
       3'd3: mid_q8 = 12'd887;
@@ -43,18 +43,20 @@ module rp_gaincal #(
   logic [3:0] k_acc;
   logic [2:0] m_acc;
 
-  logic signed [15:0] d, lo_t;
+  logic        [11:0] n_t;
+  logic signed [13:0] d, lo_t;
   logic        [12:0] s;
-  logic signed [47:0] a_s, mid_d, lhs_k, rhs_k;
-  assign d     = $signed({4'd0, n_lo}) - $signed({4'd0, n_hi});
+  logic signed [31:0] a_s, mid_d, lhs_k, rhs_k;
+  assign n_t   = 12'd64 << m;
+  assign d     = $signed({2'd0, n_lo}) - $signed({2'd0, n_hi});
   assign s     = {1'b0, n_lo} + {1'b0, n_hi};
-  assign lo_t  = $signed({4'd0, n_lo}) - $signed({4'd0, n_t});
-  assign a_s   = $signed({1'b0, A_Q8[22:0]}) * $signed({35'd0, s});
-  assign mid_d = $signed({36'd0, mid_q8(j)}) * d;
+  assign lo_t  = $signed({2'd0, n_lo}) - $signed({2'd0, n_t});
+  assign a_s   = $signed({20'd0, A_Q8[11:0]}) * $signed({19'd0, s});
+  assign mid_d = $signed({20'd0, mid_q8(j)}) * 32'(d);
   // vctrl level k (0..8) by interpolation in frequency: k > j + 1/2 when
   // 16 (n_lo - n_t) n_hi > (2 j + 1) d n_t
-  assign lhs_k = 48'sd16 * lo_t * $signed({36'd0, n_hi});
-  assign rhs_k = $signed({44'd0, {j, 1'b1}}) * d * $signed({36'd0, n_t});
+  assign lhs_k = (32'(lo_t) * $signed({20'd0, n_hi})) <<< 4;
+  assign rhs_k = ($signed({28'd0, {j, 1'b1}}) * 32'(d)) <<< (6 + m);  // times n_t
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -79,7 +81,7 @@ module rp_gaincal #(
         if (j == 3'd7) begin
           busy <= 1'b0;
           done <= 1'b1;
-          if (d <= 16'sd0) begin
+          if (d <= 14'sd0) begin
             ics  <= 3'd7;                  // no fine gain seen: the most pump current
             psel <= 4'd4;
           end else begin
