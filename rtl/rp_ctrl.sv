@@ -560,7 +560,12 @@ module rp_ctrl #(
     end
   end
 
-  assign lk_en = (state == S_ACQ || state == S_TRACK) && !lor;
+  // the detector's clear comes from a flop, never from a state decode that can glitch
+  logic lk_en_q;
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) lk_en_q <= 1'b0;
+    else        lk_en_q <= (state == S_ACQ || state == S_TRACK);
+  assign lk_en = lk_en_q & ~lor;
 
   // open_n changes on the falling reference edge
   always_ff @(negedge ref_clk or negedge rst_n)
