@@ -375,3 +375,36 @@ async def drift_range_end(dut):
             book.check("still range 1 at code 0", (int(dut.rng.value), int(dut.code.value)) ==
                        (1, 0))
     book.close()
+
+
+@cocotb.test()
+async def skip_realign(dut):
+    """A forced start far from lock: a skipped injection repeats the align step, keeping vctrl."""
+    book = Book("skip_realign_tt")
+    fit = load_fit(fit_path("tt"))
+    fref = 75e6
+    band = mloop.search_band(fit, fref)
+    ics, k = mloop.calibrate(fit, band, fref)
+    psel = 0 if k >= 4 else 8                  # the far end of the window
+    lp = Loop(dut, Plant(fit, fref, seed=4))
+    await lp.reset()
+    lp.write(0x1, band[0] | band[1] << 2)
+    lp.write(0x2, psel | ics << 4)
+    lp.write(0x0, 0x03)
+    realigns, preset_in_realign, prev = 0, False, None
+    n = None
+    for i in range(1, 601):
+        await lp.cycle()
+        s = lp.state()
+        if prev == "ACQ" and s == "ALIGN":
+            realigns += 1
+        if realigns and s == "ALIGN" and int(dut.preset.value):
+            preset_in_realign = True
+        prev = s
+        if int(dut.lock.value):
+            n = i
+            break
+    book.check("skips seen and the align step repeated", realigns >= 1, f"{realigns} repeats")
+    book.check("vctrl kept (no preset) in the repeats", not preset_in_realign)
+    book.check("locks", n is not None, f"{n} cycles, start {100 * rel_err(fit.f(band[0], band[1], fit.preset_v(psel)), fref):+.1f} %")
+    book.close()
