@@ -216,3 +216,16 @@ def planned(vdd):
                    "tau_preset_s": 20e-9},
         "pfd": {"near_s": 50e-12, "sel_frac": 0.375, "win_frac": 0.5},
     }
+
+
+if __name__ == "__main__":
+    import sys
+    try:
+        for p in sys.argv[1:] or [None]:
+            if p is None:
+                raise FitError("usage: python3 -m model.fit FIT.json ...")
+            f = load_fit(p)
+            print(f"{p}: fit of corner {f.corner}, {len(f.bands())} bands")
+    except FitError as exc:
+        print(f"model.fit: {exc}", file=sys.stderr)
+        sys.exit(1)
