@@ -31,35 +31,35 @@ vics2 ics2_s 0 0
 rics2 ics2_s ics2 1k
 
 * ---- part 2: pump B behind rp_pfd on the free integrator, the window comparators on vctrl.
-* Preset: vmid (psel 4) from the start, vlo (psel 0) at 30 ns, vmid at 80 ns; released at 130 ns.
-* Comparisons every 10 ns from 150 ns, fb_t at 150n + 10n k, ref_t leading by e_k:
+* Preset: vmid (psel 4) from the start, vlo (psel 0) at 5 ns, vmid at 25 ns; released at 40 ns.
+* Comparisons every 5 ns from 50 ns, fb_t at 150n + 10n k, ref_t leading by e_k:
 *   e = 0, +400, -400, +200, -200, +30, -30, +70, -70, 0 ps (ics 7)
 xwin vctrl vc_lo vc_hi vlo vmid vhi vdd 0 rp_vwin
 xcpb up upb dn dnb enb prb pb0 pb1 pb2 vss_l vdd_l vdd_l vdd_l vlo vhi vctrl iref_b vdd 0 rp_cp
 vdd_l vdd_l 0 {vdd}
 vss_l vss_l 0 0
-vpb2 pb2_s 0 pwl(0 {vdd} 30n {vdd} 30.1n 0 80n 0 80.1n {vdd})
+vpb2 pb2_s 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 25n 0 25.1n {vdd})
 rpb2 pb2_s pb2 1k
 rpb0 vss_l pb0 1k
 rpb1 vss_l pb1 1k
-vprb prb_s 0 pwl(0 {vdd} 130n {vdd} 130.1n 0)
+vprb prb_s 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 rprb prb_s prb 1k
-venb enb_s 0 pwl(0 0 130n 0 130.1n {vdd})
+venb enb_s 0 pwl(0 0 40n 0 40.1n {vdd})
 renb enb_s enb 1k
-.param t0=150n
-vfbs fbs 0 pulse(0 {vdd} {t0} 50p 50p 575p 10n)
-vwins wins 0 pulse(0 {vdd} {t0-0.625n} 50p 50p 1.2n 10n)
+.param t0=50n
+vfbs fbs 0 pulse(0 {vdd} {t0} 50p 50p 575p 5n)
+vwins wins 0 pulse(0 {vdd} {t0-0.625n} 50p 50p 1.2n 5n)
 vrefs refs 0 pwl(0 0
-+ {t0+0n-0p} 0 {t0+0n-0p+50p} {vdd} {t0+5n} {vdd} {t0+5n+50p} 0
-+ {t0+10n-400p} 0 {t0+10n-400p+50p} {vdd} {t0+15n} {vdd} {t0+15n+50p} 0
-+ {t0+20n+400p} 0 {t0+20n+400p+50p} {vdd} {t0+25n} {vdd} {t0+25n+50p} 0
-+ {t0+30n-200p} 0 {t0+30n-200p+50p} {vdd} {t0+35n} {vdd} {t0+35n+50p} 0
-+ {t0+40n+200p} 0 {t0+40n+200p+50p} {vdd} {t0+45n} {vdd} {t0+45n+50p} 0
-+ {t0+50n-30p} 0 {t0+50n-30p+50p} {vdd} {t0+55n} {vdd} {t0+55n+50p} 0
-+ {t0+60n+30p} 0 {t0+60n+30p+50p} {vdd} {t0+65n} {vdd} {t0+65n+50p} 0
-+ {t0+70n-70p} 0 {t0+70n-70p+50p} {vdd} {t0+75n} {vdd} {t0+75n+50p} 0
-+ {t0+80n+70p} 0 {t0+80n+70p+50p} {vdd} {t0+85n} {vdd} {t0+85n+50p} 0
-+ {t0+90n-0p} 0 {t0+90n-0p+50p} {vdd} {t0+95n} {vdd} {t0+95n+50p} 0)
++ {t0+0n+0p} 0 {t0+0n+0p+50p} {vdd} {t0+0n+2.5n} {vdd} {t0+0n+2.55n} 0
++ {t0+5n-400p} 0 {t0+5n-400p+50p} {vdd} {t0+5n+2.5n} {vdd} {t0+5n+2.55n} 0
++ {t0+10n+400p} 0 {t0+10n+400p+50p} {vdd} {t0+10n+2.5n} {vdd} {t0+10n+2.55n} 0
++ {t0+15n-200p} 0 {t0+15n-200p+50p} {vdd} {t0+15n+2.5n} {vdd} {t0+15n+2.55n} 0
++ {t0+20n+200p} 0 {t0+20n+200p+50p} {vdd} {t0+20n+2.5n} {vdd} {t0+20n+2.55n} 0
++ {t0+25n-30p} 0 {t0+25n-30p+50p} {vdd} {t0+25n+2.5n} {vdd} {t0+25n+2.55n} 0
++ {t0+30n+30p} 0 {t0+30n+30p+50p} {vdd} {t0+30n+2.5n} {vdd} {t0+30n+2.55n} 0
++ {t0+35n-70p} 0 {t0+35n-70p+50p} {vdd} {t0+35n+2.5n} {vdd} {t0+35n+2.55n} 0
++ {t0+40n+70p} 0 {t0+40n+70p+50p} {vdd} {t0+40n+2.5n} {vdd} {t0+40n+2.55n} 0
++ {t0+45n+0p} 0 {t0+45n+0p+50p} {vdd} {t0+45n+2.5n} {vdd} {t0+45n+2.55n} 0)
 * real edges: kit buffers, as the taps drive the PFD
 xd1 refs 0 0 vdd vdd ref_t sky130_fd_sc_hd__buf_2
 xd2 fbs 0 0 vdd vdd fb_t sky130_fd_sc_hd__buf_2
@@ -75,9 +75,9 @@ cw5 near 0 7f
 cl1 vc_lo 0 2f
 cl2 vc_hi 0 2f
 
-* ---- part 3: a second rp_vwin whose vctrl sweeps slowly from 0.2 to 0.8 vdd and back
+* ---- part 3: a second rp_vwin whose vctrl is swept (dc) from 0.2 to 0.8 vdd and back
 xwt vct vlt vht vlot vmidt vhit vdd 0 rp_vwin
-vct vct 0 pwl(0 {0.2*vdd} 1u {0.8*vdd} 2u {0.2*vdd})
+vct vct 0 {0.5*vdd}
 cl3 vlt 0 2f
 cl4 vht 0 2f
 
@@ -101,13 +101,14 @@ while k < 8
   alter vupba dc = 0
   op
   let iu = i(vca)
+  echo "icp_up $&k $&iu"
   alter vupa dc = 0
   alter vupba dc = vddv
   alter vdna dc = vddv
   alter vdnba dc = 0
   op
   let id = -i(vca)
-  echo "icp_point $&k $&iu $&id"
+  echo "icp_dn $&k $&id"
   alter vdna dc = 0
   alter vdnba dc = vddv
   setplot const
@@ -118,10 +119,16 @@ let lad = v(vlo)
 let lad2 = v(vmid)
 let lad3 = v(vhi)
 echo "ladder $&lad $&lad2 $&lad3"
-tran 5p 260n 0 10p
+setplot const
+let va = 0.2*vddv
+let vb = 0.8*vddv
+dc vct $&va $&vb 0.002
+wrdata fit_cp_win_up.txt v(vlt) v(vht)
+dc vct $&vb $&va -0.002
+wrdata fit_cp_win_dn.txt v(vlt) v(vht)
+setplot const
+tran 20p 100n
 wrdata fit_cp_tran.txt v(vctrl) v(up) v(dn) v(near) v(ref_t) v(fb_t)
-tran 1n 2u 0 1n
-wrdata fit_cp_win.txt v(vct) v(vlt) v(vht)
 quit 0
 .endc
 .end

@@ -202,11 +202,11 @@ def cp_fit(header, netlist, workdir, vdd):
                          f"'{sub.group(1).strip() if sub else 'no rp_cp'}')")
     prepare(header, netlist, workdir, kit=True)
     text = ngspice("fit_cp.sp", workdir)
-    icp = sorted(points(text, "icp_point", 3))
-    if [int(p[0]) for p in icp] != list(range(8)):
-        raise BenchError("icp_point: ics 0..7 expected")
-    up = [p[1] for p in icp]
-    dn = [p[2] for p in icp]
+    icu, icd = sorted(points(text, "icp_up", 2)), sorted(points(text, "icp_dn", 2))
+    if [int(p[0]) for p in icu] != list(range(8)) or [int(p[0]) for p in icd] != list(range(8)):
+        raise BenchError("icp_up, icp_dn: ics 0..7 expected")
+    up = [p[1] for p in icu]
+    dn = [p[1] for p in icd]
     if min(up + dn) <= 0:
         raise BenchError(f"pump: a current at or below zero (up {up}, down {dn})")
     vlo, vmid, vhi = points(text, "ladder", 3)[0]
@@ -214,24 +214,24 @@ def cp_fit(header, netlist, workdir, vdd):
     t, w = ms.load_wrdata(os.path.join(workdir, "fit_cp_tran.txt"),
                           ["v(vctrl)", "v(up)", "v(dn)", "v(near)", "v(ref_t)", "v(fb_t)"])
     vc = w["v(vctrl)"]
-    # preset: psel 0 at 30 ns, vctrl from vmid to vlo
-    m = (t > 30e-9) & (t < 80e-9)
+    # preset: psel 0 at 5 ns, vctrl from vmid to vlo
+    m = (t > 5e-9) & (t < 25e-9)
     v0, v1 = vc[m][0], vc[m][-1]
     k = np.nonzero((vc[m] - v1) / (v0 - v1) < math.exp(-1))[0]
     if not k.size or abs(v0 - v1) < 0.05:
         raise BenchError("preset: vctrl did not move to vlo")
-    tau_preset = t[m][k[0]] - 30.1e-9
-    t0, es = 150e-9, [0, 400, -400, 200, -200, 30, -30, 70, -70, 0]
+    tau_preset = t[m][k[0]] - 5.1e-9
+    t0, es = 50e-9, [0, 400, -400, 200, -200, 30, -30, 70, -70, 0]
     dv, t_half, near = [], [], []
     for n, e in enumerate(es):
-        tn = t0 + 10e-9 * n
-        a = np.interp(tn - 2e-9, t, vc)
-        b = np.interp(tn + 4e-9, t, vc)
+        tn = t0 + 5e-9 * n
+        a = np.interp(tn - 1e-9, t, vc)
+        b = np.interp(tn + 2.4e-9, t, vc)
         dv.append(b - a)
-        m = (t > tn - 2e-9) & (t < tn + 4e-9)
+        m = (t > tn - 1e-9) & (t < tn + 2.4e-9)
         x = np.abs(vc[m] - a) >= 0.5 * abs(b - a)
         t_half.append(t[m][np.nonzero(x)[0][0]] if abs(b - a) > 1e-4 and x.any() else None)
-        near.append(np.interp(tn + 4e-9, t, w["v(near)"]) > vdd / 2)
+        near.append(np.interp(tn + 2.4e-9, t, w["v(near)"]) > vdd / 2)
     dv = np.array(dv)
     gain = (dv[1] - dv[2]) / 800e-12                 # V/s of error, ics 7
     if not gain > 0:
@@ -239,7 +239,7 @@ def cp_fit(header, netlist, workdir, vdd):
     c_int = 0.5 * (up[7] + dn[7]) / gain
     offset = 0.5 * (dv[0] + dv[9]) / gain
     # delay: half the charge of the +400 ps comparison, against the pulse's middle
-    d = [th - (t0 + 10e-9 * n - 1e-12 * e / 2) for n, e, th in zip(range(10), es, t_half)
+    d = [th - (t0 + 5e-9 * n - 1e-12 * e / 2) for n, e, th in zip(range(10), es, t_half)
          if th is not None and abs(e) >= 200]
     if not d:
         raise BenchError("pump: no charge's time read")
@@ -250,17 +250,25 @@ def cp_fit(header, netlist, workdir, vdd):
     near_s = 0.5 * (max(near_in) + min(e for e in near_out if e > max(near_in))) * 1e-12 \
         if any(e > max(near_in) for e in near_out) else max(near_in) * 1e-12
 
-    tw, ww = ms.load_wrdata(os.path.join(workdir, "fit_cp_win.txt"), ["v(vct)", "v(vlt)", "v(vht)"])
-    def cross(sig, rising, tmin, tmax):
-        m = (tw > tmin) & (tw < tmax)
-        e = ms.edges(tw[m], ww[sig][m], vdd / 2, rising=rising)
-        if not e.size:
-            raise BenchError(f"window comparator {sig}: no switch")
-        return float(np.interp(e[0], tw, ww["v(vct)"]))
-    hi_on = cross("v(vht)", True, 0, 1e-6)        # vctrl rising through vhi
-    hi_off = cross("v(vht)", False, 1e-6, 2e-6)
-    lo_on = cross("v(vlt)", True, 1e-6, 2e-6)     # vctrl falling through vlo
-    lo_off = cross("v(vlt)", False, 0, 1e-6)
+    def cross(name, col, rising):
+        """vctrl of the sweep in `name` where output col (1 vc_lo, 2 vc_hi) crosses vdd/2."""
+        try:
+            a = np.loadtxt(os.path.join(workdir, name), ndmin=2)
+        except (OSError, ValueError) as exc:
+            raise BenchError(f"{name}: not readable ({exc})") from None
+        if a.shape[0] < 10 or a.shape[1] != 3:
+            raise BenchError(f"{name}: {a.shape} points, a sweep of three columns expected")
+        y = a[:, col] > vdd / 2
+        k = np.nonzero(y[1:] != y[:-1])[0]
+        if not k.size or bool(y[k[0] + 1]) != rising:
+            raise BenchError(f"{name}: window comparator output {col} does not switch as expected")
+        i = k[0]
+        v0, v1, y0, y1 = a[i, 0], a[i + 1, 0], a[i, col], a[i + 1, col]
+        return float(v0 + (vdd / 2 - y0) * (v1 - v0) / (y1 - y0))
+    hi_on = cross("fit_cp_win_up.txt", 2, True)     # vctrl rising through vhi
+    lo_off = cross("fit_cp_win_up.txt", 1, False)
+    hi_off = cross("fit_cp_win_dn.txt", 2, False)   # vctrl falling
+    lo_on = cross("fit_cp_win_dn.txt", 1, True)
     pump = {"icp_up_a": up, "icp_dn_a": dn, "c_int_f": c_int, "offset_s": offset,
             "delay_s": max(0.0, float(np.mean(d)))}
     window = {"vlo_v": lo_on, "vmid_v": vmid, "vhi_v": hi_on,

@@ -23,6 +23,7 @@ SUB = 24          # substeps of the ring's integration per reference cycle (at l
 NEAR_DELAY = 1e-9  # near settles after the later of the two edges (rp_pfd's contract)
 
 CTRL = ("ring_en", "rng", "th", "slow", "open_n", "inj_en", "cp_en", "preset", "psel", "ics")
+OTHER = ("lock", "cal_fail", "lor", "ring_stop", "range_limit", "reg_rdata")   # not the plant's
 
 
 class Plant:
@@ -69,6 +70,8 @@ class Plant:
     def apply(self, ctrl):
         c = dict(self.ctrl)
         for key, val in ctrl.items():
+            if key in OTHER:
+                continue
             if key not in CTRL:
                 raise KeyError(f"unknown control {key!r}")
             c[key] = int(val)
@@ -167,6 +170,10 @@ class Plant:
             out["div128"].append(((te - tk) / self.T, self.div))
 
     def step(self):
+        """One reference cycle, from edge k to edge k + 1: div128 is a list of (time as a fraction
+        of the cycle, level) for each of its edges; near, vc_lo, vc_hi as they stand at edge k + 1;
+        skip when an injection was skipped; e_s the error of the comparison at edge k (nan when the
+        ring is stopped); f_hz and vctrl at edge k + 1."""
         fit = self.fit
         tk, tk1 = self.t_ref(self.k), self.t_ref(self.k + 1)
         out = {"div128": [], "skip": False}

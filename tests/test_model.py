@@ -202,3 +202,19 @@ def test_window_flags():
     p.vctrl = f.vhi + 0.005
     o = p.step()
     assert o["vc_hi"] and not o["vc_lo"]
+
+
+def test_recentre_lag_on_a_linear_ramp():
+    # share linear in time over t_slow: ln f ramps at (e^D - 1)/t_slow at first, and the loop
+    # lags by that rate times T^2 / g
+    d = synthetic(alpha=0.3)
+    d["code_line"].update({"t_slow_s": 10e-6, "share_v": [0.0, 1.0], "share": [0.0, 1.0]})
+    f = Fit(d)
+    g = loop.loop_gain(f, (2, 4), 0.9, 6, 100e6)
+    step = math.log(9 / 8)
+    want = (math.exp(step) - 1) / 10e-6 * 1e-8 ** 2 / g
+    got = loop.recentre_error(f, (2, 4), 0.9, 6, 100e6, step)
+    assert got == pytest.approx(want, rel=0.05)
+    # a ramp twice as fast lags twice as much
+    d["code_line"]["t_slow_s"] = 5e-6
+    assert loop.recentre_error(Fit(d), (2, 4), 0.9, 6, 100e6, step) == pytest.approx(2 * got, rel=0.05)
