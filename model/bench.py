@@ -93,23 +93,48 @@ def points(text, tag, n):
 
 
 # ---- the ring: band table, start-up and the bias's settling (osc sweep)
+# benches.osc's waveform columns (wrdata), by their number
+OSC_COLUMNS = {5: ["v(ph0)", "v(ph4)", "v(ph2)", "i(vddr)", "v(vctrl)"],
+               9: ["v(ph0)", "v(ph4)", "i(vddr)", "v(vctrl)", "v(pbias)", "v(nbias)", "v(pbiasx)",
+                   "v(nbiasx)", "i(vmeas)"]}
+
+
+def osc_wave(path):
+    try:
+        with open(path) as fh:
+            n = len(fh.readline().split()) - 1
+    except OSError as exc:
+        raise BenchError(f"{path}: not readable ({exc})") from None
+    if n not in OSC_COLUMNS:
+        raise BenchError(f"{path}: {n} columns; the osc sweep's waveforms are not as expected")
+    return ms.load_wrdata(path, OSC_COLUMNS[n])
+
+
 def bias_tau(workdir, f, vdd):
-    """The bias's lag as the ring sees it: after the osc sweep's vctrl step from vlo to vhi (at
-    osc.T_HI) the ring's period settles as P(t) = P_inf + A exp(-t/tau). Periods are read from
-    rising edge to rising edge of ph0 and of ph4, each at its middle; P_inf is the mean of the
+    """The bias's lag as the ring sees it: after the osc sweep's vctrl step up to vhi the ring's
+    period settles as P(t) = P_inf + A exp(-t/tau). Periods are read from rising edge to rising
+    edge of ph0 and of ph4, each at its middle, until vctrl moves again; P_inf is the mean of the
     last 4 ns; tau from the straight line through ln(P - P_inf) while P - P_inf is above 2 % of
     its first value. The largest tau over the bands whose fine range holds 400 to 800 MHz."""
     taus = {}
-    t_step = osc.T_HI + 0.1e-9
     for (r, c) in sorted({(k[0], k[1]) for k in f}):
         if f[(r, c, 0.7)] < 400e6 or f[(r, c, 0.3)] > 800e6:
             continue
         path = os.path.join(workdir, f"osc_r{r}c{c}.dat")
-        t, v = ms.load_wrdata(path, ["v(ph0)", "v(ph4)", "v(ph2)", "i(vddr)", "v(vctrl)"])
+        t, v = osc_wave(path)
+        vc = v["v(vctrl)"]
+        up = np.nonzero((vc[1:] >= 0.6 * vdd) & (vc[:-1] < 0.6 * vdd))[0]
+        if not up.size:
+            raise BenchError(f"{path}: no vctrl step up to vhi")
+        k0 = up[0] + 1
+        v_hi = vc[k0:][np.argmin(np.abs(vc[k0:] - 0.7 * vdd))]
+        moved = np.nonzero((t > t[k0] + 1e-9) & (np.abs(vc - v_hi) > 0.01))[0]
+        moved = moved[moved > k0]
+        t_step, t_end = t[k0], (t[moved[0]] if moved.size else t[-1])
         tp, p = [], []
         for node in ("v(ph0)", "v(ph4)"):
             e = ms.edges(t, v[node], vdd / 2)
-            e = e[e > t_step]
+            e = e[(e > t_step) & (e < t_end)]
             tp += list(0.5 * (e[1:] + e[:-1]) - t_step)
             p += list(np.diff(e))
         tp, p = np.array(tp), np.array(p)
@@ -141,7 +166,10 @@ def ring_fit(header, netlist, workdir, vdd):
     extra = {}
     f = osc.sweep(header, netlist, workdir, extra=extra)
     tau, taus = bias_tau(workdir, f, vdd)
-    start = max(x["start_ns"] for x in extra.values()) * 1e-9
+    start = [x["start_ns"] for x in extra.values()]
+    if not all(math.isfinite(x) for x in start):
+        raise BenchError("a band did not start from rest in the osc sweep")
+    start = max(start) * 1e-9
     return f, {"tau_s": tau, "start_s": start}, taus
 
 
