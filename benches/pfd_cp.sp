@@ -1,35 +1,43 @@
-* pfd_cp: rp_pfd and rp_cp bench (schematic netlists).
+* pfd_cp: rp_pfd and rp_cp (schematic netlists), iref from rp_ibias, vlo and vhi from rp_vwin.
 * The run script links into the run folder: corner.spice (the corner's header: models, .temp,
-* .param vdd), sky130_fd_sc_hd.spice (the kit's standard cells) and the netlists of rp_pfd and rp_cp.
-* Part 1 (.dc): up and down currents over vctrl = 0.3 vdd .. 0.7 vdd and their mismatch.
-* Part 2 (.tran): PFD into pump, vctrl held at vdd/2 by a bench source; eight comparisons of
+* .param vdd), sky130_fd_sc_hd.spice and the netlists of rp_pfd, rp_cp, rp_vwin and rp_ibias.
+* Part 1 (.dc, each ics 0..7): up and down currents over vctrl = vlo .. vhi, as multiples of the
+* pump's own iref, and their mismatch.
+* Part 2 (.tran, ics 3): PFD into pump, vctrl held at vdd/2 by a bench source; eight comparisons of
 * known phase error (ref leads by 0, +20, -20, +100, -100, +300, -300, 0 ps): net charge per
 * comparison (sign check), reset pulse width, near.
-* iref: a plain 10 uA bench current sink stands in for rp_ibias (another cell's output).
-* vmid: a bench source at vdd/2 stands in for rp_vwin's ladder tap.
 .include corner.spice
 .include sky130_fd_sc_hd.spice
 .include rp_pfd.spice
 .include rp_cp.spice
+.include rp_vwin.spice
+.include rp_ibias.spice
 
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
-vmid vmid 0 {vdd/2}
+xw vw vc_lo vc_hi vlo vmid vhi vdd 0 rp_vwin
+vw vw 0 {vdd/2}
+cl1 vc_lo 0 7f
+cl2 vc_hi 0 7f
 
 * ---------------- part 1: static pump currents (two pumps, one held up, one held down)
-rlu1 up1 hi1 1k
-vhi1 hi1 0 {vdd}
-rlu2 dn2 hi2 1k
-vhi2 hi2 0 {vdd}
-vlo lo 0 0
-ren en1 hi1 1k
-rpr pr lo 1k
-* pump 1: up on, down off
-xcp1 up1 lo lo hi1 en1 pr vmid vc1 iref1 vddp 0 rp_cp
-* pump 2: up off, down on
-xcp2 lo hi1 dn2 lo en1 pr vmid vc2 iref2 vdd 0 rp_cp
-iref1 iref1 0 10u
-iref2 iref2 0 10u
+* logic levels through 1 kohm (rp_ctrl's flops); ics bits altered per level
+rhi hi1 hi 1k
+vhi hi 0 {vdd}
+rlo lo1 lo 1k
+vlo0 lo 0 0
+vi0 i0 0 0
+vi1 i1 0 0
+vi2 i2 0 0
+ri0 i0 ics0 1k
+ri1 i1 ics1 1k
+ri2 i2 ics2 1k
+xib1 ir1 ir2 vdd 0 rp_ibias
+vmi1 ir1 iref1 0
+vmi2 ir2 iref2 0
+* pump 1: up on, down off; pump 2: up off, down on
+xcp1 hi1 lo1 lo1 hi1 hi1 lo1 lo1 lo1 lo1 lo1 ics0 ics1 ics2 vlo vhi vc1 iref1 vddp 0 rp_cp
+xcp2 lo1 hi1 hi1 lo1 hi1 lo1 lo1 lo1 lo1 lo1 ics0 ics1 ics2 vlo vhi vc2 iref2 vdd 0 rp_cp
 vc1 vc1 0 {vdd/2}
 vm2 vc2 vc1 0
 
@@ -51,50 +59,76 @@ vrefs refs 0 pwl(0 0
 xd1 refs 0 0 vdd vdd ref_t sky130_fd_sc_hd__buf_2
 xd2 fbs 0 0 vdd vdd fb_t sky130_fd_sc_hd__buf_2
 xd3 wins 0 0 vdd vdd win sky130_fd_sc_hd__buf_2
-* the PFD's outputs also drive the lock detector (near) and nothing else: 5 fF wire estimate each
+* the PFD's outputs drive the pump and the lock detector (near): 5 fF wire estimate each
 xpfd ref_t fb_t win up upb dn dnb near vdd 0 rp_pfd
 cw1 up 0 5f
 cw2 upb 0 5f
 cw3 dn 0 5f
 cw4 dnb 0 5f
 cw5 near 0 5f
-xcp3 up upb dn dnb en1 pr vmid vc3 iref3 vdd 0 rp_cp
-iref3 iref3 0 10u
+xib2 ir3 nc3 vdd 0 rp_ibias
+xlnc nc3 nc3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
+vmi3 ir3 iref3 0
+xcp3 up upb dn dnb hi1 lo1 lo1 lo1 lo1 lo1 hi1 hi1 lo1 vlo vhi vc3 iref3 vdd 0 rp_cp
 vc3 vc3 0 {vdd/2}
 
 .control
 set num_threads=1
 option method=trap
-* ---- part 1: quiescent supply current of one pump (vctrl at vdd/2), then the dc sweep
 op
 let vv = v(vdd)
 let iq = -i(vddp)
 set vdd_v = $&vv
 let tmp = 0.5*vv
 set vh = $&tmp
-let tmp = 0.3*vv
+let tmp = v(vlo)
 set va = $&tmp
-let tmp = 0.7*vv
+let tmp = v(vhi)
 set vb = $&tmp
-let tmp = 0.7*vv - 1m
+let tmp = v(vhi) - 1m
 set vb2 = $&tmp
-echo "cp_iq_ua = $&iq"
-dc vc1 $va $vb 0.005
+let tmp = 1e6*iq
+echo "cp_iq_ua_ics0 = $&tmp"
+set mmw = 0
+foreach k 0 1 2 3 4 5 6 7
+  let kk = $k
+  let b2 = floor(kk/4)
+  let b1 = floor((kk - 4*b2)/2)
+  let b0 = kk - 4*b2 - 2*b1
+  let v0 = b0*$vdd_v
+  let v1 = b1*$vdd_v
+  let v2 = b2*$vdd_v
+  alter vi0 dc = $&v0
+  alter vi1 dc = $&v1
+  alter vi2 dc = $&v2
+  dc vc1 $va $vb 0.02
 * pump 1 sources Iup into node vc1; pump 2 sinks Idn from node vc2 through vm2 (vc2 -> vc1)
-let idn = -i(vm2)
-let iup = i(vc1) - i(vm2)
-let mm = 200*(iup - idn)/(iup + idn)
-let mmabs = abs(mm)
-let tmp = vecmax(mmabs)
-set cp_mm = $&tmp
-meas dc iup_mid find iup at=$vh
-meas dc idn_mid find idn at=$vh
-meas dc mm_lo find mm at=$va
-meas dc mm_mid find mm at=$vh
-meas dc mm_hi find mm at=$vb2
-set icp = $&iup_mid
-wrdata pfd_cp_dc.txt iup idn mm
-* ---- part 2
+  let idn = -i(vm2)
+  let iup = i(vc1) - i(vm2)
+  let nup = iup/abs(i(vmi1))
+  let ndn = idn/abs(i(vmi2))
+  let mm = 200*(nup - ndn)/(nup + ndn)
+  let mmabs = abs(mm)
+  let mmx = vecmax(mmabs)
+  meas dc iup_mid find iup at=$vh
+  meas dc nup_mid find nup at=$vh
+  meas dc mm_lo find mm at=$va
+  meas dc mm_hi find mm at=$vb2
+  let iu = 1e6*iup_mid
+  echo "icp_ua_ics$k = $&iu"
+  echo "icp_per_iref_ics$k = $&nup_mid"
+  echo "cp_mismatch_pct_ics$k = $&mmx"
+  echo "cp_mismatch_lo_hi_pct_ics$k = $&mm_lo $&mm_hi"
+  if $k eq 3
+    set icp = $&iup_mid
+  end
+  let tmp = max(mmx, $mmw)
+  set mmw = $&tmp
+end
+let iref_ua = 1e6*abs(i(vmi1)[0])
+echo "iref_ua = $&iref_ua"
+echo "cp_mismatch_pct = $mmw"
+* ---- part 2 (ics 3: four units)
 tran 5p 85n
 meas tran q0 integ i(vc3) from=4n to=9n
 meas tran q1 integ i(vc3) from=14n to=19n
@@ -104,7 +138,6 @@ meas tran q4 integ i(vc3) from=44n to=49n
 meas tran q5 integ i(vc3) from=54n to=59n
 meas tran q6 integ i(vc3) from=64n to=69n
 meas tran q7 integ i(vc3) from=74n to=79n
-* measured error at the PFD inputs in the zero-error cycles: ref_t rise minus fb_t rise
 meas tran tr0 when v(ref_t)=$vh rise=1
 meas tran tf0 when v(fb_t)=$vh rise=1 td=4.5n
 let in_skew_ps = 1e12*(tr0 - tf0)
@@ -121,7 +154,6 @@ let pfd_reset_ps = 1e12*(dnf - dnr)
 let pfd_reset_dn_ps = 1e12*(upf - upr)
 let up0_ps = 1e12*(up0f - up0r)
 let dn0_ps = 1e12*(dn0f - dn0r)
-* near: 1 ns after the later edge (about 5.3 ns into each cycle), and 4.5 ns after (held)
 meas tran n0a find v(near) at=6.35n
 meas tran n1a find v(near) at=16.35n
 meas tran n2a find v(near) at=26.35n
@@ -140,7 +172,6 @@ meas tran n6b find v(near) at=69.5n
 meas tran n7b find v(near) at=79.5n
 let icp = $icp
 let vhv = $vh
-* net charge in ps of Icp (charge / Icp); expected: the ref lead, plus the pump's offset
 let offset_ps = 1e12*(q0 + q7)/2/icp
 let q_p20_ps = 1e12*q1/icp - offset_ps
 let q_m20_ps = 1e12*q2/icp - offset_ps
@@ -152,12 +183,10 @@ let sign_ok = (q1 gt q0) & (q2 lt q0) & (q3 gt 0) & (q4 lt 0) & (q5 gt 0) & (q6 
 let near_0 = (n0a gt vhv) & (n0b gt vhv) & (n7a gt vhv) & (n7b gt vhv)
 let near_20 = (n1a gt vhv) & (n2a gt vhv) & (n1b gt vhv) & (n2b gt vhv)
 let near_100 = (n3a gt vhv) | (n4a gt vhv) | (n3b gt vhv) | (n4b gt vhv) | (n5b gt vhv) | (n6b gt vhv)
-let icp_ua = 1e6*icp
-echo "icp_ua = $&icp_ua"
-echo "cp_mismatch_pct = $cp_mm"
-echo "cp_mismatch_lo_mid_hi_pct = $&mm_lo $&mm_mid $&mm_hi"
+let rxm = max(pfd_reset_ps, pfd_reset_dn_ps)*$mmw/100
 echo "pfd_reset_ps = $&pfd_reset_ps"
 echo "pfd_reset_dn_ps = $&pfd_reset_dn_ps"
+echo "reset_x_mismatch_ps = $&rxm"
 echo "pulse_widths_at_zero_error_ps = $&up0_ps $&dn0_ps"
 echo "input_skew_ps = $&in_skew_ps"
 echo "offset_ps = $&offset_ps"
@@ -166,7 +195,7 @@ echo "sign_ok = $&sign_ok"
 echo "near_at_0ps = $&near_0"
 echo "near_at_20ps = $&near_20"
 echo "near_at_100ps_or_more = $&near_100"
-wrdata pfd_cp_tran.txt v(up) v(dn) v(upb) v(dnb) v(near) v(ref_t) v(fb_t) v(win) i(vc3) v(xpfd.rstb) v(xcp3.gp_on) v(xcp3.gn_on) v(xcp3.vdum) v(xcp3.gp_off) v(xcp3.gn_off) v(xcp3.sp) v(xcp3.sn) v(xcp3.vo) v(xpfd.qu) v(xpfd.upb0) v(xpfd.qub)
+wrdata pfd_cp_tran.txt v(up) v(dn) v(upb) v(dnb) v(near) v(ref_t) v(fb_t) v(win) i(vc3)
 quit
 .endc
 .end

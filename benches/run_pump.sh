@@ -9,7 +9,7 @@ corners=${*:-tt ss ff}
 rundir=${RUNDIR:-$here/build/run/pump}
 mkdir -p "$rundir"
 cells=""
-for n in rp_pfd rp_cp rp_vwin rp_refbuf; do
+for n in rp_pfd rp_cp rp_vwin rp_refbuf rp_ibias; do
   [ -s "$here/cells/$n.sch" ] && cells="$cells $n" && make -s -C "$here" build/spice/$n.spice >/dev/null
 done
 for c in $corners; do

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rp_vwin: window comparators with hysteresis and the kit poly ladder for vlo, vmid, vhi} -200 -400 0 0 0.3 0.3 {}
+T {rp_vwin: window comparators with hysteresis and the kit poly ladder that gives vlo, vmid, vhi (taps for gates only)} -200 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=R1 W=0.35 L=13.2 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=r1}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
@@ -26,13 +26,13 @@ C {devices/lab_pin.sym} 1560 30 0 0 {name=l11 lab=vlo}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l12 lab=vss}
 T {ladder unit, equal to R1} 1660 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 2080 0 0 0 {name=R5 W=0.35 L=13.2 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2080 -30 0 0 {name=l13 lab=vmr}
+C {devices/lab_pin.sym} 2080 -30 0 0 {name=l13 lab=vmid}
 C {devices/lab_pin.sym} 2080 30 0 0 {name=l14 lab=r4}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l15 lab=vss}
 T {ladder unit, equal to R1} 2180 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 2600 0 0 0 {name=R6 W=0.35 L=13.2 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2600 -30 0 0 {name=l16 lab=r6}
-C {devices/lab_pin.sym} 2600 30 0 0 {name=l17 lab=vmr}
+C {devices/lab_pin.sym} 2600 30 0 0 {name=l17 lab=vmid}
 C {devices/lab_pin.sym} 2580 0 0 0 {name=l18 lab=vss}
 T {ladder unit, equal to R1} 2700 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 220 0 0 {name=R7 W=0.35 L=13.2 model=res_xhigh_po spiceprefix=X mult=1}
@@ -55,40 +55,18 @@ C {devices/lab_pin.sym} 1560 190 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 1560 250 0 0 {name=l29 lab=r9}
 C {devices/lab_pin.sym} 1540 220 0 0 {name=l30 lab=vss}
 T {ladder unit, equal to R1} 1660 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 220 0 0 {name=M26 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2100 190 0 0 {name=l31 lab=ob}
-C {devices/lab_pin.sym} 2060 220 0 0 {name=l32 lab=vmr}
-C {devices/lab_pin.sym} 2100 250 0 0 {name=l33 lab=btail}
-C {devices/lab_pin.sym} 2100 220 0 0 {name=l34 lab=vss}
-T {vmid buffer + input (lvt: works at 0.5 vdd at ss)} 2180 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 220 0 0 {name=M27 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2620 190 0 0 {name=l35 lab=vmid}
-C {devices/lab_pin.sym} 2580 220 0 0 {name=l36 lab=vmid}
-C {devices/lab_pin.sym} 2620 250 0 0 {name=l37 lab=btail}
-C {devices/lab_pin.sym} 2620 220 0 0 {name=l38 lab=vss}
-T {vmid buffer - input = output} 2700 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M28 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l39 lab=ob}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l40 lab=ob}
-C {devices/lab_pin.sym} 20 410 0 0 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 20 440 0 0 {name=l42 lab=vdd}
-T {mirror load} 100 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 440 0 0 {name=M29 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 470 0 0 {name=l43 lab=vmid}
-C {devices/lab_pin.sym} 500 440 0 0 {name=l44 lab=ob}
-C {devices/lab_pin.sym} 540 410 0 0 {name=l45 lab=vdd}
-C {devices/lab_pin.sym} 540 440 0 0 {name=l46 lab=vdd}
-T {mirror output, equal to M28} 620 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 440 0 0 {name=M30 L=4 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 410 0 0 {name=l47 lab=btail}
-C {devices/lab_pin.sym} 1020 440 0 0 {name=l48 lab=nbv}
-C {devices/lab_pin.sym} 1060 470 0 0 {name=l49 lab=vss}
-C {devices/lab_pin.sym} 1060 440 0 0 {name=l50 lab=vss}
-T {buffer tail 4 x 1.2 uA: slews the pump's 1 pF integrator at about 3 V/us (sized for 3 pF)} 1140 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 440 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 410 0 0 {name=l51 lab=vmid}
-C {devices/lab_pin.sym} 1560 470 0 0 {name=l52 lab=vss}
-T {2 pF on vmid: the buffer's dominant pole, and charge for the preset switch's first moment} 1660 480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 220 0 0 {name=C1 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 190 0 0 {name=l31 lab=vlo}
+C {devices/lab_pin.sym} 2080 250 0 0 {name=l32 lab=vss}
+T {0.5 pF on each tap: holds it against the comparators' kickback and supply steps (tap about 190 kohm, 0.1 ms)} 2180 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 220 0 0 {name=C2 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 190 0 0 {name=l33 lab=vmid}
+C {devices/lab_pin.sym} 2600 250 0 0 {name=l34 lab=vss}
+T {as C1} 2700 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=C3 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 410 0 0 {name=l35 lab=vhi}
+C {devices/lab_pin.sym} 0 470 0 0 {name=l36 lab=vss}
+T {as C1} 100 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 2080 440 0 0 {name=R11 W=0.35 L=75 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2080 410 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 2080 470 0 0 {name=l54 lab=rb}
@@ -268,6 +246,8 @@ T {second buffer, vc_lo in the comparator's polarity; minimum size, drives a log
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=vctrl}
 C {devices/opin.sym} -400 -260 0 0 {name=p2 lab=vc_lo}
 C {devices/opin.sym} -400 -220 0 0 {name=p3 lab=vc_hi}
-C {devices/opin.sym} -400 -180 0 0 {name=p4 lab=vmid}
-C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
+C {devices/opin.sym} -400 -180 0 0 {name=p4 lab=vlo}
+C {devices/opin.sym} -400 -140 0 0 {name=p5 lab=vmid}
+C {devices/opin.sym} -400 -100 0 0 {name=p6 lab=vhi}
+C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -400 -20 0 0 {name=p8 lab=vss}
