@@ -24,7 +24,7 @@ from model.plant import Plant
 CAL_G = 10.6e6          # alpha Icp / C_int aimed at, 1/(V s)
 CAL_C_INT = 3e-12
 CAL_I_UNIT = 15e-6
-CAL_PERIODS = 32        # div128 periods of each count
+CAL_PERIODS = 4         # div128 periods of each count (register M at reset)
 N_TAPS = 8
 
 
