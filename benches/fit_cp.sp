@@ -1,5 +1,5 @@
-* fit_cp: rp_cp's current for every ics, its integrator and timing behind rp_pfd, the preset,
-* and rp_vwin's thresholds (the model's pump and window fit). iref from rp_ibias.
+* fit_cp: rp_cp's current for every ics, its integrator and timing behind rp_pfd, and the preset
+* (the model's pump fit), with rp_vwin's ladder on vctrl. iref from rp_ibias.
 .include corner.spice
 .include kit_cells.spice
 .include cells.spice
@@ -75,12 +75,6 @@ cw5 near 0 7f
 cl1 vc_lo 0 2f
 cl2 vc_hi 0 2f
 
-* ---- part 3: a second rp_vwin whose vctrl is swept (dc) from 0.2 to 0.8 vdd and back
-xwt vct vlt vht vlot vmidt vhit vdd 0 rp_vwin
-vct vct 0 {0.5*vdd}
-cl3 vlt 0 2f
-cl4 vht 0 2f
-
 .option method=trap
 .control
 set num_threads=1
@@ -114,18 +108,6 @@ while k < 8
   setplot const
   let k = k + 1
 end
-op
-let lad = v(vlo)
-let lad2 = v(vmid)
-let lad3 = v(vhi)
-echo "ladder $&lad $&lad2 $&lad3"
-setplot const
-let va = 0.2*vddv
-let vb = 0.8*vddv
-dc vct $&va $&vb 0.002
-wrdata fit_cp_win_up.txt v(vlt) v(vht)
-dc vct $&vb $&va -0.002
-wrdata fit_cp_win_dn.txt v(vlt) v(vht)
 setplot const
 tran 20p 100n
 wrdata fit_cp_tran.txt v(vctrl) v(up) v(dn) v(near) v(ref_t) v(fb_t)

@@ -237,7 +237,6 @@ def cp_fit(header, netlist, workdir, vdd):
     dn = [p[1] for p in icd]
     if min(up + dn) <= 0:
         raise BenchError(f"pump: a current at or below zero (up {up}, down {dn})")
-    vlo, vmid, vhi = points(text, "ladder", 3)[0]
 
     t, w = ms.load_wrdata(os.path.join(workdir, "fit_cp_tran.txt"),
                           ["v(vctrl)", "v(up)", "v(dn)", "v(near)", "v(ref_t)", "v(fb_t)"])
@@ -278,33 +277,35 @@ def cp_fit(header, netlist, workdir, vdd):
     near_s = 0.5 * (max(near_in) + min(e for e in near_out if e > max(near_in))) * 1e-12 \
         if any(e > max(near_in) for e in near_out) else max(near_in) * 1e-12
 
-    def cross(name, col, rising):
-        """vctrl of the sweep in `name` where output col (1 vc_lo, 2 vc_hi) crosses vdd/2."""
-        try:
-            a = np.loadtxt(os.path.join(workdir, name), ndmin=2)
-        except (OSError, ValueError) as exc:
-            raise BenchError(f"{name}: not readable ({exc})") from None
-        if a.shape[0] < 10 or a.shape[1] != 3:
-            raise BenchError(f"{name}: {a.shape} points, a sweep of three columns expected")
-        y = a[:, col] > vdd / 2
-        k = np.nonzero(y[1:] != y[:-1])[0]
-        if not k.size or bool(y[k[0] + 1]) != rising:
-            raise BenchError(f"{name}: window comparator output {col} does not switch as expected")
-        i = k[0]
-        v0, v1, y0, y1 = a[i, 0], a[i + 1, 0], a[i, col], a[i + 1, col]
-        return float(v0 + (vdd / 2 - y0) * (v1 - v0) / (y1 - y0))
-    hi_on = cross("fit_cp_win_up.txt", 2, True)     # vctrl rising through vhi
-    lo_off = cross("fit_cp_win_up.txt", 1, False)
-    hi_off = cross("fit_cp_win_dn.txt", 2, False)   # vctrl falling
-    lo_on = cross("fit_cp_win_dn.txt", 1, True)
     pump = {"icp_up_a": up, "icp_dn_a": dn, "c_int_f": c_int, "offset_s": offset,
             "delay_s": max(0.0, float(np.mean(d)))}
-    window = {"vlo_v": lo_on, "vmid_v": vmid, "vhi_v": hi_on,
-              "hyst_v": max(0.0, 0.5 * ((hi_on - hi_off) + (lo_off - lo_on))),
-              "tau_preset_s": tau_preset}
     pfd = {"near_s": near_s, "sel_frac": 0.375, "win_frac": 0.5}
-    info = {"ladder_vlo_v": vlo, "ladder_vhi_v": vhi, "pump_gain_v_per_ns": gain * 1e-9}
-    return pump, window, pfd, info
+    info = {"pump_gain_v_per_ns": gain * 1e-9}
+    return pump, tau_preset, pfd, info
+
+
+# ---- the window comparators (fit_win.sp)
+def win_fit(header, netlist, workdir, vdd):
+    prepare(header, netlist, workdir)
+    text = ngspice("fit_win.sp", workdir)
+    vlo, vmid, vhi = points(text, "ladder", 3)[0]
+    t, w = ms.load_wrdata(os.path.join(workdir, "fit_win.txt"), ["v(vctrl)", "v(vc_lo)", "v(vc_hi)"])
+
+    def cross(sig, rising, t0, t1):
+        """vctrl where the flag sig switches (rising or falling) between t0 and t1."""
+        m = (t > t0) & (t < t1)
+        e = ms.edges(t[m], w[sig][m], vdd / 2, rising=rising)
+        if e.size != 1:
+            raise BenchError(f"window comparator {sig}: {e.size} switches, one expected")
+        return float(np.interp(e[0], t, w["v(vctrl)"]))
+    hi_on = cross("v(vc_hi)", True, 0.1e-6, 4.1e-6)       # vctrl rising through vhi
+    lo_off = cross("v(vc_lo)", False, 0.1e-6, 4.1e-6)
+    hi_off = cross("v(vc_hi)", False, 4.1e-6, 8.1e-6)     # vctrl falling
+    lo_on = cross("v(vc_lo)", True, 4.1e-6, 8.1e-6)
+    window = {"vlo_v": lo_on, "vmid_v": vmid, "vhi_v": hi_on,
+              "hyst_v": max(0.0, 0.5 * ((hi_on - hi_off) + (lo_off - lo_on)))}
+    info = {"ladder_vlo_v": vlo, "ladder_vhi_v": vhi, "vc_lo_v": lo_on, "vc_hi_v": hi_on}
+    return window, info
 
 
 # ---- the figures
@@ -350,11 +351,13 @@ def run(header, netlist, workdir):
     corner = os.environ.get("SIGNOFF_CORNER", "")
     f, bias, taus = ring_fit(header, netlist, os.path.join(workdir, "osc"), vdd)
     line, line_info = line_fit(header, netlist, os.path.join(workdir, "line"), vdd)
-    pump, window, pfd, cp_info = cp_fit(header, netlist, os.path.join(workdir, "cp"), vdd)
+    pump, tau_preset, pfd, cp_info = cp_fit(header, netlist, os.path.join(workdir, "cp"), vdd)
+    window, win_info = win_fit(header, netlist, os.path.join(workdir, "win"), vdd)
+    window["tau_preset_s"] = tau_preset
     d = {"format": F.FORMAT, "corner": corner or "unnamed", "vdd": vdd,
          "generator": "model.bench (make fits): the model bench's fit at this corner",
          "source": "schematic block simulations of the model bench: osc sweep (benches.osc), "
-                   "benches/fit_line.sp, benches/fit_cp.sp",
+                   "benches/fit_line.sp, benches/fit_cp.sp, benches/fit_win.sp",
          "band": F.band_section(f, vdd), "bias": bias, "code_line": line, "pump": pump,
          "window": window, "pfd": pfd}
     fit_path = os.path.join(workdir, "fit.json")
@@ -366,6 +369,7 @@ def run(header, netlist, workdir):
         figs["lock_us"] = lock
     figs.update(line_info)
     figs.update(cp_info)
+    figs.update(win_info)
     figs["bias_tau_ns"] = bias["tau_s"] * 1e9
     figs["c_int_pf"] = pump["c_int_f"] * 1e12
     figs["icp_unit_ua"] = pump["icp_up_a"][0] * 1e6
