@@ -336,7 +336,8 @@ def lock_time(fit_path, workdir):
     log = os.path.join(workdir, "coldstart.log")
     with open(log, "w") as fh:
         r = subprocess.run([sys.executable, "-m", "tb.coldstart", "--fit", fit_path, "--fref",
-                            f"{LOCK_FREF:g}"], stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT)
+                            f"{LOCK_FREF:g}", "--dir", os.path.join(workdir, "coldstart")],
+                           stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT)
     text = open(log).read()
     m = re.findall(r"(?m)^lock_us\s*=\s*([0-9.eE+-]+)\s*$", text)
     if r.returncode != 0 or len(m) != 1:
