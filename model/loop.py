@@ -50,6 +50,18 @@ def closed_loop(g, a, w):
     return L / (1 + L)
 
 
+def stable(g, a):
+    """Every root of z^N - z^(N-1) + g sum_n a_n z^(N-n) (1 + L = 0) inside the unit circle."""
+    n = len(a)
+    c = np.zeros(n + 1)
+    c[0], c[1] = 1.0, -1.0
+    c[1:] += g * np.asarray(a, dtype=float)
+    return bool(np.abs(np.roots(c)).max() < 1)
+
+
+UNSTABLE_DB = 99.0      # the peaking printed for a loop with a root on or outside the unit circle
+
+
 def _grid(n=4000):
     return np.pi * np.logspace(-5, 0, n)
 
@@ -77,6 +89,8 @@ def bandwidth_hz(g, a, fref):
 
 
 def peaking_db(g, a):
+    if not stable(g, a):
+        return UNSTABLE_DB
     w = _grid()
     return max(0.0, float(20 * np.log10(np.abs(closed_loop(g, a, w)).max())))
 
@@ -238,13 +252,15 @@ def figures(points, shares_of):
     shares_of(fref) gives the delay shares at that reference."""
     if not points:
         raise ValueError("no operating point: no band holds 8 fref inside the window")
-    bw, ratio, peak, jtx = [], [], [], []
+    bw, ratio, peak, jtx, bad = [], [], [], [], 0
     for fref, band, v, ics, g in points:
         a = shares_of(fref)
+        bad += not stable(g, a)
         b = bandwidth_hz(g, a, fref)
         bw.append(b)
         ratio.append(b / fref)
         peak.append(peaking_db(g, a))
         jtx.append(jtx_peaking_db(g, a))
     return {"bw_min_mhz": min(bw) / 1e6, "bw_max_mhz": max(bw) / 1e6,
-            "bw_ref_ratio": max(ratio), "peaking_db": max(peak), "jtx_peaking_db": max(jtx)}
+            "bw_ref_ratio": max(ratio), "peaking_db": max(peak), "jtx_peaking_db": max(jtx),
+            "unstable_points": bad}

@@ -52,6 +52,17 @@ def test_whole_cycle_delay_peaking():
     assert loop.peaking_db(g, [0.0, 1.0]) == pytest.approx(known, abs=1e-3)
 
 
+def test_unstable_loop_is_flagged():
+    # first order: the root 1 - g leaves the unit circle at g = 2; a whole cycle of delay:
+    # z^2 - z + g has |roots| = sqrt(g), out at g = 1
+    assert loop.stable(1.9, [1.0]) and not loop.stable(2.1, [1.0])
+    assert loop.stable(0.9, [0.0, 1.0]) and not loop.stable(1.1, [0.0, 1.0])
+    assert loop.peaking_db(1.1, [0.0, 1.0]) == loop.UNSTABLE_DB
+    fig = loop.figures([(50e6, (0, 4), 0.9, 3, 1.1), (50e6, (1, 4), 0.9, 3, 0.1)],
+                       lambda fref: [0.0, 1.0])
+    assert fig["unstable_points"] == 1 and fig["peaking_db"] == loop.UNSTABLE_DB
+
+
 def test_delay_shares_sum_to_one_and_order():
     a = loop.delay_shares(20e-9, 0.3e-9, 1e-9)
     assert sum(a) == pytest.approx(1.0)
