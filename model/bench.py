@@ -302,7 +302,7 @@ def win_fit(header, netlist, workdir, vdd):
     lo_off = cross("v(vc_lo)", False, 0.1e-6, 4.1e-6)
     hi_off = cross("v(vc_hi)", False, 4.1e-6, 8.1e-6)     # vctrl falling
     lo_on = cross("v(vc_lo)", True, 4.1e-6, 8.1e-6)
-    window = {"vlo_v": lo_on, "vmid_v": vmid, "vhi_v": hi_on,
+    window = {"vlo_v": vlo, "vmid_v": vmid, "vhi_v": vhi, "lo_trip_v": lo_on, "hi_trip_v": hi_on,
               "hyst_v": max(0.0, 0.5 * ((hi_on - hi_off) + (lo_off - lo_on)))}
     info = {"ladder_vlo_v": vlo, "ladder_vhi_v": vhi, "vc_lo_v": lo_on, "vc_hi_v": hi_on}
     return window, info

@@ -11,7 +11,7 @@ import math
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-FORMAT = 1
+FORMAT = 2
 
 
 class FitError(ValueError):
@@ -111,9 +111,11 @@ class Fit:
             raise FitError("code_line: share must rise with the line's voltage")
 
         w = _sect(d, "window")
-        self.vlo = _num(w, "vlo_v", "window", 0.0, self.vdd)
+        self.vlo = _num(w, "vlo_v", "window", 0.0, self.vdd)          # the ladder: preset ends
         self.vmid = _num(w, "vmid_v", "window", self.vlo, self.vdd)
         self.vhi = _num(w, "vhi_v", "window", self.vmid, self.vdd)
+        self.lo_trip = _num(w, "lo_trip_v", "window", 0.0, self.vmid)  # vc_lo rises below this
+        self.hi_trip = _num(w, "hi_trip_v", "window", self.vmid, self.vdd)  # vc_hi above this
         self.hyst_v = _num(w, "hyst_v", "window", 0.0, 0.5)
         self.tau_preset_s = _num(w, "tau_preset_s", "window", 0.0, 1e-6)
 
@@ -212,7 +214,8 @@ def planned(vdd):
         "bias": {"tau_s": 1e-9, "start_s": 5e-9},
         "code_line": {"tau_fast_s": 10e-9, "t_slow_s": 25e-6 / 0.45,
                       "share_v": [0.0, 0.3, 0.75, 1.0], "share": [0.0, 0.0, 1.0, 1.0]},
-        "window": {"vlo_v": 0.3 * vdd, "vmid_v": 0.5 * vdd, "vhi_v": 0.7 * vdd, "hyst_v": 0.01,
+        "window": {"vlo_v": 0.3 * vdd, "vmid_v": 0.5 * vdd, "vhi_v": 0.7 * vdd,
+                   "lo_trip_v": 0.3 * vdd, "hi_trip_v": 0.7 * vdd, "hyst_v": 0.01,
                    "tau_preset_s": 20e-9},
         "pfd": {"near_s": 50e-12, "sel_frac": 0.375, "win_frac": 0.5},
     }

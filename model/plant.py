@@ -130,13 +130,13 @@ class Plant:
     def _window(self):
         fit = self.fit
         h = fit.hyst_v
-        if self.vctrl < fit.vlo:
+        if self.vctrl < fit.lo_trip:
             self.vc_lo = True
-        elif self.vctrl > fit.vlo + h:
+        elif self.vctrl > fit.lo_trip + h:
             self.vc_lo = False
-        if self.vctrl > fit.vhi:
+        if self.vctrl > fit.hi_trip:
             self.vc_hi = True
-        elif self.vctrl < fit.vhi - h:
+        elif self.vctrl < fit.hi_trip - h:
             self.vc_hi = False
 
     def _edge(self, te, f, out):

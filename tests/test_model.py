@@ -21,7 +21,7 @@ def synthetic(alpha=0.3, f_mid=800e6, step=0.05, vpts=(0.54, 0.9, 1.26)):
             f0 = f_mid * math.exp((4 * (r - 2) - (c - 4)) * step)
             rows.append([f0 * math.exp(alpha * (v - 0.9)) for v in vpts])
         table.append(rows)
-    d = {"format": 1, "corner": "tt", "vdd": VDD, "generator": "tests", "source": "synthetic",
+    d = {"format": 2, "corner": "tt", "vdd": VDD, "generator": "tests", "source": "synthetic",
          "band": {"vctrl_v": list(vpts), "ranges": [0, 1, 2, 3], "codes": list(range(9)),
                   "f_hz": table}}
     d.update(planned(VDD))
@@ -205,12 +205,14 @@ def test_window_flags():
     f = Fit(synthetic())
     p = Plant(f, 100e6)
     p.apply(dict(ring_en=1, rng=2, th=15, preset=0))
-    p.vctrl = f.vlo - 0.005
+    p.vctrl = f.lo_trip - 0.005
     o = p.step()
     assert o["vc_lo"] and not o["vc_hi"]
-    p.vctrl = f.vlo + 0.5 * f.hyst_v
+    p.vctrl = f.lo_trip + 0.5 * f.hyst_v
     assert p.step()["vc_lo"]
-    p.vctrl = f.vhi + 0.005
+    p.vctrl = f.lo_trip + 1.5 * f.hyst_v
+    assert not p.step()["vc_lo"]
+    p.vctrl = f.hi_trip + 0.005
     o = p.step()
     assert o["vc_hi"] and not o["vc_lo"]
 
