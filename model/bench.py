@@ -326,6 +326,12 @@ def model_figures(fit):
     fref, band, v, ics, g = min(at800, key=lambda p: p[4])
     figs["recentre_err_ps"] = loop.recentre_error(fit, band, v, ics, fref, RECENTRE_STEP) * 1e12
     figs["recentre_g"] = g
+    # the same band's own step to its next code, for comparison
+    r, c = band
+    c1 = c + 1 if c < fit.codes[-1] else c - 1
+    own = abs(fit.ln_f(r, c, v) - fit.ln_f(r, c1, v))
+    figs["recentre_own_step_pct"] = own * 100
+    figs["recentre_own_err_ps"] = loop.recentre_error(fit, band, v, ics, fref, own) * 1e12
     return figs
 
 
