@@ -1,1 +1,1 @@
-"""Rockphase behavioural model and the measurement code of its benches."""
+"""Rockphase per-reference-cycle model: its fit, the plant, the loop transfer and the model bench."""
