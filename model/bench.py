@@ -322,7 +322,9 @@ def model_figures(fit):
     # re-centring: locked at 800 MHz, every band that holds it, the least loop gain
     at800 = [p for p in pts if p[0] == 100e6]
     if not at800:
-        raise BenchError("no band holds 800 MHz inside the window: no re-centring figure")
+        print("model: no band holds 800 MHz inside the window: no re-centring figure",
+              file=sys.stderr)
+        return figs
     fref, band, v, ics, g = min(at800, key=lambda p: p[4])
     figs["recentre_err_ps"] = loop.recentre_error(fit, band, v, ics, fref, RECENTRE_STEP) * 1e12
     figs["recentre_g"] = g
