@@ -71,10 +71,13 @@ def kit_cells(netlist, out):
 def ngspice(deck, workdir):
     src = os.path.join(ROOT, "benches", deck)
     log = os.path.join(workdir, deck[:-3] + ".log")
-    with open(log, "w") as fh:
-        r = subprocess.run(["ngspice", "-b", src], stdout=fh, stderr=subprocess.STDOUT, cwd=workdir)
+    err = os.path.join(workdir, deck[:-3] + ".err")
+    # stdout alone holds the deck's readings: ngspice's notes on stderr can split a line of it
+    with open(log, "w") as fh, open(err, "w") as fe:
+        r = subprocess.run(["ngspice", "-b", src], stdout=fh, stderr=fe, cwd=workdir)
     text = open(log, errors="replace").read()
-    bad = re.search(r"(?im)^.*(error|simulation interrupted|timestep too small|aborted).*$", text)
+    bad = re.search(r"(?im)^.*(error|simulation interrupted|timestep too small|aborted).*$",
+                    text + open(err, errors="replace").read())
     if r.returncode != 0 or bad:
         why = bad.group(0).strip() if bad else f"exit {r.returncode}"
         raise BenchError(f"{deck}: ngspice failed ({why}); see {log}")
