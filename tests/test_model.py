@@ -21,7 +21,7 @@ def synthetic(alpha=0.3, f_mid=800e6, step=0.05, vpts=(0.54, 0.9, 1.26)):
             f0 = f_mid * math.exp((4 * (r - 2) - (c - 4)) * step)
             rows.append([f0 * math.exp(alpha * (v - 0.9)) for v in vpts])
         table.append(rows)
-    d = {"format": 1, "corner": "tt", "vdd": VDD, "generator": "tests", "source": "synthetic",
+    d = {"format": 2, "corner": "tt", "vdd": VDD, "generator": "tests", "source": "synthetic",
          "band": {"vctrl_v": list(vpts), "ranges": [0, 1, 2, 3], "codes": list(range(9)),
                   "f_hz": table}}
     d.update(planned(VDD))
@@ -50,6 +50,17 @@ def test_whole_cycle_delay_peaking():
     known = 20 * math.log10(g / math.sqrt(1 + (1 - g) ** 2 - (1 + g) ** 2 / (4 * g)))
     assert known == pytest.approx(5.863, abs=1e-3)
     assert loop.peaking_db(g, [0.0, 1.0]) == pytest.approx(known, abs=1e-3)
+
+
+def test_unstable_loop_is_flagged():
+    # first order: the root 1 - g leaves the unit circle at g = 2; a whole cycle of delay:
+    # z^2 - z + g has |roots| = sqrt(g), out at g = 1
+    assert loop.stable(1.9, [1.0]) and not loop.stable(2.1, [1.0])
+    assert loop.stable(0.9, [0.0, 1.0]) and not loop.stable(1.1, [0.0, 1.0])
+    assert loop.peaking_db(1.1, [0.0, 1.0]) == loop.UNSTABLE_DB
+    fig = loop.figures([(50e6, (0, 4), 0.9, 3, 1.1), (50e6, (1, 4), 0.9, 3, 0.1)],
+                       lambda fref: [0.0, 1.0])
+    assert fig["unstable_points"] == 1 and fig["peaking_db"] == loop.UNSTABLE_DB
 
 
 def test_delay_shares_sum_to_one_and_order():
@@ -194,11 +205,29 @@ def test_window_flags():
     f = Fit(synthetic())
     p = Plant(f, 100e6)
     p.apply(dict(ring_en=1, rng=2, th=15, preset=0))
-    p.vctrl = f.vlo - 0.005
+    p.vctrl = f.lo_trip - 0.005
     o = p.step()
     assert o["vc_lo"] and not o["vc_hi"]
-    p.vctrl = f.vlo + 0.5 * f.hyst_v
+    p.vctrl = f.lo_trip + 0.5 * f.hyst_v
     assert p.step()["vc_lo"]
-    p.vctrl = f.vhi + 0.005
+    p.vctrl = f.lo_trip + 1.5 * f.hyst_v
+    assert not p.step()["vc_lo"]
+    p.vctrl = f.hi_trip + 0.005
     o = p.step()
     assert o["vc_hi"] and not o["vc_lo"]
+
+
+def test_recentre_lag_on_a_linear_ramp():
+    # share linear in time over t_slow: ln f ramps at (e^D - 1)/t_slow at first, and the loop
+    # lags by that rate times T^2 / g
+    d = synthetic(alpha=0.3)
+    d["code_line"].update({"t_slow_s": 10e-6, "share_v": [0.0, 1.0], "share": [0.0, 1.0]})
+    f = Fit(d)
+    g = loop.loop_gain(f, (2, 4), 0.9, 6, 100e6)
+    step = math.log(9 / 8)
+    want = (math.exp(step) - 1) / 10e-6 * 1e-8 ** 2 / g
+    got = loop.recentre_error(f, (2, 4), 0.9, 6, 100e6, step)
+    assert got == pytest.approx(want, rel=0.05)
+    # a ramp twice as fast lags twice as much
+    d["code_line"]["t_slow_s"] = 5e-6
+    assert loop.recentre_error(Fit(d), (2, 4), 0.9, 6, 100e6, step) == pytest.approx(2 * got, rel=0.05)
