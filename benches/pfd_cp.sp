@@ -6,6 +6,10 @@
 * Part 2 (.tran, ics 3): PFD into pump, vctrl held at vdd/2 by a bench source; eight comparisons of
 * known phase error (ref leads by 0, +20, -20, +100, -100, +300, -300, 0 ps): net charge per
 * comparison (sign check), reset pulse width, near.
+* Part 3 (same .tran, a second PFD and pump, their own drivers of win and fb_t): references outside the
+* window. Cycle k of ref2 leads by 0, 1.0 ns (already high 375 ps before win opens), 3 ns, -1.0 ns
+* (after win closes), 0, 0.5 ns, -0.5 ns, 0: an early reference is a full-width up (win opens to
+* the ring edge, 625 ps), a late one a full-width down, and fb_t's fall as win opens fires nothing.
 .include corner.spice
 .include sky130_fd_sc_hd.spice
 .include rp_pfd.spice
@@ -71,6 +75,28 @@ xlnc nc3 nc3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1 ad=3.48 as=3.48 pd=24
 vmi3 ir3 iref3 0
 xcp3 up upb dn dnb hi1 lo1 lo1 lo1 lo1 lo1 hi1 hi1 lo1 vlo vhi vc3 iref3 vdd 0 rp_cp
 vc3 vc3 0 {vdd/2}
+vref2 ref2s 0 pwl(0 0
++ {t0+0n-0p} 0 {t0+0n-0p+50p} {vdd} {t0+5n} {vdd} {t0+5n+50p} 0
++ {t0+10n-1n} 0 {t0+10n-1n+50p} {vdd} {t0+15n-1n} {vdd} {t0+15n-1n+50p} 0
++ {t0+20n-3n} 0 {t0+20n-3n+50p} {vdd} {t0+25n-3n} {vdd} {t0+25n-3n+50p} 0
++ {t0+30n+1n} 0 {t0+30n+1n+50p} {vdd} {t0+35n+1n} {vdd} {t0+35n+1n+50p} 0
++ {t0+40n-0p} 0 {t0+40n-0p+50p} {vdd} {t0+45n} {vdd} {t0+45n+50p} 0
++ {t0+50n-500p} 0 {t0+50n-500p+50p} {vdd} {t0+55n} {vdd} {t0+55n+50p} 0
++ {t0+60n+500p} 0 {t0+60n+500p+50p} {vdd} {t0+65n} {vdd} {t0+65n+50p} 0
++ {t0+70n-0p} 0 {t0+70n-0p+50p} {vdd} {t0+75n} {vdd} {t0+75n+50p} 0)
+xd4 ref2s 0 0 vdd vdd ref2_t sky130_fd_sc_hd__buf_2
+xd5 fbs 0 0 vdd vdd fb2_t sky130_fd_sc_hd__buf_2
+xd6 wins 0 0 vdd vdd win2 sky130_fd_sc_hd__buf_2
+xpfd2 ref2_t fb2_t win2 up2 upb2 dn2 dnb2 near2 vdd 0 rp_pfd
+cw6 up2 0 5f
+cw7 upb2 0 5f
+cw8 dn2 0 5f
+cw9 dnb2 0 5f
+cw10 near2 0 5f
+xib3 ir4 nc4 vdd 0 rp_ibias
+xlnc4 nc4 nc4 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
+xcp4 up2 upb2 dn2 dnb2 hi1 lo1 lo1 lo1 lo1 lo1 hi1 hi1 lo1 vlo vhi vc4 ir4 vdd 0 rp_cp
+vc4 vc4 0 {vdd/2}
 
 .control
 set num_threads=1
@@ -129,7 +155,7 @@ let iref_ua = 1e6*abs(i(vmi1)[0])
 echo "iref_ua = $&iref_ua"
 echo "cp_mismatch_pct = $mmw"
 * ---- part 2 (ics 3: four units)
-tran 5p 85n
+tran 10p 85n
 meas tran q0 integ i(vc3) from=4n to=9n
 meas tran q1 integ i(vc3) from=14n to=19n
 meas tran q2 integ i(vc3) from=24n to=29n
@@ -195,7 +221,26 @@ echo "sign_ok = $&sign_ok"
 echo "near_at_0ps = $&near_0"
 echo "near_at_20ps = $&near_20"
 echo "near_at_100ps_or_more = $&near_100"
-wrdata pfd_cp_tran.txt v(up) v(dn) v(upb) v(dnb) v(near) v(ref_t) v(fb_t) v(win) i(vc3)
+* ---- part 3: charge of each cycle as ps of Icp (ics 3), the offset of cycles 0, 4 and 7 removed
+meas tran r0 integ i(vc4) from=4n to=9n
+meas tran r1 integ i(vc4) from=14n to=19n
+meas tran r2 integ i(vc4) from=24n to=29n
+meas tran r3 integ i(vc4) from=34n to=39n
+meas tran r4 integ i(vc4) from=44n to=49n
+meas tran r5 integ i(vc4) from=54n to=59n
+meas tran r6 integ i(vc4) from=64n to=69n
+meas tran r7 integ i(vc4) from=74n to=79n
+let off2 = 1e12*(r0 + r4 + r7)/3/icp
+let e1 = 1e12*r1/icp - off2
+let e3 = 1e12*r2/icp - off2
+let l1 = 1e12*r3/icp - off2
+let e05 = 1e12*r5/icp - off2
+let l05 = 1e12*r6/icp - off2
+let fw_ok = (e1 gt 500) & (e3 gt 500) & (l1 lt -500) & (e05 gt 400) & (l05 lt -400)
+echo "early_1ns_3ns_late_1ns_charge_ps = $&e1 $&e3 $&l1"
+echo "inside_early_late_500ps_charge_ps = $&e05 $&l05"
+echo "full_width_ok = $&fw_ok"
+wrdata pfd_cp_tran.txt v(up) v(dn) v(upb) v(dnb) v(near) v(ref_t) v(fb_t) v(win) i(vc3) v(up2) v(dn2) v(ref2_t) i(vc4)
 quit
 .endc
 .end

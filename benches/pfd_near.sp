@@ -3,6 +3,7 @@
 * One comparison every 10 ns (fb_t an 800 MHz clock, win +-T/2 around every eighth rising edge);
 * ref_t's period is 10 ns - 10 ps, so the reference leads by e_k = -120 ps + 10 ps k in cycle k
 * (k = 0..24, -120 to +120 ps). near is read 1.3 ns after the expected edge and 4.5 ns after.
+* Reset: the later output's pulse at +-100 ps (width at vdd/2 and its peak), both pulses at 0 ps.
 * ref_t, fb_t and win come from ideal 50 ps edges through kit buf_2 drivers (real edges and source
 * impedance); each output carries the pump's switch-driver gates and wire as 8 fF (estimate).
 .include corner.spice
@@ -59,12 +60,23 @@ meas tran dnr when v(dn)=$vh rise=1 td=224n
 meas tran dnf when v(dn)=$vh fall=1 td=224n
 meas tran upr when v(up)=$vh rise=1 td=24n
 meas tran upf when v(up)=$vh fall=1 td=24n
+meas tran dnpk max v(dn) from=224n to=226n
+meas tran uppk max v(up) from=24n to=26n
+meas tran up0r when v(up)=$vh rise=1 td=124n
+meas tran up0f when v(up)=$vh fall=1 td=124n
+meas tran dn0r when v(dn)=$vh rise=1 td=124n
+meas tran dn0f when v(dn)=$vh fall=1 td=124n
+let later_peak = min(dnpk, uppk)/v(vdd)[0]
+let w0 = 1e12*(up0f - up0r)
+let w1 = 1e12*(dn0f - dn0r)
 let pfd_reset_ps = 1e12*(dnf - dnr)
 let pfd_reset_up_ps = 1e12*(upf - upr)
 echo "near_from_ps = $&nlo"
 echo "near_to_ps = $&nhi"
 echo "pfd_reset_ps = $&pfd_reset_ps"
 echo "pfd_reset_up_ps = $&pfd_reset_up_ps"
+echo "pfd_later_pulse_peak_of_vdd = $&later_peak"
+echo "pulse_widths_at_zero_error_ps = $&w0 $&w1"
 quit
 .endc
 .end

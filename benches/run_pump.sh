@@ -1,7 +1,8 @@
 #!/bin/bash
-# Runs a pump bench (pfd_cp, refbuf, vwin) at the corners given (default tt ss ff).
+# Runs a pump bench (pfd_cp, preset, pfd_near, vwin, refbuf) at the corners given (default tt ss ff).
 # Usage: benches/run_pump.sh BENCH [corner ...]; corner names are headers in build/hdr/
-# (tt ss ff; HDRDIR=dir takes the headers from another folder, e.g. the crossings). Output: RUNDIR/BENCH_CORNER.log
+# (tt ss ff, and ss_m40 ff_125_1v71 from mk/pump.mk; HDRDIR=dir takes them from another folder).
+# Output: RUNDIR/BENCH_CORNER.log; fails on an ngspice failure, an error line or no figure.
 set -e
 here=$(cd "$(dirname "$0")/.." && pwd)
 bench=$1; shift
@@ -21,5 +22,7 @@ for c in $corners; do
   cp "$here/benches/$bench.sp" "$d/"
   ( cd "$d" && /usr/bin/time -f "cpu_s = %U" ngspice -b "$bench.sp" >"$rundir/${bench}_$c.log" 2>&1 ) || {
     echo "$bench $c: ngspice failed"; tail -20 "$rundir/${bench}_$c.log"; exit 1; }
-  echo "== $bench $c"; grep -E "^[a-z_0-9]+ *= " "$rundir/${bench}_$c.log" | grep -v "^\s*$" || true
+  if grep -q "Error" "$rundir/${bench}_$c.log" || ! grep -qE "^[a-z_0-9]+ = " "$rundir/${bench}_$c.log"; then
+    echo "$bench $c: an error or no figure in the log"; grep "Error" "$rundir/${bench}_$c.log" | head -5; exit 1; fi
+  echo "== $bench $c"; grep -E "^[a-z_0-9]+ = " "$rundir/${bench}_$c.log"
 done
