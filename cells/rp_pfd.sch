@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 820 1270 0 0 {name=l209 lab=xu}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l210 lab=rst}
 C {devices/lab_pin.sym} 820 1330 0 0 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 820 1300 0 0 {name=l212 lab=vss}
-T {reset: discharges xu (about 4 fF)} 840 1340 0 0 0.15 0.15 {}
+T {reset: discharges xu} 840 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MU2B L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1270 0 0 {name=l213 lab=xu}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l214 lab=vss}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 2820 1330 0 0 {name=l229 lab=ub}
 C {devices/lab_pin.sym} 2780 1300 0 0 {name=l230 lab=xu}
 C {devices/lab_pin.sym} 2820 1270 0 0 {name=l231 lab=vdd}
 C {devices/lab_pin.sym} 2820 1300 0 0 {name=l232 lab=vdd}
-T {ends the pulse once xu is discharged: the last of the reset's three gates} 2840 1340 0 0 0.15 0.15 {}
+T {ends the pulse once xu is discharged} 2840 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 1300 0 0 {name=MU7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1330 0 0 {name=l233 lab=ub}
 C {devices/lab_pin.sym} 3180 1300 0 0 {name=l234 lab=win}
@@ -114,39 +114,46 @@ C {devices/lab_pin.sym} 3180 1600 0 0 {name=l270 lab=win}
 C {devices/lab_pin.sym} 3220 1570 0 0 {name=l271 lab=vdd}
 C {devices/lab_pin.sym} 3220 1600 0 0 {name=l272 lab=vdd}
 T {as MU7} 3240 1640 0 0 0.15 0.15 {}
-T {rst = both ub and db low} -200 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=MR1 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {rst = both ub and db low, through a two-inverter delay: the later output's pulse reaches full swing at the pump's switch drivers} -200 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=MR1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1930 0 0 {name=l273 lab=rs1}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l274 lab=ub}
 C {devices/lab_pin.sym} 20 1870 0 0 {name=l275 lab=vdd}
 C {devices/lab_pin.sym} 20 1900 0 0 {name=l276 lab=vdd}
-T {nor pull-up, two series pairs in opposite order so that either input arriving last sees the same stack: the first of the reset's three gates} 40 1940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1900 0 0 {name=MR2 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1930 0 0 {name=l277 lab=rst}
+T {nor pull-up, two series pairs in opposite order so that either input arriving last sees the same stack} 40 1940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1900 0 0 {name=MR2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1930 0 0 {name=l277 lab=rs0}
 C {devices/lab_pin.sym} 380 1900 0 0 {name=l278 lab=db}
 C {devices/lab_pin.sym} 420 1870 0 0 {name=l279 lab=rs1}
 C {devices/lab_pin.sym} 420 1900 0 0 {name=l280 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1900 0 0 {name=MR5 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1900 0 0 {name=MR5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1930 0 0 {name=l291 lab=rs2}
 C {devices/lab_pin.sym} 780 1900 0 0 {name=l292 lab=db}
 C {devices/lab_pin.sym} 820 1870 0 0 {name=l293 lab=vdd}
 C {devices/lab_pin.sym} 820 1900 0 0 {name=l294 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1900 0 0 {name=MR6 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1930 0 0 {name=l295 lab=rst}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1900 0 0 {name=MR6 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1930 0 0 {name=l295 lab=rs0}
 C {devices/lab_pin.sym} 1180 1900 0 0 {name=l296 lab=ub}
 C {devices/lab_pin.sym} 1220 1870 0 0 {name=l297 lab=rs2}
 C {devices/lab_pin.sym} 1220 1900 0 0 {name=l298 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MR3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2170 0 0 {name=l281 lab=rst}
+C {devices/lab_pin.sym} 20 2170 0 0 {name=l281 lab=rs0}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l282 lab=ub}
 C {devices/lab_pin.sym} 20 2230 0 0 {name=l283 lab=vss}
 C {devices/lab_pin.sym} 20 2200 0 0 {name=l284 lab=vss}
 T {nor pull-downs: small, rst's fall is not timed} 40 2240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=MR4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2170 0 0 {name=l285 lab=rst}
+C {devices/lab_pin.sym} 420 2170 0 0 {name=l285 lab=rs0}
 C {devices/lab_pin.sym} 380 2200 0 0 {name=l286 lab=db}
 C {devices/lab_pin.sym} 420 2230 0 0 {name=l287 lab=vss}
 C {devices/lab_pin.sym} 420 2200 0 0 {name=l288 lab=vss}
+C {sky130_stdcells/inv_1.sym} 2000 2200 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1960 2200 0 0 {name=l299 lab=rs0}
+C {devices/lab_pin.sym} 2040 2200 0 0 {name=l300 lab=rsd}
+C {sky130_stdcells/inv_1.sym} 2400 2200 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2360 2200 0 0 {name=l301 lab=rsd}
+C {devices/lab_pin.sym} 2440 2200 0 0 {name=l302 lab=rst}
+T {reset delay: without it the later pulse peaked at 0.63 vdd at ss and the pump's gain near zero error doubled} 1960 2240 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_1.sym} 1600 2200 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1560 2200 0 0 {name=l289 lab=win}
 C {devices/lab_pin.sym} 1640 2200 0 0 {name=l290 lab=winb}
