@@ -4,269 +4,280 @@ K {}
 V {}
 S {}
 E {}
-T {rp_pfd: gated phase-frequency detector, dynamic (precharged) transistor core with a three-gate reset; near-lock flag of kit flip-flops} -200 -400 0 0 0.3 0.3 {}
-T {core: ub falls on the ref_t edge inside win (or as win opens with ref_t already high), db on the fb_t edge; rst = both low} -200 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MU1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1330 0 0 {name=l201 lab=xu1}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l202 lab=ref_t}
-C {devices/lab_pin.sym} 20 1270 0 0 {name=l203 lab=vdd}
-C {devices/lab_pin.sym} 20 1300 0 0 {name=l204 lab=vdd}
-T {arms xu while ref_t is low, in or out of the window: a reference already high as win opens then fires (full-width up)} 40 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=MU1B L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1330 0 0 {name=l205 lab=xu}
-C {devices/lab_pin.sym} 380 1300 0 0 {name=l206 lab=vss}
-C {devices/lab_pin.sym} 420 1270 0 0 {name=l207 lab=xu1}
-C {devices/lab_pin.sym} 420 1300 0 0 {name=l208 lab=vdd}
-T {always on: matches MD1B} 440 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MU2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1270 0 0 {name=l209 lab=xu}
-C {devices/lab_pin.sym} 780 1300 0 0 {name=l210 lab=rst}
-C {devices/lab_pin.sym} 820 1330 0 0 {name=l211 lab=vss}
-C {devices/lab_pin.sym} 820 1300 0 0 {name=l212 lab=vss}
-T {reset: discharges xu} 840 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MU2B L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1270 0 0 {name=l213 lab=xu}
-C {devices/lab_pin.sym} 1180 1300 0 0 {name=l214 lab=vss}
-C {devices/lab_pin.sym} 1220 1330 0 0 {name=l215 lab=vss}
-C {devices/lab_pin.sym} 1220 1300 0 0 {name=l216 lab=vss}
-T {always off: matches MD2B's load on xd} 1240 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=MU3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1270 0 0 {name=l217 lab=ub}
-C {devices/lab_pin.sym} 1580 1300 0 0 {name=l218 lab=ref_t}
-C {devices/lab_pin.sym} 1620 1330 0 0 {name=l219 lab=su1}
-C {devices/lab_pin.sym} 1620 1300 0 0 {name=l220 lab=vss}
-T {evaluate: ref_t at the top of the stack, next to ub, so the edge's delay is one device} 1640 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1300 0 0 {name=MU4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1270 0 0 {name=l221 lab=su1}
-C {devices/lab_pin.sym} 1980 1300 0 0 {name=l222 lab=xu}
-C {devices/lab_pin.sym} 2020 1330 0 0 {name=l223 lab=su2}
-C {devices/lab_pin.sym} 2020 1300 0 0 {name=l224 lab=vss}
-T {armed} 2040 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1300 0 0 {name=MU5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 1270 0 0 {name=l225 lab=su2}
-C {devices/lab_pin.sym} 2380 1300 0 0 {name=l226 lab=win}
-C {devices/lab_pin.sym} 2420 1330 0 0 {name=l227 lab=vss}
-C {devices/lab_pin.sym} 2420 1300 0 0 {name=l228 lab=vss}
-T {inside the window only} 2440 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1300 0 0 {name=MU6 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1330 0 0 {name=l229 lab=ub}
-C {devices/lab_pin.sym} 2780 1300 0 0 {name=l230 lab=xu}
-C {devices/lab_pin.sym} 2820 1270 0 0 {name=l231 lab=vdd}
-C {devices/lab_pin.sym} 2820 1300 0 0 {name=l232 lab=vdd}
-T {ends the pulse once xu is discharged} 2840 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1300 0 0 {name=MU7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3220 1330 0 0 {name=l233 lab=ub}
-C {devices/lab_pin.sym} 3180 1300 0 0 {name=l234 lab=win}
-C {devices/lab_pin.sym} 3220 1270 0 0 {name=l235 lab=vdd}
-C {devices/lab_pin.sym} 3220 1300 0 0 {name=l236 lab=vdd}
-T {window closed: ub held high (an up pulse ends at the window's close)} 3240 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MD1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l237 lab=xd1}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l238 lab=fb_t}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l239 lab=vdd}
-C {devices/lab_pin.sym} 20 1600 0 0 {name=l240 lab=vdd}
-T {arms xd while fb_t is low} 40 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=MD1B L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1630 0 0 {name=l241 lab=xd}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l242 lab=winb}
-C {devices/lab_pin.sym} 420 1570 0 0 {name=l243 lab=xd1}
-C {devices/lab_pin.sym} 420 1600 0 0 {name=l244 lab=vdd}
-T {... but only inside the window: a ring edge never fires as the window opens} 440 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MD2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1570 0 0 {name=l245 lab=xd}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l246 lab=rst}
-C {devices/lab_pin.sym} 820 1630 0 0 {name=l247 lab=vss}
-C {devices/lab_pin.sym} 820 1600 0 0 {name=l248 lab=vss}
-T {reset, as MU2} 840 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MD2B L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1570 0 0 {name=l249 lab=xd}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l250 lab=winb}
-C {devices/lab_pin.sym} 1220 1630 0 0 {name=l251 lab=vss}
-C {devices/lab_pin.sym} 1220 1600 0 0 {name=l252 lab=vss}
-T {disarms xd while the window is closed} 1240 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MD3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1570 0 0 {name=l253 lab=db}
-C {devices/lab_pin.sym} 1580 1600 0 0 {name=l254 lab=fb_t}
-C {devices/lab_pin.sym} 1620 1630 0 0 {name=l255 lab=sd1}
-C {devices/lab_pin.sym} 1620 1600 0 0 {name=l256 lab=vss}
-T {as MU3} 1640 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1600 0 0 {name=MD4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1570 0 0 {name=l257 lab=sd1}
-C {devices/lab_pin.sym} 1980 1600 0 0 {name=l258 lab=xd}
-C {devices/lab_pin.sym} 2020 1630 0 0 {name=l259 lab=sd2}
-C {devices/lab_pin.sym} 2020 1600 0 0 {name=l260 lab=vss}
-T {as MU4} 2040 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1600 0 0 {name=MD5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 1570 0 0 {name=l261 lab=sd2}
-C {devices/lab_pin.sym} 2380 1600 0 0 {name=l262 lab=win}
-C {devices/lab_pin.sym} 2420 1630 0 0 {name=l263 lab=vss}
-C {devices/lab_pin.sym} 2420 1600 0 0 {name=l264 lab=vss}
-T {as MU5} 2440 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1600 0 0 {name=MD6 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1630 0 0 {name=l265 lab=db}
-C {devices/lab_pin.sym} 2780 1600 0 0 {name=l266 lab=xd}
-C {devices/lab_pin.sym} 2820 1570 0 0 {name=l267 lab=vdd}
-C {devices/lab_pin.sym} 2820 1600 0 0 {name=l268 lab=vdd}
-T {as MU6} 2840 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1600 0 0 {name=MD7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3220 1630 0 0 {name=l269 lab=db}
-C {devices/lab_pin.sym} 3180 1600 0 0 {name=l270 lab=win}
-C {devices/lab_pin.sym} 3220 1570 0 0 {name=l271 lab=vdd}
-C {devices/lab_pin.sym} 3220 1600 0 0 {name=l272 lab=vdd}
-T {as MU7} 3240 1640 0 0 0.15 0.15 {}
-T {rst = both ub and db low, through a two-inverter delay: the later output's pulse reaches full swing at the pump's switch drivers} -200 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=MR1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1930 0 0 {name=l273 lab=rs1}
-C {devices/lab_pin.sym} -20 1900 0 0 {name=l274 lab=ub}
-C {devices/lab_pin.sym} 20 1870 0 0 {name=l275 lab=vdd}
-C {devices/lab_pin.sym} 20 1900 0 0 {name=l276 lab=vdd}
-T {nor pull-up, two series pairs in opposite order so that either input arriving last sees the same stack} 40 1940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1900 0 0 {name=MR2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1930 0 0 {name=l277 lab=rs0}
-C {devices/lab_pin.sym} 380 1900 0 0 {name=l278 lab=db}
-C {devices/lab_pin.sym} 420 1870 0 0 {name=l279 lab=rs1}
-C {devices/lab_pin.sym} 420 1900 0 0 {name=l280 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1900 0 0 {name=MR5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1930 0 0 {name=l291 lab=rs2}
-C {devices/lab_pin.sym} 780 1900 0 0 {name=l292 lab=db}
-C {devices/lab_pin.sym} 820 1870 0 0 {name=l293 lab=vdd}
-C {devices/lab_pin.sym} 820 1900 0 0 {name=l294 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1900 0 0 {name=MR6 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1930 0 0 {name=l295 lab=rs0}
-C {devices/lab_pin.sym} 1180 1900 0 0 {name=l296 lab=ub}
-C {devices/lab_pin.sym} 1220 1870 0 0 {name=l297 lab=rs2}
-C {devices/lab_pin.sym} 1220 1900 0 0 {name=l298 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MR3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2170 0 0 {name=l281 lab=rs0}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l282 lab=ub}
-C {devices/lab_pin.sym} 20 2230 0 0 {name=l283 lab=vss}
-C {devices/lab_pin.sym} 20 2200 0 0 {name=l284 lab=vss}
-T {nor pull-downs: small, rst's fall is not timed} 40 2240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=MR4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2170 0 0 {name=l285 lab=rs0}
-C {devices/lab_pin.sym} 380 2200 0 0 {name=l286 lab=db}
-C {devices/lab_pin.sym} 420 2230 0 0 {name=l287 lab=vss}
-C {devices/lab_pin.sym} 420 2200 0 0 {name=l288 lab=vss}
-C {sky130_stdcells/inv_1.sym} 2000 2200 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1960 2200 0 0 {name=l299 lab=rs0}
-C {devices/lab_pin.sym} 2040 2200 0 0 {name=l300 lab=rsd}
-C {sky130_stdcells/inv_1.sym} 2400 2200 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2360 2200 0 0 {name=l301 lab=rsd}
-C {devices/lab_pin.sym} 2440 2200 0 0 {name=l302 lab=rst}
-T {reset delay: without it the later pulse peaked at 0.63 vdd at ss and the pump's gain near zero error doubled} 1960 2240 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 1600 2200 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 2200 0 0 {name=l289 lab=win}
-C {devices/lab_pin.sym} 1640 2200 0 0 {name=l290 lab=winb}
-T {winb for the down side's window gating; static between windows} 1560 2240 0 0 0.15 0.15 {}
-T {outputs: up = not ub through an inverter and an always-on pass gate, upb = ub through two inverters (matched delays)} -200 -120 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1560 0 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l13 lab=ub}
-C {devices/lab_pin.sym} 1600 0 0 0 {name=l14 lab=ubi}
-T {upb path: first of two inverters} 1660 40 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 2080 0 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2040 0 0 0 {name=l15 lab=ubi}
-C {devices/lab_pin.sym} 2120 0 0 0 {name=l16 lab=upb}
-T {upb path: second inverter, x2 drive for the pump's switch drivers and wire} 2180 40 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 2600 0 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2560 0 0 0 {name=l17 lab=ub}
-C {devices/lab_pin.sym} 2640 0 0 0 {name=l18 lab=up0}
-T {up path: one inverter, x2 like the other path's last} 2700 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 190 0 0 {name=l19 lab=up}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l20 lab=vdd}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l21 lab=up0}
-C {devices/lab_pin.sym} 20 220 0 0 {name=l22 lab=vss}
-T {always-on pass gate: matches up's delay to upb's extra inverter} 100 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 220 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 250 0 0 {name=l23 lab=up0}
-C {devices/lab_pin.sym} 500 220 0 0 {name=l24 lab=vss}
-C {devices/lab_pin.sym} 540 190 0 0 {name=l25 lab=up}
-C {devices/lab_pin.sym} 540 220 0 0 {name=l26 lab=vdd}
-T {pass gate p half; W=2 keeps the edges as fast as the inverter path's} 620 260 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 1040 220 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1000 220 0 0 {name=l27 lab=db}
-C {devices/lab_pin.sym} 1080 220 0 0 {name=l28 lab=dbi}
-T {dnb path: first of two inverters} 1140 260 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 1560 220 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1520 220 0 0 {name=l29 lab=dbi}
-C {devices/lab_pin.sym} 1600 220 0 0 {name=l30 lab=dnb}
-T {dnb path: second inverter, x2 drive for the pump's switch drivers and wire} 1660 260 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 2080 220 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2040 220 0 0 {name=l31 lab=db}
-C {devices/lab_pin.sym} 2120 220 0 0 {name=l32 lab=dn0}
-T {dn path: one inverter, x2 like the other path's last} 2180 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 220 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 190 0 0 {name=l33 lab=dn}
-C {devices/lab_pin.sym} 2580 220 0 0 {name=l34 lab=vdd}
-C {devices/lab_pin.sym} 2620 250 0 0 {name=l35 lab=dn0}
-C {devices/lab_pin.sym} 2620 220 0 0 {name=l36 lab=vss}
-T {always-on pass gate: matches dn's delay to dnb's extra inverter} 2700 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l37 lab=dn0}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 20 410 0 0 {name=l39 lab=dn}
-C {devices/lab_pin.sym} 20 440 0 0 {name=l40 lab=vdd}
-T {pass gate p half; W=2 keeps the edges as fast as the inverter path's} 100 480 0 0 0.15 0.15 {}
-C {sky130_stdcells/dfrtp_1.sym} 520 440 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 430 420 0 0 {name=l41 lab=ref_t}
-C {devices/lab_pin.sym} 430 440 0 0 {name=l42 lab=vdd}
-C {devices/lab_pin.sym} 430 460 0 0 {name=l43 lab=win}
-C {devices/lab_pin.sym} 610 420 0 0 {name=l44 lab=xr}
-T {near: flag of the ref_t edge in this window (cleared while win low)} 620 480 0 0 0.15 0.15 {}
-C {sky130_stdcells/dfrtp_1.sym} 1040 440 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 950 420 0 0 {name=l45 lab=fb_t}
-C {devices/lab_pin.sym} 950 440 0 0 {name=l46 lab=vdd}
-C {devices/lab_pin.sym} 950 460 0 0 {name=l47 lab=win}
-C {devices/lab_pin.sym} 1130 420 0 0 {name=l48 lab=xf}
-T {near: flag of the fb_t edge, same cell as x10 so clock-to-Q cancels} 1140 480 0 0 0.15 0.15 {}
-C {sky130_stdcells/clkbuf_1.sym} 1560 440 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1520 440 0 0 {name=l49 lab=xr}
-C {devices/lab_pin.sym} 1600 440 0 0 {name=l50 lab=dr1}
-T {clock delay, first half} 1660 480 0 0 0.15 0.15 {}
-C {sky130_stdcells/clkbuf_1.sym} 2080 440 0 0 {name=x17 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2040 440 0 0 {name=l51 lab=dr1}
-C {devices/lab_pin.sym} 2120 440 0 0 {name=l52 lab=dr}
-T {clock delay, second half} 2180 480 0 0 0.15 0.15 {}
-C {sky130_stdcells/clkbuf_1.sym} 2600 440 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2560 440 0 0 {name=l53 lab=xf}
-C {devices/lab_pin.sym} 2640 440 0 0 {name=l54 lab=df1}
-T {same on the other flag} 2700 480 0 0 0.15 0.15 {}
-C {sky130_stdcells/clkbuf_1.sym} 0 660 0 0 {name=x18 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -40 660 0 0 {name=l55 lab=df1}
-C {devices/lab_pin.sym} 40 660 0 0 {name=l56 lab=df}
-T {second half of the same clock delay} 100 700 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_4.sym} 520 660 0 0 {name=x22 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 480 660 0 0 {name=l57 lab=xf}
-C {devices/lab_pin.sym} 560 660 0 0 {name=l58 lab=xfb}
-T {data path: one fast inverter, trims the threshold to about 50 ps} 620 700 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_4.sym} 1040 660 0 0 {name=x23 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1000 660 0 0 {name=l59 lab=xr}
-C {devices/lab_pin.sym} 1080 660 0 0 {name=l60 lab=xrb}
-T {same on the other flag} 1140 700 0 0 0.15 0.15 {}
-C {sky130_stdcells/dfxbp_1.sym} 1560 660 0 0 {name=x14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1470 650 0 0 {name=l61 lab=dr}
-C {devices/lab_pin.sym} 1470 670 0 0 {name=l62 lab=xfb}
-C {devices/lab_pin.sym} 1650 650 0 0 {name=l63 lab=sab}
-C {devices/lab_pin.sym} 1650 670 0 0 {name=l64 lab=sa}
-T {sa: fb_t came no later than ref_t + threshold} 1660 700 0 0 0.15 0.15 {}
-C {sky130_stdcells/dfxbp_1.sym} 2080 660 0 0 {name=x15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1990 650 0 0 {name=l65 lab=df}
-C {devices/lab_pin.sym} 1990 670 0 0 {name=l66 lab=xrb}
-C {devices/lab_pin.sym} 2170 650 0 0 {name=l67 lab=sbb}
-C {devices/lab_pin.sym} 2170 670 0 0 {name=l68 lab=sb}
-T {sb: ref_t came no later than fb_t + threshold} 2180 700 0 0 0.15 0.15 {}
-C {sky130_stdcells/and2_1.sym} 2600 660 0 0 {name=x16 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2540 640 0 0 {name=l69 lab=sa}
-C {devices/lab_pin.sym} 2540 680 0 0 {name=l70 lab=sb}
-C {devices/lab_pin.sym} 2660 660 0 0 {name=l71 lab=near}
-T {near = both within the threshold; holds until the next comparison} 2700 700 0 0 0.15 0.15 {}
-C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=ref_t}
-C {devices/ipin.sym} -400 -260 0 0 {name=p2 lab=fb_t}
-C {devices/ipin.sym} -400 -220 0 0 {name=p3 lab=win}
-C {devices/opin.sym} -400 -180 0 0 {name=p4 lab=up}
-C {devices/opin.sym} -400 -140 0 0 {name=p5 lab=upb}
-C {devices/opin.sym} -400 -100 0 0 {name=p6 lab=dn}
-C {devices/opin.sym} -400 -60 0 0 {name=p7 lab=dnb}
-C {devices/opin.sym} -400 -20 0 0 {name=p8 lab=near}
-C {devices/iopin.sym} -400 20 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -400 60 0 0 {name=p10 lab=vss}
+T {rp_pfd: gated phase-frequency detector, dynamic (precharged) transistor core, reset through a two-inverter delay; near-lock flag of kit flip-flops} -400 -500 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -400 -100 0 0 {name=p1 lab=ref_t}
+C {devices/ipin.sym} -400 500 0 0 {name=p2 lab=fb_t}
+C {devices/ipin.sym} -400 1100 0 0 {name=p3 lab=win}
+C {devices/opin.sym} 2300 -90 0 0 {name=p4 lab=up}
+C {devices/opin.sym} 2300 -260 0 0 {name=p5 lab=upb}
+C {devices/opin.sym} 2300 510 0 0 {name=p6 lab=dn}
+C {devices/opin.sym} 2300 340 0 0 {name=p7 lab=dnb}
+C {devices/opin.sym} 2300 1620 0 0 {name=p8 lab=near}
+C {devices/iopin.sym} -400 -400 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -400 -360 0 0 {name=p10 lab=vss}
+T {up side: ub falls on the ref_t edge inside win, or as win opens with ref_t already high (an early reference is a full-width up)} -400 -330 0 0 0.2 0.2 {}
+N -400 -100 100 -100 {lab=ref_t}
+N 100 -100 180 -100 {lab=ref_t}
+N 100 -100 100 -60 {lab=ref_t}
+N 100 -60 680 -60 {lab=ref_t}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MU1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MU1B L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=MU2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 120 0 0 {name=MU2B L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -60 0 0 {name=MU3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 40 0 0 {name=MU4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 140 0 0 {name=MU5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -220 0 0 {name=MU6 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -220 0 0 {name=MU7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -130 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 220 -100 0 0 {name=l102 lab=vdd}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l124 lab=vss}
+C {devices/lab_pin.sym} 220 120 0 0 {name=l104 lab=vss}
+C {devices/lab_pin.sym} 220 150 0 0 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 180 120 0 0 {name=l106 lab=rst}
+C {devices/lab_pin.sym} 360 120 0 0 {name=l125 lab=vss}
+C {devices/lab_pin.sym} 400 120 0 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 400 150 0 0 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 720 -60 0 0 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 720 40 0 0 {name=l110 lab=vss}
+C {devices/lab_pin.sym} 720 140 0 0 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 720 170 0 0 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 680 140 0 0 {name=l113 lab=win}
+C {devices/lab_pin.sym} 720 -250 0 0 {name=l114 lab=vdd}
+C {devices/lab_pin.sym} 720 -220 0 0 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 920 -250 0 0 {name=l116 lab=vdd}
+C {devices/lab_pin.sym} 920 -220 0 0 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 880 -220 0 0 {name=l118 lab=win}
+N 220 -70 220 -30 {lab=xu1}
+N 220 30 220 60 {lab=xu}
+N 220 60 220 90 {lab=xu}
+N 220 60 400 60 {lab=xu}
+N 400 60 400 90 {lab=xu}
+N 400 60 560 60 {lab=xu}
+N 560 60 560 40 {lab=xu}
+N 560 40 680 40 {lab=xu}
+N 560 40 560 -220 {lab=xu}
+N 560 -220 680 -220 {lab=xu}
+N 720 -30 720 10 {lab=su1}
+N 720 70 720 110 {lab=su2}
+N 720 -190 720 -140 {lab=ub}
+N 720 -140 720 -90 {lab=ub}
+N 720 -140 920 -140 {lab=ub}
+N 920 -190 920 -140 {lab=ub}
+N 920 -140 1800 -140 {lab=ub}
+C {devices/lab_wire.sym} 400 60 0 0 {name=l119 lab=xu}
+C {devices/lab_wire.sym} 220 -50 0 0 {name=l120 lab=xu1}
+C {devices/lab_wire.sym} 720 -10 0 0 {name=l121 lab=su1}
+C {devices/lab_wire.sym} 720 90 0 0 {name=l122 lab=su2}
+C {devices/lab_wire.sym} 920 -140 0 0 {name=l123 lab=ub}
+T {MU1: arms xu while ref_t is low, in or out of the window; MU1B always on, matches MD1B} 40 -190 0 0 0.15 0.15 {}
+T {MU2: reset discharges xu; MU2B always off, matches MD2B's load} 40 190 0 0 0.15 0.15 {}
+T {evaluate: ref_t at the top of the stack (one device of delay), armed xu, win at the foot} 760 20 0 0 0.15 0.15 {}
+T {MU6 ends the pulse once xu is discharged; MU7 holds ub high while the window is closed} 760 -300 0 0 0.15 0.15 {}
+T {down side: db falls on the fb_t edge inside win; xd is armed only inside the window, so a ring edge never fires as win opens} -400 270 0 0 0.2 0.2 {}
+N -400 500 100 500 {lab=fb_t}
+N 100 500 180 500 {lab=fb_t}
+N 100 500 100 540 {lab=fb_t}
+N 100 540 680 540 {lab=fb_t}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MD1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MD1B L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=MD2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 720 0 0 {name=MD2B L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 540 0 0 {name=MD3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 640 0 0 {name=MD4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 740 0 0 {name=MD5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 380 0 0 {name=MD6 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 380 0 0 {name=MD7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 470 0 0 {name=l201 lab=vdd}
+C {devices/lab_pin.sym} 220 500 0 0 {name=l202 lab=vdd}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l203 lab=vdd}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l224 lab=winb}
+C {devices/lab_pin.sym} 220 720 0 0 {name=l204 lab=vss}
+C {devices/lab_pin.sym} 220 750 0 0 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 180 720 0 0 {name=l206 lab=rst}
+C {devices/lab_pin.sym} 360 720 0 0 {name=l225 lab=winb}
+C {devices/lab_pin.sym} 400 720 0 0 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 400 750 0 0 {name=l208 lab=vss}
+C {devices/lab_pin.sym} 720 540 0 0 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 720 640 0 0 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 720 740 0 0 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 720 770 0 0 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 680 740 0 0 {name=l213 lab=win}
+C {devices/lab_pin.sym} 720 350 0 0 {name=l214 lab=vdd}
+C {devices/lab_pin.sym} 720 380 0 0 {name=l215 lab=vdd}
+C {devices/lab_pin.sym} 920 350 0 0 {name=l216 lab=vdd}
+C {devices/lab_pin.sym} 920 380 0 0 {name=l217 lab=vdd}
+C {devices/lab_pin.sym} 880 380 0 0 {name=l218 lab=win}
+N 220 530 220 570 {lab=xd1}
+N 220 630 220 660 {lab=xd}
+N 220 660 220 690 {lab=xd}
+N 220 660 400 660 {lab=xd}
+N 400 660 400 690 {lab=xd}
+N 400 660 560 660 {lab=xd}
+N 560 660 560 640 {lab=xd}
+N 560 640 680 640 {lab=xd}
+N 560 640 560 380 {lab=xd}
+N 560 380 680 380 {lab=xd}
+N 720 570 720 610 {lab=sd1}
+N 720 670 720 710 {lab=sd2}
+N 720 410 720 460 {lab=db}
+N 720 460 720 510 {lab=db}
+N 720 460 920 460 {lab=db}
+N 920 410 920 460 {lab=db}
+N 920 460 1800 460 {lab=db}
+C {devices/lab_wire.sym} 400 660 0 0 {name=l219 lab=xd}
+C {devices/lab_wire.sym} 220 550 0 0 {name=l220 lab=xd1}
+C {devices/lab_wire.sym} 720 590 0 0 {name=l221 lab=sd1}
+C {devices/lab_wire.sym} 720 690 0 0 {name=l222 lab=sd2}
+C {devices/lab_wire.sym} 920 460 0 0 {name=l223 lab=db}
+T {as the up side; MD1B and MD2B take winb (armed only inside the window)} 40 790 0 0 0.15 0.15 {}
+T {outputs: up = not ub through an x2 inverter and an always-on pass gate, upb = ub through two inverters (matched delays, edges about 50 ps)} 1700 -420 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1900 -260 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 2040 -260 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 1900 -140 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_fd_pr/nfet_01v8.sym} 2040 -60 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 -60 0 1 {name=M2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -60 0 0 {name=l301 lab=vdd}
+C {devices/lab_pin.sym} 2060 -60 0 0 {name=l302 lab=vss}
+C {devices/lab_pin.sym} 2180 -60 0 0 {name=l303 lab=vss}
+C {devices/lab_pin.sym} 2140 -60 0 0 {name=l304 lab=vdd}
+N 1800 -140 1860 -140 {lab=ub}
+N 1800 -140 1800 -260 {lab=ub}
+N 1800 -260 1860 -260 {lab=ub}
+N 1940 -260 2000 -260 {lab=ubi}
+N 2080 -260 2300 -260 {lab=upb}
+N 1940 -140 2000 -140 {lab=up0}
+N 2000 -140 2000 -30 {lab=up0}
+N 2000 -30 2060 -30 {lab=up0}
+N 2060 -30 2140 -30 {lab=up0}
+N 2060 -90 2140 -90 {lab=up}
+N 2140 -90 2300 -90 {lab=up}
+C {devices/lab_wire.sym} 1940 -260 0 0 {name=l305 lab=ubi}
+C {devices/lab_wire.sym} 2000 -30 0 0 {name=l306 lab=up0}
+C {sky130_stdcells/inv_1.sym} 1900 340 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 2040 340 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 1900 460 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_fd_pr/nfet_01v8.sym} 2040 540 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 540 0 1 {name=M4 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 540 0 0 {name=l311 lab=vdd}
+C {devices/lab_pin.sym} 2060 540 0 0 {name=l312 lab=vss}
+C {devices/lab_pin.sym} 2180 540 0 0 {name=l313 lab=vss}
+C {devices/lab_pin.sym} 2140 540 0 0 {name=l314 lab=vdd}
+N 1800 460 1860 460 {lab=db}
+N 1800 460 1800 340 {lab=db}
+N 1800 340 1860 340 {lab=db}
+N 1940 340 2000 340 {lab=dbi}
+N 2080 340 2300 340 {lab=dnb}
+N 1940 460 2000 460 {lab=dn0}
+N 2000 460 2000 570 {lab=dn0}
+N 2000 570 2060 570 {lab=dn0}
+N 2060 570 2140 570 {lab=dn0}
+N 2060 510 2140 510 {lab=dn}
+N 2140 510 2300 510 {lab=dn}
+C {devices/lab_wire.sym} 1940 340 0 0 {name=l315 lab=dbi}
+C {devices/lab_wire.sym} 2000 570 0 0 {name=l316 lab=dn0}
+T {as the up side} 1860 620 0 0 0.15 0.15 {}
+T {reset: rs0 = ub and db both low (two series pairs in opposite order, so either input arriving last sees the same stack), then two inverters of delay} 1100 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 950 0 0 {name=MR1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1050 0 0 {name=MR2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 950 0 0 {name=MR5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 1050 0 0 {name=MR6 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MR3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 1200 0 0 {name=MR4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 950 0 0 {name=l401 lab=ub}
+C {devices/lab_pin.sym} 1180 1050 0 0 {name=l402 lab=db}
+C {devices/lab_pin.sym} 1320 950 0 0 {name=l403 lab=db}
+C {devices/lab_pin.sym} 1320 1050 0 0 {name=l404 lab=ub}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l405 lab=ub}
+C {devices/lab_pin.sym} 1320 1200 0 0 {name=l406 lab=db}
+C {devices/lab_pin.sym} 1220 920 0 0 {name=l407 lab=vdd}
+C {devices/lab_pin.sym} 1220 950 0 0 {name=l408 lab=vdd}
+C {devices/lab_pin.sym} 1220 1050 0 0 {name=l409 lab=vdd}
+C {devices/lab_pin.sym} 1360 920 0 0 {name=l410 lab=vdd}
+C {devices/lab_pin.sym} 1360 950 0 0 {name=l411 lab=vdd}
+C {devices/lab_pin.sym} 1360 1050 0 0 {name=l412 lab=vdd}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l413 lab=vss}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l414 lab=vss}
+C {devices/lab_pin.sym} 1360 1200 0 0 {name=l415 lab=vss}
+C {devices/lab_pin.sym} 1360 1230 0 0 {name=l416 lab=vss}
+N 1220 980 1220 1020 {lab=rs1}
+N 1360 980 1360 1020 {lab=rs2}
+N 1220 1080 1220 1120 {lab=rs0}
+N 1220 1120 1220 1170 {lab=rs0}
+N 1220 1120 1360 1120 {lab=rs0}
+N 1360 1080 1360 1120 {lab=rs0}
+N 1360 1120 1360 1170 {lab=rs0}
+N 1360 1120 1460 1120 {lab=rs0}
+C {sky130_stdcells/inv_1.sym} 1500 1120 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_1.sym} 1640 1120 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+N 1540 1120 1600 1120 {lab=rsd}
+C {devices/lab_pin.sym} 1680 1120 0 0 {name=l417 lab=rst}
+C {devices/lab_wire.sym} 1220 1000 0 0 {name=l418 lab=rs1}
+C {devices/lab_wire.sym} 1360 1000 0 0 {name=l419 lab=rs2}
+C {devices/lab_wire.sym} 1360 1120 0 0 {name=l420 lab=rs0}
+C {devices/lab_wire.sym} 1540 1120 0 0 {name=l421 lab=rsd}
+T {the delay: without it the later pulse peaked at 0.63 vdd at ss and the pump's gain near zero error doubled} 1460 1170 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 1500 1300 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1460 1300 0 0 {name=l422 lab=win}
+C {devices/lab_pin.sym} 1540 1300 0 0 {name=l423 lab=winb}
+T {winb for the down side; static between windows} 1460 1340 0 0 0.15 0.15 {}
+T {near: both flags' edges within about 50 ps (clock delay of two clkbuf_1 against one inv_4 and the flop's setup)} -400 1380 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 0 1500 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/dfrtp_1.sym} 0 1750 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -90 1480 0 0 {name=l501 lab=ref_t}
+C {devices/lab_pin.sym} -90 1500 0 0 {name=l502 lab=vdd}
+C {devices/lab_pin.sym} -90 1520 0 0 {name=l503 lab=win}
+C {devices/lab_pin.sym} -90 1730 0 0 {name=l504 lab=fb_t}
+C {devices/lab_pin.sym} -90 1750 0 0 {name=l505 lab=vdd}
+C {devices/lab_pin.sym} -90 1770 0 0 {name=l506 lab=win}
+T {flag of the ref_t edge in this window (cleared while win is low); x11 the same for fb_t, same cell so clock-to-Q cancels} -90 1560 0 0 0.15 0.15 {}
+N 90 1480 200 1480 {lab=xr}
+N 200 1480 260 1480 {lab=xr}
+N 200 1480 200 1600 {lab=xr}
+N 200 1600 260 1600 {lab=xr}
+C {sky130_stdcells/clkbuf_1.sym} 300 1480 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkbuf_1.sym} 440 1480 0 0 {name=x17 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_4.sym} 300 1600 0 0 {name=x23 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+N 340 1480 400 1480 {lab=dr1}
+N 480 1480 560 1480 {lab=dr}
+N 560 1480 560 1490 {lab=dr}
+N 560 1490 610 1490 {lab=dr}
+C {devices/lab_pin.sym} 340 1600 0 0 {name=l507 lab=xrb}
+N 90 1730 200 1730 {lab=xf}
+N 200 1730 260 1730 {lab=xf}
+N 200 1730 200 1850 {lab=xf}
+N 200 1850 260 1850 {lab=xf}
+C {sky130_stdcells/clkbuf_1.sym} 300 1730 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkbuf_1.sym} 440 1730 0 0 {name=x18 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_4.sym} 300 1850 0 0 {name=x22 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+N 340 1730 400 1730 {lab=df1}
+N 480 1730 560 1730 {lab=df}
+N 560 1730 560 1740 {lab=df}
+N 560 1740 610 1740 {lab=df}
+C {devices/lab_pin.sym} 340 1850 0 0 {name=l508 lab=xfb}
+T {clock delay: two clkbuf_1; data: one inv_4 (trims the threshold)} 260 1900 0 0 0.15 0.15 {}
+C {sky130_stdcells/dfxbp_1.sym} 700 1500 0 0 {name=x14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/dfxbp_1.sym} 700 1750 0 0 {name=x15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 610 1510 0 0 {name=l509 lab=xfb}
+C {devices/lab_pin.sym} 610 1760 0 0 {name=l510 lab=xrb}
+C {devices/lab_pin.sym} 790 1490 0 0 {name=l511 lab=sab}
+C {devices/lab_pin.sym} 790 1740 0 0 {name=l512 lab=sbb}
+T {sa: fb_t came no later than ref_t + threshold; sb the other way} 610 1800 0 0 0.15 0.15 {}
+N 790 1510 850 1510 {lab=sa}
+N 850 1510 850 1600 {lab=sa}
+N 850 1600 890 1600 {lab=sa}
+N 790 1760 850 1760 {lab=sb}
+N 850 1760 850 1640 {lab=sb}
+N 850 1640 890 1640 {lab=sb}
+C {sky130_stdcells/and2_1.sym} 950 1620 0 0 {name=x16 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+N 1010 1620 2300 1620 {lab=near}
+C {devices/lab_wire.sym} 850 1510 0 0 {name=l513 lab=sa}
+C {devices/lab_wire.sym} 850 1760 0 0 {name=l514 lab=sb}
+C {devices/lab_wire.sym} 200 1480 0 0 {name=l515 lab=xr}
+C {devices/lab_wire.sym} 200 1730 0 0 {name=l516 lab=xf}
+C {devices/lab_wire.sym} 340 1480 0 0 {name=l517 lab=dr1}
+C {devices/lab_wire.sym} 480 1480 0 0 {name=l518 lab=dr}
+C {devices/lab_wire.sym} 340 1730 0 0 {name=l519 lab=df1}
+C {devices/lab_wire.sym} 480 1730 0 0 {name=l520 lab=df}
+T {near holds until the next comparison} 900 1680 0 0 0.15 0.15 {}
