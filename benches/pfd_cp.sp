@@ -115,6 +115,8 @@ let tmp = v(vhi) - 1m
 set vb2 = $&tmp
 let tmp = (v(vhi) - v(vlo))/40
 set vstep = $&tmp
+let tmp = v(vhi) + (v(vhi) - v(vlo))/80
+set vend = $&tmp
 let tmp = 1e6*iq
 echo "cp_iq_ua_ics0 = $&tmp"
 set mmw = 0
@@ -129,7 +131,7 @@ foreach k 0 1 2 3 4 5 6 7
   alter vi0 dc = $&v0
   alter vi1 dc = $&v1
   alter vi2 dc = $&v2
-  dc vc1 $va $vb $vstep
+  dc vc1 $va $vend $vstep
 * pump 1 sources Iup into node vc1; pump 2 sinks Idn from node vc2 through vm2 (vc2 -> vc1)
   let idn = -i(vm2)
   let iup = i(vc1) - i(vm2)
