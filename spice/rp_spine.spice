@@ -2,8 +2,10 @@
 * Hand-written level above the leaf cell rp_spbuf (build/spice/rp_spbuf.spice, netlisted from
 * cells/rp_spbuf.sch); a deck that uses it includes both.
 *
-* Per phase j: the primary tap output aj drives a repeater (rp_spbuf) that drives a 150 um
-* segment; lane k (k = 1..4) is tapped at the end of segment k, where the next repeater starts.
+* Per phase j: the primary tap output aj drives a repeater that drives a 150 um segment; lane k
+* (k = 1..4) is tapped at the end of segment k, where the next repeater starts. Each repeater is
+* two rp_spbuf in parallel (repeated instances, no m=): its delay's mismatch sigma falls by
+* sqrt(2) against one cell, for the chain's 1.0 ps budget (design review DR-10).
 * Lane 4 is the farthest, 600 um from the ring. Every lane input is the specification's 20 fF
 * per phase (C element below).
 *
@@ -32,21 +34,25 @@ R3 s2  out {150*rw/3}
 C4 out vss {150*cw*1e-15/6}
 .ends rp_spine_seg
 
-* One phase: four repeaters, four segments, four lane loads.
+* One phase: four repeaters (two cells each), four segments, four lane loads.
 .subckt rp_spine_ph a l1 l2 l3 l4 vdd vss rw=0.157 cw=0.2
-Xr1 a  d1 vdd vss rp_spbuf
+Xr1a a d1 vdd vss rp_spbuf
+Xr1b a d1 vdd vss rp_spbuf
 Xw1 d1 l1 vss rp_spine_seg rw={rw} cw={cw}
 * lane load: the specification's 20 fF per phase per lane
 Cl1 l1 vss 20f
-Xr2 l1 d2 vdd vss rp_spbuf
+Xr2a l1 d2 vdd vss rp_spbuf
+Xr2b l1 d2 vdd vss rp_spbuf
 Xw2 d2 l2 vss rp_spine_seg rw={rw} cw={cw}
 * lane load: the specification's 20 fF per phase per lane
 Cl2 l2 vss 20f
-Xr3 l2 d3 vdd vss rp_spbuf
+Xr3a l2 d3 vdd vss rp_spbuf
+Xr3b l2 d3 vdd vss rp_spbuf
 Xw3 d3 l3 vss rp_spine_seg rw={rw} cw={cw}
 * lane load: the specification's 20 fF per phase per lane
 Cl3 l3 vss 20f
-Xr4 l3 d4 vdd vss rp_spbuf
+Xr4a l3 d4 vdd vss rp_spbuf
+Xr4b l3 d4 vdd vss rp_spbuf
 Xw4 d4 l4 vss rp_spine_seg rw={rw} cw={cw}
 * lane load: the specification's 20 fF per phase per lane
 Cl4 l4 vss 20f
