@@ -337,3 +337,19 @@ def edge_offsets(t, v, level, ref_times, rising=True):
         raise MeasureError("no crossing of the asked direction")
     return np.array([e[np.argmin(np.abs(e - x))] - x for x in r])
 
+
+
+def pair_sigma(errors):
+    """Sigma (n - 1 in the denominator) of each adjacent pair's spacing error across mismatch
+    samples: errors holds one row per sample, one column per pair (8)."""
+    try:
+        a = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"errors: not numeric ({exc})") from None
+    if a.ndim != 2 or a.shape[1] != 8:
+        raise MeasureError(f"errors: expected rows of 8 pair errors, got shape {a.shape}")
+    if a.shape[0] < 2:
+        raise MeasureError(f"errors: {a.shape[0]} sample(s), at least 2 needed")
+    if not np.all(np.isfinite(a)):
+        raise MeasureError("errors: holds nan or inf")
+    return a.std(axis=0, ddof=1)

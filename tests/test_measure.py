@@ -435,3 +435,36 @@ def test_edge_offsets_rejects():
     with pytest.raises(MeasureError):
         edge_offsets(t, v, 0.9, [])
 
+
+
+from benches.measure import pair_sigma  # noqa: E402
+
+
+def test_pair_sigma_known_answer():
+    # Pair k's errors across four samples: +-(k + 1) ps about a mean of k ps, so its sigma is
+    # (k + 1) * sqrt(4 / 3) ps; a population sigma (n in the denominator) would read 15% low.
+    base = np.arange(8) * PS
+    d = (np.arange(8) + 1) * PS
+    rows = [base + d, base - d, base + d, base - d]
+    s = pair_sigma(rows)
+    assert s == pytest.approx(d * np.sqrt(4 / 3), rel=1e-9)
+    # the mean of a pair moves nothing; doubling the spread doubles the sigma
+    assert pair_sigma([r + 5 * PS for r in rows]) == pytest.approx(s, rel=1e-9)
+    assert pair_sigma([base + 2 * (r - base) for r in rows]) == pytest.approx(2 * s, rel=1e-9)
+
+
+def test_pair_sigma_keeps_pair_order():
+    rows = np.zeros((3, 8))
+    rows[:, 2] = [0, 1e-12, 2e-12]
+    rows[:, 5] = [0, 3e-12, 6e-12]
+    s = pair_sigma(rows)
+    assert s[2] == pytest.approx(1e-12) and s[5] == pytest.approx(3e-12)
+    assert np.argmax(s) == 5
+    assert np.argmax(pair_sigma(rows[:, ::-1])) == 2
+
+
+@pytest.mark.parametrize("bad", [[[0.0] * 8], [[0.0] * 7, [0.0] * 7], [[0.0] * 8, [np.nan] * 8],
+                                 [["x"] * 8, [0.0] * 8], [], [0.0] * 8])
+def test_pair_sigma_rejects(bad):
+    with pytest.raises(MeasureError):
+        pair_sigma(bad)

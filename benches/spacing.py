@@ -1,0 +1,321 @@
+"""Spacing bench: the free-running ring at 800 MHz with the core's loads; phases at lane 4."""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from benches import measure as ms
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TARGET = 800e6
+T = 1.0 / TARGET
+SETTLE = 20e-9              # ring from rest and bias settled (osc bench: start-up within 9 ns)
+CYCLES = 16                 # cycles measured after SETTLE
+SEARCH_STOP = 22e-9         # short deck: frequency over its last MEAS_SEARCH
+MEAS_SEARCH = 8e-9
+TOL_SEARCH = 0.003
+TOL_BAND = 0.01             # the row's 800 MHz +-1%
+TMAX_WHOLE = 6.25e-12       # 200 steps a cycle, as for jitter
+# Secondary tap loads (fF): t0 none; t1 a 2 um gate; t2 seven dfrbp_1 clocks, a nand3_4 input and
+# a 2 um gate; t3 an and2_1 and a nand3_4 input, a 4 um gate and the PFD's two dfrtp_1 clocks;
+# t4 two and2_1 and a nand2_1 input; t5 a 4 um gate; t6 a nand3_4 input and a 2 um gate; t7 a
+# dlxbn_1 gate, a nand3_4 input and a 4 um gate. Each plus 3 fF of wire.
+SEC_LOAD_FF = (3.0, 5.5, 26.8, 21.8, 8.3, 8.0, 14.2, 18.5)
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or a deck that can't be built."""
+
+
+def env(name):
+    val = os.environ.get(name)
+    if not val:
+        raise BenchError(f"${name} is not set (run through signoff)")
+    return val
+
+
+def corner_vdd(header):
+    with open(header) as fh:
+        m = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", fh.read(), re.M | re.I)
+    if not m:
+        raise BenchError(f"{header}: no '.param vdd=' line")
+    return float(m.group(1))
+
+
+def ports(path, name):
+    """Port names of subcircuit `name` in a SPICE file (continuation lines followed)."""
+    with open(path) as fh:
+        text = fh.read()
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\s*\.subckt\s+{name}\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise BenchError(f"{path}: no .subckt {name}")
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def inst(label, cell, plist, nets):
+    """An instance line whose nodes are the nets named for each port (a port not in `nets`
+    keeps its own name as its net)."""
+    return f"{label} {' '.join(nets.get(p, p) for p in plist)} {cell}"
+
+
+def deck(header, netlist, band, vctrl, t_stop, whole, out):
+    """Deck text: the whole core's ring-node loads and spine (whole), or the ring and taps alone."""
+    rng, code = band
+    ring = os.path.join(ROOT, "spice", "rp_ring.spice")
+    spine = os.path.join(ROOT, "spice", "rp_spine.spice")
+    rp = ports(ring, "rp_ring")
+    for p in [f"ph{j}" for j in range(8)] + ["vctrl", "iref", "vdd", "vss"]:
+        if p not in rp:
+            raise BenchError(f"rp_ring has no port {p}")
+    L = [f"* Rockphase spacing bench ({'whole' if whole else 'search'} deck), filled by benches/spacing.py",
+         f".include {header}", f".include {netlist}"]
+    L += [f".include {ring}", f".include {spine}" if whole else "",
+          "vdd vdd 0 {vdd}",
+          "* the spine's own supply (its power figure)",
+          "vsp vsp 0 {vdd}" if whole else "",
+          "* controller levels through 1 kohm: ring_en rises at 0.2 ns, the band held, slow low"]
+    lv = {"rng0": rng & 1, "rng1": (rng >> 1) & 1, "slow": 0}
+    lv.update({f"th{n}": int(n < code) for n in range(8)})
+    for n, b in lv.items():
+        L += [f"v{n} {n}_s 0 {'{vdd}' if b else 0}", f"r{n} {n}_s {n} 1k"]
+    L += ["ven ring_en_s 0 pwl(0 0 0.2n 0 0.3n {vdd})", "ren ring_en_s ring_en 1k",
+          "* stage 1's select held on the ring (free run: no injection)",
+          "vsel sel_s 0 0", "rsel sel_s sel 1k", "vseln seln_s 0 {vdd}", "rseln seln_s seln 1k",
+          "* vctrl: the pump's integrator holds it; here a source through 1 kohm",
+          f"vvc vctrl_s 0 {vctrl:.6f}", "rvc vctrl_s vctrl 1k",
+          "* bias from rp_ibias as in the core; the pump's output stands in as a 50 kohm load",
+          inst("xibias", "rp_ibias", ports(netlist, "rp_ibias"), {"iref_vb": "iref", "iref_cp": "iref_cp",
+                                                                  "vss": "0"}),
+          "rcp vdd iref_cp 50k"]
+    rnets = {"injp": "refp", "injn": "refn", "vss": "0"}
+    L.append(inst("xring", "rp_ring", rp, rnets))
+    L.append("* two identical rp_spbuf taps on every ring node (design review DR-7)")
+    for j in range(8):
+        L.append(f"xtp{j} ph{j} a{j} vdd 0 rp_spbuf")
+        L.append(f"xts{j} ph{j} t{j} vdd 0 rp_spbuf")
+    if whole:
+        L += ["* reference held low through 50 ohm: rp_refbuf idle on stage 1's injection inputs",
+              "vref ref_s 0 0", "rref ref_s ref 50",
+              inst("xrefbuf", "rp_refbuf", ports(netlist, "rp_refbuf"), {"vss": "0"}),
+              "xtref refp ref_t vdd 0 rp_spbuf",
+              "* the secondary taps' loads: the pins rp_div8 and rp_pfd hang on t0..t7 in the core",
+              "* (kit Liberty pin capacitances at tt, its own devices' gates at 1.25 fF/um, 3 fF of wire)",
+              ] + [f"cts{j} t{j} 0 {c}f" for j, c in enumerate(SEC_LOAD_FF)] + [
+              "xspine " + " ".join(f"a{j}" for j in range(8)) + " " +
+              " ".join(f"l{k}_{j}" for k in range(1, 5) for j in range(8)) + " vsp 0 rp_spine"]
+    else:
+        L += ["* tap outputs: the search deck loads each with a repeater pair's input (about 19 fF)",
+              "* and stage 1's injection inputs sit at the idle reference buffer's levels",
+              "vinjp refp_s 0 0", "rinjp refp_s refp 1k", "vinjn refn_s 0 {vdd}", "rinjn refn_s refn 1k"]
+        L += [f"cta{j} a{j} 0 19f" for j in range(8)] + [f"cts{j} t{j} 0 {c}f" for j, c in enumerate(SEC_LOAD_FF)]
+    probes = [f"v(ph{j})" for j in range(8)]
+    if whole:
+        probes += [f"v(l4_{j})" for j in range(8)] + ["i(vsp)"]
+    L += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set numdgt=12",
+          f"tran 2p {t_stop:.4e} 0 {TMAX_WHOLE if whole else 10e-12:.3e}",
+          f"wrdata {out} {' '.join(probes)}", "quit 0", ".endc", ".end"]
+    return "\n".join(x for x in L if x != "") + "\n", probes
+
+
+def run(text, path, out):
+    with open(path, "w") as fh:
+        fh.write(text)
+    log = path[:-3] + ".log"
+    if os.path.exists(out):
+        os.remove(out)
+    with open(log, "w") as fh:
+        r = subprocess.run(["ngspice", "-b", path], stdout=fh, stderr=subprocess.STDOUT,
+                           cwd=os.path.dirname(path))
+    txt = open(log, errors="replace").read()
+    bad = re.search(r"(?im)^.*(error|simulation interrupted|timestep too small|aborted).*$", txt)
+    if r.returncode != 0 or bad or not os.path.exists(out):
+        why = bad.group(0).strip() if bad else f"exit {r.returncode}"
+        raise BenchError(f"{path}: ngspice failed ({why}); see {log}")
+
+
+class Ring:
+    """Short runs of the ring and its taps: frequency at a band and vctrl."""
+
+    def __init__(self, header, netlist, work, vdd):
+        self.h, self.n, self.w, self.vdd = header, netlist, work, vdd
+        self.k = 0
+        self.log = []
+
+    def f(self, band, vctrl):
+        self.k += 1
+        out = os.path.join(self.w, f"search_{self.k}.dat")
+        text, probes = deck(self.h, self.n, band, vctrl, SEARCH_STOP, False, out)
+        run(text, os.path.join(self.w, f"search_{self.k}.sp"), out)
+        t, v = ms.load_wrdata(out, probes)
+        w = t >= SEARCH_STOP - MEAS_SEARCH
+        f = ms.frequency(t[w], v["v(ph0)"][w], self.vdd / 2, skip_edges=0)
+        self.log.append((band, vctrl, f))
+        return f
+
+
+def find_band(ring, vdd):
+    """The band search's rule at vmid: the highest range whose code 8 is not above the target,
+    then the code nearest it (code 0 fastest)."""
+    vm = 0.5 * vdd
+    r_pick = None
+    for r in (3, 2, 1, 0):
+        if ring.f((r, 8), vm) <= TARGET:
+            r_pick = r
+            break
+    if r_pick is None:
+        raise ms.MeasureError("every range runs above 800 MHz at code 8")
+    lo, hi = 0, 8                  # f(code hi) <= target; find the last code above target
+    f_hi = ring.log[-1][2]
+    f0 = ring.f((r_pick, 0), vm)
+    if f0 <= TARGET:
+        return (r_pick, 0), f0
+    f_lo = f0
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        fm = ring.f((r_pick, mid), vm)
+        if fm > TARGET:
+            lo, f_lo = mid, fm
+        else:
+            hi, f_hi = mid, fm
+    return ((r_pick, lo), f_lo) if f_lo - TARGET < TARGET - f_hi else ((r_pick, hi), f_hi)
+
+
+def secant(fun, x0, f0, x1, tol, lo, hi, n_max=5):
+    """vctrl where fun(vctrl) = TARGET within tol, by secant steps from (x0, f0) and x1."""
+    f1 = fun(x1)
+    for _ in range(n_max):
+        if abs(f1 / TARGET - 1) <= tol:
+            return x1, f1
+        if f1 == f0:
+            break
+        x2 = min(hi, max(lo, x1 + (TARGET - f1) * (x1 - x0) / (f1 - f0)))
+        if x2 == x1:
+            break
+        x0, f0, x1, f1 = x1, f1, x2, fun(x2)
+    if abs(f1 / TARGET - 1) <= tol:
+        return x1, f1
+    raise ms.MeasureError(f"vctrl search ended at {x1:.3f} V, {f1 / 1e6:.1f} MHz")
+
+
+def bench():
+    try:
+        header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
+        work = os.path.abspath(work)
+        vdd = corner_vdd(header)
+        ring = Ring(header, netlist, work, vdd)
+        band, f_mid = find_band(ring, vdd)
+        vm = 0.5 * vdd
+        x1 = vm + (0.05 if f_mid < TARGET else -0.05) * vdd
+        vc, _ = secant(lambda x: ring.f(band, x), vm, f_mid, x1, TOL_SEARCH, 0.0, vdd)
+        t_stop = SETTLE + (CYCLES + 1.5) * T
+
+        def whole(x, k):
+            out = os.path.join(work, f"spacing_{k}.dat")
+            text, probes = deck(header, netlist, band, x, t_stop, True, out)
+            run(text, os.path.join(work, f"spacing_{k}.sp"), out)
+            t, v = ms.load_wrdata(out, probes)
+            w = t >= SETTLE
+            f = ms.frequency(t[w], v["v(ph0)"][w], vdd / 2, skip_edges=0)
+            return f, t, v
+
+        f, t, v = whole(vc, 1)
+        if abs(f / TARGET - 1) > TOL_BAND:
+            # one step on the whole deck with the short deck's local slope
+            x0 = vc + 0.02 * vdd
+            slope = (ring.f(band, x0) - ring.f(band, vc)) / (x0 - vc)
+            if not slope > 0:
+                raise ms.MeasureError(f"vctrl does not speed the ring up at {vc:.3f} V")
+            vc = min(vdd, max(0.0, vc + (TARGET - f) / slope))
+            f, t, v = whole(vc, 2)
+        if abs(f / TARGET - 1) > TOL_BAND:
+            raise ms.MeasureError(f"the whole deck runs at {f / 1e6:.1f} MHz, outside 800 MHz +-1%")
+        w = t >= SETTLE
+        tw = t[w]
+        lane = [ms.edges(tw, v[f"v(l4_{j})"][w], vdd / 2, True) for j in range(8)]
+        node = [ms.edges(tw, v[f"v(ph{j})"][w], vdd / 2, True) for j in range(8)]
+        # phase order: ph0, ph1, ph2, ph3, ph4, ... lag by one stage each (ph(k+1) lags ph(k))
+        lane = [x[x >= tw[0] + T] for x in lane]
+        err, e = ms.spacing_error(lane)
+        err_n, _ = ms.spacing_error([x[x >= tw[0] + T] for x in node])
+        p_sp = ms.avg_power(tw, v["i(vsp)"][w], vdd, tw[0], tw[-1])
+    except (BenchError, ms.MeasureError, OSError) as exc:
+        print(f"spacing: {exc}", file=sys.stderr)
+        return 1
+    figs = {"err_ps": err * 1e12}
+    figs.update({f"e{k}_ps": e[k] * 1e12 for k in range(8)})
+    figs.update({"f_mhz": f / 1e6, "vctrl_v": vc, "rng": band[0], "code": band[1],
+                 "err_node_ps": err_n * 1e12, "spine_mw": p_sp * 1e3, "search_runs": ring.k})
+    for k, x in figs.items():
+        print(f"{k} = {x:.6g}" if isinstance(x, float) else f"{k} = {x}")
+    return 0
+
+
+CELLS = ["rp_dstage", "rp_vararray", "rp_codedrv", "rp_vbias", "rp_ibias", "rp_refbuf", "rp_spbuf"]
+
+
+def samples(n, jobs):
+    """The bench on n fixed-seed mismatch samples at tt, outside signoff (build/hdr/tt.spice with
+    the kit's mismatch switch on and seed k, as signoff writes a sample's header); prints each
+    pair's sigma and the worst error over the samples."""
+    from concurrent.futures import ThreadPoolExecutor
+    base = os.path.join(ROOT, "build", "run", "spacing")
+    with open(os.path.join(ROOT, "build", "hdr", "tt.spice")) as fh:
+        hdr = fh.read()
+    if "MC_MM_SWITCH=0" not in hdr or not re.search(r"\.option seed=1\b", hdr):
+        raise BenchError("build/hdr/tt.spice: no mismatch switch or seed line to set")
+    os.makedirs(base, exist_ok=True)
+    net = os.path.join(base, "cells.spice")
+    with open(net, "w") as fh:
+        for c in CELLS:
+            with open(os.path.join(ROOT, "build", "spice", f"{c}.spice")) as fc:
+                fh.write(fc.read() + "\n")
+
+    def one(k):
+        d = os.path.join(base, f"tt_sample_{k}")
+        os.makedirs(d, exist_ok=True)
+        h = os.path.join(d, "header.spice")
+        with open(h, "w") as fh:
+            fh.write(re.sub(r"\.option seed=1\b", f".option seed={k}",
+                            hdr.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1")))
+        e = dict(os.environ, SIGNOFF_HEADER=h, SIGNOFF_NETLIST=net, SIGNOFF_DIR=d, SIGNOFF_SEED=str(k))
+        r = subprocess.run([sys.executable, "-m", "benches.spacing"], cwd=ROOT, env=e,
+                           capture_output=True, text=True)
+        with open(os.path.join(d, "bench.log"), "w") as fh:
+            fh.write(r.stdout + r.stderr)
+        figs = dict(re.findall(r"^(\w+) = (\S+)$", r.stdout, re.M))
+        if r.returncode != 0 or "err_ps" not in figs:
+            raise BenchError(f"sample {k} failed: {r.stderr.strip()}")
+        return k, {x: float(y) for x, y in figs.items()}
+
+    with ThreadPoolExecutor(jobs) as ex:
+        res = dict(ex.map(one, range(1, n + 1)))
+    e = [[res[k][f"e{j}_ps"] for j in range(8)] for k in sorted(res)]
+    sig = ms.pair_sigma(e)
+    for k in sorted(res):
+        print(f"sample {k}: err_ps = {res[k]['err_ps']:.3f} f_mhz = {res[k]['f_mhz']:.2f} "
+              f"band = {res[k]['rng']:.0f}/{res[k]['code']:.0f} vctrl_v = {res[k]['vctrl_v']:.3f}")
+    for j in range(8):
+        print(f"sigma_e{j}_ps = {sig[j]:.4g}")
+    worst = max(res[k]["err_ps"] for k in res)
+    print(f"sigma_pair_max_ps = {max(sig):.4g}")
+    print(f"err_ps_worst = {worst:.4g}")
+    print(f"samples = {len(res)}")
+    return 0
+
+
+def main(argv):
+    if argv[:1] == ["samples"]:
+        try:
+            return samples(int(argv[1]) if len(argv) > 1 else 20, int(argv[2]) if len(argv) > 2 else 1)
+        except (BenchError, ms.MeasureError, OSError) as exc:
+            print(f"spacing samples: {exc}", file=sys.stderr)
+            return 1
+    return bench()
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
