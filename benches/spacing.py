@@ -254,28 +254,28 @@ def bench():
     return 0
 
 
+RUNS = os.path.join(ROOT, "build", "run", "spacing")
 CELLS = ["rp_dstage", "rp_vararray", "rp_codedrv", "rp_vbias", "rp_ibias", "rp_refbuf", "rp_spbuf"]
 
 
-def samples(n, jobs):
-    """The bench on n fixed-seed mismatch samples at tt, outside signoff (build/hdr/tt.spice with
-    the kit's mismatch switch on and seed k, as signoff writes a sample's header); prints each
-    pair's sigma and the worst error over the samples."""
+def samples(first, last, jobs):
+    """The bench on fixed-seed mismatch samples first..last at tt, outside signoff: sample k's
+    header is build/hdr/tt.spice with the kit's mismatch switch on and seed k, as signoff writes
+    it. Each sample's figures go to build/run/spacing/tt_sample_k/bench.log."""
     from concurrent.futures import ThreadPoolExecutor
-    base = os.path.join(ROOT, "build", "run", "spacing")
     with open(os.path.join(ROOT, "build", "hdr", "tt.spice")) as fh:
         hdr = fh.read()
     if "MC_MM_SWITCH=0" not in hdr or not re.search(r"\.option seed=1\b", hdr):
         raise BenchError("build/hdr/tt.spice: no mismatch switch or seed line to set")
-    os.makedirs(base, exist_ok=True)
-    net = os.path.join(base, "cells.spice")
+    os.makedirs(RUNS, exist_ok=True)
+    net = os.path.join(RUNS, "cells.spice")
     with open(net, "w") as fh:
         for c in CELLS:
             with open(os.path.join(ROOT, "build", "spice", f"{c}.spice")) as fc:
                 fh.write(fc.read() + "\n")
 
     def one(k):
-        d = os.path.join(base, f"tt_sample_{k}")
+        d = os.path.join(RUNS, f"tt_sample_{k}")
         os.makedirs(d, exist_ok=True)
         h = os.path.join(d, "header.spice")
         with open(h, "w") as fh:
@@ -286,31 +286,44 @@ def samples(n, jobs):
                            capture_output=True, text=True)
         with open(os.path.join(d, "bench.log"), "w") as fh:
             fh.write(r.stdout + r.stderr)
-        figs = dict(re.findall(r"^(\w+) = (\S+)$", r.stdout, re.M))
-        if r.returncode != 0 or "err_ps" not in figs:
+        if r.returncode != 0:
             raise BenchError(f"sample {k} failed: {r.stderr.strip()}")
-        return k, {x: float(y) for x, y in figs.items()}
 
     with ThreadPoolExecutor(jobs) as ex:
-        res = dict(ex.map(one, range(1, n + 1)))
-    e = [[res[k][f"e{j}_ps"] for j in range(8)] for k in sorted(res)]
-    sig = ms.pair_sigma(e)
+        list(ex.map(one, range(first, last + 1)))
+    return 0
+
+
+def sigmas(n):
+    """Each pair's sigma and the worst error over samples 1..n (their bench.log files)."""
+    res = {}
+    for k in range(1, n + 1):
+        path = os.path.join(RUNS, f"tt_sample_{k}", "bench.log")
+        with open(path) as fh:
+            figs = dict(re.findall(r"^(\w+) = (\S+)$", fh.read(), re.M))
+        need = ["err_ps", "f_mhz"] + [f"e{j}_ps" for j in range(8)]
+        if any(x not in figs for x in need):
+            raise BenchError(f"{path}: the sample's figures are missing")
+        res[k] = {x: float(figs[x]) for x in figs}
+    sig = ms.pair_sigma([[res[k][f"e{j}_ps"] for j in range(8)] for k in sorted(res)])
     for k in sorted(res):
         print(f"sample {k}: err_ps = {res[k]['err_ps']:.3f} f_mhz = {res[k]['f_mhz']:.2f} "
-              f"band = {res[k]['rng']:.0f}/{res[k]['code']:.0f} vctrl_v = {res[k]['vctrl_v']:.3f}")
+              f"band = {res[k]['rng']:.0f}/{res[k]['code']:.0f} vctrl_v = {res[k]['vctrl_v']:.3f} "
+              + " ".join(f"e{j} = {res[k][f'e{j}_ps']:.2f}" for j in range(8)))
     for j in range(8):
         print(f"sigma_e{j}_ps = {sig[j]:.4g}")
-    worst = max(res[k]["err_ps"] for k in res)
     print(f"sigma_pair_max_ps = {max(sig):.4g}")
-    print(f"err_ps_worst = {worst:.4g}")
+    print(f"err_ps_worst = {max(r['err_ps'] for r in res.values()):.4g}")
     print(f"samples = {len(res)}")
     return 0
 
 
 def main(argv):
-    if argv[:1] == ["samples"]:
+    if argv[:1] in (["samples"], ["sigmas"]):
         try:
-            return samples(int(argv[1]) if len(argv) > 1 else 20, int(argv[2]) if len(argv) > 2 else 1)
+            if argv[0] == "sigmas":
+                return sigmas(int(argv[1]))
+            return samples(int(argv[1]), int(argv[2]), int(argv[3]))
         except (BenchError, ms.MeasureError, OSError) as exc:
             print(f"spacing samples: {exc}", file=sys.stderr)
             return 1

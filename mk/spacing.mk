@@ -15,7 +15,8 @@ WIRE_NOM        := .param rw=0.157 cw=0.2
 
 spacing-samples: netlist
 	@test -s build/hdr/tt.spice || $(MAKE) hdr
-	$(PYTHON) -m benches.spacing samples $(SPACING_SAMPLES) $(SPACING_JOBS) | tee build/run/spacing-samples.log
+	$(PYTHON) -m benches.spacing samples 1 $(SPACING_SAMPLES) $(SPACING_JOBS)
+	$(PYTHON) -m benches.spacing sigmas $(SPACING_SAMPLES)
 
 spine-mc: build/spice/rp_spbuf.spice
 	@test -s build/hdr/tt.spice || $(MAKE) hdr
