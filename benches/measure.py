@@ -196,7 +196,8 @@ def band_overlap(bands, f_min=400e6, f_max=800e6):
 
 def fine_steps(bands, f_mid):
     """Least (f_hi - f_lo) / step over bands, step being the larger frequency difference at the
-    fine range's middle to a neighbouring code of the same range."""
+    fine range's middle to a neighbouring code of the same range (looked up in f_mid, so a band
+    whose neighbours were filtered out of `bands` still has its step)."""
     b = _bands(bands)
     fm = {}
     for key in b:
@@ -207,7 +208,13 @@ def fine_steps(bands, f_mid):
             raise MeasureError(f"f_mid of band {key} is nan or inf")
     worst = None
     for (rng, code), (lo, hi) in b.items():
-        diffs = [abs(fm[(rng, code)] - fm[(rng, c)]) for c in (code - 1, code + 1) if (rng, c) in b]
+        diffs = []
+        for c in (code - 1, code + 1):
+            if (rng, c) in f_mid:
+                fc = float(f_mid[(rng, c)])
+                if not np.isfinite(fc):
+                    raise MeasureError(f"f_mid of band {(rng, c)} is nan or inf")
+                diffs.append(abs(fm[(rng, code)] - fc))
         if not diffs:
             raise MeasureError(f"band {(rng, code)} has no neighbouring code in its range")
         step = max(diffs)
@@ -216,6 +223,59 @@ def fine_steps(bands, f_mid):
         ratio = (hi - lo) / step
         worst = ratio if worst is None else min(worst, ratio)
     return float(worst)
+
+
+def bands_in(bands, f_min=400e6, f_max=800e6):
+    """The bands whose fine range (f_lo, f_hi) holds a frequency in [f_min, f_max]."""
+    if not f_min < f_max:
+        raise MeasureError(f"[{f_min:g}, {f_max:g}] Hz is empty")
+    out = {k: v for k, v in _bands(bands).items() if v[1] >= f_min and v[0] <= f_max}
+    if not out:
+        raise MeasureError(f"no band holds a frequency in [{f_min:g}, {f_max:g}] Hz")
+    return out
+
+
+def fine_gain(f_a, f_b, dv):
+    """ln(f_b / f_a) / dv: the fine gain d ln f / dV between two points dv volts apart."""
+    f_a, f_b, dv = float(f_a), float(f_b), float(dv)
+    if not (np.isfinite(f_a) and np.isfinite(f_b) and np.isfinite(dv)):
+        raise MeasureError("f_a, f_b or dv is nan or inf")
+    if not (f_a > 0 and f_b > 0 and dv > 0):
+        raise MeasureError(f"f_a {f_a:g}, f_b {f_b:g} and dv {dv:g} must be positive")
+    return float(np.log(f_b / f_a) / dv)
+
+
+def mode_correlation(a, b):
+    """Correlation of two waveforms about their own means (-1: opposite, the differential mode)."""
+    a = _vec(a, "a", 3)
+    b = _vec(b, "b", 3)
+    if a.size != b.size:
+        raise MeasureError(f"a has {a.size} points but b has {b.size}")
+    a, b = a - a.mean(), b - b.mean()
+    den = np.sqrt(np.sum(a * a) * np.sum(b * b))
+    if not den > 0:
+        raise MeasureError("a or b is flat")
+    return float(np.sum(a * b) / den)
+
+
+def window_drift(t, v, t0, t1):
+    """|mean of v over the second half of [t0, t1] - mean over the first half| (time-weighted):
+    how far a line still moves in a measuring window, ripple averaged out."""
+    t, v = _wave(t, v)
+    t0, t1 = float(t0), float(t1)
+    if not t0 < t1:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] is empty")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] s lies outside the data [{t[0]:g}, {t[-1]:g}] s")
+    tm = (t0 + t1) / 2
+
+    def mean(a, b):
+        inside = (t > a) & (t < b)
+        tw = np.concatenate(([a], t[inside], [b]))
+        vw = np.concatenate(([np.interp(a, t, v)], v[inside], [np.interp(b, t, v)]))
+        return np.sum((vw[1:] + vw[:-1]) * np.diff(tw)) / 2 / (b - a)
+
+    return float(abs(mean(tm, t1) - mean(t0, tm)))
 
 
 def f_range(bands):

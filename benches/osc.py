@@ -1,13 +1,8 @@
 """Rockphase osc bench: the ring's tuning curves at one corner.
 
-Run as `python3 -m benches.osc`. Reads $SIGNOFF_HEADER (models, .temp, .param vdd), $SIGNOFF_NETLIST
-(the leaf cells rp_dstage, rp_vararray, rp_codedrv, rp_vbias) and works in $SIGNOFF_DIR. For every
-current range (4) and code (9) one transient (benches/osc.sp) starts the ring from rest by raising
-ring_en at vctrl = vmid, then steps vctrl to vlo (0.3 vdd) and to vhi (0.7 vdd); the frequency is
-measured on ph0 in a window at the end of each vctrl segment. Prints `name = number` lines (the
-figures f_lo_mhz, f_hi_mhz, overlap_min, step_dev_pct, fine_steps and extra figures) and writes
-osc.csv (range, code, vctrl, f). Exits non-zero when a simulation fails or a figure can't be
-measured (benches.measure raises MeasureError).
+Run as `python3 -m benches.osc`; reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR,
+prints `name = number` and writes osc.csv. Exits non-zero when a simulation fails or a figure
+can't be measured.
 """
 
 import os
@@ -28,12 +23,30 @@ VCTRLS = (0.3, 0.5, 0.7)          # vlo, vmid, vhi as fractions of vdd
 RANGES = (0, 1, 2, 3)
 CODES = tuple(range(9))
 JOBS = 3                           # ngspice processes at once, one thread each
+F_MIN, F_MAX = 400e6, 800e6        # the output range
 
-# Transient plan (seconds): ring_en rises at 0.2 ns; vmid until T_LO, vlo until T_HI, vhi to T_END.
-# Each frequency is measured in the last MEAS seconds of its segment (the bias settles in a few ns).
-T_LO, T_HI, T_END = 24e-9, 38e-9, 52e-9
-MEAS = 12.5e-9
+# Transient plan (s). The bias starts with the supply; ring_en rises at T_EN with vctrl = 0 V
+# (start from rest, read in the last T_START of T_V0); vctrl then steps to vlo, vmid and vhi
+# (vmid alone for a vmid-only sweep), each held SETTLE + MEAS and read in its last MEAS; then
+# vctrl = vdd, ring_en low for T_OFF and high again (start from rest at vdd), read in the last
+# T_START of that segment. SETTLE covers the bias lines' settling after a step; the first step,
+# from 0 V, starts the vctrl path from its bleed current and gets FIRST more.
+T_EN = 10e-9
+T_V0 = T_EN + 20e-9
+T_START = 16e-9
+SETTLE, MEAS = 12e-9, 12.5e-9
+FIRST = 8e-9
+SEG = SETTLE + MEAS
+ORDER = (0.3, 0.5, 0.7)
+T_OFF = 8e-9
 TSTEP = 20e-12
+EDGE = 0.2e-9
+
+
+def seg_ends(vctrls=VCTRLS):
+    """{vctrl fraction: end of its segment} for a full sweep or a vmid-only one."""
+    order = (0.5,) if set(vctrls) == {0.5} else ORDER
+    return {x: T_V0 + FIRST + (k + 1) * SEG for k, x in enumerate(order)}
 
 
 class BenchError(RuntimeError):
@@ -49,26 +62,46 @@ def corner_vdd(header):
     return float(m.group(1))
 
 
-def build_deck(header, netlist, workdir, rng, code, tag, t_end=T_END):
-    """Write the filled osc deck for one (range, code), simulated to t_end (T_LO for vmid only);
-    returns (deck path, wrdata path)."""
+def _pwl(points):
+    return " ".join(f"{t:.6g} {v}" for t, v in points)
+
+
+def plan(vctrls=VCTRLS):
+    """(t_end, t of the second ring_en rise or None, ring_en pwl, vctrl pwl)."""
+    ends = seg_ends(vctrls)
+    en = [(0, 0), (T_EN, 0), (T_EN + EDGE / 2, "{vdd}")]
+    vc = [(0, 0), (T_V0, 0)]
+    t = T_V0
+    for x, t1 in ends.items():
+        vc += [(t + EDGE, f"{{{x}*vdd}}"), (t1, f"{{{x}*vdd}}")]
+        t = t1
+    if len(ends) == 1:
+        return t, None, _pwl(en), _pwl(vc)
+    t_en2 = t + 0.5e-9 + T_OFF
+    vc += [(t + EDGE, "{vdd}")]
+    en += [(t + 0.5e-9, "{vdd}"), (t + 0.5e-9 + EDGE / 2, 0), (t_en2, 0), (t_en2 + EDGE / 2, "{vdd}")]
+    return t_en2 + 20e-9, t_en2, _pwl(en), _pwl(vc)
+
+
+def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
+    """Write the filled osc deck for one (range, code); returns (deck path, wrdata path)."""
     out = os.path.join(workdir, f"osc_{tag}.dat")
     th = []
     for k in range(8):
         lvl = "{vdd}" if k < code else "0"          # thermometer: code k = th[k-1:0] high
         th.append(f"vth{k} th{k}_s 0 {lvl}\nrth{k} th{k}_s th{k} 1k")
+    t_end, _, en, vc = plan(vctrls)
     rep = {
         "@HEADER@": os.path.abspath(header), "@NETLIST@": os.path.abspath(netlist), "@RING@": RING,
         "@RNG0@": str(rng & 1), "@RNG1@": str((rng >> 1) & 1), "@THSRC@": "\n".join(th),
-        "@T_LO@": f"{T_LO:.4g}", "@T_LO2@": f"{T_LO + 0.2e-9:.4g}", "@T_HI@": f"{T_HI:.4g}",
-        "@T_HI2@": f"{T_HI + 0.2e-9:.4g}", "@T_END@": f"{t_end:.4g}", "@TSTEP@": f"{TSTEP:.4g}",
+        "@EN_PWL@": en, "@VC_PWL@": vc, "@T_END@": f"{t_end:.6g}", "@TSTEP@": f"{TSTEP:.4g}",
         "@OUT@": out,
     }
     with open(TEMPLATE) as fh:
         deck = fh.read()
     for k, v in rep.items():
         deck = deck.replace(k, v)
-    if "@" in deck.split(".end\n")[0].replace("@NAME@", ""):
+    if re.search(r"@[A-Z_0-9]+@", deck):
         raise BenchError("deck template holds an unfilled token")
     path = os.path.join(workdir, f"osc_{tag}.sp")
     with open(path, "w") as fh:
@@ -92,38 +125,64 @@ def run_deck(path, out):
     return out
 
 
+def running(t, a, b, vdd, t0, t1, n_min=2):
+    """(ok, why) for a window: n_min or more rising edges of a, a and b opposite (the
+    differential mode), a swinging over 0.6 vdd."""
+    w = (t >= t0) & (t <= t1)
+    if np.count_nonzero(w) < 10:
+        return False, "window holds no data"
+    sw = a[w].max() - a[w].min()
+    if sw < 0.6 * vdd:
+        return False, f"swing {sw:.2f} V"
+    n = measure.edges(t[w], a[w], vdd / 2).size
+    if n < n_min:
+        return False, f"{n} rising edges"
+    c = measure.mode_correlation(a[w], b[w])
+    if not c < -0.8:
+        return False, f"ph0/ph4 correlation {c:.2f}, not the differential mode"
+    return True, ""
+
+
 def measure_run(out, vdd, vctrls=VCTRLS):
-    """Frequencies at the asked vctrl fractions, the start-up and mode checks, the ring power at vmid."""
-    t, v = measure.load_wrdata(out, ["v(ph0)", "v(ph4)", "v(ph2)", "i(vddr)", "v(vctrl)"])
+    """Frequencies at the asked vctrl fractions, the starts from rest, bias drift, power at vmid."""
+    t, v = measure.load_wrdata(out, ["v(ph0)", "v(ph4)", "i(vddr)", "v(vctrl)", "v(pbias)",
+                                     "v(nbias)", "v(pbiasx)", "v(nbiasx)", "i(vmeas)"])
     ph0, ph4 = v["v(ph0)"], v["v(ph4)"]
+    ends = seg_ends(vctrls)
+    t_end, t_en2, _, _ = plan(vctrls)
     res = {}
-    for frac, t1 in ((0.5, T_LO), (0.3, T_HI), (0.7, T_END)):
-        if frac not in vctrls:
-            continue
-        w = (t >= t1 - MEAS) & (t <= t1)
-        res[frac] = measure.frequency(t[w], ph0[w], vdd / 2, skip_edges=0)
-        # differential mode: ph0 and ph4 opposite throughout the window
-        a, b = ph0[w] - ph0[w].mean(), ph4[w] - ph4[w].mean()
-        c = float(np.sum(a * b) / np.sqrt(np.sum(a * a) * np.sum(b * b)))
-        res[("corr", frac)] = c
-        if not c < -0.8:
-            raise measure.MeasureError(f"{out}: ph0 and ph4 not opposite at vctrl {frac} vdd "
-                                       f"(correlation {c:.2f}): not the differential mode")
-        sw = ph0[w].max() - ph0[w].min()
-        if sw < 0.6 * vdd:
-            raise measure.MeasureError(f"{out}: ph0 swings {sw:.2f} V at vctrl {frac} vdd")
+    drift = 0.0
+    for x in vctrls:
+        t1 = ends[x]
+        t0 = t1 - MEAS
+        ok, why = running(t, ph0, ph4, vdd, t0, t1, n_min=3)
+        if not ok:
+            raise measure.MeasureError(f"{out}: not running at vctrl {x} vdd: {why}")
+        w = (t >= t0) & (t <= t1)
+        res[x] = measure.frequency(t[w], ph0[w], vdd / 2, skip_edges=0)
+        for line in ("v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)"):
+            drift = max(drift, measure.window_drift(t, v[line], t0, t1))
+    res["bias_drift_mv"] = drift * 1e3
+    res["start0"], res["start0_why"] = running(t, ph0, ph4, vdd, T_V0 - T_START, T_V0)
+    if t_en2 is not None:
+        res["start1"], res["start1_why"] = running(t, ph0, ph4, vdd, t_end - T_START, t_end)
     e = measure.edges(t, ph0, vdd / 2, rising=True)
-    res["start_ns"] = float(e[0] - 0.2e-9) * 1e9
-    res["p_mid_w"] = measure.avg_power(t, v["i(vddr)"], vdd, T_LO - MEAS, T_LO)
+    e = e[e > T_EN]
+    res["start_ns"] = float(e[0] - T_EN) * 1e9 if e.size else float("nan")
+    w = (t >= ends[0.5] - MEAS) & (t <= ends[0.5]) if 0.5 in ends else None
+    if w is not None:
+        res["p_mid_w"] = measure.avg_power(t, v["i(vddr)"], vdd, ends[0.5] - MEAS, ends[0.5])
+        res["iref_ua"] = float(np.mean(np.abs(v["i(vmeas)"][w]))) * 1e6
     return res
 
 
 def sweep(header, netlist, workdir, ranges=RANGES, codes=CODES, vctrls=VCTRLS, extra=None):
-    """Tuning curves: {(rng, code, vctrl): Hz}, vctrl as a fraction of vdd (0.3, 0.5, 0.7).
+    """Tuning curves of the product's ring at the corner of `header`: {(rng, code, vctrl): Hz},
+    vctrl as a fraction of vdd (any of 0.3, 0.5, 0.7; vmid alone runs a shorter transient).
 
-    One transient per (rng, code) covers the three vctrl values (vmid only: a shorter one, to T_LO);
-    `extra`, if a dict, receives
-    {(rng, code): {"start_ns", "p_mid_w"}} for the start-up time and the ring power at vmid.
+    One transient per (rng, code), JOBS at once, decks and waveforms in workdir. `extra`, if a
+    dict, receives {(rng, code): {"start_ns", "p_mid_w", "iref_ua", "bias_drift_mv", "start0",
+    "start1" (full runs only), ...}}. Raises BenchError or measure.MeasureError.
     """
     for x in vctrls:
         if x not in VCTRLS:
@@ -135,8 +194,7 @@ def sweep(header, netlist, workdir, ranges=RANGES, codes=CODES, vctrls=VCTRLS, e
 
     def one(rc):
         r, c = rc
-        t_end = T_LO if set(vctrls) == {0.5} else T_END
-        path, out = build_deck(header, netlist, workdir, r, c, f"r{r}c{c}", t_end)
+        path, out = build_deck(header, netlist, workdir, r, c, f"r{r}c{c}", vctrls)
         run_deck(path, out)
         return rc, measure_run(out, vdd, vctrls)
 
@@ -147,7 +205,7 @@ def sweep(header, netlist, workdir, ranges=RANGES, codes=CODES, vctrls=VCTRLS, e
         for x in vctrls:
             f[(r, c, x)] = res[x]
         if extra is not None:
-            extra[(r, c)] = {k: res[k] for k in ("start_ns", "p_mid_w")}
+            extra[(r, c)] = {k: v for k, v in res.items() if not isinstance(k, float)}
     return f
 
 
@@ -177,40 +235,56 @@ def figures(f, extra, vdd):
     codes = sorted({c for (_, c, _) in f})
     bands = {(r, c): (f[(r, c, 0.3)], f[(r, c, 0.7)]) for r in ranges for c in codes}
     f_mid = {(r, c): f[(r, c, 0.5)] for r in ranges for c in codes}
+    used = measure.bands_in(bands, F_MIN, F_MAX)
     f_lo, f_hi = measure.f_range(bands)
     out = {
         "f_lo_mhz": f_lo / 1e6,
         "f_hi_mhz": f_hi / 1e6,
-        "overlap_min": measure.band_overlap(bands),
+        "overlap_min": measure.band_overlap(used, F_MIN, F_MAX),
         "step_dev_pct": max(measure.step_dev_pct({c: f_mid[(r, c)] for c in codes}) for r in ranges),
-        "fine_steps": measure.fine_steps(bands, f_mid),
+        "fine_steps": measure.fine_steps(used, f_mid),
+        "start_ok": int(all(e["start0"] and e["start1"] for e in extra.values())),
+        "bands_used": len(used),
     }
+    mids = list(f_mid.values())
+    out["f_mid_min_mhz"] = min(mids) / 1e6
+    out["f_mid_max_mhz"] = max(mids) / 1e6
+    win = 0.4 * vdd
     for r in ranges:
         out[f"step_dev_pct_r{r}"] = measure.step_dev_pct({c: f_mid[(r, c)] for c in codes})
         out[f"f_mid_r{r}_c0_mhz"] = f_mid[(r, codes[0])] / 1e6
         out[f"f_mid_r{r}_c8_mhz"] = f_mid[(r, codes[-1])] / 1e6
-    mids = list(f_mid.values())
-    out["f_mid_min_mhz"] = min(mids) / 1e6
-    out["f_mid_max_mhz"] = max(mids) / 1e6
-    # DR-9: fine span at the slowest code of the top range, in MHz and in coarse steps
-    rt, ct = ranges[-1], codes[-1]
-    lo, hi = bands[(rt, ct)]
-    out["fine_span_top_slow_mhz"] = (hi - lo) / 1e6
-    out["fine_steps_top_slow"] = (hi - lo) / abs(f_mid[(rt, ct - 1)] - f_mid[(rt, ct)])
-    # fine gain relative to frequency at vmid, worst and best band (per volt)
-    kv = [(bands[k][1] - bands[k][0]) / (0.4 * vdd) / f_mid[k] for k in bands]
+        k = (r, codes[-1])
+        if k in used:
+            # R3-1: fine steps and fine gain at code 8 of every range that holds 400 to 800 MHz
+            lo, hi = bands[k]
+            s8 = (f_mid[(r, codes[-2])] - f_mid[k]) / f_mid[k]
+            out[f"fine_steps_c8_r{r}"] = measure.fine_steps({k: bands[k]}, f_mid)
+            out[f"gain_c8_r{r}_per_v"] = measure.fine_gain(lo, hi, win)
+            out[f"gain_need_c8_r{r}_per_v"] = 1.2 * 3 * s8 / win
+    out["start_ok_v0"] = int(all(e["start0"] for e in extra.values()))
+    out["start_ok_vdd"] = int(all(e["start1"] for e in extra.values()))
+    for k, e in sorted(extra.items()):
+        for n in ("start0", "start1"):
+            if not e[n]:
+                print(f"osc: band {k} did not start from rest at vctrl = "
+                      f"{'0 V' if n == 'start0' else 'vdd'}: {e[n + '_why']}", file=sys.stderr)
+    out["startup_ns_max"] = max(e["start_ns"] for e in extra.values())
+    out["bias_drift_mv_max"] = max(e["bias_drift_mv"] for e in extra.values())
+    out["iref_ua"] = float(np.mean([e["iref_ua"] for e in extra.values()]))
+    kv = [measure.fine_gain(*bands[k], win) for k in used]
     out["kvco_rel_min_per_v"] = min(kv)
     out["kvco_rel_max_per_v"] = max(kv)
-    out["startup_ns_max"] = max(e["start_ns"] for e in extra.values())
-    # ring power (its own supply, taps excluded) in the band whose vmid frequency is nearest 800 MHz
     k = min(f_mid, key=lambda k: abs(f_mid[k] - 800e6))
     out["ring_power_mw_near_800"] = extra[k]["p_mid_w"] * 1e3
     out["ring_power_f_mhz"] = f_mid[k] / 1e6
-    # the loop bench's preset: a band whose vlo..vhi holds 800 MHz, nearest vmid and code 4
     try:
         r8, c8, x8 = preset_800(f)
         out["preset_found"] = 1
         out["preset_rng"], out["preset_code"], out["preset_vctrl_v"] = r8, c8, x8 * vdd
+        lo, mid, hi = (f[(r8, c8, x)] for x in VCTRLS)
+        a, b = (lo, mid) if x8 <= 0.5 else (mid, hi)
+        out["gain_800_per_v"] = measure.fine_gain(a, b, 0.2 * vdd)
     except measure.MeasureError as exc:
         print(f"osc: no preset: {exc}", file=sys.stderr)
         out["preset_found"] = 0

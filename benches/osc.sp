@@ -1,20 +1,22 @@
-* Rockphase osc bench (deck template filled by model/osc.py): one range and code, the ring
-* started from rest by raising ring_en at vctrl = vmid, then vctrl stepped to vlo and to vhi.
-* Tokens @NAME@ are replaced by model/osc.py; the deck is plain ngspice once filled.
+* Rockphase osc bench, one range and code (its tokens are filled by benches/osc.py).
+* The product's bias (rp_ibias into rp_vbias), reference buffer and taps; the ring starts from rest
+* at vctrl = 0 V, runs at vlo, vmid and vhi, is stopped, and starts from rest again at vdd.
 .include @HEADER@
 .include @NETLIST@
 .include @RING@
 .param rng0v=@RNG0@ rng1v=@RNG1@
 
-* supplies: the ring's own vdd source (power figure) and one for the bench's stand-ins
+* the ring's own supply (power figure) and one for everything else
 vddr vddr 0 {vdd}
 vddb vddb 0 {vdd}
 
-* bench stand-in for rp_ibias: a plain 10 uA current source sinking from iref
-iiref iref 0 dc 10u
+* reference current from the product's cell; vmeas reads it, the pump's output sees a diode
+xibias iref_m iref_cp vddb 0 rp_ibias
+vmeas iref iref_m 0
+xcpd iref_cp iref_cp vddb vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
-* logic inputs through 1 kohm source impedances (static levels, and ring_en's 100 ps edge)
-ven en_s 0 pwl(0 0 0.2n 0 0.3n {vdd})
+* logic inputs through 1 kohm with 100 ps edges
+ven en_s 0 pwl(@EN_PWL@)
 ren en_s ring_en 1k
 vrng0 rng0_s 0 {rng0v*vdd}
 rrng0 rng0_s rng0 1k
@@ -26,37 +28,39 @@ vsel sel_s 0 0
 rsel sel_s sel 1k
 vseln seln_s 0 {vdd}
 rseln seln_s seln 1k
+vref ref_s 0 0
+rref ref_s ref 1k
 @THSRC@
-* vctrl: vmid from the start, then vlo and vhi (the pump's integrator would drive this node)
-vvc vctrl 0 pwl(0 {0.5*vdd} @T_LO@ {0.5*vdd} @T_LO2@ {0.3*vdd} @T_HI@ {0.3*vdd} @T_HI2@ {0.7*vdd})
+* vctrl plan (the pump's integrator drives this node in the core)
+vvc vc_s 0 pwl(@VC_PWL@)
+rvc vc_s vctrl 1k
 
-* stand-in for an idle rp_refbuf on stage 1's injection inputs (refp low, refn high), sel = 0
-vinjp injp_s 0 0
-rinjp injp_s injp 1k
-vinjn injn_s 0 {vdd}
-rinjn injn_s injn 1k
-* the ring
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 injp injn sel seln th0 th1 th2 th3 th4 th5 th6 th7 slow
-+ vctrl rng0 rng1 ring_en iref vddr 0 rp_ring
+* reference buffer, idle (ref low), on stage 1's injection inputs
+xrefbuf ref refp refn vddb 0 rp_refbuf
+xtref refp ref_t vddb 0 rp_spbuf
+cref ref_t 0 5f
 
-* stand-ins for the two rp_spbuf taps on every ring node: two kit-transistor inverters
-* (Wn = 1 um, Wp = 2 um, L = 0.15 um) per node, each output loaded with 5 fF
-.subckt tapload a vdd vss
-xn1 y1 a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xp1 y1 a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xn2 y2 a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xp2 y2 a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-c1 y1 vss 5f
-c2 y2 vss 5f
-.ends tapload
-xt0 ph0 vddb 0 tapload
-xt1 ph1 vddb 0 tapload
-xt2 ph2 vddb 0 tapload
-xt3 ph3 vddb 0 tapload
-xt4 ph4 vddb 0 tapload
-xt5 ph5 vddb 0 tapload
-xt6 ph6 vddb 0 tapload
-xt7 ph7 vddb 0 tapload
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 refp refn sel seln th0 th1 th2 th3 th4 th5 th6 th7 slow
++ vctrl rng0 rng1 ring_en iref pbias nbias pbiasx nbiasx vddr 0 rp_ring
+
+* two rp_spbuf taps on every node, as in the core; each output drives one more tap's input
+* and 5 fF of wire
+.subckt taps a vdd vss
+xp a yp vdd vss rp_spbuf
+xs a ys vdd vss rp_spbuf
+xlp yp zp vdd vss rp_spbuf
+xls ys zs vdd vss rp_spbuf
+cp yp vss 5f
+cs ys vss 5f
+.ends taps
+xt0 ph0 vddb 0 taps
+xt1 ph1 vddb 0 taps
+xt2 ph2 vddb 0 taps
+xt3 ph3 vddb 0 taps
+xt4 ph4 vddb 0 taps
+xt5 ph5 vddb 0 taps
+xt6 ph6 vddb 0 taps
+xt7 ph7 vddb 0 taps
 
 .option method=trap
 .control
@@ -64,7 +68,7 @@ set num_threads=1
 set wr_singlescale
 set numdgt=10
 tran @TSTEP@ @T_END@
-wrdata @OUT@ v(ph0) v(ph4) v(ph2) i(vddr) v(vctrl)
+wrdata @OUT@ v(ph0) v(ph4) i(vddr) v(vctrl) v(pbias) v(nbias) v(pbiasx) v(nbiasx) i(vmeas)
 quit 0
 .endc
 .end

@@ -15,8 +15,10 @@ C {devices/opin.sym} -700 -60 0 0 {name=p7 lab=outp}
 C {devices/opin.sym} -700 -20 0 0 {name=p8 lab=outn}
 C {devices/ipin.sym} -700 20 0 0 {name=p9 lab=pbias}
 C {devices/ipin.sym} -700 60 0 0 {name=p10 lab=nbias}
-C {devices/iopin.sym} -700 100 0 0 {name=p11 lab=vdd}
-C {devices/iopin.sym} -700 140 0 0 {name=p12 lab=vss}
+C {devices/ipin.sym} -700 100 0 0 {name=p13 lab=pbiasx}
+C {devices/ipin.sym} -700 140 0 0 {name=p14 lab=nbiasx}
+C {devices/iopin.sym} -700 180 0 0 {name=p11 lab=vdd}
+C {devices/iopin.sym} -700 220 0 0 {name=p12 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPS L=0.3 W=72 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=vp}
@@ -128,15 +130,15 @@ T {injection-path select n} 2040 565 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MPSX L=0.3 W=36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l74 lab=vpx}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l75 lab=pbias}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l75 lab=pbiasx}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l76 lab=vdd}
-T {cross-coupling p starve: 0.5 of the main starve, so the pair scales with the bias and is always weaker than the input path} -60 825 0 0 0.15 0.15 {}
+T {cross-coupling p starve on its own line pbiasx: rp_vbias holds its current at 0.5 of the main starve, so the pair is always weaker than the input path and strong enough for the differential mode} -60 825 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=MNSX L=0.3 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 750 0 0 {name=l77 lab=vnx}
 C {devices/lab_pin.sym} 440 810 0 0 {name=l78 lab=vss}
-C {devices/lab_pin.sym} 400 780 0 0 {name=l79 lab=nbias}
+C {devices/lab_pin.sym} 400 780 0 0 {name=l79 lab=nbiasx}
 C {devices/lab_pin.sym} 440 780 0 0 {name=l80 lab=vss}
-T {cross-coupling n starve, same share} 360 825 0 0 0.15 0.15 {}
+T {cross-coupling n starve on nbiasx, same share} 360 825 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 780 0 0 {name=MPXa L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 750 0 0 {name=l81 lab=vpx}
 C {devices/lab_pin.sym} 860 810 0 0 {name=l82 lab=outp}

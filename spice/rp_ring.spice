@@ -5,14 +5,20 @@
 * ph4..ph7 = outn of stages 1..4. Stage k (2..4): inp = outn(k-1), inn = outp(k-1).
 * Stage 1: inp = ph3, inn = ph7 (the crossed feedback), injection inputs injp/injn under sel/seln.
 * Stages 2..4 carry the same select with sel at vss, seln at vdd and their injection inputs
-* tied to their own ring inputs.
-* The two rp_spbuf taps on every ring node belong to the level above (ph0..ph7 are ports).
+* tied to their own ring inputs. ph3 and ph7 feed stage 1's ring inputs only, so a fifth stage
+* (xdm, idle) puts its injection inputs on them: every node then carries one ring-input and one
+* idle injection-input load.
+* The two rp_spbuf taps on every ring node belong to the level above (ph0..ph7 are ports); the
+* bias lines are ports so that the level above can bias rp_refbuf's output stage with them.
 .subckt rp_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 injp injn sel seln
-+ th0 th1 th2 th3 th4 th5 th6 th7 slow vctrl rng0 rng1 ring_en iref vdd vss
-xst1 ph3 ph7 injp injn sel seln ph0 ph4 pbias nbias vdd vss rp_dstage
-xst2 ph4 ph0 ph4 ph0 vss vdd ph1 ph5 pbias nbias vdd vss rp_dstage
-xst3 ph5 ph1 ph5 ph1 vss vdd ph2 ph6 pbias nbias vdd vss rp_dstage
-xst4 ph6 ph2 ph6 ph2 vss vdd ph3 ph7 pbias nbias vdd vss rp_dstage
++ th0 th1 th2 th3 th4 th5 th6 th7 slow vctrl rng0 rng1 ring_en iref pbias nbias pbiasx nbiasx
++ vdd vss
+xst1 ph3 ph7 injp injn sel seln ph0 ph4 pbias nbias pbiasx nbiasx vdd vss rp_dstage
+xst2 ph4 ph0 ph4 ph0 vss vdd ph1 ph5 pbias nbias pbiasx nbiasx vdd vss rp_dstage
+xst3 ph5 ph1 ph5 ph1 vss vdd ph2 ph6 pbias nbias pbiasx nbiasx vdd vss rp_dstage
+xst4 ph6 ph2 ph6 ph2 vss vdd ph3 ph7 pbias nbias pbiasx nbiasx vdd vss rp_dstage
+* idle load on ph3/ph7: injection inputs deselected as in stages 2..4, ring inputs held
+xdm vss vdd ph3 ph7 vss vdd dm_p dm_n pbias nbias pbiasx nbiasx vdd vss rp_dstage
 xva0 ph0 c0 c1 c2 c3 c4 c5 c6 c7 vdd vss rp_vararray
 xva1 ph1 c0 c1 c2 c3 c4 c5 c6 c7 vdd vss rp_vararray
 xva2 ph2 c0 c1 c2 c3 c4 c5 c6 c7 vdd vss rp_vararray
@@ -22,7 +28,7 @@ xva5 ph5 c0 c1 c2 c3 c4 c5 c6 c7 vdd vss rp_vararray
 xva6 ph6 c0 c1 c2 c3 c4 c5 c6 c7 vdd vss rp_vararray
 xva7 ph7 c0 c1 c2 c3 c4 c5 c6 c7 vdd vss rp_vararray
 xcd th0 th1 th2 th3 th4 th5 th6 th7 slow c0 c1 c2 c3 c4 c5 c6 c7 vdd vss rp_codedrv
-xvb vctrl rng0 rng1 ring_en iref pbias nbias vdd vss rp_vbias
+xvb vctrl rng0 rng1 ring_en iref pbias nbias pbiasx nbiasx vdd vss rp_vbias
 * Wire estimates (not extracted): a ring node runs about 25 um between a stage output, the next
 * stage's input, its varactor array and two taps, at about 0.2 fF/um (the kit's figure for met3
 * quoted in the Rockphase architecture, budgets table): 5 fF a node.
@@ -43,7 +49,9 @@ cwc4 c4 vss 24f
 cwc5 c5 vss 24f
 cwc6 c6 vss 24f
 cwc7 c7 vss 24f
-* Wire estimates: pbias and nbias run about 80 um past the four stages: 16 fF each.
+* Wire estimates: the four bias lines run about 80 um past the stages: 16 fF each.
 cwpb pbias vss 16f
 cwnb nbias vss 16f
+cwpx pbiasx vss 16f
+cwnx nbiasx vss 16f
 .ends rp_ring

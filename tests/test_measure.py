@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.measure import (MeasureError, avg_power, band_overlap, edges, f_range, fine_steps,
-                           frequency, injected_error, load_wrdata, min_pulse_width, spacing_error,
-                           step_dev_pct)
+from benches.measure import (MeasureError, avg_power, band_overlap, bands_in, edges, f_range,
+                           fine_gain, fine_steps, frequency, injected_error, load_wrdata,
+                           min_pulse_width, mode_correlation, spacing_error, step_dev_pct,
+                           window_drift)
 
 CASES = Path(__file__).parent / "cases"
 NAMES = ["v(a)", "v(b)", "i(vdd)"]
@@ -242,6 +243,63 @@ def test_fine_steps_rejects():
         fine_steps(bands, f_mid)
     with pytest.raises(MeasureError):
         fine_steps({(0, 0): (4e8, 5e8)}, {(0, 0): 4.5e8})   # no neighbour to step to
+
+
+def test_fine_steps_finds_a_neighbour_left_out_of_the_bands():
+    bands, f_mid = _fine_case(750e6)
+    one = {(0, 1): bands[(0, 1)]}
+    # (0, 1) alone: 150 MHz over its larger step to codes 0 and 2 (60 MHz), read from f_mid
+    assert fine_steps(one, f_mid) == pytest.approx(2.5)
+
+
+def test_bands_in_keeps_bands_touching_the_range():
+    bands = {(0, 8): (300e6, 399e6), (0, 7): (350e6, 401e6), (3, 0): (790e6, 900e6),
+             (3, 1): (801e6, 950e6)}
+    assert sorted(bands_in(bands)) == [(0, 7), (3, 0)]
+    assert sorted(bands_in(bands, 300e6, 1e9)) == sorted(bands)
+
+
+def test_bands_in_rejects():
+    with pytest.raises(MeasureError):
+        bands_in({(0, 0): (100e6, 200e6)})
+    with pytest.raises(MeasureError):
+        bands_in({(0, 0): (500e6, 600e6)}, 800e6, 400e6)
+    with pytest.raises(MeasureError):
+        bands_in({(0, 0): (600e6, 500e6)})
+
+
+def test_fine_gain_known_value_and_sign():
+    assert fine_gain(500e6, 500e6 * np.e, 0.5) == pytest.approx(2.0)
+    assert fine_gain(500e6 * np.e, 500e6, 0.5) == pytest.approx(-2.0)
+    for bad in ((0, 5e8, 0.5), (5e8, 6e8, 0), (5e8, float("nan"), 0.5), (-1, 5e8, 1)):
+        with pytest.raises(MeasureError):
+            fine_gain(*bad)
+
+
+def test_mode_correlation_opposite_and_even():
+    t = np.linspace(0, 4 * T, 400)
+    a = np.sin(2 * np.pi * t / T)
+    assert mode_correlation(a, -a) == pytest.approx(-1.0)
+    assert mode_correlation(a, a + 0.3) == pytest.approx(1.0)
+    assert abs(mode_correlation(a, np.cos(2 * np.pi * t / T))) < 0.01
+    with pytest.raises(MeasureError):
+        mode_correlation(a, np.ones_like(a))
+    with pytest.raises(MeasureError):
+        mode_correlation(a, a[:-1])
+
+
+def test_window_drift_ramp_and_ripple():
+    t = np.linspace(0, 10e-9, 2001)
+    v = 0.8 + 0.01 * t / 10e-9 + 0.05 * np.sin(2 * np.pi * t / T)    # 10 mV over 10 ns
+    # a window of 4 periods: whole cycles of ripple in each half, whose means differ by the
+    # ramp over 2 periods, 2.5 mV (half of it, or twice, would fail)
+    assert window_drift(t, v, 2 * T, 6 * T) == pytest.approx(2.5e-3, rel=0.05)
+    flat = 0.8 + 0.05 * np.sin(2 * np.pi * t / T)
+    assert window_drift(t, flat, 0, 4 * T) == pytest.approx(0, abs=1e-6)
+    with pytest.raises(MeasureError):
+        window_drift(t, v, 8e-9, 4e-9)
+    with pytest.raises(MeasureError):
+        window_drift(t, v, 5e-9, 12e-9)
 
 
 def test_f_range():
