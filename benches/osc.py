@@ -32,10 +32,10 @@ F_MIN, F_MAX = 400e6, 800e6        # the output range
 # T_START of that segment. SETTLE covers the bias lines' settling after a step; the first step,
 # from 0 V, starts the vctrl path from its bleed current and gets FIRST more.
 T_EN = 10e-9
-T_V0 = T_EN + 20e-9
 T_START = 16e-9
-SETTLE, MEAS = 12e-9, 12.5e-9
-FIRST = 8e-9
+T_V0 = T_EN + T_START
+SETTLE, MEAS = 10e-9, 16e-9
+FIRST = 6e-9
 SEG = SETTLE + MEAS
 ORDER = (0.3, 0.5, 0.7)
 T_OFF = 8e-9
@@ -80,7 +80,7 @@ def plan(vctrls=VCTRLS):
     t_en2 = t + 0.5e-9 + T_OFF
     vc += [(t + EDGE, "{vdd}")]
     en += [(t + 0.5e-9, "{vdd}"), (t + 0.5e-9 + EDGE / 2, 0), (t_en2, 0), (t_en2 + EDGE / 2, "{vdd}")]
-    return t_en2 + 20e-9, t_en2, _pwl(en), _pwl(vc)
+    return t_en2 + T_START, t_en2, _pwl(en), _pwl(vc)
 
 
 def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
@@ -298,7 +298,32 @@ def write_csv(path, f, vdd):
             fh.write(f"{r},{c},{x},{x * vdd:.4f},{f[(r, c, x)]:.6e}\n")
 
 
+def cross(header, netlist, workdir):
+    """The corner bands (ranges 0 and 3, codes 0 and 8) at one header: frequencies, starts from
+    rest; returns non-zero when a band does not run or start, or vmid misses 400 or 800 MHz."""
+    vdd = corner_vdd(header)
+    extra = {}
+    f = sweep(header, netlist, workdir, ranges=(0, 3), codes=(0, 8), extra=extra)
+    bad = 0
+    for (r, c), e in sorted(extra.items()):
+        print(f"r{r}c{c}: " + " ".join(f"{f[(r, c, x)] / 1e6:.1f}" for x in VCTRLS)
+              + f" MHz at vlo vmid vhi; start at 0 V {int(e['start0'])}, at vdd {int(e['start1'])};"
+              f" iref {e['iref_ua']:.2f} uA")
+        bad += not (e["start0"] and e["start1"])
+    print(f"f_mid_min_mhz = {f[(0, 8, 0.5)] / 1e6:.6g}")
+    print(f"f_mid_max_mhz = {f[(3, 0, 0.5)] / 1e6:.6g}")
+    print(f"start_ok = {int(bad == 0)}")
+    print(f"vdd = {vdd}")
+    return int(bad > 0 or f[(0, 8, 0.5)] > F_MIN or f[(3, 0, 0.5)] < F_MAX)
+
+
 def main():
+    if len(sys.argv) == 5 and sys.argv[1] == "cross":
+        try:
+            return cross(*sys.argv[2:])
+        except (BenchError, measure.MeasureError, OSError) as exc:
+            print(f"osc: {exc}", file=sys.stderr)
+            return 1
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]

@@ -1,5 +1,5 @@
 * Rockphase osc unit bench: rp_vbias settling, range @RNG@.
-* Loads: the four rp_dstage cells of the ring (inputs held static) on pbias/nbias, plus a copy of
+* Loads: the five rp_dstage cells of the ring (inputs held static) on the four lines, plus a copy of
 * the p and n starve devices (drains held at vdd/2) that reads the stage current.
 * ring_en rises at 2 ns (start from rest); vctrl steps vmid -> vmid + 0.1 V at 30 ns.
 * Printed: ring_en rise to the n copy current within 2 % of its value at 28 ns (pbias stays
@@ -9,22 +9,26 @@
 .include @NETLIST@
 .param rng0v=@RNG0@ rng1v=@RNG1@
 vdd vdd 0 {vdd}
-iiref iref 0 dc 10u
+xibias iref iref_cp vdd 0 rp_ibias
+xcpd iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 ven en_s 0 pwl(0 0 2n 0 2.1n {vdd})
 ren en_s ring_en 1k
 vr0 rng0 0 {rng0v*vdd}
 vr1 rng1 0 {rng1v*vdd}
 vvc vctrl 0 pwl(0 {0.5*vdd} 30n {0.5*vdd} 30.05n {0.5*vdd+0.1})
-xvb vctrl rng0 rng1 ring_en iref pbias nbias vdd 0 rp_vbias
+xvb vctrl rng0 rng1 ring_en iref pbias nbias pbiasx nbiasx vdd 0 rp_vbias
 vlo lo 0 0
 vhi hi 0 {vdd}
-xs1 lo hi lo hi lo hi o1 o2 pbias nbias vdd 0 rp_dstage
-xs2 lo hi lo hi lo hi o3 o4 pbias nbias vdd 0 rp_dstage
-xs3 lo hi lo hi lo hi o5 o6 pbias nbias vdd 0 rp_dstage
-xs4 lo hi lo hi lo hi o7 o8 pbias nbias vdd 0 rp_dstage
+xs1 lo hi lo hi lo hi o1 o2 pbias nbias pbiasx nbiasx vdd 0 rp_dstage
+xs2 lo hi lo hi lo hi o3 o4 pbias nbias pbiasx nbiasx vdd 0 rp_dstage
+xs3 lo hi lo hi lo hi o5 o6 pbias nbias pbiasx nbiasx vdd 0 rp_dstage
+xs4 lo hi lo hi lo hi o7 o8 pbias nbias pbiasx nbiasx vdd 0 rp_dstage
+xs5 lo hi lo hi lo hi o9 o10 pbias nbias pbiasx nbiasx vdd 0 rp_dstage
 * wire estimates as in spice/rp_ring.spice
 cwp pbias 0 16f
 cwn nbias 0 16f
+cwpx pbiasx 0 16f
+cwnx nbiasx 0 16f
 * current readers: copies of the main starve devices
 xcp dp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=72 nf=4 ad=10.44 as=10.44 pd=78.3 ps=78.3 nrd=0.004 nrs=0.004 sa=0 sb=0 sd=0 mult=1 m=1
 vmp dp 0 {vdd/2}
