@@ -26,13 +26,14 @@ JOBS = 3                           # ngspice processes at once, one thread each
 F_MIN, F_MAX = 400e6, 800e6        # the output range
 
 # Transient plan (s). The bias starts with the supply; ring_en rises at T_EN with vctrl = 0 V
-# (start from rest, read in the last T_START of T_V0); vctrl then steps to vlo, vmid and vhi
+# (start from rest, checked in the last T_CHECK of T_START); vctrl then steps to vlo, vmid and vhi
 # (vmid alone for a vmid-only sweep), each held SETTLE + MEAS and read in its last MEAS; then
-# vctrl = vdd, ring_en low for T_OFF and high again (start from rest at vdd), read in the last
-# T_START of that segment. SETTLE covers the bias lines' settling after a step; the first step,
+# vctrl = vdd, ring_en low for T_OFF and high again (start from rest at vdd), checked in the last
+# T_CHECK of that segment. SETTLE covers the bias lines' settling after a step; the first step,
 # from 0 V, starts the vctrl path from its bleed current and gets FIRST more.
 T_EN = 10e-9
 T_START = 16e-9
+T_CHECK = 10e-9
 T_V0 = T_EN + T_START
 SETTLE, MEAS = 10e-9, 16e-9
 FIRST = 6e-9
@@ -60,6 +61,13 @@ def corner_vdd(header):
     if not m:
         raise BenchError(f"{header}: no '.param vdd=' line")
     return float(m.group(1))
+
+
+# the vctrl step into vhi (from vmid) in a full sweep, for readers of the bias's settling
+T_HI = T_V0 + FIRST + 2 * SEG
+# wrdata vectors of osc_rXcY.dat (the ring) and osc_rXcY_bias.dat (the bias lines)
+RING_VECS = ["v(ph0)", "v(ph4)", "v(ph2)", "i(vddr)", "v(vctrl)"]
+BIAS_VECS = ["v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)", "i(vmeas)"]
 
 
 def _pwl(points):
@@ -95,7 +103,8 @@ def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
         "@HEADER@": os.path.abspath(header), "@NETLIST@": os.path.abspath(netlist), "@RING@": RING,
         "@RNG0@": str(rng & 1), "@RNG1@": str((rng >> 1) & 1), "@THSRC@": "\n".join(th),
         "@EN_PWL@": en, "@VC_PWL@": vc, "@T_END@": f"{t_end:.6g}", "@TSTEP@": f"{TSTEP:.4g}",
-        "@OUT@": out,
+        "@OUT@": out, "@OUTB@": out[:-4] + "_bias.dat",
+        "@RINGV@": " ".join(RING_VECS), "@BIASV@": " ".join(BIAS_VECS),
     }
     with open(TEMPLATE) as fh:
         deck = fh.read()
@@ -112,8 +121,9 @@ def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
 def run_deck(path, out):
     """Run one deck with ngspice -b; BenchError on any failure."""
     log = path[:-3] + ".log"
-    if os.path.exists(out):
-        os.remove(out)
+    for old in (out, out[:-4] + "_bias.dat"):
+        if os.path.exists(old):
+            os.remove(old)
     with open(log, "w") as fh:
         r = subprocess.run(["ngspice", "-b", os.path.abspath(path)], stdout=fh, stderr=subprocess.STDOUT,
                            cwd=os.path.dirname(path))
@@ -145,8 +155,11 @@ def running(t, a, b, vdd, t0, t1, n_min=2):
 
 def measure_run(out, vdd, vctrls=VCTRLS):
     """Frequencies at the asked vctrl fractions, the starts from rest, bias drift, power at vmid."""
-    t, v = measure.load_wrdata(out, ["v(ph0)", "v(ph4)", "i(vddr)", "v(vctrl)", "v(pbias)",
-                                     "v(nbias)", "v(pbiasx)", "v(nbiasx)", "i(vmeas)"])
+    t, v = measure.load_wrdata(out, RING_VECS)
+    tb, vb = measure.load_wrdata(out[:-4] + "_bias.dat", BIAS_VECS)
+    if not np.array_equal(t, tb):
+        raise measure.MeasureError(f"{out}: the bias file's time points differ from the ring's")
+    v.update(vb)
     ph0, ph4 = v["v(ph0)"], v["v(ph4)"]
     ends = seg_ends(vctrls)
     t_end, t_en2, _, _ = plan(vctrls)
@@ -163,9 +176,9 @@ def measure_run(out, vdd, vctrls=VCTRLS):
         for line in ("v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)"):
             drift = max(drift, measure.window_drift(t, v[line], t0, t1))
     res["bias_drift_mv"] = drift * 1e3
-    res["start0"], res["start0_why"] = running(t, ph0, ph4, vdd, T_V0 - T_START, T_V0)
+    res["start0"], res["start0_why"] = running(t, ph0, ph4, vdd, T_V0 - T_CHECK, T_V0)
     if t_en2 is not None:
-        res["start1"], res["start1_why"] = running(t, ph0, ph4, vdd, t_end - T_START, t_end)
+        res["start1"], res["start1_why"] = running(t, ph0, ph4, vdd, t_end - T_CHECK, t_end)
     e = measure.edges(t, ph0, vdd / 2, rising=True)
     e = e[e > T_EN]
     res["start_ns"] = float(e[0] - T_EN) * 1e9 if e.size else float("nan")

@@ -68,7 +68,8 @@ set num_threads=1
 set wr_singlescale
 set numdgt=10
 tran @TSTEP@ @T_END@
-wrdata @OUT@ v(ph0) v(ph4) i(vddr) v(vctrl) v(pbias) v(nbias) v(pbiasx) v(nbiasx) i(vmeas)
+wrdata @OUT@ @RINGV@
+wrdata @OUTB@ @BIASV@
 quit 0
 .endc
 .end
