@@ -162,6 +162,19 @@ def frequency(t, v, level, skip_edges=2):
     return (e.size - 1) / (e[-1] - e[0])
 
 
+def frequency_pair(t, a, b, level):
+    """Frequency in Hz of a differential pair from the rising crossings of whichever of a and b
+    crosses more often (the first of them on a tie); two crossings (one period) needed. In the
+    differential mode a and b cross half a period apart, so a window of 1.5 periods always holds
+    two crossings of one of them."""
+    ea = edges(t, a, level, rising=True)
+    eb = edges(t, b, level, rising=True)
+    e = ea if ea.size >= eb.size else eb
+    if e.size < 2:
+        raise MeasureError(f"{ea.size} and {eb.size} rising crossings: no whole period")
+    return float((e.size - 1) / (e[-1] - e[0]))
+
+
 # ---------------------------------------------------------------- tuning curves
 
 def step_dev_pct(f_by_code):

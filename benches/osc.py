@@ -31,15 +31,15 @@ F_MIN, F_MAX = 400e6, 800e6        # the output range
 # vctrl = vdd, ring_en low for T_OFF and high again (start from rest at vdd), checked in the last
 # T_CHECK of that segment. SETTLE covers the bias lines' settling after a step; the first step,
 # from 0 V, starts the vctrl path from its bleed current and gets FIRST more.
-T_EN = 10e-9
-T_START = 16e-9
+T_EN = 6e-9
+T_START = 14e-9
 T_CHECK = 10e-9
 T_V0 = T_EN + T_START
-SETTLE, MEAS = 10e-9, 16e-9
-FIRST = 6e-9
+SETTLE, MEAS = 9e-9, 20e-9
+FIRST = 5e-9
 SEG = SETTLE + MEAS
 ORDER = (0.3, 0.5, 0.7)
-T_OFF = 8e-9
+T_OFF = 5e-9
 TSTEP = 20e-12
 EDGE = 0.2e-9
 
@@ -135,17 +135,17 @@ def run_deck(path, out):
     return out
 
 
-def running(t, a, b, vdd, t0, t1, n_min=2):
-    """(ok, why) for a window: n_min or more rising edges of a, a and b opposite (the
-    differential mode), a swinging over 0.6 vdd."""
+def running(t, a, b, vdd, t0, t1):
+    """(ok, why) for a window: a whole period of a or b, a and b opposite (the differential
+    mode), a swinging over 0.6 vdd."""
     w = (t >= t0) & (t <= t1)
     if np.count_nonzero(w) < 10:
         return False, "window holds no data"
     sw = a[w].max() - a[w].min()
     if sw < 0.6 * vdd:
         return False, f"swing {sw:.2f} V"
-    n = measure.edges(t[w], a[w], vdd / 2).size
-    if n < n_min:
+    n = max(measure.edges(t[w], x[w], vdd / 2).size for x in (a, b))
+    if n < 2:
         return False, f"{n} rising edges"
     c = measure.mode_correlation(a[w], b[w])
     if not c < -0.8:
@@ -168,11 +168,11 @@ def measure_run(out, vdd, vctrls=VCTRLS):
     for x in vctrls:
         t1 = ends[x]
         t0 = t1 - MEAS
-        ok, why = running(t, ph0, ph4, vdd, t0, t1, n_min=3)
+        ok, why = running(t, ph0, ph4, vdd, t0, t1)
         if not ok:
             raise measure.MeasureError(f"{out}: not running at vctrl {x} vdd: {why}")
         w = (t >= t0) & (t <= t1)
-        res[x] = measure.frequency(t[w], ph0[w], vdd / 2, skip_edges=0)
+        res[x] = measure.frequency_pair(t[w], ph0[w], ph4[w], vdd / 2)
         for line in ("v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)"):
             drift = max(drift, measure.window_drift(t, v[line], t0, t1))
     res["bias_drift_mv"] = drift * 1e3

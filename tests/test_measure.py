@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from benches.measure import (MeasureError, avg_power, band_overlap, bands_in, edges, f_range,
-                           fine_gain, fine_steps, frequency, injected_error, load_wrdata,
+                           fine_gain, fine_steps, frequency, frequency_pair, injected_error, load_wrdata,
                            min_pulse_width, mode_correlation, spacing_error, step_dev_pct,
                            window_drift)
 
@@ -140,6 +140,18 @@ def test_frequency_too_few_edges():
 
 def _codes(steps, f0=800e6):
     return f0 - np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def test_frequency_pair_one_period_of_either_wave():
+    P = 8e-9                                              # 125 MHz
+    t, a = pwl(clock(P, 3, P / 2, t0=0.0), t_end=3 * P)
+    _, b = pwl(clock(P, 3, P / 2, t0=P / 2), t_end=3 * P)
+    w = (t >= 0.7 * P) & (t <= 2.2 * P)                   # 1.5 periods: a crosses once, b twice
+    assert frequency_pair(t[w], a[w], b[w], 0.9) == pytest.approx(1 / P, rel=1e-3)
+    assert frequency_pair(t[w], b[w], a[w], 0.9) == pytest.approx(1 / P, rel=1e-3)
+    w = (t >= 0.7 * P) & (t <= 1.2 * P)                   # half a period: no whole period
+    with pytest.raises(MeasureError):
+        frequency_pair(t[w], a[w], b[w], 0.9)
 
 
 def test_step_dev_pct_equal_steps():
