@@ -207,10 +207,21 @@ def bench():
         work = os.path.abspath(work)
         vdd = corner_vdd(header)
         ring = Ring(header, netlist, work, vdd)
-        band, f_mid = find_band(ring, vdd)
-        vm = 0.5 * vdd
-        x1 = vm + (0.05 if f_mid < TARGET else -0.05) * vdd
-        vc, _ = secant(lambda x: ring.f(band, x), vm, f_mid, x1, TOL_SEARCH, 0.0, vdd)
+        start = os.environ.get("SPACING_START")
+        if start:
+            # a starting band and vctrl for runs outside signoff ("range,code,vctrl"); the
+            # secant steps and the whole deck's +-1% check still decide
+            r0, c0, v0 = start.split(",")
+            band, x0 = (int(r0), int(c0)), float(v0)
+            f0 = ring.f(band, x0)
+            x1 = x0 + (0.02 if f0 < TARGET else -0.02) * vdd
+            vc = x0 if abs(f0 / TARGET - 1) <= TOL_SEARCH else \
+                secant(lambda x: ring.f(band, x), x0, f0, x1, TOL_SEARCH, 0.0, vdd)[0]
+        else:
+            band, f_mid = find_band(ring, vdd)
+            vm = 0.5 * vdd
+            x1 = vm + (0.05 if f_mid < TARGET else -0.05) * vdd
+            vc, _ = secant(lambda x: ring.f(band, x), vm, f_mid, x1, TOL_SEARCH, 0.0, vdd)
         t_stop = SETTLE + (CYCLES + 1.5) * T
 
         def whole(x, k):

@@ -7,6 +7,9 @@
 
 SPACING_SAMPLES ?= 20
 SPACING_JOBS    ?= 1
+# a starting band and vctrl ("range,code,vctrl") spares the band search; the bench still
+# steps vctrl and checks the whole deck's 800 MHz +-1% (empty: the full search)
+SPACING_START   ?=
 SPINE_SAMPLES   ?= 40
 SPINE_RUN       := $(CURDIR)/build/run/spine
 WIRE_NOM        := .param rw=0.157 cw=0.2
@@ -15,7 +18,7 @@ WIRE_NOM        := .param rw=0.157 cw=0.2
 
 spacing-samples: netlist
 	@test -s build/hdr/tt.spice || $(MAKE) hdr
-	$(PYTHON) -m benches.spacing samples 1 $(SPACING_SAMPLES) $(SPACING_JOBS)
+	SPACING_START=$(SPACING_START) $(PYTHON) -m benches.spacing samples 1 $(SPACING_SAMPLES) $(SPACING_JOBS)
 	$(PYTHON) -m benches.spacing sigmas $(SPACING_SAMPLES)
 
 spine-mc: build/spice/rp_spbuf.spice
@@ -29,7 +32,7 @@ spine-mc: build/spice/rp_spbuf.spice
 	    || { cat $$d/spine.log; echo "spine-mc: sample $$k failed"; exit 1; }; \
 	  grep -q '^RESULT lane4 delay_rise_ps = [0-9]' $$d/spine.log || { echo "spine-mc: sample $$k: no lane 4 delay"; exit 1; }; \
 	done
-	@cat $(SPINE_RUN)/mc_*/spine.log | awk '/^RESULT lane4/ { r[n] = $$5; f[n] = $$8; n++ } \
+	@cat $(SPINE_RUN)/mc_*/spine.log | awk 'BEGIN { n = 0 } /^RESULT lane4/ { r[n] = $$5; f[n] = $$8; n++ } \
 	  END { if (n < 2) { print "spine-mc: fewer than 2 samples"; exit 1 } \
 	        for (i = 0; i < n; i++) { mr += r[i] / n; mf += f[i] / n } \
 	        for (i = 0; i < n; i++) { sr += (r[i] - mr) ^ 2; sf += (f[i] - mf) ^ 2 } \
