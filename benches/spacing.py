@@ -306,16 +306,22 @@ def samples(first, last, jobs):
 
 
 def sigmas(n):
-    """Each pair's sigma and the worst error over samples 1..n (their bench.log files)."""
-    res = {}
+    """Each pair's sigma and the worst error over those of samples 1..n whose bench.log holds
+    the figures; the others are named as missing."""
+    res, missing = {}, []
+    need = ["err_ps", "f_mhz"] + [f"e{j}_ps" for j in range(8)]
     for k in range(1, n + 1):
         path = os.path.join(RUNS, f"tt_sample_{k}", "bench.log")
-        with open(path) as fh:
-            figs = dict(re.findall(r"^(\w+) = (\S+)$", fh.read(), re.M))
-        need = ["err_ps", "f_mhz"] + [f"e{j}_ps" for j in range(8)]
+        figs = {}
+        if os.path.exists(path):
+            with open(path) as fh:
+                figs = dict(re.findall(r"^(\w+) = (\S+)$", fh.read(), re.M))
         if any(x not in figs for x in need):
-            raise BenchError(f"{path}: the sample's figures are missing")
+            missing.append(k)
+            continue
         res[k] = {x: float(figs[x]) for x in figs}
+    if missing:
+        print(f"samples missing (not run or failed): {' '.join(map(str, missing))}")
     sig = ms.pair_sigma([[res[k][f"e{j}_ps"] for j in range(8)] for k in sorted(res)])
     for k in sorted(res):
         print(f"sample {k}: err_ps = {res[k]['err_ps']:.3f} f_mhz = {res[k]['f_mhz']:.2f} "
