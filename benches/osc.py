@@ -32,7 +32,7 @@ F_MIN, F_MAX = 400e6, 800e6        # the output range
 # T_CHECK of that segment. SETTLE covers the bias lines' settling after a step; the first step,
 # from 0 V, starts the vctrl path from its bleed current and gets FIRST more.
 T_EN = 6e-9
-T_START = 14e-9
+T_START = 24e-9
 T_CHECK = 10e-9
 T_V0 = T_EN + T_START
 SETTLE, MEAS = 9e-9, 20e-9
