@@ -1,23 +1,3 @@
-"""The loop bench: the whole Rockphase core on transistors, closed at 800 MHz.
-
-    python3 -m benches.loop loop
-
-Run by signoff at one corner ($SIGNOFF_HEADER: models, temperature and vdd; $SIGNOFF_NETLIST:
-the leaf cells, schematic or extracted; $SIGNOFF_DIR: the run folder). It
-
-1. sweeps the ring at vctrl = vmid over every range and code (benches.osc) and picks the band as
-   the band search will: the range that puts 8 x fref nearest code 4, then the nearest code;
-2. runs the corner's whole transistor deck: the reference at 100 MHz through a 50 ohm source
-   with 100 ps edges, rp_core (bias, ring, taps, counter, PFD, pump, window comparators, spine
-   with its lane loads) and rp_lockdet co-simulated through d_cosim. The controller (rp_ctrl, not
-   built yet) is stood in for by the bench: its outputs are PWL levels through 1 kohm that play
-   its reset, free-run, align and lock steps with the band of step 1. vctrl starts preset to
-   vmid, so the loop starts with the band's frequency error and the phase error it builds;
-3. prints locked, lock_ns, inj_err_ps, spacing_ps, power_mw and the run's diagnostics.
-
-Exits non-zero when a simulation fails or a figure can't be measured.
-"""
-
 import os
 import re
 import subprocess
@@ -27,11 +7,22 @@ import time
 import numpy as np
 
 from benches import measure as ms
+from benches import osc
 
-FREF = 100e6                # reference of the loop run: 800 MHz out
+FREF = 100e6                 # 800 MHz out
 N_MULT = 8
 T_REF = 1.0 / FREF
-MEAS_CYCLES = 12          # reference cycles at the end of the run that the figures average
+T_REF0 = 5e-9                # first reference rising edge
+EDGE = 100e-12               # reference edges
+N_WIN = 8                    # reference cycles of the figures' window, after lock
+N_RESP = 20                  # reference cycles after the phase step
+STEP_S = 60e-12              # reference phase step (later), inside the near window's 50 ps
+G_LOOP = 10.6e6              # alpha Icp / C_int aimed at, 1/s
+C_INT = 3e-12                # rp_cp's integrator
+I_UNIT = 15e-6               # rp_cp's current step
+F_WAIT = 4                   # reference cycles for the preset to settle (register 3)
+T_LOCK_MAX = 600e-9          # no lock by then: the run ends unlocked
+TMAX_STEP = 20e-12           # 62 steps a ring cycle
 
 
 def env(name):
@@ -41,9 +32,9 @@ def env(name):
     return val
 
 
-def kit_cells(netlist, workdir):
-    """A file holding only the kit standard cells (sky130_fd_sc_hd) that the netlist uses, cut
-    from the kit's SPICE library: the whole library takes ngspice about 50 s to parse."""
+def kit_cells(netlist, workdir, extra=()):
+    """The kit standard cells that the netlist (and `extra`) use, cut from the kit's library
+    (the whole library takes ngspice about 50 s to parse)."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SystemExit("loop: PDK_ROOT is not set")
@@ -52,7 +43,7 @@ def kit_cells(netlist, workdir):
     if not os.path.isfile(path):
         raise SystemExit(f"loop: kit cell SPICE not found: {path}")
     with open(netlist) as fh:
-        used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", fh.read().lower()))
+        used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", fh.read().lower())) | set(extra)
     blocks, keep, cur = [], set(), None
     with open(path) as fh:
         for line in fh:
@@ -72,62 +63,124 @@ def kit_cells(netlist, workdir):
         raise SystemExit(f"loop: kit cells not in the kit's library: {sorted(missing)}")
     out = os.path.join(workdir, "kit_cells.spice")
     with open(out, "w") as fh:
-        fh.write(f"* The kit standard cells used by the netlist, cut from {path}\n")
+        fh.write("* The kit standard cells used by the netlist, cut from the kit's library\n")
         fh.writelines(blocks)
     return out
 
 
-def pwl(name, node, points, vdd_expr="{vdd}"):
-    """A controller output as a PWL level (0 or 1 at each time) with 100 ps edges, through 1 k."""
-    pts = []
-    last = None
+# ---------------------------------------------------------------- band search
+
+class Search:
+    """The band search's steps on the ring (osc deck at vmid), as rp_ctrl takes them."""
+
+    def __init__(self, header, netlist, workdir, target):
+        self.h, self.n, self.dir, self.target = header, netlist, workdir, target
+        self.f = {}
+        self.runs = 0
+
+    def fmid(self, points):
+        todo = [p for p in points if (p[0], p[1], 0.5) not in self.f]
+        for p in todo:
+            self.f.update(osc.sweep(self.h, self.n, self.dir, ranges=(p[0],), codes=(p[1],),
+                                    vctrls=(0.5,)))
+            self.runs += 1
+        return [self.f[(r, c, 0.5)] for r, c in points]
+
+    def range_(self):
+        """At code 8, the highest range not above the target; the range below where it holds the
+        target too and puts it nearer code 4 (codes equal in hertz)."""
+        lo, hi = 0, 3
+        while lo < hi:
+            mid = (lo + hi + 1) // 2
+            if self.fmid([(mid, 8)])[0] <= self.target:
+                lo = mid
+            else:
+                hi = mid - 1
+        r = lo
+        if r == 0:
+            return r
+        f0, f8 = self.fmid([(r, 0), (r, 8)])
+        g0, g8 = self.fmid([(r - 1, 0), (r - 1, 8)])
+        if g0 < self.target:
+            return r
+        pos_r = 8 * (f0 - self.target) / (f0 - f8)
+        pos_b = 8 * (g0 - self.target) / (g0 - g8)
+        return r - 1 if abs(pos_b - 4) < abs(pos_r - 4) else r
+
+    def code(self, r):
+        """Binary over codes 0..8 (code 0 fastest), then the nearer bracketing code."""
+        lo, hi = 0, 8                         # f(lo) >= target >= f(hi) once bracketed
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if self.fmid([(r, mid)])[0] >= self.target:
+                lo = mid
+            else:
+                hi = mid
+        flo, fhi = self.fmid([(r, lo), (r, hi)])
+        return lo if abs(flo - self.target) <= abs(fhi - self.target) else hi
+
+    def calibrate(self, r, c):
+        """Counts at vlo and vhi: the frequencies there (the band's fine range)."""
+        f = osc.sweep(self.h, self.n, self.dir, ranges=(r,), codes=(c,))
+        self.runs += 1
+        self.f.update(f)
+        return f[(r, c, 0.3)], f[(r, c, 0.5)], f[(r, c, 0.7)]
+
+
+def ics_for(alpha):
+    """Pump current level as rp_ctrl's gain calibration sets it: alpha Icp / C_int near G,
+    Icp = (ics + 1) I_unit, rounded at the geometric mid-points."""
+    if not alpha > 0:
+        return 7
+    m = G_LOOP * C_INT / (alpha * I_UNIT)
+    ics = sum(1 for j in range(1, 8) if m > np.sqrt(j * (j + 1)))
+    return ics
+
+
+def psel_for(f_lo, f_hi, target):
+    """Preset level k (vctrl = vlo + k (vhi - vlo) / 8) by interpolation between the counts."""
+    k = int(round(8 * (target - f_lo) / (f_hi - f_lo)))
+    return min(8, max(0, k))
+
+
+# ---------------------------------------------------------------- the whole-core deck
+
+PROBES = (["v(open_n)", "v(ref)", "v(xcore.ref_t)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.t3)",
+           "v(xcore.sel)", "v(xcore.seln)", "v(xcore.win)", "v(xcore.vctrl)", "v(near)",
+           "v(lock)", "v(xcore.up)", "v(xcore.dn)", "v(skip)", "v(div128)", "i(vdd)"]
+          + [f"v(xcore.ph{j})" for j in range(8)] + [f"v(l4_{j})" for j in range(8)])
+
+
+def pwl(name, node, points):
+    """A controller output as a PWL level with 100 ps edges, through 1 k."""
+    pts, last = [], None
     for t, level in points:
-        v = vdd_expr if level else "0"
+        v = "{vdd}" if level else "0"
         if last is None:
             pts.append(f"0 {v}")
         else:
-            pts.append(f"{t:.4e} {last}")
-            pts.append(f"{t + 100e-12:.4e} {v}")
+            pts += [f"{t:.4e} {last}", f"{t + 100e-12:.4e} {v}"]
         last = v
-    src = " ".join(pts)
-    return (f"v{name} {node}_s 0 pwl({src})\n"
-            f"r{name} {node}_s {node} 1k\n")
+    return f"v{name} {node}_s 0 pwl({' '.join(pts)})\nr{name} {node}_s {node} 1k"
 
 
-def core_deck(header, netlist, kit, root, band, sched, t_stop, probes, outfile):
-    """The whole-core deck text."""
+def standin(band, t_rel):
+    """rp_ctrl's outputs played as levels (reset, free run, align, lock) and rp_lockdet."""
     rng, code = band
-    lines = [
-        "* Rockphase loop bench: rp_core on transistors, rp_lockdet through d_cosim",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {kit}",
-        f".include {root}/spice/rp_ring.spice",
-        f".include {root}/spice/rp_spine.spice",
-        f".include {root}/spice/rp_core.spice",
-        f".include {root}/build/lockdet/rp_lockdet.inc",
-        "vdd vdd 0 {vdd}",
-        "* reference: 100 MHz, 100 ps edges, 50 ohm source",
-        f"vref refs 0 pulse(0 {{vdd}} {sched['t_ref0']:.4e} 100p 100p {T_REF / 2 - 100e-12:.4e} "
-        f"{T_REF:.4e})",
-        "rref refs ref 50",
-    ]
-    # Static band: range and code lines from the controller, held.
+    lines = []
     bits = {"rng0": rng & 1, "rng1": (rng >> 1) & 1}
-    for n in range(8):
-        bits[f"th{n}"] = 1 if n < code else 0
+    bits.update({f"th{n}": int(n < code) for n in range(8)})
     for name, b in bits.items():
-        lines.append(pwl(name, name, [(0, b)]).rstrip())
-    for name in ("ring_en", "slow", "open_n", "inj_en", "cp_en", "preset", "lock_en"):
-        lines.append(pwl(name, name, sched[name]).rstrip())
-    lanes = " ".join(f"l{k}_{j}" for k in range(1, 5) for j in range(8))
+        lines.append(pwl(name, name, [(0, b)]))
+    sched = {"ring_en": [(0, 0), (10e-9, 1)], "inj_en": [(0, 0), (10e-9, 1)],
+             "open_n": [(0, 0), (t_rel, 1)], "slow": [(0, 0), (t_rel, 1)],
+             "cp_en": [(0, 0), (t_rel, 1)], "preset": [(0, 1), (t_rel, 0)],
+             "lock_en": [(0, 0), (t_rel, 1)]}
+    for name, pts in sched.items():
+        lines.append(pwl(name, name, pts))
     lines += [
-        "xcore ref ring_en rng0 rng1 th0 th1 th2 th3 th4 th5 th6 th7 slow open_n inj_en cp_en preset",
-        f"+ near vc_lo vc_hi div128 skip {lanes} vdd 0 rp_core",
-        "* flags' loads: a logic input each (stand-in for rp_ctrl's pins)",
         "cnear near 0 2f", "cvclo vc_lo 0 2f", "cvchi vc_hi 0 2f", "cdiv div128 0 2f",
         "cskip skip 0 2f",
-        "* rp_lockdet (rtl/rp_lockdet.sv) through d_cosim; input list msb first: [en near ref]",
         "abr_in [lock_en near ref] [en_d near_d ref_d] rp_lockdet_adc",
         ".model rp_lockdet_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} "
         "rise_delay=10p fall_delay=10p",
@@ -136,13 +189,112 @@ def core_deck(header, netlist, kit, root, band, sched, t_stop, probes, outfile):
         ".model rp_lockdet_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} "
         "t_rise=50p t_fall=50p",
         "clock lock 0 2f",
+    ]
+    return lines
+
+
+CTRL_IN = (["wd7", "wd6", "wd5", "wd4", "wd3", "wd2", "wd1", "wd0", "ra3", "ra2", "ra1", "ra0",
+            "we", "skip", "vc_hi", "vc_lo", "near", "div128", "rst_n", "ref"])
+CTRL_OUT = (["range_limit", "ring_stop", "lor", "cal_fail", "lock", "ics2", "ics1", "ics0",
+             "psel3", "psel2", "psel1", "psel0", "preset", "cp_en", "inj_en", "open_n", "slow",
+             "th7", "th6", "th5", "th4", "th3", "th2", "th1", "th0", "rng1", "rng0", "ring_en"])
+A_CTRL, A_FBAND, A_FGAIN, A_FWAIT = 0, 1, 2, 3
+
+
+def bus(writes, t_rst):
+    """The register bus as bench sources: rst_n released at t_rst, then one write a reference
+    cycle, each set up after a falling reference edge and taken on the next rising one."""
+    ev = {n: [(0.0, 0)] for n in ["rst_n", "we"] + CTRL_IN[:12]}
+    ev["rst_n"].append((t_rst, 1))
+    k = int(np.ceil((t_rst - T_REF0) / T_REF)) + 1
+    for addr, data in writes + [(0, None)]:
+        t = T_REF0 + (k - 1) * T_REF + T_REF / 2 + 1e-9          # after ref falls
+        ev["we"].append((t, int(data is not None)))
+        if data is not None:
+            for b in range(4):
+                ev[f"ra{b}"].append((t, (addr >> b) & 1))
+            for b in range(8):
+                ev[f"wd{b}"].append((t, (data >> b) & 1))
+        k += 1
+    lines = []
+    for n, pts in ev.items():
+        src = " ".join(f"{t:.4e} {{{v}*vdd}} {t + 100e-12:.4e} {{{v}*vdd}}" if i else f"0 {{{v}*vdd}}"
+                       for i, (t, v) in enumerate(pts))
+        lines.append(f"vbus_{n} {n} 0 pwl({src})")
+    return lines
+
+
+def cosim(band, psel, ics, f_wait, t_rst, inc):
+    """rp_ctrl through d_cosim (Verilator), its register bus forcing the band, psel and ics."""
+    rng, code = band
+    writes = [(A_FBAND, (code << 2) | rng), (A_FGAIN, (ics << 4) | psel), (A_FWAIT, f_wait),
+              (A_CTRL, 0b011)]                                 # enable, force band
+    lines = [f".include {inc}"] + bus(writes, t_rst)
+    lines += [
+        "* flags' loads: a logic input each",
+        "cnear near 0 2f", "cvclo vc_lo 0 2f", "cvchi vc_hi 0 2f", "cdiv div128 0 2f",
+        "cskip skip 0 2f",
+        f"abr_ci [{' '.join(CTRL_IN)}] [{' '.join(n + '_d' for n in CTRL_IN)}] rp_ctrl_adc",
+        ".model rp_ctrl_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} "
+        "rise_delay=10p fall_delay=10p",
+        f"actrl [{' '.join(n + '_d' for n in CTRL_IN)}] [{' '.join(n + '_d' for n in CTRL_OUT)}] "
+        "rp_ctrl_cosim",
+        f"abr_co [{' '.join(n + '_d' for n in CTRL_OUT)}] [{' '.join(n + '_o' for n in CTRL_OUT)}] "
+        "rp_ctrl_dac",
+        ".model rp_ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} "
+        "t_rise=100p t_fall=100p",
+        "* outputs to the core through 1 k (a logic driver's source impedance)",
+    ]
+    lines += [f"rco_{n} {n}_o {n} 1k" for n in CTRL_OUT]
+    return lines
+
+
+def core_deck(header, netlist, kit, root, vdd, ctrl_lines, outfile, t_stop, ctrl_inc, event):
+    """The whole core at 800 MHz; the run stops N_WIN cycles after lock, changes the reference
+    (event: its pulse after, the phase of the reference cycle to change it at, and the cycles
+    to run on) and stops, or stops at T_LOCK_MAX unlocked."""
+    lanes = " ".join(f"l{k}_{j}" for k in range(1, 5) for j in range(8))
+    pulse, phase, n_after = event
+    t_mid = T_REF0 + phase * T_REF
+    lines = [
+        "* Rockphase loop bench: rp_core on transistors, the controller through d_cosim",
+        f".include {header}", f".include {netlist}", f".include {kit}",
+        f".include {root}/spice/rp_ring.spice", f".include {root}/spice/rp_spine.spice",
+        f".include {root}/spice/rp_core.spice", f".include {ctrl_inc}",
+        "vdd vdd 0 {vdd}",
+        "* reference: 100 MHz, 100 ps edges, 50 ohm source",
+        f"vref refs 0 pulse(0 {vdd} {T_REF0:.4e} {EDGE:.4e} {EDGE:.4e} "
+        f"{T_REF / 2 - EDGE:.4e} {T_REF:.4e})",
+        "rref refs ref 50",
+    ]
+    lines += ctrl_lines
+    lines += [
+        "xcore ref ring_en rng0 rng1 th0 th1 th2 th3 th4 th5 th6 th7 slow open_n inj_en cp_en preset",
+        f"+ near vc_lo vc_hi div128 skip {lanes} vdd 0 rp_core",
         ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set numdgt=12",
-        f"tran 5p {t_stop:.4e} 0 20p",
-        f"wrdata {outfile} {' '.join(probes)}",
+        f"stop when v(lock) > {vdd / 2:.4f}",
+        f"stop when time > {T_LOCK_MAX:.4e}",
+        f"tran 5p {t_stop:.4e} 0 {TMAX_STEP:.4e}",
+        "let t_now = time[length(time)-1]",
+        "let lk = v(lock)[length(time)-1]",
+        f"if lk > {vdd / 2:.4f}",
+        "  delete all",
+        f"  let t_step = {t_mid:.6e} + {T_REF:.6e} * ceil((t_now + {N_WIN * T_REF:.6e} - "
+        f"{t_mid:.6e}) / {T_REF:.6e})",
+        "  stop when time > $&t_step",
+        "  resume",
+        "  delete all",
+        f"  alter @vref[pulse] = [ {' '.join(f'{x:.6e}' for x in pulse)} ]",
+        f"  let t_end = t_step + {n_after * T_REF:.6e}",
+        "  stop when time > $&t_end",
+        "  resume",
+        "  echo \"loop_step_at = $&t_step\"",
+        "end",
+        f"wrdata {outfile} {' '.join(PROBES)}",
         "quit",
         ".endc",
         ".end",
@@ -150,129 +302,223 @@ def core_deck(header, netlist, kit, root, band, sched, t_stop, probes, outfile):
     return "\n".join(lines) + "\n"
 
 
-def schedule(t_release):
-    """The controller's steps (rp_ctrl stand-in): reset, free run, align, lock (times in s).
-    open_n is released with the reference low, so the next rising reference edge starts the ring
-    aligned; then the pump and lock detector are enabled and the preset released."""
-    return {
-        "t_ref0": 5e-9,                                  # reference rising edges at 5 ns + k T_REF
-        "ring_en": [(0, 0), (10e-9, 1)],
-        "inj_en": [(0, 0), (10e-9, 1)],
-        "open_n": [(0, 0), (t_release, 1)],
-        "slow": [(0, 0), (t_release, 1)],
-        "cp_en": [(0, 0), (t_release, 1)],
-        "preset": [(0, 1), (t_release, 0)],
-        "lock_en": [(0, 0), (t_release, 1)],
-    }
+def run_deck(deck, work, name):
+    log = os.path.join(work, f"{name}.log")
+    with open(log, "w") as fh:
+        rc = subprocess.call(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT, cwd=work)
+    text = open(log, errors="replace").read()
+    bad = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", text)
+    if rc != 0 or bad:
+        why = bad.group(0).strip() if bad else f"exit {rc}"
+        raise SystemExit(f"loop: ngspice failed ({why}); see {log}")
+    m = re.search(r"^loop_step_at = ([0-9.eE+-]+)", text, re.M)
+    return float(m.group(1)) if m else None
 
 
-PROBES = (["v(ref)", "v(xcore.ref_t)", "v(xcore.t3)", "v(xcore.ph3)", "v(xcore.ph4)", "v(xcore.sel)",
-           "v(xcore.win)", "v(xcore.vctrl)", "v(near)", "v(lock)", "v(xcore.up)", "v(xcore.dn)",
-           "i(vdd)"] + [f"v(l4_{j})" for j in range(8)])
+def controller(band, psel, ics):
+    inc = os.path.join(os.getcwd(), "build", "ctrl", "rp_ctrl_cosim.inc")
+    if not os.path.isfile(inc):
+        raise SystemExit(f"loop: no rp_ctrl co-simulation model ({inc}): make ctrl")
+    return cosim(band, psel, ics, F_WAIT, 12e-9, inc), inc
 
 
-def pick_band(header, netlist, workdir):
-    """The band the search would choose (Rockphase architecture, modes and sequences, step 3):
-    among the ranges whose codes bracket 8 x fref at vmid, the one whose nearest code lies nearest
-    code 4; in it, the code whose frequency at vmid is nearest 8 x fref (this corner's own sweep
-    of the ring at vmid)."""
-    from benches import osc
-    os.makedirs(workdir, exist_ok=True)
-    f = osc.sweep(header, netlist, workdir, vctrls=(0.5,))
-    target = N_MULT * FREF
-    best = None
-    for r in sorted({k[0] for k in f}):
-        fr = {c: f[(rr, c, x)] for (rr, c, x) in f if rr == r}
-        if not min(fr.values()) <= target <= max(fr.values()):
-            continue
-        c = min(fr, key=lambda k: abs(fr[k] - target))
-        score = (abs(c - 4), abs(fr[c] - target))
-        if best is None or score < best[0]:
-            best = (score, (r, c), fr[c])
-    if best is None:
-        raise ms.MeasureError(f"no range brackets {target / 1e6:.0f} MHz at vmid")
-    return best[1], best[2], f
+def release(t, w, vdd):
+    """The align step's end: open_n's last rise before the loop closes."""
+    e = ms.edges(t, w["v(open_n)"], vdd / 2)
+    if e.size == 0:
+        raise ms.MeasureError("open_n never rises: the controller did not align")
+    return float(e[-1])
 
 
-def loop(argv):
-    header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
+def compare(fit, band, vctrl, ics, e_step):
+    """The model's response to the same reference step at the same corner, band, vctrl and ics."""
+    from model import loop as mloop
+    e_mod = np.asarray(mloop.step_response(fit, band, vctrl, ics, FREF, STEP_S, len(e_step)))
+    return {"model_err_pct": 100 * ms.step_mismatch(e_step, e_mod, STEP_S),
+            "step_e1_ps": e_step[0] * 1e12, "model_e1_ps": e_mod[0] * 1e12}
+
+
+# ---------------------------------------------------------------- figures
+
+def figures(t, w, vdd, t_rel, t_step):
+    half = vdd / 2
+    p = {}
+    t_lock = ms.lock_time(t[t <= (t_step or t[-1])], w["v(lock)"][t <= (t_step or t[-1])], half)
+    p["locked"] = 0 if t_lock is None or t_step is None else 1
+    ref_all = ms.edges(t, w["v(xcore.ref_t)"], half)
+    fb = ms.edges(t, w["v(xcore.t3)"], half)
+    e_all = np.array([fb[np.argmin(np.abs(fb - r))] - r for r in ref_all if r > t_rel])
+    if e_all.size:
+        p["e_first_ps"] = e_all[0] * 1e12
+    print(f"vctrl_end_v = {w['v(xcore.vctrl)'][-1]:.4f}")
+    if not p["locked"]:
+        for k, v in p.items():
+            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+        print("loop: not locked: the locked loop's figures are not measured in this run")
+        return p, None
+    p["lock_ns"] = (t_lock - t_rel) * 1e9
+    t0, t1 = t_lock, t_step
+    p["power_mw"] = ms.avg_power(t, w["i(vdd)"], vdd, t0, t1) * 1e3
+    ref_e = ref_all[(ref_all > t0) & (ref_all < t1)]
+    m = (t > t0) & (t < t1)
+    p["vctrl_lock_v"] = float(np.mean(w["v(xcore.vctrl)"][m]))
+    p["phase_err_ps"] = np.mean(ms.edge_offsets(t, w["v(xcore.t3)"], half, ref_e)) * 1e12
+    inj = ms.edges(t, w["v(xcore.ph4)"], half)
+    inj = inj[(inj > t0 - 2 * T_REF) & (inj < t1 + T_REF)]
+    err = ms.injected_error(inj, ref_e)
+    p["inj_err_ps"] = abs(np.mean(err)) * 1e12
+    p["inj_err_signed_ps"] = np.mean(err) * 1e12
+    per = ms.cycle_periods(inj, ref_e)
+    worst, dev = ms.cycle_error(per)
+    p["cycle_err_ps"] = worst * 1e12
+    for k, x in enumerate(per.mean(axis=0)):
+        p[f"cyc{k}_ps"] = x * 1e12
+    ph = [ms.edges(t, w[f"v(l4_{j})"], half) for j in range(8)]
+    ph = [e[(e > t0) & (e < t1)] for e in ph]
+    p["spacing_ps"] = ms.spacing_error(ph)[0] * 1e12
+    p["sel_open_ps"] = np.mean(ms.edge_offsets(t, w["v(xcore.sel)"], half, ref_e, True)) * 1e12
+    p["sel_close_ps"] = np.mean(ms.edge_offsets(t, w["v(xcore.sel)"], half, ref_e, False)) * 1e12
+    m = (t > t0) & (t < t1)
+    p["min_pulse_ps"] = min(ms.min_pulse_width(t[m], w[f"v(xcore.ph{j})"][m], half)
+                            for j in range(8)) * 1e12
+    # the phase step: the ring edge against the reference tap, each cycle after it
+    base = np.mean(ms.edge_offsets(t, w["v(xcore.t3)"], half, ref_e))
+    ref_s = ref_all[ref_all > t_step][:N_RESP - 1]
+    e_step = ms.edge_offsets(t, w["v(xcore.t3)"], half, ref_s) - base
+    lk = ms.lock_time(t, w["v(lock)"], half)
+    p["lock_held_after_step"] = int(lk is not None and lk <= t_lock + 1e-12)
+    for k, v in p.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return p, e_step
+
+
+# ---------------------------------------------------------------- cases
+
+T_RING = T_REF / N_MULT
+
+
+def ref_pulse(vdd, shift=0.0, level=None):
+    """The reference source's pulse after the event: moved by shift, or stopped at a level."""
+    v1 = v2 = None
+    if level is None:
+        v1, v2 = 0.0, vdd
+    else:
+        v1 = v2 = level * vdd
+    return [v1, v2, T_REF0 + shift, EDGE, EDGE, T_REF / 2 - EDGE, T_REF]
+
+
+# case: (reference after the event, phase of the reference cycle to change it at, cycles after)
+CASES = {
+    "loop": (lambda vdd: ref_pulse(vdd, STEP_S), 0.25, N_RESP),
+    "dr3-early": (lambda vdd: ref_pulse(vdd, -0.45 * T_RING), 0.25, 4),
+    "dr3-late": (lambda vdd: ref_pulse(vdd, 0.45 * T_RING), 0.25, 4),
+    "r24-low": (lambda vdd: ref_pulse(vdd, level=0), 0.75, 24),
+    "r24-high": (lambda vdd: ref_pulse(vdd, level=1), 0.25, 24),
+}
+
+
+def show(p):
+    for k, v in p.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+
+
+def dr3(t, w, vdd, t_ev, early):
+    """After the reference moves 0.45 T early or late: the narrowest pulse at every ring node
+    and on sel, and the pump's sign in the first comparison."""
+    half = vdd / 2
+    p = {}
+    m = t > t_ev
+    nodes = [f"v(xcore.ph{j})" for j in range(8)] + ["v(xcore.sel)", "v(xcore.seln)"]
+    widths = {n: ms.min_pulse_width(t[m], w[n][m], half) for n in nodes}
+    worst = min(widths, key=widths.get)
+    p["min_pulse_ps"] = widths[worst] * 1e12
+    print(f"loop: narrowest pulse after the move on {worst}")
+    r = ms.edges(t, w["v(xcore.ref_t)"], half)
+    r = r[r > t_ev][0]
+    up = ms.time_high(t, w["v(xcore.up)"], half, r - T_REF / 2, r + T_REF / 2)
+    dn = ms.time_high(t, w["v(xcore.dn)"], half, r - T_REF / 2, r + T_REF / 2)
+    p["up_ps"], p["dn_ps"] = up * 1e12, dn * 1e12
+    p["pump_sign_right"] = int(up > dn) if early else int(dn > up)
+    p["skips"] = ms.edges(t[m], w["v(skip)"][m], half).size
+    return p
+
+
+def r24(t, w, vdd, t_ev):
+    """After the reference stops: the ring's frequency over the last 100 ns and div128's edges."""
+    half = vdd / 2
+    p = {}
+    m = t > t[-1] - 100e-9
+    p["ring_mhz_after_stop"] = ms.frequency(t[m], w["v(xcore.ph0)"][m], half, skip_edges=0) / 1e6
+    m = t > t_ev
+    d = w["v(div128)"][m]
+    p["div128_edges_after_stop"] = (ms.edges(t[m], d, half).size
+                                    + ms.edges(t[m], d, half, rising=False).size)
+    return p
+
+
+# ---------------------------------------------------------------- modes
+
+def run_model(header, netlist, work):
+    """The model bench: block benches, fit, model and the logic's cold start (model.bench)."""
+    try:
+        from model import bench as mbench
+    except ImportError as exc:
+        raise SystemExit(f"loop: the model bench can't run ({exc})")
+    return mbench.run(header, netlist, os.path.join(work, "model"))
+
+
+def run_loop(header, netlist, work, mode, fit):
     root = os.getcwd()
-    t_stop = float(os.environ.get("LOOP_T_STOP", "500e-9"))   # 46 reference cycles after release
-    cpu0 = time.process_time()
-    wall0 = time.time()
-    band, f_band, _ = pick_band(header, netlist, os.path.join(work, "sweep"))
-    print(f"band_rng = {band[0]}")
-    print(f"band_code = {band[1]}")
-    print(f"band_f_vmid_mhz = {f_band / 1e6:.2f}")
-    t_rel = 42e-9                                          # ref low (falls at 40 ns)
-    sched = schedule(t_rel)
+    vdd = osc.corner_vdd(header)
+    target = N_MULT * FREF
+    s = Search(header, netlist, os.path.join(work, "search"), target)
+    r = s.range_()
+    c = s.code(r)
+    f_lo, f_mid, f_hi = s.calibrate(r, c)
+    k = psel_for(f_lo, f_hi, target)
+    alpha = np.log(f_hi / f_lo) / (0.4 * vdd)
+    ics = ics_for(alpha)
+    show({"band_rng": r, "band_code": c, "band_f_vlo_mhz": f_lo / 1e6, "band_f_vmid_mhz": f_mid / 1e6,
+          "band_f_vhi_mhz": f_hi / 1e6, "band_alpha_per_v": alpha, "psel": k, "ics": ics,
+          "search_osc_runs": s.runs})
+    pulse, phase, n_after = CASES[mode]
     out = os.path.join(work, "loop.dat")
     deck = os.path.join(work, "loop.sp")
+    t_stop = T_LOCK_MAX + (N_WIN + n_after + 2) * T_REF
+    ctrl, inc = controller((r, c), k, ics)
     with open(deck, "w") as fh:
-        fh.write(core_deck(header, netlist, kit_cells(netlist, work), root, band, sched, t_stop,
-                           PROBES, out))
-    with open(os.path.join(work, "loop.log"), "w") as log:
-        rc = subprocess.call(["ngspice", "-b", deck], stdout=log, stderr=subprocess.STDOUT,
-                             cwd=work)
-    if rc != 0 or not os.path.isfile(out):
-        raise SystemExit(f"loop: ngspice failed (exit {rc}); see {work}/loop.log")
+        fh.write(core_deck(header, netlist, kit_cells(netlist, work), root, vdd, ctrl, out, t_stop,
+                           inc, (pulse(vdd), phase, n_after)))
+    t_ev = run_deck(deck, work, "loop")
     t, w = ms.load_wrdata(out, PROBES)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    figures(t, w, vdd, t_rel, t_stop)
-    print(f"loop_wall_s = {time.time() - wall0:.1f}")
-
-
-def figures(t, w, vdd, t_rel, t_stop):
-    """Print the loop's figures from its waveforms (the measurement window is the last
-    MEAS_CYCLES reference cycles of the run)."""
-    half = vdd / 2
-    t_lock = ms.lock_time(t, w["v(lock)"], half)
-    print(f"locked = {0 if t_lock is None else 1}")
-    if t_lock is not None:
-        print(f"lock_ns = {(t_lock - t_rel) * 1e9:.1f}")
-    t0 = t_stop - MEAS_CYCLES * T_REF
-    print(f"vctrl_final_v = {np.interp(t_stop, t, w['v(xcore.vctrl)']):.4f}")
-    if t_lock is None or t_lock > t0:
-        print("loop: not locked before the measurement window: the figures of the locked loop "
-              "(power_mw, inj_err_ps, spacing_ps, sel edges) are not measured in this run")
-        return
-    p = ms.avg_power(t, w["i(vdd)"], vdd, t0, t_stop)
-    print(f"power_mw = {p * 1e3:.3f}")
-    ref_e = ms.edges(t, w["v(xcore.ref_t)"], half)
-    ref_e = ref_e[(ref_e > t0) & (ref_e < t_stop - T_REF / 2)]
-    # The ring's own edge (tap of stage 1's ring input) against the reference tap.
-    off = ms.edge_offsets(t, w["v(xcore.t3)"], half, ref_e)
-    print(f"phase_err_ps = {np.mean(off) * 1e12:.2f}")
-    # Injected-cycle error: at ph4, stage 1's output, whose rising edge is the injected one (it
-    # follows refp by about one stage delay while ref_t follows it by a tap delay, so the ph4
-    # edge nearest each ref_t edge is the injected one); the period that ends there against the
-    # mean of the other seven.
-    # The spine adds the same delay to every cycle, so the lanes see the same error.
-    inj = ms.edges(t, w["v(xcore.ph4)"], half)
-    err = ms.injected_error(inj[inj > t0 - 2 * T_REF], ref_e)
-    print(f"inj_err_ps = {abs(np.mean(err)) * 1e12:.2f}")
-    print(f"inj_err_signed_ps = {np.mean(err) * 1e12:.2f}")
-    ph = [ms.edges(t, w[f"v(l4_{j})"], half) for j in range(8)]
-    ph = [e[e > t0] for e in ph]
-    worst, _ = ms.spacing_error(ph)
-    print(f"spacing_ps = {worst * 1e12:.2f}")
-    # DR-6: the select's edges against the reference edge (the expected ring edge at lock).
-    sel_open = ms.edge_offsets(t, w["v(xcore.sel)"], half, ref_e, rising=True)
-    sel_close = ms.edge_offsets(t, w["v(xcore.sel)"], half, ref_e, rising=False)
-    print(f"sel_open_ps = {np.mean(sel_open) * 1e12:.1f}")
-    print(f"sel_close_ps = {np.mean(sel_close) * 1e12:.1f}")
-    # DR-3: no runt on the ring's input node in the window.
-    m = t > t0
-    print(f"ph3_min_pulse_ps = {ms.min_pulse_width(t[m], w['v(xcore.ph3)'][m], half) * 1e12:.1f}")
+    t_rel = release(t, w, vdd)
+    p, e_step = figures(t, w, vdd, t_rel, t_ev)
+    if not p["locked"]:
+        return p
+    if mode.startswith("dr3"):
+        show(dr3(t, w, vdd, t_ev, mode.endswith("early")))
+    elif mode.startswith("r24"):
+        show(r24(t, w, vdd, t_ev))
+    else:
+        show(compare(fit, (r, c), p["vctrl_lock_v"], ics, e_step))
+    return p
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("loop",):
-        raise SystemExit("usage: python3 -m benches.loop loop")
+    modes = ("model",) + tuple(CASES)
+    if len(argv) < 2 or argv[1] not in modes:
+        raise SystemExit(f"usage: python3 -m benches.loop {'|'.join(modes)}")
+    header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
+    cpu0, wall0 = time.process_time(), time.time()
     try:
-        loop(argv)
-    except ms.MeasureError as exc:
+        fit = run_model(header, netlist, work) if argv[1] in ("model", "loop") else None
+        if argv[1] != "model":
+            run_loop(header, netlist, work, argv[1], fit)
+    except (ms.MeasureError, osc.BenchError) as exc:
         raise SystemExit(f"loop: a figure can't be measured: {exc}")
+    ch = os.times()
+    print(f"cpu_min = {(time.process_time() - cpu0 + ch.children_user + ch.children_system) / 60:.2f}")
+    print(f"wall_min = {(time.time() - wall0) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -337,3 +337,67 @@ def edge_offsets(t, v, level, ref_times, rising=True):
         raise MeasureError("no crossing of the asked direction")
     return np.array([e[np.argmin(np.abs(e - x))] - x for x in r])
 
+
+
+# ---------------------------------------------------------------- the eight cycles of a reference period
+
+def cycle_periods(ring_edges, ref_edges, n=8):
+    """The n ring periods from each injection on, one row per reference edge: the injected
+    period (ending at the ring edge nearest the reference edge) first, then the n-1 after it."""
+    e = _vec(ring_edges, "ring_edges", n + 1)
+    r = _vec(ref_edges, "ref_edges", 1)
+    if not np.all(np.diff(e) > 0):
+        raise MeasureError("ring_edges are not strictly increasing")
+    rows = []
+    for tr in r:
+        i = int(np.argmin(np.abs(e - tr)))
+        if i < 1 or i + n - 1 >= e.size:
+            continue
+        p = np.diff(e[i - 1:i + n])
+        if abs(e[i] - tr) > np.mean(p) / 4:
+            raise MeasureError(f"reference edge at {tr:.6e} s is {abs(e[i] - tr):.3e} s from the "
+                               "nearest ring edge, over a quarter ring period: not locked")
+        rows.append(p)
+    if not rows:
+        raise MeasureError(f"no reference edge has a ring edge before it and {n - 1} after it")
+    return np.array(rows)
+
+
+def cycle_error(periods):
+    """Worst |mean period of cycle k - mean period| over the n cycles (periods: one row per
+    reference period, from cycle_periods), and the n signed deviations."""
+    p = np.asarray(periods, dtype=float)
+    if p.ndim != 2 or p.shape[0] < 1 or p.shape[1] < 2:
+        raise MeasureError(f"periods of shape {p.shape}: one row per reference period, 2 or more cycles")
+    if not np.all(np.isfinite(p)) or not np.all(p > 0):
+        raise MeasureError("periods hold nan, inf or a non-positive value")
+    m = p.mean(axis=0)
+    dev = m - m.mean()
+    return float(np.max(np.abs(dev))), dev
+
+
+def step_mismatch(measured, modelled, step):
+    """Largest |measured - modelled| over the cycles after a phase step, as a share of the step
+    (both responses sampled once a reference cycle from the first cycle after the step)."""
+    a = _vec(measured, "measured", 2)
+    b = _vec(modelled, "modelled", 2)
+    step = float(step)
+    if not (np.isfinite(step) and step != 0):
+        raise MeasureError(f"step {step!r} is zero, nan or inf")
+    n = min(a.size, b.size)
+    return float(np.max(np.abs(a[:n] - b[:n])) / abs(step))
+
+
+def time_high(t, v, level, t0, t1):
+    """Time that v spends at or above `level` within [t0, t1], in seconds (linear between samples)."""
+    t, v = _wave(t, v)
+    t0, t1 = float(t0), float(t1)
+    if not (np.isfinite(t0) and np.isfinite(t1) and t0 < t1):
+        raise MeasureError(f"window [{t0!r}, {t1!r}] is empty or not finite")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] s lies outside the data [{t[0]:g}, {t[-1]:g}] s")
+    x = np.concatenate(([t0], edges(t, v, level, True), edges(t, v, level, False), [t1]))
+    x = np.unique(np.clip(x, t0, t1))
+    mid = (x[:-1] + x[1:]) / 2
+    hi = np.interp(mid, t, v) >= level
+    return float(np.sum(np.diff(x)[hi]))

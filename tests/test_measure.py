@@ -435,3 +435,77 @@ def test_edge_offsets_rejects():
     with pytest.raises(MeasureError):
         edge_offsets(t, v, 0.9, [])
 
+
+
+# ---------------------------------------------------------------- cycle_periods, cycle_error, step_mismatch
+
+from benches.measure import cycle_error, cycle_periods, step_mismatch  # noqa: E402
+
+
+def _cycles(devs, n_ref=4, t_ring=T, ref_offset=10 * PS):
+    """Ring edges whose eight periods after each injection are t_ring + devs[k]; a reference
+    edge ref_offset from each injected edge."""
+    per = list(t_ring + np.array(devs)) * (n_ref + 2)
+    e = np.concatenate(([0.0], np.cumsum(per)))
+    ref = e[1::8][1:n_ref + 1] + ref_offset
+    return e, ref
+
+
+def test_cycle_periods_start_at_the_injected_edge():
+    devs = [-40 * PS, 25 * PS, 0, 0, 15 * PS, 0, 0, 0]
+    e, ref = _cycles(devs)
+    p = cycle_periods(e, ref)
+    assert p.shape == (4, 8)
+    assert np.allclose(p - T, devs, atol=1e-16)
+
+
+@pytest.mark.parametrize("devs,k", [([-30 * PS, 20 * PS, 0, 0, 0, 0, 0, 10 * PS], 0),
+                                    ([10 * PS, 20 * PS, 0, 0, 0, 0, 0, -30 * PS], 7)])
+def test_cycle_error_worst_either_end(devs, k):
+    worst, dev = cycle_error(cycle_periods(*_cycles(devs)))
+    assert np.argmax(np.abs(dev)) == k
+    assert worst == pytest.approx(30 * PS, abs=1e-16)      # the mean of devs is 0
+
+
+def test_cycle_error_about_the_mean():
+    worst, dev = cycle_error([[1.0, 2.0, 3.0, 6.0], [1.0, 2.0, 3.0, 6.0]])
+    assert worst == pytest.approx(3.0) and np.allclose(dev, [-2, -1, 0, 3])
+
+
+def test_cycle_periods_and_error_reject():
+    e, ref = _cycles([0] * 8)
+    with pytest.raises(MeasureError):
+        cycle_periods(e, ref + 0.4 * T)                      # not near any ring edge
+    with pytest.raises(MeasureError):
+        cycle_periods(e[:9], ref[-1:])                       # no ring edges after it
+    with pytest.raises(MeasureError):
+        cycle_periods(e[::-1], ref)
+    for bad in ([], [[1.0]], [[1.0, np.nan]], [1.0, 2.0], [[1.0, -1.0]]):
+        with pytest.raises(MeasureError):
+            cycle_error(bad)
+
+
+def test_step_mismatch():
+    a = np.array([-60, -54, -48, -43]) * PS
+    b = np.array([-60, -50, -48, -40]) * PS
+    assert step_mismatch(a, b, 60 * PS) == pytest.approx(4 / 60)
+    assert step_mismatch(b, a, -60 * PS) == pytest.approx(4 / 60)
+    assert step_mismatch(a, b[:3], 60 * PS) == pytest.approx(4 / 60)   # the shorter length
+    for args in ((a, b, 0.0), (a, b, np.nan), (a[:1], b, 60 * PS), (a, [np.nan, 1.0], 60 * PS)):
+        with pytest.raises(MeasureError):
+            step_mismatch(*args)
+
+
+from benches.measure import time_high  # noqa: E402
+
+
+def test_time_high_counts_up_pulses_in_the_window():
+    t, v = pwl([(0, 0), (1e-9, 0), (1e-9 + 1e-12, 1.8), (1.2e-9, 1.8), (1.2e-9 + 1e-12, 0),
+                (3e-9, 0)], dt=1e-12)
+    assert time_high(t, v, 0.9, 0.5e-9, 2e-9) == pytest.approx(200 * PS, abs=2 * PS)
+    assert time_high(t, v, 0.9, 1.1e-9, 2e-9) == pytest.approx(100 * PS, abs=2 * PS)   # cut by t0
+    assert time_high(t, v, 0.9, 1.5e-9, 2.5e-9) == 0.0
+    with pytest.raises(MeasureError):
+        time_high(t, v, 0.9, 2e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        time_high(t, v, 0.9, 0.0, 5e-9)
