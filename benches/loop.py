@@ -218,9 +218,10 @@ def bus(writes, t_rst):
         k += 1
     lines = []
     for n, pts in ev.items():
-        src = " ".join(f"{t:.4e} {{{v}*vdd}} {t + 100e-12:.4e} {{{v}*vdd}}" if i else f"0 {{{v}*vdd}}"
-                       for i, (t, v) in enumerate(pts))
-        lines.append(f"vbus_{n} {n} 0 pwl({src})")
+        src = [f"0 {{{pts[0][1]}*vdd}}"]
+        for (_, v0), (t, v) in zip(pts[:-1], pts[1:]):
+            src.append(f"{t:.4e} {{{v0}*vdd}} {t + 100e-12:.4e} {{{v}*vdd}}")
+        lines.append(f"vbus_{n} {n} 0 pwl({' '.join(src)})")
     return lines
 
 
@@ -459,12 +460,12 @@ def r24(t, w, vdd, t_ev):
 # ---------------------------------------------------------------- modes
 
 def run_model(header, netlist, work):
-    """The model bench: block benches, fit, model and the logic's cold start (model.bench)."""
-    try:
-        from model import bench as mbench
-    except ImportError as exc:
-        raise SystemExit(f"loop: the model bench can't run ({exc})")
-    return mbench.run(header, netlist, os.path.join(work, "model"))
+    """The model bench (block benches, fit, model, the logic's cold start): its figures and fit."""
+    from model import bench as mbench
+    from model import fit as mfit
+    figs, d = mbench.run(header, netlist, os.path.join(work, "model"))
+    show(figs)
+    return mfit.Fit(d)
 
 
 def run_loop(header, netlist, work, mode, fit):
@@ -514,7 +515,7 @@ def main(argv):
         fit = run_model(header, netlist, work) if argv[1] in ("model", "loop") else None
         if argv[1] != "model":
             run_loop(header, netlist, work, argv[1], fit)
-    except (ms.MeasureError, osc.BenchError) as exc:
+    except (ms.MeasureError, osc.BenchError, RuntimeError, ValueError, OSError) as exc:
         raise SystemExit(f"loop: a figure can't be measured: {exc}")
     ch = os.times()
     print(f"cpu_min = {(time.process_time() - cpu0 + ch.children_user + ch.children_system) / 60:.2f}")
