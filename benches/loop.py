@@ -151,48 +151,6 @@ PROBES = (["v(open_n)", "v(ref)", "v(xcore.ref_t)", "v(xcore.refp)", "v(xcore.re
           + [f"v(xcore.ph{j})" for j in range(8)] + [f"v(l4_{j})" for j in range(8)])
 
 
-def pwl(name, node, points):
-    """A controller output as a PWL level with 100 ps edges, through 1 k."""
-    pts, last = [], None
-    for t, level in points:
-        v = "{vdd}" if level else "0"
-        if last is None:
-            pts.append(f"0 {v}")
-        else:
-            pts += [f"{t:.4e} {last}", f"{t + 100e-12:.4e} {v}"]
-        last = v
-    return f"v{name} {node}_s 0 pwl({' '.join(pts)})\nr{name} {node}_s {node} 1k"
-
-
-def standin(band, t_rel):
-    """rp_ctrl's outputs played as levels (reset, free run, align, lock) and rp_lockdet."""
-    rng, code = band
-    lines = []
-    bits = {"rng0": rng & 1, "rng1": (rng >> 1) & 1}
-    bits.update({f"th{n}": int(n < code) for n in range(8)})
-    for name, b in bits.items():
-        lines.append(pwl(name, name, [(0, b)]))
-    sched = {"ring_en": [(0, 0), (10e-9, 1)], "inj_en": [(0, 0), (10e-9, 1)],
-             "open_n": [(0, 0), (t_rel, 1)], "slow": [(0, 0), (t_rel, 1)],
-             "cp_en": [(0, 0), (t_rel, 1)], "preset": [(0, 1), (t_rel, 0)],
-             "lock_en": [(0, 0), (t_rel, 1)]}
-    for name, pts in sched.items():
-        lines.append(pwl(name, name, pts))
-    lines += [
-        "cnear near 0 2f", "cvclo vc_lo 0 2f", "cvchi vc_hi 0 2f", "cdiv div128 0 2f",
-        "cskip skip 0 2f",
-        "abr_in [lock_en near ref] [en_d near_d ref_d] rp_lockdet_adc",
-        ".model rp_lockdet_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} "
-        "rise_delay=10p fall_delay=10p",
-        "alockdet [en_d near_d ref_d] [lock_d] rp_lockdet_cosim",
-        "abr_out [lock_d] [lock] rp_lockdet_dac",
-        ".model rp_lockdet_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} "
-        "t_rise=50p t_fall=50p",
-        "clock lock 0 2f",
-    ]
-    return lines
-
-
 CTRL_IN = (["wd7", "wd6", "wd5", "wd4", "wd3", "wd2", "wd1", "wd0", "ra3", "ra2", "ra1", "ra0",
             "we", "skip", "vc_hi", "vc_lo", "near", "div128", "rst_n", "ref"])
 CTRL_OUT = (["range_limit", "ring_stop", "lor", "cal_fail", "lock", "ics2", "ics1", "ics0",
@@ -271,7 +229,7 @@ def core_deck(header, netlist, kit, root, vdd, ctrl_lines, outfile, t_stop, ctrl
     lines += ctrl_lines
     lines += [
         "xcore ref ring_en rng0 rng1 th0 th1 th2 th3 th4 th5 th6 th7 slow open_n inj_en cp_en preset",
-        f"+ near vc_lo vc_hi div128 skip {lanes} vdd 0 rp_core",
+        f"+ psel0 psel1 psel2 psel3 ics0 ics1 ics2 near vc_lo vc_hi div128 skip {lanes} vdd 0 rp_core",
         ".options method=trap klu",
         ".control",
         "set num_threads=1",
@@ -510,6 +468,7 @@ def main(argv):
     if len(argv) < 2 or argv[1] not in modes:
         raise SystemExit(f"usage: python3 -m benches.loop {'|'.join(modes)}")
     header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
+    osc.JOBS = 2                                  # ngspice processes at once
     cpu0, wall0 = time.process_time(), time.time()
     try:
         fit = run_model(header, netlist, work) if argv[1] in ("model", "loop") else None

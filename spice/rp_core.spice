@@ -2,11 +2,8 @@
 * Needs: the leaf cells (rp_*), spice/rp_ring.spice, spice/rp_spine.spice and the kit's
 * sky130_fd_sc_hd SPICE (rp_pfd and rp_div8 use kit flip-flops).
 *
-* Ports: reference input; the controller's outputs (ring_en, rng, th, slow, open_n, inj_en,
-* cp_en, preset); the flags it reads (near, vc_lo, vc_hi, div128, skip); the lanes' eight phases
-* (l1_* nearest .. l4_* farthest, 600 um); supplies.
 .subckt rp_core ref ring_en rng0 rng1 th0 th1 th2 th3 th4 th5 th6 th7 slow open_n inj_en
-+ cp_en preset near vc_lo vc_hi div128 skip
++ cp_en preset psel0 psel1 psel2 psel3 ics0 ics1 ics2 near vc_lo vc_hi div128 skip
 + l1_0 l1_1 l1_2 l1_3 l1_4 l1_5 l1_6 l1_7 l2_0 l2_1 l2_2 l2_3 l2_4 l2_5 l2_6 l2_7
 + l3_0 l3_1 l3_2 l3_3 l3_4 l3_5 l3_6 l3_7 l4_0 l4_1 l4_2 l4_3 l4_4 l4_5 l4_6 l4_7 vdd vss
 
@@ -47,9 +44,11 @@ xdiv t0 t1 t2 t3 t4 t5 t6 t7 ref_t open_n inj_en ring_en sel seln win div128 ski
 * Gated PFD on the reference tap and the tap of stage 1's ring input (ph3).
 xpfd ref_t t3 win up upb dn dnb near vdd vss rp_pfd
 
-* Pump and integrator; window comparators with the ladder that gives vmid.
-xcp up upb dn dnb cp_en preset vmid vctrl iref_cp vdd vss rp_cp
-xvwin vctrl vc_lo vc_hi vmid vdd vss rp_vwin
+* Pump and integrator, preset to one of nine levels from vlo to vhi; window comparators with
+* the ladder that gives vlo, vmid and vhi.
+xcp up upb dn dnb cp_en preset psel0 psel1 psel2 psel3 ics0 ics1 ics2 vlo vhi vctrl iref_cp
++ vdd vss rp_cp
+xvwin vctrl vc_lo vc_hi vlo vmid vhi vdd vss rp_vwin
 
 * Spine to the four lanes.
 xspine a0 a1 a2 a3 a4 a5 a6 a7
