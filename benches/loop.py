@@ -17,9 +17,9 @@ EDGE = 100e-12               # reference edges
 N_WIN = 8                    # reference cycles of the figures' window, after lock
 N_RESP = 20                  # reference cycles after the phase step
 STEP_S = 60e-12              # reference phase step (later), inside the near window's 50 ps
-G_LOOP = 10.6e6              # alpha Icp / C_int aimed at, 1/s
-C_INT = 3e-12                # rp_cp's integrator
-I_UNIT = 15e-6               # rp_cp's current step
+G_LOOP = 10.6e6              # rp_ctrl's gain calibration (rp_gaincal): alpha Icp / C_int, 1/s,
+C_INT = 3e-12                # and its design constants
+I_UNIT = 15e-6
 F_WAIT = 4                   # reference cycles for the preset to settle (register 3)
 T_LOCK_MAX = 600e-9          # no lock by then: the run ends unlocked
 TMAX_STEP = 20e-12           # 62 steps a ring cycle
@@ -71,7 +71,8 @@ def kit_cells(netlist, workdir, extra=()):
 # ---------------------------------------------------------------- band search
 
 class Search:
-    """The band search's steps on the ring (osc deck at vmid), as rp_ctrl takes them."""
+    """The band search's steps on the ring (osc deck: vmid, and vlo and vhi for the gain
+    calibration), as rp_ctrl takes them."""
 
     def __init__(self, header, netlist, workdir, target):
         self.h, self.n, self.dir, self.target = header, netlist, workdir, target
@@ -81,14 +82,13 @@ class Search:
     def fmid(self, points):
         todo = [p for p in points if (p[0], p[1], 0.5) not in self.f]
         for p in todo:
-            self.f.update(osc.sweep(self.h, self.n, self.dir, ranges=(p[0],), codes=(p[1],),
-                                    vctrls=(0.5,)))
+            self.f.update(osc.sweep(self.h, self.n, self.dir, ranges=(p[0],), codes=(p[1],)))
             self.runs += 1
         return [self.f[(r, c, 0.5)] for r, c in points]
 
     def range_(self):
-        """At code 8, the highest range not above the target; the range below where it holds the
-        target too and puts it nearer code 4 (codes equal in hertz)."""
+        """At code 8, the highest range not above the target; the range below where its code 0
+        holds the target and the target lies under the geometric mean of f(r, 8) and f(r-1, 0)."""
         lo, hi = 0, 3
         while lo < hi:
             mid = (lo + hi + 1) // 2
@@ -99,13 +99,8 @@ class Search:
         r = lo
         if r == 0:
             return r
-        f0, f8 = self.fmid([(r, 0), (r, 8)])
-        g0, g8 = self.fmid([(r - 1, 0), (r - 1, 8)])
-        if g0 < self.target:
-            return r
-        pos_r = 8 * (f0 - self.target) / (f0 - f8)
-        pos_b = 8 * (g0 - self.target) / (g0 - g8)
-        return r - 1 if abs(pos_b - 4) < abs(pos_r - 4) else r
+        f8, g0 = self.fmid([(r, 8), (r - 1, 0)])
+        return r - 1 if g0 >= self.target and f8 * g0 >= self.target ** 2 else r
 
     def code(self, r):
         """Binary over codes 0..8 (code 0 fastest), then the nearer bracketing code."""
@@ -121,10 +116,8 @@ class Search:
 
     def calibrate(self, r, c):
         """Counts at vlo and vhi: the frequencies there (the band's fine range)."""
-        f = osc.sweep(self.h, self.n, self.dir, ranges=(r,), codes=(c,))
-        self.runs += 1
-        self.f.update(f)
-        return f[(r, c, 0.3)], f[(r, c, 0.5)], f[(r, c, 0.7)]
+        self.fmid([(r, c)])
+        return self.f[(r, c, 0.3)], self.f[(r, c, 0.5)], self.f[(r, c, 0.7)]
 
 
 def ics_for(alpha):

@@ -1,10 +1,4 @@
-# Transistor loop runs outside CI: the review's cases DR-3 (reference 0.45 T early and late after
-# lock: no runt, narrowest pulse, pump sign) and R2-4 (reference stopped low and high after lock:
-# the ring free-runs, div128 toggles).
-#   make loop-dr3 loop-r24      at LOOP_CORNER (tt), two runs at a time
-# Each run uses the corner header of `make hdr` and the netlists of `make netlist`, and works in
-# build/run/loop/CORNER/CASE; its figures are in run.log there.
-
+# The review's cases DR-3 and R2-4 on the whole transistor loop, outside CI (make loop-dr3 loop-r24).
 LOOP_CORNER ?= tt
 LOOP_RUN    := $(CURDIR)/build/run/loop/$(LOOP_CORNER)
 
