@@ -23,13 +23,13 @@ OUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 
 
 def lock(run_dir, corner="tt"):
     """vctrl, the per-cycle phase error and the lock flag of the loop bench."""
-    from benches.loop import PROBES
+    from benches.loop import PROBES, release
     t, w = ms.load_wrdata(os.path.join(run_dir, "loop.dat"), PROBES)
     vdd = float(np.max(w["v(ref)"]))
     half = vdd / 2
     ref_e = ms.edges(t, w["v(xcore.ref_t)"], half)
     fb_e = ms.edges(t, w["v(xcore.t3)"], half)
-    ref_e = ref_e[ref_e > 45e-9]                  # from the first edge after the align step
+    ref_e = ref_e[ref_e > release(t, w, vdd)]     # from the first edge after the align step
     err = np.array([fb_e[np.argmin(abs(fb_e - r))] - r for r in ref_e])
     fig, ax = plt.subplots(3, 1, figsize=(6.4, 5.2), sharex=True)
     ax[0].plot(t * 1e9, w["v(xcore.vctrl)"], lw=1)
@@ -42,7 +42,8 @@ def lock(run_dir, corner="tt"):
     ax[2].set_ylabel("V")
     ax[2].set_xlabel("time (ns)")
     ax[2].legend(loc="center right", fontsize=7)
-    fig.suptitle(f"Lock transient at 800 MHz, {corner} (loop bench, schematic transistors)",
+    fig.suptitle(f"Lock and a 60 ps reference step at 800 MHz, {corner} (loop bench, schematic, "
+                 "rp_ctrl co-simulated)",
                  fontsize=9)
     fig.tight_layout()
     os.makedirs(OUT, exist_ok=True)
