@@ -93,23 +93,48 @@ def points(text, tag, n):
 
 
 # ---- the ring: band table, start-up and the bias's settling (osc sweep)
+# benches.osc's waveform columns (wrdata), by their number
+OSC_COLUMNS = {5: ["v(ph0)", "v(ph4)", "v(ph2)", "i(vddr)", "v(vctrl)"],
+               9: ["v(ph0)", "v(ph4)", "i(vddr)", "v(vctrl)", "v(pbias)", "v(nbias)", "v(pbiasx)",
+                   "v(nbiasx)", "i(vmeas)"]}
+
+
+def osc_wave(path):
+    try:
+        with open(path) as fh:
+            n = len(fh.readline().split()) - 1
+    except OSError as exc:
+        raise BenchError(f"{path}: not readable ({exc})") from None
+    if n not in OSC_COLUMNS:
+        raise BenchError(f"{path}: {n} columns; the osc sweep's waveforms are not as expected")
+    return ms.load_wrdata(path, OSC_COLUMNS[n])
+
+
 def bias_tau(workdir, f, vdd):
-    """The bias's lag as the ring sees it: after the osc sweep's vctrl step from vlo to vhi (at
-    osc.T_HI) the ring's period settles as P(t) = P_inf + A exp(-t/tau). Periods are read from
-    rising edge to rising edge of ph0 and of ph4, each at its middle; P_inf is the mean of the
+    """The bias's lag as the ring sees it: after the osc sweep's vctrl step up to vhi the ring's
+    period settles as P(t) = P_inf + A exp(-t/tau). Periods are read from rising edge to rising
+    edge of ph0 and of ph4, each at its middle, until vctrl moves again; P_inf is the mean of the
     last 4 ns; tau from the straight line through ln(P - P_inf) while P - P_inf is above 2 % of
     its first value. The largest tau over the bands whose fine range holds 400 to 800 MHz."""
     taus = {}
-    t_step = osc.T_HI + 0.1e-9
     for (r, c) in sorted({(k[0], k[1]) for k in f}):
         if f[(r, c, 0.7)] < 400e6 or f[(r, c, 0.3)] > 800e6:
             continue
         path = os.path.join(workdir, f"osc_r{r}c{c}.dat")
-        t, v = ms.load_wrdata(path, ["v(ph0)", "v(ph4)", "v(ph2)", "i(vddr)", "v(vctrl)"])
+        t, v = osc_wave(path)
+        vc = v["v(vctrl)"]
+        up = np.nonzero((vc[1:] >= 0.6 * vdd) & (vc[:-1] < 0.6 * vdd))[0]
+        if not up.size:
+            raise BenchError(f"{path}: no vctrl step up to vhi")
+        k0 = up[0] + 1
+        v_hi = vc[k0:][np.argmin(np.abs(vc[k0:] - 0.7 * vdd))]
+        moved = np.nonzero((t > t[k0] + 1e-9) & (np.abs(vc - v_hi) > 0.01))[0]
+        moved = moved[moved > k0]
+        t_step, t_end = t[k0], (t[moved[0]] if moved.size else t[-1])
         tp, p = [], []
         for node in ("v(ph0)", "v(ph4)"):
             e = ms.edges(t, v[node], vdd / 2)
-            e = e[e > t_step]
+            e = e[(e > t_step) & (e < t_end)]
             tp += list(0.5 * (e[1:] + e[:-1]) - t_step)
             p += list(np.diff(e))
         tp, p = np.array(tp), np.array(p)
@@ -141,7 +166,10 @@ def ring_fit(header, netlist, workdir, vdd):
     extra = {}
     f = osc.sweep(header, netlist, workdir, extra=extra)
     tau, taus = bias_tau(workdir, f, vdd)
-    start = max(x["start_ns"] for x in extra.values()) * 1e-9
+    start = [x["start_ns"] for x in extra.values()]
+    if not all(math.isfinite(x) for x in start):
+        raise BenchError("a band did not start from rest in the osc sweep")
+    start = max(start) * 1e-9
     return f, {"tau_s": tau, "start_s": start}, taus
 
 
@@ -202,36 +230,35 @@ def cp_fit(header, netlist, workdir, vdd):
                          f"'{sub.group(1).strip() if sub else 'no rp_cp'}')")
     prepare(header, netlist, workdir, kit=True)
     text = ngspice("fit_cp.sp", workdir)
-    icp = sorted(points(text, "icp_point", 3))
-    if [int(p[0]) for p in icp] != list(range(8)):
-        raise BenchError("icp_point: ics 0..7 expected")
-    up = [p[1] for p in icp]
-    dn = [p[2] for p in icp]
+    icu, icd = sorted(points(text, "icp_up", 2)), sorted(points(text, "icp_dn", 2))
+    if [int(p[0]) for p in icu] != list(range(8)) or [int(p[0]) for p in icd] != list(range(8)):
+        raise BenchError("icp_up, icp_dn: ics 0..7 expected")
+    up = [p[1] for p in icu]
+    dn = [p[1] for p in icd]
     if min(up + dn) <= 0:
         raise BenchError(f"pump: a current at or below zero (up {up}, down {dn})")
-    vlo, vmid, vhi = points(text, "ladder", 3)[0]
 
     t, w = ms.load_wrdata(os.path.join(workdir, "fit_cp_tran.txt"),
                           ["v(vctrl)", "v(up)", "v(dn)", "v(near)", "v(ref_t)", "v(fb_t)"])
     vc = w["v(vctrl)"]
-    # preset: psel 0 at 30 ns, vctrl from vmid to vlo
-    m = (t > 30e-9) & (t < 80e-9)
+    # preset: psel 0 at 5 ns, vctrl from vmid to vlo
+    m = (t > 5e-9) & (t < 25e-9)
     v0, v1 = vc[m][0], vc[m][-1]
     k = np.nonzero((vc[m] - v1) / (v0 - v1) < math.exp(-1))[0]
     if not k.size or abs(v0 - v1) < 0.05:
         raise BenchError("preset: vctrl did not move to vlo")
-    tau_preset = t[m][k[0]] - 30.1e-9
-    t0, es = 150e-9, [0, 400, -400, 200, -200, 30, -30, 70, -70, 0]
+    tau_preset = t[m][k[0]] - 5.1e-9
+    t0, es = 50e-9, [0, 400, -400, 200, -200, 30, -30, 70, -70, 0]
     dv, t_half, near = [], [], []
     for n, e in enumerate(es):
-        tn = t0 + 10e-9 * n
-        a = np.interp(tn - 2e-9, t, vc)
-        b = np.interp(tn + 4e-9, t, vc)
+        tn = t0 + 5e-9 * n
+        a = np.interp(tn - 1e-9, t, vc)
+        b = np.interp(tn + 2.4e-9, t, vc)
         dv.append(b - a)
-        m = (t > tn - 2e-9) & (t < tn + 4e-9)
+        m = (t > tn - 1e-9) & (t < tn + 2.4e-9)
         x = np.abs(vc[m] - a) >= 0.5 * abs(b - a)
         t_half.append(t[m][np.nonzero(x)[0][0]] if abs(b - a) > 1e-4 and x.any() else None)
-        near.append(np.interp(tn + 4e-9, t, w["v(near)"]) > vdd / 2)
+        near.append(np.interp(tn + 2.4e-9, t, w["v(near)"]) > vdd / 2)
     dv = np.array(dv)
     gain = (dv[1] - dv[2]) / 800e-12                 # V/s of error, ics 7
     if not gain > 0:
@@ -239,7 +266,7 @@ def cp_fit(header, netlist, workdir, vdd):
     c_int = 0.5 * (up[7] + dn[7]) / gain
     offset = 0.5 * (dv[0] + dv[9]) / gain
     # delay: half the charge of the +400 ps comparison, against the pulse's middle
-    d = [th - (t0 + 10e-9 * n - 1e-12 * e / 2) for n, e, th in zip(range(10), es, t_half)
+    d = [th - (t0 + 5e-9 * n - 1e-12 * e / 2) for n, e, th in zip(range(10), es, t_half)
          if th is not None and abs(e) >= 200]
     if not d:
         raise BenchError("pump: no charge's time read")
@@ -250,25 +277,35 @@ def cp_fit(header, netlist, workdir, vdd):
     near_s = 0.5 * (max(near_in) + min(e for e in near_out if e > max(near_in))) * 1e-12 \
         if any(e > max(near_in) for e in near_out) else max(near_in) * 1e-12
 
-    tw, ww = ms.load_wrdata(os.path.join(workdir, "fit_cp_win.txt"), ["v(vct)", "v(vlt)", "v(vht)"])
-    def cross(sig, rising, tmin, tmax):
-        m = (tw > tmin) & (tw < tmax)
-        e = ms.edges(tw[m], ww[sig][m], vdd / 2, rising=rising)
-        if not e.size:
-            raise BenchError(f"window comparator {sig}: no switch")
-        return float(np.interp(e[0], tw, ww["v(vct)"]))
-    hi_on = cross("v(vht)", True, 0, 1e-6)        # vctrl rising through vhi
-    hi_off = cross("v(vht)", False, 1e-6, 2e-6)
-    lo_on = cross("v(vlt)", True, 1e-6, 2e-6)     # vctrl falling through vlo
-    lo_off = cross("v(vlt)", False, 0, 1e-6)
     pump = {"icp_up_a": up, "icp_dn_a": dn, "c_int_f": c_int, "offset_s": offset,
             "delay_s": max(0.0, float(np.mean(d)))}
-    window = {"vlo_v": lo_on, "vmid_v": vmid, "vhi_v": hi_on,
-              "hyst_v": max(0.0, 0.5 * ((hi_on - hi_off) + (lo_off - lo_on))),
-              "tau_preset_s": tau_preset}
     pfd = {"near_s": near_s, "sel_frac": 0.375, "win_frac": 0.5}
-    info = {"ladder_vlo_v": vlo, "ladder_vhi_v": vhi, "pump_gain_v_per_ns": gain * 1e-9}
-    return pump, window, pfd, info
+    info = {"pump_gain_v_per_ns": gain * 1e-9}
+    return pump, tau_preset, pfd, info
+
+
+# ---- the window comparators (fit_win.sp)
+def win_fit(header, netlist, workdir, vdd):
+    prepare(header, netlist, workdir)
+    text = ngspice("fit_win.sp", workdir)
+    vlo, vmid, vhi = points(text, "ladder", 3)[0]
+    t, w = ms.load_wrdata(os.path.join(workdir, "fit_win.txt"), ["v(vctrl)", "v(vc_lo)", "v(vc_hi)"])
+
+    def cross(sig, rising, t0, t1):
+        """vctrl where the flag sig switches (rising or falling) between t0 and t1."""
+        m = (t > t0) & (t < t1)
+        e = ms.edges(t[m], w[sig][m], vdd / 2, rising=rising)
+        if e.size != 1:
+            raise BenchError(f"window comparator {sig}: {e.size} switches, one expected")
+        return float(np.interp(e[0], t, w["v(vctrl)"]))
+    hi_on = cross("v(vc_hi)", True, 0.1e-6, 4.1e-6)       # vctrl rising through vhi
+    lo_off = cross("v(vc_lo)", False, 0.1e-6, 4.1e-6)
+    hi_off = cross("v(vc_hi)", False, 4.1e-6, 8.1e-6)     # vctrl falling
+    lo_on = cross("v(vc_lo)", True, 4.1e-6, 8.1e-6)
+    window = {"vlo_v": lo_on, "vmid_v": vmid, "vhi_v": hi_on,
+              "hyst_v": max(0.0, 0.5 * ((hi_on - hi_off) + (lo_off - lo_on)))}
+    info = {"ladder_vlo_v": vlo, "ladder_vhi_v": vhi, "vc_lo_v": lo_on, "vc_hi_v": hi_on}
+    return window, info
 
 
 # ---- the figures
@@ -314,11 +351,13 @@ def run(header, netlist, workdir):
     corner = os.environ.get("SIGNOFF_CORNER", "")
     f, bias, taus = ring_fit(header, netlist, os.path.join(workdir, "osc"), vdd)
     line, line_info = line_fit(header, netlist, os.path.join(workdir, "line"), vdd)
-    pump, window, pfd, cp_info = cp_fit(header, netlist, os.path.join(workdir, "cp"), vdd)
+    pump, tau_preset, pfd, cp_info = cp_fit(header, netlist, os.path.join(workdir, "cp"), vdd)
+    window, win_info = win_fit(header, netlist, os.path.join(workdir, "win"), vdd)
+    window["tau_preset_s"] = tau_preset
     d = {"format": F.FORMAT, "corner": corner or "unnamed", "vdd": vdd,
          "generator": "model.bench (make fits): the model bench's fit at this corner",
          "source": "schematic block simulations of the model bench: osc sweep (benches.osc), "
-                   "benches/fit_line.sp, benches/fit_cp.sp",
+                   "benches/fit_line.sp, benches/fit_cp.sp, benches/fit_win.sp",
          "band": F.band_section(f, vdd), "bias": bias, "code_line": line, "pump": pump,
          "window": window, "pfd": pfd}
     fit_path = os.path.join(workdir, "fit.json")
@@ -330,6 +369,7 @@ def run(header, netlist, workdir):
         figs["lock_us"] = lock
     figs.update(line_info)
     figs.update(cp_info)
+    figs.update(win_info)
     figs["bias_tau_ns"] = bias["tau_s"] * 1e9
     figs["c_int_pf"] = pump["c_int_f"] * 1e12
     figs["icp_unit_ua"] = pump["icp_up_a"][0] * 1e6
