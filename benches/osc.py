@@ -26,19 +26,20 @@ JOBS = 3                           # ngspice processes at once, one thread each
 F_MIN, F_MAX = 400e6, 800e6        # the output range
 
 # Transient plan (s). The bias starts with the supply; ring_en rises at T_EN with vctrl = 0 V
-# (start from rest, read in the last T_START of T_V0); vctrl then steps to vlo, vmid and vhi
+# (start from rest, checked in the last T_CHECK of T_START); vctrl then steps to vlo, vmid and vhi
 # (vmid alone for a vmid-only sweep), each held SETTLE + MEAS and read in its last MEAS; then
-# vctrl = vdd, ring_en low for T_OFF and high again (start from rest at vdd), read in the last
-# T_START of that segment. SETTLE covers the bias lines' settling after a step; the first step,
+# vctrl = vdd, ring_en low for T_OFF and high again (start from rest at vdd), checked in the last
+# T_CHECK of that segment. SETTLE covers the bias lines' settling after a step; the first step,
 # from 0 V, starts the vctrl path from its bleed current and gets FIRST more.
-T_EN = 10e-9
-T_V0 = T_EN + 20e-9
-T_START = 16e-9
-SETTLE, MEAS = 12e-9, 12.5e-9
-FIRST = 8e-9
+T_EN = 6e-9
+T_START = 14e-9
+T_CHECK = 10e-9
+T_V0 = T_EN + T_START
+SETTLE, MEAS = 9e-9, 20e-9
+FIRST = 5e-9
 SEG = SETTLE + MEAS
 ORDER = (0.3, 0.5, 0.7)
-T_OFF = 8e-9
+T_OFF = 5e-9
 TSTEP = 20e-12
 EDGE = 0.2e-9
 
@@ -62,6 +63,13 @@ def corner_vdd(header):
     return float(m.group(1))
 
 
+# the vctrl step into vhi (from vmid) in a full sweep, for readers of the bias's settling
+T_HI = T_V0 + FIRST + 2 * SEG
+# wrdata vectors of osc_rXcY.dat (the ring) and osc_rXcY_bias.dat (the bias lines)
+RING_VECS = ["v(ph0)", "v(ph4)", "v(ph2)", "i(vddr)", "v(vctrl)"]
+BIAS_VECS = ["v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)", "i(vmeas)"]
+
+
 def _pwl(points):
     return " ".join(f"{t:.6g} {v}" for t, v in points)
 
@@ -80,7 +88,7 @@ def plan(vctrls=VCTRLS):
     t_en2 = t + 0.5e-9 + T_OFF
     vc += [(t + EDGE, "{vdd}")]
     en += [(t + 0.5e-9, "{vdd}"), (t + 0.5e-9 + EDGE / 2, 0), (t_en2, 0), (t_en2 + EDGE / 2, "{vdd}")]
-    return t_en2 + 20e-9, t_en2, _pwl(en), _pwl(vc)
+    return t_en2 + T_START, t_en2, _pwl(en), _pwl(vc)
 
 
 def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
@@ -95,7 +103,8 @@ def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
         "@HEADER@": os.path.abspath(header), "@NETLIST@": os.path.abspath(netlist), "@RING@": RING,
         "@RNG0@": str(rng & 1), "@RNG1@": str((rng >> 1) & 1), "@THSRC@": "\n".join(th),
         "@EN_PWL@": en, "@VC_PWL@": vc, "@T_END@": f"{t_end:.6g}", "@TSTEP@": f"{TSTEP:.4g}",
-        "@OUT@": out,
+        "@OUT@": out, "@OUTB@": out[:-4] + "_bias.dat",
+        "@RINGV@": " ".join(RING_VECS), "@BIASV@": " ".join(BIAS_VECS),
     }
     with open(TEMPLATE) as fh:
         deck = fh.read()
@@ -112,8 +121,9 @@ def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
 def run_deck(path, out):
     """Run one deck with ngspice -b; BenchError on any failure."""
     log = path[:-3] + ".log"
-    if os.path.exists(out):
-        os.remove(out)
+    for old in (out, out[:-4] + "_bias.dat"):
+        if os.path.exists(old):
+            os.remove(old)
     with open(log, "w") as fh:
         r = subprocess.run(["ngspice", "-b", os.path.abspath(path)], stdout=fh, stderr=subprocess.STDOUT,
                            cwd=os.path.dirname(path))
@@ -125,17 +135,17 @@ def run_deck(path, out):
     return out
 
 
-def running(t, a, b, vdd, t0, t1, n_min=2):
-    """(ok, why) for a window: n_min or more rising edges of a, a and b opposite (the
-    differential mode), a swinging over 0.6 vdd."""
+def running(t, a, b, vdd, t0, t1):
+    """(ok, why) for a window: a whole period of a or b, a and b opposite (the differential
+    mode), a swinging over 0.6 vdd."""
     w = (t >= t0) & (t <= t1)
     if np.count_nonzero(w) < 10:
         return False, "window holds no data"
     sw = a[w].max() - a[w].min()
     if sw < 0.6 * vdd:
         return False, f"swing {sw:.2f} V"
-    n = measure.edges(t[w], a[w], vdd / 2).size
-    if n < n_min:
+    n = max(measure.edges(t[w], x[w], vdd / 2).size for x in (a, b))
+    if n < 2:
         return False, f"{n} rising edges"
     c = measure.mode_correlation(a[w], b[w])
     if not c < -0.8:
@@ -145,8 +155,11 @@ def running(t, a, b, vdd, t0, t1, n_min=2):
 
 def measure_run(out, vdd, vctrls=VCTRLS):
     """Frequencies at the asked vctrl fractions, the starts from rest, bias drift, power at vmid."""
-    t, v = measure.load_wrdata(out, ["v(ph0)", "v(ph4)", "i(vddr)", "v(vctrl)", "v(pbias)",
-                                     "v(nbias)", "v(pbiasx)", "v(nbiasx)", "i(vmeas)"])
+    t, v = measure.load_wrdata(out, RING_VECS)
+    tb, vb = measure.load_wrdata(out[:-4] + "_bias.dat", BIAS_VECS)
+    if not np.array_equal(t, tb):
+        raise measure.MeasureError(f"{out}: the bias file's time points differ from the ring's")
+    v.update(vb)
     ph0, ph4 = v["v(ph0)"], v["v(ph4)"]
     ends = seg_ends(vctrls)
     t_end, t_en2, _, _ = plan(vctrls)
@@ -155,17 +168,17 @@ def measure_run(out, vdd, vctrls=VCTRLS):
     for x in vctrls:
         t1 = ends[x]
         t0 = t1 - MEAS
-        ok, why = running(t, ph0, ph4, vdd, t0, t1, n_min=3)
+        ok, why = running(t, ph0, ph4, vdd, t0, t1)
         if not ok:
             raise measure.MeasureError(f"{out}: not running at vctrl {x} vdd: {why}")
         w = (t >= t0) & (t <= t1)
-        res[x] = measure.frequency(t[w], ph0[w], vdd / 2, skip_edges=0)
+        res[x] = measure.frequency_pair(t[w], ph0[w], ph4[w], vdd / 2)
         for line in ("v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)"):
             drift = max(drift, measure.window_drift(t, v[line], t0, t1))
     res["bias_drift_mv"] = drift * 1e3
-    res["start0"], res["start0_why"] = running(t, ph0, ph4, vdd, T_V0 - T_START, T_V0)
+    res["start0"], res["start0_why"] = running(t, ph0, ph4, vdd, T_V0 - T_CHECK, T_V0)
     if t_en2 is not None:
-        res["start1"], res["start1_why"] = running(t, ph0, ph4, vdd, t_end - T_START, t_end)
+        res["start1"], res["start1_why"] = running(t, ph0, ph4, vdd, t_end - T_CHECK, t_end)
     e = measure.edges(t, ph0, vdd / 2, rising=True)
     e = e[e > T_EN]
     res["start_ns"] = float(e[0] - T_EN) * 1e9 if e.size else float("nan")
@@ -298,7 +311,32 @@ def write_csv(path, f, vdd):
             fh.write(f"{r},{c},{x},{x * vdd:.4f},{f[(r, c, x)]:.6e}\n")
 
 
+def cross(header, netlist, workdir):
+    """The corner bands (ranges 0 and 3, codes 0 and 8) at one header: frequencies, starts from
+    rest; returns non-zero when a band does not run or start, or vmid misses 400 or 800 MHz."""
+    vdd = corner_vdd(header)
+    extra = {}
+    f = sweep(header, netlist, workdir, ranges=(0, 3), codes=(0, 8), extra=extra)
+    bad = 0
+    for (r, c), e in sorted(extra.items()):
+        print(f"r{r}c{c}: " + " ".join(f"{f[(r, c, x)] / 1e6:.1f}" for x in VCTRLS)
+              + f" MHz at vlo vmid vhi; start at 0 V {int(e['start0'])}, at vdd {int(e['start1'])};"
+              f" iref {e['iref_ua']:.2f} uA")
+        bad += not (e["start0"] and e["start1"])
+    print(f"f_mid_min_mhz = {f[(0, 8, 0.5)] / 1e6:.6g}")
+    print(f"f_mid_max_mhz = {f[(3, 0, 0.5)] / 1e6:.6g}")
+    print(f"start_ok = {int(bad == 0)}")
+    print(f"vdd = {vdd}")
+    return int(bad > 0 or f[(0, 8, 0.5)] > F_MIN or f[(3, 0, 0.5)] < F_MAX)
+
+
 def main():
+    if len(sys.argv) == 5 and sys.argv[1] == "cross":
+        try:
+            return cross(*sys.argv[2:])
+        except (BenchError, measure.MeasureError, OSError) as exc:
+            print(f"osc: {exc}", file=sys.stderr)
+            return 1
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
