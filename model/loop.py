@@ -22,8 +22,8 @@ from model.plant import Plant
 
 # rp_ctrl's gain calibration (rtl/rp_gaincal.sv): its design constants, not the fit's
 CAL_G = 10.6e6          # alpha Icp / C_int aimed at, 1/(V s)
-CAL_C_INT = 3e-12
-CAL_I_UNIT = 15e-6
+CAL_C_INT = 1.14e-12     # rp_cp integrator, measured at tt (model bench)
+CAL_I_UNIT = 10.2e-6     # I_unit = iref at tt
 CAL_PERIODS = 4         # div128 periods of each count (register M at reset)
 N_TAPS = 8
 

@@ -143,11 +143,11 @@ def test_committed_fits_load(corner):
 # ---- the calibration
 
 def test_calibration_picks_nearest_current():
-    # ics + 1 nearest (geometrically) to G C / (alpha I_unit): 10.6e6 3e-12 / (0.3 15e-6) = 7.07
+    # ics + 1 nearest (geometrically) to G C / (alpha I_unit): 10.6e6 1.14e-12 / (0.3 10.2e-6) = 3.95
     f = Fit(synthetic(alpha=0.3))
     ics, _ = loop.calibrate(f, (2, 4), 100e6)
-    assert ics == 6
-    f = Fit(synthetic(alpha=1.0))   # 2.12: ics + 1 = 2
+    assert ics == 3
+    f = Fit(synthetic(alpha=0.5))   # 2.37: ics + 1 = 2
     assert loop.calibrate(f, (2, 4), 100e6)[0] == 1
 
 
