@@ -15,7 +15,7 @@ T_REF = 1.0 / FREF
 T_REF0 = 5e-9                # first reference rising edge
 EDGE = 100e-12               # reference edges
 N_WIN = 8                    # reference cycles of the figures' window, after lock
-N_RESP = 20                  # reference cycles after the phase step
+N_RESP = 12                  # reference cycles after the phase step
 STEP_S = 60e-12              # reference phase step (later), inside the near window's 50 ps
 G_LOOP = 10.6e6              # rp_ctrl's gain calibration (rp_gaincal): alpha Icp / C_int, 1/s,
 C_INT = 1.14e-12             # and its design constants (rp_gaincal)
@@ -419,6 +419,29 @@ def run_model(header, netlist, work):
     return mfit.Fit(d)
 
 
+def band_fit(header, netlist, work, search, band, vdd):
+    """The model's fit for the loop's own band: its f(vctrl) from the search's osc runs, the
+    bias lag read from those runs, and the pump, window and code-line decks of the model bench.
+    The band is filed as range 0, code 0 (the one band the step response uses)."""
+    from model import bench as mbench
+    from model import fit as mfit
+    r, c = band
+    one = {(0, 0, x): search.f[(r, c, x)] for x in (0.3, 0.5, 0.7)}
+    tau, _ = mbench.bias_tau(search.dir, {(r, c, x): search.f[(r, c, x)] for x in (0.3, 0.5, 0.7)},
+                             vdd)
+    line, _ = mbench.line_fit(header, netlist, os.path.join(work, "line"), vdd)
+    pump, tau_preset, pfd, _ = mbench.cp_fit(header, netlist, os.path.join(work, "cp"), vdd)
+    window, _ = mbench.win_fit(header, netlist, os.path.join(work, "win"), vdd)
+    window["tau_preset_s"] = tau_preset
+    d = {"format": mfit.FORMAT, "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"), "vdd": vdd,
+         "generator": "benches.loop: the loop bench's fit of its own band",
+         "source": "schematic: the band search's osc runs, benches/fit_line.sp, fit_cp.sp, fit_win.sp",
+         "band": mfit.band_section(one, vdd), "bias": {"tau_s": tau, "start_s": 0.0},
+         "code_line": line, "pump": pump, "window": window, "pfd": pfd}
+    mfit.write_fit(os.path.join(work, "fit_band.json"), d)
+    return mfit.Fit(d)
+
+
 def run_loop(header, netlist, work, mode, fit):
     root = os.getcwd()
     vdd = osc.corner_vdd(header)
@@ -452,7 +475,8 @@ def run_loop(header, netlist, work, mode, fit):
     elif mode.startswith("r24"):
         show(r24(t, w, vdd, t_ev))
     else:
-        show(compare(fit, (r, c), p["vctrl_lock_v"], ics, e_step))
+        fit = band_fit(header, netlist, work, s, (r, c), vdd)
+        show(compare(fit, (0, 0), p["vctrl_lock_v"], ics, e_step))
     return p
 
 
@@ -464,7 +488,7 @@ def main(argv):
     osc.JOBS = 2                                  # ngspice processes at once
     cpu0, wall0 = time.process_time(), time.time()
     try:
-        fit = run_model(header, netlist, work) if argv[1] in ("model", "loop") else None
+        fit = run_model(header, netlist, work) if argv[1] == "model" else None
         if argv[1] != "model":
             run_loop(header, netlist, work, argv[1], fit)
     except (ms.MeasureError, osc.BenchError, RuntimeError, ValueError, OSError) as exc:

@@ -1,6 +1,4 @@
-# Fits of the per-reference-cycle model, regenerated from the model bench.
-#   make fits   the model bench (signoff sim) at tt, ss and ff; each run's fit.json, checked by
-#               model.fit, becomes tests/cases/fit_CORNER.json (the logic bench's plant)
+# the model bench's fit at each corner becomes tests/cases/fit_CORNER.json (the logic bench's plant)
 
 FIT_CORNERS := tt ss ff
 FIT_RUN     := build/signoff/rockphase.sim.model/spec/model
@@ -12,7 +10,7 @@ fits: netlist
 	  echo "== model bench at $$c"; \
 	  signoff sim signoff/rockphase.toml model --corner $$c >build/fits/$$c.log 2>&1 \
 	    || { tail -20 build/fits/$$c.log; echo "fits: the model bench failed at $$c"; exit 1; }; \
-	  $(PYTHON) -m model.fit $(FIT_RUN)/$$c/fit.json \
+	  $(PYTHON) -m model.fit $(FIT_RUN)/$$c/model/fit.json \
 	    || { echo "fits: no usable fit from the model bench at $$c"; exit 1; }; \
-	  cp $(FIT_RUN)/$$c/fit.json tests/cases/fit_$$c.json; \
+	  cp $(FIT_RUN)/$$c/model/fit.json tests/cases/fit_$$c.json; \
 	done

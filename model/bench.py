@@ -163,11 +163,15 @@ def bias_tau(workdir, f, vdd):
     return max(taus.values()), taus
 
 
+FIT_CODES = (0, 4, 8)
+
+
 def ring_fit(header, netlist, workdir, vdd):
     if os.environ.get("MODEL_JOBS"):              # ngspice processes at once in the sweep
         osc.JOBS = int(os.environ["MODEL_JOBS"])
     extra = {}
-    f = osc.sweep(header, netlist, workdir, extra=extra)
+    # codes 0, 4 and 8 of each range; the fit fills the others by the constant-step rule
+    f = osc.sweep(header, netlist, workdir, codes=FIT_CODES, extra=extra)
     tau, taus = bias_tau(workdir, f, vdd)
     start = [x["start_ns"] for x in extra.values()]
     if not all(math.isfinite(x) for x in start):

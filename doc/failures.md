@@ -3,7 +3,7 @@
 Each entry: what failed, its cause, its fix (or that it is still open). Figures come from the
 schematic (no layout exists yet) and name the bench that showed them.
 
-## The whole core and the loop bench (rp_core, model/run.py)
+## The whole core and the loop bench (rp_core, benches/loop.py)
 
 - **Whole-core deck spent 50 s parsing before the first time step.** Cause: the deck included the
   kit's whole sky130_fd_sc_hd SPICE library (about 280,000 lines) for the few flip-flops and gates
@@ -36,9 +36,23 @@ schematic (no layout exists yet) and name the bench that showed them.
   Fix: the integrator is 1 pF (rp_cp), designed from the measured gain as the notes on this kit
   advise; the ring's weak fine path itself stays open (osc entries).
 
+- **Loop bench over an hour a corner** (loop bench with rp_ctrl co-simulated, tt, schematic, on the
+  merged cells: the deck ran 45.5 CPU-minutes without finishing; ss stopped by hand at 40 CPU-minutes).
+  Cause: the controller's start (8 reset, 4 free-run, preset and 5 align cycles, about 220 ns), 16
+  lock cycles, the figures' window and the step response at about 13 ns of the whole deck per
+  CPU-minute (the first loop's deck ran about 21 ns a CPU-minute; the doubled spine repeaters, the
+  pump's preset ladder and mux and the real taps add devices). Fix so far: the loop bench no longer
+  runs the whole model bench first (its own band's fit only), a 12-cycle step response. Open: the
+  deck's own speed, or the specification's two-run form.
+- **Gain calibration sized the pump for a 3 pF integrator.** rp_gaincal, the model's calibration
+  and the loop bench assumed C_int = 3 pF and I_unit = 15 uA while rp_cp has 1 pF (1.14 pF measured
+  at tt with its wiring) and I_unit = iref (10.2 uA at tt): the calibration set the loop gain about
+  1.8x above its target (model bench, tt: bw_max 5.13 MHz, bw_ref 0.1025). Fix: the constants follow
+  rp_cp as built (1.14 pF, 10.2 uA) in all three places.
+
 ## Oscillator (rp_dstage, rp_vararray, rp_codedrv, rp_vbias, rp_ring, osc bench)
 
-Schematic runs at tt unless said; the ring figures come from the osc bench (model/osc.py).
+Schematic runs at tt unless said; the ring figures come from the osc bench (benches/osc.py).
 
 - **Cross-coupled pair on the stage's own starve rails held both outputs at mid-rail.** The pair
   and the input devices drew from the same starve devices, so a DC state with every device at half
@@ -103,6 +117,39 @@ Schematic runs at tt unless said; the ring figures come from the osc bench (mode
   gate on the node, source and drain on vctrl through an RC: d ln f / dV rose by about 0.01 /V in
   ranges 2 and 3 (0.09 and 0.05 /V) and the top frequency fell 7 percent. Not kept.
 
+- **The pair's own starve current is a weak lever** (probe decks, ss, range 3 code 8, main starve
+  0.8 mA): raising the pair's current from 0.4 to 1.6 mA moved f only from 644 to 637 MHz, since the
+  pair's devices limit it, not their starve; a weak pair latches (at 1/8 of the main current the ring
+  did not oscillate at ss or ff; with 2x pair devices 0.2 mA also latched). The main current still
+  moves f where the 400 to 800 MHz bands sit (d ln f / d ln I 0.22 at ss code 0, 0.25 at code 8).
+  Fix: the pair keeps rho = 0.5 on its own bias lines (pbiasx, nbiasx) in every range; vctrl trims
+  the main current about 3.5x across the window (fixed share 1.25 iref, vctrl resistor about
+  14 kohm). fine_span 4.65 (ss) and 9.42 (ff) coarse steps, osc bench, schematic. This is not the
+  architecture's rho(vctrl, rng): the fine path is the main current alone.
+- **The bias settled slowly after a vctrl step** (range 3, ss: no move for 4 ns, about 12 ns to
+  settle, 11 to 18 mV of drift in the measuring window). Cause: the vctrl path started from zero
+  current and the pbias diode drives about 1.1 pF of starve gates. Fix: leg current and diodes
+  doubled, the vctrl mirror at L = 0.5, a small bleed below vlo, and a longer settling segment: at
+  most 1.2 mV of drift in any window.
+- **vmid_cover_high missed at ss (773 MHz)** once the osc bench carried the real taps, the idle
+  rp_refbuf and the ph3/ph7 dummy load. Fix: the range-3 pbias diode 11 um: 824 MHz.
+- **fine_steps at ss, range 3 code 8, read 2.1 to 2.5.** Cause: the fixed current share dominated at
+  vlo. Fix: fixed share 1.25 iref: 4.65.
+- **Range 0 at vlo was too slow for 12.5 ns windows** (below 200 MHz at tt and ff; ff range 0 code 8
+  at vlo is 150 MHz). Fix: 20 ns windows, frequency from whichever of ph0 and ph4 crosses more often.
+- **The start check failed at ff on the window's length, not on a stall** (range 0 at vctrl = 0 V:
+  first rises 10.4 ns (ph4) and 12.8 ns (ph0) after ring_en, alternating as the differential mode
+  should; the 14 ns start segment held no whole period). Fix: 24 ns start segments.
+- **The osc bench's vlo readings move 0.2 % (tt) and 0.5 % (ss) with the settling plan** (two runs
+  from different folders; vmid and vhi agreed within 0.02 %). Cause: the first step from 0 V is
+  still settling (about 1 mV of drift). Open: a longer first settling time.
+- **Stage 1 runs slow: the ring's adjacent spacing is about 50 ps off at every corner** (spacing
+  bench, nominal devices: 53.8 ps at tt on the redesigned ring, ring nodes 51 ps; pairs ph3 to ph4
+  +54 ps and ph7 to ph0 +20 ps). The dummy fifth stage on ph3 and ph7 did not remove it. Likely
+  cause: stage 1's idle injection branch, whose inputs sit at refp/refn's static levels, hangs its
+  internal node on the output (the open entry above), unlike stages 2 to 4 whose injection inputs
+  follow their ring inputs. Open.
+
 ## Phase detector, charge pump, window comparators, reference buffer
 
 Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss and ff.
@@ -139,6 +186,25 @@ Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss
   device types in the output drivers, and the p/n strength ratio moves with the corner; a stronger
   cross-coupled pair on the outputs trades ss against ff (tried 0.42, 0.84, 1.3 um). Left open.
 
+- **Pump offset with the new PFD: -30.5 ps at tt, -28.2 ps at ss at ics 3** (pfd_cp bench; -13.7 ps
+  with the kit flip-flop PFD). Cause not found: a fixed error charge of about -1.2 fC from the
+  switch transients, which reads larger at low Icp. Open.
+- **Dynamic PFD with one series NOR pair: the later-input reset was 85 ps one way and 111 ps the
+  other at ss** (pfd_near). Cause: the stack position of the input that arrives last. Fix: two
+  series pairs in opposite order: 110.6 / 111.0 ps.
+- **Dynamic PFD with a fast reset (80 / 85 ps at ss): the later pulse peaked at 0.63 vdd** and the
+  pump's gain near zero error was 1.9 with a -41.5 ps offset (pfd_cp, tt). Cause: partial pulses
+  reaching the pump's skewed switch drivers. Fix: a two-inverter reset delay: 204 / 208 ps at ss with
+  full swing and a linear gain; the 100 ps reset budget (DR-11) is then missed, reset x mismatch
+  3.6 ps at ss stays inside its 5 ps.
+- **Preset at ss, -40 C: taps 5 and 6 still 41 to 45 mV off after 200 ns** (preset bench; half a
+  level is 42.8 mV). Cause: the mid-rail transmission gates (2/4 um) are nearly off at cold ss. At
+  ff, 125 C, 1.71 V the vhi end sits 30 mV high (vhi buffer offset). Open: wider tap switches.
+- **Bench: pfd_cp's second PFD shared the fb_t driver**, putting 17.5 ps of skew on the first. Fix:
+  each PFD has its own drivers.
+- **Bench: the pump's DC sweep missed vhi at ss.** Fix: steps of a fortieth of the window, ending
+  half a step past vhi.
+
 ## Counter, select timing and spine (rp_div8, rp_spbuf, rp_spine)
 
 - rp_div8, first cut: sel set and reset through a small latch node and a three-inverter taper
@@ -173,7 +239,7 @@ Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss
   the kit's mismatch at tt) is 15.6 ps on rising and 4.2 ps on falling edges, against 1.0 ps
   (DR-10). Cause: the 0.5/0.15 input nfet (the 2-3 fF tap limit) dominates, the kit's mismatch of
   narrow devices being large; a 2.0/3.0 input with a 3/7 output gives 2.2 and 1.9 ps at about
-  6-7 fF input. Unmet: one cell can't give both a 2-3 fF tap and 1.0 ps, listed with its figures.
+  6-7 fF input. Fix: a larger tap (9.4 fF) and doubled repeaters (entry under the spine below).
 - rp_div8, align step: after open_n's release (reference low, ring frozen with ph0..ph3 high) sel
   did not close on the reference's rising edge; on the whole core at tt it closed only 1.4 ns after
   the reference fell, so the ring started half a reference period late, every later window missed
@@ -211,6 +277,20 @@ Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss
   point has moved to about 0.65-0.7 T early and was not run. Open: a faster latch (or a mutual
   exclusion element between t7 and ref_t) is the remaining fix.
 
+## Spine and the spacing bench (rp_spbuf, rp_spine, benches/spacing.py)
+
+- **rp_spbuf chain sigma 15.6 ps rising, 4.2 ps falling** (spine.sp, 12 samples at tt) against 1.0 ps.
+  Fix: input 2.5/5 um (9.4 fF on a ring node), output 3.5/7 um in two fingers, and each spine
+  repeater two cells in parallel: 1.07 ps rising, 1.12 ps falling (make spine-mc, 20 samples, tt);
+  spine 9.8 mW. Tried: a 2/4 input with a 4/9 output and single repeaters, 2.0 / 2.2 ps; the tap
+  driving the first segment itself, 1.27 / 1.17 ps. Still about 10 % over the 1.0 ps budget.
+- **Duty cycle after the resize: a 5/11 output gave +45 ps at lane 4** (tt). Cause: unequal rise and
+  fall paths. Fix: a 3.5/7 output: +3 ps at tt. Open at the crossings: -47 ps (ss, -40 C) and +85 ps
+  (ff, 125 C, 1.71 V).
+- **The spacing bench's first cut was slow:** with rp_div8 and rp_pfd simulated on the secondary
+  taps, 10 ns of the deck took 112 s of CPU (33.6 s without). Fix: their pin loads as capacitors
+  (the kit's Liberty pin capacitances at tt, their own device gates and 3 fF of wire).
+
 ## rp_lockdet and rp_ibias
 
 - **vlnggen wrote a shared object named `.so`.** ngspice's vlnggen script takes the output name
@@ -231,3 +311,32 @@ Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss
   within 0.4% (6.81 to 6.79 kohm, W 1 L 3.2, tt models, one operating-point run a temperature).
   So this is its nature, not a fault; the consumers' ranges must cover it. Not changed.
 
+## The model and its fit (model/)
+
+- **The first bias-lag fit read 4 to 9 ns at ff** (a phase fit over ph0/ph4 half-cycles). Cause: the
+  two half-periods differ by about 15 %. Fix: full periods of the same node and a straight line
+  through ln(P - P_inf): 1.35 to 1.97 ns at ff.
+- **The pump deck took 7 to 9 minutes:** .dc sweeps of the hysteretic comparators needed gmin
+  stepping at every point. Fix: the window comparators in their own deck (fit_win.sp) with 5 ns
+  comparisons: 1 min 46 s for both decks at tt.
+- **At ff an ngspice note split a reading line.** Fix: stderr goes to its own file.
+- **The model bench's osc sweep took most of its time** (about 10 CPU-minutes a corner on the first
+  cut's osc bench, more on the redesigned one). Fix: it sweeps codes 0, 4 and 8 of each range and
+  fills the others by the constant-step rule (the fit's band_section).
+
+## rp_ctrl (rtl/)
+
+- **Counts chained across a range change read 1.5 to 2 cycles low:** the ring's divider runs about
+  3 cycles at the old range before the change takes effect; a target of 495.5 MHz then picked range
+  0 code 0 (-4.15 %) instead of range 1 (cocotb case residual_r1_c7m_tt). Fix: range counts start a
+  whole div128 period after the change.
+- **Chained code counts lost a cycle:** the start pulse came one cycle after the closing edge. Fix:
+  the counter counts from the cycles since the last edge.
+- **False lor at the first search:** the detector compared stale samples and was not cleared while
+  the ring was held, so the sequencer entered HOLD 18 cycles after the search began. Fix: cleared
+  while ring_en is low, a sample on its first edge, and the toggle flop compared with its last sample.
+- **The lock detector's clear came from a state decode** (ACQ to TRACK changes every state bit),
+  which could glitch. Fix: it comes from a flop.
+- **A reference outside 50 to 100 MHz is not flagged when a band reaches it** (logic bench: 45 and
+  110 MHz lock at tt, where the fit's ring spans 284 MHz to 1.09 GHz). Cause: rp_ctrl's only time
+  base is the reference, so it can flag only a target that no band reaches. Open (listed misses).
