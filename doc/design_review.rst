@@ -4,7 +4,8 @@ Rockphase design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only
 the requirements and the plan; they worked concrete cases by hand and short calculations, and
 nothing was simulated in the review itself. A second set of cases (R2-1 to R2-5) came from a
-later reading of the plan and the specification, also without simulation. Each row gives the
+later reading of the plan and the specification, also without simulation, and a third (R3-1 to
+R3-6) from a review of the revised tuning after the first closed loop. Each row gives the
 failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 "Covered by" names a bench or run that exists in the project; "not built yet" names the work that
 will cover it and stands in the pending list (signoff/pending) until then.
@@ -24,14 +25,16 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - serious
      - rp_div8 gives div128 (ring / 128, at most 12.5 MHz); the controller syncs it and counts
        reference cycles over four of its periods.
-     - div128 built in rp_div8 and shown by its bench (div8.sp); the logic bench cases at 50 and
-       100 MHz with the fastest and slowest bands are not built yet (rp_ctrl, logic bench).
+     - div128 built in rp_div8 and shown by its bench (div8.sp); rp_ctrl counts reference cycles
+       over four div128 periods; logic bench cold starts at 50, 75 and 100 MHz at the tt, ss and ff
+       fits (cases cold_*).
    * - DR-2
      - A range chosen at code 4 does not bracket the target; 17 to 30 % of references fail.
      - serious
      - Search the range at code 8, preferring the range that puts the target nearer code 4.
-     - Not built yet: rp_ctrl's band search and the logic bench's reference sweep at the tt, ss
-       and ff fits.
+     - rp_ctrl's band search (range at code 8, then the range nearer code 4); logic bench cold
+       starts at 50, 75 and 100 MHz at the tt, ss and ff fits. A sweep of references in finer steps
+       is not built.
    * - DR-3
      - Search residual beyond the PFD's +-T/2 capture; an early reference makes a runt on
        stage 1.
@@ -40,16 +43,18 @@ will cover it and stands in the pending list (signoff/pending) until then.
        ref_t is already high as sel opens.
      - Skip built in rp_div8, its decision latched at t7's rise; benches/div8.sp (stand-in taps)
        runs the reference 0.45 to 0.52 T early: the open completes, no partial sel. The loop
-       bench prints the ring input's narrowest pulse at lock (ph3_min_pulse_ps). The transistor
-       loop run with the reference 0.45 T early and late (pump sign) is not built yet.
+       bench prints the narrowest pulse (min_pulse_ps). Logic bench: the 16 residual cases at each
+       code boundary of range 1 (tt fit). The transistor runs with the reference 0.45 T early and
+       late are make targets (make loop-dr3), not run yet.
    * - DR-4
      - A re-centring code step while locked throws the edge out of the window and drops lock.
      - serious
      - Slow code lines in tracking (ramp of at least 10 us), fast for the search; no range
        crossing while locked (range_limit).
      - rp_codedrv's slow mode is built: benches/osc_codedrv.sp ramps a code line over 19.8 /
-       35.9 / 13.2 us (tt / ss / ff, 10 to 90 %); row recentre_error (model) and the logic
-       bench's drift case are not built yet.
+       35.9 / 13.2 us (tt / ss / ff, 10 to 90 %); row recentre_error (model bench, with the
+       fitted ramp); logic bench drift cases through vc_lo and vc_hi and to a range's end
+       (range_limit).
    * - DR-5
      - The Johnson counter has an illegal loop (divide by 8/3) and no reset before the search.
      - serious
@@ -69,33 +74,40 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - serious
      - Two identical rp_spbuf taps on every node; the secondary one drives the PFD, the counter
        or an equal dummy.
-     - Row phase_spacing_locked (loop.spacing_ps from the locked transistor loop), unmet: stage
-       1's ring inputs lack the idle injection-input load that stages 2 to 4 put on their
-       driving nodes (ph3 and ph7 run about 45 ps early). Row phase_spacing_corners (spacing
-       bench) is not built yet.
+     - Row phase_spacing_locked (loop bench). ph3 and ph7 now carry a dummy stage's idle
+       injection inputs like every other node (rp_ring). The spacing bench
+       (benches/spacing.py: two taps on every node, the secondary ones loaded as the counter and
+       PFD load them, the idle reference buffer on stage 1) still reads about 50 ps: stage 1 is
+       slow (pending). Rows phase_spacing_corners and phase_spacing are built in the bench but
+       not in the sign-off configuration this round (pending).
    * - DR-8
      - A peaking row on a first-order loop reads 0 whatever is built.
      - serious (partly adopted)
      - The row stays on the loop's transfer, computed with the fitted bias settling and pump
        timing; the per-edge jitter transfer is a stretch row and a datasheet plot.
-     - Not built yet: model tests with a known g, row jitter_transfer.
+     - tests/test_model.py: a first-order loop's bandwidth and 0 dB peaking; a whole cycle of delay
+       at g = 0.6 (5.863 dB); the per-edge transfer at g = 0.1 and 0.24 (0.869 and 2.095 dB). Rows
+       peaking and jitter_transfer (stretch) from the model bench.
    * - DR-9
      - Coverage and fine span assume f follows I, which a lightly starved stage does not give.
      - serious
      - Current-limited stage (starve resistance at least 6x the switch's), alpha about 0.45 /V.
      - Rows range_low, range_high, fine_span and band_overlap at every corner (osc bench); the
-       osc bench prints the fine span at the slowest code of the top range.
+       osc bench prints fine_steps and the fine gain at code 8 of every range.
    * - DR-10
      - The phase-spacing budget does not close on its own numbers (a coin toss over draws).
      - serious
      - Sigma per adjacent pair at most 1.9 ps (stage 1.1 ps, each spine chain 1.0 ps).
-     - Not built yet: the spacing bench with 20 mismatch samples (row phase_spacing).
+     - benches/spacing.py with 20 fixed-seed samples (make spacing-samples): pair sigmas 1.8 to
+       3.5 ps at tt (17 samples); spine chain sigma 1.07 / 1.12 ps after the tap resize (make
+       spine-mc). Row phase_spacing pending.
    * - DR-11
      - Reset width times up/down mismatch takes 10.5 ps of the injected-cycle budget.
      - minor
      - Reset times mismatch at most 5 ps.
      - benches/pfd_cp.sp prints the up/down mismatch over the window and the PFD's reset width
-       at every corner: reset x mismatch 3.7 / 6.1 / 3.6 ps (tt / ss / ff), unmet at ss; row
+       (benches/pfd_cp.sp): with the redesigned PFD reset x mismatch 2.7 ps (tt) and 3.6 ps (ss),
+       inside 5 ps, but the reset is 185 to 208 ps at ss against the 100 ps budget (pending); row
        injected_error.
    * - R2-1
      - Re-centring issues a new code step every 64 cycles while the first still ramps over
@@ -103,7 +115,9 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - serious
      - After each step, ignore vc_hi and vc_lo and restart their count until the slowest
        corner's ramp and the loop's settling have ended.
-     - Not built yet: rp_ctrl's re-centring and a logic bench case with the ramp.
+     - rp_ctrl's hold-off after each step (8192 cycles); logic bench drift cases with the fitted
+       ramp (one step per hold-off); planted fault holdoff_short (the hold-off truncated) must
+       fail the logic bench.
    * - R2-2
      - The band search runs at vmid, where ranges 1.3 apart span only 3.3x; at ss a 100 MHz
        reference ends in FAIL "too fast".
@@ -112,17 +126,16 @@ will cover it and stands in the pending list (signoff/pending) until then.
        corner.
      - The project's rows vmid_cover_high and vmid_cover_low (osc bench: f_mid_max_mhz,
        f_mid_min_mhz at every corner). The ranges ended about 2x apart in current, since the
-       stage is not fully current-limited. Model cold starts at 50 and 100 MHz at each corner are
-       not built yet.
+       stage is not fully current-limited. Logic bench cold starts at 50, 75 and 100 MHz at the
+       tt, ss and ff fits.
    * - R2-3
      - A permitted search residual of 0.44 T makes the first injection skip, and the loop then
        pumps the wrong way.
      - serious
      - rp_div8 reports skip; during acquisition the controller repeats the alignment after a
        skipped injection, keeping the corrected vctrl.
-     - skip built in rp_div8 (held for the eight ring cycles after a skipped injection); the
-       controller's use of it and model cases with the largest residual of each sign are not
-       built yet.
+     - skip built in rp_div8; rp_ctrl repeats the align step after a skip, keeping vctrl (logic
+       bench case skip_realign_tt); residual cases of each sign at each code boundary (tt fit).
    * - R2-4
      - A reference that stops low holds the select window open, so the ring stops and loss of
        reference is never flagged.
@@ -131,11 +144,62 @@ will cover it and stands in the pending list (signoff/pending) until then.
        separate delay, so the ring free-runs with the reference stopped.
      - The close is timed from t3 and t2 (upstream of stage 1) through rp_div8's drivers;
        benches/div8.sp shows sel closing and div128 toggling with the reference stopped low and
-       high (stand-in taps, and a case with the downstream taps frozen). A transistor loop run
-       with the reference stopped is not built yet.
+       high (stand-in taps, and a case with the downstream taps frozen). The transistor loop runs
+       with the reference stopped are make targets (make loop-r24), not run yet.
    * - R2-5
      - vctrl is pumped away before lor rises, and the recovery skips the band search.
      - serious
      - When lor clears, and on every retry, restore the reset settings and run the band search
        before aligning.
-     - Not built yet: rp_ctrl's loss-of-reference path and its logic bench case.
+     - rp_ctrl's div128-clocked detector; logic bench cases with the reference stopped high and
+       low: lor, inj_en and cp_en low, recovery through the band search.
+   * - R3-1
+     - The fine-gain target was set from the fast end of a range; at code 8 three steps need
+       more than the plan gave.
+     - serious
+     - Target from the step at code 8 of every range that holds 400 to 800 MHz, with 20 %
+       margin; ranges' ratio in frequency below the codes' span.
+     - Rows fine_span and band_overlap at every corner; the osc bench prints fine_steps_c8_rN,
+       gain_c8_rN_per_v and the gain needed at code 8 of each range.
+   * - R3-2
+     - One pair ratio for every range drives range 0 towards the stall, and a stalled ring stays
+       stalled.
+     - serious
+     - Fix as built differs from the plan: the pair keeps one ratio (0.5) on its own bias lines
+       and vctrl trims the main current alone (the pair's starve proved a weak lever, failures
+       notes); every band must start from rest with vctrl at 0 V and at vdd; ring_stop watchdog;
+       a loss of lock while tracking presets vctrl and reruns the search.
+     - Project row osc_start (osc bench, every band, vctrl at 0 V and at vdd, every corner);
+       logic bench cases ring_stalled and lock_lost_while_tracking. The start at the fast-cold
+       crossing is not run yet.
+   * - R3-3
+     - No fixed pump holds the bandwidth rows over iref's and alpha's spread.
+     - serious
+     - Gain calibration after the code search (counts at vlo and vhi, 3-bit pump current ics).
+     - Rows bandwidth_low, bandwidth_high, bandwidth_ref and peaking from the model bench with the
+       calibration applied as rp_ctrl applies it; benches/pfd_cp.sp prints the current per ics.
+       The redesigned ring's fine gain spans 0.18 to 2.1 /V over bands and corners, more than
+       ics's eight levels hold (pending).
+   * - R3-4
+     - The search residual can fall outside the injection window; a skipped injection then pumps
+       the wrong way.
+     - serious
+     - vctrl preset by interpolation between the calibration's counts to one of nine levels
+       (rp_cp's psel); a reference already high when win opens gives a full-width up; the align
+       step repeats after a skip.
+     - Logic bench residual cases (preset within 1.8 %, every case locks); pfd_cp bench's
+       full-width-up case (+549 / +542 ps at tt for a reference 1 and 3 ns early); preset bench
+       (level error and settling). The transistor runs of DR-3 are not run yet.
+   * - R3-5
+     - Re-centring steps stack during the code-line ramp.
+     - serious
+     - Hold-off longer than the ramp after each step; constant-current ramps of at least 25 us.
+     - Row recentre_error (model bench, fitted ramp); logic bench drift cases; fault holdoff_short.
+       The ramp measures about 10 us (10 to 90 % of the capacitance, tt) against 25 us (pending).
+   * - R3-6
+     - The reference buffer's last stage had no bias, so refp's slew follows the ring in one range
+       only.
+     - minor
+     - rp_refbuf takes the ring's four bias lines, loaded like a ring node.
+     - Not built yet: rp_refbuf keeps its first-cut ports (pending); row injected_error at every
+       corner.

@@ -23,8 +23,8 @@ instances in the file). Every cell ends with `vdd vss`.
   tN denotes the secondary tap output of phN (same polarity as phN; rp_spbuf is non-inverting).
 - Code lines: th[n] = 1 switches varactor unit n on (more capacitance, lower frequency); the code
   is thermometer, code k = th[k-1:0] high; code 0 is the fastest, code 8 the slowest of a range.
-- Current range rng[1:0]: 0 slowest, 3 fastest, currents in ratio about 1.42 per range so that
-  the bands at vctrl = vmid alone cover 400 to 800 MHz at every corner.
+- Current range rng[1:0]: 0 slowest, 3 fastest, so that the bands at vctrl = vmid alone cover
+  400 to 800 MHz at every corner.
 - vctrl up = more stage current = faster ring. up (pump raises vctrl) when the reference edge
   leads the ring edge.
 - Bias: rp_ibias sinks about 10 uA at each of its outputs (nfet mirror drains); each consumer
@@ -34,21 +34,64 @@ instances in the file). Every cell ends with `vdd vss`.
 
 | cell | ports |
 |---|---|
-| rp_dstage | inp inn injp injn sel seln outp outn pbias nbias vdd vss |
+| rp_dstage | inp inn injp injn sel seln outp outn pbias nbias pbiasx nbiasx vdd vss |
 | rp_vararray | node c0 c1 c2 c3 c4 c5 c6 c7 vdd vss |
 | rp_codedrv | th0 th1 th2 th3 th4 th5 th6 th7 slow c0 c1 c2 c3 c4 c5 c6 c7 vdd vss |
-| rp_vbias | vctrl rng0 rng1 ring_en iref pbias nbias vdd vss |
+| rp_vbias | vctrl rng0 rng1 ring_en iref pbias nbias pbiasx nbiasx vdd vss |
 | rp_ibias | iref_vb iref_cp vdd vss |
 | rp_refbuf | ref refp refn vdd vss |
 | rp_pfd | ref_t fb_t win up upb dn dnb near vdd vss |
-| rp_cp | up upb dn dnb cp_en preset vmid vctrl iref vdd vss |
+| rp_cp | up upb dn dnb cp_en preset psel0 psel1 psel2 psel3 ics0 ics1 ics2 vlo vhi vctrl iref vdd vss |
 | rp_div8 | t0 t1 t2 t3 t4 t5 t6 t7 ref_t open_n inj_en ring_en sel seln win div128 skip vdd vss |
-| rp_vwin | vctrl vc_lo vc_hi vmid vdd vss |
+| rp_vwin | vctrl vc_lo vc_hi vlo vmid vhi vdd vss |
 | rp_spbuf | a y vdd vss |
 
 Stage 1's sel/seln come from rp_div8; stages 2 to 4 carry the same select with sel at vss and
-seln at vdd and their injection inputs tied to their own ring inputs, so all four load their
-neighbours alike.
+seln at vdd and their injection inputs tied to their own ring inputs, and a fifth, idle stage in
+rp_ring puts the same injection-input load on ph3 and ph7, so every node carries the same devices.
+
+Levels above the leaf cells (hand-written SPICE):
+
+| level | ports |
+|---|---|
+| rp_ring | ph0..ph7 injp injn sel seln th0..th7 slow vctrl rng0 rng1 ring_en iref pbias nbias pbiasx nbiasx vdd vss |
+| rp_spine | a0..a7, l1_0..l4_7 (lane k, phase n), vdd vss |
+| rp_core | ref ring_en rng0 rng1 th0..th7 slow open_n inj_en cp_en preset psel0..psel3 ics0..ics2 near vc_lo vc_hi div128 skip l1_0..l4_7 vdd vss |
+
+rp_cp: Icp = (ics + 1) iref each way; while preset is high vctrl is driven to
+vlo + k (vhi - vlo) / 8 for psel = k (k = 0 vlo, 4 vmid, 8 vhi; 9 to 15 act as 8). rp_vwin's vlo,
+vmid and vhi are high-impedance ladder taps (about 190 kohm): gates only.
+
+## rp_ctrl (rtl/rp_ctrl.sv)
+
+Clocked by ref; the loss-of-reference detector runs on div128. Inputs ref, rst_n, div128, near,
+vc_lo, vc_hi, skip (held until the next ref rising edge), reg_we, reg_addr[3:0], reg_wdata[7:0];
+outputs ring_en, rng[1:0], th[7:0], slow, open_n, inj_en, cp_en, preset, psel[3:0], ics[2:0],
+lock, cal_fail, lor, ring_stop, range_limit, reg_rdata[7:0]. The d_cosim wrapper rp_ctrl_cosim has
+in[19:0] = {reg_wdata[7:0], reg_addr[3:0], reg_we, skip, vc_hi, vc_lo, near, div128, rst_n, ref}
+(ref at bit 0) and out[27:0] = {range_limit, ring_stop, lor, cal_fail, lock, ics[2:0], psel[3:0],
+preset, cp_en, inj_en, open_n, slow, th[7:0], rng[1:0], ring_en} (ring_en at bit 0); in a d_cosim
+instance line the first node is the top bit.
+
+Registers (written on a ref rising edge):
+
+| addr | access | fields |
+|---|---|---|
+| 0x0 CTRL | read/write | enable [0] (reset 1); force_band [1]; recentre_hold [2]; M [4:3]: counts over 4 << M div128 periods |
+| 0x1 FBAND | read/write | range [1:0]; code [5:2] (above 8 held at 8); reset range 0, code 4 |
+| 0x2 FGAIN | read/write | psel [3:0]; ics [6:4]; reset psel 4, ics 3 |
+| 0x3 FWAIT | read/write | preset wait in forced mode, in cycles (reset 8) |
+| 0x8 STAT0 | read | state [3:0]; lock [4]; cal_fail [5]; cause [7:6] (1 reference too slow, 2 too fast, 3 no lock after the retry) |
+| 0x9 STAT1 | read | lor [0]; ring_stop [1]; range_limit [2]; vc_lo [3]; vc_hi [4]; retried [5] |
+| 0xA BAND | read | range [1:0]; code [5:2] |
+| 0xB GAIN | read | ics [2:0]; psel [6:3] |
+| 0xC, 0xD | read | count at vlo, count at vhi (capped at 255) |
+
+States: 0 RESET, 1 FREE, 2 RANGE, 3 CODE, 4 CAL, 5 PRESET, 6 ALIGN, 7 ACQ, 8 TRACK, 9 FAIL,
+10 HOLD, 11 FPRESET. Forced band (the transistor loop run): while in reset write FBAND, FGAIN,
+FWAIT, then CTRL = 0x03; the sequencer then runs 8 cycles with ring_en low, 4 of free run,
+FWAIT + 1 of preset at the forced psel, 5 of align (open_n low for 4, released on a falling ref
+edge), and then raises inj_en, cp_en and slow and drops preset.
 
 Kit standard cells (sky130_fd_sc_hd, ports as in the kit's SPICE, with VGND VNB VPB VPWR) may sit
 inside a leaf cell; a deck that uses such a cell includes the kit's sky130_fd_sc_hd.spice.
