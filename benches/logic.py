@@ -1,8 +1,4 @@
-"""Logic bench: the Icarus reset test and the cocotb cases of rp_ctrl around the model.
-
-Failures are failed checks outside the listed misses of tb/misses.txt; a listed case that passes
-counts as one, and a case that crashed counts as one. Exits non-zero when a part can't run.
-"""
+"""Logic bench: the Icarus reset test and the cocotb cases of rp_ctrl around the model."""
 
 import argparse
 import os

@@ -1,17 +1,4 @@
-"""Figures from ngspice waveforms: the measurement code of the Rockphase benches.
-
-Every function raises MeasureError on a missing, empty, garbled or too-short input;
-none returns 0 or nan in place of a figure.
-
-ngspice's `wrdata FILE v1 v2 ...` writes whitespace columns, one row a time point, each number as
-%e with 8 digits after the point (`set numdgt=N` changes that), a space before each column:
-  - wr_singlescale unset (default): "time v1 time v2 ..." (a time column before every vector);
-  - wr_singlescale set: "time v1 v2 ...";
-  - wr_vecnames set: a first line of names ("time v(a) v(b)"), else no header;
-  - appendwrite set: appends, so two runs in one file show time stepping back.
-A supply's current i(vsrc) is negative while the source delivers current.
-A wrdata naming a vector that does not exist writes no file, and `ngspice -b` still exits 0.
-"""
+"""Figures from ngspice waveforms: the measurement code of the Rockphase benches."""
 
 import numpy as np
 

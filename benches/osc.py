@@ -1,9 +1,4 @@
-"""Rockphase osc bench: the ring's tuning curves at one corner.
-
-Run as `python3 -m benches.osc`; reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR,
-prints `name = number` and writes osc.csv. Exits non-zero when a simulation fails or a figure
-can't be measured.
-"""
+"""Rockphase osc bench: the ring's tuning curves at one corner."""
 
 import os
 import re

@@ -1,10 +1,4 @@
-"""Datasheet plots of Rockphase (small PNGs in doc/plots/), drawn from a bench's run folder.
-
-    python3 -m benches.plots lock RUN_DIR     lock transient of the loop bench (loop.dat)
-    python3 -m benches.plots tuning RUN_DIR   tuning curves of the osc bench (osc.csv)
-
-Each plot's title names the run and its source (schematic netlists).
-"""
+"""Datasheet plots of Rockphase (small PNGs in doc/plots/), drawn from a bench's run folder."""
 
 import csv
 import os

@@ -1,12 +1,4 @@
-# rp_ctrl: d_cosim build for the transistor loop, the Icarus reset test and the logic bench.
-#   make ctrl-cosim    build/ctrl/rp_ctrl_cosim.so and build/ctrl/rp_ctrl_cosim.inc (vlnggen)
-#   make logic-reset   tb/reset_tb.sv in Icarus: prints logic.unknown_outputs
-#   make logic-bench   benches/logic.py: the reset test and the cocotb bench around the model
-#
-# vlnggen names the shared object after the first source ending in .v, so the wrapper is copied
-# to rp_ctrl_cosim.v in the build folder; the other sources are read where they are. The .inc
-# holds the .model line with the absolute path of the shared object in this checkout; decks
-# .include it by a path relative to themselves, so no committed file names a machine path.
+# rp_ctrl: d_cosim build (vlnggen names its output after a .v source), reset test, logic bench.
 
 NGSPICE    ?= ngspice
 IVERILOG   ?= iverilog

@@ -1,7 +1,4 @@
-# Pump, PFD and window comparator benches (benches/*.sp through benches/run_pump.sh).
-#   make pump-bench   every pump bench at tt, ss, ff and the two crossings (ss at -40 C;
-#                     ff at 125 C and 1.71 V, headers derived from the corner headers here)
-# Logs and run folders: build/run/pump/. Needs the corner headers of `make hdr`.
+# Pump, PFD and window comparator benches at the corners and crossings (needs `make hdr`).
 PUMP_BENCHES := pfd_cp preset vwin pfd_near
 PUMP_CORNERS := tt ss ff ss_m40 ff_125_1v71
 

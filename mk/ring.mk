@@ -1,9 +1,4 @@
-# The ring's own runs outside CI.
-#   make ring-vbias   benches/osc_vbias.sp at tt, ranges 0 and 3: bias settling after ring_en
-#                     and after a vctrl step
-#   make ring-cross   the osc bench's corner bands (ranges 0 and 3, codes 0 and 8) at the
-#                     crossings: ss at -40 C; ff at 125 C and 1.71 V (headers derived from the
-#                     corner headers of `make hdr`)
+# The ring's own runs outside CI: bias settling and the crossings (needs `make hdr`).
 RING_RUN      := $(CURDIR)/build/run/ring
 RING_CELLS    := rp_dstage rp_vararray rp_codedrv rp_vbias rp_ibias rp_refbuf rp_spbuf
 RING_NETLISTS := $(patsubst %,build/spice/%.spice,$(RING_CELLS))

@@ -1,9 +1,4 @@
-# Phase spacing and the spine, outside CI (CI runs the spacing bench through signoff).
-#   make spacing-samples   the spacing bench on 20 fixed-seed mismatch samples at tt: each pair's sigma
-#   make spine-mc          benches/spine.sp on 40 fixed-seed mismatch samples at tt: the chain's sigma
-#   make spine-crossings   benches/spine.sp at the crossings: ss at -40 C; ff at 125 C and 1.71 V
-# Sample k's header is build/hdr/tt.spice with the kit's mismatch switch on and seed k, the form
-# signoff gives a sample's header.
+# Phase spacing samples and the spine, outside CI.
 
 SPACING_SAMPLES ?= 20
 SPACING_JOBS    ?= 1

@@ -1,9 +1,4 @@
-"""Bench model: the block simulations at one corner, the fit, and the loop figures of the model.
-
-    python3 -m model.bench        (run by signoff: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
-
-run(header, netlist, workdir) -> (figures, fit dict); the loop bench calls it too.
-"""
+"""Bench model: the block simulations at one corner, the fit, and the loop figures of the model."""
 
 import math
 import os

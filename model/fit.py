@@ -1,9 +1,4 @@
-"""The fit of the per-reference-cycle model: what the block benches measured at one corner.
-
-A fit is a JSON file. load_fit reads and checks it; Fit gives the ring's banded frequency
-f(range, code, vctrl), its local slope alpha = d ln f / dV, the pump's current per ics and the
-constants of the bias, the code lines, the window comparators and the PFD.
-"""
+"""The fit of the per-reference-cycle model: what the block benches measured at one corner."""
 
 import json
 import math

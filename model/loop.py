@@ -1,18 +1,4 @@
-"""The loop's sampled transfer, rp_ctrl's gain calibration, and the model's step responses.
-
-Locked, a vctrl step made at pump_delay after reference edge k reaches the ring through the
-bias's lag tau; over the next cycles the ring's period sees the shares a_1, a_2, ... of it:
-
-    a_1 = 1 - (d + tau (1 - exp(-(T - d)/tau))) / T,    d = pump_delay
-    a_n = (tau / T) exp(-(T - d)/tau) (1 - exp(-T/tau)) exp(-(n - 2) T/tau),   n >= 2
-
-With g = alpha T Icp / C_int the loop is
-
-    L(z) = g sum_n a_n z^-n / (1 - z^-1),    H(z) = L / (1 + L)
-
-(H = g / (z - 1 + g) with no delay), and the transfer from the reference's phase to output edge
-j of eight is  J_j(z) = 1 + (j/8) (z - 1) H(z).
-"""
+"""The loop's sampled transfer, rp_ctrl's gain calibration, and the model's step responses."""
 
 import math
 
@@ -28,6 +14,12 @@ CAL_PERIODS = 4         # div128 periods of each count (register M at reset)
 N_TAPS = 8
 
 
+# Locked, a vctrl step made at the pump's delay d after reference edge k reaches the ring through
+# the bias's lag tau; the ring's periods over the next cycles see the shares a_n of it:
+#     a_1 = 1 - (d + tau (1 - exp(-(T - d)/tau))) / T
+#     a_n = (tau / T) exp(-(T - d)/tau) (1 - exp(-T/tau)) exp(-(n - 2) T/tau),   n >= 2
+# With g = alpha T Icp / C_int:  L(z) = g sum_n a_n z^-n / (1 - z^-1),  H(z) = L / (1 + L)
+# (H = g / (z - 1 + g) with no delay); reference to output edge j of eight: J_j = 1 + (j/8)(z - 1) H.
 def delay_shares(T, delay_s, tau_s, n=4):
     """a_1..a_n: the share of a vctrl step seen by each following cycle's period."""
     d = min(delay_s, T)

@@ -1,20 +1,4 @@
-"""The injected ring, its pump and its bias, one reference cycle a step, around rp_ctrl.
-
-Times are absolute in s; reference edge k rises at t_k = k T + the reference's phase. The ring is
-a phase phi in ring cycles, advancing at f(range, code, vb): vb is vctrl through the bias's lag,
-code is the code lines' switched capacitance. The counter's expected edge is phi = 8 m; at each,
-with e = t_ring - t_ref against the nearest reference edge:
-
-    PFD (gated by win, +-win_frac Tr):  |e| <= w:  q = Icp e;  e > w: q = Icp w;  e < -w: q = -Icp w
-    pump (cp_en):                       vctrl += (q + Icp offset) / C_int, pump_delay after the pulse
-    injection (inj_en, open_n):         |e| <= s: the edge moves to t_ref (phi += e f)
-                                        e >  s: ref already high as sel opens: skipped (skip)
-                                        e < -s: the edge comes at sel's close (phi -= sel_frac)
-    near:                               |e| < near_s with the reference in win, 1 ns after both edges
-    div128:                             toggles every eighth expected edge (64 ring cycles)
-
-so that, locked, e(k+1) = 8/f(k) - T and e(k+1) = (1 - g) e(k) with g = alpha T Icp / C_int.
-"""
+"""The injected ring, its pump and its bias, one reference cycle a step, around rp_ctrl."""
 
 import math
 import random

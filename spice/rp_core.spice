@@ -1,7 +1,4 @@
-* rp_core: the Rockphase analog core, hand-written level above the leaf cells.
-* Needs: the leaf cells (rp_*), spice/rp_ring.spice, spice/rp_spine.spice and the kit's
-* sky130_fd_sc_hd SPICE (rp_pfd and rp_div8 use kit flip-flops).
-*
+* rp_core: the analog core (kit cells of rp_pfd and rp_div8 come from sky130_fd_sc_hd)
 .subckt rp_core ref ring_en rng0 rng1 th0 th1 th2 th3 th4 th5 th6 th7 slow open_n inj_en
 + cp_en preset psel0 psel1 psel2 psel3 ics0 ics1 ics2 near vc_lo vc_hi div128 skip
 + l1_0 l1_1 l1_2 l1_3 l1_4 l1_5 l1_6 l1_7 l2_0 l2_1 l2_2 l2_3 l2_4 l2_5 l2_6 l2_7

@@ -1,19 +1,10 @@
-* rp_ring: Rockphase four-stage pseudo-differential ring with its tuning (hand-written level).
-* Stages, varactor arrays, code-line drivers and the replica bias are xschem leaf cells
-* (rp_dstage, rp_vararray, rp_codedrv, rp_vbias); this level only wires them.
-* Wiring (Rockphase cell interfaces, ring nodes): ph0..ph3 = outp of stages 1..4,
-* ph4..ph7 = outn of stages 1..4. Stage k (2..4): inp = outn(k-1), inn = outp(k-1).
-* Stage 1: inp = ph3, inn = ph7 (the crossed feedback), injection inputs injp/injn under sel/seln.
-* Stages 2..4 carry the same select with sel at vss, seln at vdd and their injection inputs
-* tied to their own ring inputs. ph3 and ph7 feed stage 1's ring inputs only, so a fifth stage
-* (xdm, idle) puts its injection inputs on them: every node then carries one ring-input and one
-* idle injection-input load.
-* The two rp_spbuf taps on every ring node belong to the level above (ph0..ph7 are ports); the
-* bias lines are ports so that the level above can bias rp_refbuf's output stage with them.
+* rp_ring: four-stage pseudo-differential ring, its varactor arrays, code drivers and replica bias
 .subckt rp_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 injp injn sel seln
 + th0 th1 th2 th3 th4 th5 th6 th7 slow vctrl rng0 rng1 ring_en iref pbias nbias pbiasx nbiasx
 + vdd vss
+* stage 1: crossed feedback (ph3, ph7); the reference under sel/seln
 xst1 ph3 ph7 injp injn sel seln ph0 ph4 pbias nbias pbiasx nbiasx vdd vss rp_dstage
+* stages 2..4: ring path held; injection inputs tied to the ring inputs (equal loads)
 xst2 ph4 ph0 ph4 ph0 vss vdd ph1 ph5 pbias nbias pbiasx nbiasx vdd vss rp_dstage
 xst3 ph5 ph1 ph5 ph1 vss vdd ph2 ph6 pbias nbias pbiasx nbiasx vdd vss rp_dstage
 xst4 ph6 ph2 ph6 ph2 vss vdd ph3 ph7 pbias nbias pbiasx nbiasx vdd vss rp_dstage

@@ -1,30 +1,11 @@
-* rp_spine: the clock spine, eight phases down 600 um of shielded met3 to four lanes.
-* Hand-written level above the leaf cell rp_spbuf (build/spice/rp_spbuf.spice, netlisted from
-* cells/rp_spbuf.sch); a deck that uses it includes both.
-*
-* Per phase j: the primary tap output aj drives a repeater that drives a 150 um segment; lane k
-* (k = 1..4) is tapped at the end of segment k, where the next repeater starts. Each repeater is
-* two rp_spbuf in parallel (repeated instances, no m=): its delay's mismatch sigma falls by
-* sqrt(2) against one cell, for the chain's 1.0 ps budget (design review DR-10).
-* Lane 4 is the farthest, 600 um from the ring. Every lane input is the specification's 20 fF
-* per phase (C element below).
-*
-* Wire: 0.3 um met3 between grounded met3 shields, at minimum spacing.
-*   rw: the kit's met3 sheet resistance is 47 mohm/sq nominal (56 high, 38 low), from the
-*       extract section of the Magic technology file of sky130A (resist (allm3)/metal3):
-*       47 mohm/sq / 0.3 um = 0.157 ohm/um (0.187 high, 0.127 low).
-*   cw: same file, metal3 sidewall 74.0 aF/um at 0.40 um spacing (about 99 aF/um at 0.30 um,
-*       scaled as 1/spacing, an estimate) to each of the two shields, plus the area cap of
-*       12.37 aF/um2 x 0.3 um and what fringe the shields leave: about 0.20 fF/um. This is an
-*       estimate of the wire, not an extraction; the architecture's figure is the same.
-* Each 150 um segment is three RC pi sections (rp_spine_seg).
-*
-* Ports: a0..a7 (primary taps of ph0..ph7), l1_0..l1_7, l2_0..l2_7, l3_0..l3_7, l4_0..l4_7
-* (lane k's copy of phase j), vdd, vss.
+* rp_spine: eight phases down 600 um of shielded met3 to four lanes (lane 4 farthest)
 
+* Wire estimate (not extracted), 0.3 um met3 between grounded met3 shields:
+*   rw 47 mohm/sq / 0.3 um = 0.157 ohm/um (Magic tech file of sky130A, metal3 resist)
+*   cw 2 x 99 aF/um sidewall at 0.30 um (74 aF/um at 0.40 um, scaled as 1/spacing) plus
+*      12.37 aF/um2 x 0.3 um area: about 0.20 fF/um
 * One 150 um segment: three pi sections, R/3 each, C/6 at the ends and C/3 inside.
 .subckt rp_spine_seg in out vss rw=0.157 cw=0.2
-* wire estimate: 150 um x rw ohm/um and 150 um x cw fF/um, see the header
 C1 in  vss {150*cw*1e-15/6}
 R1 in  s1  {150*rw/3}
 C2 s1  vss {150*cw*1e-15/3}
@@ -34,7 +15,8 @@ R3 s2  out {150*rw/3}
 C4 out vss {150*cw*1e-15/6}
 .ends rp_spine_seg
 
-* One phase: four repeaters (two cells each), four segments, four lane loads.
+* One phase: four repeaters, four segments, four lane loads.
+* two rp_spbuf a repeater (no m=): mismatch sigma / sqrt(2), for the 1.0 ps chain budget (DR-10)
 .subckt rp_spine_ph a l1 l2 l3 l4 vdd vss rw=0.157 cw=0.2
 Xr1a a d1 vdd vss rp_spbuf
 Xr1b a d1 vdd vss rp_spbuf

@@ -1,7 +1,4 @@
-"""The logic bench's cases: rp_ctrl closed around the model, each check counted.
-
-Every case appends one JSON line (its name and its checks) to the file named by RP_RESULTS.
-"""
+"""The logic bench's cases: rp_ctrl closed around the model, each check counted."""
 
 import json
 import math

@@ -1,11 +1,4 @@
-"""rp_ctrl in Icarus closed around the per-reference-cycle model (model.plant.Plant).
-
-One reference cycle is PERIOD_PS of simulated time whatever fref is: the logic counts cycles,
-and the plant keeps the real times. Per cycle: ref rises, falls at 10 % of the cycle (open_n
-moves on that fall), the outputs are read and applied to the plant at this edge, the plant runs
-the cycle, and its div128 edges, skip, near, vc_lo and vc_hi reach the inputs before the next
-rising edge (near is the comparison of this cycle, which rp_lockdet samples on the next edge).
-"""
+"""rp_ctrl in Icarus closed around the per-reference-cycle model (model.plant.Plant)."""
 
 import os
 
