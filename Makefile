@@ -8,12 +8,12 @@ SCH        := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/spice/%.spice,$(SCH))
 
 .PHONY: all netlist lock check test plots hdr clean
-all: netlist lockdet
+all: netlist lockdet ctrl-cosim
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The tests of the project's own code (measurement, model, logic).
-test: netlist lockdet
+test: netlist lockdet ctrl-cosim
 	$(PYTHON) -m pytest -q tests
 
 # The README's test command: the tests, then signoff on every configuration, whole.
@@ -21,7 +21,7 @@ check: test
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # The main job: the closed loop on transistors at the typical corner, its figures and plot.
-lock: netlist lockdet
+lock: netlist lockdet ctrl-cosim
 	signoff sim signoff/rockphase.toml loop --corner tt
 	$(PYTHON) -m benches.plots lock build/signoff/rockphase.sim.loop/spec/loop/tt
 

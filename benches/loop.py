@@ -120,20 +120,19 @@ class Search:
         return self.f[(r, c, 0.3)], self.f[(r, c, 0.5)], self.f[(r, c, 0.7)]
 
 
-def ics_for(alpha):
-    """Pump current level as rp_ctrl's gain calibration sets it: alpha Icp / C_int near G,
-    Icp = (ics + 1) I_unit, rounded at the geometric mid-points."""
+def gain_cal(f_lo, f_mid, f_hi, target, vdd):
+    """ics and psel as rp_ctrl's gain calibration sets them (rp_gaincal): the half of the window
+    that holds the target, its fine gain alpha, Icp = (ics + 1) I_unit with alpha Icp / C_int near
+    G (rounded at the geometric mid-points), and the level by interpolation in frequency."""
+    upper = target > f_mid
+    fa, fb = (f_mid, f_hi) if upper else (f_lo, f_mid)
+    alpha = np.log(fb / fa) / (0.2 * vdd)
     if not alpha > 0:
-        return 7
+        return 7, 4, alpha
     m = G_LOOP * C_INT / (alpha * I_UNIT)
     ics = sum(1 for j in range(1, 8) if m > np.sqrt(j * (j + 1)))
-    return ics
-
-
-def psel_for(f_lo, f_hi, target):
-    """Preset level k (vctrl = vlo + k (vhi - vlo) / 8) by interpolation between the counts."""
-    k = int(round(8 * (target - f_lo) / (f_hi - f_lo)))
-    return min(8, max(0, k))
+    k = min(4, max(0, int(round(4 * (target - fa) / (fb - fa)))))
+    return ics, (4 if upper else 0) + k, alpha
 
 
 # ---------------------------------------------------------------- the whole-core deck
@@ -450,9 +449,7 @@ def run_loop(header, netlist, work, mode, fit):
     r = s.range_()
     c = s.code(r)
     f_lo, f_mid, f_hi = s.calibrate(r, c)
-    k = psel_for(f_lo, f_hi, target)
-    alpha = np.log(f_hi / f_lo) / (0.4 * vdd)
-    ics = ics_for(alpha)
+    ics, k, alpha = gain_cal(f_lo, f_mid, f_hi, target, vdd)
     show({"band_rng": r, "band_code": c, "band_f_vlo_mhz": f_lo / 1e6, "band_f_vmid_mhz": f_mid / 1e6,
           "band_f_vhi_mhz": f_hi / 1e6, "band_alpha_per_v": alpha, "psel": k, "ics": ics,
           "search_osc_runs": s.runs})
@@ -485,7 +482,7 @@ def main(argv):
     if len(argv) < 2 or argv[1] not in modes:
         raise SystemExit(f"usage: python3 -m benches.loop {'|'.join(modes)}")
     header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
-    osc.JOBS = 2                                  # ngspice processes at once
+    osc.JOBS = 1                                  # one ngspice at a time: signoff runs the corners side by side
     cpu0, wall0 = time.process_time(), time.time()
     try:
         fit = run_model(header, netlist, work) if argv[1] == "model" else None

@@ -105,19 +105,22 @@ def count(fit, band, v, fref, periods=CAL_PERIODS):
 
 
 def calibrate(fit, band, fref):
-    """ics and psel as rp_ctrl's gain calibration sets them from its counts at vlo and vhi
-    (the preset levels psel 0 and 8)."""
-    n_lo, n_hi = count(fit, band, fit.preset_v(0), fref), count(fit, band, fit.preset_v(8), fref)
+    """ics and psel as rp_ctrl's gain calibration sets them from its counts at vlo and vhi and the
+    search's count at vmid: the half of the window that holds the target, read on its own."""
+    n_lo, n_mid, n_hi = (count(fit, band, fit.preset_v(k), fref) for k in (0, 4, 8))
     n_t = CAL_PERIODS * 16
-    d, s = n_lo - n_hi, n_lo + n_hi
+    upper = n_t < n_mid
+    na, nb = (n_mid, n_hi) if upper else (n_lo, n_mid)
+    d, s = na - nb, na + nb
     if d <= 0:
         return 7, 4
     dv = fit.preset_v(8) - fit.preset_v(0)
-    x = CAL_G * CAL_C_INT * dv * s / (2 * CAL_I_UNIT * d)
+    # alpha ~ 4 d / (s dV) over the half window; ics + 1 near G C_int / (alpha I_unit)
+    x = CAL_G * CAL_C_INT * dv * s / (4 * CAL_I_UNIT * d)
     ics = sum(1 for j in range(1, 8) if x > math.sqrt(j * (j + 1)))
-    # vctrl level by interpolation in frequency (1/n) between the two counts
-    k = sum(1 for j in range(8) if 16 * (n_lo - n_t) * n_hi > (2 * j + 1) * d * n_t)
-    return ics, k
+    # vctrl level by interpolation in frequency (1/n) within the half
+    k = sum(1 for j in range(4) if 8 * (na - n_t) * nb > (2 * j + 1) * d * n_t)
+    return ics, (4 if upper else 0) + k
 
 
 def lock_v(fit, band, fref):

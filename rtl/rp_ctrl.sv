@@ -128,9 +128,9 @@ module rp_ctrl #(
   logic        gc_start, gc_done;
   logic [2:0]  gc_ics;
   logic [3:0]  gc_psel;
-  logic [11:0] n_lo, n_hi;
+  logic [11:0] n_lo, n_mid, n_hi;
   rp_gaincal u_gc (
-      .clk(ref_clk), .rst_n, .start(gc_start), .n_lo, .n_hi, .m,
+      .clk(ref_clk), .rst_n, .start(gc_start), .n_lo, .n_mid, .n_hi, .m,
       .done(gc_done), .ics(gc_ics), .psel(gc_psel)
   );
 
@@ -228,6 +228,7 @@ module rp_ctrl #(
       v_lo        <= 1'b0;
       v_hi        <= 1'b0;
       n_lo        <= '0;
+      n_mid       <= '0;
       n_hi        <= '0;
       cause       <= CAUSE_NONE;
       retried     <= 1'b0;
@@ -367,11 +368,13 @@ module rp_ctrl #(
               psel_q <= 4'd0;                  // vlo
               if (c_lo > ct4) begin
                 if (rng == 2'd3) begin state <= S_FAIL; cause <= CAUSE_FAST; end
-                else code <= lo;
+                else begin code <= lo; n_mid <= c_lo; end
               end else if (c_hi < ct4) begin
-                code <= hi;
+                code  <= hi;
+                n_mid <= c_hi;
               end else begin
-                code <= (pr_lo < pr_hi) ? lo : hi;
+                code  <= (pr_lo < pr_hi) ? lo : hi;
+                n_mid <= (pr_lo < pr_hi) ? c_lo : c_hi;   // the chosen code's count at vmid
               end
             end else if (fc_done) begin
               case (sub)
@@ -417,7 +420,7 @@ module rp_ctrl #(
             end
           end
 
-          // gain: counts at vlo and vhi, then ics and the preset level
+          // gain: counts at vlo and vhi (vmid's is the search's), then ics and the preset level
           S_CAL: begin
             case (sub)
               K_LOW, K_HIW: begin

@@ -12,18 +12,21 @@ module rp_gaincal #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
-    input  logic [11:0] n_lo,   // ref cycles over the count at vlo (psel 0): the slower
+    input  logic [11:0] n_lo,   // ref cycles over the count at vlo (psel 0): the slowest
+    input  logic [11:0] n_mid,  // at vmid (the search's count of the chosen code)
     input  logic [11:0] n_hi,   // at vhi (psel 8)
     input  logic [1:0]  m,      // the counts ran over 4 << m div128 periods: target 64 << m
     output logic        done,
     output logic [2:0]  ics,
     output logic [3:0]  psel
 );
-  // alpha ~ ln(n_lo/n_hi)/dV ~ 2 d/(s dV), d = n_lo - n_hi, s = n_lo + n_hi;
-  // ics + 1 = G C_int / (alpha I_unit) = A s / d with A = G C_int dV / (2 I_unit).
+  // The half of the window that holds the target: vlo..vmid (counts na = n_lo, nb = n_mid) or
+  // vmid..vhi (na = n_mid, nb = n_hi); the tuning curve bends, so each half is read on its own.
+  // alpha ~ ln(na/nb)/(dV/2) ~ 4 d/(s dV), d = na - nb, s = na + nb;
+  // ics + 1 = G C_int / (alpha I_unit) = A s / d with A = G C_int dV / (4 I_unit).
   localparam longint unsigned A_Q8 =
-      (longint'(G_X10) * C_INT_FF * DV_MV * 256 + 3000 * longint'(I_UNIT_NA))
-      / (6000 * longint'(I_UNIT_NA));
+      (longint'(G_X10) * C_INT_FF * DV_MV * 256 + 6000 * longint'(I_UNIT_NA))
+      / (12000 * longint'(I_UNIT_NA));
 
   // geometric mid-points between m and m + 1, in 1/256: sqrt(m (m + 1))
   function automatic logic [11:0] mid_q8(input logic [2:0] i);
@@ -43,19 +46,23 @@ module rp_gaincal #(
   logic [3:0] k_acc;
   logic [2:0] m_acc;
 
-  logic        [11:0] n_t;
-  logic signed [13:0] d, lo_t;
+  logic        [11:0] n_t, na, nb;
+  logic               upper;
+  logic signed [13:0] d, a_t;
   logic        [12:0] s;
   logic signed [31:0] a_s, mid_d, lhs_k, rhs_k;
   assign n_t   = 12'd64 << m;
-  assign d     = $signed({2'd0, n_lo}) - $signed({2'd0, n_hi});
-  assign s     = {1'b0, n_lo} + {1'b0, n_hi};
-  assign lo_t  = $signed({2'd0, n_lo}) - $signed({2'd0, n_t});
+  assign upper = (n_t < n_mid);                      // target faster than at vmid
+  assign na    = upper ? n_mid : n_lo;
+  assign nb    = upper ? n_hi : n_mid;
+  assign d     = $signed({2'd0, na}) - $signed({2'd0, nb});
+  assign s     = {1'b0, na} + {1'b0, nb};
+  assign a_t   = $signed({2'd0, na}) - $signed({2'd0, n_t});
   assign a_s   = $signed({20'd0, A_Q8[11:0]}) * $signed({19'd0, s});
   assign mid_d = $signed({20'd0, mid_q8(j)}) * 32'(d);
-  // vctrl level k (0..8) by interpolation in frequency: k > j + 1/2 when
-  // 16 (n_lo - n_t) n_hi > (2 j + 1) d n_t
-  assign lhs_k = (32'(lo_t) * $signed({20'd0, n_hi})) <<< 4;
+  // level within the half by interpolation in frequency: 4 x share > j + 1/2 when
+  // 8 (na - n_t) nb > (2 j + 1) d n_t
+  assign lhs_k = (32'(a_t) * $signed({20'd0, nb})) <<< 3;
   assign rhs_k = ($signed({28'd0, {j, 1'b1}}) * 32'(d)) <<< (6 + m);  // times n_t
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -76,7 +83,7 @@ module rp_gaincal #(
         m_acc <= '0;
       end else if (busy) begin
         if (j != 3'd0 && a_s > mid_d) m_acc <= m_acc + 3'd1;
-        if (lhs_k > rhs_k) k_acc <= k_acc + 4'd1;
+        if (j < 3'd4 && lhs_k > rhs_k) k_acc <= k_acc + 4'd1;
         j <= j + 3'd1;
         if (j == 3'd7) begin
           busy <= 1'b0;
@@ -86,7 +93,7 @@ module rp_gaincal #(
             psel <= 4'd4;
           end else begin
             ics  <= m_acc + ((a_s > mid_d) ? 3'd1 : 3'd0);
-            psel <= k_acc + ((lhs_k > rhs_k) ? 4'd1 : 4'd0);
+            psel <= (upper ? 4'd4 : 4'd0) + k_acc;
           end
         end
       end
