@@ -21,7 +21,7 @@ G_LOOP = 10.6e6              # rp_ctrl's gain calibration (rp_gaincal): alpha Ic
 C_INT = 1.14e-12             # and its design constants (rp_gaincal)
 I_UNIT = 10.2e-6
 F_WAIT = 4                   # reference cycles for the preset to settle (register 3)
-T_LOCK_MAX = 600e-9          # no lock by then: the run ends unlocked
+T_LOCK_MAX = 720e-9          # no lock by then: the run ends unlocked (release near 220 ns)
 TMAX_STEP = 20e-12           # 62 steps a ring cycle
 
 

@@ -187,7 +187,8 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - vctrl preset by interpolation between the calibration's counts to one of nine levels
        (rp_cp's psel); a reference already high when win opens gives a full-width up; the align
        step repeats after a skip.
-     - Logic bench residual cases (preset within 1.8 %, every case locks); pfd_cp bench's
+     - Logic bench residual cases (every case locks; with the redesigned ring's wider fine range
+       two cases leave a preset residual of about 6 %, listed misses, pending); pfd_cp bench's
        full-width-up case (+549 / +542 ps at tt for a reference 1 and 3 ns early); preset bench
        (level error and settling). The transistor runs of DR-3 are not run yet.
    * - R3-5

@@ -462,10 +462,12 @@ module rp_ctrl #(
             end
           end
 
-          // align: open_n low holds sel on the reference; released on a falling ref edge
+          // align: open_n low holds sel on the reference; released on a falling ref edge.
+          // inj_en is already high: rp_div8 forces sel off while inj_en is low, which would
+          // close the select at the release, before the reference's rising edge
           S_ALIGN: begin
             cp_en_q  <= 1'b0;
-            inj_en_q <= 1'b0;
+            inj_en_q <= 1'b1;
             if (sub == 3'd0) begin
               open_req <= 1'b0;
               tmr      <= tmr + 16'd1;
@@ -506,7 +508,6 @@ module rp_ctrl #(
               tmr      <= '0;
               open_req <= 1'b0;
               cp_en_q  <= 1'b0;
-              inj_en_q <= 1'b0;
             end
           end
 

@@ -24,9 +24,10 @@ module rp_gaincal #(
   // vmid..vhi (na = n_mid, nb = n_hi); the tuning curve bends, so each half is read on its own.
   // alpha ~ ln(na/nb)/(dV/2) ~ 4 d/(s dV), d = na - nb, s = na + nb;
   // ics + 1 = G C_int / (alpha I_unit) = A s / d with A = G C_int dV / (4 I_unit).
+  // in the parameters' units (0.1 V^-1 us^-1, fF, mV, nA) A = G_X10 C DV / (40000 I); Q8
   localparam longint unsigned A_Q8 =
-      (longint'(G_X10) * C_INT_FF * DV_MV * 256 + 6000 * longint'(I_UNIT_NA))
-      / (12000 * longint'(I_UNIT_NA));
+      (longint'(G_X10) * C_INT_FF * DV_MV * 256 + 20000 * longint'(I_UNIT_NA))
+      / (40000 * longint'(I_UNIT_NA));
 
   // geometric mid-points between m and m + 1, in 1/256: sqrt(m (m + 1))
   function automatic logic [11:0] mid_q8(input logic [2:0] i);

@@ -238,12 +238,18 @@ def drift_case(fref_mhz, direction):
         if lp is not None and book.check("locked", int(dut.lock.value) == 1):
             code0, rng0 = int(dut.code.value), int(dut.rng.value)
             steps, drops, last_step, min_gap = [], 0, None, None
-            cycles = 4 * T_HOLDOFF
-            rate = 0.2 / cycles               # the ring's own frequency drifts 20 % in all
+            cycles = 5 * T_HOLDOFF
+            # the ring's own frequency drifts over one hold-off to 10 % past the comparator's
+            # trip on its side of the window, then holds: about two code steps to re-centre
+            fref = fref_mhz * 1e6
+            v0 = mloop.lock_v(fit, (rng0, code0), fref) or fit.vmid
+            trip = fit.lo_trip if direction > 0 else fit.hi_trip
+            reach = fit.f(rng0, code0, v0) / fit.f(rng0, code0, trip)
+            end = reach * (1.10 if direction > 0 else 1 / 1.10)
             code = code0
             lim = 0
             for i in range(cycles):
-                lp.plant.f_scale = 1 + direction * rate * i
+                lp.plant.f_scale = 1 + (end - 1) * min(1.0, i / T_HOLDOFF)
                 await lp.cycle()
                 drops += int(dut.lock.value) == 0
                 lim |= int(dut.range_limit.value)
@@ -354,9 +360,12 @@ async def drift_range_end(dut):
     n = await lp.run_until(lambda l: int(l.dut.lock.value) == 1, 400)
     if book.check("locked from the forced band", n is not None, f"{n} cycles"):
         drops, limit_at, crossed = 0, None, False
-        rate = 0.10 / (3 * T_HOLDOFF)           # the ring slows 10 % over three hold-offs
-        for i in range(4 * T_HOLDOFF):
-            lp.plant.f_scale = max(0.9, 1 - rate * i)
+        # the ring slows over three hold-offs to 12 % past vc_hi's trip: one step to code 0,
+        # then range_limit
+        v0 = mloop.lock_v(fit, band, fref) or fit.vmid
+        floor = fit.f(1, 1, v0) / fit.f(1, 1, fit.hi_trip) / 1.12
+        for i in range(5 * T_HOLDOFF):
+            lp.plant.f_scale = max(floor, 1 - (1 - floor) * i / (3 * T_HOLDOFF))
             await lp.cycle()
             drops += int(dut.lock.value) == 0
             crossed |= int(dut.rng.value) != band[0]

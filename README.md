@@ -6,7 +6,9 @@ degrees apart down a 600 um repeater spine to the four receive lanes of a serial
 per phase per lane). Its technique: a four-stage pseudo-differential ring into which the
 reference is injected every eighth cycle, tuned by thermometer-coded pfet_01v8 varactor units
 sized for equal frequency steps (coarse), a two-bit current range (coarse) and the charge pump's
-control voltage trimming the stage current (fine).
+control voltage trimming the stage current (fine). rp_ctrl, the logic, searches the band, sets
+the pump's current for the loop gain, aligns the ring to the reference and re-centres the band
+as vctrl drifts.
 
 ```
             ref
@@ -17,77 +19,110 @@ control voltage trimming the stage current (fine).
         [rp_pfd]<--fb_t (t3)------|   ^sel,seln   every node: rp_vararray (8 units)
           ^win  |up/dn, near      |               + two identical rp_spbuf taps
           |     v                 +--------------------------------+
-        [rp_div8]<--taps t0..t7 [rp_cp, 3 pF MIM]--vctrl--[rp_vbias]--pbias/nbias--> stages
-          | sel seln win skip      ^cp_en preset       |       ^rng[1:0]   ^iref [rp_ibias]
-          | div128 (ring/128)      |                   +--[rp_vwin]--vc_lo, vc_hi, vmid
+        [rp_div8]<--taps t0..t7 [rp_cp, 1 pF MIM]--vctrl--[rp_vbias]--pbias/nbias, pbiasx/nbiasx
+          | sel seln win skip      ^cp_en preset       |        ^rng[1:0]   ^iref [rp_ibias]
+          | div128 (ring/128)      |  psel[3:0] ics[2:0]+--[rp_vwin]--vc_lo, vc_hi; vlo vmid vhi
           v                        |                [rp_codedrv]<--th[7:0], slow
-      rp_ctrl (logic, not built yet): sequencer, band search, re-centring, rp_lockdet,
-      loss of reference, registers
-                           8 primary taps --[rp_spbuf repeaters]-- 4 x 150 um --> lanes 1..4
+      [rp_ctrl] (SystemVerilog, ref clock; rp_lockdet inside; loss of reference on div128):
+      sequencer, band search, gain calibration, align, re-centring, registers
+        ^ near vc_lo vc_hi div128 skip        | ring_en rng th slow open_n inj_en cp_en preset psel ics
+                           8 primary taps --[rp_spbuf repeaters, two cells each]-- 4 x 150 um --> lanes 1..4
 ```
 
 ## Results
 
-Status: first closed loop. Every analog block is first-cut transistors (schematic, with junction
-areas and estimated wire loads; nothing is drawn yet), and the loop locks at 800 MHz at the typical
-corner. The logic (rp_ctrl), the per-reference-cycle model, the layout, the noise budget and the
-spacing bench are not built yet; signoff/pending lists every row that is not met or not built.
+Status: the ring redesigned so that its fine path spans several coarse steps at every corner;
+rp_ctrl (the logic) built and co-simulated in the transistor loop; the per-reference-cycle model
+fitted at each corner from the model bench's own block simulations. Every analog block is
+transistors on the schematic (junction areas and estimated wire loads; nothing is drawn yet).
+signoff/pending lists every row that is not met or not built, with its reason.
 
-| row (limit) | tt | ss | ff | run, source |
-|---|---|---|---|---|
-| lock_typical, lock: locked at 800 MHz (1) | 1, 323 ns after release | 0 (not locked) | 1, 223 ns (run outside CI) | loop bench, schematic |
-| injected_error (< 25 ps) | 55 ps (unmet) | not measured | 78 ps (run outside CI) | loop bench, schematic |
-| phase_spacing_locked (< 8 ps) | 54 ps (unmet) | not measured | 50 ps (run outside CI) | loop bench, schematic |
-| power, tt (< 20 mW) | 10.6 mW | | | loop bench, schematic |
-| range_low (<= 400 MHz) | 284 | 287 | 278 | osc bench, schematic |
-| range_high (>= 800 MHz) | 1087 | 888 | 1343 | osc bench, schematic |
-| coarse_step (<= 25 %) | 12.0 | 4.3 | 14.1 | osc bench, schematic |
-| fine_span (>= 3 steps) | 0.62 (unmet) | 0.29 (unmet) | 1.18 (unmet) | osc bench, schematic |
-| band_overlap (>= 1/3) | 0.36 | -0.40 (unmet) | 0.58 | osc bench, schematic |
-| vmid cover (project rows: <= 400, >= 800 MHz) | 328 to 1078 | 311 to 883 | 345 to 1319 | osc bench, schematic |
-| model, logic, flow, spacing, noise rows | not built | | | |
+Oscillator (osc bench, schematic). fine_span and band_overlap are read over every band whose fine
+range holds a frequency in 400 to 800 MHz at that corner, the bands the search can choose.
 
-The tt and ss loop figures and the osc figures come from `signoff run signoff/rockphase.toml` in
-.ci/run on a clean clone of this design (verdict SIGNOFF OPEN: lock_typical met, the planted
-varactor fault caught, every failing row on the pending list). In that run the ff loop hit the
-bench's former 30-minute limit; its figures come from the same bench command run outside CI on
-the same netlists (the earlier band rule picked the same band there). The lock plot is from a tt
-run of the same bench outside CI (locked 333 ns after release; CI's run locked at 323 ns). CI's own `signoff run` prints
-the figures of every corner and writes them to build/signoff/rockphase/report.json. Other figures
-at lock (tt, loop bench, run outside CI): ring edge against the reference tap -4 ps, sel opens 417 ps before and
-closes 259 ps after the reference edge (design review DR-6), narrowest pulse on the ring input
-560 ps (DR-3), vctrl 0.69 V.
+| row (limit) | tt | ss | ff |
+|---|---|---|---|
+| range_low (<= 400 MHz) | 127 | 168 | 150 |
+| range_high (>= 800 MHz) | 904 | 876 | 1342 |
+| coarse_step (<= 25 %) | 7.2 | 3.1 | 3.9 |
+| fine_span (>= 3 steps) | 8.6 | 4.65 | 9.4 |
+| band_overlap (>= 1/3) | 0.80 | 0.67 | 0.80 |
+| vmid_cover_low, vmid_cover_high (<= 400, >= 800 MHz) | 294, 827 | 313, 824 | 389, 1223 |
+| osc_start (every band starts at vctrl 0 V and vdd) | 1 | 1 | see CI |
+| fine gain at the 800 MHz band (d ln f / dV) | 0.26 /V (range 3 code 2) | 0.18 /V (range 3 code 1) | 2.1 /V (range 2 code 4) |
 
-Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, the ring's tuning curves
-(osc bench, tt, schematic); lock_tt.png, the lock transient (loop bench, tt, schematic).
+tt: `signoff sim signoff/rockphase.toml osc --corner tt` on this design; ss and ff: the same bench
+run on the ring's cells before the bench's last window changes (a 24 ns start segment at ff, after
+a run whose 14 ns start segment held no whole period at ff range 0, vctrl 0 V). CI's `signoff run`
+gives every corner's figure on this design (build/signoff/rockphase/report.json).
 
-CPU time of each bench at tt (this machine, one ngspice thread a run): osc, about 6 CPU-minutes
-(36 transients, three at a time, about 2.5 minutes wall); loop, about 26 CPU-minutes (24 minutes
-wall: a 36-point sweep at vmid, then 500 ns of the whole transistor deck). signoff runs the three
-corners side by side, so a whole `signoff run` takes about 40 minutes on 8 cores (36 in the CI run here, with the ff loop cut at 30 minutes); the planted
-fault adds an osc run at each corner (3 minutes). The loop is the long pole: CI aims at 30 minutes and
-misses it here; on a 2-core machine it would take about an hour and a half.
+Model (model bench, fitted to the schematic's block simulations at each corner; tt and ss from the
+fits that `make fits` wrote, with the gain calibration as rp_ctrl now applies it):
+
+| row (limit) | tt | ss |
+|---|---|---|
+| bandwidth_low (>= 0.8 MHz) | 0.59 (unmet) | 0.24 (unmet) |
+| bandwidth_high (<= 5 MHz) | 4.19 | 3.90 |
+| bandwidth_ref (<= 0.1) | 0.084 | 0.078 |
+| peaking (<= 1 dB) | 0 | 0 |
+| recentre_error (<= 25 ps) | 254 (unmet) | no band at 800 MHz inside the window at the least gain |
+| lock_time at 50 MHz (<= 15 us, logic around the model) | 13.6 | 13.1 |
+| jitter_transfer (stretch, <= 1 dB) | 3.5 | 3.3 |
+
+Logic (logic bench, RTL around the model): logic_reset, 0 unknown outputs of 218 checks (Icarus);
+logic_bench, the cocotb cases of rp_ctrl closed around the model with the listed misses of
+tb/misses.txt (a 45 and a 110 MHz reference lock instead of failing: rp_ctrl's only time base is
+the reference).
+
+Closed loop (loop bench: rp_core on transistors, rp_ctrl co-simulated through d_cosim, started
+from a forced band, psel and ics): CI's `signoff run` gives locked, lock_ns, inj_err_ps,
+cycle_err_ps, spacing_ps, power_mw and model_err_pct at every corner. A tt run outside CI on this
+design before two fixes did not lock: the controller raised inj_en only after the align step,
+while rp_div8 forces the select off while inj_en is low, so the select closed before the
+reference edge and every injection was skipped; and the two-point preset put the ring 7.7 % fast
+on its bent tuning curve. Both are mended (design failures notes). The first loop's figures, on
+the first-cut cells with the controller played by fixed levels, were: locked 323 ns after
+release at tt, injected_error 55 ps, phase_spacing_locked 54 ps, power 10.6 mW.
+
+Spacing (spacing bench, schematic, not in the sign-off configuration this round): 53.8 ps at tt
+on the redesigned ring (limit 8 ps); 17 fixed-seed samples at tt, worst 58.6 ps, pair sigmas 1.8
+to 3.5 ps; the error is on the ring's nodes themselves (stage 1 is slow).
+
+Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, tuning_ss.png and
+tuning_ff.png, the ring's tuning curves (osc bench, schematic); lock_tt.png, the lock transient of
+the first loop (loop bench, tt, schematic, first-cut cells).
+
+CPU time of each bench at tt (one ngspice thread a run): osc about 45 CPU-minutes (36 bands, each
+started from rest at 0 V and at vdd with three settled windows); model about 17 (codes 0, 4 and 8
+of every range, the pump, window and code-line decks, and the logic's cold start); loop about 70
+(band search 9, the whole transistor deck about 55 for 700 ns); logic about 4 (no corners). A
+whole `signoff run` takes about an hour and a half on 8 cores: the three corners of each bench
+and the three faults' reruns run side by side, and the loop's whole deck is the long pole, over
+the specification's aim of 30 minutes (pending).
 
 ## Commands
 
-- `make lock`: the main job. Runs the closed loop on transistors at the typical corner
-  (`signoff sim signoff/rockphase.toml loop --corner tt`), prints its figures and draws the lock
-  transient into doc/plots/.
-- `make check`: the tests. Builds the netlists (xschem) and the lock detector (Verilator), runs
-  the unit tests of the project's own code (pytest), then `signoff run` on each configuration in
-  signoff/.
-
-- `make hdr`: the corner headers (build/hdr/) that the block benches in benches/ include; then,
-  e.g., `benches/run_pump.sh pfd_cp` or `make ibias-bench lockdet-test`.
+- `make check`: the tests. Builds the netlists (xschem), rp_lockdet and rp_ctrl for d_cosim
+  (Verilator), runs the unit tests of the project's own code (pytest), then `signoff run` on each
+  configuration in signoff/.
+- `make lock`: the closed loop on transistors at the typical corner
+  (`signoff sim signoff/rockphase.toml loop --corner tt`) and its lock plot.
+- `make fits`: the model bench at each corner; its fits become tests/cases/fit_CORNER.json, the
+  logic bench's plant.
+- `make logic-reset`, `make logic-bench`: the logic's Icarus reset test and its cocotb bench.
+- `make hdr`: the corner headers (build/hdr/) that the block benches in benches/ include; then
+  `make pump-bench`, `make spine-mc`, `make spine-crossings`, `make spacing-samples`,
+  `make ring-vbias`, `make ring-cross`, `make loop-dr3`, `make loop-r24`, `make ibias-bench`,
+  `make lockdet-test`.
 
 `signoff` is the project's sign-off command and a tool this project needs (it is installed on
 the machine, not part of this repository; `signoff help` describes it). Only a run whose last
 line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list, signoff/pending, which is the one list of what is not met or not built yet.
 
-Tools used: ngspice 45 (with d_cosim), xschem, Verilator, Python 3 with numpy, scipy and
-matplotlib, pytest; the SKY130 kit under $PDK_ROOT. `.ci/run` installs the Python packages into
-build/venv.
+Tools used: ngspice 45 (with d_cosim), xschem, Verilator, Icarus Verilog, Python 3 with numpy,
+scipy, matplotlib, pytest and cocotb; the SKY130 kit under $PDK_ROOT. `.ci/run` installs the
+Python packages into build/venv.
 
 ## Layout of the repository
 
@@ -95,9 +130,10 @@ build/venv.
 |---|---|
 | cells/ | xschem leaf cells (one block a file; each device's size explained beside it) |
 | spice/ | hand-written levels: rp_ring, rp_spine, rp_core |
-| benches/ | ngspice decks of the block benches |
-| rtl/ | SystemVerilog: rp_lockdet |
-| model/ | Python: measurement code, the osc and loop benches |
-| signoff/ | the sign-off configuration, the locked limits copy, the pending list |
-| tests/ | unit tests; tests/cases holds the inputs the project writes itself |
+| benches/ | ngspice decks of the block benches; the bench drivers (osc, loop and model, spacing, logic) and the measurement code (Python) |
+| rtl/ | SystemVerilog: rp_ctrl and its blocks, rp_lockdet, the d_cosim wrapper |
+| tb/ | the logic's Icarus reset test and cocotb bench |
+| model/ | the per-reference-cycle model: its fit, the plant, the loop transfer, the model bench |
+| signoff/ | the sign-off configuration, the locked limits copies, the pending list |
+| tests/ | unit tests; tests/cases holds the inputs the project writes itself (the model's fits among them, written by `make fits`); tests/faults the planted faults |
 | doc/ | interfaces, design review, failures, plots |

@@ -50,6 +50,22 @@ schematic (no layout exists yet) and name the bench that showed them.
   1.8x above its target (model bench, tt: bw_max 5.13 MHz, bw_ref 0.1025). Fix: the constants follow
   rp_cp as built (1.14 pF, 10.2 uA) in all three places.
 
+- **The transistor loop with rp_ctrl co-simulated did not lock at tt** (loop bench, tt, schematic,
+  600 ns, 59 CPU-minutes): after every align step the select closed 0.8 ns after open_n's release,
+  before the reference's rising edge, so the first injection window sat about 3.6 ns after the
+  reference edge, the reference was already high when it opened, the injection was skipped, and
+  rp_ctrl repeated the align step every few cycles while the full-width ups walked vctrl from 1.08
+  to 1.17 V. Cause: rp_ctrl raised inj_en only after the release (the plan's step 4), and rp_div8
+  forces sel off while inj_en is low (its ioff path); the first loop's fixed levels had inj_en high
+  from the ring's start. Fix: rp_ctrl raises inj_en at the start of the align step.
+- **The two-point preset put the ring 7.7 % fast at tt** (same run: psel 6, the ring at 857 to
+  862 MHz in the core for an 800 MHz target; the band reads 562 / 800 / 876 MHz at vlo / vmid /
+  vhi, a strongly bent curve). Cause: the calibration interpolated linearly in frequency between
+  the vlo and vhi counts only. Fix: the search's count at vmid joins them; the calibration reads
+  the half of the window that holds the target, for the level and for the fine gain that sets ics
+  (rp_gaincal, the model and the loop bench alike): psel 4 and ics 4 at tt; the model's
+  bandwidth_high at tt moved from 5.20 to 4.19 MHz and recentre_error from 5014 to 254 ps.
+
 ## Oscillator (rp_dstage, rp_vararray, rp_codedrv, rp_vbias, rp_ring, osc bench)
 
 Schematic runs at tt unless said; the ring figures come from the osc bench (benches/osc.py).
@@ -340,3 +356,17 @@ Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss
 - **A reference outside 50 to 100 MHz is not flagged when a band reaches it** (logic bench: 45 and
   110 MHz lock at tt, where the fit's ring spans 284 MHz to 1.09 GHz). Cause: rp_ctrl's only time
   base is the reference, so it can flag only a target that no band reaches. Open (listed misses).
+- **rp_gaincal's gain constant was 3.3 times too large** (logic bench with the regenerated fits:
+  ics 3 where the model's rule gives 0 at 50 and 100 MHz, tt). Cause: the fixed-point constant
+  A = G C_int dV / (2 I_unit) was divided by 6000 I_unit in the parameters' units where 20000 I_unit
+  is right; with the first ring's weak fine gain both the logic and the model sat at ics 7, so the
+  bench did not see it. Fix: the constant from the units written beside it (now for the half
+  window, 40000 I_unit).
+- **The logic bench's drift cases stopped re-centring on the redesigned ring's fit** (no code step:
+  the cases drifted the ring 20 %, which the new fine range absorbs without vctrl reaching vc_lo or
+  vc_hi; the planted hold-off fault then had nothing to catch). Fix: each drift case now ramps the
+  ring over one hold-off to 10 % past the comparator's trip on its side (12 % past vc_hi for the
+  range-end case), read from the fit, and holds there.
+- **Nine preset levels leave up to about 6 % of residual on the redesigned ring** (logic bench,
+  residual_r1_c3p_tt and residual_r1_c7m_tt: +6.19 % and +6.15 % against 3 %): a half window now
+  spans up to 35 % in frequency. Open: more levels, or a preset finished by the pump.
