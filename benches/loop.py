@@ -15,7 +15,7 @@ T_REF = 1.0 / FREF
 T_REF0 = 5e-9                # first reference rising edge
 EDGE = 100e-12               # reference edges
 N_WIN = 8                    # reference cycles of the figures' window, after lock
-N_RESP = 12                  # reference cycles after the phase step
+N_RESP = 8                   # reference cycles after the phase step
 STEP_S = 60e-12              # reference phase step (later), inside the near window's 50 ps
 G_LOOP = 10.6e6              # rp_ctrl's gain calibration (rp_gaincal): alpha Icp / C_int, 1/s,
 C_INT = 1.14e-12             # and its design constants (rp_gaincal)
@@ -81,8 +81,9 @@ class Search:
 
     def fmid(self, points):
         todo = [p for p in points if (p[0], p[1], 0.5) not in self.f]
-        for p in todo:
-            self.f.update(osc.sweep(self.h, self.n, self.dir, ranges=(p[0],), codes=(p[1],)))
+        for p in todo:                        # vmid alone: the search's counts
+            self.f.update(osc.sweep(self.h, self.n, self.dir, ranges=(p[0],), codes=(p[1],),
+                                    vctrls=(0.5,)))
             self.runs += 1
         return [self.f[(r, c, 0.5)] for r, c in points]
 
@@ -115,8 +116,9 @@ class Search:
         return lo if abs(flo - self.target) <= abs(fhi - self.target) else hi
 
     def calibrate(self, r, c):
-        """Counts at vlo and vhi: the frequencies there (the band's fine range)."""
-        self.fmid([(r, c)])
+        """The chosen band at vlo, vmid and vhi (the calibration's counts and the search's)."""
+        self.f.update(osc.sweep(self.h, self.n, self.dir, ranges=(r,), codes=(c,)))
+        self.runs += 1
         return self.f[(r, c, 0.3)], self.f[(r, c, 0.5)], self.f[(r, c, 0.7)]
 
 
@@ -482,7 +484,7 @@ def main(argv):
     if len(argv) < 2 or argv[1] not in modes:
         raise SystemExit(f"usage: python3 -m benches.loop {'|'.join(modes)}")
     header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
-    osc.JOBS = 1                                  # one ngspice at a time: signoff runs the corners side by side
+    osc.JOBS = 2 if argv[1] == "model" else 1     # ngspice processes at once
     cpu0, wall0 = time.process_time(), time.time()
     try:
         fit = run_model(header, netlist, work) if argv[1] == "model" else None

@@ -17,7 +17,7 @@ RING = os.path.join(ROOT, "spice", "rp_ring.spice")
 VCTRLS = (0.3, 0.5, 0.7)          # vlo, vmid, vhi as fractions of vdd
 RANGES = (0, 1, 2, 3)
 CODES = tuple(range(9))
-JOBS = int(os.environ.get("OSC_JOBS", "1"))   # ngspice processes at once (signoff runs corners side by side)
+JOBS = int(os.environ.get("OSC_JOBS", "3"))   # ngspice processes at once
 F_MIN, F_MAX = 400e6, 800e6        # the output range
 
 # Transient plan (s). The bias starts with the supply; ring_en rises at T_EN with vctrl = 0 V
