@@ -99,8 +99,9 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - serious
      - Sigma per adjacent pair at most 1.9 ps (stage 1.1 ps, each spine chain 1.0 ps).
      - benches/spacing.py with 20 fixed-seed samples (make spacing-samples): pair sigmas 1.8 to
-       3.5 ps at tt (17 samples); spine chain sigma 1.07 / 1.12 ps after the tap resize (make
-       spine-mc). Row phase_spacing pending.
+       3.5 ps at tt (17 samples, 9.4 fF tap); a 9.4 fF tap gave a chain sigma of 1.07 / 1.12 ps
+       (make spine-mc) but slowed the ring out of its range at ss, so the first-cut tap is back
+       and the budget is open (pending). Row phase_spacing pending.
    * - DR-11
      - Reset width times up/down mismatch takes 10.5 ps of the injected-cycle budget.
      - minor

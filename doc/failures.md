@@ -307,6 +307,14 @@ Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss
   taps, 10 ns of the deck took 112 s of CPU (33.6 s without). Fix: their pin loads as capacitors
   (the kit's Liberty pin capacitances at tt, their own device gates and 3 fF of wire).
 
+- **The larger tap (9.4 fF) slowed the ring out of its range at ss** (model bench's osc sweep and
+  the loop bench's band search at ss on the merged cells: range 3 code 0 reads 566 / 690 / 737 MHz at
+  vlo / vmid / vhi, so no band reaches 800 MHz and rows range_high and vmid_cover_high fail; the ring
+  was sized with the first-cut tap, about 2 fF, where the same band read 824 MHz at vmid and 876 at
+  vhi). Cause: two taps a node add about 15 fF to every ring node. Fix for now: the first-cut tap
+  is back; the spine keeps two cells a repeater. The chain's sigma budget (1.0 ps) is open again:
+  a larger tap needs a faster ring, or a tap buffered off the node by a smaller first stage.
+
 ## rp_lockdet and rp_ibias
 
 - **vlnggen wrote a shared object named `.so`.** ngspice's vlnggen script takes the output name
