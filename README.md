@@ -42,22 +42,22 @@ range holds a frequency in 400 to 800 MHz at that corner, the bands the search c
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
-| range_low (<= 400 MHz) | 127 | 168 | 150 |
-| range_high (>= 800 MHz) | 904 | 876 | 1342 |
-| coarse_step (<= 25 %) | 7.2 | 3.1 | 3.9 |
-| fine_span (>= 3 steps) | 8.6 | 4.65 | 9.4 |
-| band_overlap (>= 1/3) | 0.80 | 0.67 | 0.80 |
-| vmid_cover_low, vmid_cover_high (<= 400, >= 800 MHz) | 294, 827 | 313, 824 | 389, 1223 |
-| osc_start (every band starts at vctrl 0 V and vdd) | 1 | 1 | see CI |
-| fine gain at the 800 MHz band (d ln f / dV) | 0.26 /V (range 3 code 2) | 0.18 /V (range 3 code 1) | 2.1 /V (range 2 code 4) |
+| range_low (<= 400 MHz) | 148 | 168 | 146 |
+| range_high (>= 800 MHz) | 1076 | 876 | 1342 |
+| coarse_step (<= 25 %) | 3.6 | 3.1 | 3.9 |
+| fine_span (>= 3 steps) | 7.3 | 4.65 | 9.4 |
+| band_overlap (>= 1/3) | 0.77 | 0.67 | 0.80 |
+| vmid_cover_low, vmid_cover_high (<= 400, >= 800 MHz) | 341, 994 | 313, 824 | 389, 1223 |
+| osc_start (every band starts at vctrl 0 V and vdd) | 1 | 1 | 1 |
+| fine gain at the 800 MHz band (d ln f / dV) | 0.97 /V (range 3 code 4) | 0.18 /V (range 3 code 1) | 2.1 /V (range 2 code 4) |
+| fine steps at code 8 of range 3 | 7.3 | 4.65 | 9.4 |
 
-tt: `signoff sim signoff/rockphase.toml osc --corner tt` on this design; ss and ff: the same bench
-run on the ring's cells before the bench's last window changes (a 24 ns start segment at ff, after
-a run whose 14 ns start segment held no whole period at ff range 0, vctrl 0 V). CI's `signoff run`
-gives every corner's figure on this design (build/signoff/rockphase/report.json).
+Each corner from `signoff sim` of the osc bench on this design (three runs outside CI, one a
+corner); CI's `signoff run` repeats them (build/signoff/rockphase/report.json).
 
-Model (model bench, fitted to the schematic's block simulations at each corner; tt and ss from the
-fits that `make fits` wrote, with the gain calibration as rp_ctrl now applies it):
+Model (model bench, fitted to the schematic's block simulations at each corner; tt and ss from
+runs of the model bench on the ring with the 9.4 fF tap (since put back to the first-cut tap),
+with the gain calibration as rp_ctrl now applies it; ff was not run outside CI):
 
 | row (limit) | tt | ss |
 |---|---|---|
@@ -84,21 +84,22 @@ on its bent tuning curve. Both are mended (design failures notes). The first loo
 the first-cut cells with the controller played by fixed levels, were: locked 323 ns after
 release at tt, injected_error 55 ps, phase_spacing_locked 54 ps, power 10.6 mW.
 
-Spacing (spacing bench, schematic, not in the sign-off configuration this round): 53.8 ps at tt
-on the redesigned ring (limit 8 ps); 17 fixed-seed samples at tt, worst 58.6 ps, pair sigmas 1.8
-to 3.5 ps; the error is on the ring's nodes themselves (stage 1 is slow).
+Spacing (spacing bench, schematic, not in the sign-off configuration this round, run with the
+9.4 fF tap): 53.8 ps at tt on the redesigned ring (limit 8 ps); 17 fixed-seed samples at tt, worst
+58.6 ps, pair sigmas 1.8 to 3.5 ps; the error is on the ring's nodes themselves (stage 1 is slow).
 
 Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, tuning_ss.png and
 tuning_ff.png, the ring's tuning curves (osc bench, schematic); lock_tt.png, the lock transient of
 the first loop (loop bench, tt, schematic, first-cut cells).
 
-CPU time of each bench at tt (one ngspice thread a run): osc about 45 CPU-minutes (36 bands, each
-started from rest at 0 V and at vdd with three settled windows); model about 17 (codes 0, 4 and 8
-of every range, the pump, window and code-line decks, and the logic's cold start); loop about 70
-(band search 9, the whole transistor deck about 55 for 700 ns); logic about 4 (no corners). A
-whole `signoff run` takes about an hour and a half on 8 cores: the three corners of each bench
-and the three faults' reruns run side by side, and the loop's whole deck is the long pole, over
-the specification's aim of 30 minutes (pending).
+CPU time of each bench at tt (one ngspice thread a run): osc about 40 to 45 CPU-minutes (36
+bands, each started from rest at 0 V and at vdd with three settled windows; three at a time);
+model about 16 (codes 0, 4 and 8 of every range, the pump, window and code-line decks, and the
+logic's cold start; two at a time); loop about 65 (band search about 5, the whole transistor deck
+about 55 for 700 ns); logic about 4 (no corners). A whole `signoff run` is estimated at 100 to 115
+minutes on 8 cores (not run whole on this design): the faults' reruns (osc and model at three
+corners, the logic bench) start only after every row has run, and the loop's whole deck is the
+long pole, far over the specification's aim of 30 minutes (pending).
 
 ## Commands
 
