@@ -75,31 +75,42 @@ tb/misses.txt (a 45 and a 110 MHz reference lock instead of failing: rp_ctrl's o
 the reference).
 
 Closed loop (loop bench: rp_core on transistors, rp_ctrl co-simulated through d_cosim, started
-from a forced band, psel and ics): CI's `signoff run` gives locked, lock_ns, inj_err_ps,
-cycle_err_ps, spacing_ps, power_mw and model_err_pct at every corner. A tt run outside CI on this
-design before two fixes did not lock: the controller raised inj_en only after the align step,
-while rp_div8 forces the select off while inj_en is low, so the select closed before the
-reference edge and every injection was skipped; and the two-point preset put the ring 7.7 % fast
-on its bent tuning curve. Both are mended (design failures notes). The first loop's figures, on
-the first-cut cells with the controller played by fixed levels, were: locked 323 ns after
-release at tt, injected_error 55 ps, phase_spacing_locked 54 ps, power 10.6 mW.
+from a forced band, psel and ics with the reference's phase unknown; `signoff sim` of the loop bench
+at tt on this design, outside CI):
+
+| row (limit) | tt | ss, ff |
+|---|---|---|
+| lock_typical, lock (1) | 1: locked 215 ns after the align step (range 3 code 5, psel 4, ics 0) | CI's run |
+| power (< 20 mW, tt) | 13.1 mW | |
+| injected_error (< 25 ps) | 65 ps (unmet) | CI's run |
+| phase_spacing_locked (< 8 ps) | 45 ps (unmet) | CI's run |
+| cycle_error (project row, < 25 ps) | 57 ps (unmet): the periods after the injection read 1193, 1266, 1250, 1251, 1289, 1251, 1250, 1250 ps | CI's run |
+| model_agreement (< 20 %) | 24.6 % (unmet): first error after a 60 ps reference step -65.0 ps on transistors, -59.4 ps in the model | CI's run |
+
+At lock (same run): sel opens 409 ps before and closes 281 ps after the reference edge (DR-6),
+narrowest pulse 538 ps (DR-3), vctrl 0.88 V. The injected cycle is 57 ps short, the next one 16 ps
+long, and the fifth (where the reference falls) 39 ps long: stage 1 is slow against the other
+stages, and the reference's falling edge kicks it through its idle injection inputs (pending).
+An earlier tt run on this design, before two fixes, did not lock: the controller raised inj_en
+only after the align step while rp_div8 forces the select off while inj_en is low, and the
+two-point preset put the ring 7.7 % fast on its bent tuning curve (design failures notes).
 
 Spacing (spacing bench, schematic, not in the sign-off configuration this round, run with the
 9.4 fF tap): 53.8 ps at tt on the redesigned ring (limit 8 ps); 17 fixed-seed samples at tt, worst
 58.6 ps, pair sigmas 1.8 to 3.5 ps; the error is on the ring's nodes themselves (stage 1 is slow).
 
 Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, tuning_ss.png and
-tuning_ff.png, the ring's tuning curves (osc bench, schematic); lock_tt.png, the lock transient of
-the first loop (loop bench, tt, schematic, first-cut cells).
+tuning_ff.png, the ring's tuning curves (osc bench, schematic, the runs above); lock_tt.png, the
+lock transient and the reference step (loop bench, tt, schematic, the run above).
 
 CPU time of each bench at tt (one ngspice thread a run): osc about 40 to 45 CPU-minutes (36
 bands, each started from rest at 0 V and at vdd with three settled windows; three at a time);
 model about 16 (codes 0, 4 and 8 of every range, the pump, window and code-line decks, and the
-logic's cold start; two at a time); loop about 65 (band search about 5, the whole transistor deck
-about 55 for 700 ns); logic about 4 (no corners). A whole `signoff run` is estimated at 100 to 115
-minutes on 8 cores (not run whole on this design): the faults' reruns (osc and model at three
-corners, the logic bench) start only after every row has run, and the loop's whole deck is the
-long pole, far over the specification's aim of 30 minutes (pending).
+logic's cold start; two at a time); loop 48 (band search about 5, the whole transistor deck
+about 40 for about 600 ns, the band's fit 3); logic about 4 (no corners). A whole `signoff run` is
+estimated at 90 to 110 minutes on 8 cores (not run whole on this design): the faults' reruns (osc
+and model at three corners, the logic bench) start only after every row has run, and the loop's
+whole deck is the long pole, over the specification's aim of 30 minutes (pending).
 
 ## Commands
 
