@@ -17,7 +17,7 @@ RING = os.path.join(ROOT, "spice", "rp_ring.spice")
 VCTRLS = (0.3, 0.5, 0.7)          # vlo, vmid, vhi as fractions of vdd
 RANGES = (0, 1, 2, 3)
 CODES = tuple(range(9))
-JOBS = int(os.environ.get("OSC_JOBS", "3"))   # ngspice processes at once
+JOBS = int(os.environ.get("OSC_JOBS", "4"))   # ngspice processes at once
 F_MIN, F_MAX = 400e6, 800e6        # the output range
 
 # Transient plan (s). The bias starts with the supply; ring_en rises at T_EN with vctrl = 0 V
@@ -120,8 +120,10 @@ def run_deck(path, out):
         if os.path.exists(old):
             os.remove(old)
     with open(log, "w") as fh:
-        r = subprocess.run(["ngspice", "-b", os.path.abspath(path)], stdout=fh, stderr=subprocess.STDOUT,
-                           cwd=os.path.dirname(path))
+        # a sweep of several at a time yields to a one-at-a-time run (the loop's deck) beside it
+        nice = ["nice", "-n", "10"] if JOBS > 1 else []
+        r = subprocess.run(nice + ["ngspice", "-b", os.path.abspath(path)], stdout=fh,
+                           stderr=subprocess.STDOUT, cwd=os.path.dirname(path))
     text = open(log, errors="replace").read()
     bad = re.search(r"(?im)^.*(error|simulation interrupted|timestep too small|aborted).*$", text)
     if r.returncode != 0 or bad or not os.path.exists(out):

@@ -104,13 +104,15 @@ tuning_ff.png, the ring's tuning curves (osc bench, schematic, the runs above); 
 lock transient and the reference step (loop bench, tt, schematic, the run above).
 
 CPU time of each bench at tt (one ngspice thread a run): osc about 40 to 45 CPU-minutes (36
-bands, each started from rest at 0 V and at vdd with three settled windows; three at a time);
+bands, each started from rest at 0 V and at vdd with three settled windows; four at a time, at a
+lower priority than the loop's deck);
 model about 16 (codes 0, 4 and 8 of every range, the pump, window and code-line decks, and the
 logic's cold start; two at a time); loop 48 (band search about 5, the whole transistor deck
 about 40 for about 600 ns, the band's fit 3); logic about 4 (no corners). A whole `signoff run` is
 estimated at 90 to 110 minutes on 8 cores (not run whole on this design): the faults' reruns (osc
-and model at three corners, the logic bench) start only after every row has run, and the loop's
-whole deck is the long pole, over the specification's aim of 30 minutes (pending).
+and model at three corners, two corners at a time, and the logic bench) start only after every
+row has run, and the loop's whole deck is the long pole, over the specification's aim of 30
+minutes (pending).
 
 ## Commands
 
