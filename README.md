@@ -71,8 +71,10 @@ with the gain calibration as rp_ctrl now applies it; ff was not run outside CI):
 
 Logic (logic bench, RTL around the model): logic_reset, 0 unknown outputs of 218 checks (Icarus);
 logic_bench, the cocotb cases of rp_ctrl closed around the model with the listed misses of
-tb/misses.txt (a 45 and a 110 MHz reference lock instead of failing: rp_ctrl's only time base is
-the reference).
+tb/misses.txt, each with its reason (a 45 MHz reference locks instead of failing, rp_ctrl's only
+time base being the reference; a preset residual of about 6 % in two code-boundary cases; lock lost
+in two drift cases). logic bench run in the stopped CI run of an earlier commit with the same RTL,
+cases and fits: 36 cases, 204 checks, 0 failures, 8 listed misses; about 4 minutes.
 
 Closed loop (loop bench: rp_core on transistors, rp_ctrl co-simulated through d_cosim, started
 from a forced band, psel and ics with the reference's phase unknown; `signoff sim` of the loop bench
