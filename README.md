@@ -55,9 +55,9 @@ range holds a frequency in 400 to 800 MHz at that corner, the bands the search c
 Each corner from `signoff sim` of the osc bench on this design (three runs outside CI, one a
 corner); CI's `signoff run` repeats them (build/signoff/rockphase/report.json).
 
-Model (model bench, fitted to the schematic's block simulations at each corner; tt and ss from
-runs of the model bench on the ring with the 9.4 fF tap (since put back to the first-cut tap),
-with the gain calibration as rp_ctrl now applies it; ff was not run outside CI):
+Model (model bench, fitted to the schematic's block simulations at each corner; tt and ss from the
+stopped CI run of an earlier commit, on the ring with the 9.4 fF tap (since put back to the
+first-cut tap), with the gain calibration as rp_ctrl now applies it; ff was not run):
 
 | row (limit) | tt | ss |
 |---|---|---|
@@ -66,7 +66,7 @@ with the gain calibration as rp_ctrl now applies it; ff was not run outside CI):
 | bandwidth_ref (<= 0.1) | 0.084 | 0.078 |
 | peaking (<= 1 dB) | 0 | 0 |
 | recentre_error (<= 25 ps) | 254 (unmet) | no band at 800 MHz inside the window at the least gain |
-| lock_time at 50 MHz (<= 15 us, logic around the model) | 13.6 | 13.1 |
+| lock_time at 50 MHz (<= 15 us, logic around the model) | 13.4 | 13.2 |
 | jitter_transfer (stretch, <= 1 dB) | 3.5 | 3.3 |
 
 Logic (logic bench, RTL around the model): logic_reset, 0 unknown outputs of 218 checks (Icarus);
