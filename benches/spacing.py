@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from benches import measure as ms
+from benches.osc import BenchError as OscError, corner_vdd
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TARGET = 800e6
@@ -35,14 +36,6 @@ def env(name):
     if not val:
         raise BenchError(f"${name} is not set (run through signoff)")
     return val
-
-
-def corner_vdd(header):
-    with open(header) as fh:
-        m = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", fh.read(), re.M | re.I)
-    if not m:
-        raise BenchError(f"{header}: no '.param vdd=' line")
-    return float(m.group(1))
 
 
 def ports(path, name):
@@ -253,7 +246,7 @@ def bench():
         err, e = ms.spacing_error(lane)
         err_n, _ = ms.spacing_error([x[x >= tw[0] + T] for x in node])
         p_sp = ms.avg_power(tw, v["i(vsp)"][w], vdd, tw[0], tw[-1])
-    except (BenchError, ms.MeasureError, OSError) as exc:
+    except (BenchError, OscError, ms.MeasureError, OSError) as exc:
         print(f"spacing: {exc}", file=sys.stderr)
         return 1
     figs = {"err_ps": err * 1e12}
@@ -341,7 +334,7 @@ def main(argv):
             if argv[0] == "sigmas":
                 return sigmas(int(argv[1]))
             return samples(int(argv[1]), int(argv[2]), int(argv[3]))
-        except (BenchError, ms.MeasureError, OSError) as exc:
+        except (BenchError, OscError, ms.MeasureError, OSError) as exc:
             print(f"spacing samples: {exc}", file=sys.stderr)
             return 1
     return bench()
