@@ -20,10 +20,10 @@ test: netlist lockdet ctrl-cosim
 check: test
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-# The main job: the closed loop on transistors at the typical corner, its figures and plot.
-lock: netlist lockdet ctrl-cosim
-	signoff sim signoff/rockphase.toml loop --corner tt
-	$(PYTHON) -m benches.plots lock build/signoff/rockphase.sim.loop/spec/loop/tt
+# The whole closed loop on transistors in one run at the typical corner, its figures and plot.
+lock: hdr
+	$(MAKE) loop-whole LOOP_CORNER=tt
+	$(PYTHON) -m benches.plots lock build/run/loop/tt/whole
 
 plots: lock
 

@@ -23,6 +23,13 @@ I_UNIT = 10.2e-6
 F_WAIT = 4                   # reference cycles for the preset to settle (register 3)
 T_LOCK_MAX = 720e-9          # no lock by then: the run ends unlocked (release near 220 ns)
 TMAX_STEP = 20e-12           # 62 steps a ring cycle
+N_ALIGN_B = 2                # locked run: reference rises with open_n low before the release
+N_QUIET_B = 6                # locked run: cycles after the release with the pump off (the
+                             # align step's first five cycles are irregular, whole deck too)
+N_PULL_B = 3                 # then cycles at the largest pump current
+N_SETTLE_B = 12              # locked run: cycles after the release before the window
+N_WIN_B = 4                  # locked run: the figures' window
+T_INJ_LAG = 25e-12           # settling run: the behavioural ring's restart after the ref edge
 
 
 def env(name):
@@ -255,6 +262,174 @@ def core_deck(header, netlist, kit, root, vdd, ctrl_lines, outfile, t_stop, ctrl
     return "\n".join(lines) + "\n"
 
 
+def settle_deck(header, netlist, kit, vdd, ctrl_lines, ctrl_inc, curve, tau, outfile):
+    """The settling run: rp_ctrl, the pump, PFD, window comparators, bias and reference buffer on
+    transistors; the ring and its dividers behavioural, fitted to the band's osc runs at this
+    corner. Each injection restarts a timer x (in ring periods, dx/dt = f(vctrl) after the bias's
+    lag); the edge the PFD compares is x = 8 (t3), its gate win spans x = 7.5 to 8.5, and two
+    timers take turns so that a late edge still comes after the next injection. div128 is the
+    reference over 16 (the ring over 128 once locked); skip stays low."""
+    f_lo, f_mid, f_hi = curve
+    v_lo, v_mid, v_hi = 0.3 * vdd, 0.5 * vdd, 0.7 * vdd
+    dv = 0.2 * vdd
+    a = np.log(f_mid / 1e9)
+    b = np.log(f_hi / f_lo) / (2 * dv)
+    c = np.log(f_hi * f_lo / f_mid ** 2) / (2 * dv * dv)
+    x0 = T_INJ_LAG * f_mid
+    st = "(0.5*(1+tanh(({})/0.004)))"
+    def gate(x, lo, hi):
+        return st.format(f"v({x})-{lo}") + "*" + st.format(f"{hi}-v({x})")
+    lines = [
+        "* Rockphase loop bench, settling run: behavioural ring and dividers, the rest on transistors",
+        f".include {header}", f".include {netlist}", f".include {kit}", f".include {ctrl_inc}",
+        "vdd vdd 0 {vdd}",
+        f"vref refs 0 pulse(0 {vdd} {T_REF0:.4e} {EDGE:.4e} {EDGE:.4e} "
+        f"{T_REF / 2 - EDGE:.4e} {T_REF:.4e})",
+        "rref refs ref 50",
+    ]
+    lines += ctrl_lines
+    lines += [
+        "xibias iref_vb iref_cp vdd 0 rp_ibias",
+        "xrefbuf ref refp refn vdd 0 rp_refbuf",
+        "xtref refp ref_t vdd 0 rp_spbuf",
+        "xtrefn refn refn_t vdd 0 rp_spbuf",
+        "xpfd ref_t t3 win up upb dn dnb near vdd 0 rp_pfd",
+        "xcp up upb dn dnb cp_en preset psel0 psel1 psel2 psel3 ics0 ics1 ics2 vlo vhi vctrl iref_cp",
+        "+ vdd 0 rp_cp",
+        "xvwin vctrl vc_lo vc_hi vlo vmid vhi vdd 0 rp_vwin",
+        "* the band's f(vctrl), GHz: ln f quadratic through vlo, vmid, vhi, after the bias's lag",
+        "bvs vs 0 v=v(vctrl)",
+        f"rvl vs vl {tau / 1e-12:.6g}",
+        "cvl vl 0 1p",
+        f"bfq fq 0 v=exp({a:.6g} + {b:.6g}*(min(max(v(vl),{0.1 * vdd:.4f}),{0.9 * vdd:.4f})-{v_mid:.4f})"
+        f" + {c:.6g}*(min(max(v(vl),{0.1 * vdd:.4f}),{0.9 * vdd:.4f})-{v_mid:.4f})^2)",
+        "* two timers in ring periods, restarted in turn at each injected reference edge",
+        "bxa 0 xa i=v(fq)*1e-3", "cxa xa 0 1p", "bxb 0 xb i=v(fq)*1e-3", "cxb xb 0 1p",
+        f"vx0 x0 0 {x0:.6g}",
+        "swa xa x0 ra 0 swrst", "swb xb x0 rb 0 swrst",
+        ".model swrst sw vt=0.5 vh=0.1 ron=0.1 roff=1e13",
+        ".ic v(xa)=20 v(xb)=20",
+        "abr_b [ref_t inj_en ring_en] [rt_d ie_d re_d] rp_beh_adc",
+        f".model rp_beh_adc adc_bridge in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} "
+        "rise_delay=1e-12 fall_delay=1e-12",
+        "ad1 rt_d rt_d1 rp_beh_d5", "ad2 rt_d1 rt_d2 rp_beh_d20",
+        ".model rp_beh_d5 d_buffer rise_delay=5e-12 fall_delay=5e-12",
+        ".model rp_beh_d20 d_buffer rise_delay=20e-12 fall_delay=20e-12",
+        "aff tq_n rt_d null null tq tq_n rp_beh_ff",
+        ".model rp_beh_ff d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12",
+        "apa [rt_d1 ~rt_d2 ie_d re_d tq] ra_d rp_beh_and",
+        "apb [rt_d1 ~rt_d2 ie_d re_d tq_n] rb_d rp_beh_and",
+        ".model rp_beh_and d_and rise_delay=1e-12 fall_delay=1e-12",
+        "adiv rt_d dv_d rp_beh_div",
+        ".model rp_beh_div d_fdiv div_factor=16 high_cycles=8",
+        "abr_o [ra_d rb_d dv_d] [ra rb div128] rp_beh_dac",
+        ".model rp_beh_dac dac_bridge out_low=0 out_high=1 t_rise=2e-12 t_fall=2e-12",
+        "* the edge the PFD compares, and its gate (closed while open_n is low)",
+        f"bt3 t3 0 v={vdd}*min(1, {gate('xa', 8, 8.5)} + {gate('xb', 8, 8.5)})",
+        f"bwin win 0 v={vdd}*min(1, {gate('xa', 7.5, 8.5)} + {gate('xb', 7.5, 8.5)})"
+        f"*{st.format(f'v(open_n)-{0.5 * vdd:.4f}')}",
+        "vskip skip 0 0",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set numdgt=12",
+        f"stop when v(lock) > {vdd / 2:.4f}",
+        f"tran 5p {T_LOCK_MAX:.4e} 0 {4 * TMAX_STEP:.4e}",
+        "let t_now = time[length(time)-1]",
+        "let lk = v(lock)[length(time)-1]",
+        f"if lk > {vdd / 2:.4f}",
+        f"  let t_end = t_now + {N_WIN * T_REF:.6e}",
+        "  stop when time > $&t_end",
+        "  resume",
+        "end",
+        f"wrdata {outfile} {' '.join(SETTLE_PROBES)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+SETTLE_PROBES = ["v(ref)", "v(ref_t)", "v(t3)", "v(win)", "v(vctrl)", "v(near)", "v(lock)",
+                 "v(open_n)", "v(cp_en)", "v(up)", "v(dn)", "v(xa)", "v(xb)", "v(vl)"]
+
+
+def logic_held(vdd, band, psel, ics, t_rel, t_cp, t_ics):
+    """rp_ctrl's outputs in the locked run: the forced-band sequence's levels from the align step
+    on (ring on, injection on, open_n low until a falling reference edge), vctrl from the settling
+    run (preset low). To start in lock the pump waits out the align step's first cycles (cp_en at
+    t_cp) and pulls in at the largest current (ics 7) until t_ics, when it takes the calibrated
+    ics that the window and the phase step use; slow rises with cp_en."""
+    rng, code = band
+    lvl = {"ring_en": 1, "rng0": rng & 1, "rng1": rng >> 1, "inj_en": 1, "preset": 0}
+    lvl.update({f"th{k}": int(code > k) for k in range(8)})
+    lvl.update({f"psel{k}": (psel >> k) & 1 for k in range(4)})
+    lines = [f"vlg_{n} {n}_o 0 {v * vdd:.4f}" for n, v in lvl.items()]
+
+    def step(n, t, v0, v1):
+        return (f"vlg_{n} {n}_o 0 pwl(0 {v0 * vdd:.4f} {t:.4e} {v0 * vdd:.4f} "
+                f"{t + 100e-12:.4e} {v1 * vdd:.4f})")
+    held = ["open_n", "cp_en", "slow"] + [f"ics{k}" for k in range(3)]
+    lines += [step("open_n", t_rel, 0, 1), step("cp_en", t_cp, 0, 1), step("slow", t_cp, 0, 1)]
+    lines += [step(f"ics{k}", t_ics, 1, (ics >> k) & 1) for k in range(3)]
+    lines.append("* outputs to the core through 1 k (a logic driver's source impedance)")
+    lines += [f"rlg_{n} {n}_o {n} 1k" for n in list(lvl) + held]
+    lines += ["cnear near 0 2f", "cvclo vc_lo 0 2f", "cvchi vc_hi 0 2f", "cdiv div128 0 2f",
+              "cskip skip 0 2f"]
+    return lines
+
+
+def ref_pwl(vdd, t_stop, t_step, shift):
+    """The reference: 100 MHz with 100 ps edges, every edge from t_step on moved by shift."""
+    pts = [(0.0, 0.0)]
+    k = 0
+    while True:
+        t0 = T_REF0 + k * T_REF
+        if t0 > t_stop:
+            break
+        d = shift if t0 >= t_step else 0.0
+        for t, v in ((t0, 0), (t0 + EDGE, vdd), (t0 + T_REF / 2, vdd), (t0 + T_REF / 2 + EDGE, 0)):
+            pts.append((t + d, v))
+        k += 1
+    return " ".join(f"{t:.5e} {v:.4f}" for t, v in pts)
+
+
+def locked_deck(header, netlist, kit, root, vdd, logic, vctrl0, outfile, t_stop, t_step):
+    """The locked run: the whole core on transistors for a few reference cycles, started in lock
+    (vctrl from the settling run, the align step), with a phase step of the reference."""
+    lanes = " ".join(f"l{k}_{j}" for k in range(1, 5) for j in range(8))
+    lines = [
+        "* Rockphase loop bench, locked run: rp_core on transistors, rp_ctrl's outputs held",
+        f".include {header}", f".include {netlist}", f".include {kit}",
+        f".include {root}/spice/rp_ring.spice", f".include {root}/spice/rp_spine.spice",
+        f".include {root}/spice/rp_core.spice",
+        "vdd vdd 0 {vdd}",
+        f"vref refs 0 pwl({ref_pwl(vdd, t_stop, t_step, STEP_S)})",
+        "rref refs ref 50",
+    ]
+    lines += logic
+    lines += [
+        "xcore ref ring_en rng0 rng1 th0 th1 th2 th3 th4 th5 th6 th7 slow open_n inj_en cp_en preset",
+        f"+ psel0 psel1 psel2 psel3 ics0 ics1 ics2 near vc_lo vc_hi div128 skip {lanes} vdd 0 rp_core",
+        f".ic v(xcore.vctrl)={vctrl0:.5f}",
+        ".options method=trap klu",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set numdgt=12",
+        f"tran 5p {t_stop:.4e} 0 {TMAX_STEP:.4e}",
+        f"wrdata {outfile} {' '.join(LOCKED_PROBES)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+LOCKED_PROBES = [p for p in PROBES if p not in ("v(lock)",)]
+
+
 def run_deck(deck, work, name):
     log = os.path.join(work, f"{name}.log")
     with open(log, "w") as fh:
@@ -293,24 +468,11 @@ def compare(fit, band, vctrl, ics, e_step):
 
 # ---------------------------------------------------------------- figures
 
-def figures(t, w, vdd, t_rel, t_step):
+def window_figures(t, w, vdd, t0, t1):
+    """The locked loop's figures over the window t0..t1."""
     half = vdd / 2
     p = {}
-    t_lock = ms.lock_time(t[t <= (t_step or t[-1])], w["v(lock)"][t <= (t_step or t[-1])], half)
-    p["locked"] = 0 if t_lock is None or t_step is None else 1
     ref_all = ms.edges(t, w["v(xcore.ref_t)"], half)
-    fb = ms.edges(t, w["v(xcore.t3)"], half)
-    e_all = np.array([fb[np.argmin(np.abs(fb - r))] - r for r in ref_all if r > t_rel])
-    if e_all.size:
-        p["e_first_ps"] = e_all[0] * 1e12
-    print(f"vctrl_end_v = {w['v(xcore.vctrl)'][-1]:.4f}")
-    if not p["locked"]:
-        for k, v in p.items():
-            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-        print("loop: not locked: the locked loop's figures are not measured in this run")
-        return p, None
-    p["lock_ns"] = (t_lock - t_rel) * 1e9
-    t0, t1 = t_lock, t_step
     p["power_mw"] = ms.avg_power(t, w["i(vdd)"], vdd, t0, t1) * 1e3
     ref_e = ref_all[(ref_all > t0) & (ref_all < t1)]
     m = (t > t0) & (t < t1)
@@ -331,17 +493,88 @@ def figures(t, w, vdd, t_rel, t_step):
     p["spacing_ps"] = ms.spacing_error(ph)[0] * 1e12
     p["sel_open_ps"] = np.mean(ms.edge_offsets(t, w["v(xcore.sel)"], half, ref_e, True)) * 1e12
     p["sel_close_ps"] = np.mean(ms.edge_offsets(t, w["v(xcore.sel)"], half, ref_e, False)) * 1e12
-    m = (t > t0) & (t < t1)
     p["min_pulse_ps"] = min(ms.min_pulse_width(t[m], w[f"v(xcore.ph{j})"][m], half)
                             for j in range(8)) * 1e12
-    # the phase step: the ring edge against the reference tap, each cycle after it
-    base = np.mean(ms.edge_offsets(t, w["v(xcore.t3)"], half, ref_e))
+    return p, ref_e
+
+
+def step_errors(t, w, vdd, ref_e, t_step):
+    """The ring edge against the reference tap in each cycle after the phase step, less its
+    offset in the last cycle before the step (the trajectory the step is laid on; in a settled
+    window the same as the window's mean)."""
+    half = vdd / 2
+    ref_all = ms.edges(t, w["v(xcore.ref_t)"], half)
+    base = ms.edge_offsets(t, w["v(xcore.t3)"], half, ref_e[-1:])[0]
     ref_s = ref_all[ref_all > t_step][:N_RESP - 1]
-    e_step = ms.edge_offsets(t, w["v(xcore.t3)"], half, ref_s) - base
+    return ms.edge_offsets(t, w["v(xcore.t3)"], half, ref_s) - base
+
+
+def figures(t, w, vdd, t_rel, t_step):
+    half = vdd / 2
+    p = {}
+    t_lock = ms.lock_time(t[t <= (t_step or t[-1])], w["v(lock)"][t <= (t_step or t[-1])], half)
+    p["locked"] = 0 if t_lock is None or t_step is None else 1
+    ref_all = ms.edges(t, w["v(xcore.ref_t)"], half)
+    fb = ms.edges(t, w["v(xcore.t3)"], half)
+    e_all = np.array([fb[np.argmin(np.abs(fb - r))] - r for r in ref_all if r > t_rel])
+    if e_all.size:
+        p["e_first_ps"] = e_all[0] * 1e12
+    print(f"vctrl_end_v = {w['v(xcore.vctrl)'][-1]:.4f}")
+    if not p["locked"]:
+        show(p)
+        print("loop: not locked: the locked loop's figures are not measured in this run")
+        return p, None
+    p["lock_ns"] = (t_lock - t_rel) * 1e9
+    q, ref_e = window_figures(t, w, vdd, t_lock, t_step)
+    p.update(q)
+    e_step = step_errors(t, w, vdd, ref_e, t_step)
     lk = ms.lock_time(t, w["v(lock)"], half)
     p["lock_held_after_step"] = int(lk is not None and lk <= t_lock + 1e-12)
-    for k, v in p.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    show(p)
+    return p, e_step
+
+
+def settle_figures(t, w, vdd):
+    """The settling run: lock from rp_lockdet, the time from the align step's release, and
+    vctrl over the last reference cycle."""
+    half = vdd / 2
+    p = {}
+    t_lock = ms.lock_time(t, w["v(lock)"], half)
+    rel = ms.edges(t, w["v(open_n)"], half)
+    p["settle_locked"] = int(t_lock is not None and rel.size > 0)
+    if p["settle_locked"]:
+        p["settle_lock_ns"] = (t_lock - rel[-1]) * 1e9
+    m = t > t[-1] - T_REF
+    p["settle_vctrl_v"] = float(np.mean(w["v(vctrl)"][m]))
+    return p
+
+
+def locked_figures(t, w, vdd, t_rel, t_step):
+    """The locked run: the window's figures, the right count (eight ring periods in every
+    reference period from the window on, the ring edge nearest each reference edge within a
+    quarter ring period) and the correction's sign after the phase step (the ring edge now
+    early or late against the reference, vctrl moves the way that slows or speeds the ring);
+    the last error after the step and the cycles with near high are printed beside them."""
+    half = vdd / 2
+    t0 = t_rel + N_SETTLE_B * T_REF
+    p, ref_e = window_figures(t, w, vdd, t0, t_step)
+    ref_all = ms.edges(t, w["v(xcore.ref_t)"], half)
+    ring = ms.edges(t, w["v(xcore.ph4)"], half)
+    r = ref_all[ref_all > t0] + T_RING / 2       # counted from mid-cycle: no edge on a bound
+    counts = [int(np.sum((ring > a) & (ring <= b))) for a, b in zip(r[:-1], r[1:])]
+    p["count_ok"] = int(len(counts) >= N_WIN_B + N_RESP - 2 and all(c == 8 for c in counts))
+    e_step = step_errors(t, w, vdd, ref_e, t_step)
+    vc = w["v(xcore.vctrl)"]
+    v_before = float(np.interp(t_step, t, vc))
+    r_s = ref_all[ref_all > t_step]
+    v_after = float(np.interp(r_s[0] + T_REF / 2, t, vc))       # after the first comparison
+    p["step_e1_sign"] = int(np.sign(e_step[0]))
+    p["vctrl_move_mv"] = (v_after - v_before) * 1e3
+    p["correction_ok"] = int(np.sign(v_after - v_before) == np.sign(e_step[0]))
+    p["step_e_last_ps"] = e_step[-1] * 1e12
+    near = w["v(near)"]
+    p["near_cycles"] = int(sum(np.interp(x + T_REF / 2, t, near) > half for x in r))
+    p["cycles_counted"] = len(r)
     return p, e_step
 
 
@@ -362,7 +595,7 @@ def ref_pulse(vdd, shift=0.0, level=None):
 
 # case: (reference after the event, phase of the reference cycle to change it at, cycles after)
 CASES = {
-    "loop": (lambda vdd: ref_pulse(vdd, STEP_S), 0.25, N_RESP),
+    "whole": (lambda vdd: ref_pulse(vdd, STEP_S), 0.25, N_RESP),
     "dr3-early": (lambda vdd: ref_pulse(vdd, -0.45 * T_RING), 0.25, 4),
     "dr3-late": (lambda vdd: ref_pulse(vdd, 0.45 * T_RING), 0.25, 4),
     "r24-low": (lambda vdd: ref_pulse(vdd, level=0), 0.75, 24),
@@ -443,6 +676,55 @@ def band_fit(header, netlist, work, search, band, vdd):
     return mfit.Fit(d)
 
 
+def run_two(header, netlist, work, search, band, psel, ics, curve, vdd):
+    """The loop in two runs (the specification's form where the whole transistor loop would
+    take over 30 minutes a corner): the settling run with the ring and dividers behavioural,
+    from the align step to lock, and the locked run on transistors, started in lock."""
+    from concurrent.futures import ThreadPoolExecutor
+    from model import bench as mbench
+    root = os.getcwd()
+    kit = kit_cells(netlist, work)
+    r, c = band
+    tau, _ = mbench.bias_tau(search.dir, {(r, c, x): search.f[(r, c, x)] for x in (0.3, 0.5, 0.7)},
+                             vdd)
+    ctrl, inc = controller(band, psel, ics)
+    out_a = os.path.join(work, "settle.dat")
+    deck_a = os.path.join(work, "settle.sp")
+    with open(deck_a, "w") as fh:
+        fh.write(settle_deck(header, netlist, kit, vdd, ctrl, inc, curve, tau, out_a))
+    run_deck(deck_a, work, "settle")
+    t, w = ms.load_wrdata(out_a, SETTLE_PROBES)
+    pa = settle_figures(t, w, vdd)
+    pa["settle_tau_ns"] = tau * 1e9
+    show(pa)
+    if not pa["settle_locked"]:
+        print("loop: the settling run did not lock: the locked run is not made")
+        show({"locked": 0})
+        return pa
+    t_rel = T_REF0 + (N_ALIGN_B - 0.5) * T_REF + 0.2e-9       # open_n on a falling edge
+    t_cp = t_rel + N_QUIET_B * T_REF                          # half a cycle after a comparison
+    t_ics = t_cp + N_PULL_B * T_REF
+    t_step = T_REF0 + (N_ALIGN_B + N_SETTLE_B + N_WIN_B) * T_REF - 0.25 * T_REF
+    t_stop = t_step + (N_RESP + 0.5) * T_REF
+    out_b = os.path.join(work, "locked.dat")
+    deck_b = os.path.join(work, "locked.sp")
+    logic = logic_held(vdd, band, psel, ics, t_rel, t_cp, t_ics)
+    with open(deck_b, "w") as fh:
+        fh.write(locked_deck(header, netlist, kit, root, vdd, logic, pa["settle_vctrl_v"], out_b,
+                             t_stop, t_step))
+    with ThreadPoolExecutor(2) as ex:
+        job_b = ex.submit(run_deck, deck_b, work, "locked")
+        job_fit = ex.submit(band_fit, header, netlist, work, search, band, vdd)
+        job_b.result()
+        fit = job_fit.result()
+    t, w = ms.load_wrdata(out_b, LOCKED_PROBES)
+    pb, e_step = locked_figures(t, w, vdd, t_rel, t_step)
+    pb["locked"] = int(pa["settle_locked"] and pb["count_ok"] and pb["correction_ok"])
+    show(pb)
+    show(compare(fit, (0, 0), pb["vctrl_lock_v"], ics, e_step))
+    return pb
+
+
 def run_loop(header, netlist, work, mode, fit):
     root = os.getcwd()
     vdd = osc.corner_vdd(header)
@@ -455,6 +737,8 @@ def run_loop(header, netlist, work, mode, fit):
     show({"band_rng": r, "band_code": c, "band_f_vlo_mhz": f_lo / 1e6, "band_f_vmid_mhz": f_mid / 1e6,
           "band_f_vhi_mhz": f_hi / 1e6, "band_alpha_per_v": alpha, "psel": k, "ics": ics,
           "search_osc_runs": s.runs})
+    if mode == "loop":
+        return run_two(header, netlist, work, s, (r, c), k, ics, (f_lo, f_mid, f_hi), vdd)
     pulse, phase, n_after = CASES[mode]
     out = os.path.join(work, "loop.dat")
     deck = os.path.join(work, "loop.sp")
@@ -480,7 +764,7 @@ def run_loop(header, netlist, work, mode, fit):
 
 
 def main(argv):
-    modes = ("model",) + tuple(CASES)
+    modes = ("model", "loop") + tuple(CASES)
     if len(argv) < 2 or argv[1] not in modes:
         raise SystemExit(f"usage: python3 -m benches.loop {'|'.join(modes)}")
     header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")

@@ -1,14 +1,15 @@
-# The review's cases DR-3 and R2-4 on the whole transistor loop, outside CI (make loop-dr3 loop-r24).
+# The whole transistor loop in one run (make loop-whole: lock from the align step and the phase step),
+# and the review's cases DR-3 and R2-4 on it, outside CI (make loop-dr3 loop-r24).
 LOOP_CORNER ?= tt
 LOOP_RUN    := $(CURDIR)/build/run/loop/$(LOOP_CORNER)
 
-.PHONY: loop-dr3 loop-r24 loop-dr3-early loop-dr3-late loop-r24-low loop-r24-high
+.PHONY: loop-whole loop-dr3 loop-r24 loop-dr3-early loop-dr3-late loop-r24-low loop-r24-high
 loop-dr3:
 	$(MAKE) -j2 loop-dr3-early loop-dr3-late
 loop-r24:
 	$(MAKE) -j2 loop-r24-low loop-r24-high
 
-loop-dr3-early loop-dr3-late loop-r24-low loop-r24-high: loop-%: netlist lockdet ctrl-cosim
+loop-whole loop-dr3-early loop-dr3-late loop-r24-low loop-r24-high: loop-%: netlist lockdet ctrl-cosim
 	@test -s build/hdr/$(LOOP_CORNER).spice || { echo "$@: no build/hdr/$(LOOP_CORNER).spice: make hdr"; exit 1; }
 	@rm -rf $(LOOP_RUN)/$* && mkdir -p $(LOOP_RUN)/$*
 	@cat build/spice/*.spice >$(LOOP_RUN)/$*/cells.spice

@@ -42,8 +42,23 @@ schematic (no layout exists yet) and name the bench that showed them.
   lock cycles, the figures' window and the step response at about 13 ns of the whole deck per
   CPU-minute (the first loop's deck ran about 21 ns a CPU-minute; the doubled spine repeaters, the
   pump's preset ladder and mux and the real taps add devices). Fix so far: the loop bench no longer
-  runs the whole model bench first (its own band's fit only), a 12-cycle step response. Open: the
-  deck's own speed, or the specification's two-run form.
+  runs the whole model bench first (its own band's fit only), a 12-cycle step response; then the
+  specification's two-run form: a settling run with the ring and its dividers behavioural (about 3
+  CPU-minutes at tt) and a locked run of about 25 reference cycles on transistors (about 12). The
+  whole deck stays as `make loop-whole` (and the DR-3 and R2-4 cases) outside CI.
+- **Settling run: the behavioural ring 1 ns late** (tt: vctrl pumped to 1.05 V, no lock). Cause:
+  XSPICE's adc_bridge has a 1 ns default delay, so each injection restarted the ring's timer 1 ns
+  after the reference edge. Fix: 1 ps delays in the bridge.
+- **Locked run not settled in its window** (tt: phase error drifting from 55 to 100 ps, inj_err
+  105 ps, count check failed). Causes: the align step's first five cycles after the release are
+  irregular (the ring edge 1.2 ns late, then 0.3, 0.7 and -0.6 ns, with the pump off as with it on;
+  the whole deck shows the same cycles), and the pump, on from the release, took their errors and
+  left vctrl 20 mV low, which the calibrated current (ics 0 at tt, about 9 % of the error a cycle)
+  takes some 30 cycles to undo; the settling run's vctrl is 14 mV off the transistors' lock point
+  (its ring has no injected-cycle error). Fix: the pump waits out six cycles after the release,
+  pulls in at ics 7 for three, then takes the calibrated ics for three more cycles before the
+  window; the count is taken from mid-cycle to mid-cycle (an edge on the reference edge was
+  counted in either cycle). The step response is measured against the last cycle before the step.
 - **Gain calibration sized the pump for a 3 pF integrator.** rp_gaincal, the model's calibration
   and the loop bench assumed C_int = 3 pF and I_unit = 15 uA while rp_cp has 1 pF (1.14 pF measured
   at tt with its wiring) and I_unit = iref (10.2 uA at tt): the calibration set the loop gain about
