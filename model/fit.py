@@ -1,5 +1,6 @@
 """The fit of the per-reference-cycle model: what the block benches measured at one corner."""
 
+import bisect
 import json
 import math
 
@@ -75,10 +76,11 @@ class Fit:
             raise FitError("band.vctrl_v: two or more rising points needed")
         if not np.all(self.f_hz > 1e6):
             raise FitError("band.f_hz: a frequency at or below 1 MHz (a stalled ring)")
-        self._lnf = {(r, c): PchipInterpolator(self.vctrl_v, np.log(self.f_hz[r, c]),
-                                               extrapolate=False)
-                     for r in self.ranges for c in self.codes}
-        self._alpha = {k: f.derivative() for k, f in self._lnf.items()}
+        # ln f(vctrl) of each band: the monotone cubic (PCHIP) through the swept points, kept as
+        # its pieces' coefficients, ln f = c0 u^3 + c1 u^2 + c2 u + c3 with u = v - v_i
+        self._vv = [float(x) for x in self.vctrl_v]
+        self._pieces = {(r, c): PchipInterpolator(self.vctrl_v, np.log(self.f_hz[r, c])).c.T.tolist()
+                        for r in self.ranges for c in self.codes}
 
         p = _sect(d, "pump")
         self.icp_up = _arr(p, "icp_up_a", "pump", 1)
@@ -104,6 +106,7 @@ class Fit:
             raise FitError("code_line: share_v and share differ in length")
         if not (np.all(np.diff(self.share_v) > 0) and np.all(np.diff(self.share) >= 0)):
             raise FitError("code_line: share must rise with the line's voltage")
+        self._share_v, self._share = self.share_v.tolist(), self.share.tolist()
 
         w = _sect(d, "window")
         self.vlo = _num(w, "vlo_v", "window", 0.0, self.vdd)          # the ladder: preset ends
@@ -120,13 +123,19 @@ class Fit:
         self.win_frac = _num(q, "win_frac", "pfd", 0.0, 0.5)
 
     # ---- the ring: f(range, code, vctrl) and alpha = d ln f / dV
+    def _piece(self, rng, code, v):
+        """(coefficients, u) of the piece that holds v, clamped to the swept points."""
+        vv = self._vv
+        x = min(max(v, vv[0]), vv[-1])
+        i = min(max(bisect.bisect_right(vv, x) - 1, 0), len(vv) - 2)
+        return self._pieces[(rng, code)][i], x - vv[i], x
+
     def ln_f(self, rng, code, v):
         """ln f at a whole code; vctrl beyond the swept points follows the end slope."""
-        vv = self.vctrl_v
-        x = min(max(v, vv[0]), vv[-1])
-        y = float(self._lnf[(rng, code)](x))
+        (c0, c1, c2, c3), u, x = self._piece(rng, code, v)
+        y = ((c0 * u + c1) * u + c2) * u + c3
         if v != x:
-            y += self.alpha(rng, code, x) * (v - x)
+            y += ((3 * c0 * u + 2 * c1) * u + c2) * (v - x)
         return y
 
     def f(self, rng, code, v):
@@ -134,9 +143,8 @@ class Fit:
 
     def alpha(self, rng, code, v):
         """Local fine gain d ln f / dV at vctrl v (the end slope outside the swept points)."""
-        vv = self.vctrl_v
-        x = min(max(v, vv[0]), vv[-1])
-        return float(self._alpha[(rng, code)](x))
+        (c0, c1, c2, _), u, _ = self._piece(rng, code, v)
+        return (3 * c0 * u + 2 * c1) * u + c2
 
     def period(self, rng, code_eff, v):
         """Ring period with the code lines part-way: the delay follows the capacitance, so 1/f is
@@ -151,7 +159,13 @@ class Fit:
 
     def line_share(self, u):
         """Share of a unit's capacitance switched on at line position u (0 off .. 1 on)."""
-        return float(np.interp(u, self.share_v, self.share))
+        sv, sh = self._share_v, self._share
+        if u <= sv[0]:
+            return sh[0]
+        if u >= sv[-1]:
+            return sh[-1]
+        i = bisect.bisect_right(sv, u) - 1
+        return sh[i] + (sh[i + 1] - sh[i]) * (u - sv[i]) / (sv[i + 1] - sv[i])
 
     def preset_v(self, psel):
         k = min(int(psel), 8)
