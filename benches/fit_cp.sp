@@ -80,33 +80,45 @@ cl2 vc_hi 0 2f
 set num_threads=1
 set wr_singlescale
 set numdgt=10
-let k = 0
-while k < 8
-  let b0 = k - 2*floor(k/2)
-  let b1 = floor(k/2) - 2*floor(k/4)
-  let b2 = floor(k/4)
-  let v0 = b0*vddv
-  let v1 = b1*vddv
-  let v2 = b2*vddv
-  alter vics0 dc = v0
-  alter vics1 dc = v1
+* ics 0..7: vics0 and vics1 swept as one dc run for each level of vics2 and each direction
+let k2 = 0
+while k2 < 2
+  let v2 = k2*vddv
   alter vics2 dc = v2
+  let ka = 4*k2
+  let kb = ka + 1
+  let kc = ka + 2
+  let kd = ka + 3
   alter vupa dc = vddv
   alter vupba dc = 0
-  op
+  dc vics0 0 $&vddv $&vddv vics1 0 $&vddv $&vddv
   let iu = i(vca)
-  echo "icp_up $&k $&iu"
+  let x0 = iu[0]
+  echo "icp_up $&ka $&x0"
+  let x1 = iu[1]
+  echo "icp_up $&kb $&x1"
+  let x2 = iu[2]
+  echo "icp_up $&kc $&x2"
+  let x3 = iu[3]
+  echo "icp_up $&kd $&x3"
   alter vupa dc = 0
   alter vupba dc = vddv
   alter vdna dc = vddv
   alter vdnba dc = 0
-  op
+  dc vics0 0 $&vddv $&vddv vics1 0 $&vddv $&vddv
   let id = -i(vca)
-  echo "icp_dn $&k $&id"
+  let x0 = id[0]
+  echo "icp_dn $&ka $&x0"
+  let x1 = id[1]
+  echo "icp_dn $&kb $&x1"
+  let x2 = id[2]
+  echo "icp_dn $&kc $&x2"
+  let x3 = id[3]
+  echo "icp_dn $&kd $&x3"
   alter vdna dc = 0
   alter vdnba dc = vddv
   setplot const
-  let k = k + 1
+  let k2 = k2 + 1
 end
 setplot const
 tran 20p 100n
