@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -64,9 +65,11 @@ def kit_cells(netlist, out):
 
 
 def ngspice(deck, workdir):
-    src = os.path.join(ROOT, "benches", deck)
-    log = os.path.join(workdir, deck[:-3] + ".log")
-    err = os.path.join(workdir, deck[:-3] + ".err")
+    """Run a deck of benches/ (or a filled one, by its path) in workdir; its stdout."""
+    src = deck if os.path.isabs(deck) else os.path.join(ROOT, "benches", deck)
+    name = os.path.basename(deck)[:-3]
+    log = os.path.join(workdir, name + ".log")
+    err = os.path.join(workdir, name + ".err")
     # stdout alone holds the deck's readings: ngspice's notes on stderr can split a line of it
     with open(log, "w") as fh, open(err, "w") as fe:
         r = subprocess.run(["ngspice", "-b", src], stdout=fh, stderr=fe, cwd=workdir)
@@ -109,70 +112,211 @@ def osc_wave(path):
 
 
 def bias_tau(workdir, f, vdd):
-    """The bias's lag as the ring sees it: after the osc sweep's vctrl step up to vhi the ring's
-    period settles as P(t) = P_inf + A exp(-t/tau). Periods are read from rising edge to rising
-    edge of ph0 and of ph4, each at its middle, until vctrl moves again; P_inf is the mean of the
-    last 4 ns; tau from the straight line through ln(P - P_inf) while P - P_inf is above 2 % of
-    its first value. The largest tau over the bands whose fine range holds 400 to 800 MHz."""
+    """The bias's lag as the ring sees it, from the osc sweep's waveforms in workdir: the largest
+    tau over the bands whose fine range holds 400 to 800 MHz (settle_tau on each)."""
     taus = {}
     for (r, c) in sorted({(k[0], k[1]) for k in f}):
         if f[(r, c, 0.7)] < 400e6 or f[(r, c, 0.3)] > 800e6:
             continue
         path = os.path.join(workdir, f"osc_r{r}c{c}.dat")
         t, v = osc_wave(path)
-        vc = v["v(vctrl)"]
-        up = np.nonzero((vc[1:] >= 0.6 * vdd) & (vc[:-1] < 0.6 * vdd))[0]
-        if not up.size:
-            raise BenchError(f"{path}: no vctrl step up to vhi")
-        k0 = up[0] + 1
-        v_hi = vc[k0:][np.argmin(np.abs(vc[k0:] - 0.7 * vdd))]
-        moved = np.nonzero((t > t[k0] + 1e-9) & (np.abs(vc - v_hi) > 0.01))[0]
-        moved = moved[moved > k0]
-        t_step, t_end = t[k0], (t[moved[0]] if moved.size else t[-1])
-        tp, p = [], []
-        for node in ("v(ph0)", "v(ph4)"):
-            e = ms.edges(t, v[node], vdd / 2)
-            e = e[(e > t_step) & (e < t_end)]
-            tp += list(0.5 * (e[1:] + e[:-1]) - t_step)
-            p += list(np.diff(e))
-        tp, p = np.array(tp), np.array(p)
-        o = np.argsort(tp)
-        tp, p = tp[o], p[o]
-        if p.size < 8:
-            raise BenchError(f"{path}: {p.size} periods after the vctrl step")
-        p_inf = p[tp > tp[-1] - 4e-9].mean()
-        dev = p - p_inf
-        if not dev[0] > 0:
-            raise BenchError(f"{path}: the ring did not speed up after vctrl rose")
-        k = 0
-        while k < dev.size and dev[k] > 0.02 * dev[0]:
-            k += 1
-        if k < 3:
-            raise BenchError(f"{path}: the period settled within {k} periods: no tau read")
-        slope = np.polyfit(tp[:k], np.log(dev[:k]), 1)[0]
-        if not slope < 0:
-            raise BenchError(f"{path}: the period does not settle")
-        taus[(r, c)] = -1 / slope
+        taus[(r, c)] = settle_tau(t, v["v(ph0)"], v["v(ph4)"], v["v(vctrl)"], vdd, path)
     if not taus:
         raise BenchError("no band holds 400 to 800 MHz: no bias settling read")
     return max(taus.values()), taus
 
 
+def settle_tau(t, ph0, ph4, vc, vdd, path):
+    """After vctrl's step up to vhi the ring's period settles as P(t) = P_inf + A exp(-t/tau).
+    Periods are read from rising edge to rising edge of ph0 and of ph4, each at its middle, until
+    vctrl moves again; P_inf is the mean of the last 4 ns; tau from the straight line through
+    ln(P - P_inf) while P - P_inf is above 2 % of its first value."""
+    up = np.nonzero((vc[1:] >= 0.6 * vdd) & (vc[:-1] < 0.6 * vdd))[0]
+    if not up.size:
+        raise BenchError(f"{path}: no vctrl step up to vhi")
+    k0 = up[0] + 1
+    v_hi = vc[k0:][np.argmin(np.abs(vc[k0:] - 0.7 * vdd))]
+    moved = np.nonzero((t > t[k0] + 1e-9) & (np.abs(vc - v_hi) > 0.01))[0]
+    moved = moved[moved > k0]
+    t_step, t_end = t[k0], (t[moved[0]] if moved.size else t[-1])
+    tp, p = [], []
+    for wave in (ph0, ph4):
+        e = ms.edges(t, wave, vdd / 2)
+        e = e[(e > t_step) & (e < t_end)]
+        tp += list(0.5 * (e[1:] + e[:-1]) - t_step)
+        p += list(np.diff(e))
+    tp, p = np.array(tp), np.array(p)
+    o = np.argsort(tp)
+    tp, p = tp[o], p[o]
+    if p.size < 8:
+        raise BenchError(f"{path}: {p.size} periods after the vctrl step")
+    p_inf = p[tp > tp[-1] - 4e-9].mean()
+    dev = p - p_inf
+    if not dev[0] > 0:
+        raise BenchError(f"{path}: the ring did not speed up after vctrl rose")
+    k = 0
+    while k < dev.size and dev[k] > 0.02 * dev[0]:
+        k += 1
+    if k < 3:
+        raise BenchError(f"{path}: the period settled within {k} periods: no tau read")
+    slope = np.polyfit(tp[:k], np.log(dev[:k]), 1)[0]
+    if not slope < 0:
+        raise BenchError(f"{path}: the period does not settle")
+    return -1 / slope
+
+
+# ---- the ring (fit_ring.sp). A band's run starts the ring from rest with vctrl at vmid, the bias
+# at its operating point there, then steps vctrl up to vhi (the bias's lag) and down to vlo; each
+# level is read over a window of NPER periods of the range's slowest band once the ring has
+# settled (vlo reached from vhi settles in a third of the time it takes from rest or from 0 V in
+# range 0). The start from rest with vctrl at 0 V (the fit's start time) is a run of its own at
+# code 8, the slowest code to start at every corner. The runs share JOBS ngspice processes, which
+# load the kit's models once each.
 FIT_CODES = (0, 4, 8)
+LEVELS = (0.5, 0.7, 0.3)             # vmid, vhi, vlo
+# code 4 is read at vmid and vhi alone: f is linear in code within 0.5 % at vlo (the osc bench's
+# nine codes at tt, ss and ff), and the model's figures moved by 0.33 % at most at tt
+MIDDLE_CODES = (4,)
+LEVELS_MIDDLE = (0.5, 0.7)
+T_EN = 1e-9                          # ring_en rises; the bias is at its operating point before
+# settling (s), from ring_en at vmid and from the step at vhi and vlo: the ring's period within
+# about 0.1 % of its final value at tt (range 0 code 8 at vlo: 0.43 % at 21 ns, 0.07 % at 27 ns)
+SETTLE = {0.5: {0: 23e-9, 1: 14e-9, 2: 13e-9, 3: 12e-9},
+          0.7: {0: 9e-9, 1: 9e-9, 2: 9e-9, 3: 9e-9},
+          0.3: {0: 25e-9, 1: 19e-9, 2: 18e-9, 3: 20e-9}}
+# windows of NPER periods of the range's slowest band (code 8), 1.5 holding two rising edges of
+# ph0 or ph4; P_SLOW is 1.05 times the longest such period of the osc bench at tt, ss and ff
+NPER = 1.5
+P_SLOW = {0: {0.3: 7.2e-9, 0.5: 3.4e-9, 0.7: 2.55e-9},
+          1: {0.3: 4.85e-9, 0.5: 2.6e-9, 0.7: 2.15e-9},
+          2: {0.3: 3.45e-9, 0.5: 2.2e-9, 0.7: 1.95e-9},
+          3: {0.3: 2.3e-9, 0.5: 1.9e-9, 0.7: 1.75e-9}}
+T_EN_START = 6e-9                    # the osc bench's start from rest at 0 V
+START = {0: 24e-9, 1: 18e-9, 2: 14e-9, 3: 12e-9}   # its length after ring_en
+START_CODE = 8
+RING_TSTEP = 20e-12
+EDGE = 0.2007e-9
 
 
-def ring_fit(header, netlist, workdir, vdd):
-    if os.environ.get("MODEL_JOBS"):              # ngspice processes at once in the sweep
-        osc.JOBS = int(os.environ["MODEL_JOBS"])
-    extra = {}
-    # codes 0, 4 and 8 of each range; the fit fills the others by the constant-step rule
-    f = osc.sweep(header, netlist, workdir, codes=FIT_CODES, extra=extra)
-    tau, taus = bias_tau(workdir, f, vdd)
-    start = [x["start_ns"] for x in extra.values()]
-    if not all(math.isfinite(x) for x in start):
-        raise BenchError("a band did not start from rest in the osc sweep")
-    start = max(start) * 1e-9
-    return f, {"tau_s": tau, "start_s": start}, taus
+def ring_plan(rng, code=None):
+    """[(vctrl fraction, its start, window start, window end)] of a band's run in range rng."""
+    t, out = T_EN, []
+    for x in (LEVELS_MIDDLE if code in MIDDLE_CODES else LEVELS):
+        w0 = round(t + SETTLE[x][rng], 11)
+        w1 = math.ceil((w0 + NPER * P_SLOW[rng][x]) * 1e11 - 1e-6) / 1e11
+        out.append((x, 0.0 if x == LEVELS[0] else t, w0, w1))
+        t = w1
+    return out
+
+
+def _vec(points):
+    return "[ " + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + " ]"
+
+
+def ring_commands(rng, code, vdd, start, out):
+    """fit_ring.sp's control lines of one run: its sources, its transient and its waveforms."""
+    cmd = [f"alter vrng0 dc = {vdd * (rng & 1):g}", f"alter vrng1 dc = {vdd * (rng >> 1 & 1):g}"]
+    cmd += [f"alter vth{k} dc = {vdd * (k < code):g}" for k in range(8)]  # thermometer
+    if start:
+        en, vc, t_end = T_EN_START, [(0, 0), (1e-9, 0)], T_EN_START + START[rng] + 0.1137e-9
+    else:
+        plan = ring_plan(rng, code)
+        # an end off the 10 ps grid: at some ends on it ngspice's last step shrinks to nothing
+        en, t_end = T_EN, plan[-1][3] + 0.1137e-9
+        # steps a little after their windows' ends, each by its own fraction of a ps: a step on
+        # the 10 ps grid of the plan can leave ngspice a last step too small to take
+        vc = [(0, plan[0][0] * vdd)]
+        for n, ((x0, _, _, _), (x, t0, _, _)) in enumerate(zip(plan, plan[1:]), 1):
+            t0 += n * 1.37e-12
+            vc += [(t0, x0 * vdd), (t0 + EDGE, x * vdd)]
+    # both sources hold their last level past the run's end
+    cmd += [f"alter @ven[pwl] = {_vec([(0, 0), (en, 0), (en + 0.1e-9, vdd), (2 * t_end, vdd)])}",
+            f"alter @vvc[pwl] = {_vec(vc + [(2 * t_end, vc[-1][1])])}",
+            f"tran {RING_TSTEP:.4g} {t_end:.6g}",
+            f"wrdata {out} v(ph0) v(ph4) v(vctrl)",
+            "destroy all"]
+    return cmd
+
+
+def ring_read(path, rng, code, vdd):
+    """({vctrl fraction: Hz}, bias lag s) from one band's waveforms."""
+    t, w = ms.load_wrdata(path, ["v(ph0)", "v(ph4)", "v(vctrl)"])
+    ph0, ph4 = w["v(ph0)"], w["v(ph4)"]
+    f = {}
+    for x, _, w0, w1 in ring_plan(rng, code):
+        m = (t >= w0) & (t <= w1)
+        sw = ph0[m].max() - ph0[m].min() if m.any() else 0.0
+        if sw < 0.6 * vdd:
+            raise BenchError(f"{path}: swing {sw:.2f} V at vctrl {x} vdd")
+        if not ms.mode_correlation(ph0[m], ph4[m]) < -0.8:
+            raise BenchError(f"{path}: not the differential mode at vctrl {x} vdd")
+        f[x] = ms.frequency_pair(t[m], ph0[m], ph4[m], vdd / 2)
+    return f, settle_tau(t, ph0, ph4, w["v(vctrl)"], vdd, path)
+
+
+def start_read(path, vdd):
+    """The time from ring_en to ph0's first rising edge, from rest at vctrl = 0 V."""
+    t, w = ms.load_wrdata(path, ["v(ph0)", "v(ph4)", "v(vctrl)"])
+    e = ms.edges(t, w["v(ph0)"], vdd / 2)
+    e = e[e > T_EN_START]
+    if e.size < 2:
+        raise BenchError(f"{path}: the ring did not start from rest at vctrl = 0 V")
+    return float(e[0] - T_EN_START)
+
+
+def ring_runs(workdir, runs, vdd, jobs):
+    """Run fit_ring.sp over runs [(range, code, start)], shared out over `jobs` processes by
+    their simulated time; {run: waveform file}."""
+    with open(os.path.join(ROOT, "benches", "fit_ring.sp")) as fh:
+        template = fh.read()
+    length = {k: START[k[0]] if k[2] else ring_plan(k[0], k[1])[-1][3] for k in runs}
+    share = [[] for _ in range(min(jobs, len(runs)))]
+    for k in sorted(runs, key=lambda k: -length[k]):
+        min(share, key=lambda s: sum(length[j] for j in s)).append(k)
+    files = {k: f"r{k[0]}c{k[1]}{'_start' if k[2] else ''}.dat" for k in runs}
+    decks = []
+    for n, part in enumerate(share):
+        cmd = [c for k in part for c in ring_commands(k[0], k[1], vdd, k[2], files[k])]
+        deck = os.path.join(workdir, f"fit_ring_{n}.sp")
+        with open(deck, "w") as fh:
+            fh.write(template.replace("@RUNS@", "\n".join(cmd)))
+        for k in part:
+            if os.path.exists(os.path.join(workdir, files[k])):
+                os.remove(os.path.join(workdir, files[k]))
+        decks.append(deck)
+    with ThreadPoolExecutor(len(decks)) as ex:
+        list(ex.map(lambda d: ngspice(d, workdir), decks))
+    return {k: os.path.join(workdir, v) for k, v in files.items()}
+
+
+def ring_fit(header, netlist, workdir, vdd, codes=FIT_CODES):
+    """The band table at codes `codes` of every range, the start time (the slowest range's, at
+    code 8) and the bias's lag (the largest over the bands whose fine range holds 400 to
+    800 MHz)."""
+    jobs = int(os.environ.get("MODEL_JOBS") or osc.JOBS)    # ngspice processes at once
+    prepare(header, netlist, workdir)
+    shutil.copy(osc.RING, os.path.join(workdir, "ring.spice"))
+    runs = [(r, c, False) for r in osc.RANGES for c in codes] + \
+           [(r, START_CODE, True) for r in osc.RANGES]
+    files = ring_runs(workdir, runs, vdd, jobs)
+    f, taus, start = {}, {}, 0.0
+    for (r, c, s), path in files.items():
+        if s:
+            start = max(start, start_read(path, vdd))
+            continue
+        fb, tau = ring_read(path, r, c, vdd)
+        f.update({(r, c, x): fx for x, fx in fb.items()})
+        taus[(r, c)] = tau
+    for r in osc.RANGES:
+        for c in MIDDLE_CODES:     # vlo by the constant-step rule from the codes either side
+            lo = max(k for k in codes if k < c)
+            hi = min(k for k in codes if k > c)
+            f[(r, c, 0.3)] = f[(r, lo, 0.3)] + (c - lo) / (hi - lo) * (f[(r, hi, 0.3)] - f[(r, lo, 0.3)])
+    taus = {(r, c): tau for (r, c), tau in taus.items()
+            if f[(r, c, 0.7)] >= 400e6 and f[(r, c, 0.3)] <= 800e6}
+    if not taus:
+        raise BenchError("no band holds 400 to 800 MHz: no bias settling read")
+    return f, {"tau_s": max(taus.values()), "start_s": start}, taus
 
 
 # ---- the code lines (fit_line.sp)
@@ -195,9 +339,9 @@ def line_fit(header, netlist, workdir, vdd):
     t98 = t[m][k[0]] - 100e-9 if k.size else None
     if t98 is None or t98 <= 0:
         raise BenchError("fast code line: no settling within 400 ns")
-    # slow mode: th7 up at 1 us, down at 151 us; the unit's share against time
+    # slow mode: th7 up at 1 us, down at 81 us; the unit's share against time
     res = {}
-    for name, t0, t1 in (("on", 1e-6, 151e-6), ("off", 151e-6, 300e-6)):
+    for name, t0, t1 in (("on", 1e-6, 81e-6), ("off", 81e-6, 161e-6)):
         m = (t >= t0) & (t <= t1)
         tt, s = t[m] - t0, np.interp(w["v(c7)"][m], vl, share_of_v)
         if name == "off":
@@ -360,22 +504,34 @@ def run(header, netlist, workdir):
     os.makedirs(workdir, exist_ok=True)
     vdd = osc.corner_vdd(header)
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    f, bias, taus = ring_fit(header, netlist, os.path.join(workdir, "osc"), vdd)
-    line, line_info = line_fit(header, netlist, os.path.join(workdir, "line"), vdd)
-    pump, tau_preset, pfd, cp_info = cp_fit(header, netlist, os.path.join(workdir, "cp"), vdd)
-    window, win_info = win_fit(header, netlist, os.path.join(workdir, "win"), vdd)
+    cpu = {}
+
+    def timed(name, fn, *args):
+        """fn(*args), its ngspice and Python CPU time added to cpu[name] (minutes)."""
+        c0, p0 = os.times(), time.process_time()
+        out = fn(*args)
+        c1 = os.times()
+        cpu[name] = (c1.children_user + c1.children_system - c0.children_user - c0.children_system
+                     + time.process_time() - p0) / 60
+        return out
+    f, bias, taus = timed("ring", ring_fit, header, netlist, os.path.join(workdir, "ring"), vdd)
+    line, line_info = timed("line", line_fit, header, netlist, os.path.join(workdir, "line"), vdd)
+    pump, tau_preset, pfd, cp_info = timed("cp", cp_fit, header, netlist,
+                                           os.path.join(workdir, "cp"), vdd)
+    window, win_info = timed("win", win_fit, header, netlist, os.path.join(workdir, "win"), vdd)
     window["tau_preset_s"] = tau_preset
     d = {"format": F.FORMAT, "corner": corner or "unnamed", "vdd": vdd,
          "generator": "model.bench (make fits): the model bench's fit at this corner",
-         "source": "schematic block simulations of the model bench: osc sweep (benches.osc), "
+         "source": "schematic block simulations of the model bench: benches/fit_ring.sp (codes 0, "
+                   "4 and 8; code 4 at vmid and vhi, its vlo by the constant-step rule), "
                    "benches/fit_line.sp, benches/fit_cp.sp, benches/fit_win.sp",
          "band": F.band_section(f, vdd), "bias": bias, "code_line": line, "pump": pump,
          "window": window, "pfd": pfd}
     fit_path = os.path.join(workdir, "fit.json")
     F.write_fit(fit_path, d)
     fit = F.Fit(d)
-    figs = model_figures(fit)
-    lock = lock_time(fit_path, workdir)
+    figs = timed("figures", model_figures, fit)
+    lock = timed("coldstart", lock_time, fit_path, workdir)
     if lock is not None:
         figs["lock_us"] = lock
     figs.update(line_info)
@@ -386,6 +542,8 @@ def run(header, netlist, workdir):
     figs["icp_unit_ua"] = pump["icp_up_a"][0] * 1e6
     figs["pump_delay_ps"] = pump["delay_s"] * 1e12
     figs["line_slow_us"] = line["t_slow_s"] * 1e6
+    for name, m in cpu.items():
+        figs[f"cpu_{name}_min"] = m
     return figs, d
 
 

@@ -231,3 +231,43 @@ def test_recentre_lag_on_a_linear_ramp():
     # a ramp twice as fast lags twice as much
     d["code_line"]["t_slow_s"] = 5e-6
     assert loop.recentre_error(Fit(d), (2, 4), 0.9, 6, 100e6, step) == pytest.approx(2 * got, rel=0.05)
+
+
+# ---- the model bench's ring runs
+
+def test_ring_plan_windows_follow_their_steps():
+    from model import bench
+    for rng in range(4):
+        plan = bench.ring_plan(rng)
+        assert [x for x, *_ in plan] == list(bench.LEVELS)
+        end = 0.0
+        for x, t0, w0, w1 in plan:
+            assert t0 >= end - 1e-15 and w0 - t0 >= min(bench.SETTLE[x].values()) - 1e-15
+            assert w1 - w0 >= bench.NPER * bench.P_SLOW[rng][x] - 1e-15
+            end = w1
+
+
+def test_ring_commands_set_the_band():
+    from model import bench
+    cmd = bench.ring_commands(2, 5, 1.8, False, "r2c5.dat")
+    assert "alter vrng0 dc = 0" in cmd and "alter vrng1 dc = 1.8" in cmd
+    assert [c.split()[-1] for c in cmd if c.startswith("alter vth")] == ["1.8"] * 5 + ["0"] * 3
+    vc = next(c for c in cmd if c.startswith("alter @vvc"))
+    pts = [float(x) for x in vc.split("= [")[1].split("]")[0].split()]
+    t, v = pts[0::2], pts[1::2]
+    assert all(b > a for a, b in zip(t, t[1:]))
+    assert v[0] == pytest.approx(0.9) and v[-1] == pytest.approx(0.54)
+    st = bench.ring_commands(0, 8, 1.8, True, "s.dat")
+    assert "alter @vvc[pwl] = [ 0 0 1e-09 0" in " ".join(st)
+
+
+def test_settle_tau_reads_the_period_settling():
+    from model import bench
+    vdd, tau, p_inf, t_step = 1.8, 1.5e-9, 1.0e-9, 20e-9
+    t = np.arange(0, 45e-9, 2e-12)
+    period = np.where(t < t_step, 1.3e-9, p_inf + 0.3e-9 * np.exp(-(t - t_step) / tau))
+    phase = np.cumsum(np.diff(t, prepend=0.0) / period)
+    ph0 = vdd / 2 * (1 + np.sin(2 * np.pi * phase))
+    ph4 = vdd - ph0
+    vc = np.where(t < t_step, 0.5 * vdd, 0.7 * vdd)
+    assert bench.settle_tau(t, ph0, ph4, vc, vdd, "synthetic") == pytest.approx(tau, rel=0.1)
