@@ -27,12 +27,12 @@ cw6 c6 0 24f
 cw7 c7 0 24f
 xcd th0 0 0 0 0 0 0 th7 slow c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 rp_codedrv
 * logic inputs through 1 kohm with 100 ps edges: th0 in fast mode at 0.1 us; slow from 0.5 us;
-* th7 up at 1 us and down at 81 us in slow mode (each move is over within about 40 us at ss)
+* th7 up at 1 us and down at 61 us in slow mode (each move is over within about 40 us at ss)
 vth0 th0_s 0 pwl(0 0 100n 0 100.1n {vdd})
 rth0 th0_s th0 1k
 vslow slow_s 0 pwl(0 0 500n 0 500.1n {vdd})
 rslow slow_s slow 1k
-vth7 th7_s 0 pwl(0 0 1u 0 1.0001u {vdd} 81u {vdd} 81.0001u 0)
+vth7 th7_s 0 pwl(0 0 1u 0 1.0001u {vdd} 61u {vdd} 61.0001u 0)
 rth7 th7_s th7 1k
 
 * Part 2: one array, its node at a bias with a small signal, line c7 swept, the other lines off
@@ -45,7 +45,7 @@ vcl cl 0 dc 0
 set num_threads=1
 set wr_singlescale
 set numdgt=8
-tran 10n 161u 0 10n
+tran 10n 121u 0 10n
 wrdata fit_line_tran.txt v(c0) v(c7) v(th0) v(th7)
 setplot const
 let kl = 0

@@ -191,6 +191,10 @@ P_SLOW = {0: {0.3: 7.2e-9, 0.5: 3.4e-9, 0.7: 2.55e-9},
           1: {0.3: 4.85e-9, 0.5: 2.6e-9, 0.7: 2.15e-9},
           2: {0.3: 3.45e-9, 0.5: 2.2e-9, 0.7: 1.95e-9},
           3: {0.3: 2.3e-9, 0.5: 1.9e-9, 0.7: 1.75e-9}}
+# the faster codes' windows at vmid and vlo: at code 0 the period is at most 0.714 of code 8's
+# (range 3 at vhi, ff), at code 4 at most 0.85 of it, at every corner of the osc bench; vhi keeps
+# the whole window, whose end gives the bias's lag its settled period (2 ns less moved it 6 %)
+P_CODE = {0: 0.75, 4: 0.88}
 T_EN_START = 6e-9                    # the osc bench's start from rest at 0 V
 START = {0: 24e-9, 1: 18e-9, 2: 14e-9, 3: 12e-9}   # its length after ring_en
 START_CODE = 8
@@ -203,7 +207,8 @@ def ring_plan(rng, code=None):
     t, out = T_EN, []
     for x in (LEVELS_MIDDLE if code in MIDDLE_CODES else LEVELS):
         w0 = round(t + SETTLE[x][rng], 11)
-        w1 = math.ceil((w0 + NPER * P_SLOW[rng][x]) * 1e11 - 1e-6) / 1e11
+        p = P_SLOW[rng][x] * (1.0 if x == 0.7 else P_CODE.get(code, 1.0))
+        w1 = math.ceil((w0 + NPER * p) * 1e11 - 1e-6) / 1e11
         out.append((x, 0.0 if x == LEVELS[0] else t, w0, w1))
         t = w1
     return out
@@ -339,9 +344,9 @@ def line_fit(header, netlist, workdir, vdd):
     t98 = t[m][k[0]] - 100e-9 if k.size else None
     if t98 is None or t98 <= 0:
         raise BenchError("fast code line: no settling within 400 ns")
-    # slow mode: th7 up at 1 us, down at 81 us; the unit's share against time
+    # slow mode: th7 up at 1 us, down at 61 us; the unit's share against time
     res = {}
-    for name, t0, t1 in (("on", 1e-6, 81e-6), ("off", 81e-6, 161e-6)):
+    for name, t0, t1 in (("on", 1e-6, 61e-6), ("off", 61e-6, 121e-6)):
         m = (t >= t0) & (t <= t1)
         tt, s = t[m] - t0, np.interp(w["v(c7)"][m], vl, share_of_v)
         if name == "off":

@@ -244,6 +244,9 @@ def test_ring_plan_windows_follow_their_steps():
         for x, t0, w0, w1 in plan:
             assert t0 >= end - 1e-15 and w0 - t0 >= min(bench.SETTLE[x].values()) - 1e-15
             assert w1 - w0 >= bench.NPER * bench.P_SLOW[rng][x] - 1e-15
+        for x, t0, w0, w1 in bench.ring_plan(rng, 0):
+            assert w1 - w0 >= bench.NPER * bench.P_SLOW[rng][x] * 0.714 / 1.05 - 1e-15
+            assert x != 0.7 or w1 - w0 >= bench.NPER * bench.P_SLOW[rng][x] - 1e-15
             end = w1
 
 
