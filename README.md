@@ -55,47 +55,65 @@ range holds a frequency in 400 to 800 MHz at that corner, the bands the search c
 Each corner from `signoff sim` of the osc bench on this design (three runs outside CI, one a
 corner); CI's `signoff run` repeats them (build/signoff/rockphase/report.json).
 
-Model (model bench, fitted to the schematic's block simulations at each corner; tt and ss from the
-stopped CI run of an earlier commit, on the ring with the 9.4 fF tap (since put back to the
-first-cut tap), with the gain calibration as rp_ctrl now applies it; ff was not run):
+Model (model bench, fitted to the schematic's block simulations at each corner: the ring's own
+deck benches/fit_ring.sp, the pump, window and code-line decks; then the model; `make fits`, one
+`signoff sim` of the model bench a corner on this design, outside CI):
 
-| row (limit) | tt | ss |
-|---|---|---|
-| bandwidth_low (>= 0.8 MHz) | 0.59 (unmet) | 0.24 (unmet) |
-| bandwidth_high (<= 5 MHz) | 4.19 | 3.90 |
-| bandwidth_ref (<= 0.1) | 0.084 | 0.078 |
-| peaking (<= 1 dB) | 0 | 0 |
-| recentre_error (<= 25 ps) | 254 (unmet) | no band at 800 MHz inside the window at the least gain |
-| lock_time at 50 MHz (<= 15 us, logic around the model) | 13.4 | 13.2 |
-| jitter_transfer (stretch, <= 1 dB) | 3.5 | 3.3 |
+| row (limit) | tt | ss | ff |
+|---|---|---|---|
+| bandwidth_low (>= 0.8 MHz) | 0.348 (unmet) | 0.442 (unmet) | 0.517 (unmet) |
+| bandwidth_high (<= 5 MHz) | 4.72 | 3.99 | 6.40 (unmet) |
+| bandwidth_ref (<= 0.1) | 0.094 | 0.080 | 0.128 (unmet) |
+| peaking (<= 1 dB) | 0 | 0 | 0 |
+| recentre_error (<= 25 ps) | 178 (unmet) | 253 (unmet) | 313 (unmet) |
+| lock_time at 50 MHz (<= 15 us, logic around the model) | 13.16 | 12.96 | 13.44 |
+| jitter_transfer (stretch, <= 1 dB) | 3.91 | 3.36 | 5.14 |
+| CPU-minutes | 7.1 | 7.8 | 9.9 |
 
 Logic (logic bench, RTL around the model): logic_reset, 0 unknown outputs of 218 checks (Icarus);
-logic_bench, the cocotb cases of rp_ctrl closed around the model with the listed misses of
-tb/misses.txt, each with its reason (a 45 MHz reference locks instead of failing, rp_ctrl's only
-time base being the reference; a preset residual of about 6 % in two code-boundary cases; lock lost
-in two drift cases). logic bench run in the stopped CI run of an earlier commit with the same RTL,
-cases and fits: 36 cases, 204 checks, 0 failures, 8 listed misses; about 4 minutes.
+logic_bench, the cocotb cases of rp_ctrl closed around the model fits of `make fits` with the
+listed misses of tb/misses.txt, each with its reason (the 45 and 110 MHz references lock instead
+of failing, rp_ctrl's only time base being the reference; a preset residual of 6.1 % in one
+code-boundary case; lock lost in two drift cases; the skip case no longer skips): 36 cases, 205
+checks, 0 failures, 6 listed misses (`python3 -m benches.logic` on those fits, outside CI).
 
-Closed loop (loop bench: rp_core on transistors, rp_ctrl co-simulated through d_cosim, started
-from a forced band, psel and ics with the reference's phase unknown; `signoff sim` of the loop bench
-at tt on this design, outside CI):
+Closed loop (loop bench, in the specification's two-run form; `signoff sim` of the loop bench at
+each corner on this design, outside CI, one run a corner). The band comes from the band search's
+own osc runs at vmid and the gain calibration as rp_ctrl applies it. The settling run (figures
+settle_*) has rp_ctrl co-simulated through d_cosim with its forced-band register writes, the pump,
+PFD, window comparators, bias and reference buffer on transistors, and the ring and its dividers
+behavioural, fitted to the band's osc runs at that corner (f(vctrl) through vlo, vmid and vhi
+after the bias's fitted lag; each injection restarts the ring's timer); it runs from reset to
+rp_lockdet's lock. The locked run (every other figure) is the whole rp_core on transistors for 25
+reference cycles, started in lock: vctrl from the settling run, rp_ctrl's outputs held at the
+forced sequence's levels with the align step, the pump off for the align step's first six
+(irregular) cycles, three cycles at the largest pump current to pull in, then the calibrated
+current for three cycles, a four-cycle window, and a 60 ps reference step read for eight cycles.
+locked = 1 when the settling run locks, every reference period of the locked run from the window
+on holds eight ring periods (count_ok) and vctrl's first move after the step has the sign that
+corrects it (correction_ok).
 
-| row (limit) | tt | ss, ff |
-|---|---|---|
-| lock_typical, lock (1) | 1: locked 215 ns after the align step (range 3 code 5, psel 4, ics 0) | CI's run |
-| power (< 20 mW, tt) | 13.1 mW | |
-| injected_error (< 25 ps) | 65 ps (unmet) | CI's run |
-| phase_spacing_locked (< 8 ps) | 45 ps (unmet) | CI's run |
-| cycle_error (project row, < 25 ps) | 57 ps (unmet): the periods after the injection read 1193, 1266, 1250, 1251, 1289, 1251, 1250, 1250 ps | CI's run |
-| model_agreement (< 20 %) | 24.6 % (unmet): first error after a 60 ps reference step -65.0 ps on transistors, -59.4 ps in the model | CI's run |
+| row (limit) | tt | ss | ff |
+|---|---|---|---|
+| band, psel, ics | range 3 code 5, 4, 0 | range 3 code 1, 5, 6 | range 2 code 5, 4, 0 |
+| lock_typical, lock (1) | 1 (settling run locks 285 ns after the align step) | 1 (235 ns) | 1 (175 ns) |
+| power (< 20 mW, tt) | 13.1 mW | 12.0 | 13.9 |
+| injected_error (< 25 ps) | 72.7 (unmet) | 17.7 | 51.6 (unmet) |
+| phase_spacing_locked (< 8 ps) | 43.8 (unmet) | 50.9 (unmet) | 57.5 (unmet) |
+| cycle_error (project row, < 25 ps) | 63.4 (unmet) | 25.9 (unmet) | 44.3 (unmet) |
+| model_agreement (< 20 %) | 25.1 (unmet) | 140 (unmet) | 25.6 (unmet) |
+| CPU-minutes | 19.8 | 19.9 | 22.3 |
 
-At lock (same run): sel opens 409 ps before and closes 281 ps after the reference edge (DR-6),
-narrowest pulse 538 ps (DR-3), vctrl 0.88 V. The injected cycle is 57 ps short, the next one 16 ps
-long, and the fifth (where the reference falls) 39 ps long: stage 1 is slow against the other
-stages, and the reference's falling edge kicks it through its idle injection inputs (pending).
-An earlier tt run on this design, before two fixes, did not lock: the controller raised inj_en
-only after the align step while rp_div8 forces the select off while inj_en is low, and the
-two-point preset put the ring 7.7 % fast on its bent tuning curve (design failures notes).
+At tt the periods after the injection read 1186, 1269, 1250, 1251, 1289, 1251, 1250 and 1250 ps:
+the injected cycle is short, the next one long, and the fifth (where the reference falls) 39 ps
+long; stage 1 is slow against the other stages, and the reference's falling edge kicks it through
+its idle injection inputs (pending). sel opens 402 ps before and closes 288 ps after the
+reference edge (DR-6); narrowest pulse 531 ps (DR-3). At ss the locked run's window is not
+settled: the transistor loop rings (about +-50 ps, a period of about 14 cycles) where the model
+shows no peaking (model_agreement's reason, pending). The whole loop in one transistor run (from
+reset through the band's align step to lock and the step, about 48 CPU-minutes at tt) is
+`make loop-whole`; an earlier whole run at tt on this design locked 215 ns after the align step,
+with injected_error 65 ps and cycle_error 57 ps.
 
 Spacing (spacing bench, schematic, not in the sign-off configuration this round, run with the
 9.4 fF tap): 53.8 ps at tt on the redesigned ring (limit 8 ps); 17 fixed-seed samples at tt, worst

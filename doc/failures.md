@@ -363,6 +363,20 @@ Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss
   cut's osc bench, more on the redesigned one). Fix: it sweeps codes 0, 4 and 8 of each range and
   fills the others by the constant-step rule (the fit's band_section).
 
+- **Model fit: range 0 at vlo read 0.9 to 1.4 % high at tt** (14 ns of settling after the step
+  from 0 V). Cause: in range 0 the bias settles slowly at vlo, from 0 V as from rest; the period is
+  still 0.4 to 0.6 % off after 20 ns and within 0.1 % only after 65 to 70 ns. Fix: the model
+  bench's own ring deck (benches/fit_ring.sp) starts each band at vmid, steps to vhi and then down
+  to vlo, where it settles within 0.1 % in about 25 ns (settling trials of that deck at tt, r0c0
+  and r0c8, and ff, r2c8 and r0c0, schematic).
+- **Model bench too slow for CI** (13.6 CPU-minutes at tt, about 15 for the osc sweep alone at
+  ff). Causes: twelve osc runs each loading the kit's models, sixteen operating points for the
+  pump's currents, 150 us code-line moves, and scalar Python in the sampled-loop sweeps. Fix: one
+  ring deck run through alter in two ngspice processes, code 4 read at vmid and vhi (its vlo from
+  the equal-step rule; every model figure moved by 0.6 % or less against the nine-code tables),
+  four dc sweeps for the pump, 60 us code-line moves (t_slow unchanged), vectorised PCHIP
+  evaluation: 7.1, 7.8 and 9.9 CPU-minutes at tt, ss and ff under load (make fits).
+
 ## rp_ctrl (rtl/)
 
 - **Counts chained across a range change read 1.5 to 2 cycles low:** the ring's divider runs about
