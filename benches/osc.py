@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,32 +18,54 @@ RING = os.path.join(ROOT, "spice", "rp_ring.spice")
 VCTRLS = (0.3, 0.5, 0.7)          # vlo, vmid, vhi as fractions of vdd
 RANGES = (0, 1, 2, 3)
 CODES = tuple(range(9))
-JOBS = 3                           # ngspice processes at once, one thread each
+JOBS = int(os.environ.get("OSC_JOBS", 3))   # ngspice processes at once, one thread each
 F_MIN, F_MAX = 400e6, 800e6        # the output range
 
-# Transient plan (s). The bias starts with the supply; ring_en rises at T_EN with vctrl = 0 V
-# (start from rest, checked in the last T_CHECK of T_START); vctrl then steps to vlo, vmid and vhi
-# (vmid alone for a vmid-only sweep), each held SETTLE + MEAS and read in its last MEAS; then
-# vctrl = vdd, ring_en low for T_OFF and high again (start from rest at vdd), checked in the last
-# T_CHECK of that segment. SETTLE covers the bias lines' settling after a step; the first step,
-# from 0 V, starts the vctrl path from its bleed current and gets FIRST more.
-T_EN = 6e-9
-T_START = 24e-9
-T_CHECK = 10e-9
-T_V0 = T_EN + T_START
-SETTLE, MEAS = 9e-9, 20e-9
-FIRST = 5e-9
-SEG = SETTLE + MEAS
+# Transient plan (s). The bias sits at its operating point from t = 0 with the ring at rest;
+# ring_en rises at T_EN with vctrl = 0 V (start from rest, checked in the last check time of the
+# range's start segment); vctrl then steps to vlo, vmid and vhi (vmid alone for a vmid-only
+# sweep), each held for its settling time and a window of NPER periods of the range's slowest
+# band, and read in that window; then vctrl = vdd, ring_en low for T_OFF and high again (start
+# from rest at vdd), checked at the end of the range's vdd start segment. Settling times are the
+# bias's: the ring's period within 0.05 % of its final value (tt) in every range; the first step,
+# from 0 V, starts the vctrl path from its bleed current and is the slowest.
+T_EN = 1e-9
+START = {0: (24e-9, 10e-9), 1: (18e-9, 8e-9), 2: (14e-9, 6e-9), 3: (12e-9, 5e-9)}  # 0 V: length, check
+START_VDD = {0: (10e-9, 5e-9), 1: (9e-9, 4.5e-9), 2: (8e-9, 4e-9), 3: (8e-9, 4e-9)}  # vdd: the same
+SETTLE_FIRST = 20e-9
+SETTLE = {0.5: 15e-9, 0.7: 10e-9}
+NPER = 3
+# the range's slowest period (code 8) at vlo, vmid and vhi, tt: sizes the measuring windows
+P_SLOW = {0: {0.3: 7.9e-9, 0.5: 3.4e-9, 0.7: 2.5e-9},
+          1: {0.3: 5.3e-9, 0.5: 2.5e-9, 0.7: 2.0e-9},
+          2: {0.3: 3.8e-9, 0.5: 2.1e-9, 0.7: 1.75e-9},
+          3: {0.3: 2.45e-9, 0.5: 1.7e-9, 0.7: 1.5e-9}}
 ORDER = (0.3, 0.5, 0.7)
 T_OFF = 5e-9
 TSTEP = 20e-12
 EDGE = 0.2e-9
 
 
-def seg_ends(vctrls=VCTRLS):
+def meas(rng, x):
+    """The measuring window at vctrl fraction x in range rng."""
+    return NPER * P_SLOW[rng][x]
+
+
+def seg_ends(rng, vctrls=VCTRLS):
     """{vctrl fraction: end of its segment} for a full sweep or a vmid-only one."""
     order = (0.5,) if set(vctrls) == {0.5} else ORDER
-    return {x: T_V0 + FIRST + (k + 1) * SEG for k, x in enumerate(order)}
+    t = T_EN + START[rng][0]
+    ends = {}
+    for k, x in enumerate(order):
+        t += (SETTLE_FIRST if k == 0 else SETTLE[x]) + meas(rng, x)
+        ends[x] = t
+    return ends
+
+
+def t_hi(rng):
+    """The vctrl step into vhi (from vmid) in a full sweep of range rng, for readers of the
+    bias's settling."""
+    return seg_ends(rng)[0.5]
 
 
 class BenchError(RuntimeError):
@@ -58,8 +81,6 @@ def corner_vdd(header):
     return float(m.group(1))
 
 
-# the vctrl step into vhi (from vmid) in a full sweep, for readers of the bias's settling
-T_HI = T_V0 + FIRST + 2 * SEG
 # wrdata vectors of osc_rXcY.dat (the ring) and osc_rXcY_bias.dat (the bias lines)
 RING_VECS = ["v(ph0)", "v(ph4)", "v(ph2)", "i(vddr)", "v(vctrl)"]
 BIAS_VECS = ["v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)", "i(vmeas)"]
@@ -69,12 +90,13 @@ def _pwl(points):
     return " ".join(f"{t:.6g} {v}" for t, v in points)
 
 
-def plan(vctrls=VCTRLS):
-    """(t_end, t of the second ring_en rise or None, ring_en pwl, vctrl pwl)."""
-    ends = seg_ends(vctrls)
+def plan(rng, vctrls=VCTRLS):
+    """(t_end, t of the second ring_en rise or None, ring_en pwl, vctrl pwl) for range rng."""
+    ends = seg_ends(rng, vctrls)
+    t_v0 = T_EN + START[rng][0]
     en = [(0, 0), (T_EN, 0), (T_EN + EDGE / 2, "{vdd}")]
-    vc = [(0, 0), (T_V0, 0)]
-    t = T_V0
+    vc = [(0, 0), (t_v0, 0)]
+    t = t_v0
     for x, t1 in ends.items():
         vc += [(t + EDGE, f"{{{x}*vdd}}"), (t1, f"{{{x}*vdd}}")]
         t = t1
@@ -83,7 +105,7 @@ def plan(vctrls=VCTRLS):
     t_en2 = t + 0.5e-9 + T_OFF
     vc += [(t + EDGE, "{vdd}")]
     en += [(t + 0.5e-9, "{vdd}"), (t + 0.5e-9 + EDGE / 2, 0), (t_en2, 0), (t_en2 + EDGE / 2, "{vdd}")]
-    return t_en2 + T_START, t_en2, _pwl(en), _pwl(vc)
+    return t_en2 + START_VDD[rng][0], t_en2, _pwl(en), _pwl(vc)
 
 
 def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
@@ -93,7 +115,7 @@ def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
     for k in range(8):
         lvl = "{vdd}" if k < code else "0"          # thermometer: code k = th[k-1:0] high
         th.append(f"vth{k} th{k}_s 0 {lvl}\nrth{k} th{k}_s th{k} 1k")
-    t_end, _, en, vc = plan(vctrls)
+    t_end, _, en, vc = plan(rng, vctrls)
     rep = {
         "@HEADER@": os.path.abspath(header), "@NETLIST@": os.path.abspath(netlist), "@RING@": RING,
         "@RNG0@": str(rng & 1), "@RNG1@": str((rng >> 1) & 1), "@THSRC@": "\n".join(th),
@@ -148,7 +170,7 @@ def running(t, a, b, vdd, t0, t1):
     return True, ""
 
 
-def measure_run(out, vdd, vctrls=VCTRLS):
+def measure_run(out, vdd, rng, vctrls=VCTRLS):
     """Frequencies at the asked vctrl fractions, the starts from rest, bias drift, power at vmid."""
     t, v = measure.load_wrdata(out, RING_VECS)
     tb, vb = measure.load_wrdata(out[:-4] + "_bias.dat", BIAS_VECS)
@@ -156,13 +178,14 @@ def measure_run(out, vdd, vctrls=VCTRLS):
         raise measure.MeasureError(f"{out}: the bias file's time points differ from the ring's")
     v.update(vb)
     ph0, ph4 = v["v(ph0)"], v["v(ph4)"]
-    ends = seg_ends(vctrls)
-    t_end, t_en2, _, _ = plan(vctrls)
+    ends = seg_ends(rng, vctrls)
+    t_end, t_en2, _, _ = plan(rng, vctrls)
+    t_v0, check0 = T_EN + START[rng][0], START[rng][1]
     res = {}
     drift = 0.0
     for x in vctrls:
         t1 = ends[x]
-        t0 = t1 - MEAS
+        t0 = t1 - meas(rng, x)
         ok, why = running(t, ph0, ph4, vdd, t0, t1)
         if not ok:
             raise measure.MeasureError(f"{out}: not running at vctrl {x} vdd: {why}")
@@ -171,15 +194,17 @@ def measure_run(out, vdd, vctrls=VCTRLS):
         for line in ("v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)"):
             drift = max(drift, measure.window_drift(t, v[line], t0, t1))
     res["bias_drift_mv"] = drift * 1e3
-    res["start0"], res["start0_why"] = running(t, ph0, ph4, vdd, T_V0 - T_CHECK, T_V0)
+    res["start0"], res["start0_why"] = running(t, ph0, ph4, vdd, t_v0 - check0, t_v0)
     if t_en2 is not None:
-        res["start1"], res["start1_why"] = running(t, ph0, ph4, vdd, t_end - T_CHECK, t_end)
+        res["start1"], res["start1_why"] = running(t, ph0, ph4, vdd, t_end - START_VDD[rng][1],
+                                                       t_end)
     e = measure.edges(t, ph0, vdd / 2, rising=True)
     e = e[e > T_EN]
     res["start_ns"] = float(e[0] - T_EN) * 1e9 if e.size else float("nan")
-    w = (t >= ends[0.5] - MEAS) & (t <= ends[0.5]) if 0.5 in ends else None
-    if w is not None:
-        res["p_mid_w"] = measure.avg_power(t, v["i(vddr)"], vdd, ends[0.5] - MEAS, ends[0.5])
+    if 0.5 in ends:
+        t0, t1 = ends[0.5] - meas(rng, 0.5), ends[0.5]
+        w = (t >= t0) & (t <= t1)
+        res["p_mid_w"] = measure.avg_power(t, v["i(vddr)"], vdd, t0, t1)
         res["iref_ua"] = float(np.mean(np.abs(v["i(vmeas)"][w]))) * 1e6
     return res
 
@@ -204,10 +229,13 @@ def sweep(header, netlist, workdir, ranges=RANGES, codes=CODES, vctrls=VCTRLS, e
         r, c = rc
         path, out = build_deck(header, netlist, workdir, r, c, f"r{r}c{c}", vctrls)
         run_deck(path, out)
-        return rc, measure_run(out, vdd, vctrls)
+        return rc, measure_run(out, vdd, r, vctrls)
 
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(JOBS) as ex:
         results = list(ex.map(one, jobs))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
+    print(f"osc: {len(jobs)} transients, {cpu / 60:.1f} CPU-minutes of ngspice", file=sys.stderr)
     f = {}
     for (r, c), res in results:
         for x in vctrls:
