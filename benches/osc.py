@@ -27,12 +27,15 @@ F_MIN, F_MAX = 400e6, 800e6        # the output range
 # sweep), each held for its settling time and a window of NPER periods of the range's slowest
 # band, and read in that window; then vctrl = vdd, ring_en low for T_OFF and high again (start
 # from rest at vdd), checked at the end of the range's vdd start segment. Settling times are the
-# bias's: the ring's period within 0.05 % of its final value (tt) in every range; the first step,
-# from 0 V, starts the vctrl path from its bleed current and is the slowest.
-T_EN = 1e-9
+# bias's, read from the ring's period at tt: within 0.1 % of its final value before the window
+# opens. The first step, from 0 V, starts the vctrl path from its bleed current and is the
+# slowest: 20 ns, and 50 ns in range 0. TSTEP caps the step: at 40 or 60 ps the fastest band
+# took as much CPU (the truncation error sets its step) and range 0 code 8 moved by up to 0.14 %;
+# abstol 1e-10 with chgtol 1e-13 moved the fastest band by 1.5 %.
+T_EN = 1e-9                        # the bias is at its operating point from t = 0
 START = {0: (24e-9, 10e-9), 1: (18e-9, 8e-9), 2: (14e-9, 6e-9), 3: (12e-9, 5e-9)}  # 0 V: length, check
 START_VDD = {0: (10e-9, 5e-9), 1: (9e-9, 4.5e-9), 2: (8e-9, 4e-9), 3: (8e-9, 4e-9)}  # vdd: the same
-SETTLE_FIRST = 20e-9
+SETTLE_FIRST = {0: 50e-9, 1: 20e-9, 2: 20e-9, 3: 20e-9}   # range 0's vlo settles slowest
 SETTLE = {0.5: 15e-9, 0.7: 10e-9}
 NPER = 3
 # the range's slowest period (code 8) at vlo, vmid and vhi, tt: sizes the measuring windows
@@ -57,7 +60,7 @@ def seg_ends(rng, vctrls=VCTRLS):
     t = T_EN + START[rng][0]
     ends = {}
     for k, x in enumerate(order):
-        t += (SETTLE_FIRST if k == 0 else SETTLE[x]) + meas(rng, x)
+        t += (SETTLE_FIRST[rng] if k == 0 else SETTLE[x]) + meas(rng, x)
         ends[x] = t
     return ends
 
