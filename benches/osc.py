@@ -21,54 +21,73 @@ CODES = tuple(range(9))
 JOBS = int(os.environ.get("OSC_JOBS", "4"))   # ngspice processes at once, one thread each
 F_MIN, F_MAX = 400e6, 800e6        # the output range
 
-# Transient plan (s). The bias sits at its operating point from t = 0 with the ring at rest;
-# ring_en rises at T_EN with vctrl = 0 V (start from rest, checked in the last check time of the
-# range's start segment); vctrl then steps to vlo, vmid and vhi (vmid alone for a vmid-only
-# sweep), each held for its settling time and a window of NPER periods of the range's slowest
-# band, and read in that window; then vctrl = vdd, ring_en low for T_OFF and high again (start
-# from rest at vdd), checked at the end of the range's vdd start segment. Settling times are the
-# bias's, read from the ring's period at tt: within 0.1 % of its final value before the window
-# opens. The first step, from 0 V, starts the vctrl path from its bleed current and is the
-# slowest: 20 ns, and 50 ns in range 0. TSTEP caps the step: at 40 or 60 ps the fastest band
-# took as much CPU (the truncation error sets its step) and range 0 code 8 moved by up to 0.14 %;
-# abstol 1e-10 with chgtol 1e-13 moved the fastest band by 1.5 %.
-T_EN = 1e-9                        # the bias is at its operating point from t = 0
-START = {0: (24e-9, 10e-9), 1: (18e-9, 8e-9), 2: (14e-9, 6e-9), 3: (12e-9, 5e-9)}  # 0 V: length, check
-START_VDD = {0: (10e-9, 5e-9), 1: (9e-9, 4.5e-9), 2: (8e-9, 4e-9), 3: (8e-9, 4e-9)}  # vdd: the same
-SETTLE_FIRST = {0: 50e-9, 1: 20e-9, 2: 20e-9, 3: 20e-9}   # range 0's vlo settles slowest
-SETTLE = {0.5: 15e-9, 0.7: 10e-9}
-NPER = 3
-# the range's slowest period (code 8) at vlo, vmid and vhi, tt: sizes the measuring windows
-P_SLOW = {0: {0.3: 7.9e-9, 0.5: 3.4e-9, 0.7: 2.5e-9},
-          1: {0.3: 5.3e-9, 0.5: 2.5e-9, 0.7: 2.0e-9},
-          2: {0.3: 3.8e-9, 0.5: 2.1e-9, 0.7: 1.75e-9},
-          3: {0.3: 2.45e-9, 0.5: 1.7e-9, 0.7: 1.5e-9}}
-ORDER = (0.3, 0.5, 0.7)
-T_OFF = 5e-9
+# Transient plan (s), from the operating point with the ring at rest and vctrl = 0 V: ring_en
+# rises at T_EN (start from rest at 0 V, checked at the end of the range's start segment);
+# vctrl then steps to vmid, vhi and vlo (vmid alone for a vmid-only sweep), each held for its
+# settling time and a window of NPER periods of the band, and read in that window. A second
+# transient, from the operating point with the ring at rest and vctrl = vdd, raises ring_en at
+# T_EN (start from rest at vdd) and checks it at its end.
+T_EN = 0.2e-9
+# start from rest: (segment, check window at its end) after ring_en rises; the check window
+# holds 1.5 periods at the slowest corner. At 0 V the check passed from 17.3 ns after ring_en in
+# range 0 (tt, code 8), 12.1 ns in range 1, 9.1 ns in range 2 and 6.2 ns in range 3; at vdd
+# from 5.9, 5.2, 4.4 and 3.1 ns (tt, ss and ff, codes 0, 4 and 8 sampled).
+START = {0: (20e-9, 10e-9), 1: (14e-9, 7e-9), 2: (10.5e-9, 5e-9), 3: (7.5e-9, 3.5e-9)}    # 0 V
+START_VDD = {0: (8.5e-9, 4e-9), 1: (7e-9, 3.5e-9), 2: (5.5e-9, 3e-9), 3: (5e-9, 2.5e-9)}   # vdd
+ORDER = (0.5, 0.7, 0.3)            # vhi after vmid: the bias's lag is read on that step
+# Settling after each step, worst of tt, ss and ff over the codes sampled (0, 4 and 8), with
+# about 10 % more: from then on a window of two periods reads within 0.05 % of the period after
+# 50 ns (range 0: vmid 19.4 ns at tt, vhi 7.8 ns at ss; range 1: 11.0, 7.1 ns at ss; range 2:
+# 11.8, 6.9, 17.3 ns at ss; range 3: 13.2, 7.3, 20.7 ns at ss), and within 0.1 % at vlo in
+# ranges 0 and 1 (19.5 ns at ff, 0.05 % at 26.0 ns; 14.6 ns at ss, 0.05 % at 22.9 ns). Stepping
+# from 0 V straight to vlo took 45 ns in range 0 at tt, and more at ff; a ring started from rest
+# at vlo, 50 to 60 ns.
+SETTLE = {0: {0.5: 21e-9, 0.7: 8.5e-9, 0.3: 22e-9},
+          1: {0.5: 12.5e-9, 0.7: 8e-9, 0.3: 17.5e-9},
+          2: {0.5: 13e-9, 0.7: 8e-9, 0.3: 19e-9},
+          3: {0.5: 14.5e-9, 0.7: 8e-9, 0.3: 22e-9}}
+NPER = 1.5                         # one whole period of ph0 or ph4 at the slowest corner
+# the band's longest period at codes 0 and 8 over tt, ss and ff, vlo, vmid and vhi; between them
+# the frequency is taken as linear in the code
+P_WIN = {0: {0.3: (4.6e-9, 7.1e-9), 0.5: (2.2e-9, 3.2e-9), 0.7: (1.7e-9, 2.5e-9)},
+         1: {0.3: (3.1e-9, 4.7e-9), 0.5: (1.7e-9, 2.5e-9), 0.7: (1.4e-9, 2.1e-9)},
+         2: {0.3: (2.3e-9, 3.3e-9), 0.5: (1.4e-9, 2.1e-9), 0.7: (1.3e-9, 1.9e-9)},
+         3: {0.3: (1.5e-9, 2.2e-9), 0.5: (1.25e-9, 1.8e-9), 0.7: (1.15e-9, 1.65e-9)}}
+# TSTEP caps the step, and is the step of the whole run: at 30 ps the fastest band read 0.26 %
+# slow at vmid and 0.36 % at vhi; reltol 2e-3, vntol 1e-5 or abstol 1e-10 left every frequency
+# and the iteration count as they were, and bypass moved the fastest band by 1.5 to 38 %.
 TSTEP = 20e-12
 EDGE = 0.2e-9
+GRID = 0.1e-9                      # the plan's corners
 
 
-def meas(rng, x):
-    """The measuring window at vctrl fraction x in range rng."""
-    return NPER * P_SLOW[rng][x]
+def _grid(t):
+    return float(f"{round(t / GRID) * GRID:.6g}")          # as the deck prints it
 
 
-def seg_ends(rng, vctrls=VCTRLS):
-    """{vctrl fraction: end of its segment} for a full sweep or a vmid-only one."""
+def meas(rng, code, x):
+    """The measuring window of band (rng, code) at vctrl fraction x."""
+    p0, p8 = P_WIN[rng][x]
+    f = 1 / p0 + (1 / p8 - 1 / p0) * code / 8
+    return _grid(NPER / f + GRID / 2)
+
+
+def seg_ends(rng, code, vctrls=VCTRLS):
+    """{vctrl fraction: end of its segment}, in the order run, for a full sweep or a vmid-only
+    one."""
     order = (0.5,) if set(vctrls) == {0.5} else ORDER
     t = T_EN + START[rng][0]
     ends = {}
-    for k, x in enumerate(order):
-        t += (SETTLE_FIRST[rng] if k == 0 else SETTLE[x]) + meas(rng, x)
+    for x in order:
+        t = _grid(t + SETTLE[rng][x] + meas(rng, code, x))
         ends[x] = t
     return ends
 
 
-def t_hi(rng):
-    """The vctrl step into vhi (from vmid) in a full sweep of range rng, for readers of the
-    bias's settling."""
-    return seg_ends(rng)[0.5]
+def t_hi(rng, code):
+    """The vctrl step into vhi (from vmid) in a full sweep of band (rng, code), for readers of
+    the bias's settling."""
+    return seg_ends(rng, code)[0.5]
 
 
 class BenchError(RuntimeError):
@@ -87,28 +106,34 @@ def corner_vdd(header):
 # wrdata vectors of osc_rXcY.dat (the ring) and osc_rXcY_bias.dat (the bias lines)
 RING_VECS = ["v(ph0)", "v(ph4)", "v(ph2)", "i(vddr)", "v(vctrl)"]
 BIAS_VECS = ["v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)", "i(vmeas)"]
+# and of osc_rXcY_vdd.dat (the start from rest at vdd)
+VDD_VECS = ["v(ph0)", "v(ph4)", "v(vctrl)"]
 
 
 def _pwl(points):
     return " ".join(f"{t:.6g} {v}" for t, v in points)
 
 
-def plan(rng, vctrls=VCTRLS):
-    """(t_end, t of the second ring_en rise or None, ring_en pwl, vctrl pwl) for range rng."""
-    ends = seg_ends(rng, vctrls)
-    t_v0 = T_EN + START[rng][0]
+def plan(rng, code, vctrls=VCTRLS):
+    """(t_end, ring_en pwl, vctrl pwl) of the first transient of band (rng, code)."""
+    ends = seg_ends(rng, code, vctrls)
+    t = T_EN + START[rng][0]
     en = [(0, 0), (T_EN, 0), (T_EN + EDGE / 2, "{vdd}")]
-    vc = [(0, 0), (t_v0, 0)]
-    t = t_v0
+    vc = [(0, 0), (t, 0)]
     for x, t1 in ends.items():
         vc += [(t + EDGE, f"{{{x}*vdd}}"), (t1, f"{{{x}*vdd}}")]
         t = t1
-    if len(ends) == 1:
-        return t, None, _pwl(en), _pwl(vc)
-    t_en2 = t + 0.5e-9 + T_OFF
-    vc += [(t + EDGE, "{vdd}")]
-    en += [(t + 0.5e-9, "{vdd}"), (t + 0.5e-9 + EDGE / 2, 0), (t_en2, 0), (t_en2 + EDGE / 2, "{vdd}")]
-    return t_en2 + START_VDD[rng][0], t_en2, _pwl(en), _pwl(vc)
+    return t, _pwl(en), _pwl(vc)
+
+
+def vdd_run(out, vdd, rng):
+    """The control lines of the second transient (start from rest at vdd), or none."""
+    t_end = T_EN + START_VDD[rng][0]
+    return "\n".join([
+        f"alter @vvc[pwl] = [ 0 {vdd} {t_end:.6g} {vdd} ]",
+        f"alter @ven[pwl] = [ 0 0 {T_EN:.6g} 0 {T_EN + EDGE / 2:.6g} {vdd} ]",
+        f"tran {TSTEP:.4g} {t_end:.6g}",
+        f"wrdata {out} {' '.join(VDD_VECS)}"])
 
 
 def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
@@ -118,13 +143,15 @@ def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
     for k in range(8):
         lvl = "{vdd}" if k < code else "0"          # thermometer: code k = th[k-1:0] high
         th.append(f"vth{k} th{k}_s 0 {lvl}\nrth{k} th{k}_s th{k} 1k")
-    t_end, _, en, vc = plan(rng, vctrls)
+    t_end, en, vc = plan(rng, code, vctrls)
+    full = set(vctrls) != {0.5}
     rep = {
         "@HEADER@": os.path.abspath(header), "@NETLIST@": os.path.abspath(netlist), "@RING@": RING,
         "@RNG0@": str(rng & 1), "@RNG1@": str((rng >> 1) & 1), "@THSRC@": "\n".join(th),
         "@EN_PWL@": en, "@VC_PWL@": vc, "@T_END@": f"{t_end:.6g}", "@TSTEP@": f"{TSTEP:.4g}",
         "@OUT@": out, "@OUTB@": out[:-4] + "_bias.dat",
         "@RINGV@": " ".join(RING_VECS), "@BIASV@": " ".join(BIAS_VECS),
+        "@VDD_RUN@": vdd_run(out[:-4] + "_vdd.dat", corner_vdd(header), rng) if full else "",
     }
     with open(TEMPLATE) as fh:
         deck = fh.read()
@@ -141,7 +168,7 @@ def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
 def run_deck(path, out):
     """Run one deck with ngspice -b; BenchError on any failure."""
     log = path[:-3] + ".log"
-    for old in (out, out[:-4] + "_bias.dat"):
+    for old in (out, out[:-4] + "_bias.dat", out[:-4] + "_vdd.dat"):
         if os.path.exists(old):
             os.remove(old)
     with open(log, "w") as fh:
@@ -175,7 +202,18 @@ def running(t, a, b, vdd, t0, t1):
     return True, ""
 
 
-def measure_run(out, vdd, rng, vctrls=VCTRLS):
+def window_start(t, a, b, vdd, t0, t1, t_min):
+    """t0, or, where [t0, t1] holds fewer than two rising crossings of both a and b (a band
+    slower than P_WIN), the time just before the last whole period of a or b, not before t_min."""
+    e = [measure.edges(t[(t >= t_min) & (t <= t1)], x[(t >= t_min) & (t <= t1)], vdd / 2)
+         for x in (a, b)]
+    if max(np.count_nonzero(x >= t0) for x in e) >= 2:
+        return t0
+    last = [x[-2] for x in e if x.size >= 2]
+    return max(last) - 2 * TSTEP if last else t0
+
+
+def measure_run(out, vdd, rng, code, vctrls=VCTRLS):
     """Frequencies at the asked vctrl fractions, the starts from rest, bias drift, power at vmid."""
     t, v = measure.load_wrdata(out, RING_VECS)
     tb, vb = measure.load_wrdata(out[:-4] + "_bias.dat", BIAS_VECS)
@@ -183,14 +221,17 @@ def measure_run(out, vdd, rng, vctrls=VCTRLS):
         raise measure.MeasureError(f"{out}: the bias file's time points differ from the ring's")
     v.update(vb)
     ph0, ph4 = v["v(ph0)"], v["v(ph4)"]
-    ends = seg_ends(rng, vctrls)
-    t_end, t_en2, _, _ = plan(rng, vctrls)
+    ends = seg_ends(rng, code, vctrls)
     t_v0, check0 = T_EN + START[rng][0], START[rng][1]
     res = {}
     drift = 0.0
-    for x in vctrls:
+    res["widened"] = 0
+    t_seg = T_EN + START[rng][0]
+    for x in ends:
         t1 = ends[x]
-        t0 = t1 - meas(rng, x)
+        t0 = window_start(t, ph0, ph4, vdd, t1 - meas(rng, code, x), t1, t_seg)
+        res["widened"] += t0 < t1 - meas(rng, code, x)
+        t_seg = t1
         ok, why = running(t, ph0, ph4, vdd, t0, t1)
         if not ok:
             raise measure.MeasureError(f"{out}: not running at vctrl {x} vdd: {why}")
@@ -200,14 +241,19 @@ def measure_run(out, vdd, rng, vctrls=VCTRLS):
             drift = max(drift, measure.window_drift(t, v[line], t0, t1))
     res["bias_drift_mv"] = drift * 1e3
     res["start0"], res["start0_why"] = running(t, ph0, ph4, vdd, t_v0 - check0, t_v0)
-    if t_en2 is not None:
-        res["start1"], res["start1_why"] = running(t, ph0, ph4, vdd, t_end - START_VDD[rng][1],
-                                                       t_end)
+    if set(vctrls) != {0.5}:
+        t2, v2 = measure.load_wrdata(out[:-4] + "_vdd.dat", VDD_VECS)
+        t_end = T_EN + START_VDD[rng][0]
+        if abs(t2[-1] - t_end) > TSTEP or np.min(v2["v(vctrl)"]) < 0.99 * vdd:
+            raise measure.MeasureError(f"{out[:-4]}_vdd.dat: not the start at vdd to {t_end:g} s")
+        res["start1"], res["start1_why"] = running(t2, v2["v(ph0)"], v2["v(ph4)"], vdd,
+                                                   t_end - START_VDD[rng][1], t_end)
     e = measure.edges(t, ph0, vdd / 2, rising=True)
     e = e[e > T_EN]
     res["start_ns"] = float(e[0] - T_EN) * 1e9 if e.size else float("nan")
     if 0.5 in ends:
-        t0, t1 = ends[0.5] - meas(rng, 0.5), ends[0.5]
+        t1 = ends[0.5]
+        t0 = window_start(t, ph0, ph4, vdd, t1 - meas(rng, code, 0.5), t1, T_EN + START[rng][0])
         w = (t >= t0) & (t <= t1)
         res["p_mid_w"] = measure.avg_power(t, v["i(vddr)"], vdd, t0, t1)
         res["iref_ua"] = float(np.mean(np.abs(v["i(vmeas)"][w]))) * 1e6
@@ -218,7 +264,8 @@ def sweep(header, netlist, workdir, ranges=RANGES, codes=CODES, vctrls=VCTRLS, e
     """Tuning curves of the product's ring at the corner of `header`: {(rng, code, vctrl): Hz},
     vctrl as a fraction of vdd (any of 0.3, 0.5, 0.7; vmid alone runs a shorter transient).
 
-    One transient per (rng, code), JOBS at once, decks and waveforms in workdir. `extra`, if a
+    One deck per (rng, code), JOBS at once, decks and waveforms in workdir: a transient from rest
+    at 0 V through the asked vctrl points, and, for a full sweep, a second from rest at vdd. `extra`, if a
     dict, receives {(rng, code): {"start_ns", "p_mid_w", "iref_ua", "bias_drift_mv", "start0",
     "start1" (full runs only), ...}}. Raises BenchError or measure.MeasureError.
     """
@@ -234,7 +281,7 @@ def sweep(header, netlist, workdir, ranges=RANGES, codes=CODES, vctrls=VCTRLS, e
         r, c = rc
         path, out = build_deck(header, netlist, workdir, r, c, f"r{r}c{c}", vctrls)
         run_deck(path, out)
-        return rc, measure_run(out, vdd, r, vctrls)
+        return rc, measure_run(out, vdd, r, c, vctrls)
 
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(JOBS) as ex:
@@ -310,6 +357,11 @@ def figures(f, extra, vdd):
             if not e[n]:
                 print(f"osc: band {k} did not start from rest at vctrl = "
                       f"{'0 V' if n == 'start0' else 'vdd'}: {e[n + '_why']}", file=sys.stderr)
+    out["windows_widened"] = sum(e["widened"] for e in extra.values())
+    for k, e in sorted(extra.items()):
+        if e["widened"]:
+            print(f"osc: band {k}: {e['widened']} window(s) read over the last whole period, the "
+                  "band being slower than the plan's windows", file=sys.stderr)
     out["startup_ns_max"] = max(e["start_ns"] for e in extra.values())
     out["bias_drift_mv_max"] = max(e["bias_drift_mv"] for e in extra.values())
     out["iref_ua"] = float(np.mean([e["iref_ua"] for e in extra.values()]))
