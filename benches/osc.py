@@ -46,6 +46,10 @@ SETTLE = {0: {0.5: 21e-9, 0.7: 8.5e-9, 0.3: 22e-9},
           1: {0.5: 12.5e-9, 0.7: 8e-9, 0.3: 17.5e-9},
           2: {0.5: 13e-9, 0.7: 8e-9, 0.3: 19e-9},
           3: {0.5: 14.5e-9, 0.7: 8e-9, 0.3: 22e-9}}
+# The vhi segment is also where model.bench.bias_tau reads the bias's lag (the period's settling
+# after the step from vmid, its final value from the segment's last 4 ns): cut to 10 ns its tau
+# read 6 % short in range 3 at tt, from 14 ns within 1 to 2 % of a 29 ns segment's.
+SEG_HI = 14e-9
 NPER = 1.5                         # one whole period of ph0 or ph4 at the slowest corner
 # the band's longest period at codes 0 and 8 over tt, ss and ff, vlo, vmid and vhi; between them
 # the frequency is taken as linear in the code
@@ -79,7 +83,8 @@ def seg_ends(rng, code, vctrls=VCTRLS):
     t = T_EN + START[rng][0]
     ends = {}
     for x in order:
-        t = _grid(t + SETTLE[rng][x] + meas(rng, code, x))
+        seg = SETTLE[rng][x] + meas(rng, code, x)
+        t = _grid(t + (max(seg, SEG_HI) if x == 0.7 else seg))
         ends[x] = t
     return ends
 
