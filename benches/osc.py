@@ -39,18 +39,20 @@ ORDER = (0.5, 0.7, 0.3)            # vhi after vmid: the bias's lag is read on t
 # about 10 % more: from then on a window of two periods reads within 0.05 % of the period after
 # 50 ns (range 0: vmid 19.4 ns at tt, vhi 7.8 ns at ss; range 1: 11.0, 7.1 ns at ss; range 2:
 # 11.8, 6.9, 17.3 ns at ss; range 3: 13.2, 7.3, 20.7 ns at ss), and within 0.1 % at vlo in
-# ranges 0 and 1 (19.5 ns at ff, 0.05 % at 26.0 ns; 14.6 ns at ss, 0.05 % at 22.9 ns). Stepping
-# from 0 V straight to vlo took 45 ns in range 0 at tt, and more at ff; a ring started from rest
-# at vlo, 50 to 60 ns.
+# ranges 0 and 1 (21.5 ns at tt, 0.05 % at 26.0 ns at ff; 14.6 ns at ss, 0.05 % at 22.9 ns).
+# Stepping from 0 V straight to vlo took 45 ns in range 0 at tt, and more at ff; a ring started
+# from rest at vlo, 50 to 60 ns.
 SETTLE = {0: {0.5: 21e-9, 0.7: 8.5e-9, 0.3: 22e-9},
           1: {0.5: 12.5e-9, 0.7: 8e-9, 0.3: 17.5e-9},
           2: {0.5: 13e-9, 0.7: 8e-9, 0.3: 19e-9},
           3: {0.5: 14.5e-9, 0.7: 8e-9, 0.3: 22e-9}}
 # The vhi segment is also where model.bench.bias_tau reads the bias's lag (the period's settling
 # after the step from vmid, its final value from the segment's last 4 ns): cut to 10 ns its tau
-# read 6 % short in range 3 at tt, from 14 ns within 1 to 2 % of a 29 ns segment's.
+# read 5 to 6 % short in range 3 at tt, at 14 ns within 1 % of a 29 ns segment's.
 SEG_HI = 14e-9
-NPER = 1.5                         # one whole period of ph0 or ph4 at the slowest corner
+# NPER periods hold a whole period of ph0 or ph4 where they cross half a period apart; where
+# they do not (range 0 code 4 at vlo, ff), window_start reads the band's last whole period
+NPER = 1.5
 # the band's longest period at codes 0 and 8 over tt, ss and ff, vlo, vmid and vhi; between them
 # the frequency is taken as linear in the code
 P_WIN = {0: {0.3: (4.6e-9, 7.1e-9), 0.5: (2.2e-9, 3.2e-9), 0.7: (1.7e-9, 2.5e-9)},
@@ -59,7 +61,7 @@ P_WIN = {0: {0.3: (4.6e-9, 7.1e-9), 0.5: (2.2e-9, 3.2e-9), 0.7: (1.7e-9, 2.5e-9)
          3: {0.3: (1.5e-9, 2.2e-9), 0.5: (1.25e-9, 1.8e-9), 0.7: (1.15e-9, 1.65e-9)}}
 # TSTEP caps the step, and is the step of the whole run: at 30 ps the fastest band read 0.26 %
 # slow at vmid and 0.36 % at vhi; reltol 2e-3, vntol 1e-5 or abstol 1e-10 left every frequency
-# and the iteration count as they were, and bypass moved the fastest band by 1.5 to 38 %.
+# as it was and the iterations within 2 %, and bypass moved the fastest band by 1.5 to 38 %.
 TSTEP = 20e-12
 EDGE = 0.2e-9
 GRID = 0.1e-9                      # the plan's corners
@@ -270,9 +272,11 @@ def sweep(header, netlist, workdir, ranges=RANGES, codes=CODES, vctrls=VCTRLS, e
     vctrl as a fraction of vdd (any of 0.3, 0.5, 0.7; vmid alone runs a shorter transient).
 
     One deck per (rng, code), JOBS at once, decks and waveforms in workdir: a transient from rest
-    at 0 V through the asked vctrl points, and, for a full sweep, a second from rest at vdd. `extra`, if a
-    dict, receives {(rng, code): {"start_ns", "p_mid_w", "iref_ua", "bias_drift_mv", "start0",
-    "start1" (full runs only), ...}}. Raises BenchError or measure.MeasureError.
+    at 0 V through the vctrl points (vmid, vhi and vlo, or vmid alone), and, for a full sweep, a
+    second from rest at vdd (osc_rXcY_vdd.dat). `extra`, if a dict, receives {(rng, code):
+    {"start_ns", "p_mid_w", "iref_ua", "bias_drift_mv", "start0", "start1" (full runs only),
+    "widened" (windows read over the last whole period), ...}}. Raises BenchError or
+    measure.MeasureError.
     """
     for x in vctrls:
         if x not in VCTRLS:
