@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,32 +18,83 @@ RING = os.path.join(ROOT, "spice", "rp_ring.spice")
 VCTRLS = (0.3, 0.5, 0.7)          # vlo, vmid, vhi as fractions of vdd
 RANGES = (0, 1, 2, 3)
 CODES = tuple(range(9))
-JOBS = int(os.environ.get("OSC_JOBS", "4"))   # ngspice processes at once
+JOBS = int(os.environ.get("OSC_JOBS", "4"))   # ngspice processes at once, one thread each
 F_MIN, F_MAX = 400e6, 800e6        # the output range
 
-# Transient plan (s). The bias starts with the supply; ring_en rises at T_EN with vctrl = 0 V
-# (start from rest, checked in the last T_CHECK of T_START); vctrl then steps to vlo, vmid and vhi
-# (vmid alone for a vmid-only sweep), each held SETTLE + MEAS and read in its last MEAS; then
-# vctrl = vdd, ring_en low for T_OFF and high again (start from rest at vdd), checked in the last
-# T_CHECK of that segment. SETTLE covers the bias lines' settling after a step; the first step,
-# from 0 V, starts the vctrl path from its bleed current and gets FIRST more.
-T_EN = 6e-9
-T_START = 24e-9
-T_CHECK = 10e-9
-T_V0 = T_EN + T_START
-SETTLE, MEAS = 9e-9, 20e-9
-FIRST = 5e-9
-SEG = SETTLE + MEAS
-ORDER = (0.3, 0.5, 0.7)
-T_OFF = 5e-9
+# Transient plan (s), from the operating point with the ring at rest and vctrl = 0 V: ring_en
+# rises at T_EN (start from rest at 0 V, checked at the end of the range's start segment);
+# vctrl then steps to vmid, vhi and vlo (vmid alone for a vmid-only sweep), each held for its
+# settling time and a window of NPER periods of the band, and read in that window. A second
+# transient, from the operating point with the ring at rest and vctrl = vdd, raises ring_en at
+# T_EN (start from rest at vdd) and checks it at its end.
+T_EN = 0.2e-9
+# start from rest: (segment, check window at its end) after ring_en rises; the check window
+# holds 1.5 periods at the slowest corner. At 0 V the check passed from 17.3 ns after ring_en in
+# range 0 (tt, code 8), 12.1 ns in range 1, 9.1 ns in range 2 and 6.2 ns in range 3; at vdd
+# from 5.9, 5.2, 4.4 and 3.1 ns (tt, ss and ff, codes 0, 4 and 8 sampled).
+START = {0: (20e-9, 10e-9), 1: (14e-9, 7e-9), 2: (10.5e-9, 5e-9), 3: (7.5e-9, 3.5e-9)}    # 0 V
+START_VDD = {0: (8.5e-9, 4e-9), 1: (7e-9, 3.5e-9), 2: (5.5e-9, 3e-9), 3: (5e-9, 2.5e-9)}   # vdd
+ORDER = (0.5, 0.7, 0.3)            # vhi after vmid: the bias's lag is read on that step
+# Settling after each step, worst of tt, ss and ff over the codes sampled (0, 4 and 8), with
+# about 10 % more: from then on a window of two periods reads within 0.05 % of the period after
+# 50 ns (range 0: vmid 19.4 ns at tt, vhi 7.8 ns at ss; range 1: 11.0, 7.1 ns at ss; range 2:
+# 11.8, 6.9, 17.3 ns at ss; range 3: 13.2, 7.3, 20.7 ns at ss), and within 0.1 % at vlo in
+# ranges 0 and 1 (21.5 ns at tt, 0.05 % at 26.0 ns at ff; 14.6 ns at ss, 0.05 % at 22.9 ns).
+# Stepping from 0 V straight to vlo took 45 ns in range 0 at tt, and more at ff; a ring started
+# from rest at vlo, 50 to 60 ns.
+SETTLE = {0: {0.5: 21e-9, 0.7: 8.5e-9, 0.3: 22e-9},
+          1: {0.5: 12.5e-9, 0.7: 8e-9, 0.3: 17.5e-9},
+          2: {0.5: 13e-9, 0.7: 8e-9, 0.3: 19e-9},
+          3: {0.5: 14.5e-9, 0.7: 8e-9, 0.3: 22e-9}}
+# The vhi segment is also where model.bench.bias_tau reads the bias's lag (the period's settling
+# after the step from vmid, its final value from the segment's last 4 ns): cut to 10 ns its tau
+# read 5 to 6 % short in range 3 at tt, at 14 ns within 1 % of a 29 ns segment's.
+SEG_HI = 14e-9
+# NPER periods hold a whole period of ph0 or ph4 where they cross half a period apart; where
+# they do not (range 0 code 4 at vlo, ff), window_start reads the band's last whole period
+NPER = 1.5
+# the band's longest period at codes 0 and 8 over tt, ss and ff, vlo, vmid and vhi; between them
+# the frequency is taken as linear in the code
+P_WIN = {0: {0.3: (4.6e-9, 7.1e-9), 0.5: (2.2e-9, 3.2e-9), 0.7: (1.7e-9, 2.5e-9)},
+         1: {0.3: (3.1e-9, 4.7e-9), 0.5: (1.7e-9, 2.5e-9), 0.7: (1.4e-9, 2.1e-9)},
+         2: {0.3: (2.3e-9, 3.3e-9), 0.5: (1.4e-9, 2.1e-9), 0.7: (1.3e-9, 1.9e-9)},
+         3: {0.3: (1.5e-9, 2.2e-9), 0.5: (1.25e-9, 1.8e-9), 0.7: (1.15e-9, 1.65e-9)}}
+# TSTEP caps the step, and is the step of the whole run: at 30 ps the fastest band read 0.26 %
+# slow at vmid and 0.36 % at vhi; reltol 2e-3, vntol 1e-5 or abstol 1e-10 left every frequency
+# as it was and the iterations within 2 %, and bypass moved the fastest band by 1.5 to 38 %.
 TSTEP = 20e-12
 EDGE = 0.2e-9
+GRID = 0.1e-9                      # the plan's corners
 
 
-def seg_ends(vctrls=VCTRLS):
-    """{vctrl fraction: end of its segment} for a full sweep or a vmid-only one."""
+def _grid(t):
+    return float(f"{round(t / GRID) * GRID:.6g}")          # as the deck prints it
+
+
+def meas(rng, code, x):
+    """The measuring window of band (rng, code) at vctrl fraction x."""
+    p0, p8 = P_WIN[rng][x]
+    f = 1 / p0 + (1 / p8 - 1 / p0) * code / 8
+    return _grid(NPER / f + GRID / 2)
+
+
+def seg_ends(rng, code, vctrls=VCTRLS):
+    """{vctrl fraction: end of its segment}, in the order run, for a full sweep or a vmid-only
+    one."""
     order = (0.5,) if set(vctrls) == {0.5} else ORDER
-    return {x: T_V0 + FIRST + (k + 1) * SEG for k, x in enumerate(order)}
+    t = T_EN + START[rng][0]
+    ends = {}
+    for x in order:
+        seg = SETTLE[rng][x] + meas(rng, code, x)
+        t = _grid(t + (max(seg, SEG_HI) if x == 0.7 else seg))
+        ends[x] = t
+    return ends
+
+
+def t_hi(rng, code):
+    """The vctrl step into vhi (from vmid) in a full sweep of band (rng, code), for readers of
+    the bias's settling."""
+    return seg_ends(rng, code)[0.5]
 
 
 class BenchError(RuntimeError):
@@ -58,32 +110,37 @@ def corner_vdd(header):
     return float(m.group(1))
 
 
-# the vctrl step into vhi (from vmid) in a full sweep, for readers of the bias's settling
-T_HI = T_V0 + FIRST + 2 * SEG
 # wrdata vectors of osc_rXcY.dat (the ring) and osc_rXcY_bias.dat (the bias lines)
 RING_VECS = ["v(ph0)", "v(ph4)", "v(ph2)", "i(vddr)", "v(vctrl)"]
 BIAS_VECS = ["v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)", "i(vmeas)"]
+# and of osc_rXcY_vdd.dat (the start from rest at vdd)
+VDD_VECS = ["v(ph0)", "v(ph4)", "v(vctrl)"]
 
 
 def _pwl(points):
     return " ".join(f"{t:.6g} {v}" for t, v in points)
 
 
-def plan(vctrls=VCTRLS):
-    """(t_end, t of the second ring_en rise or None, ring_en pwl, vctrl pwl)."""
-    ends = seg_ends(vctrls)
+def plan(rng, code, vctrls=VCTRLS):
+    """(t_end, ring_en pwl, vctrl pwl) of the first transient of band (rng, code)."""
+    ends = seg_ends(rng, code, vctrls)
+    t = T_EN + START[rng][0]
     en = [(0, 0), (T_EN, 0), (T_EN + EDGE / 2, "{vdd}")]
-    vc = [(0, 0), (T_V0, 0)]
-    t = T_V0
+    vc = [(0, 0), (t, 0)]
     for x, t1 in ends.items():
         vc += [(t + EDGE, f"{{{x}*vdd}}"), (t1, f"{{{x}*vdd}}")]
         t = t1
-    if len(ends) == 1:
-        return t, None, _pwl(en), _pwl(vc)
-    t_en2 = t + 0.5e-9 + T_OFF
-    vc += [(t + EDGE, "{vdd}")]
-    en += [(t + 0.5e-9, "{vdd}"), (t + 0.5e-9 + EDGE / 2, 0), (t_en2, 0), (t_en2 + EDGE / 2, "{vdd}")]
-    return t_en2 + T_START, t_en2, _pwl(en), _pwl(vc)
+    return t, _pwl(en), _pwl(vc)
+
+
+def vdd_run(out, vdd, rng):
+    """The control lines of the second transient (start from rest at vdd), or none."""
+    t_end = T_EN + START_VDD[rng][0]
+    return "\n".join([
+        f"alter @vvc[pwl] = [ 0 {vdd} {t_end:.6g} {vdd} ]",
+        f"alter @ven[pwl] = [ 0 0 {T_EN:.6g} 0 {T_EN + EDGE / 2:.6g} {vdd} ]",
+        f"tran {TSTEP:.4g} {t_end:.6g}",
+        f"wrdata {out} {' '.join(VDD_VECS)}"])
 
 
 def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
@@ -93,13 +150,15 @@ def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
     for k in range(8):
         lvl = "{vdd}" if k < code else "0"          # thermometer: code k = th[k-1:0] high
         th.append(f"vth{k} th{k}_s 0 {lvl}\nrth{k} th{k}_s th{k} 1k")
-    t_end, _, en, vc = plan(vctrls)
+    t_end, en, vc = plan(rng, code, vctrls)
+    full = set(vctrls) != {0.5}
     rep = {
         "@HEADER@": os.path.abspath(header), "@NETLIST@": os.path.abspath(netlist), "@RING@": RING,
         "@RNG0@": str(rng & 1), "@RNG1@": str((rng >> 1) & 1), "@THSRC@": "\n".join(th),
         "@EN_PWL@": en, "@VC_PWL@": vc, "@T_END@": f"{t_end:.6g}", "@TSTEP@": f"{TSTEP:.4g}",
         "@OUT@": out, "@OUTB@": out[:-4] + "_bias.dat",
         "@RINGV@": " ".join(RING_VECS), "@BIASV@": " ".join(BIAS_VECS),
+        "@VDD_RUN@": vdd_run(out[:-4] + "_vdd.dat", corner_vdd(header), rng) if full else "",
     }
     with open(TEMPLATE) as fh:
         deck = fh.read()
@@ -116,7 +175,7 @@ def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
 def run_deck(path, out):
     """Run one deck with ngspice -b; BenchError on any failure."""
     log = path[:-3] + ".log"
-    for old in (out, out[:-4] + "_bias.dat"):
+    for old in (out, out[:-4] + "_bias.dat", out[:-4] + "_vdd.dat"):
         if os.path.exists(old):
             os.remove(old)
     with open(log, "w") as fh:
@@ -150,7 +209,18 @@ def running(t, a, b, vdd, t0, t1):
     return True, ""
 
 
-def measure_run(out, vdd, vctrls=VCTRLS):
+def window_start(t, a, b, vdd, t0, t1, t_min):
+    """t0, or, where [t0, t1] holds fewer than two rising crossings of both a and b (a band
+    slower than P_WIN), the time just before the last whole period of a or b, not before t_min."""
+    e = [measure.edges(t[(t >= t_min) & (t <= t1)], x[(t >= t_min) & (t <= t1)], vdd / 2)
+         for x in (a, b)]
+    if max(np.count_nonzero(x >= t0) for x in e) >= 2:
+        return t0
+    last = [x[-2] for x in e if x.size >= 2]
+    return max(last) - 2 * TSTEP if last else t0
+
+
+def measure_run(out, vdd, rng, code, vctrls=VCTRLS):
     """Frequencies at the asked vctrl fractions, the starts from rest, bias drift, power at vmid."""
     t, v = measure.load_wrdata(out, RING_VECS)
     tb, vb = measure.load_wrdata(out[:-4] + "_bias.dat", BIAS_VECS)
@@ -158,13 +228,17 @@ def measure_run(out, vdd, vctrls=VCTRLS):
         raise measure.MeasureError(f"{out}: the bias file's time points differ from the ring's")
     v.update(vb)
     ph0, ph4 = v["v(ph0)"], v["v(ph4)"]
-    ends = seg_ends(vctrls)
-    t_end, t_en2, _, _ = plan(vctrls)
+    ends = seg_ends(rng, code, vctrls)
+    t_v0, check0 = T_EN + START[rng][0], START[rng][1]
     res = {}
     drift = 0.0
-    for x in vctrls:
+    res["widened"] = 0
+    t_seg = T_EN + START[rng][0]
+    for x in ends:
         t1 = ends[x]
-        t0 = t1 - MEAS
+        t0 = window_start(t, ph0, ph4, vdd, t1 - meas(rng, code, x), t1, t_seg)
+        res["widened"] += t0 < t1 - meas(rng, code, x)
+        t_seg = t1
         ok, why = running(t, ph0, ph4, vdd, t0, t1)
         if not ok:
             raise measure.MeasureError(f"{out}: not running at vctrl {x} vdd: {why}")
@@ -173,15 +247,22 @@ def measure_run(out, vdd, vctrls=VCTRLS):
         for line in ("v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)"):
             drift = max(drift, measure.window_drift(t, v[line], t0, t1))
     res["bias_drift_mv"] = drift * 1e3
-    res["start0"], res["start0_why"] = running(t, ph0, ph4, vdd, T_V0 - T_CHECK, T_V0)
-    if t_en2 is not None:
-        res["start1"], res["start1_why"] = running(t, ph0, ph4, vdd, t_end - T_CHECK, t_end)
+    res["start0"], res["start0_why"] = running(t, ph0, ph4, vdd, t_v0 - check0, t_v0)
+    if set(vctrls) != {0.5}:
+        t2, v2 = measure.load_wrdata(out[:-4] + "_vdd.dat", VDD_VECS)
+        t_end = T_EN + START_VDD[rng][0]
+        if abs(t2[-1] - t_end) > TSTEP or np.min(v2["v(vctrl)"]) < 0.99 * vdd:
+            raise measure.MeasureError(f"{out[:-4]}_vdd.dat: not the start at vdd to {t_end:g} s")
+        res["start1"], res["start1_why"] = running(t2, v2["v(ph0)"], v2["v(ph4)"], vdd,
+                                                   t_end - START_VDD[rng][1], t_end)
     e = measure.edges(t, ph0, vdd / 2, rising=True)
     e = e[e > T_EN]
     res["start_ns"] = float(e[0] - T_EN) * 1e9 if e.size else float("nan")
-    w = (t >= ends[0.5] - MEAS) & (t <= ends[0.5]) if 0.5 in ends else None
-    if w is not None:
-        res["p_mid_w"] = measure.avg_power(t, v["i(vddr)"], vdd, ends[0.5] - MEAS, ends[0.5])
+    if 0.5 in ends:
+        t1 = ends[0.5]
+        t0 = window_start(t, ph0, ph4, vdd, t1 - meas(rng, code, 0.5), t1, T_EN + START[rng][0])
+        w = (t >= t0) & (t <= t1)
+        res["p_mid_w"] = measure.avg_power(t, v["i(vddr)"], vdd, t0, t1)
         res["iref_ua"] = float(np.mean(np.abs(v["i(vmeas)"][w]))) * 1e6
     return res
 
@@ -190,9 +271,12 @@ def sweep(header, netlist, workdir, ranges=RANGES, codes=CODES, vctrls=VCTRLS, e
     """Tuning curves of the product's ring at the corner of `header`: {(rng, code, vctrl): Hz},
     vctrl as a fraction of vdd (any of 0.3, 0.5, 0.7; vmid alone runs a shorter transient).
 
-    One transient per (rng, code), JOBS at once, decks and waveforms in workdir. `extra`, if a
-    dict, receives {(rng, code): {"start_ns", "p_mid_w", "iref_ua", "bias_drift_mv", "start0",
-    "start1" (full runs only), ...}}. Raises BenchError or measure.MeasureError.
+    One deck per (rng, code), JOBS at once, decks and waveforms in workdir: a transient from rest
+    at 0 V through the vctrl points (vmid, vhi and vlo, or vmid alone), and, for a full sweep, a
+    second from rest at vdd (osc_rXcY_vdd.dat). `extra`, if a dict, receives {(rng, code):
+    {"start_ns", "p_mid_w", "iref_ua", "bias_drift_mv", "start0", "start1" (full runs only),
+    "widened" (windows read over the last whole period), ...}}. Raises BenchError or
+    measure.MeasureError.
     """
     for x in vctrls:
         if x not in VCTRLS:
@@ -206,10 +290,13 @@ def sweep(header, netlist, workdir, ranges=RANGES, codes=CODES, vctrls=VCTRLS, e
         r, c = rc
         path, out = build_deck(header, netlist, workdir, r, c, f"r{r}c{c}", vctrls)
         run_deck(path, out)
-        return rc, measure_run(out, vdd, vctrls)
+        return rc, measure_run(out, vdd, r, c, vctrls)
 
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(JOBS) as ex:
         results = list(ex.map(one, jobs))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
+    print(f"osc: {len(jobs)} transients, {cpu / 60:.1f} CPU-minutes of ngspice", file=sys.stderr)
     f = {}
     for (r, c), res in results:
         for x in vctrls:
@@ -279,6 +366,11 @@ def figures(f, extra, vdd):
             if not e[n]:
                 print(f"osc: band {k} did not start from rest at vctrl = "
                       f"{'0 V' if n == 'start0' else 'vdd'}: {e[n + '_why']}", file=sys.stderr)
+    out["windows_widened"] = sum(e["widened"] for e in extra.values())
+    for k, e in sorted(extra.items()):
+        if e["widened"]:
+            print(f"osc: band {k}: {e['widened']} window(s) read over the last whole period, the "
+                  "band being slower than the plan's windows", file=sys.stderr)
     out["startup_ns_max"] = max(e["start_ns"] for e in extra.values())
     out["bias_drift_mv_max"] = max(e["bias_drift_mv"] for e in extra.values())
     out["iref_ua"] = float(np.mean([e["iref_ua"] for e in extra.values()]))
