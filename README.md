@@ -42,18 +42,21 @@ range holds a frequency in 400 to 800 MHz at that corner, the bands the search c
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
-| range_low (<= 400 MHz) | 148 | 168 | 146 |
+| range_low (<= 400 MHz) | 146 | 167 | 142 |
 | range_high (>= 800 MHz) | 1076 | 876 | 1342 |
-| coarse_step (<= 25 %) | 3.6 | 3.1 | 3.9 |
-| fine_span (>= 3 steps) | 7.3 | 4.65 | 9.4 |
+| coarse_step (<= 25 %) | 3.9 | 3.2 | 3.6 |
+| fine_span (>= 3 steps) | 7.2 | 4.65 | 9.4 |
 | band_overlap (>= 1/3) | 0.77 | 0.67 | 0.80 |
 | vmid_cover_low, vmid_cover_high (<= 400, >= 800 MHz) | 341, 994 | 313, 824 | 389, 1223 |
 | osc_start (every band starts at vctrl 0 V and vdd) | 1 | 1 | 1 |
 | fine gain at the 800 MHz band (d ln f / dV) | 0.97 /V (range 3 code 4) | 0.18 /V (range 3 code 1) | 2.1 /V (range 2 code 4) |
-| fine steps at code 8 of range 3 | 7.3 | 4.65 | 9.4 |
+| fine steps at code 8 of range 3 | 7.2 | 4.65 | 9.4 |
 
 Each corner from `signoff sim` of the osc bench on this design (three runs outside CI, one a
-corner); CI's `signoff run` repeats them (build/signoff/rockphase/report.json).
+corner, with the bench's settled plan: vctrl from 0 V to vmid, vhi, then vlo; the start at vdd a
+second transient from rest); CI's `signoff run` repeats them (build/signoff/rockphase/report.json).
+Every band reads within 0.2 % of the former plan's runs except range 0 at vlo, which the former
+plan read before it had settled (0.3 to 2.8 % high).
 
 Model (model bench, fitted to the schematic's block simulations at each corner: the ring's own
 deck benches/fit_ring.sp, the pump, window and code-line decks; then the model; `make fits`, one
@@ -120,19 +123,21 @@ Spacing (spacing bench, schematic, not in the sign-off configuration this round,
 58.6 ps, pair sigmas 1.8 to 3.5 ps; the error is on the ring's nodes themselves (stage 1 is slow).
 
 Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, tuning_ss.png and
-tuning_ff.png, the ring's tuning curves (osc bench, schematic, the runs above); lock_tt.png, the
-lock transient and the reference step (loop bench, tt, schematic, the run above).
+tuning_ff.png, the ring's tuning curves (osc bench, schematic, runs of the former plan on these
+cells, whose range 0 points at vlo read 0.3 to 2.8 % high); lock_tt.png, the lock transient and
+the reference step (the whole transistor loop in one run, tt, schematic, an earlier run of what is
+now `make loop-whole`).
 
-CPU time of each bench at tt (one ngspice thread a run): osc about 40 to 45 CPU-minutes (36
-bands, each started from rest at 0 V and at vdd with three settled windows; four at a time, at a
-lower priority than the loop's deck);
-model about 16 (codes 0, 4 and 8 of every range, the pump, window and code-line decks, and the
-logic's cold start; two at a time); loop 48 (band search about 5, the whole transistor deck
-about 40 for about 600 ns, the band's fit 3); logic about 4 (no corners). A whole `signoff run` is
-estimated at 90 to 110 minutes on 8 cores (not run whole on this design): the faults' reruns (osc
-and model at three corners, two corners at a time, and the logic bench) start only after every
-row has run, and the loop's whole deck is the long pole, over the specification's aim of 30
-minutes (pending).
+CPU time of each bench a corner (one ngspice thread a run, on this machine under load): osc 18 to
+25 CPU-minutes (36 bands, each started from rest at 0 V and at vdd with three settled windows; four
+at a time, at a lower priority than the loop's decks); model 7 to 10 (its own ring deck at codes 0,
+4 and 8 of every range, the pump, window and code-line decks, and the logic's cold start; two at a
+time); loop about 20 (band search about 5, the settling run 3, the locked run 12 beside the band's
+fit); logic about 4 (no corners). CI's whole `signoff run` on 8 cores reruns osc and model at
+three corners and the logic bench for the planted faults after every row has run; the last one that
+finished its spec phase (the loop then a whole transistor deck, 48 CPU-minutes at tt) took 93
+minutes there and did not end within CI's two hours, against the specification's aim of 30 minutes
+(pending, ci_time).
 
 ## Commands
 

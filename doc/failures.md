@@ -171,9 +171,24 @@ Schematic runs at tt unless said; the ring figures come from the osc bench (benc
 - **The start check failed at ff on the window's length, not on a stall** (range 0 at vctrl = 0 V:
   first rises 10.4 ns (ph4) and 12.8 ns (ph0) after ring_en, alternating as the differential mode
   should; the 14 ns start segment held no whole period). Fix: 24 ns start segments.
-- **The osc bench's vlo readings move 0.2 % (tt) and 0.5 % (ss) with the settling plan** (two runs
-  from different folders; vmid and vhi agreed within 0.02 %). Cause: the first step from 0 V is
-  still settling (about 1 mV of drift). Open: a longer first settling time.
+- **The osc bench read range 0 at vlo before it had settled**: 0.9 to 1.7 % high at tt, 0.3 to
+  0.45 % at ss and 1.0 to 2.8 % at ff, against runs held 50 ns at vlo (osc bench, schematic).
+  Cause: the step from vctrl = 0 V straight to vlo starts the vctrl path from its bleed current,
+  and the ring's period then creeps for 45 ns or more; the bench gave it 14 ns. Fix: after the
+  start at 0 V, vctrl steps to vmid, then vhi, then down to vlo, which settles to 0.1 % in 22 ns.
+  Every reading now agrees within 0.08 % with the 50 ns runs at tt, ss and ff.
+- **The start at vdd was not from rest in range 0 at ss**: with ring_en low for 5 ns, ph0 still
+  switched (ph4 still crossing 5.3 ns after ring_en fell) when ring_en rose again (osc bench,
+  range 0 code 8, ss, schematic). Fix: the start at vdd is a second transient from the operating
+  point at vdd with the ring at rest.
+- **An osc plan with PWL corners off a 0.1 ns grid failed**: "timestep too small" at 82.95 ns
+  (range 2 code 8, tt), and repeated time points at 189.95 ns. Fix: every corner of the plan on a
+  0.1 ns grid.
+- **The osc bench too slow for CI** (40 to 45 CPU-minutes a corner, 273k time steps). Fix: a
+  settling time per range and step measured at tt, ss and ff, windows of 1.5 periods of each band,
+  shorter start segments sized from measured start times: about 140k time steps, 18 to 25
+  CPU-minutes a corner under load. The floor is the bias's settling (about 45 ns a band) at the
+  20 ps step that 0.05 % needs (30 ps read the fastest band 0.26 to 0.36 % slow).
 - **Stage 1 runs slow: the ring's adjacent spacing is about 50 ps off at every corner** (spacing
   bench, nominal devices: 53.8 ps at tt on the redesigned ring, ring nodes 51 ps; pairs ph3 to ph4
   +54 ps and ph7 to ph0 +20 ps). The dummy fifth stage on ph3 and ph7 did not remove it. Likely
