@@ -30,10 +30,28 @@ xts5 ph5 t5 vdd vss rp_spbuf
 xts6 ph6 t6 vdd vss rp_spbuf
 xts7 ph7 t7 vdd vss rp_spbuf
 
-* Reference: complementary injection pair; ref_t is a tap identical to the ring's, on refp, so
-* the PFD's two inputs pass through equal buffers (rp_refbuf carries the equal dummy on refn).
+* Reference: complementary injection pair. Stage 1's injection inputs reach their devices through
+* pass gates (rp_dstage) about 25 ps (p gate) to 35 ps (n gate) after refp at tt, so ref_t taps refp
+* behind a copy of that pass gate and its load: the PFD compares the reference where stage 1
+* receives it, and its zero stays the select's zero. The tap is identical to the ring's (rp_spbuf).
 xrefbuf ref refp refn vdd vss rp_refbuf
-xtref refp ref_t vdd vss rp_spbuf
+* the copy: pass gate on (n 4 um, p 8 um, as MTPna/MTPpa), the deselected hold's junction (as MHPa)
+XMRPn refp vdd refg vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMRPp refg vss refp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+XMRPh refg vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+* gate load: 8 um with the tap's 9.4 fF puts refg's crossing between the p and n gates' (rising:
+* 31.7 ps after refp against 25.3 and 34.6 at tt; 39.4 against 32.7 and 41.6 at ss; 19.3 against
+* 14.7 and 22.8 at ff)
+XMRPg vdd refg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xtref refg ref_t vdd vss rp_spbuf
+* refn carries the same copy and a dummy tap, so refp and refn stay equally loaded
+XMRNn refn vdd refgn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMRNp refgn vss refn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+XMRNh refgn vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMRNg vdd refgn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xtrefn refgn ref_tn vdd vss rp_spbuf
+* a dummy tap on refp where ref_t's tap was: rp_refbuf's dummies on refn stand for it
+xtrefd refp ref_d vdd vss rp_spbuf
 
 * Counter, select window, PFD gate and prescaler.
 xdiv t0 t1 t2 t3 t4 t5 t6 t7 ref_t open_n inj_en ring_en sel seln win div128 skip vdd vss rp_div8
