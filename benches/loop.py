@@ -360,9 +360,10 @@ def logic_held(vdd, band, psel, ics, t_rel, t_cp, t_ics):
     on (ring on, injection on, open_n low until a falling reference edge), vctrl from the settling
     run (preset low). To start in lock the pump waits out the align step's first cycles (cp_en at
     t_cp) and pulls in at the largest current (ics 7) until t_ics, when it takes the calibrated
-    ics that the window and the phase step use; slow rises with cp_en."""
+    ics that the window and the phase step use; slow is high throughout, as in lock (the code
+    lines start settled in their slow mode)."""
     rng, code = band
-    lvl = {"ring_en": 1, "rng0": rng & 1, "rng1": rng >> 1, "inj_en": 1, "preset": 0}
+    lvl = {"ring_en": 1, "rng0": rng & 1, "rng1": rng >> 1, "inj_en": 1, "preset": 0, "slow": 1}
     lvl.update({f"th{k}": int(code > k) for k in range(8)})
     lvl.update({f"psel{k}": (psel >> k) & 1 for k in range(4)})
     lines = [f"vlg_{n} {n}_o 0 {v * vdd:.4f}" for n, v in lvl.items()]
@@ -370,8 +371,8 @@ def logic_held(vdd, band, psel, ics, t_rel, t_cp, t_ics):
     def step(n, t, v0, v1):
         return (f"vlg_{n} {n}_o 0 pwl(0 {v0 * vdd:.4f} {t:.4e} {v0 * vdd:.4f} "
                 f"{t + 100e-12:.4e} {v1 * vdd:.4f})")
-    held = ["open_n", "cp_en", "slow"] + [f"ics{k}" for k in range(3)]
-    lines += [step("open_n", t_rel, 0, 1), step("cp_en", t_cp, 0, 1), step("slow", t_cp, 0, 1)]
+    held = ["open_n", "cp_en"] + [f"ics{k}" for k in range(3)]
+    lines += [step("open_n", t_rel, 0, 1), step("cp_en", t_cp, 0, 1)]
     lines += [step(f"ics{k}", t_ics, 1, (ics >> k) & 1) for k in range(3)]
     lines.append("* outputs to the core through 1 k (a logic driver's source impedance)")
     lines += [f"rlg_{n} {n}_o {n} 1k" for n in list(lvl) + held]

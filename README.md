@@ -42,43 +42,43 @@ range holds a frequency in 400 to 800 MHz at that corner, the bands the search c
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
-| range_low (<= 400 MHz) | 146 | 167 | 142 |
-| range_high (>= 800 MHz) | 1076 | 876 | 1342 |
-| coarse_step (<= 25 %) | 3.9 | 3.2 | 3.6 |
-| fine_span (>= 3 steps) | 7.2 | 4.65 | 9.4 |
-| band_overlap (>= 1/3) | 0.77 | 0.67 | 0.80 |
-| vmid_cover_low, vmid_cover_high (<= 400, >= 800 MHz) | 341, 994 | 313, 824 | 389, 1223 |
+| range_low (<= 400 MHz) | 144 | 164 | 142 |
+| range_high (>= 800 MHz) | 1119 | 906 | 1416 |
+| coarse_step (<= 25 %) | 3.3 | 2.4 | 4.5 |
+| fine_span (>= 3 steps) | 7.1 | 4.66 | 9.1 |
+| band_overlap (>= 1/3) | 0.73 | 0.68 | 0.82 |
+| vmid_cover_low, vmid_cover_high (<= 400, >= 800 MHz) | 337, 1032 | 312, 850 | 388, 1292 |
 | osc_start (every band starts at vctrl 0 V and vdd) | 1 | 1 | 1 |
-| fine gain at the 800 MHz band (d ln f / dV) | 0.97 /V (range 3 code 4) | 0.18 /V (range 3 code 1) | 2.1 /V (range 2 code 4) |
-| fine steps at code 8 of range 3 | 7.2 | 4.65 | 9.4 |
+| fine gain at the 800 MHz band (d ln f / dV) | 1.00 /V (range 3 code 4) | 0.19 /V (range 3 code 2) | 2.17 /V (range 2 code 4) |
+| fine steps at code 8 of range 3 | 7.1 | 4.66 | 9.1 |
 
-Each corner from `signoff sim` of the osc bench on this design (three runs outside CI, one a
-corner, with the bench's settled plan: vctrl from 0 V to vmid, vhi, then vlo; the start at vdd a
-second transient from rest); CI's `signoff run` repeats them (build/signoff/rockphase/report.json).
-Every band reads within 0.2 % of the former plan's runs except range 0 at vlo, which the former
-plan read before it had settled (0.3 to 2.8 % high).
+Each corner from `signoff sim` of the osc bench on these cells (three runs outside CI, one a
+corner, with the former plan, vctrl from 0 V to vlo, vmid, vhi); CI's `signoff run` repeats them
+with the settled plan (vctrl from 0 V to vmid, vhi, then vlo; the start at vdd a second transient
+from rest), which read every band within 0.2 % of the former plan on the cells before the stage
+fix, except range 0 at vlo, which the former plan read before it had settled (0.3 to 2.8 % high).
 
 Model (model bench, fitted to the schematic's block simulations at each corner: the ring's own
-deck benches/fit_ring.sp, the pump, window and code-line decks; then the model; `make fits`, one
-`signoff sim` of the model bench a corner on this design, outside CI):
+deck benches/fit_ring.sp, the pump, window and code-line decks; then the model; `make fits` on
+the current cells, one `signoff sim` of the model bench a corner, outside CI):
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
-| bandwidth_low (>= 0.8 MHz) | 0.348 (unmet) | 0.442 (unmet) | 0.517 (unmet) |
-| bandwidth_high (<= 5 MHz) | 4.72 | 3.99 | 6.40 (unmet) |
-| bandwidth_ref (<= 0.1) | 0.094 | 0.080 | 0.128 (unmet) |
+| bandwidth_low (>= 0.8 MHz) | 0.525 (unmet) | 0.479 (unmet) | 0.342 (unmet) |
+| bandwidth_high (<= 5 MHz) | 4.81 | 4.14 | 6.54 (unmet) |
+| bandwidth_ref (<= 0.1) | 0.096 | 0.083 | 0.131 (unmet) |
 | peaking (<= 1 dB) | 0 | 0 | 0 |
-| recentre_error (<= 25 ps) | 178 (unmet) | 253 (unmet) | 313 (unmet) |
-| lock_time at 50 MHz (<= 15 us, logic around the model) | 13.16 | 12.96 | 13.44 |
-| jitter_transfer (stretch, <= 1 dB) | 3.91 | 3.36 | 5.14 |
-| CPU-minutes | 7.1 | 7.8 | 9.9 |
+| recentre_error (<= 25 ps) | 33 (unmet) | 5020 (unmet, not diagnosed) | 249 (unmet) |
+| lock_time at 50 MHz (<= 15 us, logic around the model) | 13.18 | 13.22 | 13.46 |
+| jitter_transfer (stretch, <= 1 dB) | 3.98 | 3.48 | 5.20 |
 
 Logic (logic bench, RTL around the model): logic_reset, 0 unknown outputs of 218 checks (Icarus);
-logic_bench, the cocotb cases of rp_ctrl closed around the model fits of `make fits` with the
-listed misses of tb/misses.txt, each with its reason (the 45 and 110 MHz references lock instead
-of failing, rp_ctrl's only time base being the reference; a preset residual of 6.1 % in one
-code-boundary case; lock lost in two drift cases; the skip case no longer skips): 36 cases, 205
-checks, 0 failures, 6 listed misses (`python3 -m benches.logic` on those fits, outside CI).
+logic_bench, the cocotb cases of rp_ctrl closed around the model fits of `make fits` on the
+current cells with the listed misses of tb/misses.txt, each with its reason (the 45 and 110 MHz
+references lock instead of failing, rp_ctrl's only time base being the reference; preset residuals
+of 5.8 and 3.1 % in two code-boundary cases; lock lost in two drift cases; the skip case no longer
+skips; a near tie of codes at 75 MHz; ics 0 against the rule's 3 at 100 MHz): 36 cases, 205
+checks, 0 failures, 9 listed misses (`python3 -m benches.logic` on those fits, outside CI).
 
 Closed loop (loop bench, in the specification's two-run form; `signoff sim` of the loop bench at
 each corner on this design, outside CI, one run a corner). The band comes from the band search's
@@ -98,35 +98,38 @@ corrects it (correction_ok).
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
-| band, psel, ics | range 3 code 5, 4, 0 | range 3 code 1, 5, 6 | range 2 code 5, 4, 0 |
-| lock_typical, lock (1) | 1 (settling run locks 285 ns after the align step) | 1 (235 ns) | 1 (175 ns) |
-| power (< 20 mW, tt) | 13.1 mW | 12.0 | 13.9 |
-| injected_error (< 25 ps) | 72.7 (unmet) | 17.7 | 51.6 (unmet) |
-| phase_spacing_locked (< 8 ps) | 43.8 (unmet) | 50.9 (unmet) | 57.5 (unmet) |
-| cycle_error (project row, < 25 ps) | 63.4 (unmet) | 25.9 (unmet) | 44.3 (unmet) |
-| model_agreement (< 20 %) | 25.1 (unmet) | 140 (unmet) | 25.6 (unmet) |
-| CPU-minutes | 19.8 | 19.9 | 22.3 |
+| band, psel, ics | range 3 code 6, 5, 3 | range 3 code 1, 4, 1 | range 2 code 6, 4, 2 |
+| lock_typical, lock (1) | 1 (settling run locks 255 ns after the align step) | 1 (375 ns; the locked run's window not settled, below) | 1 (205 ns) |
+| power (< 20 mW, tt) | 13.1 mW | 11.5 | 13.8 |
+| injected_error (< 25 ps) | 21.2 | 209 (unmet) | 62.3 (unmet) |
+| phase_spacing_locked (< 8 ps) | 4.1 | 26.4 (unmet) | 9.3 (unmet) |
+| cycle_error (project row, < 25 ps) | 30.7 (unmet) | 182 (unmet) | 55.3 (unmet) |
+| model_agreement (< 20 %) | 53.6 (unmet) | 174 (unmet) | 38.1 (unmet) |
+| CPU-minutes | 19.8 | 13.4 | 23.5 |
 
-At tt the periods after the injection read 1186, 1269, 1250, 1251, 1289, 1251, 1250 and 1250 ps:
-the injected cycle is short, the next one long, and the fifth (where the reference falls) 39 ps
-long; stage 1 is slow against the other stages, and the reference's falling edge kicks it through
-its idle injection inputs (pending). sel opens 402 ps before and closes 288 ps after the
-reference edge (DR-6); narrowest pulse 531 ps (DR-3). At ss the locked run's window is not
-settled: the transistor loop rings (about +-50 ps, a period of about 14 cycles) where the model
-shows no peaking (model_agreement's reason, pending). The whole loop in one transistor run (from
-reset through the band's align step to lock and the step, about 48 CPU-minutes at tt) is
-`make loop-whole`; an earlier whole run at tt on this design locked 215 ns after the align step,
-with injected_error 65 ps and cycle_error 57 ps.
+At tt the periods after the injection read 1231, 1281, 1247, 1248, 1250, 1249, 1249 and 1249 ps:
+the injected cycle is 19 ps short and the next one 31 ps long; the kick of the fifth cycle where
+the reference falls (39 ps before stage 1's idle injection branch was held off) is gone. sel opens
+428 ps before and closes 274 ps after the reference edge (DR-6); narrowest pulse 568 ps (DR-3).
+At ss the locked run is not in lock in its window: the settling run's vctrl puts the transistor
+ring about 3 % slow, the pull-in at ics 7 overshoots, and at the calibrated ics 1 the phase error
+decays by about 15 % a cycle; the window reads -181 ps of phase error with near high in 2 of 13
+cycles, so the ss figures above are not the locked loop's (pending). The whole loop in one
+transistor run (from reset through the align step to lock and the step, about 48 CPU-minutes at
+tt) is `make loop-whole`; it has not been run on the current cells.
 
-Spacing (spacing bench, schematic, not in the sign-off configuration this round, run with the
-9.4 fF tap): 53.8 ps at tt on the redesigned ring (limit 8 ps); 17 fixed-seed samples at tt, worst
-58.6 ps, pair sigmas 1.8 to 3.5 ps; the error is on the ring's nodes themselves (stage 1 is slow).
+Spacing (spacing bench, schematic: the free-running ring at 800 MHz with the core's loads and
+the spine, lane 4; `signoff sim` at tt with its 20 fixed-seed mismatch samples, and the stage
+fix's runs at ss and ff): phase_spacing_corners, nominal devices, 4.31 ps at tt, 3.63 at ss, 6.62
+at ff (limit 8 ps; 52.8 ps at tt before stage 1's idle injection branch was held off);
+phase_spacing, worst of the 20 samples 51.9 ps (unmet): the pairs' sigmas are 11 to 21 ps, the
+spine's tap and repeater mismatch (pending).
 
 Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, tuning_ss.png and
 tuning_ff.png, the ring's tuning curves (osc bench, schematic, runs of the former plan on these
 cells, whose range 0 points at vlo read 0.3 to 2.8 % high); lock_tt.png, the lock transient and
-the reference step (the whole transistor loop in one run, tt, schematic, an earlier run of what is
-now `make loop-whole`).
+the reference step (the whole transistor loop in one run, tt, schematic, a run of what is now
+`make loop-whole` on the cells before the stage fix).
 
 CPU time of each bench a corner (one ngspice thread a run, on this machine under load): osc 18 to
 25 CPU-minutes (36 bands, each started from rest at 0 V and at vdd with three settled windows; four

@@ -59,6 +59,14 @@ schematic (no layout exists yet) and name the bench that showed them.
   pulls in at ics 7 for three, then takes the calibrated ics for three more cycles before the
   window; the count is taken from mid-cycle to mid-cycle (an edge on the reference edge was
   counted in either cycle). The step response is measured against the last cycle before the step.
+- **Locked run not in lock at ss (open)** (loop bench, ss, schematic, current cells: phase error
+  -181 ps in the window, near high in 2 of 13 cycles; the same with slow held high from the
+  start, which ruled the code lines' slow mode out). Causes: the settling run's vctrl puts the
+  transistor ring about 3 % slow at ss (its behavioural ring has the osc bench's f(vctrl) and no
+  injected-cycle error), the pull-in at ics 7 overshoots (vctrl rose 60 mV in four cycles and
+  the error swung from +327 to -193 ps), and the calibrated ics 1 then takes about 15 % of the
+  error a cycle. Open: a pull-in sized from the calibrated gain, or a settling run whose ring
+  carries the injected cycle's error.
 - **Gain calibration sized the pump for a 3 pF integrator.** rp_gaincal, the model's calibration
   and the loop bench assumed C_int = 3 pF and I_unit = 15 uA while rp_cp has 1 pF (1.14 pF measured
   at tt with its wiring) and I_unit = iref (10.2 uA at tt): the calibration set the loop gain about
@@ -105,9 +113,9 @@ Schematic runs at tt unless said; the ring figures come from the osc bench (benc
   drains (faster, but the swing and frequency collapse at low current), stronger vctrl gain (the
   top stays flat, the top band's tuning at ss turned non-monotonic). Needs a faster stage or a
   different select (see the report).
-- **Idle injection branch loads stage 1 (open).** With the injection inputs at a static level, the
-  on input device hangs the idle branch's internal node (the 80 um select junction) on the output;
-  in the core the load follows refp. Not fixed in this cut.
+- **Idle injection branch loads stage 1.** With the injection inputs at a static level, the on
+  input device hangs the idle branch's internal node (the 80 um select junction) on the output;
+  in the core the load follows refp. Fixed with the pass gates below (stage 1 runs slow).
 - **Bias lines too slow: vctrl steps not settled in the bench.** With the range set by the leg
   current, range 0 ran its pbias diode at 29 uA and the line settled with a 7 ns time constant;
   the readings after each vctrl step were non-monotonic. Fix: the same I_r in every range, the
@@ -189,12 +197,26 @@ Schematic runs at tt unless said; the ring figures come from the osc bench (benc
   shorter start segments sized from measured start times: about 140k time steps, 18 to 25
   CPU-minutes a corner under load. The floor is the bias's settling (about 45 ns a band) at the
   20 ps step that 0.05 % needs (30 ps read the fastest band 0.26 to 0.36 % slow).
-- **Stage 1 runs slow: the ring's adjacent spacing is about 50 ps off at every corner** (spacing
-  bench, nominal devices: 53.8 ps at tt on the redesigned ring, ring nodes 51 ps; pairs ph3 to ph4
-  +54 ps and ph7 to ph0 +20 ps). The dummy fifth stage on ph3 and ph7 did not remove it. Likely
-  cause: stage 1's idle injection branch, whose inputs sit at refp/refn's static levels, hangs its
-  internal node on the output (the open entry above), unlike stages 2 to 4 whose injection inputs
-  follow their ring inputs. Open.
+- **Stage 1 runs slow: adjacent spacing about 50 ps off at every corner** (spacing bench,
+  nominal, schematic: 52.8 ps at tt, ph3 to ph4 +52.8 ps, ph7 to ph0 +27.1 ps, nodes 51.7 ps; the
+  dummy fifth stage on ph3 and ph7 did not remove it). Cause, one change at a time on the bench's
+  whole deck at tt (range 3 code 5, vctrl 0.879 V): stage 1's idle injection branch. Its inputs
+  sit at the reference's static levels, so one input device per half stays on and hangs the
+  branch's select junction on the output; in stages 2 to 4 the idle inputs follow the ring inputs
+  and the precharged node helps each edge. Trials: stage 1's injection inputs on ph3/ph7 (dummy
+  stage removed), 2.2 ps at 861 MHz; sel/seln from ideal sources instead of 1 kohm, 48.7 ps;
+  reference held high, 55.9 ps with the pattern swapped (so in lock stage 1's delay follows the
+  reference's level). Fix: in every stage each injection input's gate comes through a pass gate
+  that is on with sel and is held off while deselected (p gate at vdd, n gate at vss): 4.41 ps
+  tt, 3.63 ps ss, 6.62 ps ff (spacing bench, nominal, schematic).
+- **The fix ran the ring about 7 to 10 % faster**: 857 against 801 MHz on the spacing deck at tt;
+  ff range 0 code 8 at vmid rose from 392 to 430 MHz (limit 400). Fix: the stage's four starve
+  devices at 7/8 of their width (the pair keeps its 0.5): osc bench (former plan) f_mid_min 337.3
+  / 312.1 / 388.3 MHz and f_mid_max 1031.6 / 850.1 / 1291.5 MHz at tt / ss / ff (schematic).
+- **The pass gates delay the injected edge**: refp to stage 1's n gate 34.6 / 41.6 / 22.8 ps and p
+  gate 25.3 / 32.7 / 14.7 ps at tt / ss / ff (check deck, schematic). With ref_t on refp every
+  injected cycle would come out that much long. Fix: ref_t taps refp behind a copy of the pass
+  gate and its load (crossing 31.7 / 39.4 / 19.3 ps); refn carries the same copy and a dummy tap.
 
 ## Phase detector, charge pump, window comparators, reference buffer
 

@@ -16,8 +16,9 @@ instances in the file). Every cell ends with `vdd vss`.
   one stage later). Stage 1: inp = ph3, inn = ph7 (the crossed feedback).
 - Stage 1's ring input is ph3. The injected (reference) edge replaces ph3's rising edge at stage 1:
   refp rises where ph3 would rise. fb_t is the tap of ph3.
-- ref_t is an rp_spbuf tap on refp, identical to the taps on the ring nodes, so the PFD's two
-  inputs pass through equal buffers (its zero is the select's zero).
+- ref_t is an rp_spbuf tap, identical to the ring's, behind a copy of stage 1's injection pass
+  gate and its load on refp, so the PFD compares the reference where stage 1's injection devices
+  receive it; refn carries the same copy and a dummy tap.
 - Every ring node carries two identical rp_spbuf taps: the primary one drives the spine, the
   secondary one drives the PFD (ph3), the counter (the taps rp_div8 uses) or an equal dummy load.
   tN denotes the secondary tap output of phN (same polarity as phN; rp_spbuf is non-inverting).
@@ -49,6 +50,9 @@ instances in the file). Every cell ends with `vdd vss`.
 Stage 1's sel/seln come from rp_div8; stages 2 to 4 carry the same select with sel at vss and
 seln at vdd and their injection inputs tied to their own ring inputs, and a fifth, idle stage in
 rp_ring puts the same injection-input load on ph3 and ph7, so every node carries the same devices.
+In every stage the injection inputs reach their devices through pass gates that are on with sel
+and held off while deselected; each stage adds 14 um of gate on sel and 25 um on seln (about 6 %
+and 10 % over the 240 um each carried before).
 
 Levels above the leaf cells (hand-written SPICE):
 
