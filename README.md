@@ -126,8 +126,8 @@ phase_spacing, worst of the 20 samples 51.9 ps (unmet): the pairs' sigmas are 11
 spine's tap and repeater mismatch (pending).
 
 Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, tuning_ss.png and
-tuning_ff.png, the ring's tuning curves (osc bench, schematic, runs of the former plan on these
-cells, whose range 0 points at vlo read 0.3 to 2.8 % high); lock_tt.png, the lock transient and
+tuning_ff.png, the ring's tuning curves (osc bench, schematic, runs of the former plan on the
+cells before the stage fix, whose range 0 points at vlo read 0.3 to 2.8 % high); lock_tt.png, the lock transient and
 the reference step (the whole transistor loop in one run, tt, schematic, a run of what is now
 `make loop-whole` on the cells before the stage fix).
 
