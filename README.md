@@ -42,21 +42,21 @@ range holds a frequency in 400 to 800 MHz at that corner, the bands the search c
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
-| range_low (<= 400 MHz) | 144 | 164 | 142 |
+| range_low (<= 400 MHz) | 142 | 163 | 139 |
 | range_high (>= 800 MHz) | 1119 | 906 | 1416 |
-| coarse_step (<= 25 %) | 3.3 | 2.4 | 4.5 |
-| fine_span (>= 3 steps) | 7.1 | 4.66 | 9.1 |
+| coarse_step (<= 25 %) | 3.4 | 1.8 | 4.7 |
+| fine_span (>= 3 steps) | 7.1 | 4.66 | 9.06 |
 | band_overlap (>= 1/3) | 0.73 | 0.68 | 0.82 |
-| vmid_cover_low, vmid_cover_high (<= 400, >= 800 MHz) | 337, 1032 | 312, 850 | 388, 1292 |
+| vmid_cover_low, vmid_cover_high (<= 400, >= 800 MHz) | 337, 1031 | 312, 850 | 388, 1292 |
 | osc_start (every band starts at vctrl 0 V and vdd) | 1 | 1 | 1 |
-| fine gain at the 800 MHz band (d ln f / dV) | 1.00 /V (range 3 code 4) | 0.19 /V (range 3 code 2) | 2.17 /V (range 2 code 4) |
-| fine steps at code 8 of range 3 | 7.1 | 4.66 | 9.1 |
+| fine gain at the 800 MHz band (d ln f / dV) | 1.00 /V | 0.19 /V | 2.17 /V |
+| fine steps at code 8 of range 3 | 7.1 | 4.66 | 9.06 |
 
-Each corner from `signoff sim` of the osc bench on these cells (three runs outside CI, one a
-corner, with the former plan, vctrl from 0 V to vlo, vmid, vhi); CI's `signoff run` repeats them
-with the settled plan (vctrl from 0 V to vmid, vhi, then vlo; the start at vdd a second transient
-from rest), which read every band within 0.2 % of the former plan on the cells before the stage
-fix, except range 0 at vlo, which the former plan read before it had settled (0.3 to 2.8 % high).
+Each corner from the whole `signoff run` of a clean clone of commit 3ca9203 on this machine (its
+CI script, 55 minutes; SIGNOFF OPEN, every unmet row on the pending list), with the osc bench's
+settled plan (vctrl from 0 V to vmid, vhi, then vlo; the start at vdd a second transient from
+rest). On the cells before the stage fix that plan read every band within 0.2 % of the former
+plan, except range 0 at vlo, which the former plan read before it had settled (0.3 to 2.8 % high).
 
 Model (model bench, fitted to the schematic's block simulations at each corner: the ring's own
 deck benches/fit_ring.sp, the pump, window and code-line decks; then the model; `make fits` on
@@ -101,29 +101,32 @@ corrects it (correction_ok).
 | band, psel, ics | range 3 code 6, 5, 3 | range 3 code 1, 4, 1 | range 2 code 6, 4, 2 |
 | lock_typical, lock (1) | 1 (settling run locks 255 ns after the align step) | 1 (375 ns; the locked run's window not settled, below) | 1 (205 ns) |
 | power (< 20 mW, tt) | 13.1 mW | 11.5 | 13.8 |
-| injected_error (< 25 ps) | 21.2 | 209 (unmet) | 62.3 (unmet) |
-| phase_spacing_locked (< 8 ps) | 4.1 | 26.4 (unmet) | 9.3 (unmet) |
-| cycle_error (project row, < 25 ps) | 30.7 (unmet) | 182 (unmet) | 55.3 (unmet) |
-| model_agreement (< 20 %) | 53.6 (unmet) | 174 (unmet) | 38.1 (unmet) |
-| CPU-minutes | 19.8 | 13.4 | 23.5 |
+| injected_error (< 25 ps) | 9.7 | 209 (unmet) | 63.8 (unmet) |
+| phase_spacing_locked (< 8 ps) | 4.2 | 26.4 (unmet) | 8.9 (unmet) |
+| cycle_error (project row, < 25 ps) | 27.5 (unmet) | 182 (unmet) | 56.2 (unmet) |
+| model_agreement (< 20 %) | 61.5 (unmet) | 174 (unmet) | 55.1 (unmet) |
+| CPU-minutes | 18.2 | 17.1 | 22.2 |
 
-At tt the periods after the injection read 1231, 1281, 1247, 1248, 1250, 1249, 1249 and 1249 ps:
-the injected cycle is 19 ps short and the next one 31 ps long; the kick of the fifth cycle where
-the reference falls (39 ps before stage 1's idle injection branch was held off) is gone. sel opens
-428 ps before and closes 274 ps after the reference edge (DR-6); narrowest pulse 568 ps (DR-3).
-At ss the locked run is not in lock in its window: the settling run's vctrl puts the transistor
-ring about 3 % slow, the pull-in at ics 7 overshoots, and at the calibrated ics 1 the phase error
-decays by about 15 % a cycle; the window reads -181 ps of phase error with near high in 2 of 13
-cycles, so the ss figures above are not the locked loop's (pending). The whole loop in one
-transistor run (from reset through the align step to lock and the step, about 48 CPU-minutes at
-tt) is `make loop-whole`; it has not been run on the current cells.
+Figures from the clean-clone `signoff run` of commit 3ca9203 (above). At tt the periods after the
+injection read 1241, 1278, 1246, 1247, 1249, 1248, 1248 and 1248 ps: the injected cycle is 7 ps
+short and the next one 30 ps long; the kick of the fifth cycle where the reference falls (39 ps
+before stage 1's idle injection branch was held off) is gone. sel opens 442 ps before and closes
+260 ps after the reference edge (DR-6); narrowest pulse 576 ps (DR-3). After the 60 ps step the
+first error reads -82.1 ps on transistors at tt against -60.0 ps in the model. At ss the locked
+run is not in lock in its window: the settling run's vctrl puts the transistor ring about 3 %
+slow, the pull-in at ics 7 overshoots, and at the calibrated ics 1 the phase error decays by
+about 15 % a cycle; the window reads -181 ps of phase error with near high in 2 of 13 cycles, so
+the ss figures above are not the locked loop's (pending). The whole loop in one transistor run
+(from reset through the align step to lock and the step, about 48 CPU-minutes at tt) is
+`make loop-whole`; it has not been run on the current cells.
 
 Spacing (spacing bench, schematic: the free-running ring at 800 MHz with the core's loads and
-the spine, lane 4; `signoff sim` at tt with its 20 fixed-seed mismatch samples, and the stage
-fix's runs at ss and ff): phase_spacing_corners, nominal devices, 4.31 ps at tt, 3.63 at ss, 6.62
-at ff (limit 8 ps; 52.8 ps at tt before stage 1's idle injection branch was held off);
-phase_spacing, worst of the 20 samples 51.9 ps (unmet): the pairs' sigmas are 11 to 21 ps, the
-spine's tap and repeater mismatch (pending).
+the spine, lane 4; the clean-clone `signoff run` above): phase_spacing_corners, nominal devices,
+4.31 ps at tt, 3.56 at ss, 6.39 at ff (limit 8 ps; 52.8 ps at tt before stage 1's idle injection
+branch was held off); phase_spacing, worst of the 20 fixed-seed samples at tt 51.9 ps (unmet): the
+pairs' sigmas are 11 to 21 ps, the spine's tap and repeater mismatch (pending). The planted faults
+in that run: vararray_reversed caught by coarse_step (90.4 % at ff), cp_integrator_small by
+peaking (7.0 dB at ff), holdoff_short by the logic bench (1 failure).
 
 Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, tuning_ss.png and
 tuning_ff.png, the ring's tuning curves (osc bench, schematic, runs of the former plan on the
@@ -133,14 +136,13 @@ the reference step (the whole transistor loop in one run, tt, schematic, a run o
 
 CPU time of each bench a corner (one ngspice thread a run, on this machine under load): osc 18 to
 25 CPU-minutes (36 bands, each started from rest at 0 V and at vdd with three settled windows; four
-at a time, at a lower priority than the loop's decks); model 7 to 10 (its own ring deck at codes 0,
+at a time, at a lower priority than the loop's decks); model 8 to 9 (its own ring deck at codes 0,
 4 and 8 of every range, the pump, window and code-line decks, and the logic's cold start; two at a
-time); loop about 20 (band search about 5, the settling run 3, the locked run 12 beside the band's
-fit); logic about 4 (no corners). CI's whole `signoff run` on 8 cores reruns osc and model at
-three corners and the logic bench for the planted faults after every row has run; the last one that
-finished its spec phase (the loop then a whole transistor deck, 48 CPU-minutes at tt) took 93
-minutes there and did not end within CI's two hours, against the specification's aim of 30 minutes
-(pending, ci_time).
+time); loop 17 to 22 (band search about 5, the settling run 3, the locked run 12 beside the band's
+fit); spacing 3 to 4.5 a run (three corners and 20 samples at tt); logic about 2 (no corners). The
+clean-clone `signoff run` of commit 3ca9203 took 38 minutes for the rows and 17 for the planted
+faults (osc and model at three corners again, the logic bench), 55 in all on 8 cores, against the
+specification's aim of 30 minutes (pending, ci_time).
 
 ## Commands
 
