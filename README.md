@@ -129,8 +129,8 @@ in that run: vararray_reversed caught by coarse_step (90.4 % at ff), cp_integrat
 peaking (7.0 dB at ff), holdoff_short by the logic bench (1 failure).
 
 Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, tuning_ss.png and
-tuning_ff.png, the ring's tuning curves (osc bench, schematic, runs of the former plan on the
-cells before the stage fix, whose range 0 points at vlo read 0.3 to 2.8 % high); lock_tt.png, the lock transient and
+tuning_ff.png, the ring's tuning curves (osc bench, schematic, the clean-clone `signoff run` of
+commit 3ca9203); lock_tt.png, the lock transient and
 the reference step (the whole transistor loop in one run, tt, schematic, a run of what is now
 `make loop-whole` on the cells before the stage fix).
 
