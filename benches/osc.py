@@ -14,6 +14,7 @@ from benches import measure
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "benches", "osc.sp")
 RING = os.path.join(ROOT, "spice", "rp_ring.spice")
+RING_BENCH = os.path.join(ROOT, "benches", "ring_bench.inc")
 
 VCTRLS = (0.3, 0.5, 0.7)          # vlo, vmid, vhi as fractions of vdd
 RANGES = (0, 1, 2, 3)
@@ -154,6 +155,7 @@ def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
     full = set(vctrls) != {0.5}
     rep = {
         "@HEADER@": os.path.abspath(header), "@NETLIST@": os.path.abspath(netlist), "@RING@": RING,
+        "@RINGBENCH@": RING_BENCH,
         "@RNG0@": str(rng & 1), "@RNG1@": str((rng >> 1) & 1), "@THSRC@": "\n".join(th),
         "@EN_PWL@": en, "@VC_PWL@": vc, "@T_END@": f"{t_end:.6g}", "@TSTEP@": f"{TSTEP:.4g}",
         "@OUT@": out, "@OUTB@": out[:-4] + "_bias.dat",

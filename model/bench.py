@@ -301,6 +301,7 @@ def ring_fit(header, netlist, workdir, vdd, codes=FIT_CODES):
     jobs = int(os.environ.get("MODEL_JOBS") or osc.JOBS)    # ngspice processes at once
     prepare(header, netlist, workdir)
     shutil.copy(osc.RING, os.path.join(workdir, "ring.spice"))
+    shutil.copy(osc.RING_BENCH, os.path.join(workdir, "ring_bench.inc"))
     runs = [(r, c, False) for r in osc.RANGES for c in codes] + \
            [(r, START_CODE, True) for r in osc.RANGES]
     files = ring_runs(workdir, runs, vdd, jobs)
