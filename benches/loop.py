@@ -209,33 +209,35 @@ def cosim(band, psel, ics, f_wait, t_rst, inc):
     return lines
 
 
+def core_lines(title, includes, root, ref, logic, extra):
+    """A whole-core deck up to its control lines: the includes, the supply, the reference through
+    50 ohm, the logic's lines, rp_core with its lanes, and `extra` lines before the options."""
+    lanes = " ".join(f"l{k}_{j}" for k in range(1, 5) for j in range(8))
+    lines = [title] + [f".include {p}" for p in includes[:3]]
+    lines += [f".include {root}/spice/rp_ring.spice", f".include {root}/spice/rp_spine.spice",
+              f".include {root}/spice/rp_core.spice"] + [f".include {p}" for p in includes[3:]]
+    lines += ["vdd vdd 0 {vdd}", "* reference: 100 MHz, 100 ps edges, 50 ohm source"] + ref
+    lines += ["rref refs ref 50"] + logic
+    lines += [
+        "xcore ref ring_en rng0 rng1 th0 th1 th2 th3 th4 th5 th6 th7 slow open_n inj_en cp_en preset",
+        f"+ psel0 psel1 psel2 psel3 ics0 ics1 ics2 near vc_lo vc_hi div128 skip {lanes} vdd 0 rp_core",
+    ] + extra
+    lines += [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale",
+              "set numdgt=12"]
+    return lines
+
+
 def core_deck(header, netlist, kit, root, vdd, ctrl_lines, outfile, t_stop, ctrl_inc, event):
     """The whole core at 800 MHz; the run stops N_WIN cycles after lock, changes the reference
     (event: its pulse after, the phase of the reference cycle to change it at, and the cycles
     to run on) and stops, or stops at T_LOCK_MAX unlocked."""
-    lanes = " ".join(f"l{k}_{j}" for k in range(1, 5) for j in range(8))
     pulse, phase, n_after = event
     t_mid = T_REF0 + phase * T_REF
-    lines = [
-        "* Rockphase loop bench: rp_core on transistors, the controller through d_cosim",
-        f".include {header}", f".include {netlist}", f".include {kit}",
-        f".include {root}/spice/rp_ring.spice", f".include {root}/spice/rp_spine.spice",
-        f".include {root}/spice/rp_core.spice", f".include {ctrl_inc}",
-        "vdd vdd 0 {vdd}",
-        "* reference: 100 MHz, 100 ps edges, 50 ohm source",
-        f"vref refs 0 pulse(0 {vdd} {T_REF0:.4e} {EDGE:.4e} {EDGE:.4e} "
-        f"{T_REF / 2 - EDGE:.4e} {T_REF:.4e})",
-        "rref refs ref 50",
-    ]
-    lines += ctrl_lines
+    ref = [f"vref refs 0 pulse(0 {vdd} {T_REF0:.4e} {EDGE:.4e} {EDGE:.4e} "
+           f"{T_REF / 2 - EDGE:.4e} {T_REF:.4e})"]
+    lines = core_lines("* Rockphase loop bench: rp_core on transistors, the controller through d_cosim",
+                       [header, netlist, kit, ctrl_inc], root, ref, ctrl_lines, [])
     lines += [
-        "xcore ref ring_en rng0 rng1 th0 th1 th2 th3 th4 th5 th6 th7 slow open_n inj_en cp_en preset",
-        f"+ psel0 psel1 psel2 psel3 ics0 ics1 ics2 near vc_lo vc_hi div128 skip {lanes} vdd 0 rp_core",
-        ".options method=trap klu",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set numdgt=12",
         f"stop when v(lock) > {vdd / 2:.4f}",
         f"stop when time > {T_LOCK_MAX:.4e}",
         f"tran 5p {t_stop:.4e} 0 {TMAX_STEP:.4e}",
@@ -399,26 +401,10 @@ def ref_pwl(vdd, t_stop, t_step, shift):
 def locked_deck(header, netlist, kit, root, vdd, logic, vctrl0, outfile, t_stop, t_step):
     """The locked run: the whole core on transistors for a few reference cycles, started in lock
     (vctrl from the settling run, the align step), with a phase step of the reference."""
-    lanes = " ".join(f"l{k}_{j}" for k in range(1, 5) for j in range(8))
-    lines = [
-        "* Rockphase loop bench, locked run: rp_core on transistors, rp_ctrl's outputs held",
-        f".include {header}", f".include {netlist}", f".include {kit}",
-        f".include {root}/spice/rp_ring.spice", f".include {root}/spice/rp_spine.spice",
-        f".include {root}/spice/rp_core.spice",
-        "vdd vdd 0 {vdd}",
-        f"vref refs 0 pwl({ref_pwl(vdd, t_stop, t_step, STEP_S)})",
-        "rref refs ref 50",
-    ]
-    lines += logic
+    ref = [f"vref refs 0 pwl({ref_pwl(vdd, t_stop, t_step, STEP_S)})"]
+    lines = core_lines("* Rockphase loop bench, locked run: rp_core on transistors, rp_ctrl's outputs held",
+                       [header, netlist, kit], root, ref, logic, [f".ic v(xcore.vctrl)={vctrl0:.5f}"])
     lines += [
-        "xcore ref ring_en rng0 rng1 th0 th1 th2 th3 th4 th5 th6 th7 slow open_n inj_en cp_en preset",
-        f"+ psel0 psel1 psel2 psel3 ics0 ics1 ics2 near vc_lo vc_hi div128 skip {lanes} vdd 0 rp_core",
-        f".ic v(xcore.vctrl)={vctrl0:.5f}",
-        ".options method=trap klu",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set numdgt=12",
         f"tran 5p {t_stop:.4e} 0 {TMAX_STEP:.4e}",
         f"wrdata {outfile} {' '.join(LOCKED_PROBES)}",
         "quit",
