@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 20 1010 0 0 {name=l97 lab=injp}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l98 lab=gpa}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l99 lab=sel}
 C {devices/lab_pin.sym} 20 1040 0 0 {name=l100 lab=vss}
-T {pass gate n to gpa (MP3a's gate, about 17 fF): wide enough that the injected edge reaches the gate a few ps after injp} -60 1085 0 0 0.15 0.15 {}
+T {pass gate n to gpa (MP3a's gate, about 17 fF): with MTPpa it passes the injected edge to the gate about 25 ps after injp at tt (33 ss, 15 ff; check deck); ref_t in rp_core is tapped behind a copy of it} -60 1085 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1040 0 0 {name=MTPpa L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1010 0 0 {name=l101 lab=injp}
 C {devices/lab_pin.sym} 440 1070 0 0 {name=l102 lab=gpa}
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 1280 1010 0 0 {name=l109 lab=injp}
 C {devices/lab_pin.sym} 1280 1070 0 0 {name=l110 lab=gna}
 C {devices/lab_pin.sym} 1240 1040 0 0 {name=l111 lab=sel}
 C {devices/lab_pin.sym} 1280 1040 0 0 {name=l112 lab=vss}
-T {pass gate n to gna (MN3a's gate, half of gpa's load): half the width, the same delay} 1200 1085 0 0 0.15 0.15 {}
+T {pass gate n to gna (MN3a's gate, half of gpa's load): half the width; its edge arrives about 35 ps after injp at tt (42 ss, 23 ff), about 9 ps after gpa's} 1200 1085 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 1040 0 0 {name=MTNpa L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1010 0 0 {name=l113 lab=injp}
 C {devices/lab_pin.sym} 1700 1070 0 0 {name=l114 lab=gna}
