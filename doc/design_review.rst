@@ -74,12 +74,13 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - serious
      - Two identical rp_spbuf taps on every node; the secondary one drives the PFD, the counter
        or an equal dummy.
-     - Row phase_spacing_locked (loop bench). ph3 and ph7 now carry a dummy stage's idle
-       injection inputs like every other node (rp_ring). The spacing bench
-       (benches/spacing.py: two taps on every node, the secondary ones loaded as the counter and
-       PFD load them, the idle reference buffer on stage 1) still reads about 50 ps: stage 1 is
-       slow (pending). Rows phase_spacing_corners and phase_spacing are built in the bench but
-       not in the sign-off configuration this round (pending).
+     - Rows phase_spacing_corners, phase_spacing and phase_spacing_locked (spacing and loop
+       benches, in the sign-off configuration). ph3 and ph7 carry a dummy stage's idle
+       injection inputs like every other node (rp_ring), and every stage's injection inputs reach
+       their devices through pass gates held off while deselected (rp_dstage), which took stage
+       1's 50 ps slowness away: nominal 4.3 / 3.6 / 6.4 ps at tt / ss / ff (met); the 20 mismatch
+       samples at tt read up to 52 ps (the spine's tap mismatch, pending); phase_spacing_locked
+       4.2 ps at tt, unmet at ss and ff (pending).
    * - DR-8
      - A peaking row on a first-order loop reads 0 whatever is built.
      - serious (partly adopted)
@@ -203,5 +204,7 @@ will cover it and stands in the pending list (signoff/pending) until then.
        only.
      - minor
      - rp_refbuf takes the ring's four bias lines, loaded like a ring node.
-     - Not built yet: rp_refbuf keeps its first-cut ports (pending); row injected_error at every
-       corner.
+     - Not built yet: rp_refbuf keeps its first-cut ports (pending, r3_6_refbuf_bias); row
+       injected_error at every corner (met at tt, unmet at ss and ff). Stage 1 now receives refp
+       and refn through its injection pass gates, and ref_t is tapped behind a copy of them
+       (rp_core).
