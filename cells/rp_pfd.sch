@@ -71,10 +71,17 @@ C {devices/lab_wire.sym} 220 -50 0 0 {name=l120 lab=xu1}
 C {devices/lab_wire.sym} 720 -10 0 0 {name=l121 lab=su1}
 C {devices/lab_wire.sym} 720 90 0 0 {name=l122 lab=su2}
 C {devices/lab_wire.sym} 920 -140 0 0 {name=l123 lab=ub}
-T {MU1: arms xu while ref_t is low, in or out of the window; MU1B always on, matches MD1B} 40 -190 0 0 0.15 0.15 {}
-T {MU2: reset discharges xu; MU2B always off, matches MD2B's load} 40 190 0 0 0.15 0.15 {}
-T {evaluate: ref_t at the top of the stack (one device of delay), armed xu, win at the foot} 760 20 0 0 0.15 0.15 {}
-T {MU6 ends the pulse once xu is discharged; MU7 holds ub high while the window is closed} 760 -300 0 0 0.15 0.15 {}
+T {MU1: arms xu while ref_t is low, in or out of the window; 1 um: arming has the rest of the cycle} 40 -190 0 0 0.15 0.15 {}
+T {MU1B: always on, matches MD1B
+(1 um, as MU1)} -80 -15 0 0 0.15 0.15 {}
+T {MU2: reset discharges xu (MU4's and MU6's gates) within the reset pulse: 2 um
+MU2B: always off, matches MD2B's load (0.5 um, as MD2B)} 40 190 0 0 0.15 0.15 {}
+T {MU3: evaluate, ref_t at the top of the stack (one device of delay);
+4 um, as MU4 and MU5: three in series pull ub down} 810 -75 0 0 0.15 0.15 {}
+T {MU4: armed xu; 4 um, as MU3} 810 25 0 0 0.15 0.15 {}
+T {MU5: win at the foot; 4 um, as MU3} 810 125 0 0 0.15 0.15 {}
+T {MU6 ends the pulse once xu is discharged: 4 um, ub's rise ends the up pulse at the pump
+MU7 holds ub high while the window is closed: 1 um, a static hold} 760 -315 0 0 0.15 0.15 {}
 T {down side: db falls on the fb_t edge inside win; xd is armed only inside the window, so a ring edge never fires as win opens} -400 270 0 0 0.2 0.2 {}
 N -400 500 100 500 {lab=fb_t}
 N 100 500 180 500 {lab=fb_t}
@@ -131,8 +138,25 @@ C {devices/lab_wire.sym} 220 550 0 0 {name=l220 lab=xd1}
 C {devices/lab_wire.sym} 720 590 0 0 {name=l221 lab=sd1}
 C {devices/lab_wire.sym} 720 690 0 0 {name=l222 lab=sd2}
 C {devices/lab_wire.sym} 920 460 0 0 {name=l223 lab=db}
-T {as the up side; MD1B and MD2B take winb (armed only inside the window)} 40 790 0 0 0.15 0.15 {}
+T {as the up side; MD1B and MD2B take winb (armed only inside the window)
+MD2: as MU2 (matched); MD2B: disarms xd while the window is closed, 0.5 um: a static hold (MU2B matches it)} 40 790 0 0 0.15 0.15 {}
+T {MD1: as MU1 (matched)} 40 410 0 0 0.15 0.15 {}
+T {MD1B: as MU1B (matched), on winb:
+arms xd only inside the window} -80 585 0 0 0.15 0.15 {}
+T {MD3: as MU3 (matched)} 810 525 0 0 0.15 0.15 {}
+T {MD4: as MU4 (matched)} 810 625 0 0 0.15 0.15 {}
+T {MD5: as MU5 (matched)} 810 725 0 0 0.15 0.15 {}
+T {MD6, MD7: as MU6, MU7 (matched)} 760 290 0 0 0.15 0.15 {}
 T {outputs: up = not ub through an x2 inverter and an always-on pass gate, upb = ub through two inverters (matched delays, edges about 50 ps)} 1700 -420 0 0 0.2 0.2 {}
+T {x4: inv_1, it
+drives only x5} 1850 -335 0 0 0.15 0.15 {}
+T {x5: inv_2, x2 drive for the
+pump's switch drivers and wire} 1990 -335 0 0 0.15 0.15 {}
+T {x6: up path's one inverter,
+inv_2 like x5} 1760 -115 0 0 0.15 0.15 {}
+T {M1, M2 (one note for the pass gate pair): always on, they match up's delay to upb's extra inverter;
+W=2 keeps the edges about 50 ps (a minimum pass gate from an x1 inverter gave 300 ps edges
+and a -25 ps pump offset: design failures notes, phase detector)} 1990 -10 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_1.sym} 1900 -260 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/inv_2.sym} 2040 -260 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/inv_2.sym} 1900 -140 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -177,8 +201,16 @@ N 2060 510 2140 510 {lab=dn}
 N 2140 510 2300 510 {lab=dn}
 C {devices/lab_wire.sym} 1940 340 0 0 {name=l315 lab=dbi}
 C {devices/lab_wire.sym} 2000 570 0 0 {name=l316 lab=dn0}
-T {as the up side} 1860 620 0 0 0.15 0.15 {}
+T {as the up side: M3, M4 (pass gate pair) as M1, M2 (matched)} 1860 620 0 0 0.15 0.15 {}
+T {x7: as x4} 1850 265 0 0 0.15 0.15 {}
+T {x8: as x5} 1990 265 0 0 0.15 0.15 {}
+T {x9: as x6} 1760 485 0 0 0.15 0.15 {}
 T {reset: rs0 = ub and db both low (two series pairs in opposite order, so either input arriving last sees the same stack), then two inverters of delay} 1100 850 0 0 0.2 0.2 {}
+T {MR1, MR2 and MR5, MR6 (the two series pairs):
+all four 1 um, equal so that either input
+arriving last sees the same stack} 880 960 0 0 0.15 0.15 {}
+T {MR3, MR4 (the nor pull-downs, a pair):
+small (0.5 um), rst's fall is not timed} 880 1195 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 950 0 0 {name=MR1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1050 0 0 {name=MR2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 950 0 0 {name=MR5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -217,11 +249,12 @@ C {devices/lab_wire.sym} 1220 1000 0 0 {name=l418 lab=rs1}
 C {devices/lab_wire.sym} 1360 1000 0 0 {name=l419 lab=rs2}
 C {devices/lab_wire.sym} 1360 1120 0 0 {name=l420 lab=rs0}
 C {devices/lab_wire.sym} 1540 1120 0 0 {name=l421 lab=rsd}
-T {the delay: without it the later pulse peaked at 0.63 vdd at ss and the pump's gain near zero error doubled} 1460 1170 0 0 0.15 0.15 {}
+T {x2, x3 (one note for the pair), the delay: without it the later pulse peaked at 0.63 vdd at ss
+and the pump's gain near zero error doubled; inv_1: rst drives only MU2 and MD2} 1460 1170 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_1.sym} 1500 1300 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1460 1300 0 0 {name=l422 lab=win}
 C {devices/lab_pin.sym} 1540 1300 0 0 {name=l423 lab=winb}
-T {winb for the down side; static between windows} 1460 1340 0 0 0.15 0.15 {}
+T {x1: winb for the down side; static between windows, so inv_1} 1460 1340 0 0 0.15 0.15 {}
 T {near: both flags' edges within about 50 ps (clock delay of two clkbuf_1 against one inv_4 and the flop's setup)} -400 1380 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 0 1500 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/dfrtp_1.sym} 0 1750 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -231,7 +264,8 @@ C {devices/lab_pin.sym} -90 1520 0 0 {name=l503 lab=win}
 C {devices/lab_pin.sym} -90 1730 0 0 {name=l504 lab=fb_t}
 C {devices/lab_pin.sym} -90 1750 0 0 {name=l505 lab=vdd}
 C {devices/lab_pin.sym} -90 1770 0 0 {name=l506 lab=win}
-T {flag of the ref_t edge in this window (cleared while win is low); x11 the same for fb_t, same cell so clock-to-Q cancels} -90 1560 0 0 0.15 0.15 {}
+T {x10: flag of the ref_t edge in this window (cleared while win is low); x11 the same for fb_t,
+same cell so clock-to-Q cancels; drive 1: each drives one clkbuf_1 and one inv_4} -90 1560 0 0 0.15 0.15 {}
 N 90 1480 200 1480 {lab=xr}
 N 200 1480 260 1480 {lab=xr}
 N 200 1480 200 1600 {lab=xr}
@@ -256,14 +290,18 @@ N 480 1730 560 1730 {lab=df}
 N 560 1730 560 1740 {lab=df}
 N 560 1740 610 1740 {lab=df}
 C {devices/lab_pin.sym} 340 1850 0 0 {name=l508 lab=xfb}
-T {clock delay: two clkbuf_1; data: one inv_4 (trims the threshold)} 260 1900 0 0 0.15 0.15 {}
+T {x13, x18, clock delay: two clkbuf_1; x22, data: one inv_4 (trims the threshold); x12, x17 and x23 the same on the other flag.
+The threshold is the clock delay less the flop's setup, and kit delay cells come in steps of about 55 ps: one or two
+cells gave +-15 or +-75 ps; these give -40..+50 ps at tt (pfd_near bench, schematic)} 260 1900 0 0 0.15 0.15 {}
+T {x12, x17, x23: as x13, x18, x22 (note below)} 380 1640 0 0 0.15 0.15 {}
 C {sky130_stdcells/dfxbp_1.sym} 700 1500 0 0 {name=x14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/dfxbp_1.sym} 700 1750 0 0 {name=x15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 610 1510 0 0 {name=l509 lab=xfb}
 C {devices/lab_pin.sym} 610 1760 0 0 {name=l510 lab=xrb}
 C {devices/lab_pin.sym} 790 1490 0 0 {name=l511 lab=sab}
 C {devices/lab_pin.sym} 790 1740 0 0 {name=l512 lab=sbb}
-T {sa: fb_t came no later than ref_t + threshold; sb the other way} 610 1800 0 0 0.15 0.15 {}
+T {x14, sa: fb_t came no later than ref_t + threshold; x15, sb the other way;
+dfxbp_1: its Q_N output undoes the data inverter} 610 1800 0 0 0.15 0.15 {}
 N 790 1510 850 1510 {lab=sa}
 N 850 1510 850 1600 {lab=sa}
 N 850 1600 890 1600 {lab=sa}
@@ -280,4 +318,5 @@ C {devices/lab_wire.sym} 340 1480 0 0 {name=l517 lab=dr1}
 C {devices/lab_wire.sym} 480 1480 0 0 {name=l518 lab=dr}
 C {devices/lab_wire.sym} 340 1730 0 0 {name=l519 lab=df1}
 C {devices/lab_wire.sym} 480 1730 0 0 {name=l520 lab=df}
-T {near holds until the next comparison} 900 1680 0 0 0.15 0.15 {}
+T {x16: near = sa and sb; near holds until the next comparison;
+and2_1: near drives one logic input} 900 1680 0 0 0.15 0.15 {}
