@@ -13,7 +13,7 @@ C {devices/opin.sym} 2200 -640 0 0 {name=p5 lab=vmid}
 C {devices/opin.sym} 2200 -800 0 0 {name=p6 lab=vhi}
 C {devices/iopin.sym} -300 -1150 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -300 -1110 0 0 {name=p8 lab=vss}
-T {ladder: ten equal xhigh_po units (about 90 kohm, 0.35 x 13.2 um), 2 uA at 1.8 V; equal units, so the taps are ratios of vdd} -300 -1080 0 0 0.15 0.15 {}
+T {ladder, R1..R10 (one note for the ten): ten equal xhigh_po units (about 90 kohm, 0.35 x 13.2 um), 2 uA at 1.8 V; equal units, so the taps are ratios of vdd} -300 -1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 -1000 0 0 {name=R10 W=0.35 L=13.2 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 -920 0 0 {name=R9 W=0.35 L=13.2 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 -840 0 0 {name=R8 W=0.35 L=13.2 model=res_xhigh_po spiceprefix=X mult=1}
@@ -62,8 +62,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -450 0 0 {name=C1 model=cap_mim_m3_1 W=15.
 C {devices/lab_pin.sym} 160 -740 0 0 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 160 -580 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 160 -420 0 0 {name=l15 lab=vss}
-T {0.5 pF on each tap: holds it against the comparators' kickback and supply steps (tap about 190 kohm)} 200 -760 0 0 0.15 0.15 {}
-T {bias: (vdd - Vgs) / 1 Mohm, about 1.2 uA} 220 80 0 0 0.15 0.15 {}
+T {C1, C2, C3: 0.5 pF on each tap: holds it against the comparators' kickback and supply steps (tap about 190 kohm)} 200 -760 0 0 0.15 0.15 {}
+T {bias: (vdd - Vgs) / 1 Mohm, about 1.2 uA; R11, R12
+(one note for the pair): that resistor in two equal units} 220 70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 160 0 0 {name=R11 W=0.35 L=75 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 240 0 0 {name=R12 W=0.35 L=75 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 130 0 0 {name=l16 lab=vdd}
@@ -77,7 +78,7 @@ N 260 360 260 300 {lab=nbv}
 N 260 300 300 300 {lab=nbv}
 C {devices/lab_pin.sym} 300 390 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 300 360 0 0 {name=l20 lab=vss}
-T {bias diode, long L for a low-current mirror} 160 420 0 0 0.15 0.15 {}
+T {M1: bias diode, long L for a low-current mirror} 160 420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 360 0 0 {name=M2 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 430 360 430 300 {lab=nbv}
 N 430 300 300 300 {lab=nbv}
@@ -90,7 +91,11 @@ N 430 200 430 260 {lab=pbv}
 N 430 260 470 260 {lab=pbv}
 C {devices/lab_pin.sym} 470 170 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 470 200 0 0 {name=l24 lab=vdd}
-T {copy into the p diode} 420 420 0 0 0.15 0.15 {}
+T {M2: copy into the p diode, as M1 (1:1)} 420 420 0 0 0.15 0.15 {}
+T {M3: p diode, 2 um
+(pfet mobility),
+L 4 as M1; M15
+copies it (1:1)} 480 240 0 0 0.15 0.15 {}
 N 600 -800 600 400 {lab=vhi}
 N 600 400 680 400 {lab=vhi}
 N -300 700 640 700 {lab=vctrl}
@@ -115,8 +120,9 @@ N 720 450 850 450 {lab=htail}
 N 850 450 980 450 {lab=htail}
 N 980 450 980 430 {lab=htail}
 N 850 450 850 470 {lab=htail}
-T {input pair, L 1 for offset; vctrl sees one gate (no kickback path but Cgd)} 560 560 0 0 0.15 0.15 {}
-T {tail 1.2 uA} 870 510 0 0 0.15 0.15 {}
+T {M5, M6 (the pair): input pair, L 1 for offset; vctrl sees one gate (no kickback path but Cgd)} 560 560 0 0 0.15 0.15 {}
+T {M4: tail 1.2 uA,
+as M1 (1:1)} 950 490 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=M7 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 1 {name=M9 L=1 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M10 L=1 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -177,7 +183,8 @@ C {sky130_stdcells/inv_1.sym} 1600 300 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPW
 C {sky130_stdcells/inv_1.sym} 1740 300 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N 1640 300 1700 300 {lab=hob}
 N 1780 300 2200 300 {lab=vc_hi}
-T {logic buffers, minimum size: drive rp_ctrl's input flop} 1560 340 0 0 0.15 0.15 {}
+T {x1, x2: logic buffers, minimum size: drive rp_ctrl's input flop} 1560 340 0 0 0.15 0.15 {}
+T {M11, M12 (a pair): copies of the diode loads M7, M8 (1 um, L 1, 1:1)} 1160 130 0 0 0.15 0.15 {}
 T {vc_lo: vctrl below vlo} 700 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 830 800 0 0 {name=M15 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 700 900 0 0 {name=M16 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -192,7 +199,11 @@ N 720 850 850 850 {lab=ltail}
 N 850 850 980 850 {lab=ltail}
 N 720 850 720 870 {lab=ltail}
 N 980 850 980 870 {lab=ltail}
-T {tail 1.2 uA; p input pair for the low input level} 870 780 0 0 0.15 0.15 {}
+T {M15: tail 1.2 uA, as M3
+(1:1); M16, M17 (the pair):
+p input pair for the low
+input level, L 1 for offset
+as M5, M6} 945 762 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1100 0 0 {name=M18 L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 1 {name=M20 L=1 W=0.625 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1100 0 0 {name=M21 L=1 W=0.625 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -248,10 +259,12 @@ N 1300 900 1380 900 {lab=lc}
 N 1420 930 1420 1000 {lab=lo}
 N 1420 1000 1420 1070 {lab=lo}
 N 1420 1000 1560 1000 {lab=lo}
-T {output stage, as the other comparator's} 1160 1160 0 0 0.15 0.15 {}
+T {output stage, as the other comparator's: M22, M23 copy the diode loads M18, M19
+(0.5 um, L 1, 1:1); M24, M25 the p mirror, 1 um and L 1 as M13, M14} 1160 1160 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_1.sym} 1600 1000 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/inv_1.sym} 1740 1000 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N 1640 1000 1700 1000 {lab=lob}
+T {x3, x4: as x1, x2} 1560 1040 0 0 0.15 0.15 {}
 N 1780 1000 2200 1000 {lab=vc_lo}
 C {devices/lab_wire.sym} 260 300 0 0 {name=l71 lab=nbv}
 C {devices/lab_wire.sym} 430 260 0 0 {name=l72 lab=pbv}
