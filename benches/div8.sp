@@ -1,34 +1,10 @@
-* div8.sp: rp_div8 on stand-in ring taps.
-* Run from a working folder that holds corner.spice (the corner's header: models, temperature,
-* .param vdd); the kit's standard cells and the project's netlists are included from here.
-*
-* Stand-ins (bench only): the eight ring nodes ph0..ph7 are pulse sources with 100 ps edges
-* behind 1 kohm, phN crossing mid-rail at ta + N T/8 + k T; each node feeds a secondary tap
-* (rp_spbuf, as in the core) whose output tN drives rp_div8. refp is a pulse source behind
-* 1 kohm through the same tap to ref_t. sel and seln carry 150 fF each, a stand-in for stage 1's
-* select (rp_dstage's first cut takes 243 fC on sel for a full swing with seln swinging the other
-* way, about 135 fF, measured at tt); win 8 fF (the PFD's gate inputs), div128 and skip 5 fF. ring_en rises at ta + 6T/8, so the first
-* counter clock (t2 rising) is at ta + T + 2T/8; from reset 0000 the injection cycle is the one
-* whose t0 rises at ta + 8T, so the expected edge is E_m = ta + 8T + 3T/8 + 8 m T, and the
-* reference (period 8T) rises at E_m + rdel T. Figures are taken at m = 1 (the second one).
-* What the stand-ins do not show: the taps keep running from the sources whatever sel does, so
-* the ring's response is not simulated. With the reference stopped low (case 3) the taps still
-* run, so the case shows that sel closes and div128 keeps toggling, not that the ring restarts;
-* case 5 freezes ph0..ph2 high and ph4..ph6 low after E_1, as a stage 1 holding on a low reference
-* leaves them, and shows that sel still closes (the close is timed from t3 and t2, which stay
-* high); the frozen stand-in does not resume, so div128 and win's close are not measured there.
-* The align sequence (open_n released with the line static) needs the ring and is not run here.
-* div128: its high time (64 ring periods from the toggle chain) is measured and doubled, which
-* keeps the run at 75 ring periods; the rise/fall delay difference of the output shows as the
-* fraction above 128.
-*
-* Cases (one tran each, table in the control block): per (ring period), rdel (reference offset in
-* T), refmode (0 running, 1 stopped low, 2 stopped high), injen, openn, stall.
+* div8: rp_div8 on stand-in ring taps, one transient per case of the table in the control block
 .include corner.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/spice/rp_spbuf.spice
 .include ../build/spice/rp_div8.spice
 .param per=1.25n rdel=0 refmode=0 injen=1 openn=1 stall=0
+* E_m = ta + 8T + 3T/8 + 8 m T: the expected injected edge from reset 0000; figures at m = 1
 .param ta=1n e0='ta+8*per+3*per/8' e1='e0+8*per'
 
 vsup vdd 0 {vdd}
@@ -78,6 +54,8 @@ rop ops open_n 1k
 vin ins 0 {injen*vdd}
 rin ins inj_en 1k
 xd t0 t1 t2 t3 t4 t5 t6 t7 ref_t open_n inj_en ring_en sel seln win div128 skip vdd 0 rp_div8
+* loads: sel, seln 150 fF each for stage 1's select (the first-cut stage took about 135 fF a side
+* at tt); win the PFD's gates; div128 and skip one logic input each
 csel sel 0 150f
 cseln seln 0 150f
 cwin win 0 8f
@@ -92,6 +70,8 @@ option method=trap
 * 7 open_n low, 8 ring period 1.0 ns (the counter with 20% of 1.25 ns spare), 9..11 reference
 * 0.48, 0.50 and 0.52 T early (around the decision at t7's rise: ref_t and t7 rise together at
 * 0.5 T early; sel must either open fully or not rise at all)
+* the stand-in taps run whatever sel does: cases 3 and 5 show that sel closes, not that the ring
+* restarts, and case 5's frozen nodes do not resume; the align step needs the ring (div8_align)
 compose cper  values 1.25n 2.5n 1.25n 1.25n 1.25n 1.25n 1.25n 1.25n 1.0n 1.25n 1.25n 1.25n
 compose crdel values 0 0 (-0.45) 0 0 0 0 0 0 (-0.48) (-0.50) (-0.52)
 compose cmode values 0 0 0 1 2 1 0 0 0 0 0 0

@@ -1,33 +1,4 @@
-* div8_align.sp: the align step (Rockphase architecture, modes and sequences, step 4) on the real
-* ring: open_n low holds sel high (stage 1 follows the reference, the counter held); open_n is
-* released while the reference is low, and the next rising reference edge must start the ring:
-* sel must close after refp rises and before ph3 falls (T/2 of the ring later), and the counter's
-* injection window must then land on the reference edge eight ring cycles later.
-* Run from a working folder that holds corner.spice (the corner's header: models, temperature,
-* .param vdd); the kit's standard cells and the project's netlists are included from here.
-*
-* Circuit: rp_ring (four rp_dstage, rp_vararray, rp_codedrv, rp_vbias), two rp_spbuf taps on
-* every ring node as the core wires them (primary to the spine, secondary to rp_div8 and, for ph3,
-* to rp_pfd), rp_refbuf on the reference with an rp_spbuf tap on refp (ref_t), rp_div8 driving
-* stage 1's sel/seln, rp_pfd on ref_t and t3 (as in the core, for its pin load and win's load).
-* Stand-ins (bench only): iref from a 10 uA current source (for rp_ibias); vctrl held by a
-* voltage source (for the pump and its integrator); the code lines, range, slow, ring_en, open_n
-* and inj_en from sources through 1 kohm; the reference from a pulse source (100 ps edges)
-* through 50 ohm; the spine's first segment on each primary tap as 30 fF (150 um of met3 at
-* 0.2 fF/um, the Rockphase architecture's budgets table); the pump's inputs on up/upb/dn/dnb
-* as 5 fF each.
-*
-* Sequence: ring_en rises at 10 ns with open_n low and inj_en high; open_n rises at topen
-* (42 ns) with the reference low; the reference rises at tr1 (45.4 ns) and every tref after it.
-* Printed: align_close_ps (sel's fall after refp's rise at tr1), ph3_fall_ps (ph3's fall after
-* the same edge), the ring's frequency over the two reference periods after tr1, and for the
-* next three reference edges the injection window (sel's rise and fall against refp's rise),
-* whether the injection happened (sel above vdd/2 at refp's rise) and skip.
-* Two cases a run: ring at about 800 MHz (reference 100 MHz) and at about 400 MHz (reference
-* 50 MHz). The band (range, code, vctrl) for each is taken from the ring's osc bench results at
-* the corner, chosen in the control block by the header's vdd (1.8 tt, 1.71 ss, 1.89 ff); the
-* ring's frequency in this deck is measured and printed, since its loads differ from the osc
-* bench's.
+* div8_align: the align step on the real ring, open_n released with the reference low (800 and 400 MHz)
 .include corner.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/spice/rp_dstage.spice
@@ -43,6 +14,7 @@
 .csparam vddc={vdd}
 .param r0v='rng-2*floor(rng/2)' r1v='floor(rng/2)'
 
+* stand-ins: iref from a source (for rp_ibias), vctrl held (for the pump and its integrator)
 vsup vdd 0 {vdd}
 iiref iref 0 dc 10u
 vvc vctrl 0 {vc}
@@ -101,6 +73,7 @@ xtp4 ph4 a4 vdd 0 rp_spbuf
 xtp5 ph5 a5 vdd 0 rp_spbuf
 xtp6 ph6 a6 vdd 0 rp_spbuf
 xtp7 ph7 a7 vdd 0 rp_spbuf
+* the spine's first segment on each primary tap: 150 um of met3 at 0.2 fF/um
 ca0 a0 0 30f
 ca1 a1 0 30f
 ca2 a2 0 30f
@@ -122,6 +95,7 @@ xdiv t0 t1 t2 t3 t4 t5 t6 t7 ref_t open_n inj_en ring_en sel seln win div128 ski
 cdiv div128 0 5f
 cskip skip 0 5f
 xpfd ref_t t3 win up upb dn dnb near vdd 0 rp_pfd
+* the pump's inputs, 5 fF each
 cup up 0 5f
 cupb upb 0 5f
 cdn dn 0 5f
@@ -151,6 +125,8 @@ else
     echo "CORNER tt band choice"
   end
 end
+* sel must close after the starting refp edge and before ph3 falls; the next windows must hold
+* the reference edge
 compose ctref values 10n 20n
 let t_open = 42n
 let i = 0

@@ -1,13 +1,4 @@
-* div8_illegal.sp: the Johnson counter of rp_div8 started from each of its 8 illegal states
-* (DR-5): it must join the legal divide-by-8 loop within 5 clocks.
-* Run from a working folder that holds corner.spice (the corner's header).
-* The four counter flops (kit dfrbp_1, instances xf0..xf3) start from the state by .ic on each
-* flop's slave storage node (a_1108_47#, equal to Q) and its complement (a_1283_21#), with
-* ring_en high from the start so no reset clears it. The clock t2 is the same stand-in as in
-* div8.sp (a ring-node pulse source behind 1 kohm through an rp_spbuf tap); the other taps run
-* too; inj_en is low and the reference low, so sel stays low.
-* The state (Q3 Q2 Q1 Q0) is read half a period after each rising edge of t2.
-* Legal loop: 0000 0001 0011 0111 1111 1110 1100 1000 (decimal 0 1 3 7 15 14 12 8).
+* div8_illegal: rp_div8's counter from each of its 8 illegal states joins the legal loop within 5 clocks (DR-5)
 .include corner.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/spice/rp_spbuf.spice
@@ -16,6 +7,7 @@
 .param b0=0 b1=1 b2=0 b3=0
 
 vsup vdd 0 {vdd}
+* ring-node stand-ins behind 1 kohm through rp_spbuf taps, as in div8.sp
 vp0 ph0s 0 pulse(0 {vdd} {ta+0*per/8-50p} 100p 100p {per/2-100p} {per})
 vp1 ph1s 0 pulse(0 {vdd} {ta+1*per/8-50p} 100p 100p {per/2-100p} {per})
 vp2 ph2s 0 pulse(0 {vdd} {ta+2*per/8-50p} 100p 100p {per/2-100p} {per})
@@ -42,6 +34,8 @@ xt6 ph6 t6 vdd 0 rp_spbuf
 xt7 ph7 t7 vdd 0 rp_spbuf
 rr refs 0 1k
 xtr refs ref_t vdd 0 rp_spbuf
+* ring_en high from the start (no reset clears the state); inj_en and the reference low, so sel
+* stays low
 ven ens 0 {vdd}
 ren ens ring_en 1k
 vop ops 0 {vdd}
@@ -64,6 +58,7 @@ cskip skip 0 5f
 set num_threads=1
 option method=trap
 * successor in the legal loop, indexed by state (-1: illegal)
+* legal loop 0 1 3 7 15 14 12 8; the state (Q3..Q0) is read half a period after each rise of t2
 compose nxt values 1 3 (-1) 7 (-1) (-1) (-1) 15 0 (-1) (-1) (-1) 8 (-1) 12 14
 compose ill values 2 4 5 6 9 10 11 13
 let nfail = 0

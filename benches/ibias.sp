@@ -1,25 +1,15 @@
-* rp_ibias bench: start-up from a 0 V supply, output current, supply spread.
-* Run from a folder holding corner.spice (a corner header: models, .temp, .param vdd) and
-* rp_ibias.spice (the cell's netlist, schematic or extracted); `make ibias-bench` in mk/lockdet.mk
-* links them and runs tt, ss and ff.
-* The supply ramps from 0 V to vdd in 1 us (no .ic, no uic: the operating point at t = 0 is the
-* all-zero one, so the start-up circuit alone brings the reference up). Each output sinks into a
-* diode-connected pfet_01v8 W 2 L 1 to vdd, a stand-in for the consumer's input (rp_vbias, rp_cp).
-* Prints:
-*   iref_ua          current sunk at iref_vb at 3 us (iref_cp_ua: the same at iref_cp)
-*   start_ns         from the start of the supply ramp to the last crossing of 90% of that
-*   startup_leak_na  start-up kick device's drain current once up (its disturbance of the core)
-*   iref_min_ua, iref_max_ua, iref_spread_pct  DC sweep of vdd 1.71..1.89 V at this corner
-*                    (spread = (max - min) / value at vdd 1.8 V)
+* rp_ibias bench: start-up from a 0 V supply, output current, supply spread
 
 .include corner.spice
 .include rp_ibias.spice
 
+* supply from 0 V in 1 us, no .ic: the start-up circuit alone brings the reference up
 vsup vdd 0 pwl(0 0 1u {vdd})
 x1 ovb ocp vdd 0 rp_ibias
 * ammeters (0 V) between each output and its load
 vmvb ovb lvb 0
 vmcp ocp lcp 0
+* loads: a diode-connected pfet on each output, a stand-in for its consumer's input (rp_vbias, rp_cp)
 xlvb lvb lvb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xlcp lcp lcp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 

@@ -1,20 +1,10 @@
-* rp_lockdet bench: the Verilator build of rtl/rp_lockdet.sv co-simulated through d_cosim.
-* Needs `make lockdet` first (build/lockdet/rp_lockdet.so and its generated model line
-* build/lockdet/rp_lockdet.inc, included below by a path relative to this deck; ngspice resolves
-* an .include relative to the including file, so the deck runs from any folder).
-* ref at 100 MHz with 100 ps edges through 1 kohm; near from a PWL pattern changing 2 ns after a
-* ref rising edge (rp_pfd's near settles within 1 ns after the later edge):
-*   en low for the first two ref edges, then high;
-*   near 10 cycles, 1 miss (the hit count restarts: no lock),
-*   near 20 cycles (lock on the 16th), 5 misses (lock drops on the 4th),
-*   near 20 cycles again (relock), then en low (lock clears at once).
-* Prints lock_rise_cycles (ref edges from the first sampled near to the one that raised lock,
-* both counted), lock_fall_cycles (the same for misses), lock_relock_cycles, lock_en_clear_ns and
-* lock_before_en_v. Logic only: no kit devices, so no corner header; vdd is the typical supply.
+* rp_lockdet bench: the Verilator build of rp_lockdet co-simulated through d_cosim
 
+* logic only: no kit devices and no corner header; the typical supply
 .param vdd=1.8
 .param tper=10n
 
+* built by make lockdet; the path is relative to this deck
 .include ../build/lockdet/rp_lockdet.inc
 
 vdd vdd 0 {vdd}

@@ -1,12 +1,9 @@
-* Rockphase osc unit bench: code line ramp of rp_codedrv with its eight rp_vararray loads.
-* Fast mode (slow=0): th0 steps at 100 ns, the line settles (to 2% of vdd) within 50 ns?
-* Slow mode (slow=1): th1 steps at 1 us, 10-90 % ramp time of the line (>= 10 us, DR-4).
-* The eight varactor arrays sit on ring nodes held at vdd/2 by the bench (a DC stand-in for
-* the running ring; the swing-averaged loading is what the line sees on average).
-* Run: ngspice -b with HEADER and NETLIST replaced (see model/osc.py codedrv_bench).
+* Rockphase osc unit bench: code line ramp of rp_codedrv with its eight rp_vararray loads
 .include @HEADER@
 .include @NETLIST@
 vdd vdd 0 {vdd}
+* the arrays' ring node held at vdd/2: a DC stand-in for the running ring (the line sees the
+* swing-averaged load)
 vnode node 0 {vdd/2}
 xva0 node c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 rp_vararray
 xva1 node c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 rp_vararray
@@ -30,6 +27,7 @@ rslow slow_s slow 1k
 .option method=trap
 .control
 set num_threads=1
+* fast: th0 steps at 100 ns, settling to 2 % of vdd; slow: th1 steps at 1 us, 10-90 % ramp of c1
 tran 2n 41u 0 2n
 meas tran fast_settle when v(c0)={0.98*vdd} rise=1
 meas tran slow_t10 when v(c1)={0.1*vdd} rise=1

@@ -1,16 +1,11 @@
-* Rockphase osc unit bench: rp_vbias settling, range @RNG@.
-* Loads: the five rp_dstage cells of the ring (inputs held static) on the four lines, plus a copy of
-* the p and n starve devices (drains held at vdd/2) that reads the stage current.
-* ring_en rises at 2 ns (start from rest); vctrl steps vmid -> vmid + 0.1 V at 30 ns.
-* Printed: ring_en rise to the n copy current within 2 % of its value at 28 ns (pbias stays
-* settled while ring_en is low), and the
-* vctrl step to within 2 % of the final change (10-90 % too).
+* Rockphase osc unit bench: rp_vbias settling, range @RNG@
 .include @HEADER@
 .include @NETLIST@
 .param rng0v=@RNG0@ rng1v=@RNG1@
 vdd vdd 0 {vdd}
 xibias iref iref_cp vdd 0 rp_ibias
 xcpd iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* ring_en rises at 2 ns (start from rest); vctrl steps from vmid to vmid + 0.1 V at 30 ns
 ven en_s 0 pwl(0 0 2n 0 2.1n {vdd})
 ren en_s ring_en 1k
 vr0 rng0 0 {rng0v*vdd}
@@ -19,6 +14,7 @@ vvc vctrl 0 pwl(0 {0.5*vdd} 30n {0.5*vdd} 30.05n {0.5*vdd+0.1})
 xvb vctrl rng0 rng1 ring_en iref pbias nbias pbiasx nbiasx vdd 0 rp_vbias
 vlo lo 0 0
 vhi hi 0 {vdd}
+* loads: the five rp_dstage cells of the ring, inputs static
 xs1 lo hi lo hi lo hi o1 o2 pbias nbias pbiasx nbiasx vdd 0 rp_dstage
 xs2 lo hi lo hi lo hi o3 o4 pbias nbias pbiasx nbiasx vdd 0 rp_dstage
 xs3 lo hi lo hi lo hi o5 o6 pbias nbias pbiasx nbiasx vdd 0 rp_dstage
@@ -37,6 +33,8 @@ vmn vdd dn {vdd/2}
 .option method=trap
 .control
 set num_threads=1
+* en_n_ns: ring_en to the n copy's current within 2 % (pbias stays settled while ring_en is low);
+* step_settle_ns: the vctrl step to within 2 % of its change
 tran 5p 60n
 let ip = i(vmp)
 let in = i(vmn)

@@ -1,15 +1,4 @@
-* pfd_cp: rp_pfd and rp_cp (schematic netlists), iref from rp_ibias, vlo and vhi from rp_vwin.
-* The run script links into the run folder: corner.spice (the corner's header: models, .temp,
-* .param vdd), sky130_fd_sc_hd.spice and the netlists of rp_pfd, rp_cp, rp_vwin and rp_ibias.
-* Part 1 (.dc, each ics 0..7): up and down currents over vctrl = vlo .. vhi, as multiples of the
-* pump's own iref, and their mismatch.
-* Part 2 (.tran, ics 3): PFD into pump, vctrl held at vdd/2 by a bench source; eight comparisons of
-* known phase error (ref leads by 0, +20, -20, +100, -100, +300, -300, 0 ps): net charge per
-* comparison (sign check), reset pulse width, near.
-* Part 3 (same .tran, a second PFD and pump, their own drivers of win and fb_t): references outside the
-* window. Cycle k of ref2 leads by 0, 1.0 ns (already high 375 ps before win opens), 3 ns, -1.0 ns
-* (after win closes), 0, 0.5 ns, -0.5 ns, 0: an early reference is a full-width up (win opens to
-* the ring edge, 625 ps), a late one a full-width down, and fb_t's fall as win opens fires nothing.
+* pfd_cp: rp_pfd and rp_cp, iref from rp_ibias, vlo and vhi from rp_vwin
 .include corner.spice
 .include sky130_fd_sc_hd.spice
 .include rp_pfd.spice
@@ -75,6 +64,8 @@ xlnc nc3 nc3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1 ad=3.48 as=3.48 pd=24
 vmi3 ir3 iref3 0
 xcp3 up upb dn dnb hi1 lo1 lo1 lo1 lo1 lo1 hi1 hi1 lo1 vlo vhi vc3 iref3 vdd 0 rp_cp
 vc3 vc3 0 {vdd/2}
+* ---------------- part 3: a second PFD and pump on their own drivers; ref2 leads by 0, 1, 3, -1, 0,
+* 0.5, -0.5, 0 ns (1 ns: already high 375 ps before win opens; -1 ns: after win closes)
 vref2 ref2s 0 pwl(0 0
 + {t0+0n-0p} 0 {t0+0n-0p+50p} {vdd} {t0+5n} {vdd} {t0+5n+50p} 0
 + {t0+10n-1n} 0 {t0+10n-1n+50p} {vdd} {t0+15n-1n} {vdd} {t0+15n-1n+50p} 0

@@ -1,23 +1,20 @@
-* pfd_near: rp_pfd alone (schematic netlist): near and the reset pulse against the phase error.
-* The run script links corner.spice (the corner's header), sky130_fd_sc_hd.spice and rp_pfd.spice.
-* One comparison every 10 ns (fb_t an 800 MHz clock, win +-T/2 around every eighth rising edge);
-* ref_t's period is 10 ns - 10 ps, so the reference leads by e_k = -120 ps + 10 ps k in cycle k
-* (k = 0..24, -120 to +120 ps). near is read 1.3 ns after the expected edge and 4.5 ns after.
-* Reset: the later output's pulse at +-100 ps (width at vdd/2 and its peak), both pulses at 0 ps.
-* ref_t, fb_t and win come from ideal 50 ps edges through kit buf_2 drivers (real edges and source
-* impedance); each output carries the pump's switch-driver gates and wire as 8 fF (estimate).
+* pfd_near: rp_pfd alone: near and the reset pulse against the phase error
 .include corner.spice
 .include sky130_fd_sc_hd.spice
 .include rp_pfd.spice
 vdd vdd 0 {vdd}
+* a comparison every 10 ns: fb_t at 800 MHz, win +-T/2 around every eighth edge; ref_t's period
+* 10 ns - 10 ps, so it leads by -120 + 10 k ps in cycle k
 .param t0=5n
 vfbs fbs 0 pulse(0 {vdd} 0 50p 50p 575p 1.25n)
 vwins wins 0 pulse(0 {vdd} {t0-0.625n} 50p 50p 1.2n 10n)
 vrefs refs 0 pulse(0 {vdd} {t0+120p} 50p 50p {5n-60p} {10n-10p})
+* ideal 50 ps edges through kit buf_2 drivers (real edges and source impedance)
 xd1 refs 0 0 vdd vdd ref_t sky130_fd_sc_hd__buf_2
 xd2 fbs 0 0 vdd vdd fb_t sky130_fd_sc_hd__buf_2
 xd3 wins 0 0 vdd vdd win sky130_fd_sc_hd__buf_2
 xpfd ref_t fb_t win up upb dn dnb near vdd 0 rp_pfd
+* each output: the pump's switch-driver gates and wire, 8 fF (estimate)
 cw1 up 0 8f
 cw2 upb 0 8f
 cw3 dn 0 8f
@@ -36,6 +33,7 @@ let lo = 0
 let hi = 0
 let nlo = 1000
 let nhi = -1000
+* near read 1.3 ns and 4.5 ns after the expected edge
 while k < 25
   let e = -120 + 10*k
   let ta = 5n + 10n*k + 1.3n

@@ -1,11 +1,4 @@
-* preset: rp_cp's nine-level preset (schematic netlists), iref from rp_ibias, vlo and vhi from
-* rp_vwin, vctrl loaded by rp_vwin and 20 fF for rp_vbias's gate and the wire (estimate).
-* The run script links corner.spice, sky130_fd_sc_hd.spice and the cells' netlists.
-* preset and psel come through 1 kohm with 100 ps edges (rp_ctrl's flops). vctrl starts at 0 V.
-* Windows of 200 ns, each a new psel: 8 (from 0 V), 0, 4, 1, 2, 3, 5, 6, 7, 15 (acts as 8);
-* then the pump (ics 7) drives vctrl up to the rail, and preset returns it to 0, then 9 (as 8).
-* Prints each window (index, code, level, error against vlo + k (vhi - vlo) / 8 of rp_vwin's taps,
-* settling to half a level, 0.025 vdd), and the worst error and settling.
+* preset: rp_cp's nine-level preset, iref from rp_ibias, vlo and vhi from rp_vwin
 .include corner.spice
 .include sky130_fd_sc_hd.spice
 .include rp_cp.spice
@@ -18,10 +11,13 @@ xlnc nc nc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1 ad=3.48 as=3.48 pd=24.5
 xw vctrl vc_lo vc_hi vlo vmid vhi vdd 0 rp_vwin
 cl1 vc_lo 0 7f
 cl2 vc_hi 0 7f
+* vctrl's load: rp_vwin and 20 fF for rp_vbias's gate and the wire (estimate)
 cvb vctrl 0 20f
 xcp up0 upb0 lo dnb0 en pre ps0 ps1 ps2 ps3 hi hi hi vlo vhi vctrl ir vdd 0 rp_cp
 vlo lo 0 0
 vhi hi 0 {vdd}
+* preset and psel through 1 kohm with 100 ps edges (rp_ctrl's flops); after the psel windows the
+* pump (ics 7) drives vctrl to the rail and preset returns it
 .param e=100p
 * windows start at 0.2 us + 0.2 us n
 vpre pres 0 pwl(0 0 0.2u 0 {0.2u+e} {vdd} 2.2u {vdd} {2.2u+e} 0 2.4u 0 {2.4u+e} {vdd})
@@ -49,6 +45,7 @@ vdnb dnb0 0 {vdd}
 set num_threads=1
 option method=trap
 tran 0.1n 2.8u
+* error against vlo + k (vhi - vlo) / 8 of rp_vwin's taps; settling to half a level (0.025 vdd)
 let vv = v(vdd)[0]
 let h = 0.025*vv
 meas tran vlo_w find v(vlo) at=1.9u

@@ -1,18 +1,17 @@
-* vwin: rp_vwin (schematic netlist): ladder taps, trip points and hysteresis, kickback onto vctrl,
-* quiescent current. The run script links corner.spice (the corner's header),
-* sky130_fd_sc_hd.spice and rp_vwin.spice. vctrl: a slow triangle 0.2 vdd -> 0.8 vdd -> 0.2 vdd
-* (100 us each way) through 100 kohm onto 1 pF (the pump's integrator, stand-in), sensed by a 0 V
-* source at rp_vwin's pin. The taps vlo and vhi drive rp_cp's buffer inputs (gates: 5 fF each).
+* vwin: rp_vwin: ladder taps, trip points and hysteresis, kickback onto vctrl, quiescent current
 .include corner.spice
 .include sky130_fd_sc_hd.spice
 .include rp_vwin.spice
 vdd vdd 0 {vdd}
 vddw vddw 0 {vdd}
+* vctrl: a triangle 0.2 vdd to 0.8 vdd and back (100 us each way) through 100 kohm onto 1 pF (the
+* pump's integrator, stand-in), sensed at rp_vwin's pin
 vtri tri 0 pwl(0 {0.2*vdd} 100u {0.8*vdd} 200u {0.2*vdd})
 rtri tri vc 100k
 cint vc 0 1p
 vsense vc vcp 0
 xw vcp vc_lo vc_hi vlo vmid vhi vddw 0 rp_vwin
+* vlo and vhi drive rp_cp's buffer inputs: 5 fF of gate each
 cg1 vlo 0 5f
 cg2 vhi 0 5f
 * logic loads (rp_ctrl's input flops): 2 fF each, wire estimate 5 fF
