@@ -71,7 +71,7 @@ option method=trap
 * 0.48, 0.50 and 0.52 T early (around the decision at t7's rise: ref_t and t7 rise together at
 * 0.5 T early; sel must either open fully or not rise at all)
 * the stand-in taps run whatever sel does: cases 3 and 5 show that sel closes, not that the ring
-* restarts, and case 5's frozen nodes do not resume; the align step needs the ring (div8_align)
+* restarts, and case 5's frozen nodes do not resume; the align step needs the ring (the div8_align bench)
 compose cper  values 1.25n 2.5n 1.25n 1.25n 1.25n 1.25n 1.25n 1.25n 1.0n 1.25n 1.25n 1.25n
 compose crdel values 0 0 (-0.45) 0 0 0 0 0 0 (-0.48) (-0.50) (-0.52)
 compose cmode values 0 0 0 1 2 1 0 0 0 0 0 0

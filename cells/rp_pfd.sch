@@ -156,7 +156,7 @@ T {x6: up path's one inverter,
 inv_2 like x5} 1760 -115 0 0 0.15 0.15 {}
 T {M1, M2 (one note for the pass gate pair): always on, they match up's delay to upb's extra inverter;
 W=2 keeps the edges about 50 ps (a minimum pass gate from an x1 inverter gave 300 ps edges
-and a -25 ps pump offset: design failures notes, phase detector)} 1990 -10 0 0 0.15 0.15 {}
+and a -25 ps pump offset; Rockphase: design failures, phase detector section)} 1990 -10 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_1.sym} 1900 -260 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/inv_2.sym} 2040 -260 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/inv_2.sym} 1900 -140 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
