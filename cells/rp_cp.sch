@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rp_cp: current-steering pump, Icp = (ics + 1) iref, unity-gain buffer on the off branch, 1 pF MIM integrator, nine-level preset from a poly ladder between buffered vlo and vhi} -200 -400 0 0 0.3 0.3 {}
+T {rp_cp: current-steering pump, Icp = (ics + 1) iref, unity-gain buffer on the off branch, 2 pF MIM integrator, nine-level preset from a poly ladder between buffered vlo and vhi} -200 -400 0 0 0.3 0.3 {}
 T {bias and the switched up sources} -200 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M0 L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=iref}
@@ -262,14 +262,14 @@ C {devices/lab_pin.sym} 1580 1200 0 0 {name=l165 lab=nb}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l166 lab=vss}
 C {devices/lab_pin.sym} 1620 1200 0 0 {name=l167 lab=vss}
 T {tail 2 iref: recovers the off branch after a long pulse} 1640 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=C1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=C1 model=cap_mim_m3_1 W=31.4 L=31.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1170 0 0 {name=l168 lab=vdum}
 C {devices/lab_pin.sym} 2000 1230 0 0 {name=l169 lab=vss}
-T {1 pF on the off branch, as the integrator} 2040 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+T {2 pF on the off branch, as the integrator} 2040 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=31.4 L=31.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1170 0 0 {name=l170 lab=vctrl}
 C {devices/lab_pin.sym} 2400 1230 0 0 {name=l171 lab=vss}
-T {C_int 1 pF: iref / C_int = 10 V/us, so ics 0..7 puts alpha Icp / C_int near 10.6 /V/us for alpha 0.2..0.8 /V; and the preset ladder charges it in tens of ns} 2440 1240 0 0 0.15 0.15 {}
+T {C_int 2 pF (twice the first 1 pF): iref / C_int = 5 V/us, so ics 0..7 puts alpha Icp / C_int near 10.6 /V/us for alpha 0.3..2.4 /V, and ics 0 keeps the fast corner's 3 /V bands under 5 MHz at 50 MHz; the preset ladder charges it in tens of ns} 2440 1240 0 0 0.15 0.15 {}
 T {vhi buffer: n pair into a p common-source output (vh sits 0.5 V under vdd)} -200 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MA1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l172 lab=ha}
