@@ -8,7 +8,7 @@ from model.plant import Plant
 
 # rp_ctrl's gain calibration (rtl/rp_gaincal.sv): its design constants, not the fit's
 CAL_G = 10.6e6          # alpha Icp / C_int aimed at, 1/(V s)
-CAL_C_INT = 2.10e-12     # rp_cp integrator, measured at tt (model bench)
+CAL_C_INT = 2.18e-12     # rp_cp integrator, measured at tt (model bench)
 CAL_I_UNIT = 10.2e-6     # I_unit = iref at tt
 CAL_DV_MV = 720          # vhi - vlo at 1.8 V, mV
 CAL_PERIODS = 4         # div128 periods of each count (register M at reset)

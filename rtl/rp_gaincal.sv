@@ -5,7 +5,7 @@
 module rp_gaincal #(
     // alpha Icp / C_int aimed at, in 0.1 V^-1 us^-1 (the loop's gain calibration)
     parameter int unsigned G_X10     = 106,
-    parameter int unsigned C_INT_FF  = 2100,   // rp_cp integrator with its wiring, 2.10 pF measured at tt
+    parameter int unsigned C_INT_FF  = 2180,   // rp_cp integrator with its wiring, 2.18 pF measured at tt
     parameter int unsigned I_UNIT_NA = 10200,  // Icp = (ics + 1) I_unit, I_unit = iref, 10.2 uA at tt
     parameter int unsigned DV_MV     = 720     // vhi - vlo = 0.4 vdd at 1.8 V (rp_vwin ladder)
 ) (

@@ -144,7 +144,8 @@ def test_committed_fits_load(corner):
 
 def test_calibration_picks_nearest_current():
     # a straight ln f: ics + 1 nearest (geometrically) to G C / (alpha I_unit) =
-    # 10.6e6 2.10e-12 / (alpha 10.2e-6) = 2.18 / alpha, read through the counts at 100 MHz
+    # 10.6e6 2.18e-12 / (alpha 10.2e-6) = 2.27 / alpha, alpha as the counts at 100 MHz read it
+    # (71 / 64 / 57 at 0.3 /V read 0.304 /V: 7.45, under sqrt(7 x 8) = 7.48, so ics 6)
     for alpha, want in ((0.3, 6), (0.5, 3), (1.0, 1), (2.0, 0)):
         f = Fit(synthetic(alpha=alpha))
         assert loop.calibrate(f, (2, 4), 100e6) == (want, 4)
@@ -153,7 +154,7 @@ def test_calibration_picks_nearest_current():
 def test_calibration_reads_the_gain_where_the_target_sits():
     # counts 80 / 64 / 60 at vlo / vmid / vhi, target 64 (at vmid): the lower half's secant is
     # 2 x 16 / 144 = 0.222 a half window, the upper's 2 x 4 / 124 = 0.065; at vmid the monotone
-    # cubic's slope is their harmonic mean, 0.100 (0.28 /V over 0.36 V): 2.18 / 0.28 = 7.9, ics 7.
+    # cubic's slope is their harmonic mean, 0.100 (0.28 /V over 0.36 V): 2.27 / 0.28 = 8.2, ics 7.
     # The lower half's secant alone (0.62 /V) would give ics 2.
     assert loop.cal_counts(80, 64, 60) == (7, 4)
     # the same bend mirrored: steep above vmid, flat below, ics 7 again
@@ -171,7 +172,7 @@ def test_calibration_without_fine_gain_takes_the_most_current():
 def test_calibration_matches_rp_gaincal():
     # (n_lo, n_mid, n_hi) -> (ics, psel) as rp_gaincal gave them in an Icarus run of the RTL
     # on these counts (m = 0, its parameters at reset)
-    for counts, want in (((90, 70, 50), (2, 5)), ((120, 90, 80), (7, 8)), ((70, 64, 52), (5, 4)),
+    for counts, want in (((90, 70, 50), (2, 5)), ((120, 90, 80), (7, 8)), ((70, 64, 52), (6, 4)),
                          ((300, 120, 64), (1, 8)), ((66, 65, 30), (7, 4))):
         assert loop.cal_counts(*counts) == want
 
