@@ -414,6 +414,29 @@ Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss
   four dc sweeps for the pump, 60 us code-line moves (t_slow unchanged), vectorised PCHIP
   evaluation: 7.1, 7.8 and 9.9 CPU-minutes at tt, ss and ff under load (make fits).
 
+- **Loop bandwidth outside 0.8 to 5 MHz** (model bench, schematic, make fits: low 0.525 / 0.479 /
+  0.342 MHz, high 4.81 / 4.14 / 6.54, ref 0.096 / 0.083 / 0.131 at tt / ss / ff). Cause: the
+  calibration read the half window's secant while the gain at lock is a third to a fifth of it at
+  the least-gain points (tt range 0 code 1, 85 MHz: 0.36 /V at 1.25 V, ics 0); at ff the 3 /V bands
+  ran at g 0.59 at ics 0 on 1 pF. Fix: the slope of the monotone cubic through the three counts at
+  the target's place (rp_gaincal and the model alike) and a 2 pF integrator: 1.367 / 0.295 / 1.474,
+  4.361 / 3.836 / 3.904, 0.0616 / 0.0630 / 0.0640; with the wider tap switches (C_int 2.18 pF) 1.449
+  / 0.284 / 1.442, 4.164 / 3.670 / 3.725, 0.0588 / 0.0682 / 0.0610 (make fits). Open at ss: range 3
+  code 3 at 100 MHz locks at 1.171 V at 0.047 /V (fit); a ring run at 0.55 to 0.65 vdd reads about
+  0.08 /V there, and 0.8 MHz would need about 12.7 iref against 8. Studied in Python on the fits,
+  not kept: the same calibration on 1 pF leaves ff at 6.5 MHz; geometric pump levels 1.6x apart
+  clear ss's floor (0.95 MHz) but put tt and ff at 6.8 and 8.8 MHz through the 64-cycle counts.
+- **recentre_error 5020 ps at ss** (model bench, schematic): the case stepped band 3,3 to its slower
+  code from vctrl 1.171 V, above vmid; that code tops out near 711 MHz, vctrl ran to the rail and
+  the loop slipped cycles (+-4.6 ns). Fix: the case steps as rp_ctrl does from where vctrl sits
+  (faster above vmid). With the gain read at the target's place: 7.18 / 8.62 / 22.86 ps, then 13.96
+  / 12.11 / 23.93 ps on the final cells (make fits; 14.0 / 5003.5 / 23.9 ps with the old step
+  direction, Python on the same fits).
+- **Preset at ss, -40 C, on the 2 pF integrator: taps 5 and 6 63 and 90 mV short after 200 ns**
+  (benches/run_pump.sh preset, schematic). Cause: twice the charge through the cold mid-rail 2/4 um
+  transmission gates. Fix: 8/16 um switches: 22.5 mV (tt 2.2 mV); C_int rose from 2.10 to 2.18 pF
+  at tt.
+
 ## rp_ctrl (rtl/)
 
 - **Counts chained across a range change read 1.5 to 2 cycles low:** the ring's divider runs about
