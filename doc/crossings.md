@@ -44,3 +44,20 @@ the reference moves 0.45 T of the ring early or late.
 | 0.45 T late | 469 ps | 180 / 702 ps | right (dn) | 0 |
 
 No runt: the narrowest pulse is 70 % of the ring's half period (625 ps) or more.
+
+R2-4 (`make loop-r24`, the same deck and commit, tt, schematic; about 60 minutes each): the loop
+locks (rp_lockdet's lock 695 ns into the run), then the reference stops low or high at 783 or
+778 ns and the run goes on for 240 ns.
+
+| case | ring over the last 100 ns | div128 edges after the stop | vctrl at the stop, +100 ns, end | lock at the end |
+|---|---|---|---|---|
+| stopped low | 500 MHz | 2 | 0.923, 0.571, 0.222 V | still high |
+| stopped high | 552 MHz | 2 | 0.923, 0.701, 0.436 V | still high |
+
+The ring free-runs and div128 toggles (its period at 500 MHz is 256 ns). With no reference edge
+the gated PFD sees only ring edges and pumps vctrl down; rp_ctrl's loss-of-reference check on
+div128 takes longer than these 240 ns, so it had not acted by the run's end (lor and its
+recovery are shown by the logic bench, not by this run). The bench's run failed after the simulation: its step figures looked for reference edges after
+the stop. The figures above are the bench's own R2-4 measurement (benches/loop.py, r24) and lock
+and vctrl read from the saved waveforms of the same two runs; the bench's R2-4 modes now skip the
+step figures.
