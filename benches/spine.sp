@@ -4,9 +4,10 @@
 * the project's netlists are included relative to this deck.
 * What it shows: delay and 20-80% slews at each lane, duty-cycle distortion at lane 4, and the
 * spine's power (8 x the one active phase; the seven idle phases add only their leakage).
-* Stand-in: the ring node ph0 is a pulse source with 100 ps edges behind 1 kohm (a bench stand-in
-* for the ring's node, which has about that slew); it feeds the primary tap (rp_spbuf) as in
-* the core, and the tap's output a0 drives the spine. The other seven taps inputs are held low.
+* Stand-in: the ring node ph0 is a pulse source behind 1 kohm with the ring's own edge rate at
+* mid-rail (spacing bench, tt, 800 MHz: 8.2 mV/ps rising, 9.0 mV/ps falling, so 220 and 200 ps
+* ramps over 1.8 V); it feeds the primary tap (rp_spbuf) as in the core, and the tap's output a0
+* drives the spine. The other seven taps' inputs are held low.
 .include corner.spice
 .include wire.spice
 .include ../build/spice/rp_spbuf.spice
@@ -16,11 +17,14 @@
 vsup vdd 0 {vdd}
 * the spine's own supply, for its power
 vsp vsp 0 {vdd}
-vph ph0s 0 pulse(0 {vdd} 0.2n 100p 100p {per/2-100p} {per})
+vph ph0s 0 pulse(0 {vdd} 0.2n 220p 200p {per/2-210p} {per})
 rph ph0s ph0 1k
-xtap ph0 a0 vdd 0 rp_spbuf
+* the taps' input charge (their load on the ring node) through 0 V sources
+vip ph0 ph0p 0
+vis ph0 ph0s2 0
+xtap ph0p a0 vdd 0 rp_spbuf
 * secondary tap on the same node (the ring node carries two identical taps), unloaded here
-xtap2 ph0 t0 vdd 0 rp_spbuf
+xtap2 ph0s2 t0 vdd 0 rp_spbuf
 xsp a0 0 0 0 0 0 0 0
 + l1_0 l1_1 l1_2 l1_3 l1_4 l1_5 l1_6 l1_7
 + l2_0 l2_1 l2_2 l2_3 l2_4 l2_5 l2_6 l2_7
@@ -37,6 +41,12 @@ let vh = 0.5*v(vdd)[1]
 let v2 = 0.2*v(vdd)[1]
 let v8 = 0.8*v(vdd)[1]
 * edges: the ninth of each kind (the n-th source edge makes the n-th edge at every lane, all start low)
+* charge into each tap over the ninth rising edge of ph0 (from 0.2 ns before to 0.5 ns after it)
+meas tran tr9 when v(ph0)=$&vh rise=9
+let tq0 = tr9-0.2n
+let tq1 = tr9+0.5n
+meas tran qp integ i(vip) from=$&tq0 to=$&tq1
+meas tran qs integ i(vis) from=$&tq0 to=$&tq1
 meas tran tap_r trig v(ph0) val=$&vh rise=9 targ v(a0) val=$&vh rise=9
 meas tran tap_f trig v(ph0) val=$&vh fall=9 targ v(a0) val=$&vh fall=9
 meas tran dr1 trig v(ph0) val=$&vh rise=9 targ v(l1_0) val=$&vh rise=9
@@ -62,6 +72,9 @@ meas tran isp avg i(vsp) from=5n to=12.5n
 meas tran itap avg i(vsup) from=5n to=12.5n
 let tap_delay_rise_ps = tap_r*1e12
 let tap_delay_fall_ps = tap_f*1e12
+let cin_p_ff = qp/v(vdd)[1]*1e15
+let cin_s_ff = qs/v(vdd)[1]*1e15
+echo "RESULT cin_primary_ff = $&cin_p_ff cin_secondary_ff = $&cin_s_ff (charge into each tap over a rising edge / vdd)"
 echo "RESULT tap_delay_rise_ps = $&tap_delay_rise_ps tap_delay_fall_ps = $&tap_delay_fall_ps"
 foreach k 1 2 3 4
   let dr = dr$k*1e12
