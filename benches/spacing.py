@@ -101,10 +101,10 @@ def deck(header, netlist, band, vctrl, t_stop, whole, out):
               "xspine " + " ".join(f"a{j}" for j in range(8)) + " " +
               " ".join(f"l{k}_{j}" for k in range(1, 5) for j in range(8)) + " vsp 0 rp_spine"]
     else:
-        L += ["* tap outputs: the search deck loads each with a repeater pair's input (2 x 2.2 fF, spine bench)",
+        L += ["* tap outputs: the search deck loads each with a repeater pair's input (2 x 2.1 fF, spine bench)",
               "* and stage 1's injection inputs sit at the idle reference buffer's levels",
               "vinjp refp_s 0 0", "rinjp refp_s refp 1k", "vinjn refn_s 0 {vdd}", "rinjn refn_s refn 1k"]
-        L += [f"cta{j} a{j} 0 4.4f" for j in range(8)] + [f"cts{j} t{j} 0 {c}f" for j, c in enumerate(SEC_LOAD_FF)]
+        L += [f"cta{j} a{j} 0 4.2f" for j in range(8)] + [f"cts{j} t{j} 0 {c}f" for j, c in enumerate(SEC_LOAD_FF)]
     probes = [f"v(ph{j})" for j in range(8)]
     if whole:
         probes += [f"v(l4_{j})" for j in range(8)] + ["i(vsp)"]
