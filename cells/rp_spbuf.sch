@@ -23,8 +23,8 @@ T {the trip sits lower, set more by M1} -280 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M1 L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {M1 0.7/0.15: 31 mV Vt sigma against 44 mV at 0.5/0.15} -280 160 0 0 0.2 0.2 {}
-T {(the kit's narrow-device terms); chain sigma 5.9 ps rising, 8.7 before} -280 180 0 0 0.2 0.2 {}
+T {M1 0.7/0.15: 30 mV Vt sigma against 44 mV at 0.5/0.15} -280 160 0 0 0.2 0.2 {}
+T {(the kit's narrow-device terms): chain sigma 5.9 ps rising against 8.7 (spine bench, tt)} -280 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -80 0 0 {name=M4 L=0.15 W=4.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -110 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -80 0 1 {name=l12 sig_type=std_logic lab=vdd}
