@@ -18,6 +18,7 @@ spacing-samples: netlist
 
 spine-mc: build/spice/rp_spbuf.spice
 	@test -s build/hdr/tt.spice || $(MAKE) hdr
+	@rm -rf $(SPINE_RUN)/mc_*
 	@for k in $$(seq 1 $(SPINE_SAMPLES)); do \
 	  d=$(SPINE_RUN)/mc_$$k; rm -rf $$d; mkdir -p $$d; \
 	  sed 's/MC_MM_SWITCH=0/MC_MM_SWITCH=1/; s/^\.option seed=1\b/.option seed='$$k'/' build/hdr/tt.spice >$$d/corner.spice; \
