@@ -367,6 +367,26 @@ Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss
   is back; the spine keeps two cells a repeater. The chain's sigma budget (1.0 ps) is open again:
   a larger tap needs a faster ring, or a tap buffered off the node by a smaller first stage.
 
+- **Spine bench's ring-node stand-in twice as steep as the ring** (spine.sp: 100 ps edges behind
+  1 kohm, about 18 mV/ps at mid-rail, against 8.2 rising and 9.0 falling on the ring's nodes,
+  spacing bench, tt, 800 MHz). Cause: the stand-in was not taken from the ring, and a tap's sigma is
+  its trip mismatch over the node's edge rate. First-cut cell: tap 4.45 to 5.78 ps, chain 7.84 to
+  8.72 ps rising (30 samples, tt). Fix: 220 / 200 ps ramps; the deck prints each tap's input
+  charge. The 9.4 fF tap's 1.07 / 1.12 ps were read with the old stand-in.
+- **phase_spacing, attempt 2: a four-inverter taper, not kept.** Input 1.0/0.6 um (2.21 fF), 1.1/1.5,
+  1.3/4.5, 4.2/5.6 um; chain 4.14 / 4.02 ps (spine bench, the ring's edge rate, 30 samples, tt);
+  osc at ss 901.6 / 846.2 MHz, met. The spacing whole deck took 175 against 88 CPU-s. With one cell
+  a repeater: 5.18 / 5.65 ps, +21 % CPU, and its 3.2 um nfet fingers fail the kit's BSIM4 check at
+  ff. Not run on the spacing bench.
+- **phase_spacing, attempt 3: the two-inverter tap with its area on the input nfet, kept.** 0.7/0.15
+  nfet (30 mV Vt sigma against 44), 0.9 pfet, output 4.2/4.4 um: chain 5.94 / 4.50 ps (make spine-mc,
+  20 samples, tt); 2.09 fF; lane-4 duty-cycle error +69 ps tt (+34 ss, +57 ff, +133 ss -40 C, +30 ff
+  125 C 1.71 V). osc at ss met (905.0 / 849.4 MHz, fine_span 4.67). Spacing bench (signoff sim, 20
+  samples tt): worst 35.6 ps (was 51.9), pair sigmas 6.8 to 12.6 ps; nominal 4.23 / 3.66 / 6.23 ps.
+  Stronger skews gave -187 to -556 ps duty-cycle error at ff and the crossings. Open: the tap's
+  share goes as its trip mismatch over the ring's 8.2 mV/ps edge and falls only as the root of its
+  input capacitance, so the 1.0 ps chain of DR-10 needs about 50 fF a tap on a node of about 77 fF.
+
 ## rp_lockdet and rp_ibias
 
 - **vlnggen wrote a shared object named `.so`.** ngspice's vlnggen script takes the output name
