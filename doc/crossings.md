@@ -16,7 +16,7 @@ not run: the kit's corner headers move them together.
 | rp_refbuf | benches/refbuf.sp | skew 6.6 ps, delay 240 ps | skew 5.6 ps, delay 194 ps | works; skew budget (3 ps) missed, as at ss and ff |
 | rp_cp (preset) | benches/run_pump.sh preset, on the 2 pF integrator with 8/16 um tap switches (commit 79b89a9) | worst tap 22.5 mV off, settled in 64.3 ns (half a level 42.8 mV; 44.7 mV on the 1 pF integrator with 2/4 um switches) | not rerun on these cells (vhi end 30 mV high on the former ones) | works at ss, -40 C |
 | rp_pfd, rp_vwin | `make pump-bench` (earlier run, on the former pump) | not rerun on the 2 pF pump | not rerun | not rerun |
-| rp_spbuf, rp_spine | `make spine-crossings` (earlier run) | duty-cycle error -47 ps at lane 4 | +85 ps | works; duty cycle off |
+| rp_spbuf, rp_spine | the spine bench at the crossings (the rebalanced tap of commit a1252a6) | duty-cycle error +133 ps at lane 4 (-47 ps on the first-cut tap) | +30 ps (+85 ps on the first cut) | works; duty cycle off |
 | the loop | not run at the crossings | | | not run |
 
 ### The ring at the crossings
@@ -57,7 +57,9 @@ locks (rp_lockdet's lock 695 ns into the run), then the reference stops low or h
 The ring free-runs and div128 toggles (its period at 500 MHz is 256 ns). With no reference edge
 the gated PFD sees only ring edges and pumps vctrl down; rp_ctrl's loss-of-reference check on
 div128 takes longer than these 240 ns, so it had not acted by the run's end (lor and its
-recovery are shown by the logic bench, not by this run). The bench's run failed after the simulation: its step figures looked for reference edges after
+recovery are shown by the logic bench, not by this run).
+
+The bench's run failed after the simulation: its step figures looked for reference edges after
 the stop. The figures above are the bench's own R2-4 measurement (benches/loop.py, r24) and lock
 and vctrl read from the saved waveforms of the same two runs; the bench's R2-4 modes now skip the
 step figures.
