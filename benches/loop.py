@@ -26,7 +26,7 @@ TMAX_STEP = 20e-12           # 62 steps a ring cycle
 N_ALIGN_B = 2                # locked run: reference rises with open_n low before the release
 N_QUIET_B = 6                # locked run: cycles after the release with the pump off (the
                              # align step's first five cycles are irregular, whole deck too)
-N_PULL_B = 3                 # then cycles at twice the calibrated pump current (pull_ics)
+N_PULL_B = 3                 # then cycles at the largest pump current
 N_SETTLE_B = 12              # locked run: cycles after the release before the window
 N_WIN_B = 4                  # locked run: the figures' window
 T_INJ_LAG = 25e-12           # settling run: the behavioural ring's restart after the ref edge
@@ -357,20 +357,13 @@ SETTLE_PROBES = ["v(ref)", "v(ref_t)", "v(t3)", "v(win)", "v(vctrl)", "v(near)",
                  "v(open_n)", "v(cp_en)", "v(up)", "v(dn)", "v(xa)", "v(xb)", "v(vl)"]
 
 
-def pull_ics(ics):
-    """The locked run's pull-in current: twice the calibrated Icp = (ics + 1) I_unit, at most
-    ics 7, so the pull-in's loop gain is twice the calibrated one at every corner (ics 7 alone was
-    2 to 4 times it, and overshot at ss)."""
-    return min(7, 2 * (ics + 1) - 1)
-
-
 def logic_held(vdd, band, psel, ics, t_rel, t_cp, t_ics):
     """rp_ctrl's outputs in the locked run: the forced-band sequence's levels from the align step
     on (ring on, injection on, open_n low until a falling reference edge), vctrl from the settling
     run (preset low). To start in lock the pump waits out the align step's first cycles (cp_en at
-    t_cp) and pulls in at twice the calibrated current (pull_ics) until t_ics, when it takes the
-    calibrated ics that the window and the phase step use; slow is high throughout, as in lock
-    (the code lines start settled in their slow mode)."""
+    t_cp) and pulls in at the largest current (ics 7) until t_ics, when it takes the calibrated
+    ics that the window and the phase step use; slow is high throughout, as in lock (the code
+    lines start settled in their slow mode)."""
     rng, code = band
     lvl = {"ring_en": 1, "rng0": rng & 1, "rng1": rng >> 1, "inj_en": 1, "preset": 0, "slow": 1}
     lvl.update({f"th{k}": int(code > k) for k in range(8)})
@@ -382,8 +375,7 @@ def logic_held(vdd, band, psel, ics, t_rel, t_cp, t_ics):
                 f"{t + 100e-12:.4e} {v1 * vdd:.4f})")
     held = ["open_n", "cp_en"] + [f"ics{k}" for k in range(3)]
     lines += [step("open_n", t_rel, 0, 1), step("cp_en", t_cp, 0, 1)]
-    pull = pull_ics(ics)
-    lines += [step(f"ics{k}", t_ics, (pull >> k) & 1, (ics >> k) & 1) for k in range(3)]
+    lines += [step(f"ics{k}", t_ics, 1, (ics >> k) & 1) for k in range(3)]
     lines.append("* outputs to the core through 1 k (a logic driver's source impedance)")
     lines += [f"rlg_{n} {n}_o {n} 1k" for n in list(lvl) + held]
     lines += ["cnear near 0 2f", "cvclo vc_lo 0 2f", "cvchi vc_hi 0 2f", "cdiv div128 0 2f",
