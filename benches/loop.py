@@ -147,7 +147,7 @@ def gain_cal(f_lo, f_mid, f_hi, target, vdd):
 # ---------------------------------------------------------------- the whole-core deck
 
 PROBES = (["v(open_n)", "v(ref)", "v(xcore.ref_t)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.t3)",
-           "v(xcore.sel)", "v(xcore.seln)", "v(xcore.win)", "v(vctrl)", "v(near)",
+           "v(xcore.sel)", "v(xcore.seln)", "v(xcore.win)", "v(xcore.vctrl)", "v(near)",
            "v(lock)", "v(xcore.up)", "v(xcore.dn)", "v(skip)", "v(div128)", "i(vdd)"]
           + [f"v(xcore.ph{j})" for j in range(8)] + [f"v(l4_{j})" for j in range(8)])
 
@@ -220,7 +220,7 @@ def core_lines(title, includes, root, ref, logic, extra):
     lines += ["rref refs ref 50"] + logic
     lines += [
         "xcore ref ring_en rng0 rng1 th0 th1 th2 th3 th4 th5 th6 th7 slow open_n inj_en cp_en preset",
-        f"+ psel0 psel1 psel2 psel3 ics0 ics1 ics2 near vc_lo vc_hi div128 skip {lanes} vctrl vdd 0 rp_core",
+        f"+ psel0 psel1 psel2 psel3 ics0 ics1 ics2 near vc_lo vc_hi div128 skip {lanes} vdd 0 rp_core",
     ] + extra
     lines += [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale",
               "set numdgt=12"]
@@ -398,22 +398,12 @@ def ref_pwl(vdd, t_stop, t_step, shift):
     return " ".join(f"{t:.5e} {v:.4f}" for t, v in pts)
 
 
-def preset_vctrl(v0):
-    """vctrl held at v0 through the operating point and released at 50 ps: the integrator's
-    initial charge (an .ic is lost where the operating point falls back to its pseudo-transient,
-    as the ff deck did once the reference's last stage was a ring stage)."""
-    return ["* vctrl preset: the operating point holds it, the switch opens at 50 ps",
-            f"vpre vpre 0 {v0:.5f}", "spre vpre vctrl vprec 0 rp_pre",
-            "vprec vprec 0 pwl(0 1 50p 0)",
-            ".model rp_pre sw vt=0.5 vh=0.1 ron=1 roff=1e15"]
-
-
 def locked_deck(header, netlist, kit, root, vdd, logic, vctrl0, outfile, t_stop, t_step):
     """The locked run: the whole core on transistors for a few reference cycles, started in lock
     (vctrl from the settling run, the align step), with a phase step of the reference."""
     ref = [f"vref refs 0 pwl({ref_pwl(vdd, t_stop, t_step, STEP_S)})"]
     lines = core_lines("* Rockphase loop bench, locked run: rp_core on transistors, rp_ctrl's outputs held",
-                       [header, netlist, kit], root, ref, logic, preset_vctrl(vctrl0))
+                       [header, netlist, kit], root, ref, logic, [f".ic v(xcore.vctrl)={vctrl0:.5f}"])
     lines += [
         f"tran 5p {t_stop:.4e} 0 {TMAX_STEP:.4e}",
         f"wrdata {outfile} {' '.join(LOCKED_PROBES)}",
@@ -473,7 +463,7 @@ def window_figures(t, w, vdd, t0, t1):
     p["power_mw"] = ms.avg_power(t, w["i(vdd)"], vdd, t0, t1) * 1e3
     ref_e = ref_all[(ref_all > t0) & (ref_all < t1)]
     m = (t > t0) & (t < t1)
-    p["vctrl_lock_v"] = float(np.mean(w["v(vctrl)"][m]))
+    p["vctrl_lock_v"] = float(np.mean(w["v(xcore.vctrl)"][m]))
     p["phase_err_ps"] = np.mean(ms.edge_offsets(t, w["v(xcore.t3)"], half, ref_e)) * 1e12
     inj = ms.edges(t, w["v(xcore.ph4)"], half)
     inj = inj[(inj > t0 - 2 * T_REF) & (inj < t1 + T_REF)]
@@ -516,7 +506,7 @@ def figures(t, w, vdd, t_rel, t_step):
     e_all = np.array([fb[np.argmin(np.abs(fb - r))] - r for r in ref_all if r > t_rel])
     if e_all.size:
         p["e_first_ps"] = e_all[0] * 1e12
-    print(f"vctrl_end_v = {w['v(vctrl)'][-1]:.4f}")
+    print(f"vctrl_end_v = {w['v(xcore.vctrl)'][-1]:.4f}")
     if not p["locked"]:
         show(p)
         print("loop: not locked: the locked loop's figures are not measured in this run")
@@ -561,7 +551,7 @@ def locked_figures(t, w, vdd, t_rel, t_step):
     counts = [int(np.sum((ring > a) & (ring <= b))) for a, b in zip(r[:-1], r[1:])]
     p["count_ok"] = int(len(counts) >= N_WIN_B + N_RESP - 2 and all(c == 8 for c in counts))
     e_step = step_errors(t, w, vdd, ref_e, t_step)
-    vc = w["v(vctrl)"]
+    vc = w["v(xcore.vctrl)"]
     v_before = float(np.interp(t_step, t, vc))
     r_s = ref_all[ref_all > t_step]
     v_after = float(np.interp(r_s[0] + T_REF / 2, t, vc))       # after the first comparison

@@ -2,7 +2,7 @@
 .subckt rp_core ref ring_en rng0 rng1 th0 th1 th2 th3 th4 th5 th6 th7 slow open_n inj_en
 + cp_en preset psel0 psel1 psel2 psel3 ics0 ics1 ics2 near vc_lo vc_hi div128 skip
 + l1_0 l1_1 l1_2 l1_3 l1_4 l1_5 l1_6 l1_7 l2_0 l2_1 l2_2 l2_3 l2_4 l2_5 l2_6 l2_7
-+ l3_0 l3_1 l3_2 l3_3 l3_4 l3_5 l3_6 l3_7 l4_0 l4_1 l4_2 l4_3 l4_4 l4_5 l4_6 l4_7 vctrl vdd vss
++ l3_0 l3_1 l3_2 l3_3 l3_4 l3_5 l3_6 l3_7 l4_0 l4_1 l4_2 l4_3 l4_4 l4_5 l4_6 l4_7 vdd vss
 
 * Bias: one beta-multiplier reference, one output each for the ring's replica bias and the pump.
 xibias iref_vb iref_cp vdd vss rp_ibias
@@ -30,28 +30,28 @@ xts5 ph5 t5 vdd vss rp_spbuf
 xts6 ph6 t6 vdd vss rp_spbuf
 xts7 ph7 t7 vdd vss rp_spbuf
 
-* Reference: complementary injection pair. rp_refbuf squares the reference; its last stage is a
-* copy of the ring's stage on the ring's own bias lines (design review R3-6), loaded like a ring
-* node, so the injected edge's slew and stage 1's delay from it follow the band, the range and the
-* corner as a ring edge does (rp_refbuf's own edge on refp was 257 ps 20-80 at tt against a ring
-* node's 150, and stage 1's delay from it 148 ps at ff and 205 at tt against a ring stage's 155).
-xrefbuf ref refa refb vdd vss rp_refbuf
-* the copy: ring path held (as stages 2..4), inputs crossed so that refp follows ref
-xrefst refb refa refb refa vss vdd refp refn pbias nbias pbiasx nbiasx vdd vss rp_dstage
-* a ring node's load on refp and refn: a varactor array on the same code (its own drivers, as the
-* ring's), two taps and the wire estimate; stage 1's injection inputs stand for the next stage's
-* inputs
-xcdref th0 th1 th2 th3 th4 th5 th6 th7 slow cr0 cr1 cr2 cr3 cr4 cr5 cr6 cr7 vdd vss rp_codedrv
-xvarp refp cr0 cr1 cr2 cr3 cr4 cr5 cr6 cr7 vdd vss rp_vararray
-xvarn refn cr0 cr1 cr2 cr3 cr4 cr5 cr6 cr7 vdd vss rp_vararray
-cwrp refp vss 5f
-cwrn refn vss 5f
-* Two taps on each, as on a ring node: ref_t on refp for the PFD, a dummy on refn. The tap is
-* identical to the ring's (rp_spbuf), so the PFD's zero puts refp at stage 1 with ph3.
-xtref refp ref_t vdd vss rp_spbuf
-xtrefn refn ref_tn vdd vss rp_spbuf
+* Reference: complementary injection pair. Stage 1's injection inputs reach their devices through
+* pass gates (rp_dstage) about 25 ps (p gate) to 35 ps (n gate) after refp at tt, so ref_t taps refp
+* behind a copy of that pass gate and its load: the PFD compares the reference where stage 1
+* receives it, and its zero stays the select's zero. The tap is identical to the ring's (rp_spbuf).
+xrefbuf ref refp refn vdd vss rp_refbuf
+* the copy: pass gate on (n 4 um, p 8 um, as MTPna/MTPpa), the deselected hold's junction (as MHPa)
+XMRPn refp vdd refg vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMRPp refg vss refp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+XMRPh refg vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+* gate load: 8 um with the tap's 9.4 fF puts refg's crossing between the p and n gates' (rising:
+* 31.7 ps after refp against 25.3 and 34.6 at tt; 39.4 against 32.7 and 41.6 at ss; 19.3 against
+* 14.7 and 22.8 at ff)
+XMRPg vdd refg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xtref refg ref_t vdd vss rp_spbuf
+* refn carries the same copy and a dummy tap, so refp and refn stay equally loaded
+XMRNn refn vdd refgn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMRNp refgn vss refn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+XMRNh refgn vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMRNg vdd refgn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xtrefn refgn ref_tn vdd vss rp_spbuf
+* a dummy tap on refp where ref_t's tap was: rp_refbuf's dummies on refn stand for it
 xtrefd refp ref_d vdd vss rp_spbuf
-xtrefdn refn ref_dn vdd vss rp_spbuf
 
 * Counter, select window, PFD gate and prescaler.
 xdiv t0 t1 t2 t3 t4 t5 t6 t7 ref_t open_n inj_en ring_en sel seln win div128 skip vdd vss rp_div8
@@ -59,8 +59,7 @@ xdiv t0 t1 t2 t3 t4 t5 t6 t7 ref_t open_n inj_en ring_en sel seln win div128 ski
 * Gated PFD on the reference tap and the tap of stage 1's ring input (ph3).
 xpfd ref_t t3 win up upb dn dnb near vdd vss rp_pfd
 
-* Pump and integrator (vctrl is also a port: a test point, where the loop bench presets the
-* integrator before a run), preset to one of nine levels from vlo to vhi; window comparators with
+* Pump and integrator, preset to one of nine levels from vlo to vhi; window comparators with
 * the ladder that gives vlo, vmid and vhi.
 xcp up upb dn dnb cp_en preset psel0 psel1 psel2 psel3 ics0 ics1 ics2 vlo vhi vctrl iref_cp
 + vdd vss rp_cp
