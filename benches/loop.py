@@ -489,7 +489,9 @@ def step_errors(t, w, vdd, ref_e, t_step):
     return ms.edge_offsets(t, w["v(xcore.t3)"], half, ref_s) - base
 
 
-def figures(t, w, vdd, t_rel, t_step):
+def figures(t, w, vdd, t_rel, t_step, step=True):
+    """Lock, the window's figures and, where the reference runs on after t_step (step), the
+    errors after it; the R2-4 cases stop the reference there."""
     half = vdd / 2
     p = {}
     t_lock = ms.lock_time(t[t <= (t_step or t[-1])], w["v(lock)"][t <= (t_step or t[-1])], half)
@@ -507,7 +509,7 @@ def figures(t, w, vdd, t_rel, t_step):
     p["lock_ns"] = (t_lock - t_rel) * 1e9
     q, ref_e = window_figures(t, w, vdd, t_lock, t_step)
     p.update(q)
-    e_step = step_errors(t, w, vdd, ref_e, t_step)
+    e_step = step_errors(t, w, vdd, ref_e, t_step) if step else None
     lk = ms.lock_time(t, w["v(lock)"], half)
     p["lock_held_after_step"] = int(lk is not None and lk <= t_lock + 1e-12)
     show(p)
@@ -730,7 +732,7 @@ def run_loop(header, netlist, work, mode, fit):
     t_ev = run_deck(deck, work, "loop")
     t, w = ms.load_wrdata(out, PROBES)
     t_rel = release(t, w, vdd)
-    p, e_step = figures(t, w, vdd, t_rel, t_ev)
+    p, e_step = figures(t, w, vdd, t_rel, t_ev, step=not mode.startswith("r24"))
     if not p["locked"]:
         return p
     if mode.startswith("dr3"):
