@@ -89,6 +89,37 @@ schematic (no layout exists yet) and name the bench that showed them.
   (rp_gaincal, the model and the loop bench alike): psel 4 and ics 4 at tt; the model's
   bandwidth_high at tt moved from 5.20 to 4.19 MHz and recentre_error from 5014 to 254 ps.
 
+- **The injected edge follows the ring's phase; ss and ff miss injected_error (attempts 2 to 5 on
+  that row)** (loop bench, locked run, schematic; before: 9.7 / 209 / 63.8 ps at tt / ss / ff, the
+  clean-clone run of 3ca9203). Causes, from reruns of that run's decks with extra probes: rp_refbuf's
+  CMOS edge on refp is 257 ps (20-80 %) at tt against a ring node's 150, and stage 1's delay from
+  refp is 205 ps at tt (148 at ff) against a ring stage's 155; the held injection gates (p gate at
+  vdd, n gate at vss) dump charge onto refp and refn 64 to 115 ps before the edge as the pass gates
+  open, so ref to refp moved +26 ps in the step cycle at tt, and with the pump off at ss the error
+  ran away from +37 to +330 ps (at the settled vctrl the core's free ring ran at 801.6 MHz: this,
+  not a slow ring, is the ss miss). Attempt 2: an rp_dstage as the reference's last stage on the
+  ring's bias lines, refp and refn loaded like a ring node (design review R3-6), ref_t behind the
+  pass-gate copy: tt -32.0 ps, ss 99.5 (cycle error 32.0 / 87.3, spacing 4.65 / 17.4); at ff the
+  operating point fell back to its pseudo-transient and lost the .ic on vctrl. Attempt 3: the
+  copy's 8 um gate load removed, tt -28.9 ps. Attempt 4: ref_t on refp directly, vctrl preset
+  through a port: tt -19.9, ss 121, ff 18.8 ps. Attempt 5 (signoff sim, commit 66768a9): the pull-in
+  at twice the calibrated current (the calibrated ics alone at ss: 29.7 ps, not locked): tt 3.4 ps
+  (cycle 24.0, spacing 4.78, model 32.4 %), ss 51.3 (55.4, 13.0, 120 %; not in lock in its window,
+  near in 5 of 13 cycles), ff not locked in either pull-in (the ring edge drifted from -88 to
+  -197 ps with the pump off, then vctrl was pumped the wrong way). Reverted: the ff loss of lock
+  outweighs the gains. Attempts 2 to 4 were run with plain `ngspice -b`, whose compatibility mode
+  differs from the one signoff's ngspice start-up sets (hs a): the same tt deck read -19.9 ps there
+  and -3.4 ps under signoff, and the ff deck locked there and not under signoff, so only attempt
+  5's figures are the bench's. Open.
+- **The cycle after the injection is long** (cycle_error; loop bench, tt: 1278 ps against 1248).
+  Cause: stage 1's select is break-before-make on its p side: at the close seln rises 58 ps before
+  sel falls (43 ps at ff), stage 1's starve node vp kicks +50 mV and then sits 60 to 90 mV low, and
+  ph0's next rise is 19 ps late; stage 2 is another 14 ps slow from the reference's slow edge; at ss
+  that cycle is 100 to 130 ps long in the quiet cycles. The select window also opens only 270 ps
+  (tt) and about 140 ps (ss) before ph3 rises against the plan's 469 ps, so at ss the reference
+  edge reaches stage 1 while sel is still opening. Open: a make-before-break select drive in
+  rp_div8 and stage 1's vp held through the switch.
+
 ## Oscillator (rp_dstage, rp_vararray, rp_codedrv, rp_vbias, rp_ring, osc bench)
 
 Schematic runs at tt unless said; the ring figures come from the osc bench (benches/osc.py).
