@@ -3,6 +3,35 @@
 Each entry: what failed, its cause, its fix (or that it is still open). Figures come from the
 schematic (no layout exists yet) and name the bench that showed them.
 
+## Rows still missed: the attempts' list
+
+Each specification row still missed, with its recorded design attempts (the entries below hold
+their figures and runs) and its best figure. Schematic throughout.
+
+- **injected_error** (limit 25 ps; met at tt): 1. stage 1's injection gates behind pass gates and
+  ref_t behind their copy (tt 9.7 ps, ss 209, ff 63.8; oscillator section); 2 to 4. an rp_dstage as
+  the reference's last stage on the ring's bias lines (R3-6) with three ways of tapping ref_t and
+  presetting vctrl; 5. the same with the pull-in at twice the calibrated current (tt 3.4 ps, ss
+  51.3, ff not locked; reverted). Best kept: 9.7 / 209 / 63.8 ps.
+- **phase_spacing_locked** (limit 8 ps; met at tt): 1. the dummy injection load on ph3 and ph7;
+  2. the pass gates (tt 4.2, ss 26.4, ff 8.9); 3 to 6. as injected_error's 2 to 5 (best ss 13.0,
+  reverted). Best kept: 4.2 / 26.4 / 8.9 ps.
+- **cycle_error** (project row, limit 25 ps): 1. the pass gates (the fifth cycle's 39 ps kick gone;
+  tt 27.5, ss 182, ff 56.2); 2 to 5. as injected_error's 2 to 5 (tt 32.0, 30.9, 28.6, 24.0 ps;
+  reverted). Cause found, fix not built (rp_div8's select drive). Best kept: 27.5 / 182 / 56.2 ps.
+- **model_agreement** (limit 20 %): 1. the locked run started settled (pump quiet for the align
+  step's cycles, a pull-in, the step read against the last cycle before it): 61.5 / 174 / 55.1 %;
+  2. the R3-6 stage with the doubled pull-in: tt 32.4 %, ss 120 % (reverted). Two attempts; the
+  cause is the circuit's (the injected edge partly follows the ring), not the model.
+- **bandwidth_low** (limit 0.8 MHz; met at tt and ff): 1. a 1 pF integrator sized from the measured
+  gain; 2. the calibration's constants following rp_cp as built; 3. each half window read on its
+  own (0.525 / 0.479 / 0.342 MHz); 4. the gain read at the target's place and a 2 pF integrator
+  (1.449 / 0.284 / 1.442 MHz, make fits). The ss miss is one band at the top of range 3 where the
+  ring's fine gain is 0.05 to 0.08 /V.
+- **phase_spacing** (limit 8 ps, 20 samples at tt): 1. a 9.4 fF tap with doubled repeaters (the
+  ring left its range at ss); 2. a four-inverter taper (chain 4.14 ps, twice the CPU); 3. the
+  two-inverter tap with its area on the input nfet, kept: worst 35.6 ps (51.9 before).
+
 ## The whole core and the loop bench (rp_core, benches/loop.py)
 
 - **Whole-core deck spent 50 s parsing before the first time step.** Cause: the deck included the
