@@ -45,7 +45,8 @@ will cover it and stands in the pending list (signoff/pending) until then.
        runs the reference 0.45 to 0.52 T early: the open completes, no partial sel. The loop
        bench prints the narrowest pulse (min_pulse_ps). Logic bench: the 16 residual cases at each
        code boundary of range 1 (tt fit). The transistor runs with the reference 0.45 T early and
-       late are make targets (make loop-dr3), not run yet.
+       late (make loop-dr3, whole loop on transistors, tt, commit 8123834): narrowest pulse 437 and
+       469 ps, the pump's sign right in both, no skip (the crossings document). Not run at ss or ff.
    * - DR-4
      - A re-centring code step while locked throws the edge out of the window and drops lock.
      - serious
@@ -147,7 +148,8 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - The close is timed from t3 and t2 (upstream of stage 1) through rp_div8's drivers;
        benches/div8.sp shows sel closing and div128 toggling with the reference stopped low and
        high (stand-in taps, and a case with the downstream taps frozen). The transistor loop runs
-       with the reference stopped are make targets (make loop-r24), not run yet.
+       with the reference stopped (make loop-r24, tt, commit 8123834): the ring free-runs at 500 and
+       552 MHz and div128 toggles (the crossings document). Not run at ss or ff.
    * - R2-5
      - vctrl is pumped away before lor rises, and the recovery skips the band search.
      - serious
@@ -180,8 +182,10 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - Gain calibration after the code search (counts at vlo and vhi, 3-bit pump current ics).
      - Rows bandwidth_low, bandwidth_high, bandwidth_ref and peaking from the model bench with the
        calibration applied as rp_ctrl applies it; benches/pfd_cp.sp prints the current per ics.
-       The redesigned ring's fine gain spans 0.18 to 2.1 /V over bands and corners, more than
-       ics's eight levels hold (pending).
+       The calibration reads the fine gain at the target's place (the slope of the monotone cubic
+       through the three counts) and the integrator is 2 pF: bandwidth_high, bandwidth_ref and
+       peaking met at tt, ss and ff, bandwidth_low met at tt and ff, 0.284 MHz at ss at one band
+       at the top of range 3 (make fits; pending). This reading of the gain has had no review.
    * - R3-4
      - The search residual can fall outside the injection window; a skipped injection then pumps
        the wrong way.
@@ -192,19 +196,22 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - Logic bench residual cases (every case locks; with the redesigned ring's wider fine range
        two cases leave a preset residual of about 6 %, listed misses, pending); pfd_cp bench's
        full-width-up case (+549 / +542 ps at tt for a reference 1 and 3 ns early); preset bench
-       (level error and settling). The transistor runs of DR-3 are not run yet.
+       (level error and settling). The transistor runs of DR-3 at tt (make loop-dr3).
    * - R3-5
      - Re-centring steps stack during the code-line ramp.
      - serious
      - Hold-off longer than the ramp after each step; constant-current ramps of at least 25 us.
-     - Row recentre_error (model bench, fitted ramp); logic bench drift cases; fault holdoff_short.
-       The ramp measures about 10 us (10 to 90 % of the capacitance, tt) against 25 us (pending).
+     - Row recentre_error (model bench, fitted ramp, the step taken as rp_ctrl takes it from where
+       vctrl sits): 13.96 / 12.11 / 23.93 ps at tt / ss / ff (make fits); logic bench drift cases;
+       fault holdoff_short. The ramp measures about 10 us (10 to 90 % of the capacitance, tt)
+       against 25 us (pending, budget_code_ramp).
    * - R3-6
      - The reference buffer's last stage had no bias, so refp's slew follows the ring in one range
        only.
      - minor
      - rp_refbuf takes the ring's four bias lines, loaded like a ring node.
-     - Not built yet: rp_refbuf keeps its first-cut ports (pending, r3_6_refbuf_bias); row
+     - Built as an rp_dstage last stage in rp_core and reverted (the ff locked run lost lock;
+       design failures notes): rp_refbuf keeps its first-cut ports (pending, r3_6_refbuf_bias); row
        injected_error at every corner (met at tt, unmet at ss and ff). Stage 1 now receives refp
        and refn through its injection pass gates, and ref_t is tapped behind a copy of them
        (rp_core).
