@@ -391,12 +391,22 @@ def ref_pwl(vdd, t_stop, t_step, shift):
     return " ".join(f"{t:.5e} {v:.4f}" for t, v in pts)
 
 
+def preset_vctrl(v0):
+    """vctrl held at v0 through the operating point and released at 50 ps: the integrator's
+    initial charge (an .ic on vctrl was lost at ff where the operating point fell back to its
+    pseudo-transient)."""
+    return ["* vctrl preset: the operating point holds it, the switch opens at 50 ps",
+            f"vpre vpre 0 {v0:.5f}", "spre vpre xcore.vctrl vprec 0 rp_pre",
+            "vprec vprec 0 pwl(0 1 50p 0)",
+            ".model rp_pre sw vt=0.5 vh=0.1 ron=1 roff=1e15"]
+
+
 def locked_deck(header, netlist, kit, root, vdd, logic, vctrl0, outfile, t_stop, t_step):
     """The locked run: the whole core on transistors for a few reference cycles, started in lock
     (vctrl from the settling run, the align step), with a phase step of the reference."""
     ref = [f"vref refs 0 pwl({ref_pwl(vdd, t_stop, t_step, STEP_S)})"]
     lines = core_lines("* Rockphase loop bench, locked run: rp_core on transistors, rp_ctrl's outputs held",
-                       [header, netlist, kit], root, ref, logic, [f".ic v(xcore.vctrl)={vctrl0:.5f}"])
+                       [header, netlist, kit], root, ref, logic, preset_vctrl(vctrl0))
     lines += [
         f"tran 5p {t_stop:.4e} 0 {TMAX_STEP:.4e}",
         f"wrdata {outfile} {' '.join(LOCKED_PROBES)}",
