@@ -17,6 +17,9 @@ EDGE = 100e-12               # reference edges
 N_WIN = 8                    # reference cycles of the figures' window, after lock
 N_RESP = 8                   # reference cycles after the phase step
 STEP_S = 60e-12              # reference phase step (later), inside the near window's 50 ps
+G_LOOP = 10.6e6              # rp_ctrl's gain calibration (rp_gaincal): alpha Icp / C_int, 1/s,
+C_INT = 1.14e-12             # and its design constants (rp_gaincal)
+I_UNIT = 10.2e-6
 F_WAIT = 4                   # reference cycles for the preset to settle (register 3)
 T_LOCK_MAX = 720e-9          # no lock by then: the run ends unlocked (release near 220 ns)
 TMAX_STEP = 20e-12           # 62 steps a ring cycle
@@ -127,14 +130,18 @@ class Search:
 
 
 def gain_cal(f_lo, f_mid, f_hi, target, vdd):
-    """ics and psel as rp_ctrl's gain calibration sets them (rp_gaincal, model.loop.cal_counts) from
-    its counts at vlo, vmid and vhi; alpha, the half window's d ln f / dV, is printed only."""
-    from model import loop as mloop
-    fref = target / N_MULT
-    n = [int(round(mloop.CAL_PERIODS * 128 * fref / f)) for f in (f_lo, f_mid, f_hi)]
-    ics, k = mloop.cal_counts(*n)
-    fa, fb = (f_mid, f_hi) if target > f_mid else (f_lo, f_mid)
-    return ics, k, np.log(fb / fa) / (0.2 * vdd)
+    """ics and psel as rp_ctrl's gain calibration sets them (rp_gaincal): the half of the window
+    that holds the target, its fine gain alpha, Icp = (ics + 1) I_unit with alpha Icp / C_int near
+    G (rounded at the geometric mid-points), and the level by interpolation in frequency."""
+    upper = target > f_mid
+    fa, fb = (f_mid, f_hi) if upper else (f_lo, f_mid)
+    alpha = np.log(fb / fa) / (0.2 * vdd)
+    if not alpha > 0:
+        return 7, 4, alpha
+    m = G_LOOP * C_INT / (alpha * I_UNIT)
+    ics = sum(1 for j in range(1, 8) if m > np.sqrt(j * (j + 1)))
+    k = min(4, max(0, int(round(4 * (target - fa) / (fb - fa)))))
+    return ics, (4 if upper else 0) + k, alpha
 
 
 # ---------------------------------------------------------------- the whole-core deck
