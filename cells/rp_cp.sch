@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rp_cp: current-steering pump, Icp = (ics + 1) iref, unity-gain buffer on the off branch, 2 pF MIM integrator, nine-level preset from a poly ladder between buffered vlo and vhi} -200 -400 0 0 0.3 0.3 {}
+T {rp_cp: current-steering pump, Icp = (ics + 1) iref, unity-gain buffer on the off branch, 1 pF MIM integrator, nine-level preset from a poly ladder between buffered vlo and vhi} -200 -400 0 0 0.3 0.3 {}
 T {bias and the switched up sources} -200 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M0 L=2 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=iref}
@@ -262,14 +262,14 @@ C {devices/lab_pin.sym} 1580 1200 0 0 {name=l165 lab=nb}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l166 lab=vss}
 C {devices/lab_pin.sym} 1620 1200 0 0 {name=l167 lab=vss}
 T {tail 2 iref: recovers the off branch after a long pulse} 1640 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=C1 model=cap_mim_m3_1 W=31.4 L=31.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=C1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1170 0 0 {name=l168 lab=vdum}
 C {devices/lab_pin.sym} 2000 1230 0 0 {name=l169 lab=vss}
-T {2 pF on the off branch, as the integrator} 2040 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=31.4 L=31.4 MF=1 spiceprefix=X}
+T {1 pF on the off branch, as the integrator} 2040 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1170 0 0 {name=l170 lab=vctrl}
 C {devices/lab_pin.sym} 2400 1230 0 0 {name=l171 lab=vss}
-T {C_int 2 pF (twice the first 1 pF): iref / C_int = 5 V/us, so ics 0..7 puts alpha Icp / C_int near 10.6 /V/us for alpha 0.3..2.3 /V, and ics 0 keeps the fast corner's 3 /V bands under 5 MHz at 50 MHz; the preset ladder charges it in tens of ns} 2440 1240 0 0 0.15 0.15 {}
+T {C_int 1 pF: iref / C_int = 10 V/us, so ics 0..7 puts alpha Icp / C_int near 10.6 /V/us for alpha 0.2..0.8 /V; and the preset ladder charges it in tens of ns} 2440 1240 0 0 0.15 0.15 {}
 T {vhi buffer: n pair into a p common-source output (vh sits 0.5 V under vdd)} -200 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MA1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l172 lab=ha}
@@ -405,93 +405,93 @@ C {sky130_fd_pr/res_high_po.sym} 2800 2100 0 0 {name=R8 W=1 L=15 model=res_high_
 C {devices/lab_pin.sym} 2800 2070 0 0 {name=l257 lab=t7}
 C {devices/lab_pin.sym} 2800 2130 0 0 {name=l258 lab=vh}
 C {devices/lab_pin.sym} 2780 2100 0 0 {name=l259 lab=vss}
-T {tap switches: one transmission gate a tap onto vctrl (n 8 um, p 16 um: about 0.4 kohm; at 2/4 um the mid taps stayed 60 to 90 mV short after 200 ns on 2 pF at ss, -40 C)} -200 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MT0 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tap switches: one transmission gate a tap onto vctrl (n 2 um, p 4 um: about 1.5 kohm)} -200 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MT0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2370 0 0 {name=l260 lab=vl}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l261 lab=z0}
 C {devices/lab_pin.sym} 20 2430 0 0 {name=l262 lab=vctrl}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l263 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2700 0 0 {name=MP0 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2700 0 0 {name=MP0 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2730 0 0 {name=l264 lab=vctrl}
 C {devices/lab_pin.sym} -20 2700 0 0 {name=l265 lab=zb0}
 C {devices/lab_pin.sym} 20 2670 0 0 {name=l266 lab=vl}
 C {devices/lab_pin.sym} 20 2700 0 0 {name=l267 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MT1 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MT1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2370 0 0 {name=l268 lab=t1}
 C {devices/lab_pin.sym} 380 2400 0 0 {name=l269 lab=z1}
 C {devices/lab_pin.sym} 420 2430 0 0 {name=l270 lab=vctrl}
 C {devices/lab_pin.sym} 420 2400 0 0 {name=l271 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 0 {name=MP1 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 0 {name=MP1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2730 0 0 {name=l272 lab=vctrl}
 C {devices/lab_pin.sym} 380 2700 0 0 {name=l273 lab=zb1}
 C {devices/lab_pin.sym} 420 2670 0 0 {name=l274 lab=t1}
 C {devices/lab_pin.sym} 420 2700 0 0 {name=l275 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=MT2 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=MT2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2370 0 0 {name=l276 lab=t2}
 C {devices/lab_pin.sym} 780 2400 0 0 {name=l277 lab=z2}
 C {devices/lab_pin.sym} 820 2430 0 0 {name=l278 lab=vctrl}
 C {devices/lab_pin.sym} 820 2400 0 0 {name=l279 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2700 0 0 {name=MP2 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2700 0 0 {name=MP2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2730 0 0 {name=l280 lab=vctrl}
 C {devices/lab_pin.sym} 780 2700 0 0 {name=l281 lab=zb2}
 C {devices/lab_pin.sym} 820 2670 0 0 {name=l282 lab=t2}
 C {devices/lab_pin.sym} 820 2700 0 0 {name=l283 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MT3 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MT3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2370 0 0 {name=l284 lab=t3}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l285 lab=z3}
 C {devices/lab_pin.sym} 1220 2430 0 0 {name=l286 lab=vctrl}
 C {devices/lab_pin.sym} 1220 2400 0 0 {name=l287 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2700 0 0 {name=MP3 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2700 0 0 {name=MP3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2730 0 0 {name=l288 lab=vctrl}
 C {devices/lab_pin.sym} 1180 2700 0 0 {name=l289 lab=zb3}
 C {devices/lab_pin.sym} 1220 2670 0 0 {name=l290 lab=t3}
 C {devices/lab_pin.sym} 1220 2700 0 0 {name=l291 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2400 0 0 {name=MT4 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2400 0 0 {name=MT4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2370 0 0 {name=l292 lab=t4}
 C {devices/lab_pin.sym} 1580 2400 0 0 {name=l293 lab=z4}
 C {devices/lab_pin.sym} 1620 2430 0 0 {name=l294 lab=vctrl}
 C {devices/lab_pin.sym} 1620 2400 0 0 {name=l295 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2700 0 0 {name=MP4 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2700 0 0 {name=MP4 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2730 0 0 {name=l296 lab=vctrl}
 C {devices/lab_pin.sym} 1580 2700 0 0 {name=l297 lab=zb4}
 C {devices/lab_pin.sym} 1620 2670 0 0 {name=l298 lab=t4}
 C {devices/lab_pin.sym} 1620 2700 0 0 {name=l299 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2400 0 0 {name=MT5 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2400 0 0 {name=MT5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2370 0 0 {name=l300 lab=t5}
 C {devices/lab_pin.sym} 1980 2400 0 0 {name=l301 lab=z5}
 C {devices/lab_pin.sym} 2020 2430 0 0 {name=l302 lab=vctrl}
 C {devices/lab_pin.sym} 2020 2400 0 0 {name=l303 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2700 0 0 {name=MP5 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2700 0 0 {name=MP5 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2730 0 0 {name=l304 lab=vctrl}
 C {devices/lab_pin.sym} 1980 2700 0 0 {name=l305 lab=zb5}
 C {devices/lab_pin.sym} 2020 2670 0 0 {name=l306 lab=t5}
 C {devices/lab_pin.sym} 2020 2700 0 0 {name=l307 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2400 0 0 {name=MT6 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2400 0 0 {name=MT6 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2370 0 0 {name=l308 lab=t6}
 C {devices/lab_pin.sym} 2380 2400 0 0 {name=l309 lab=z6}
 C {devices/lab_pin.sym} 2420 2430 0 0 {name=l310 lab=vctrl}
 C {devices/lab_pin.sym} 2420 2400 0 0 {name=l311 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 2700 0 0 {name=MP6 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2700 0 0 {name=MP6 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2730 0 0 {name=l312 lab=vctrl}
 C {devices/lab_pin.sym} 2380 2700 0 0 {name=l313 lab=zb6}
 C {devices/lab_pin.sym} 2420 2670 0 0 {name=l314 lab=t6}
 C {devices/lab_pin.sym} 2420 2700 0 0 {name=l315 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2400 0 0 {name=MT7 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2400 0 0 {name=MT7 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 2370 0 0 {name=l316 lab=t7}
 C {devices/lab_pin.sym} 2780 2400 0 0 {name=l317 lab=z7}
 C {devices/lab_pin.sym} 2820 2430 0 0 {name=l318 lab=vctrl}
 C {devices/lab_pin.sym} 2820 2400 0 0 {name=l319 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 2700 0 0 {name=MP7 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 2700 0 0 {name=MP7 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 2730 0 0 {name=l320 lab=vctrl}
 C {devices/lab_pin.sym} 2780 2700 0 0 {name=l321 lab=zb7}
 C {devices/lab_pin.sym} 2820 2670 0 0 {name=l322 lab=t7}
 C {devices/lab_pin.sym} 2820 2700 0 0 {name=l323 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 2400 0 0 {name=MT8 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 2400 0 0 {name=MT8 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 2370 0 0 {name=l324 lab=vh}
 C {devices/lab_pin.sym} 3180 2400 0 0 {name=l325 lab=z8}
 C {devices/lab_pin.sym} 3220 2430 0 0 {name=l326 lab=vctrl}
 C {devices/lab_pin.sym} 3220 2400 0 0 {name=l327 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 2700 0 0 {name=MP8 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 2700 0 0 {name=MP8 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 2730 0 0 {name=l328 lab=vctrl}
 C {devices/lab_pin.sym} 3180 2700 0 0 {name=l329 lab=zb8}
 C {devices/lab_pin.sym} 3220 2670 0 0 {name=l330 lab=vh}

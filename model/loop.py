@@ -8,9 +8,8 @@ from model.plant import Plant
 
 # rp_ctrl's gain calibration (rtl/rp_gaincal.sv): its design constants, not the fit's
 CAL_G = 10.6e6          # alpha Icp / C_int aimed at, 1/(V s)
-CAL_C_INT = 2.18e-12     # rp_cp integrator, measured at tt (model bench)
+CAL_C_INT = 1.14e-12     # rp_cp integrator, measured at tt (model bench)
 CAL_I_UNIT = 10.2e-6     # I_unit = iref at tt
-CAL_DV_MV = 720          # vhi - vlo at 1.8 V, mV
 CAL_PERIODS = 4         # div128 periods of each count (register M at reset)
 N_TAPS = 8
 
@@ -105,62 +104,23 @@ def count(fit, band, v, fref, periods=CAL_PERIODS):
     return int(round(periods * 128 * fref / fit.f(r, c, v)))
 
 
-MID_Q8 = (0, 362, 627, 887, 1145, 1402, 1659, 1915)   # sqrt(j (j + 1)) in 1/256, rp_gaincal
-
-
-def cal_a2_q8():
-    """rp_gaincal's A2 = G C_int dV / (2 I_unit) in Q8, from its parameters' units."""
-    g_x10, c_ff, dv_mv, i_na = (round(CAL_G / 1e5), round(CAL_C_INT * 1e15), CAL_DV_MV,
-                                round(CAL_I_UNIT * 1e9))
-    return (g_x10 * c_ff * dv_mv * 256 + 10000 * i_na) // (20000 * i_na)
-
-
-def _end_slope(e0, e1):
-    """PCHIP's end slope from its two secants (times P Q): 3 e0 - e1, zero against e0's sign,
-    at most 3 e0 where the secants disagree."""
-    s = 3 * e0 - e1
-    if e0 == 0 or s == 0 or (s > 0) != (e0 > 0):
-        return 0
-    if (e0 > 0) != (e1 > 0) and e1 != 0 and abs(s) > 3 * abs(e0):
-        return 3 * e0
-    return s
-
-
-def cal_counts(n_lo, n_mid, n_hi, m=0):
-    """ics and psel from the counts at vlo, vmid and vhi as rp_gaincal sets them (the same integer
-    steps): ln f through the three counts as the monotone cubic (PCHIP) that the fit draws through
-    its three points, its slope at the target's place in sixteenths of its half, and ics + 1 near
-    G C_int / (alpha I_unit) there; psel the nearest preset level by interpolation in 1/n."""
-    n_t = 64 << m
-    upper = n_t < n_mid
-    na, nb = (n_mid, n_hi) if upper else (n_lo, n_mid)
-    d = na - nb
-    if d <= 0:
-        return 7, 4
-    a_t = na - n_t
-    t16 = sum(1 for j in range(16) if 32 * a_t * nb > (2 * j + 1) * d * n_t)
-    k = sum(1 for j in range(4) if 8 * a_t * nb > (2 * j + 1) * d * n_t)
-    p, q = n_lo + n_mid, n_mid + n_hi
-    el, eu = (n_lo - n_mid) * q, (n_mid - n_hi) * p
-    hm = (4 * el * eu) // (el + eu) if el > 0 and eu > 0 else 0
-    if upper:
-        xa, xb, xs = hm, _end_slope(eu, el), 2 * eu
-    else:
-        xa, xb, xs = _end_slope(el, eu), hm, 2 * el
-    ca = 256 - 64 * t16 + 3 * t16 * t16
-    cb = 3 * t16 * t16 - 32 * t16
-    cd = 96 * t16 - 6 * t16 * t16
-    s = ca * xa + cb * xb + cd * xs
-    lhs = cal_a2_q8() * 256 * p * q
-    ics = sum(1 for j in range(1, 8) if s <= 0 or lhs > MID_Q8[j] * s)
-    return ics, (4 if upper else 0) + k
-
-
 def calibrate(fit, band, fref):
     """ics and psel as rp_ctrl's gain calibration sets them from its counts at vlo and vhi and the
-    search's count at vmid (cal_counts)."""
+    search's count at vmid: the half of the window that holds the target, read on its own."""
     n_lo, n_mid, n_hi = (count(fit, band, fit.preset_v(k), fref) for k in (0, 4, 8))
-    return cal_counts(n_lo, n_mid, n_hi)
+    n_t = CAL_PERIODS * 16
+    upper = n_t < n_mid
+    na, nb = (n_mid, n_hi) if upper else (n_lo, n_mid)
+    d, s = na - nb, na + nb
+    if d <= 0:
+        return 7, 4
+    dv = fit.preset_v(8) - fit.preset_v(0)
+    # alpha ~ 4 d / (s dV) over the half window; ics + 1 near G C_int / (alpha I_unit)
+    x = CAL_G * CAL_C_INT * dv * s / (4 * CAL_I_UNIT * d)
+    ics = sum(1 for j in range(1, 8) if x > math.sqrt(j * (j + 1)))
+    # vctrl level by interpolation in frequency (1/n) within the half
+    k = sum(1 for j in range(4) if 8 * (na - n_t) * nb > (2 * j + 1) * d * n_t)
+    return ics, (4 if upper else 0) + k
 
 
 def lock_v(fit, band, fref):
@@ -258,18 +218,14 @@ def step_response(fit, band, vctrl, ics, fref_hz, step_s, n_cycles):
     return np.array([p.step()["e_s"] - base for _ in range(n_cycles)])
 
 
-def with_step(fit, band, step_ln, vctrl):
-    """A copy of the fit whose next code in band is step_ln away in ln f, in the direction that
-    rp_ctrl's re-centring steps from vctrl: above vmid (towards vc_hi) one code faster, so that
-    vctrl comes back down, else one slower; at a range's end code the one code there is."""
+def with_step(fit, band, step_ln):
+    """A copy of the fit whose next code in band is step_ln away in ln f (slower, or faster at
+    the range's last code)."""
     import copy
     from model.fit import Fit
     r, c = band
     d = copy.deepcopy(fit.raw)
-    if vctrl > fit.vmid:
-        c1 = c - 1 if c > fit.codes[0] else c + 1
-    else:
-        c1 = c + 1 if c < fit.codes[-1] else c - 1
+    c1 = c + 1 if c < fit.codes[-1] else c - 1
     sign = -1 if c1 > c else 1
     d["band"]["f_hz"][r][c1] = [x * math.exp(sign * step_ln) for x in d["band"]["f_hz"][r][c]]
     return Fit(d), c1
@@ -278,7 +234,7 @@ def with_step(fit, band, step_ln, vctrl):
 def recentre_error(fit, band, vctrl, ics, fref_hz, step_ln, n_cycles=None):
     """Largest |e| (s) while a code step of step_ln in ln f ramps in on the slow code lines, the
     loop locked in band at vctrl (static error taken off)."""
-    fs, c1 = with_step(fit, band, step_ln, vctrl)
+    fs, c1 = with_step(fit, band, step_ln)
     p = locked_plant(fs, band, vctrl, ics, fref_hz)
     base = p.step()["e_s"]
     p.apply(dict(th=(1 << c1) - 1, slow=1))

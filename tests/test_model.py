@@ -143,38 +143,12 @@ def test_committed_fits_load(corner):
 # ---- the calibration
 
 def test_calibration_picks_nearest_current():
-    # a straight ln f: ics + 1 nearest (geometrically) to G C / (alpha I_unit) =
-    # 10.6e6 2.18e-12 / (alpha 10.2e-6) = 2.27 / alpha, alpha as the counts at 100 MHz read it
-    # (71 / 64 / 57 at 0.3 /V read 0.304 /V: 7.45, under sqrt(7 x 8) = 7.48, so ics 6)
-    for alpha, want in ((0.3, 6), (0.5, 3), (1.0, 1), (2.0, 0)):
-        f = Fit(synthetic(alpha=alpha))
-        assert loop.calibrate(f, (2, 4), 100e6) == (want, 4)
-
-
-def test_calibration_reads_the_gain_where_the_target_sits():
-    # counts 80 / 64 / 60 at vlo / vmid / vhi, target 64 (at vmid): the lower half's secant is
-    # 2 x 16 / 144 = 0.222 a half window, the upper's 2 x 4 / 124 = 0.065; at vmid the monotone
-    # cubic's slope is their harmonic mean, 0.100 (0.28 /V over 0.36 V): 2.27 / 0.28 = 8.2, ics 7.
-    # The lower half's secant alone (0.62 /V) would give ics 2.
-    assert loop.cal_counts(80, 64, 60) == (7, 4)
-    # the same bend mirrored: steep above vmid, flat below, ics 7 again
-    assert loop.cal_counts(68, 64, 50)[0] == 7
-    # preset level: 72 / 60 / 48, target 64 in the lower half at (1/64 - 1/72) / (1/60 - 1/72)
-    # = 0.625 of it in 1/n, on the threshold 5/8 (not above): psel 2 of 0..4
-    assert loop.cal_counts(72, 60, 48)[1] == 2
-
-
-def test_calibration_without_fine_gain_takes_the_most_current():
-    assert loop.cal_counts(64, 64, 64) == (7, 4)
-    assert loop.cal_counts(70, 64, 63)[0] == 7          # flat above vmid: no gain at vmid
-
-
-def test_calibration_matches_rp_gaincal():
-    # (n_lo, n_mid, n_hi) -> (ics, psel) as rp_gaincal gave them in an Icarus run of the RTL
-    # on these counts (m = 0, its parameters at reset)
-    for counts, want in (((90, 70, 50), (2, 5)), ((120, 90, 80), (7, 8)), ((70, 64, 52), (6, 4)),
-                         ((300, 120, 64), (1, 8)), ((66, 65, 30), (7, 4))):
-        assert loop.cal_counts(*counts) == want
+    # ics + 1 nearest (geometrically) to G C / (alpha I_unit): 10.6e6 1.14e-12 / (0.3 10.2e-6) = 3.95
+    f = Fit(synthetic(alpha=0.3))
+    ics, _ = loop.calibrate(f, (2, 4), 100e6)
+    assert ics == 3
+    f = Fit(synthetic(alpha=0.5))   # 2.37: ics + 1 = 2
+    assert loop.calibrate(f, (2, 4), 100e6)[0] == 1
 
 
 # ---- the plant
@@ -257,20 +231,6 @@ def test_recentre_lag_on_a_linear_ramp():
     # a ramp twice as fast lags twice as much
     d["code_line"]["t_slow_s"] = 5e-6
     assert loop.recentre_error(Fit(d), (2, 4), 0.9, 6, 100e6, step) == pytest.approx(2 * got, rel=0.05)
-
-
-def test_recentre_steps_towards_vmid():
-    # rp_ctrl steps one code faster where vctrl sits above vmid (vc_hi's side), slower below
-    f = Fit(synthetic(alpha=0.3))
-    assert loop.with_step(f, (2, 4), 0.1, 1.1)[1] == 3
-    assert loop.with_step(f, (2, 4), 0.1, 0.7)[1] == 5
-    fs, c1 = loop.with_step(f, (2, 4), 0.1, 1.1)
-    assert fs.f(2, c1, 0.9) == pytest.approx(f.f(2, 4, 0.9) * math.exp(0.1), rel=1e-9)
-    fs, c1 = loop.with_step(f, (2, 4), 0.1, 0.7)
-    assert fs.f(2, c1, 0.9) == pytest.approx(f.f(2, 4, 0.9) * math.exp(-0.1), rel=1e-9)
-    # at a range's end the one code there is
-    assert loop.with_step(f, (2, 0), 0.1, 1.1)[1] == 1
-    assert loop.with_step(f, (2, 8), 0.1, 0.7)[1] == 7
 
 
 # ---- the model bench's ring runs
