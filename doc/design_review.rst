@@ -182,10 +182,8 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - Gain calibration after the code search (counts at vlo and vhi, 3-bit pump current ics).
      - Rows bandwidth_low, bandwidth_high, bandwidth_ref and peaking from the model bench with the
        calibration applied as rp_ctrl applies it; benches/pfd_cp.sp prints the current per ics.
-       The calibration reads the fine gain at the target's place (the slope of the monotone cubic
-       through the three counts) and the integrator is 2 pF: bandwidth_high, bandwidth_ref and
-       peaking met at tt, ss and ff, bandwidth_low met at tt and ff, 0.284 MHz at ss at one band
-       at the top of range 3 (make fits; pending). This reading of the gain has had no review.
+       The redesigned ring's fine gain spans 0.18 to 2.1 /V over bands and corners, more than
+       ics's eight levels hold (pending).
    * - R3-4
      - The search residual can fall outside the injection window; a skipped injection then pumps
        the wrong way.
@@ -201,10 +199,8 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - Re-centring steps stack during the code-line ramp.
      - serious
      - Hold-off longer than the ramp after each step; constant-current ramps of at least 25 us.
-     - Row recentre_error (model bench, fitted ramp, the step taken as rp_ctrl takes it from where
-       vctrl sits): 13.96 / 12.11 / 23.93 ps at tt / ss / ff (make fits); logic bench drift cases;
-       fault holdoff_short. The ramp measures about 10 us (10 to 90 % of the capacitance, tt)
-       against 25 us (pending, budget_code_ramp).
+     - Row recentre_error (model bench, fitted ramp); logic bench drift cases; fault holdoff_short.
+       The ramp measures about 10 us (10 to 90 % of the capacitance, tt) against 25 us (pending).
    * - R3-6
      - The reference buffer's last stage had no bias, so refp's slew follows the ring in one range
        only.

@@ -19,7 +19,7 @@ as vctrl drifts.
         [rp_pfd]<--fb_t (t3)------|   ^sel,seln   every node: rp_vararray (8 units)
           ^win  |up/dn, near      |               + two identical rp_spbuf taps
           |     v                 +--------------------------------+
-        [rp_div8]<--taps t0..t7 [rp_cp, 2 pF MIM]--vctrl--[rp_vbias]--pbias/nbias, pbiasx/nbiasx
+        [rp_div8]<--taps t0..t7 [rp_cp, 1 pF MIM]--vctrl--[rp_vbias]--pbias/nbias, pbiasx/nbiasx
           | sel seln win skip      ^cp_en preset       |        ^rng[1:0]   ^iref [rp_ibias]
           | div128 (ring/128)      |  psel[3:0] ics[2:0]+--[rp_vwin]--vc_lo, vc_hi; vlo vmid vhi
           v                        |                [rp_codedrv]<--th[7:0], slow
@@ -60,29 +60,31 @@ plan, except range 0 at vlo, which the former plan read before it had settled (0
 
 Model (model bench, fitted to the schematic's block simulations at each corner: the ring's own
 deck benches/fit_ring.sp, the pump, window and code-line decks; then the model; `make fits` on
-the cells of commit 79b89a9 (the 2 pF integrator, the gain read at the target's place), one
-model-bench run a corner, outside CI):
+the current cells, one `signoff sim` of the model bench a corner, outside CI):
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
-| bandwidth_low (>= 0.8 MHz) | 1.449 | 0.284 (unmet) | 1.442 |
-| bandwidth_high (<= 5 MHz) | 4.164 | 3.670 | 3.725 |
-| bandwidth_ref (<= 0.1) | 0.0588 | 0.0682 | 0.0610 |
+| bandwidth_low (>= 0.8 MHz) | 0.525 (unmet) | 0.479 (unmet) | 0.342 (unmet) |
+| bandwidth_high (<= 5 MHz) | 4.81 | 4.14 | 6.54 (unmet) |
+| bandwidth_ref (<= 0.1) | 0.096 | 0.083 | 0.131 (unmet) |
 | peaking (<= 1 dB) | 0 | 0 | 0 |
-| recentre_error (<= 25 ps) | 13.96 | 12.11 | 23.93 |
-| lock_time at 50 MHz (<= 15 us, logic around the model) | 13.80 | 13.92 | 14.08 |
-| jitter_transfer (stretch, <= 1 dB) | 2.58 | 2.92 | 2.68 |
+| recentre_error (<= 25 ps) | 33 (unmet) | 5020 (unmet; the case's code step, below) | 249 (unmet) |
+| lock_time at 50 MHz (<= 15 us, logic around the model) | 13.18 | 13.22 | 13.46 |
+| jitter_transfer (stretch, <= 1 dB) | 3.98 | 3.48 | 5.20 |
 
-The ss miss of bandwidth_low is one operating point: range 3 code 3 at a 100 MHz reference locks
-at vctrl 1.171 V, where the ring's fine gain is about 0.05 to 0.08 /V and ics 7 is not enough.
+The ss recentre figure comes from the bench's case stepping to the slower code from above vmid,
+where rp_ctrl steps to the faster one. A 2 pF integrator with the gain read at the target's place
+met bandwidth_high, bandwidth_ref and recentre_error at every corner and bandwidth_low at tt and ff
+(make fits), but the transistor loop at ff then did not lock, so it was taken back (design
+failures notes, the attempts' list).
 
-Logic (logic bench, RTL around the model): logic_reset, 0 unknown outputs (Icarus); logic_bench,
-the cocotb cases of rp_ctrl closed around the model fits of `make fits` on the current cells with
-the listed misses of tb/misses.txt, each with its reason (the 45 and 110 MHz references lock
-instead of failing, rp_ctrl's only time base being the reference; preset residuals of 5.8 and
-3.1 % in two code-boundary cases; lock lost in the range-end drift case; the skip case no longer
-skips; a near tie of codes at 75 MHz): 36 cases, 205 checks, 0 failures, 7 listed misses
-(`python3 -m benches.logic` on those fits, outside CI).
+Logic (logic bench, RTL around the model): logic_reset, 0 unknown outputs of 218 checks (Icarus);
+logic_bench, the cocotb cases of rp_ctrl closed around the model fits of `make fits` on the
+current cells with the listed misses of tb/misses.txt, each with its reason (the 45 and 110 MHz
+references lock instead of failing, rp_ctrl's only time base being the reference; preset residuals
+of 5.8 and 3.1 % in two code-boundary cases; lock lost in two drift cases; the skip case no longer
+skips; a near tie of codes at 75 MHz; ics 0 against the rule's 3 at 100 MHz): 36 cases, 205
+checks, 0 failures, 9 listed misses (`python3 -m benches.logic` on those fits, outside CI).
 
 Closed loop (loop bench, in the specification's two-run form; `signoff sim` of the loop bench at
 each corner on this design, outside CI, one run a corner). The band comes from the band search's
@@ -132,8 +134,7 @@ tt, 3.66 at ss, 6.23 at ff (limit 8 ps); phase_spacing, worst of the 20 fixed-se
 35.6 ps (unmet; 51.9 ps with the first-cut tap): the pairs' sigmas are 6.8 to 12.6 ps, the spine
 tap's and repeaters' mismatch against the ring's 8.2 mV/ps edge (pending). The planted faults in
 the clean-clone run of commit 3ca9203: vararray_reversed caught by coarse_step (90.4 % at ff),
-cp_integrator_small by peaking (7.0 dB at ff), holdoff_short by the logic bench (1 failure); on
-the 2 pF integrator the patched copy reads 3.80 dB at ff (model bench, outside CI).
+cp_integrator_small by peaking (7.0 dB at ff), holdoff_short by the logic bench (1 failure).
 
 Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, tuning_ss.png and
 tuning_ff.png, the ring's tuning curves (osc bench, schematic, the clean-clone `signoff run` of

@@ -25,9 +25,15 @@ their figures and runs) and its best figure. Schematic throughout.
   cause is the circuit's (the injected edge partly follows the ring), not the model.
 - **bandwidth_low** (limit 0.8 MHz; met at tt and ff): 1. a 1 pF integrator sized from the measured
   gain; 2. the calibration's constants following rp_cp as built; 3. each half window read on its
-  own (0.525 / 0.479 / 0.342 MHz); 4. the gain read at the target's place and a 2 pF integrator
-  (1.449 / 0.284 / 1.442 MHz, make fits). The ss miss is one band at the top of range 3 where the
-  ring's fine gain is 0.05 to 0.08 /V.
+  own (0.525 / 0.479 / 0.342 MHz, kept); 4. the gain read at the target's place and a 2 pF
+  integrator (1.449 / 0.284 / 1.442 MHz, make fits; bandwidth_high, bandwidth_ref and
+  recentre_error met at every corner), taken back because the transistor loop at ff did not lock
+  on the 2 pF pump.
+- **bandwidth_high, bandwidth_ref** (met at tt and ss): attempts 1 to 3 as bandwidth_low's; 4 met
+  both at ff (3.725 MHz, 0.0610) and was taken back. Best kept: 6.54 MHz, 0.131 at ff.
+- **recentre_error** (limit 25 ps): 1. each half window read on its own (tt 5014 to 254 ps, then
+  33 on the redesigned ring); 2. the case's code step taken as rp_ctrl takes it, with attempt 4's
+  gain (13.96 / 12.11 / 23.93 ps), taken back with it. Best kept: 33 / 5020 / 249 ps.
 - **phase_spacing** (limit 8 ps, 20 samples at tt): 1. a 9.4 fF tap with doubled repeaters (the
   ring left its range at ss); 2. a four-inverter taper (chain 4.14 ps, twice the CPU); 3. the
   two-inverter tap with its area on the input nfet, kept: worst 35.6 ps (51.9 before).
@@ -494,7 +500,7 @@ Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss
   four dc sweeps for the pump, 60 us code-line moves (t_slow unchanged), vectorised PCHIP
   evaluation: 7.1, 7.8 and 9.9 CPU-minutes at tt, ss and ff under load (make fits).
 
-- **Loop bandwidth outside 0.8 to 5 MHz** (model bench, schematic, make fits: low 0.525 / 0.479 /
+- **Loop bandwidth outside 0.8 to 5 MHz (bandwidth_low's attempt 4; taken back)** (model bench, schematic, make fits: low 0.525 / 0.479 /
   0.342 MHz, high 4.81 / 4.14 / 6.54, ref 0.096 / 0.083 / 0.131 at tt / ss / ff). Cause: the
   calibration read the half window's secant while the gain at lock is a third to a fifth of it at
   the least-gain points (tt range 0 code 1, 85 MHz: 0.36 /V at 1.25 V, ics 0); at ff the 3 /V bands
@@ -506,16 +512,20 @@ Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss
   0.08 /V there, and 0.8 MHz would need about 12.7 iref against 8. Studied in Python on the fits,
   not kept: the same calibration on 1 pF leaves ff at 6.5 MHz; geometric pump levels 1.6x apart
   clear ss's floor (0.95 MHz) but put tt and ff at 6.8 and 8.8 MHz through the 64-cycle counts.
+  Taken back: on the 2 pF pump the loop bench's locked run at ff did not lock (signoff sim at ff:
+  the ring edge 400 to 560 ps off the reference from the first cycles, with the pump still off;
+  the same deck with the 1 pF cell locked), and lock at ff was met before. Cause not found.
 - **recentre_error 5020 ps at ss** (model bench, schematic): the case stepped band 3,3 to its slower
   code from vctrl 1.171 V, above vmid; that code tops out near 711 MHz, vctrl ran to the rail and
   the loop slipped cycles (+-4.6 ns). Fix: the case steps as rp_ctrl does from where vctrl sits
   (faster above vmid). With the gain read at the target's place: 7.18 / 8.62 / 22.86 ps, then 13.96
   / 12.11 / 23.93 ps on the final cells (make fits; 14.0 / 5003.5 / 23.9 ps with the old step
-  direction, Python on the same fits).
+  direction, Python on the same fits). Taken back with the 2 pF pump (the case's step direction
+  went with it; to be put back on its own).
 - **Preset at ss, -40 C, on the 2 pF integrator: taps 5 and 6 63 and 90 mV short after 200 ns**
   (benches/run_pump.sh preset, schematic). Cause: twice the charge through the cold mid-rail 2/4 um
   transmission gates. Fix: 8/16 um switches: 22.5 mV (tt 2.2 mV); C_int rose from 2.10 to 2.18 pF
-  at tt.
+  at tt. Taken back with the 2 pF pump.
 
 ## rp_ctrl (rtl/)
 
