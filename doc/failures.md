@@ -18,7 +18,8 @@ their figures and runs) and its best figure. Schematic throughout.
   reverted). Best kept: 4.2 / 26.4 / 8.9 ps.
 - **cycle_error** (project row, limit 25 ps): 1. the pass gates (the fifth cycle's 39 ps kick gone;
   tt 27.5, ss 182, ff 56.2); 2 to 5. as injected_error's 2 to 5 (tt 32.0, 30.9, 28.6, 24.0 ps;
-  reverted). Cause found, fix not built (rp_div8's select drive). Best kept: 27.5 / 182 / 56.2 ps.
+  reverted); 6 and 7. rp_div8's select drive made to cross together (ss 24.0 ps, tt 35.0; not
+  merged). Best kept: 27.5 / 182 / 56.2 ps.
 - **model_agreement** (limit 20 %): 1. the locked run started settled (pump quiet for the align
   step's cycles, a pull-in, the step read against the last cycle before it): 61.5 / 174 / 55.1 %;
   2. the R3-6 stage with the doubled pull-in: tt 32.4 %, ss 120 % (reverted). Two attempts; the
@@ -154,6 +155,21 @@ their figures and runs) and its best figure. Schematic throughout.
   (tt) and about 140 ps (ss) before ph3 rises against the plan's 469 ps, so at ss the reference
   edge reaches stage 1 while sel is still opening. Open: a make-before-break select drive in
   rp_div8 and stage 1's vp held through the switch.
+- **Stage 1's select switched break-before-make (cycle_error, attempts 6 and 7; not merged)** (loop
+  bench, locked run, schematic; the same band, ics and settling run before and after, on the 2 pF
+  pump that was later taken back). rp_div8 drove each switch's leading edge straight from its nand3
+  and the lagging one through an inverter into a 12 um pull-down: in the loop seln fell 59 ps after
+  sel rose at the open and rose 57 ps before sel fell at the close (tt; 83 and 81 ps at ss), the
+  lines crossing at 1.24 V with neither p-side switch on. Attempt 6: the lagging edges from nor3
+  gates on the complementary taps: slower (85 ps at tt), not kept. Attempt 7: each lagging edge
+  from its own nand3 copy through an inv_8 into a 32 um pull-down; the falling edges then lead by
+  30 to 33 ps (tt) and 46 to 51 ps (ss). ss: cycle error 102.2 to 24.0 ps, injected 115.2 to 24.8,
+  spacing 18.1 to 7.12, model 216 to 18.1 % (every locked row met at ss); tt: cycle error 30.8 to
+  35.0, injected 25.4 to 40.2, spacing 3.58 to 4.61, model 42.3 to 75.1 %, the injected cycle 37 ps
+  short with t3 held about 27 ps after the reference (the loop's lock point, consistent with the
+  pump offset); ff not run. Not merged: run on the 2 pF pump only, and worse at tt. Open: 16 to
+  20 um pull-downs for the stage's real load, separate p and n select lines in rp_dstage for the
+  n half, and the held injection gates held at the reference's level before the edge.
 
 ## Oscillator (rp_dstage, rp_vararray, rp_codedrv, rp_vbias, rp_ring, osc bench)
 
