@@ -105,24 +105,22 @@ corrects it (correction_ok).
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
 | band, psel, ics | range 3 code 6, 5, 3 | range 3 code 1, 4, 1 | range 2 code 6, 4, 2 |
-| lock_typical, lock (1) | 1 (settling run locks 255 ns after the align step) | 1 (375 ns; the locked run's window not settled, below) | 1 (205 ns) |
-| power (< 20 mW, tt) | 13.1 mW | 11.5 | 13.8 |
-| injected_error (< 25 ps) | 9.7 | 209 (unmet) | 63.8 (unmet) |
-| phase_spacing_locked (< 8 ps) | 4.2 | 26.4 (unmet) | 8.9 (unmet) |
-| cycle_error (project row, < 25 ps) | 27.5 (unmet) | 182 (unmet) | 56.2 (unmet) |
-| model_agreement (< 20 %) | 61.5 (unmet) | 174 (unmet) | 55.1 (unmet) |
-| CPU-minutes | 18.2 | 17.1 | 22.2 |
+| lock_typical, lock (1) | 1 (settling run locks 255 ns after the align step) | 1 (355 ns; the locked run's window not settled, below) | 1 (205 ns) |
+| power (< 20 mW, tt) | 13.6 mW | 12.0 | 14.3 |
+| injected_error (< 25 ps) | 16.5 | 177 (unmet) | 59.0 (unmet) |
+| phase_spacing_locked (< 8 ps) | 3.32 | 23.3 (unmet) | 8.10 (unmet) |
+| cycle_error (project row, < 25 ps) | 28.6 (unmet) | 154 (unmet) | 51.9 (unmet) |
+| model_agreement (< 20 %) | 51.2 (unmet) | 151 (unmet) | 49.7 (unmet) |
+| CPU-minutes | 17.7 | 17.3 | 24.2 |
 
-Figures from the clean-clone `signoff run` of commit 3ca9203 (above). At tt the periods after the
-injection read 1241, 1278, 1246, 1247, 1249, 1248, 1248 and 1248 ps: the injected cycle is 7 ps
-short and the next one 30 ps long; the kick of the fifth cycle where the reference falls (39 ps
-before stage 1's idle injection branch was held off) is gone. sel opens 442 ps before and closes
-260 ps after the reference edge (DR-6); narrowest pulse 576 ps (DR-3). After the 60 ps step the
-first error reads -82.1 ps on transistors at tt against -60.0 ps in the model. At ss the locked
-run is not in lock in its window: the settling run's vctrl puts the transistor ring about 3 %
-slow, the pull-in at ics 7 overshoots, and at the calibrated ics 1 the phase error decays by
-about 15 % a cycle; the window reads -181 ps of phase error with near high in 2 of 13 cycles, so
-the ss figures above are not the locked loop's (pending). The whole loop in one transistor run
+Figures from the clean-clone CI run of commit 7cf9a43 (its `signoff run`). At tt the periods
+after the injection read 1235, 1279, 1247, 1248, 1250, 1248, 1248 and 1248 ps: the injected cycle
+is 13 ps short and the next one 31 ps long (stage 1's select switches break-before-make, design
+failures notes). sel opens 434 ps before and closes 271 ps after the reference edge (DR-6);
+narrowest pulse 573 ps (DR-3). After the 60 ps step the first error reads -82.0 ps on
+transistors at tt against -60.0 ps in the model. At ss the locked run is not in lock in its
+window: -145 ps of phase error with near high in 4 of 13 cycles, so the ss figures above are not
+the locked loop's (pending). The whole loop in one transistor run
 (from reset through the align step to lock and the step, about 48 CPU-minutes at tt) is
 `make loop-whole`; the review's cases DR-3 and R2-4 ran on it at tt (doc/crossings.md, with the
 crossings of each block: the ring misses its range at ss -40 C and ff 125 C, listed).
