@@ -60,17 +60,17 @@ plan, except range 0 at vlo, which the former plan read before it had settled (0
 
 Model (model bench, fitted to the schematic's block simulations at each corner: the ring's own
 deck benches/fit_ring.sp, the pump, window and code-line decks; then the model; `make fits` on
-the current cells, one `signoff sim` of the model bench a corner, outside CI):
+the current cells; the table is the clean-clone CI run of commit 7cf9a43):
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
-| bandwidth_low (>= 0.8 MHz) | 0.525 (unmet) | 0.479 (unmet) | 0.342 (unmet) |
-| bandwidth_high (<= 5 MHz) | 4.81 | 4.14 | 6.54 (unmet) |
+| bandwidth_low (>= 0.8 MHz) | 0.497 (unmet) | 0.631 (unmet) | 0.261 (unmet) |
+| bandwidth_high (<= 5 MHz) | 4.81 | 4.14 | 6.53 (unmet) |
 | bandwidth_ref (<= 0.1) | 0.096 | 0.083 | 0.131 (unmet) |
 | peaking (<= 1 dB) | 0 | 0 | 0 |
-| recentre_error (<= 25 ps) | 33 (unmet) | 5020 (unmet; the case's code step, below) | 249 (unmet) |
-| lock_time at 50 MHz (<= 15 us, logic around the model) | 13.18 | 13.22 | 13.46 |
-| jitter_transfer (stretch, <= 1 dB) | 3.98 | 3.48 | 5.20 |
+| recentre_error (<= 25 ps) | 33.2 (unmet) | 321 (unmet; the case's code step, below) | 271 (unmet) |
+| lock_time at 50 MHz (<= 15 us, logic around the model) | 13.16 | 13.26 | 13.50 |
+| jitter_transfer (stretch, <= 1 dB) | 3.97 | 3.47 | 5.19 |
 
 The ss recentre figure comes from the bench's case stepping to the slower code from above vmid,
 where rp_ctrl steps to the faster one. A 2 pF integrator with the gain read at the target's place
