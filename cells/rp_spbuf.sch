@@ -33,8 +33,8 @@ T {+ 20 fF lane + the next repeater} 350 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=M3 L=0.15 W=4.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 110 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 80 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {M3 4.2/0.15, 2 fingers: strong against M4, so the low trip of M1/M2 and} 350 160 0 0 0.2 0.2 {}
-T {M2's slower pull-up cancel (lane 4 duty-cycle error +69 ps tt, spine bench)} 350 180 0 0 0.2 0.2 {}
+T {M3 4.2/0.15, 2 fingers: strong against M4 to offset M1/M2's low trip and} 350 160 0 0 0.2 0.2 {}
+T {M2's slower pull-up, in part (lane 4 duty-cycle error +69 ps tt, +31 on the first cut; spine bench)} 350 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 150 0 0 0 {name=l1 sig_type=std_logic lab=ab}
 C {devices/ipin.sym} -120 0 0 0 {name=p1 lab=a}
 C {devices/opin.sym} 480 0 0 0 {name=p2 lab=y}
