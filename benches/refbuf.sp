@@ -1,12 +1,8 @@
-* refbuf: rp_refbuf (schematic netlist): skew between refp and refn, their slews, delay, power.
-* The run script links corner.spice (the corner's header) and rp_refbuf.spice.
-* The reference: 100 MHz, 100 ps edges (0-100%), through 50 ohm (the pad's source impedance).
-* Loads (stand-ins): stage 1's injection inputs, two inverters Wn=1 um Wp=2 um L=0.15 um on each
-* output; on refp also the rp_spbuf tap that makes ref_t, stood in by the same inverter pair.
-* rp_refbuf carries an equal dummy pair on refn inside the cell. Wire: 5 fF each (estimate).
+* refbuf: rp_refbuf's refp/refn skew, slews, delay and power
 .include corner.spice
 .include rp_refbuf.spice
 vdd vdd 0 {vdd}
+* 100 MHz reference, 100 ps edges, through the pad's 50 ohm
 vrefs refs 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rs refs ref 50
 xrb ref refp refn vdd 0 rp_refbuf
@@ -29,6 +25,7 @@ cl3 ln1 0 5f
 cl4 ln2 0 5f
 cl5 lp3 0 5f
 cl6 lp4 0 5f
+* wire estimates
 cw1 refp 0 5f
 cw2 refn 0 5f
 .control

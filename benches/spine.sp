@@ -1,15 +1,7 @@
-* spine.sp: one phase down the clock spine (rp_spine) at 800 MHz.
-* Run from a working folder that holds corner.spice (the corner's header: models, temperature,
-* .param vdd) and optionally wire.spice (.param rw cw for the corner's met3, see below);
-* the project's netlists are included relative to this deck.
-* What it shows: delay and 20-80% slews at each lane, duty-cycle distortion at lane 4, and the
-* spine's power (8 x the one active phase; the seven idle phases add only their leakage).
-* Stand-in: the ring node ph0 is a pulse source behind 1 kohm with the ring's own edge rate at
-* mid-rail (spacing bench, tt, 800 MHz: 8.2 mV/ps rising, 9.0 mV/ps falling, so 220 and 200 ps
-* ramps over 1.8 V); it feeds the primary tap (rp_spbuf) as in the core, and the tap's output a0
-* drives the spine. The other seven taps' inputs are held low.
+* spine: one phase down rp_spine at 800 MHz: lane delays, slews, duty-cycle error, power
 .include corner.spice
 .include wire.spice
+* wire.spice: .param rw cw, the corner's met3 (written by the run)
 .include ../build/spice/rp_spbuf.spice
 .include ../spice/rp_spine.spice
 .param per=1.25n
@@ -17,6 +9,7 @@
 vsup vdd 0 {vdd}
 * the spine's own supply, for its power
 vsp vsp 0 {vdd}
+* ring node ph0 stand-in: the ring's own edge rate (8.2 / 9.0 mV/ps, spacing bench, tt) behind 1 kohm
 vph ph0s 0 pulse(0 {vdd} 0.2n 220p 200p {per/2-210p} {per})
 rph ph0s ph0 1k
 * the taps' input charge (their load on the ring node) through 0 V sources
