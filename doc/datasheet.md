@@ -1,0 +1,613 @@
+# Rockphase datasheet
+
+Multiplying DLL IP for SKY130 at 1.8 V: a 50 to 100 MHz reference in, eight phases 45 degrees
+apart at eight times the reference (400 to 800 MHz) out, to four receive lanes.
+
+**Status: not signed off.** The sign-off run behind this datasheet ends SIGNOFF OPEN: 16 of the 29
+items of its spec check pass, and every row that is missed or not yet measured is on the project's
+pending list (section 10). Nothing is drawn yet, so no figure in this datasheet is extracted:
+each one comes from the schematic (the leaf cells as transistors with junction areas and estimated
+wire loads) or from the per-reference-cycle model fitted to the schematic's block simulations.
+
+## Runs
+
+Every figure names its run. Unless a row says otherwise it is **CI**.
+
+| run | what it is |
+|---|---|
+| CI | the clean-clone CI run of commit 7cf9a43: the project's CI script in a clone with nothing beside it, its `signoff run` at tt, ss and ff (spec check 2274 s, planted faults 1060 s on 8 cores). The commits after it, up to 4592481, change documents and one comment in a schematic, not the design |
+| S-3ca9203 | the clean-clone `signoff run` of commit 3ca9203, on the cells before the spine tap's rebalance (the tuning plots) |
+| S-a1252a6 | `signoff sim` of the spacing bench on commit a1252a6, outside CI |
+| S-66768a9 | `signoff sim` of the loop bench on commit 66768a9, a design since reverted (best figures of recorded attempts only) |
+| W-8123834 | the whole loop on transistors in one run (`make loop-dr3`, `make loop-r24`) at tt on the cells of commit 8123834, outside CI |
+| X-f43aeb6 | each block's shortest bench at the crossings, once, outside CI, on the schematic netlists of commit f43aeb6 |
+
+<!-- fill: ci_run -->
+
+Source of a figure: **schematic** (ngspice on the leaf cells' netlists), **model** (the
+per-reference-cycle model, fitted at that corner to block simulations of the schematic made in the
+same bench run), **RTL** (the logic in Icarus or Verilator), **extracted** (none yet).
+
+## 1. Description
+
+Rockphase multiplies a 50 to 100 MHz reference by eight to 400 to 800 MHz and drives eight phases,
+45 degrees apart, down a 600 um repeater spine to the four receive lanes of a serial-link chip;
+each lane loads every phase with 20 fF. Supply 1.8 V (1.71 to 1.89 V), -40 to 125 C, SKY130.
+
+The oscillator is a four-stage pseudo-differential current-starved ring. Every eighth ring cycle
+the reference edge replaces the ring's own edge at stage 1 (injection through a transistor select
+mux), so the ring's phase is reset to the reference each reference cycle; a gated
+phase-frequency detector and a charge pump trim the ring's frequency so that the injected cycle
+matches the other seven. The ring is tuned three ways:
+
+- coarse, by eight thermometer-coded pfet_01v8 varactor units on each of the eight ring nodes,
+  sized for equal frequency steps (codes 0 to 8, code 0 fastest), switched by inverting drivers
+  shared per code line, with a fast mode for the search and a slow, hitless ramp for tracking;
+- coarse, by a two-bit current range of the replica bias (range 0 slowest, 3 fastest), chosen
+  with the code;
+- fine, by the pump's control voltage vctrl, which trims the stages' main current.
+
+The logic, rp_ctrl (SystemVerilog, clocked by the reference), runs the start-up sequence: a binary
+band search with a gated frequency counter (the ring divided by 128 against the reference), a gain
+calibration that sets the pump's current for the loop gain and presets vctrl, the align step,
+lock detection, band re-centring as vctrl drifts, loss-of-reference and stalled-ring detection,
+and a small register block.
+
+## 2. Block diagram
+
+```
+  IP boundary: ref, rst_n, register bus, status flags in; lanes l1..l4 x ph0..ph7 out; vdd, vss
+
+            ref ------------------------------------------------------------+
+             |                                                              |
+        [rp_refbuf]--refp/refn--------------------------------+ injection   |
+             | ref_t (rp_spbuf tap behind a copy of stage 1's pass gate)    |
+             v                    +--[rp_dstage 1]--[2]--[3]--[4]--+ ring   |
+        [rp_pfd]<--fb_t (t3)------|   ^sel,seln   every node: rp_vararray   |
+          ^win  |up/dn, near      |               + two identical taps      |
+          |     v                 +--------------------------------+        |
+        [rp_div8]<--taps t0..t7 [rp_cp, 1 pF MIM]--vctrl--[rp_vbias]--stage bias
+          | sel seln win skip      ^cp_en preset        |      ^rng[1:0]  ^iref [rp_ibias]
+          | div128 (ring/128)      |  psel[3:0] ics[2:0] +--[rp_vwin]--vc_lo, vc_hi
+          v                        |                [rp_codedrv]<--th[7:0], slow
+      [rp_ctrl] (ref clock; rp_lockdet inside; loss of reference on div128) <-----------+
+        sequencer, band search, gain calibration, align, re-centring, registers
+        ^ near vc_lo vc_hi div128 skip        | ring_en rng th slow open_n inj_en cp_en preset psel ics
+                        8 primary taps --[rp_spbuf repeaters, two cells each]-- 4 x 150 um --> lanes 1..4
+```
+
+The IP comes in two parts: rp_core, the analog core (hand-written SPICE levels over xschem leaf
+cells), and rp_ctrl, the logic. No netlist in the project joins the two; the loop bench joins them
+through d_cosim, each logic output reaching the core through 1 kohm.
+
+## 3. Pins
+
+### IP boundary
+
+| pin | dir | domain | meaning |
+|---|---|---|---|
+| ref | in | reference clock, 50 to 100 MHz, CMOS full swing | the reference: into rp_refbuf (the injection and the PFD) and rp_ctrl's clock. The benches drive it through 50 ohm with 100 ps edges, 50 % duty cycle |
+| rst_n | in | asynchronous, active low | resets rp_ctrl (every flop, the register block to its reset values). rp_ctrl has no reset synchroniser of its own: release rst_n in step with ref |
+| reg_we | in | ref | register write enable, sampled on ref's rising edge |
+| reg_addr[3:0] | in | ref | register address (section 6) |
+| reg_wdata[7:0] | in | ref | write data, taken on ref's rising edge while reg_we is high |
+| reg_rdata[7:0] | out | ref (combinational) | read data of reg_addr; not registered, it follows reg_addr and the registers |
+| lock | out | ref | rp_lockdet's lock: 16 consecutive near samples set it, 4 misses drop it; held low outside acquisition and tracking and while lor is high (lor gates it directly) |
+| cal_fail | out | ref | the sequencer is in FAIL; the cause is in STAT0 |
+| lor | out | div128 | loss of reference (section 5) |
+| ring_stop | out | ref | the ring's watchdog (section 5) |
+| range_limit | out | ref | tracking has reached the end code of its range and the fine path carries on alone |
+| l1_0 .. l4_7 | out | 400 to 800 MHz | lane k, phase n (phase n+1 lags phase n by 45 degrees; lane 4 is the farthest, 600 um); each loaded with 20 fF in every bench |
+| vdd, vss | supply | | 1.8 V (1.71 to 1.89 V) and ground |
+
+### Between rp_core and rp_ctrl
+
+| signal | from to | domain | meaning |
+|---|---|---|---|
+| ring_en | ctrl to core | ref | low: the counter in reset and the ring held at rest |
+| rng[1:0] | ctrl to core | ref | current range (0 slowest, 3 fastest) |
+| th[7:0] | ctrl to core | ref | varactor code lines, thermometer: code k = th[k-1:0] high; code 0 fastest, 8 slowest |
+| slow | ctrl to core | ref | code lines' slow ramp (tracking); low during the search (fast lines) |
+| open_n | ctrl to core | ref, falling edge | low: stage 1's select held on the reference and the counter held (align); changes on ref's falling edge |
+| inj_en | ctrl to core | ref | injection enabled (rp_div8 forces sel off while it is low); forced low by lor and ring_stop |
+| cp_en | ctrl to core | ref | pump enabled; forced low by lor and ring_stop |
+| preset | ctrl to core | ref | vctrl driven to the preset level selected by psel |
+| psel[3:0] | ctrl to core | ref | preset level vlo + k (vhi - vlo) / 8 for psel = k (0 vlo, 4 vmid, 8 vhi; 9 to 15 act as 8) |
+| ics[2:0] | ctrl to core | ref | pump current, (ics + 1) iref each way |
+| near | core to ctrl | ref (sampled) | the PFD's last comparison had its two edges within about 50 ps; settles within 1 ns of the later edge; sampled on ref's rising edge by rp_lockdet |
+| vc_lo, vc_hi | core to ctrl | asynchronous | window comparators: vctrl below vc_lo's trip, above vc_hi's; two flops into ref |
+| div128 | core to ctrl | ring / 128 | the counter's prescaler output (at most 12.5 MHz in every band); two flops into ref |
+| skip | core to ctrl | held to ref's next rising edge | a cycle's injection was skipped because the reference was already high as the select would open; two flops into ref |
+
+rp_ctrl's clock port is named ref_clk in the RTL and ref in the cell interfaces; it is the one
+reference. The co-simulation wrapper rp_ctrl_cosim packs the same ports into one input and one
+output vector for d_cosim (Rockphase: cell interfaces and conventions, section rp_ctrl).
+
+## 4. Operating conditions and corners
+
+| condition | value |
+|---|---|
+| supply | 1.71 to 1.89 V (1.8 V +-5 %) |
+| temperature | -40 to 125 C |
+| reference | 50 to 100 MHz |
+| output | 8 x the reference, 400 to 800 MHz; eight phases to four lanes, 20 fF per phase per lane |
+
+| corner | process | vdd | temperature | passives |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss | ss | 1.71 V | 125 C | resistance and capacitance high |
+| ff | ff | 1.89 V | -40 C | resistance and capacitance low |
+| crossing: slow and cold | ss | 1.71 V | -40 C | as ss (run once, outside CI) |
+| crossing: fast and hot at low supply | ff | 1.71 V | 125 C | as ff (run once, outside CI) |
+
+The sign-off rows run at tt, ss and ff; the crossings were run once for each block's shortest
+bench (section 10).
+
+## 5. Modes and start-up sequence
+
+Read from rp_ctrl's RTL. Times are in reference cycles unless said; rp_ctrl's parameters as
+built: T_RESET 8, T_FREE 4, T_PRESET 24, T_ALIGN 4, T_LOCK 512, T_HELD 64, T_HOLDOFF 8192,
+T_STOP 64.
+
+| state (STAT0 code) | what the IP does | leaves |
+|---|---|---|
+| RESET (0) | ring_en low (counter in reset, ring at rest), preset high at vmid (psel 4), cp_en, inj_en and slow low; range 2, code 8 (or the forced band) | after 8 cycles to FREE |
+| FREE (1) | ring_en high: the ring starts from rest, with no kick | after 4 cycles to RANGE, or to FPRESET with force_band |
+| RANGE (2) | counts reference cycles over 2 << M div128 periods (target 32 << M) at code 8: range 2, then 3 or 1, then the range below at code 0; picks the highest range whose code 8 is not above 8 fref, or the range below where that puts the target nearer code 4. Each count starts a whole div128 period after the range changes | to CODE, or to FAIL, cause 1 (reference too slow) when range 0 at code 8 is still faster than 8 fref |
+| CODE (3) | binary search over codes 0 to 8 from code 4, counts over 4 << M div128 periods (target 64 << M), then the nearer of the two bracketing codes | to CAL, or to FAIL, cause 2 (reference too fast) when range 3 at code 0 is still slower than 8 fref |
+| CAL (4) | gain calibration: vctrl preset to vlo (24 cycles), count; to vhi (24 cycles), count; rp_gaincal takes the half of the window that holds the target (with the search's count at vmid) and sets ics so that alpha Icp / C_int is near 10.6 V^-1 us^-1, and the preset level psel by interpolation | to PRESET |
+| PRESET (5) | vctrl preset to the calibrated level for 24 cycles | to ALIGN |
+| ALIGN (6) | inj_en high, cp_en low; open_n low for 4 cycles (stage 1 follows the reference, the counter held), released on a falling ref edge, so the next rising edge starts the ring aligned | to ACQ with inj_en, cp_en and slow high and preset low |
+| ACQ (7) | the loop pulls in; rp_lockdet counts near | to TRACK on lock; back to ALIGN (vctrl kept) on a skipped injection; after 512 cycles without lock, the search once more from RESET (STAT1 retried), and after a second timeout to FAIL, cause 3 |
+| TRACK (8) | locked. Re-centring: vc_hi held for 64 cycles steps the code one faster, vc_lo held for 64 one slower, through the slow code lines; after a step vc_lo and vc_hi are ignored for 8192 cycles (82 us at 100 MHz, 164 us at 50 MHz). Never across ranges: at code 0 or 8 range_limit rises instead (cleared when neither comparator is tripped). recentre_hold freezes re-centring | on loss of lock, vctrl preset to vmid and the search again from RESET |
+| FAIL (9) | cal_fail high; ring running, vctrl preset at vmid, pump and injection off | only by writing enable to 0 (or rst_n) |
+| HOLD (10) | loss of reference: ring free-running, vctrl held (preset low, pump and injection off) | when lor clears, the whole sequence again from RESET |
+| FPRESET (11) | forced band: vctrl preset at the forced psel for FWAIT + 1 cycles, the forced ics | to ALIGN |
+
+**Cold start.** With enable at its reset value (1), the sequence runs from rst_n's release with no
+write: RESET, FREE, RANGE, CODE, CAL, PRESET, ALIGN, ACQ, TRACK. At a 50 MHz reference it locks in
+13.16 us at tt, 13.26 at ss and 13.50 at ff (row lock_time, section 7).
+
+**Forced band.** Write FBAND, FGAIN and FWAIT, then CTRL = 0x03, within the first 8 reference
+cycles after rst_n rises (the RESET state reads the forced band), or write CTRL = 0x00 first,
+which holds the sequencer in RESET, and CTRL = 0x03 last. The sequencer then runs 8 cycles with
+ring_en low, 4 of free run, FWAIT + 1 of preset at the forced psel and ics, the align step, and
+acquisition. The loop bench's transistor runs start this way.
+
+**Loss of reference.** A flop toggled by the reference once a div128 period is watched by a
+detector clocked by div128: two div128 periods with no toggle raise lor (between two and three
+div128 periods after the reference stops: 320 to 480 ns with the ring at 800 MHz, longer as the
+ring slows). lor forces inj_en and cp_en low directly, without the reference clock, so vctrl is
+held and the ring free-runs. Two div128 periods with the reference back clear it, and the
+sequencer restarts from RESET with the band search. In the whole-loop runs W-8123834 (reference
+stopped low or high at tt, the run going on for 240 ns after the stop) the ring free-ran and div128 kept toggling, but
+until lor acted the gated PFD saw ring edges alone and pumped vctrl from 0.923 V down to 0.222 V
+(stopped low) and 0.436 V (stopped high); lor had not acted by the run's end. lor and its recovery
+are shown by the logic bench (RTL around the model), not on transistors.
+
+**Ring stop.** A reference-clocked watchdog raises ring_stop when div128 has no rising edge for
+64 cycles while the ring is enabled (a stalled ring). ring_stop forces inj_en and cp_en low and,
+except in FAIL, restarts the sequence from RESET; the restart holds the ring, which clears
+ring_stop, so the flag lasts about two cycles.
+
+**Enable.** Writing enable = 0 holds the sequencer in RESET and clears the cause and retried;
+writing it back to 1 starts a cold start (or the forced start, with force_band).
+
+**Reference outside 50 to 100 MHz.** rp_ctrl's only time base is the reference, so it flags a
+reference only when no band reaches eight times it (FAIL, cause 1 or 2). The search runs at vmid,
+where the bands span 337 MHz to 1.03 GHz at tt (312 to 849 MHz at ss, 388 MHz to 1.29 GHz at ff;
+rows vmid_cover_low and vmid_cover_high), so at tt only a reference below about 42 MHz or above
+about 129 MHz can end in cal_fail; a 45 or 110 MHz reference locks (section 10,
+ref_out_of_range).
+
+## 6. Register map
+
+Read from the register block rp_regs inside rp_ctrl: 4-bit address, 8-bit data. A write takes
+effect on the rising ref edge with reg_we high; writes to the read-only addresses are ignored.
+Reads are combinational. Bits not listed read 0; addresses 0x4 to 0x7, 0xE and 0xF read 0x00.
+
+| addr | name | access | bits | field | reset | meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | CTRL | read/write | [0] | enable | 1 | 0 holds the sequencer in RESET and clears cause and retried; a cold start needs no write |
+| | | | [1] | force_band | 0 | 1: skip the search and calibration, use FBAND and FGAIN |
+| | | | [2] | recentre_hold | 0 | 1: no re-centring steps while tracking |
+| | | | [4:3] | M | 0 | the counts run over 4 << M div128 periods (code and gain steps; target 64 << M reference cycles) and 2 << M (range steps) |
+| | | | | | reads 0x01 | |
+| 0x1 | FBAND | read/write | [1:0] | range | 0 | forced current range |
+| | | | [5:2] | code | 4 | forced varactor code; a write above 8 is held at 8 |
+| | | | | | reads 0x10 | |
+| 0x2 | FGAIN | read/write | [3:0] | psel | 4 | forced preset level (9 to 15 act as 8 in the pump) |
+| | | | [6:4] | ics | 3 | forced pump current |
+| | | | | | reads 0x34 | |
+| 0x3 | FWAIT | read/write | [7:0] | wait | 8 | preset time in forced mode, FWAIT + 1 reference cycles |
+| 0x8 | STAT0 | read | [3:0] | state | 0 | sequencer state (section 5) |
+| | | | [4] | lock | 0 | as the lock pin |
+| | | | [5] | cal_fail | 0 | as the cal_fail pin |
+| | | | [7:6] | cause | 0 | 1 reference too slow, 2 reference too fast, 3 no lock after the retry; kept until enable is written 0 or reset |
+| 0x9 | STAT1 | read | [0] | lor | 0 | as the lor pin |
+| | | | [1] | ring_stop | 0 | as the ring_stop pin |
+| | | | [2] | range_limit | 0 | as the range_limit pin |
+| | | | [3] | vc_lo | 0 | window comparator, after its two flops |
+| | | | [4] | vc_hi | 0 | window comparator, after its two flops |
+| | | | [5] | retried | 0 | the lock timeout has retried the search once since the last lock |
+| 0xA | BAND | read | [1:0] | range | 2 | current range in use (changes during the search) |
+| | | | [5:2] | code | 8 | varactor code in use |
+| | | | | | reads 0x22 | |
+| 0xB | GAIN | read | [2:0] | ics | 3 | pump current in use |
+| | | | [6:3] | psel | 4 | preset level in use |
+| | | | | | reads 0x23 | |
+| 0xC | NLO | read | [7:0] | count at vlo | 0 | the calibration's count at vlo, reference cycles over 4 << M div128 periods, capped at 255 |
+| 0xD | NHI | read | [7:0] | count at vhi | 0 | the same at vhi |
+
+Two things a user should know, as built: FGAIN (written) holds psel in [3:0] and ics in [6:4],
+while GAIN (read back) holds ics in [2:0] and psel in [6:3]. NLO and NHI are capped at 255 while
+the target count is 64 << M, so with M of 1 or more the count at vlo (the slower end) can read
+255 instead of its value.
+
+## 7. Electrical characteristics
+
+Every row of the specification and the project's own rows. Min, typ and max are over tt, ss and
+ff (typ is tt); a row held at one corner gives that corner only. Run CI and source schematic
+unless the row says otherwise. Met means met at every corner the row holds.
+
+### Tuning (osc bench, schematic, CI)
+
+| row | limit | min | typ | max | worst at | met |
+|---|---|---|---|---|---|---|
+| range_low: lowest frequency reached (slowest band, vctrl at vlo) | <= 400 MHz | 138.8 | 141.8 | 163.0 | ss | met |
+| range_high: highest frequency reached (fastest band, vctrl at vhi) | >= 800 MHz | 905.0 | 1118.1 | 1414.6 | ss | met |
+| band_overlap: worst overlap of adjacent bands, share of the lower band's fine range | >= 1/3 | 0.684 | 0.728 | 0.821 | ss | met |
+| coarse_step: worst deviation of a code step from its range's mean | <= 25 % | 1.86 | 3.30 | 4.50 | ff | met |
+| fine_span: fine range of the vctrl window in coarse steps, worst band | >= 3 | 4.67 | 7.10 | 9.08 | ss | met |
+| vmid_cover_high (project row): fastest band at vmid | >= 800 MHz | 849.4 | 1030.7 | 1290.0 | ss | met |
+| vmid_cover_low (project row): slowest band at vmid | <= 400 MHz | 311.9 | 337.0 | 387.7 | ff | met |
+| osc_start (project row): every band starts from rest at vctrl 0 V and vdd (1 = all) | >= 1 | 1 | 1 | 1 | | met |
+
+### Locked loop at 800 MHz (loop bench, schematic, CI)
+
+The loop bench runs in the specification's two-run form: a settling run from reset to
+rp_lockdet's lock with rp_ctrl co-simulated (forced band), the pump, PFD, window comparators,
+bias and reference buffer on transistors and the ring and its dividers behavioural, fitted to the
+band's osc runs at that corner; then a locked run of the whole rp_core on transistors for 25
+reference cycles, started in lock, with a 60 ps reference step.
+
+| row | limit | min | typ | max | worst at | met |
+|---|---|---|---|---|---|---|
+| lock_typical: reaches and holds lock (1 = locked), tt | >= 1 | | 1 | | | met |
+| lock: the same at every corner | >= 1 | 1 | 1 | 1 | | met (see below) |
+| injected_error: injected-cycle period error against the mean of the other seven | <= 25 ps | 16.5 | 16.5 | 177.2 | ss | missed at ss (177.2) and ff (59.0) |
+| cycle_error (project row): worst cycle against the mean period | <= 25 ps | 28.6 | 28.6 | 154.3 | ss | missed at every corner (ff 51.9) |
+| phase_spacing_locked: worst adjacent spacing error at lane 4, locked | <= 8 ps | 3.32 | 3.32 | 23.3 | ss | missed at ss (23.3) and ff (8.10) |
+| power: supply power locked at 800 MHz, spine and lanes included, tt | <= 20 mW | | 13.59 | | tt | met |
+| model_agreement: model against transistors on a reference phase step | <= 20 % | 49.7 | 51.2 | 151.0 | ss | missed at every corner (ff 49.7) |
+
+lock reads 1 at ss because the settling run locks and the locked run's count and correction
+checks pass; the locked run at ss is not in lock in its window (phase error -145 ps, near high in
+4 of 13 cycles), so the ss figures of the other loop rows are not those of a settled loop.
+
+Operating points of the locked run (CI):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band (range, code), from the search's rule | 3, 6 | 3, 1 | 2, 6 |
+| band at vlo / vmid / vhi (MHz) | 546 / 786 / 867 | 672 / 816 / 870 | 343 / 785 / 941 |
+| psel, ics (gain calibration) | 5, 3 | 4, 1 | 4, 2 |
+| vctrl in lock | 0.937 V | 0.850 V | 0.961 V |
+| settling run: lock after the align step | 255 ns | 355 ns | 205 ns |
+| periods after the injection (ps) | 1235, 1279, 1247, 1248, 1250, 1248, 1248, 1248 | 1405, 1245, 1224, 1225, 1226, 1227, 1227, 1227 | 1198, 1302, 1246, 1249, 1255, 1249, 1251, 1251 |
+| select opens / closes about the reference edge | -434 / +271 ps | -485 / +246 ps | -477 / +209 ps |
+| narrowest pulse on the ring nodes and select | 573 ps | 595 ps | 517 ps |
+| first error after the 60 ps step, transistors / model | -82.0 / -60.0 ps | -72.4 / -59.7 ps | -60.9 / -60.0 ps |
+| supply power (row at tt only) | 13.59 mW | 11.97 mW | 14.35 mW |
+
+### Phase spacing before trim (spacing bench, schematic, CI)
+
+The free-running ring at 800 MHz (+-1 %) with the core's loads on every node and the whole spine,
+lane 4's edges over 16 cycles.
+
+| row | limit | min | typ | max | worst at | met |
+|---|---|---|---|---|---|---|
+| phase_spacing_corners: nominal devices | <= 8 ps | 3.66 | 4.23 | 6.24 | ff | met |
+| phase_spacing: worst of 20 fixed-seed mismatch samples at tt | <= 8 ps | 10.9 | median 15.9 | 33.8 | sample 20 | missed (every sample over 8 ps) |
+| phase_spacing_stretch (stretch): the same samples | <= 5 ps | 10.9 | median 15.9 | 33.8 | sample 20 | missed (stretch, gates nothing) |
+
+The same bench reads the ring's own nodes at 2.86, 1.90 and 4.36 ps at tt, ss and ff with nominal
+devices (its figure err_node_ps); the taps and the spine add the rest. The spacing bench on commit a1252a6 (S-a1252a6) read a worst sample of 35.6 ps.
+
+### Loop dynamics and lock (model bench, model, CI)
+
+The model is fitted at each corner to the schematic's block simulations made in the same bench
+run (the ring's own deck, the pump, window comparators and code-line decks); the loop transfer is
+read over references of 50 to 100 MHz and the bands they use.
+
+| row | limit | min | typ | max | worst at | met |
+|---|---|---|---|---|---|---|
+| bandwidth_low: least -3 dB bandwidth | >= 0.8 MHz | 0.261 | 0.497 | 0.631 | ff | missed at every corner |
+| bandwidth_high: greatest -3 dB bandwidth | <= 5 MHz | 4.14 | 4.81 | 6.53 | ff | missed at ff |
+| bandwidth_ref: greatest bandwidth over its reference | <= 0.1 | 0.0828 | 0.0962 | 0.1305 | ff | missed at ff |
+| peaking: of the closed-loop transfer, with the fitted bias and pump delays | <= 1 dB | 0 | 0 | 0 | | met |
+| recentre_error: worst injected-cycle error while a re-centring step ramps in | <= 25 ps | 33.2 | 33.2 | 321.2 | ss | missed at every corner (ff 270.7) |
+| lock_time: reset release to lock at 50 MHz, band search included (RTL closed around the model) | <= 15 us | 13.16 | 13.16 | 13.50 | ff | met |
+| jitter_transfer (stretch): peaking of the reference-to-output jitter transfer over the eight edges | <= 1 dB | 3.47 | 3.97 | 5.19 | ff | missed (stretch, gates nothing) |
+
+<!-- fill: model_rows -->
+
+The loop is first order and sampled, so its closed-loop peaking reads 0 dB at every corner; the
+planted fault cp_integrator_small moves that row to 7.0 dB at ff (CI), so the row does respond.
+The loop gain per reference cycle g spans 0.036 to 0.455 at tt, 0.042 to 0.398 at ss and 0.021
+to 0.592 at ff over the references and bands.
+
+### Logic (RTL, CI)
+
+| row | limit | figure | met |
+|---|---|---|---|
+| logic_bench: failed checks of the self-checking cocotb bench around the model, calibration-failure case included | 0 | 0 failures: 36 cases, 205 checks, 9 listed misses (section 10) | met |
+| logic_reset: outputs unknown after reset (Icarus) | 0 | 0 of 218 checks | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0; >= 0 ns; >= 0 ns | not measured: the flow is not in this datasheet's run (section 8) | not measured |
+
+<!-- fill: flow_rows -->
+
+### Random jitter
+
+| row | limit | figure | met |
+|---|---|---|---|
+| jitter: random jitter, 10 kHz to 50 MHz at 800 MHz, worst corner, an estimate | <= 8 ps rms | not measured: the noise budget is not in this datasheet's run (section 8) | not measured |
+| jitter_stretch (stretch) | <= 6 ps rms | not measured | not measured |
+
+<!-- fill: jitter_rows -->
+
+### Power
+
+Supply power locked at 800 MHz with the spine and the lane loads: **13.59 mW at tt** (loop bench,
+locked run, schematic, CI; limit 20 mW at tt), 11.97 mW at ss and 14.35 mW at ff (the same bench's
+figure; the row holds tt only). rp_ctrl is co-simulated RTL in that run, so the logic's power is
+not in it.
+
+| part | tt | ss | ff | run |
+|---|---|---|---|---|
+| ring alone near 800 MHz (osc bench, at 789, 816, 786 MHz) | 2.86 mW | 3.03 mW | 2.77 mW | CI, schematic |
+| spine with its lane loads, free-running ring at 800 MHz (spacing bench) | 7.56 mW | 6.95 mW | 8.26 mW | CI, schematic |
+| the rest (bias, reference buffer, taps, counter, PFD, pump, comparators), by difference | about 3.2 mW | | | CI; a difference between benches whose boundaries need not match, not a measurement |
+
+The architecture's budget was about 14 mW (ring 2.5, spine about 9.5).
+
+<!-- fill: logic_power -->
+
+### Lock time
+
+- Cold start at a 50 MHz reference, from rst_n's release to lock, band search and gain
+  calibration included: **13.16 us at tt** (658 reference cycles; band 0,5, ics 0, psel 4),
+  13.26 us at ss (band 0,4, ics 1), 13.50 us at ff (band 0,8, ics 0); limit 15 us (row lock_time;
+  rp_ctrl's RTL closed around the model fitted at that corner, CI). The architecture's budget was
+  about 12 us.
+- On transistors, from a forced band (not a cold start): the settling run locks 255, 355 and
+  205 ns after the align step at tt, ss and ff (loop bench, CI). The whole loop in one transistor
+  run at tt (W-8123834) locked 345 ns after the release.
+
+### Block figures (not rows)
+
+Measured in the same CI run by the benches named; schematic.
+
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| reference current from rp_ibias | 10.17 uA | 11.25 uA | 10.14 uA | osc |
+| fine gain d ln f / dV at the 800 MHz band | 1.00 /V | 0.19 /V | 2.17 /V | osc |
+| fine gain over the vlo to vhi window, least to greatest over the bands the search can choose | 0.60 to 1.69 /V | 0.37 to 1.37 /V | 0.81 to 1.86 /V | osc |
+| integrator capacitance with its wiring | 1.145 pF | 1.280 pF | 1.035 pF | model (pump deck) |
+| pump current unit (Icp = (ics + 1) unit) | 10.19 uA | 11.32 uA | 10.16 uA | model (pump deck) |
+| ladder vlo / vhi | 0.540 / 1.260 V | 0.513 / 1.197 V | 0.567 / 1.323 V | model (window deck) |
+| comparator trips vc_lo / vc_hi | 0.511 / 1.291 V | 0.479 / 1.232 V | 0.545 / 1.351 V | model (window deck) |
+| code line, fast (search) | 8.0 ns | 13.0 ns | 7.0 ns | model (code-line deck) |
+| code line, slow (tracking), 10 to 90 %, on / off | 10.3 / 9.9 us | 21.7 / 19.5 us | 6.3 / 5.8 us | model (code-line deck) |
+| bias settling time constant | 1.34 ns | 1.47 ns | 1.15 ns | model (ring deck) |
+
+## 8. Parts not yet in this datasheet's run
+
+These parts are being built at the same time as this datasheet. None of them is in the run
+behind it; each place below is left to be filled from their own runs.
+
+### Drawn delay line (layout, area, extracted figures)
+
+The delay line (the four stages with stage 1's injection mux, the eight varactor arrays and their
+code-line drivers) is to be drawn in Magic and put back into the loop after extraction; every
+transistor row is then to be read from the extracted netlist, the slow corner included. Not yet
+in this datasheet's run: every figure above is schematic.
+
+<!-- fill: dline_area -->
+
+<!-- fill: dline_drc_lvs -->
+
+<!-- fill: dline_spacing -->
+
+Row dline_spacing (the delay line's own configuration): worst adjacent phase spacing error of the
+extracted delay line alone, run as a ring in its 800 MHz band with its real bias and tap loads,
+before trim; limit 8 ps at tt, ss and ff. Not measured yet.
+
+<!-- fill: dline_extracted_freq -->
+
+The frequency of the extracted ring against the schematic's at the same band and vctrl is not
+measured yet. The kit's experience is that an extracted ring runs at 0.45 to 0.8 of its bare
+schematic; this ring's schematic already carries estimated wire loads (about 5 fF a node), so the
+rows above (range_high's 905 MHz at ss, vmid_cover_high's 849 MHz at ss) may not hold once
+extracted.
+
+<!-- fill: extracted_rows -->
+
+Area: the delay line's area comes with its layout. The other analog blocks (bias, reference
+buffer, PFD, pump, window comparators, counter, spine) are not drawn, so no area for them exists
+in this datasheet's run.
+
+### Logic flow (cells, area, slack)
+
+rp_ctrl through the kit's stock OpenROAD flow (sky130hd, slow and fast corners with a 5 % derate)
+is not yet in this datasheet's run: its cell count, area, violations and slack are not measured.
+
+<!-- fill: flow -->
+
+### Random jitter
+
+The random jitter is to be an estimate from simulated sensitivities and device noise: the ring's
+impulse sensitivity from small charge kicks, .noise at the cycle's bias points for the delay
+cell, pump, bias, spine and reference buffer, and the loop's transfer from the fitted model,
+integrated from 10 kHz to 50 MHz at 800 MHz. ngspice has no periodic noise analysis and its
+devices are silent in transient, so it cannot be anything but an estimate, and the jitter of a
+noiseless run is not random jitter. Not yet in this datasheet's run. The architecture's 3.3 ps rms
+(ring between injections about 2.4, pump and bias 1.5, spine 1, reference buffer 1) is a planned
+budget, not a figure.
+
+<!-- fill: jitter -->
+
+## 9. Plots
+
+- Tuning curves, every range and code at vlo, vmid and vhi (osc bench, schematic, S-3ca9203, on the
+  cells before the spine tap's rebalance; the range end points of that run are within 0.2 % of
+  the CI figures above):
+  [tt](plots/tuning_tt.png), [ss](plots/tuning_ss.png), [ff](plots/tuning_ff.png)
+
+  ![Ring tuning at tt](plots/tuning_tt.png)
+
+- Lock and a 60 ps reference step at 800 MHz, tt: the whole transistor loop in one run with
+  rp_ctrl co-simulated (schematic; a run of what is now `make loop-whole`, on the cells before the
+  stage fix, so not the design of the CI run): [lock_tt](plots/lock_tt.png)
+
+  ![Lock at tt](plots/lock_tt.png)
+
+- Layout of the drawn delay line: plots/layout.png, not yet drawn.
+
+<!-- fill: plot_layout -->
+
+- Phase noise by source at tt (an estimate): plots/phase_noise_tt.png, not yet made.
+
+<!-- fill: plot_phase_noise -->
+
+- Reference-to-output jitter transfer for each of the eight output edges (the stretch row
+  jitter_transfer; the design review's case DR-8 asks for this plot): not made yet.
+
+<!-- fill: plot_jitter_transfer -->
+
+## 10. Limitations and open items
+
+Each item of the pending list, with its figure. CI unless said; schematic throughout.
+
+### Rows not met
+
+- **injected_error** (limit 25 ps): met at tt (16.5 ps), missed at ss (177.2) and ff (59.0).
+  Causes found and not mended: stage 1's select switches break-before-make on its p side, the
+  select window opens later than planned before ph3, and the held injection gates share charge
+  onto refp and refn as the pass gates open. Five recorded attempts; the best, an rp_dstage as the
+  reference's last stage, read 3.4 ps at tt and 51.3 at ss but lost lock at ff (S-66768a9) and
+  was reverted.
+- **phase_spacing_locked** (limit 8 ps): met at tt (3.32 ps), missed at ss (23.3) and ff (8.10);
+  best at ss 13.0 ps with the reverted stage (S-66768a9); causes as injected_error's.
+- **cycle_error** (project row, limit 25 ps): 28.6 / 154.3 / 51.9 ps at tt / ss / ff. The cycle
+  after the injection is long: stage 1's break-before-make select kicks its starve node, and the
+  reference buffer's slow edge (257 ps 20-80 % on refp at tt against a ring node's 150) slows
+  stage 2. A select drive whose lines cross together met every locked row at ss (cycle 24.0 ps)
+  but read 35.0 ps at tt, was not run at ff, and is not merged.
+- **model_agreement** (limit 20 %): 51.2 / 151.0 / 49.7 %. The first error after a 60 ps step
+  reads -82.0 ps on transistors against -60.0 in the model at tt: the injected edge partly follows
+  the ring (refp's delay moved +26 ps in the step cycle), which the model's injection does not
+  have. Best 32.4 % at tt with the reverted stage.
+- **bandwidth_low** (limit 0.8 MHz): 0.497 / 0.631 / 0.261 MHz. The ring's fine gain spans about
+  0.18 to 2.2 /V over bands and corners, more than the pump's eight current levels can even out.
+  Four recorded attempts; a 2 pF integrator with the gain read at the target's place met it at tt
+  and ff in `make fits` but the transistor loop at ff did not lock on it, so it was taken back.
+- **bandwidth_high** (limit 5 MHz): met at tt and ss (4.81, 4.14), missed at ff (6.53): the fine
+  gain at ff reaches 2.2 /V, beyond what ics 0 brings down.
+- **bandwidth_ref** (limit 0.1): met at tt and ss (0.096, 0.083), missed at ff (0.131), for the
+  same reason.
+- **recentre_error** (limit 25 ps): 33.2 / 321.2 / 270.7 ps. The slow code line moves over in
+  about 10 us at tt (6 at ff, 22 at ss) against the 25 us that the re-centring plan sizes for, and
+  the loop gain at the least-gain band is low (g 0.03 to 0.06 a cycle); at ss the bench's case
+  steps to the slower code from above vmid, where rp_ctrl steps faster.
+- **phase_spacing** (limit 8 ps, 20 samples at tt): worst 33.8 ps, all 20 samples from 10.9 to
+  33.8 ps; nominal 4.23 / 3.66 / 6.24 ps. The pairs' sigmas are 6.8 to 12.6 ps, from the taps'
+  and repeaters' mismatch against the ring's 8.2 mV/ps edge. Three recorded attempts; the
+  architecture's 1.0 ps chain needs about 50 fF a tap, out of reach at this load: it needs steeper
+  ring edges, a much larger tap with the ring re-centred, or the specification's later spacing
+  trim.
+- **flow_violations, flow_slack_slow, flow_slack_fast**: rp_ctrl is built; its OpenROAD flow is
+  not in this run.
+- **jitter**: the noise budget is not in this run.
+
+### Stretch rows (printed, gate nothing)
+
+- **jitter_transfer** (<= 1 dB): missed, 3.97 / 3.47 / 5.19 dB at tt / ss / ff. An MDLL passes the
+  reference to the injected edge whole, so this transfer peaks on the later edges.
+- **phase_spacing_stretch** (<= 5 ps): missed, worst sample 33.8 ps (phase_spacing's reason).
+- **jitter_stretch** (<= 6 ps): not measured (the noise budget).
+
+### Behaviour and parts not built
+
+- **Layout**: the delay line is not drawn yet; every row is on the schematic. Its planted layout
+  fault comes with it. The three planted faults that exist are caught (CI): vararray_reversed by
+  coarse_step (90.4 % at ff), cp_integrator_small by peaking (7.0 dB at ff), holdoff_short by the
+  logic bench (1 failure).
+- **Reference outside the range** (ref_out_of_range): a 45 MHz and a 110 MHz reference lock
+  instead of ending in cal_fail (the logic bench's listed misses fail_45mhz_tt and
+  fail_110mhz_tt); rp_ctrl's only time base is the reference (section 5). The specification asks
+  for a flagged failure.
+- **The logic bench's listed misses** (9 of 36 cases; on fits made before the spine tap's
+  rebalance and not regenerated since): preset residuals of +5.81 and -3.12 % in two
+  code-boundary cases against 3 % (nine preset levels over the ring's wide window); lock lost
+  when the ring drifts 10 % past vc_lo's trip, and at a range's end before range_limit (not
+  diagnosed); the skip case no longer skips (its offset needs to grow); the 45 and 110 MHz
+  references; at 75 MHz the search picks the other code of a near tie; at 100 MHz ics 0 where the
+  calibration rule gives 3 (not confirmed why).
+- **Fine path as built** (r3_2_fine_path): the cross-coupled pair keeps a fixed share (0.5) of
+  the main current and vctrl trims the main current alone, which differs from the architecture's
+  plan; this change has had no design review.
+- **Reference buffer as the reference's last stage** (r3_6_refbuf_bias): built and reverted (met
+  injected_error at tt, 3.4 ps; ss 51.3 ps; the ff locked run did not lock); rp_refbuf keeps its
+  first-cut ports.
+
+### Crossings (X-f43aeb6, once, outside CI)
+
+| block | ss, -40 C | ff, 125 C, 1.71 V | verdict |
+|---|---|---|---|
+| ring (stages, arrays, drivers, bias, reference current) | iref 6.56 uA; fastest band at vmid 719 MHz, so 800 MHz only near vhi in range 3 code 0 (834 MHz at vhi); range 3 code 8 does not start from rest with vctrl at 0 V | iref 17.0 uA; slowest band at vmid 427 MHz, so 400 MHz only below vmid | misses at both, not mended: rp_ibias's temperature term (about 6.6 to 17 uA) is not spanned by the ranges |
+| rp_div8 | works (select opens -257 ps, closes +459 ps at 800 MHz) | works (-338 / +361 ps) | works |
+| rp_refbuf | skew 6.6 ps | skew 5.6 ps | works; its 3 ps skew budget missed |
+| rp_cp preset | worst tap 44.7 mV off on the 1 pF pump (an earlier run), against half a level of 42.8 mV; 22.5 mV on the 2 pF pump since taken back | not rerun on these cells | the current pump misses half a level at ss, -40 C |
+| rp_pfd, rp_vwin | not rerun on the current pump | not rerun | |
+| spine | lane 4 duty-cycle error +133 ps | +30 ps | works; duty cycle off |
+| the loop | not run | not run | |
+| passives apart from devices | not run (the kit's corner headers move them together) | | |
+
+### Budgets of the architecture missed
+
+- PFD reset 185 to 208 ps at ss against 100 ps (a faster reset made the pump non-linear); reset x
+  mismatch 3.6 ps at ss, inside its 5 ps.
+- Pump offset -30.5 ps at tt and -28.2 ps at ss at ics 3 against the 5 ps share of the
+  injected-cycle budget; cause not found.
+- rp_refbuf's refp/refn skew of 3 ps met only at tt (13.0 ps ss, 5.8 ps ff): its refn dummy is not
+  loaded like refp's tap.
+- Spine chain delay sigma 5.94 ps rising, 4.50 falling (20 samples at tt) against 1.0 ps.
+- Ring power near 800 MHz 2.86 / 3.03 / 2.77 mW at tt / ss / ff (osc bench, CI) against 2.5 mW;
+  the pending list gives 3.1, 3.3 and 3.9 mW without naming its run.
+- The slow code line's capacitance moves over in about 10 us at tt against the 25 us of the
+  re-centring plan.
+
+### Project housekeeping (no bearing on a figure above)
+
+- rp_vbias and rp_cp are still drawn as a label on every pin, to be redrawn as readable
+  schematics; rp_cp's notes against devices are counted (75 for 84 devices), not read device by
+  device; rp_vbias's notes give its ratios against the first-cut main starve.
+- Two block decks (reference buffer, spine) still open with a comment summarising their steps.
+- The osc bench and the model bench read the same ring with settling plans of their own.
+- The loop bench's settling run taps the reference on refp directly, while rp_core taps it behind
+  a copy of stage 1's pass gate (about 32 ps later at tt): a constant offset in the behavioural run.
+- CI time: the specification aims at 30 minutes; CI's `signoff run` took 38 minutes for the rows
+  and 18 for the planted faults on 8 cores (CI). CPU minutes a corner in CI: osc 27.8 / 26.9 /
+  33.0, model 8.2 / 7.6 / 9.5, loop 17.7 / 17.3 / 24.2 at tt / ss / ff.
+
+<!-- fill: pending_rows -->
+
+## 11. Sources
+
+The Rockphase specification (sections 1 to 4 and Sign-off); the Rockphase architecture (Block
+diagram, Blocks and ports, Tuning plan, Loop, Injection timing, Modes and sequences, Budgets);
+Rockphase: cell interfaces and conventions (Ports, rp_ctrl, Timing contracts between cells);
+rp_ctrl and rp_regs (the RTL); Rockphase: design failures (Rows still missed: the attempts' list);
+Rockphase: the crossings and the review's transistor cases; the Rockphase design review; the
+project's pending list; the CI run's sign-off report.
