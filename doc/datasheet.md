@@ -56,7 +56,7 @@ and a small register block.
 ## 2. Block diagram
 
 ```
-  IP boundary: ref, rst_n, register bus, status flags in; lanes l1..l4 x ph0..ph7 out; vdd, vss
+  IP boundary: ref, rst_n, register bus in; read data, status flags, lanes l1..l4 x ph0..ph7 out
 
             ref ------------------------------------------------------------+
              |                                                              |
@@ -87,7 +87,7 @@ through d_cosim, each logic output reaching the core through 1 kohm.
 | pin | dir | domain | meaning |
 |---|---|---|---|
 | ref | in | reference clock, 50 to 100 MHz, CMOS full swing | the reference: into rp_refbuf (the injection and the PFD) and rp_ctrl's clock. The benches drive it through 50 ohm with 100 ps edges, 50 % duty cycle |
-| rst_n | in | asynchronous, active low | resets rp_ctrl (every flop, the register block to its reset values). rp_ctrl has no reset synchroniser of its own: release rst_n in step with ref |
+| rst_n | in | asynchronous, active low | resets rp_ctrl: the sequencer to RESET, the register block to its reset values. rp_ctrl has no reset synchroniser of its own: release rst_n in step with ref |
 | reg_we | in | ref | register write enable, sampled on ref's rising edge |
 | reg_addr[3:0] | in | ref | register address (section 6) |
 | reg_wdata[7:0] | in | ref | write data, taken on ref's rising edge while reg_we is high |
@@ -180,9 +180,9 @@ div128 periods after the reference stops: 320 to 480 ns with the ring at 800 MHz
 ring slows). lor forces inj_en and cp_en low directly, without the reference clock, so vctrl is
 held and the ring free-runs. Two div128 periods with the reference back clear it, and the
 sequencer restarts from RESET with the band search. In the whole-loop runs W-8123834 (reference
-stopped low or high at tt, the run going on for 240 ns after the stop) the ring free-ran and div128 kept toggling, but
-until lor acted the gated PFD saw ring edges alone and pumped vctrl from 0.923 V down to 0.222 V
-(stopped low) and 0.436 V (stopped high); lor had not acted by the run's end. lor and its recovery
+stopped low or high at tt, the run going on for 240 ns after the stop) the ring free-ran and
+div128 kept toggling, but the gated PFD saw ring edges alone and pumped vctrl from 0.923 V down
+to 0.222 V (stopped low) and 0.436 V (stopped high); lor had not acted by the run's end. lor and its recovery
 are shown by the logic bench (RTL around the model), not on transistors.
 
 **Ring stop.** A reference-clocked watchdog raises ring_stop when div128 has no rising edge for
@@ -312,7 +312,8 @@ lane 4's edges over 16 cycles.
 | phase_spacing_stretch (stretch): the same samples | <= 5 ps | 10.9 | median 15.9 | 33.8 | sample 20 | missed (stretch, gates nothing) |
 
 The same bench reads the ring's own nodes at 2.86, 1.90 and 4.36 ps at tt, ss and ff with nominal
-devices (its figure err_node_ps); the taps and the spine add the rest. The spacing bench on commit a1252a6 (S-a1252a6) read a worst sample of 35.6 ps.
+devices (its figure err_node_ps); the taps and the spine add the rest. The spacing bench on
+commit a1252a6 (S-a1252a6) read a worst sample of 35.6 ps.
 
 ### Loop dynamics and lock (model bench, model, CI)
 
@@ -332,8 +333,10 @@ read over references of 50 to 100 MHz and the bands they use.
 
 <!-- fill: model_rows -->
 
-The loop is first order and sampled, so its closed-loop peaking reads 0 dB at every corner; the
-planted fault cp_integrator_small moves that row to 7.0 dB at ff (CI), so the row does respond.
+peaking reads 0 dB at every corner: the loop is first order and sampled (the Rockphase
+architecture, Loop). The planted fault cp_integrator_small (the integrator at about a third of its
+capacitance) moves that row to 7.0 dB at ff (CI), so the row responds to a loop gain that is too
+high.
 The loop gain per reference cycle g spans 0.036 to 0.455 at tt, 0.042 to 0.398 at ss and 0.021
 to 0.592 at ff over the references and bands.
 
@@ -386,20 +389,20 @@ The architecture's budget was about 14 mW (ring 2.5, spine about 9.5).
 
 ### Block figures (not rows)
 
-Measured in the same CI run by the benches named; schematic.
+Measured in the same CI run by the benches and decks named; schematic.
 
-| figure | tt | ss | ff | bench |
+| figure | tt | ss | ff | bench, deck |
 |---|---|---|---|---|
 | reference current from rp_ibias | 10.17 uA | 11.25 uA | 10.14 uA | osc |
 | fine gain d ln f / dV at the 800 MHz band | 1.00 /V | 0.19 /V | 2.17 /V | osc |
 | fine gain over the vlo to vhi window, least to greatest over the bands the search can choose | 0.60 to 1.69 /V | 0.37 to 1.37 /V | 0.81 to 1.86 /V | osc |
-| integrator capacitance with its wiring | 1.145 pF | 1.280 pF | 1.035 pF | model (pump deck) |
-| pump current unit (Icp = (ics + 1) unit) | 10.19 uA | 11.32 uA | 10.16 uA | model (pump deck) |
-| ladder vlo / vhi | 0.540 / 1.260 V | 0.513 / 1.197 V | 0.567 / 1.323 V | model (window deck) |
-| comparator trips vc_lo / vc_hi | 0.511 / 1.291 V | 0.479 / 1.232 V | 0.545 / 1.351 V | model (window deck) |
-| code line, fast (search) | 8.0 ns | 13.0 ns | 7.0 ns | model (code-line deck) |
-| code line, slow (tracking), 10 to 90 %, on / off | 10.3 / 9.9 us | 21.7 / 19.5 us | 6.3 / 5.8 us | model (code-line deck) |
-| bias settling time constant | 1.34 ns | 1.47 ns | 1.15 ns | model (ring deck) |
+| integrator capacitance with its wiring | 1.145 pF | 1.280 pF | 1.035 pF | model bench, pump deck |
+| pump current unit (Icp = (ics + 1) unit) | 10.19 uA | 11.32 uA | 10.16 uA | model bench, pump deck |
+| ladder vlo / vhi | 0.540 / 1.260 V | 0.513 / 1.197 V | 0.567 / 1.323 V | model bench, window deck |
+| comparator trips vc_lo / vc_hi | 0.511 / 1.291 V | 0.479 / 1.232 V | 0.545 / 1.351 V | model bench, window deck |
+| code line, fast (search) | 8.0 ns | 13.0 ns | 7.0 ns | model bench, code-line deck |
+| code line, slow (tracking), 10 to 90 %, on / off | 10.3 / 9.9 us | 21.7 / 19.5 us | 6.3 / 5.8 us | model bench, code-line deck |
+| bias settling time constant | 1.34 ns | 1.47 ns | 1.15 ns | model bench, ring deck |
 
 ## 8. Parts not yet in this datasheet's run
 
@@ -426,9 +429,10 @@ before trim; limit 8 ps at tt, ss and ff. Not measured yet.
 <!-- fill: dline_extracted_freq -->
 
 The frequency of the extracted ring against the schematic's at the same band and vctrl is not
-measured yet. The kit's experience is that an extracted ring runs at 0.45 to 0.8 of its bare
-schematic; this ring's schematic already carries estimated wire loads (about 5 fF a node), so the
-rows above (range_high's 905 MHz at ss, vmid_cover_high's 849 MHz at ss) may not hold once
+measured yet. Rings on this kit have run at 0.45 to 0.8 of their bare schematic's frequency once
+extracted (a note on the kit, not a figure of this design); this ring's schematic already carries
+estimated wire loads (about 5 fF a node), so how far it moves is open, and the rows with the least
+margin (range_high's 905 MHz and vmid_cover_high's 849 MHz at ss, against 800) may not hold once
 extracted.
 
 <!-- fill: extracted_rows -->
@@ -494,22 +498,24 @@ Each item of the pending list, with its figure. CI unless said; schematic throug
 - **injected_error** (limit 25 ps): met at tt (16.5 ps), missed at ss (177.2) and ff (59.0).
   Causes found and not mended: stage 1's select switches break-before-make on its p side, the
   select window opens later than planned before ph3, and the held injection gates share charge
-  onto refp and refn as the pass gates open. Five recorded attempts; the best, an rp_dstage as the
+  onto refp and refn as the pass gates open (reruns of the S-3ca9203 loop decks with extra probes).
+  Five recorded attempts; the best, an rp_dstage as the
   reference's last stage, read 3.4 ps at tt and 51.3 at ss but lost lock at ff (S-66768a9) and
   was reverted.
 - **phase_spacing_locked** (limit 8 ps): met at tt (3.32 ps), missed at ss (23.3) and ff (8.10);
   best at ss 13.0 ps with the reverted stage (S-66768a9); causes as injected_error's.
 - **cycle_error** (project row, limit 25 ps): 28.6 / 154.3 / 51.9 ps at tt / ss / ff. The cycle
   after the injection is long: stage 1's break-before-make select kicks its starve node, and the
-  reference buffer's slow edge (257 ps 20-80 % on refp at tt against a ring node's 150) slows
-  stage 2. A select drive whose lines cross together met every locked row at ss (cycle 24.0 ps)
+  reference buffer's slow edge (257 ps 20-80 % on refp at tt against a ring node's 150, the same
+  reruns with probes) slows stage 2. A select drive whose lines cross together met every locked row at ss (cycle 24.0 ps)
   but read 35.0 ps at tt, was not run at ff, and is not merged.
 - **model_agreement** (limit 20 %): 51.2 / 151.0 / 49.7 %. The first error after a 60 ps step
   reads -82.0 ps on transistors against -60.0 in the model at tt: the injected edge partly follows
-  the ring (refp's delay moved +26 ps in the step cycle), which the model's injection does not
-  have. Best 32.4 % at tt with the reverted stage.
+  the ring (refp's delay moved +26 ps in the step cycle, the same reruns with probes), which the
+  model's injection does not have. Best 32.4 % at tt with the reverted stage.
 - **bandwidth_low** (limit 0.8 MHz): 0.497 / 0.631 / 0.261 MHz. The ring's fine gain spans about
-  0.18 to 2.2 /V over bands and corners, more than the pump's eight current levels can even out.
+  0.18 to 2.2 /V over bands and corners (at the 800 MHz band 0.19 /V at ss and 2.17 /V at ff, osc
+  bench, CI), more than the pump's eight current levels can even out.
   Four recorded attempts; a 2 pF integrator with the gain read at the target's place met it at tt
   and ff in `make fits` but the transistor loop at ff did not lock on it, so it was taken back.
 - **bandwidth_high** (limit 5 MHz): met at tt and ss (4.81, 4.14), missed at ff (6.53): the fine
@@ -517,12 +523,13 @@ Each item of the pending list, with its figure. CI unless said; schematic throug
 - **bandwidth_ref** (limit 0.1): met at tt and ss (0.096, 0.083), missed at ff (0.131), for the
   same reason.
 - **recentre_error** (limit 25 ps): 33.2 / 321.2 / 270.7 ps. The slow code line moves over in
-  about 10 us at tt (6 at ff, 22 at ss) against the 25 us that the re-centring plan sizes for, and
-  the loop gain at the least-gain band is low (g 0.03 to 0.06 a cycle); at ss the bench's case
-  steps to the slower code from above vmid, where rp_ctrl steps faster.
+  10.3 us at tt (6.3 at ff, 21.7 at ss, 10 to 90 %) against the 25 us that the re-centring plan
+  sizes for, and the loop gain at the case's band is low (g 0.060, 0.071 and 0.028 a cycle at tt,
+  ss and ff); at ss the bench's case steps to the slower code from above vmid, where rp_ctrl steps
+  faster.
 - **phase_spacing** (limit 8 ps, 20 samples at tt): worst 33.8 ps, all 20 samples from 10.9 to
-  33.8 ps; nominal 4.23 / 3.66 / 6.24 ps. The pairs' sigmas are 6.8 to 12.6 ps, from the taps'
-  and repeaters' mismatch against the ring's 8.2 mV/ps edge. Three recorded attempts; the
+  33.8 ps; nominal 4.23 / 3.66 / 6.24 ps. The pairs' sigmas are 6.8 to 12.6 ps (S-a1252a6), from
+  the taps' and repeaters' mismatch against the ring's 8.2 mV/ps edge. Three recorded attempts; the
   architecture's 1.0 ps chain needs about 50 fF a tap, out of reach at this load: it needs steeper
   ring edges, a much larger tap with the ring re-centred, or the specification's later spacing
   trim.
@@ -533,7 +540,9 @@ Each item of the pending list, with its figure. CI unless said; schematic throug
 ### Stretch rows (printed, gate nothing)
 
 - **jitter_transfer** (<= 1 dB): missed, 3.97 / 3.47 / 5.19 dB at tt / ss / ff. An MDLL passes the
-  reference to the injected edge whole, so this transfer peaks on the later edges.
+  reference to the injected edge whole, so this transfer has no bandwidth and its peaking grows
+  with the loop gain (the architecture's figures: about 0.86 dB at g = 0.1 and 2.1 dB at g = 0.24
+  on the last edge); the greatest g here is 0.455, 0.398 and 0.592 at tt, ss and ff.
 - **phase_spacing_stretch** (<= 5 ps): missed, worst sample 33.8 ps (phase_spacing's reason).
 - **jitter_stretch** (<= 6 ps): not measured (the noise budget).
 
@@ -569,24 +578,27 @@ Each item of the pending list, with its figure. CI unless said; schematic throug
 | rp_div8 | works (select opens -257 ps, closes +459 ps at 800 MHz) | works (-338 / +361 ps) | works |
 | rp_refbuf | skew 6.6 ps | skew 5.6 ps | works; its 3 ps skew budget missed |
 | rp_cp preset | worst tap 44.7 mV off on the 1 pF pump (an earlier run), against half a level of 42.8 mV; 22.5 mV on the 2 pF pump since taken back | not rerun on these cells | the current pump misses half a level at ss, -40 C |
-| rp_pfd, rp_vwin | not rerun on the current pump | not rerun | |
+| rp_pfd, rp_vwin | an earlier run only (make pump-bench); no figure for them in the crossings document | not rerun | |
 | spine | lane 4 duty-cycle error +133 ps | +30 ps | works; duty cycle off |
 | the loop | not run | not run | |
 | passives apart from devices | not run (the kit's corner headers move them together) | | |
 
 ### Budgets of the architecture missed
 
+Block decks, schematic, outside CI unless said.
+
 - PFD reset 185 to 208 ps at ss against 100 ps (a faster reset made the pump non-linear); reset x
-  mismatch 3.6 ps at ss, inside its 5 ps.
+  mismatch 3.6 ps at ss, inside its 5 ps (the PFD and pump deck).
 - Pump offset -30.5 ps at tt and -28.2 ps at ss at ics 3 against the 5 ps share of the
-  injected-cycle budget; cause not found.
-- rp_refbuf's refp/refn skew of 3 ps met only at tt (13.0 ps ss, 5.8 ps ff): its refn dummy is not
-  loaded like refp's tap.
-- Spine chain delay sigma 5.94 ps rising, 4.50 falling (20 samples at tt) against 1.0 ps.
+  injected-cycle budget; cause not found (the PFD and pump deck).
+- rp_refbuf's refp/refn skew of 3 ps met only at tt (13.0 ps ss, 5.8 ps ff; the reference buffer
+  deck): its refn dummy is not loaded like refp's tap.
+- Spine chain delay sigma 5.94 ps rising, 4.50 falling against 1.0 ps (`make spine-mc`, 20 samples
+  at tt, the ring's own edge rate).
 - Ring power near 800 MHz 2.86 / 3.03 / 2.77 mW at tt / ss / ff (osc bench, CI) against 2.5 mW;
   the pending list gives 3.1, 3.3 and 3.9 mW without naming its run.
-- The slow code line's capacitance moves over in about 10 us at tt against the 25 us of the
-  re-centring plan.
+- The slow code line's capacitance moves over in 10.3 us at tt (model bench, code-line deck, CI)
+  against the 25 us of the re-centring plan.
 
 ### Project housekeeping (no bearing on a figure above)
 
@@ -598,7 +610,7 @@ Each item of the pending list, with its figure. CI unless said; schematic throug
 - The loop bench's settling run taps the reference on refp directly, while rp_core taps it behind
   a copy of stage 1's pass gate (about 32 ps later at tt): a constant offset in the behavioural run.
 - CI time: the specification aims at 30 minutes; CI's `signoff run` took 38 minutes for the rows
-  and 18 for the planted faults on 8 cores (CI). CPU minutes a corner in CI: osc 27.8 / 26.9 /
+  and 18 for the planted faults on 8 cores. CPU minutes a corner in CI: osc 27.8 / 26.9 /
   33.0, model 8.2 / 7.6 / 9.5, loop 17.7 / 17.3 / 24.2 at tt / ss / ff.
 
 <!-- fill: pending_rows -->
