@@ -182,11 +182,14 @@ held and the ring free-runs. Two div128 periods with the reference back clear it
 sequencer restarts from RESET with the band search. In the whole-loop runs W-8123834 (reference
 stopped low or high at tt, the run going on for 240 ns after the stop) the ring free-ran and
 div128 kept toggling, but the gated PFD saw ring edges alone and pumped vctrl from 0.923 V down
-to 0.222 V (stopped low) and 0.436 V (stopped high); lor had not acted by the run's end. lor and its recovery
-are shown by the logic bench (RTL around the model), not on transistors.
+to 0.222 V (stopped low) and 0.436 V (stopped high); lor had not acted by the run's end. lor and
+its recovery are shown only by the logic bench (RTL around the model, CI): its cases
+lor_ref_stopped_low and lor_ref_stopped_high check lor within three div128 periods, inj_en and
+cp_en low while it lasts, its clearing within three periods of the reference's return, and the
+relock.
 
 **Ring stop.** A reference-clocked watchdog raises ring_stop when div128 has no rising edge for
-64 cycles while the ring is enabled (a stalled ring). ring_stop forces inj_en and cp_en low and,
+64 cycles while the ring is enabled (a stalled ring; the logic bench's case ring_stalled, CI). ring_stop forces inj_en and cp_en low and,
 except in FAIL, restarts the sequence from RESET; the restart holds the ring, which clears
 ring_stop, so the flag lasts about two cycles.
 
@@ -344,7 +347,7 @@ to 0.592 at ff over the references and bands.
 
 | row | limit | figure | met |
 |---|---|---|---|
-| logic_bench: failed checks of the self-checking cocotb bench around the model, calibration-failure case included | 0 | 0 failures: 36 cases, 205 checks, 9 listed misses (section 10) | met |
+| logic_bench: failed checks of the self-checking cocotb bench around the model, calibration-failure case included | 0 | 0 failures: 36 cases, 205 checks, 9 listed misses (section 10), among them both calibration-failure cases | met, with the calibration-failure cases as listed misses |
 | logic_reset: outputs unknown after reset (Icarus) | 0 | 0 of 218 checks | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0; >= 0 ns; >= 0 ns | not measured: the flow is not in this datasheet's run (section 8) | not measured |
 
@@ -507,8 +510,8 @@ Each item of the pending list, with its figure. CI unless said; schematic throug
 - **cycle_error** (project row, limit 25 ps): 28.6 / 154.3 / 51.9 ps at tt / ss / ff. The cycle
   after the injection is long: stage 1's break-before-make select kicks its starve node, and the
   reference buffer's slow edge (257 ps 20-80 % on refp at tt against a ring node's 150, the same
-  reruns with probes) slows stage 2. A select drive whose lines cross together met every locked row at ss (cycle 24.0 ps)
-  but read 35.0 ps at tt, was not run at ff, and is not merged.
+  reruns with probes) slows stage 2. A select drive whose lines cross together met every locked
+  row at ss (cycle 24.0 ps) but read 35.0 ps at tt, was not run at ff, and is not merged.
 - **model_agreement** (limit 20 %): 51.2 / 151.0 / 49.7 %. The first error after a 60 ps step
   reads -82.0 ps on transistors against -60.0 in the model at tt: the injected edge partly follows
   the ring (refp's delay moved +26 ps in the step cycle, the same reruns with probes), which the
@@ -555,7 +558,8 @@ Each item of the pending list, with its figure. CI unless said; schematic throug
 - **Reference outside the range** (ref_out_of_range): a 45 MHz and a 110 MHz reference lock
   instead of ending in cal_fail (the logic bench's listed misses fail_45mhz_tt and
   fail_110mhz_tt); rp_ctrl's only time base is the reference (section 5). The specification asks
-  for a flagged failure.
+  for a flagged failure. These two are the logic bench's only cases where calibration can't
+  succeed, so the row logic_bench reads 0 failures with no such case passing.
 - **The logic bench's listed misses** (9 of 36 cases; on fits made before the spine tap's
   rebalance and not regenerated since): preset residuals of +5.81 and -3.12 % in two
   code-boundary cases against 3 % (nine preset levels over the ring's wide window); lock lost
