@@ -36,13 +36,13 @@ each lane loads every phase with 20 fF. Supply 1.8 V (1.71 to 1.89 V), -40 to 12
 
 The oscillator is a four-stage pseudo-differential current-starved ring. Every eighth ring cycle
 the reference edge replaces the ring's own edge at stage 1 (injection through a transistor select
-mux), so the ring's phase is reset to the reference each reference cycle; a gated
+mux), so each reference cycle restarts the ring's phase from the reference; a gated
 phase-frequency detector and a charge pump trim the ring's frequency so that the injected cycle
 matches the other seven. The ring is tuned three ways:
 
 - coarse, by eight thermometer-coded pfet_01v8 varactor units on each of the eight ring nodes,
   sized for equal frequency steps (codes 0 to 8, code 0 fastest), switched by inverting drivers
-  shared per code line, with a fast mode for the search and a slow, hitless ramp for tracking;
+  shared per code line, with a fast mode for the search and a slow ramp for tracking;
 - coarse, by a two-bit current range of the replica bias (range 0 slowest, 3 fastest), chosen
   with the code;
 - fine, by the pump's control voltage vctrl, which trims the stages' main current.
@@ -366,8 +366,8 @@ to 0.592 at ff over the references and bands.
 
 Supply power locked at 800 MHz with the spine and the lane loads: **13.59 mW at tt** (loop bench,
 locked run, schematic, CI; limit 20 mW at tt), 11.97 mW at ss and 14.35 mW at ff (the same bench's
-figure; the row holds tt only). rp_ctrl is co-simulated RTL in that run, so the logic's power is
-not in it.
+figure; the row holds tt only). rp_ctrl is not on transistors in that run (its outputs are held
+at the forced sequence's levels), so the logic's power is not in it.
 
 | part | tt | ss | ff | run |
 |---|---|---|---|---|
