@@ -1,7 +1,7 @@
 # Rockphase: the crossings and the review's transistor cases
 
-The corners of sign-off are tt, ss and ff at their own supply and 27 C. The crossings are ss at
--40 C and ff at 125 C and 1.71 V: each block's shortest bench was run once there, outside CI, on
+The corners of sign-off are tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The
+crossings are ss at -40 C and ff at 125 C and 1.71 V: each block's shortest bench was run once there, outside CI, on
 the schematic netlists of commit f43aeb6 (cells as at 8123834). The headers are the kit's ss and
 ff headers with `.temp` (and, for ff, `vdd`) replaced (mk/ring.mk's ring-cross recipe).
 Passives against transistors (a resistor or capacitor corner apart from the devices' corner) were
