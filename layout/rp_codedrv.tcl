@@ -1,10 +1,9 @@
-# rp_codedrv: eight alike code-line slices (23 um pitch) right of the slow-ramp bias.
-# Sourced by rp_dline.tcl; the kit's device generators draw every device, the wiring is
-# drawn here by hand. Units are um; every coordinate is on the 5 nm grid.
+# rp_codedrv: the kit's generators draw the devices, the wiring is by hand (um, 5 nm grid).
 
 namespace eval rp_codedrv {
     variable cells {}
-    # rows: channel centres of the n and p devices, the rails, the code-line buses (met3)
+    # rows: channel centres of the n and p devices, the rails, the code-line buses (met3);
+    # the MIMs take y = 0.5 to 20.9 below the vss rail
     variable yN 25.0
     variable yP 29.5
     variable yTop 33.5
@@ -16,6 +15,7 @@ namespace eval rp_codedrv {
     variable yPb 30.03
     variable ySlow 31.82
     variable xBias 9.0
+    # one MIM's bottom plate (21.86 um) and 1.14 um to the next
     variable pitch 23.0
     variable width [expr {9.0 + 8 * 23.0}]
 }
@@ -228,7 +228,7 @@ proc rp_codedrv::slice {i} {
     v12 $xS $yPb
     v12 $xF $ySlow
 
-    # line decoupling, 20 x 20 um MIM under the rows' south edge; bottom plate vss
+    # line decoupling, 20 x 20 um MIM below the rows; bottom plate vss
     set xC [expr {$x0 + 11.5}]
     set yC 10.7
     place CD$i [kitcell sky130_fd_pr__cap_mim_m3_1 w 20 l 20] $xC $yC
@@ -340,10 +340,14 @@ proc rp_codedrv::draw {} {
     variable cells {}
     set W $width
 
+    set prev [cellname list window]
+    set oldsnap [snap]
+    snap internal
+    if {[cellname list exists rp_codedrv]} {
+        cellname delete rp_codedrv
+    }
     cellname create rp_codedrv
     load rp_codedrv
-    tech unlock *
-    snap internal
 
     bias
     for {set i 0} {$i < 8} {incr i} {
@@ -381,6 +385,8 @@ proc rp_codedrv::draw {} {
     property FIXED_BBOX "0 0 [expr {int(round($W * 200))}] [expr {int(round($yTop * 200))}]"
     select clear
     box 0 0 0 0
+    snap $oldsnap
+    return $prev
 }
 
 # saves rp_codedrv and its kit cells into dir
@@ -393,5 +399,8 @@ proc rp_codedrv::save_to {dir} {
     writeall force {*}$all
 }
 
-rp_codedrv::draw
+set rp_codedrv::prev [rp_codedrv::draw]
 rp_codedrv::save_to [expr {[info exists layout_dir] ? $layout_dir : "build/layout"}]
+if {$rp_codedrv::prev ne "" && $rp_codedrv::prev ne "rp_codedrv"} {
+    load $rp_codedrv::prev
+}
