@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {rp_cp: current-steering pump, Icp = (ics + 1) iref, unity-gain buffer on the off branch, 1 pF MIM integrator, nine-level preset from a poly ladder between buffered vlo and vhi} -2400 -1400 0 0 0.3 0.3 {}
-T {up, upb, dn, dnb, cp_en, preset, psel, ics, vlo and vhi reach their gates by label, as do the mirror gates iref (MB5, MB7) and nb (M13, MA5, MA7), the buffers' feedback (vh, vl), vdum at C1 and the decode's outputs at the tap switches} -2400 -1320 0 0 0.15 0.15 {}
+T {up, upb, dn, dnb, cp_en, preset, psel, ics, vlo and vhi reach their gates by label, as do the drivers' outputs (gp_on, gp_off, gn_on, gn_off), ics0b..ics2b, en, enb, presetb, q and ps0b..ps2b,
+the mirror gates iref (MB5, MB7) and nb (M13, MA5, MA7), the buffers' feedback (vh, vl), vdum at C1, the ladder's ends (vl, vh) and the decode's outputs (zb, z) at the tap switches} -2400 -1330 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -2400 -1000 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} -2400 -960 0 0 {name=p2 lab=upb}
 C {devices/ipin.sym} -2400 -920 0 0 {name=p3 lab=dn}
