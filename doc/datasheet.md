@@ -606,10 +606,6 @@ Block decks, schematic, outside CI unless said.
 
 ### Project housekeeping (no bearing on a figure above)
 
-- rp_vbias and rp_cp are still drawn as a label on every pin, to be redrawn as readable
-  schematics; rp_cp's notes against devices are counted (75 for 84 devices), not read device by
-  device; rp_vbias's notes give its ratios against the first-cut main starve.
-- Two block decks (reference buffer, spine) still open with a comment summarising their steps.
 - The osc bench and the model bench read the same ring with settling plans of their own.
 - The loop bench's settling run taps the reference on refp directly, while rp_core taps it behind
   a copy of stage 1's pass gate (about 32 ps later at tt): a constant offset in the behavioural run.
