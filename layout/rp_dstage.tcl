@@ -1,0 +1,284 @@
+# rp_dstage drawn on the kit's device generators, sizes as in its schematic.
+# A p row (tops on the vdd rail) over a routing channel over an n row (bottoms on the vss rail).
+# Inside a device: m1 stripes and gate pads (the generator's), m2 straps over the stripes;
+# every terminal rises on m3 to its own m2 track in the channel. Units: um, on the 5 nm grid.
+
+# every coordinate on the 5 nm grid (a finer one would make Magic rescale its own)
+proc rp_um {v} {
+    return [format %.3fum [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc rp_r {layer x1 y1 x2 y2} {
+    box [rp_um $x1] [rp_um $y1] [rp_um $x2] [rp_um $y2]
+    paint $layer
+}
+
+# vias centred on (x, y), each with its metals' enclosures: via1 m1-m2 (m1 long in d1, m2 in
+# d2: h or v), via2 m2-m3 (m2 long in d2), via3 m3-m4
+proc rp_pad {layer x y hx hy dir} {
+    if {$dir eq "v"} {rp_r $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]} \
+    else {rp_r $layer [expr {$x - $hy}] [expr {$y - $hx}] [expr {$x + $hy}] [expr {$y + $hx}]}
+}
+proc rp_via1 {x y d1 d2} {
+    rp_pad metal1 $x $y 0.13 0.16 $d1
+    rp_pad metal2 $x $y 0.13 0.16 $d2
+    rp_pad via1 $x $y 0.13 0.13 v
+}
+proc rp_via2 {x y d2} {
+    rp_pad metal2 $x $y 0.14 0.185 $d2
+    rp_pad metal3 $x $y 0.17 0.17 v
+    rp_pad via2 $x $y 0.14 0.14 v
+}
+proc rp_via3 {x y} {
+    rp_pad metal3 $x $y 0.17 0.2 v
+    rp_pad metal4 $x $y 0.2 0.2 v
+    rp_pad via3 $x $y 0.16 0.16 v
+}
+
+proc rp_label {name layer x1 y1 x2 y2} {
+    box [rp_um $x1] [rp_um $y1] [rp_um $x2] [rp_um $y2]
+    label $name c $layer
+    port make
+}
+
+# Place one kit device with its FIXED_BBOX's left edge at x0; a p device's top at ytop, an n
+# device's bottom at ybot (align p: top, n: bottom). Returns {xc yc halfwidth halfheight}.
+proc rp_dev {name typ w l nf x0 yref align} {
+    box 0 0 0 0
+    if {$typ eq "p"} {
+        magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l $l nf $nf m 1 viagt 100 viagb 0
+    } else {
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf $nf m 1 viagt 0 viagb 100
+    }
+    set bb [cellname property [instance list celldef $name] FIXED_BBOX]
+    set hw [expr {([lindex $bb 2] - [lindex $bb 0]) * 0.0025}]
+    set hh [expr {([lindex $bb 3] - [lindex $bb 1]) * 0.0025}]
+    if {$align eq "top"} {set yc [expr {$yref - $hh}]} else {set yc [expr {$yref + $hh}]}
+    set xc [expr {$x0 + $hw}]
+    # the generator puts the FIXED_BBOX's corner at the box; move it by the offset
+    select cell $name
+    move e [rp_um [expr {$xc - $hw}]]
+    move n [rp_um [expr {$yc - $hh}]]
+    select clear
+    return [list $xc $yc $hw $hh]
+}
+
+# Terminal points of a placed device: m2 straps over the stripes (source: even stripes, drain:
+# odd ones), the gate pads joined on m1, and a landing for each riser at xc-0.7 (s), xc (g),
+# xc+0.7 (d). Returns {sx sy gx gy dx dy}.
+proc rp_wire_dev {geo w l nf} {
+    lassign $geo xc yc hw hh
+    if {$l < 0.26} {set p [expr {$nf == 1 ? 0.44 : 0.48}]} elseif {$l < 0.4} {set p 0.59} else {set p 0.79}
+    set xs [expr {$xc - 0.7}]
+    set xd [expr {$xc + 0.7}]
+    set ht [expr {$w / 2.0}]
+    # gate: m1 strap over the top pads, from x = xc to the outer fingers
+    set gy [expr {$yc + $ht + 0.335}]
+    set xf0 [expr {$xc - ($nf - 1) * $p / 2.0 - 0.145}]
+    set xf1 [expr {$xc + ($nf - 1) * $p / 2.0 + 0.145}]
+    rp_r metal1 [expr {min($xf0, $xc - 0.17)}] [expr {$yc + $ht + 0.205}] [expr {max($xf1, $xc + 0.17)}] [expr {$yc + $ht + 0.465}]
+    # the bottom pads joined too (an open pad is under m1's least area)
+    rp_r metal1 [expr {min($xf0, $xc - 0.17)}] [expr {$yc - $ht - 0.465}] [expr {max($xf1, $xc + 0.17)}] [expr {$yc - $ht - 0.205}]
+    if {$nf > 1 && $l < 0.26} {
+        # interleaved pads: an m1 link beside the outer stripe joins the two straps
+        set xo [expr {$xc - $nf * $p / 2.0 - 0.115 - 0.17}]
+        rp_r metal1 [expr {$xo - 0.2}] [expr {$yc - $ht - 0.465}] $xf1 [expr {$yc - $ht - 0.205}]
+        rp_r metal1 [expr {$xo - 0.2}] [expr {$yc - $ht - 0.465}] $xo [expr {$yc + $ht + 0.465}]
+        rp_r metal1 [expr {$xo - 0.2}] [expr {$yc + $ht + 0.205}] $xf0 [expr {$yc + $ht + 0.465}]
+    }
+    rp_via1 $xc [expr {$yc + $ht + 0.335}] h v
+    rp_via2 $xc [expr {$yc + $ht + 0.335}] v
+    if {$nf == 1} {
+        # one source stripe left, one drain stripe right: short m2 jogs out to the risers
+        set sy $yc
+        set dy $yc
+        foreach xv [list [expr {$xc - $p / 2.0}] [expr {$xc + $p / 2.0}]] {
+            rp_via1 $xv $yc v v
+        }
+        rp_r metal2 [expr {$xs - 0.2}] [expr {$yc - 0.13}] [expr {$xc - $p / 2.0 + 0.13}] [expr {$yc + 0.13}]
+        rp_r metal2 [expr {$xc + $p / 2.0 - 0.13}] [expr {$yc - 0.13}] [expr {$xd + 0.2}] [expr {$yc + 0.13}]
+    } else {
+        set a [expr {min($ht - 0.3, 1.0)}]
+        set sy [expr {$yc + $a}]
+        set dy [expr {$yc - $a}]
+        set x0 [expr {$xc - $nf * $p / 2.0}]
+        for {set j 0} {$j <= $nf} {incr j} {
+            set x [expr {$x0 + $j * $p}]
+            if {$j % 2 == 0} {rp_via1 $x $sy v h} else {rp_via1 $x $dy v h}
+        }
+        set xl [expr {min($x0, $xs) - 0.2}]
+        set xr [expr {max($x0 + $nf * $p, $xd) + 0.2}]
+        rp_r metal2 $xl [expr {$sy - 0.13}] [expr {$x0 + $nf * $p + 0.2}] [expr {$sy + 0.13}]
+        rp_r metal2 [expr {min($x0 + $p, $xd) - 0.2}] [expr {$dy - 0.13}] $xr [expr {$dy + 0.13}]
+    }
+    rp_via2 $xs $sy h
+    rp_via2 $xd $dy h
+    return [list $xs $sy $xc $gy $xd $dy]
+}
+
+# a riser on m3 from (x, y0) to (x, y1) with a via2 at y1 onto an m2 track or pad
+proc rp_riser {x y0 y1 {net ""}} {
+    global rp_risers
+    foreach r $rp_risers {
+        lassign $r x2 a2 b2 n2
+        if {$net ne "" && $net eq $n2} continue
+        if {abs($x - $x2) < 0.65 && min($y0, $y1) < $b2 + 0.45 && max($y0, $y1) > $a2 - 0.45} {
+            error "riser at $x ($y0 .. $y1) meets the riser at $x2 ($a2 .. $b2)"
+        }
+    }
+    lappend rp_risers [list $x [expr {min($y0, $y1)}] [expr {max($y0, $y1)}] $net]
+    rp_r metal3 [expr {$x - 0.17}] [expr {min($y0, $y1) - 0.17}] [expr {$x + 0.17}] [expr {max($y0, $y1) + 0.17}]
+    rp_via2 $x $y1 h
+}
+
+proc rp_dstage_draw {} {
+    global rp_risers
+    set rp_risers {}
+    # p row, left to right: the injection pass gates and holds, half a, the starves and the
+    # cross-coupled pair in the middle, half b mirrored; the n row below in the same order.
+    # name type w(finger) l nf gate source drain
+    set prow {
+        MHPa  p 1     0.15 1 sel    vdd  gpa
+        MTPpa p 8     0.15 1 seln   injp gpa
+        MTNpa p 4     0.15 1 seln   injp gna
+        MHPb  p 1     0.15 1 sel    vdd  gpb
+        MTPpb p 8     0.15 1 seln   injn gpb
+        MTNpb p 4     0.15 1 seln   injn gnb
+        MP3a  p 5     0.15 2 gpa    x2a  outp
+        MP4a  p 20    0.15 4 seln   vp   x2a
+        MP1a  p 5     0.15 2 inp    x1a  outp
+        MP2a  p 20    0.15 4 sel    vp   x1a
+        MPS   p 15.75 0.3  4 pbias  vdd  vp
+        MPXa  p 5     0.15 1 outn   vpx  outp
+        MPSX  p 15.75 0.3  2 pbiasx vdd  vpx
+        MPXb  p 5     0.15 1 outp   vpx  outn
+        MP2b  p 20    0.15 4 sel    vp   x1b
+        MP1b  p 5     0.15 2 inn    x1b  outn
+        MP4b  p 20    0.15 4 seln   vp   x2b
+        MP3b  p 5     0.15 2 gpb    x2b  outn
+    }
+    set nrow {
+        MHNa  n 0.5   0.15 1 seln   vss  gna
+        MTPna n 4     0.15 1 sel    injp gpa
+        MTNna n 2     0.15 1 sel    injp gna
+        MHNb  n 0.5   0.15 1 seln   vss  gnb
+        MTPnb n 4     0.15 1 sel    injn gpb
+        MTNnb n 2     0.15 1 sel    injn gnb
+        MN3a  n 2.5   0.15 2 gna    y2a  outp
+        MN4a  n 10    0.15 4 sel    vn   y2a
+        MN1a  n 2.5   0.15 2 inp    y1a  outp
+        MN2a  n 10    0.15 4 seln   vn   y1a
+        MNS   n 10.5  0.3  2 nbias  vss  vn
+        MNXa  n 2.5   0.15 1 outn   vnx  outp
+        MNSX  n 5.25  0.3  2 nbiasx vss  vnx
+        MNXb  n 2.5   0.15 1 outp   vnx  outn
+        MN2b  n 10    0.15 4 seln   vn   y1b
+        MN1b  n 2.5   0.15 2 inn    y1b  outn
+        MN4b  n 10    0.15 4 sel    vn   y2b
+        MN3b  n 2.5   0.15 2 gnb    y2b  outn
+    }
+    # channel tracks, top (p side) to bottom (n side), 0.6 um pitch. A net that both rows
+    # reach has two tracks, one in each half, joined at the cell's edge, so that no p riser
+    # enters the n half and no n riser the p half.
+    set shared {gpa gpb gna gnb injp injn sel seln inp inn outp outn}
+    set ptracks {pbias pbiasx vp vpx x1a x2a x1b x2b}
+    set ntracks {y1a y2a y1b y2b vnx vn nbiasx nbias}
+    set tracks {}
+    foreach net $ptracks {lappend tracks $net}
+    foreach net $shared {lappend tracks $net.p}
+    foreach net $shared {lappend tracks $net.n}
+    foreach net $ntracks {lappend tracks $net}
+    set ytop 0.0
+    set ygap 0.5
+    set pbot 1e9
+    set x 0.0
+    set pts {}
+    foreach {nm t w l nf g s d} $prow {
+        set geo [rp_dev $nm $t $w $l $nf $x 0.0 top]
+        set pbot [expr {min($pbot, [lindex $geo 1] - [lindex $geo 3])}]
+        set x [expr {[lindex $geo 0] + [lindex $geo 2] + $ygap}]
+        lappend pts p [rp_wire_dev $geo $w $l $nf] $g $s $d
+    }
+    set pright [expr {$x - $ygap}]
+    # channel below the lowest p device, with 1.0 um clear on either side
+    set ch_top [expr {$pbot - 1.0}]
+    set nt [llength $tracks]
+    set i 0
+    foreach net $tracks {
+        set ty($net) [expr {$ch_top - 0.15 - 0.6 * $i}]
+        incr i
+    }
+    set ch_bot [expr {$ch_top - 0.6 * $nt}]
+    set nbase [expr {$ch_bot - 1.0 - 12.5}]
+    set x 0.0
+    foreach {nm t w l nf g s d} $nrow {
+        set geo [rp_dev $nm $t $w $l $nf $x [expr {$ch_bot - 1.0 - 2 * 6.035}] bottom]
+        set x [expr {[lindex $geo 0] + [lindex $geo 2] + $ygap}]
+        lappend pts n [rp_wire_dev $geo $w $l $nf] $g $s $d
+    }
+    set nright [expr {$x - $ygap}]
+    set right [expr {max($pright, $nright)}]
+    set nbot [expr {$ch_bot - 1.0 - 2 * 6.035}]
+    # risers: to the rail for a device's own supply, else to its net's track
+    foreach {row tp g s d} $pts {
+        lassign $tp sx sy gx gy dx dy
+        foreach {xx yy net} [list $sx $sy $s $gx $gy $g $dx $dy $d] {
+            if {$net eq "vdd"} {
+                rp_riser $xx $yy $ytop vdd
+                rp_via1 $xx $ytop h h
+            } elseif {$net eq "vss"} {
+                rp_riser $xx $yy $nbot vss
+                rp_via1 $xx $nbot h h
+            } else {
+                set tn $net
+                if {$net in $shared} {set tn $net.$row}
+                rp_riser $xx $yy $ty($tn) $net
+                lappend span($tn) $xx
+            }
+        }
+    }
+    # tracks: m2, each from its leftmost to its rightmost riser; the two halves of a shared net
+    # join on m3 beyond the left edge (inputs) or the right edge (outputs); ports are labelled
+    # there on m3
+    set k 0
+    foreach net $shared {
+        if {$net in {outp outn}} {
+            set xj [expr {$right + 0.8 + 0.7 * [lsearch {outp outn} $net]}]
+        } else {
+            set xj [expr {-0.8 - 0.7 * $k}]
+            incr k
+        }
+        lappend span($net.p) $xj
+        lappend span($net.n) $xj
+        rp_riser $xj $ty($net.p) $ty($net.n) $net
+        rp_via2 $xj $ty($net.p) h
+        set jx($net) $xj
+    }
+    foreach net {pbias pbiasx nbias nbiasx} {lappend span($net) -0.8}
+    foreach net $tracks {
+        set xl [expr {[tcl::mathfunc::min {*}$span($net)] - 0.2}]
+        set xr [expr {[tcl::mathfunc::max {*}$span($net)] + 0.2}]
+        rp_r metal2 $xl [expr {$ty($net) - 0.15}] $xr [expr {$ty($net) + 0.15}]
+    }
+    foreach net $shared {
+        if {$net in {gpa gpb gna gnb}} continue
+        set y [expr {($ty($net.p) + $ty($net.n)) / 2.0}]
+        rp_label $net metal3 [expr {$jx($net) - 0.15}] [expr {$y - 0.15}] [expr {$jx($net) + 0.15}] [expr {$y + 0.15}]
+    }
+    foreach net {pbias pbiasx nbias nbiasx} {
+        rp_label $net metal2 -0.95 [expr {$ty($net) - 0.15}] -0.65 [expr {$ty($net) + 0.15}]
+    }
+    set left [expr {-0.8 - 0.7 * $k - 0.3}]
+    # supply rails on m1 over the guard rings' m1 sides
+    rp_r metal1 $left [expr {$ytop - 0.115}] [expr {$right + 2.0}] [expr {$ytop + 0.115}]
+    rp_r metal1 $left [expr {$nbot - 0.115}] [expr {$right + 2.0}] [expr {$nbot + 0.115}]
+    rp_label vdd metal1 $left [expr {$ytop - 0.115}] [expr {$left + 0.5}] [expr {$ytop + 0.115}]
+    rp_label vss metal1 $left [expr {$nbot - 0.115}] [expr {$left + 0.5}] [expr {$nbot + 0.115}]
+    puts "rp_dstage: [format %.2f [expr {$right + 2.0 - $left}]] x [format %.2f [expr {$ytop - $nbot}]] um, channel $ch_bot .. $ch_top"
+}
+
+proc rp_dstage {} {
+    load rp_dstage -silent
+    snap internal
+    rp_dstage_draw
+}
