@@ -2,9 +2,11 @@
 # the top; writes every cell's .mag and .gds into the folder Magic runs in.
 set here [file dirname [file normalize [info script]]]
 source $here/rp_dstage.tcl
+source $here/rp_vararray.tcl
 
 rp_dstage
-foreach cell {rp_dstage} {
+rp_vararray
+foreach cell {rp_dstage rp_vararray} {
     load $cell
     select top cell
     drc check
