@@ -35,8 +35,11 @@ proc rp_via3 {x y} {
     rp_pad via3 $x $y 0.16 0.16 v
 }
 
+# a port's label, on paint of its own in this cell (a label over a child's paint alone reads
+# back from GDS as the substrate's)
 proc rp_label {name layer x1 y1 x2 y2} {
     box [rp_um $x1] [rp_um $y1] [rp_um $x2] [rp_um $y2]
+    paint $layer
     label $name c $layer
     port make
 }
@@ -275,6 +278,13 @@ proc rp_dstage_draw {} {
     rp_label vdd metal1 $left [expr {$ytop - 0.115}] [expr {$left + 0.5}] [expr {$ytop + 0.115}]
     rp_label vss metal1 $left [expr {$nbot - 0.115}] [expr {$left + 0.5}] [expr {$nbot + 0.115}]
     puts "rp_dstage: [format %.2f [expr {$right + 2.0 - $left}]] x [format %.2f [expr {$ytop - $nbot}]] um, channel $ch_bot .. $ch_top"
+    # what the level above needs: edges, the channel's first track, the joins' places
+    global rp_st
+    set rp_st(left) $left
+    set rp_st(rightb) [expr {$right + 2.0}]
+    set rp_st(nbot) $nbot
+    set rp_st(ch_top) $ch_top
+    foreach net $shared {set rp_st(jx,$net) $jx($net)}
 }
 
 proc rp_dstage {} {

@@ -35,13 +35,17 @@ proc rp_vararray_draw {} {
     }
     foreach {tp c} $pts {
         lassign $tp sx sy gx gy dx dy
+        # the source riser goes on to the bottom edge: the code line's pin there on m3
         rp_riser $sx $sy $ty($c) $c
+        rp_r metal3 [expr {$sx - 0.17}] [expr {$pbot - 1.0 - 0.6 * 9 - 1.0}] [expr {$sx + 0.17}] $ty($c)
+        lappend sxs $sx
         rp_riser $dx $dy $ty($c) $c
         rp_riser $gx $gy $ty(node) node
         lappend gxs $gx
     }
-    set left -0.5
-    set xr [expr {$right + 0.5}]
+    # edges 0.25 beyond the outer units: side by side, two arrays' wells merge
+    set left -0.25
+    set xr [expr {$right + 0.25}]
     foreach net $tracks {
         if {$net eq "node"} {
             set a [expr {[lindex $gxs 0] - 0.2}]
@@ -56,9 +60,17 @@ proc rp_vararray_draw {} {
     set ybot [expr {$ty(c7) - 1.0}]
     rp_r metal1 $left -0.115 $xr 0.115
     rp_r metal1 $left [expr {$ybot - 0.115}] $xr [expr {$ybot + 0.115}]
-    rp_label vdd metal1 $left -0.115 [expr {$left + 0.5}] 0.115
-    rp_label vss metal1 $left [expr {$ybot - 0.115}] [expr {$left + 0.5}] [expr {$ybot + 0.115}]
+    rp_label vdd metal1 $left -0.115 [expr {$left + 0.3}] 0.115
+    rp_label vss metal1 $left [expr {$ybot - 0.115}] [expr {$left + 0.3}] [expr {$ybot + 0.115}]
     puts "rp_vararray: [format %.2f [expr {$xr - $left}]] x [format %.2f [expr {-$ybot + 0.115}]] um"
+    global rp_va
+    set rp_va(left) $left
+    set rp_va(right) $xr
+    set rp_va(ybot) [expr {$ybot - 0.115}]
+    set rp_va(node) $ty(node)
+    set rp_va(gx) $gxs
+    set rp_va(sx) $sxs
+    set rp_va(gtop) [expr {[lindex $pts 0 3]}]
 }
 
 proc rp_vararray {} {

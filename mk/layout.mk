@@ -1,18 +1,25 @@
 # The delay line's layout: Magic in batch runs layout/rp_dline.tcl, which draws rp_dstage,
-# rp_vararray, rp_codedrv and the top, and writes their .mag and .gds into build/layout/.
-MAGIC      ?= magic
-MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_DIR := build/layout
+# rp_vararray, rp_codedrv and the top and writes their .mag and the top's .gds into
+# build/layout/; a fresh Magic then writes each child's own .gds from its .mag.
+MAGIC        ?= magic
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR   := build/layout
+LAYOUT_CELLS := rp_dstage rp_vararray rp_codedrv
 
-.PHONY: layout layout-plot
+.PHONY: layout
 
 layout: $(LAYOUT_DIR)/rp_dline.gds
 
 $(LAYOUT_DIR)/rp_dline.gds: $(wildcard layout/*.tcl) mk/layout.mk
 	@command -v $(MAGIC) >/dev/null || { echo "layout: $(MAGIC) not found"; exit 1; }
+	@test -s layout/rp_codedrv.tcl || { echo "layout: no layout/rp_codedrv.tcl"; exit 1; }
 	rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
 	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/rp_dline.tcl \
 	  </dev/null >magic.log 2>&1 || { tail -20 magic.log; echo "layout: magic failed"; exit 1; }
 	@grep -q '^rp_dline: done' $(LAYOUT_DIR)/magic.log || { tail -20 $(LAYOUT_DIR)/magic.log; echo "layout: the script did not finish"; exit 1; }
-	@for c in rp_dstage rp_vararray; do test -s $(LAYOUT_DIR)/$$c.gds || { echo "layout: no $$c.gds"; exit 1; }; done
+	@for c in $(LAYOUT_CELLS); do \
+	  (cd $(LAYOUT_DIR) && printf 'load %s\ngds write %s.gds\nquit -noprompt\n' $$c $$c | \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) >gds_$$c.log 2>&1) || { echo "layout: gds of $$c failed"; exit 1; }; \
+	done
+	@for c in $(LAYOUT_CELLS) rp_dline; do test -s $(LAYOUT_DIR)/$$c.gds || { echo "layout: no $$c.gds"; exit 1; }; done
 	@grep -E '^(rp_[a-z]+:|drc )' $(LAYOUT_DIR)/magic.log
