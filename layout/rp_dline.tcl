@@ -4,8 +4,8 @@
 # Floor plan, a folded ring: stages 1 and 2 in the top row, 4 and 3 under them turned by
 # 180 degrees, so each hop runs either across a gap between two stages (ph0/ph4 on top,
 # ph2/ph6 below) or round a U at an end (ph1/ph5 right, ph3/ph7 left). Each node's wire is an
-# m4 line at the same two heights of the channel (outp nodes at track 23.5, outn nodes at
-# 19.5); the gap is as wide as a U is long, so the eight wires have one length. The idle
+# m4 line at the same two heights of the channel (outp nodes at track 20, outn nodes at
+# 18); the gap is as wide as a U is long, so the eight wires have one length. The idle
 # stage xdm stands left of the left U, turned as stage 4, its injection inputs on ph3/ph7.
 # A varactor array sits on every node's wire; the code lines run on m4 between the rows and
 # rise to the arrays on m3. rp_codedrv sits under the bottom row.
@@ -46,10 +46,12 @@ proc rp_dline_draw {} {
     set nb $rp_st(nbot)
     set ct $rp_st(ch_top)
     set Ws [expr {$Rb - $Lb}]
-    foreach net {gpa gpb gna gnb injp injn sel seln inp inn outp outn} {set jx($net) $rp_st(jx,$net)}
+    set shared $rp_st(shared)
+    foreach net $shared {set jx($net) $rp_st(jx,$net)}
     proc ty {k} "return \[expr {$ct - 0.15 - 0.6 * \$k}\]"
-    set yP [ty 23.5]
-    set yN [ty 19.5]
+    # the hop wires' heights: inside every join they cross (a join spans tracks 8+k to 20+k)
+    set yP [ty 20]
+    set yN [ty 18]
     # rows: the U arrays and the code bus between them
     set V 14.0
     set T4y [expr {2 * ($nb - 0.115) - $V}]
@@ -132,7 +134,7 @@ proc rp_dline_draw {} {
         set ties {sel vss seln vdd}
         if {$inst eq "xdm"} {lappend ties inp vss inn vdd}
         foreach {net rail} $ties {
-            set k [lsearch {gpa gpb gna gnb injp injn sel seln inp inn outp outn} $net]
+            set k [lsearch $shared $net]
             if {$rail eq "vss"} {set y0 [ty [expr {20 + $k}]]; set y1 $nb} else {set y0 [ty [expr {8 + $k}]]; set y1 0.0}
             set sgn [expr {$rot == 0 ? 1 : -1}]
             set x [expr {$tx + $sgn * $jx($net)}]
@@ -195,7 +197,7 @@ proc rp_dline_draw {} {
     }
     # stage 1's select and reference inputs: m4 out to the block's left edge, labelled there
     set xpl [expr {min($xg0 + $rp_va(left), $Tdx - $Rb) - 1.0}]
-    foreach {net k} {injp 14 injn 16 sel 25.5 seln 27} {
+    foreach {net k} {injp 10 injn 13 sel 22.5 seln 25} {
         set y [ty $k]
         rp_m4 $xpl $y $jx($net) $y
         rp_via3 $jx($net) $y

@@ -182,8 +182,10 @@ proc rp_dstage_draw {} {
     }
     # channel tracks, top (p side) to bottom (n side), 0.6 um pitch. A net that both rows
     # reach has two tracks, one in each half, joined at the cell's edge, so that no p riser
-    # enters the n half and no n riser the p half.
-    set shared {gpa gpb gna gnb injp injn sel seln inp inn outp outn}
+    # enters the n half and no n riser the p half. Ring nets and quiet ones alternate (sel,
+    # seln and the injection gates gpa..gnb are held in stages 2..4), so that no two ring
+    # nets run side by side (complementary neighbours doubled their coupling)
+    set shared {injp gpa injn gpb inp sel inn seln outp gna outn gnb}
     set ptracks {pbias pbiasx vp vpx x1a x2a x1b x2b}
     set ntracks {y1a y2a y1b y2b vnx vn nbiasx nbias}
     set tracks {}
@@ -285,6 +287,7 @@ proc rp_dstage_draw {} {
     set rp_st(nbot) $nbot
     set rp_st(ch_top) $ch_top
     foreach net $shared {set rp_st(jx,$net) $jx($net)}
+    set rp_st(shared) $shared
 }
 
 proc rp_dstage {} {
