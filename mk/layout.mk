@@ -6,7 +6,7 @@ MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR   := build/layout
 LAYOUT_CELLS := rp_dstage rp_vararray rp_codedrv
 
-.PHONY: layout
+.PHONY: layout layout-plot
 
 layout: $(LAYOUT_DIR)/rp_dline.gds
 
@@ -23,3 +23,8 @@ $(LAYOUT_DIR)/rp_dline.gds: $(wildcard layout/*.tcl) mk/layout.mk
 	done
 	@for c in $(LAYOUT_CELLS) rp_dline; do test -s $(LAYOUT_DIR)/$$c.gds || { echo "layout: no $$c.gds"; exit 1; }; done
 	@grep -E '^(rp_[a-z]+:|drc )' $(LAYOUT_DIR)/magic.log
+
+# doc/plots/layout.png from the GDS (KLayout's Python module, in $PYTHON_EXE)
+PYTHON_EXE ?= python3
+layout-plot: $(LAYOUT_DIR)/rp_dline.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/layout.png
