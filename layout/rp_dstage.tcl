@@ -198,11 +198,27 @@ proc rp_dstage_draw {} {
     set pbot 1e9
     set x 0.0
     set pts {}
+    set pdevs {}
     foreach {nm t w l nf g s d} $prow {
         set geo [rp_dev $nm $t $w $l $nf $x 0.0 top]
         set pbot [expr {min($pbot, [lindex $geo 1] - [lindex $geo 3])}]
         set x [expr {[lindex $geo 0] + [lindex $geo 2] + $ygap}]
-        lappend pts p [rp_wire_dev $geo $w $l $nf] $g $s $d
+        lappend pdevs $nm $geo $w $l $nf $g $s $d
+    }
+    # every p device down onto the channel's edge (short risers); its guard ring's top side
+    # goes up to the vdd rail on an m1 strap (under 3 um wide: the wide-metal spacing)
+    foreach {nm geo w l nf g s d} $pdevs {
+        lassign $geo xc yc hw hh
+        set dy [expr {$yc - $hh - $pbot}]
+        if {$dy > 0.001} {
+            select cell $nm
+            move s [rp_um $dy]
+            select clear
+            set yc [expr {$yc - $dy}]
+            set hp [expr {min($hw - 0.03, 1.0)}]
+            rp_r metal1 [expr {$xc - $hp}] [expr {$yc + $hh - 0.115}] [expr {$xc + $hp}] [expr {$ytop + 0.115}]
+        }
+        lappend pts p [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf] $g $s $d
     }
     set pright [expr {$x - $ygap}]
     # channel below the lowest p device, with 1.0 um clear on either side
@@ -214,16 +230,27 @@ proc rp_dstage_draw {} {
         incr i
     }
     set ch_bot [expr {$ch_top - 0.6 * $nt}]
-    set nbase [expr {$ch_bot - 1.0 - 12.5}]
+    set nbot [expr {$ch_bot - 1.0 - 2 * 6.035}]
     set x 0.0
     foreach {nm t w l nf g s d} $nrow {
-        set geo [rp_dev $nm $t $w $l $nf $x [expr {$ch_bot - 1.0 - 2 * 6.035}] bottom]
+        set geo [rp_dev $nm $t $w $l $nf $x $nbot bottom]
         set x [expr {[lindex $geo 0] + [lindex $geo 2] + $ygap}]
-        lappend pts n [rp_wire_dev $geo $w $l $nf] $g $s $d
+        # every n device up onto the channel's edge; its guard ring's bottom side down to the
+        # vss rail on an m1 strap
+        lassign $geo xc yc hw hh
+        set dy [expr {$ch_bot - 1.0 - $yc - $hh}]
+        if {$dy > 0.001} {
+            select cell $nm
+            move n [rp_um $dy]
+            select clear
+            set yc [expr {$yc + $dy}]
+            set hp [expr {min($hw - 0.03, 1.0)}]
+            rp_r metal1 [expr {$xc - $hp}] [expr {$nbot - 0.115}] [expr {$xc + $hp}] [expr {$yc - $hh + 0.115}]
+        }
+        lappend pts n [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf] $g $s $d
     }
     set nright [expr {$x - $ygap}]
     set right [expr {max($pright, $nright)}]
-    set nbot [expr {$ch_bot - 1.0 - 2 * 6.035}]
     # risers: to the rail for a device's own supply, else to its net's track
     foreach {row tp g s d} $pts {
         lassign $tp sx sy gx gy dx dy
