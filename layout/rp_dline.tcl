@@ -4,11 +4,12 @@
 # Floor plan, a folded ring: stages 1 and 2 in the top row, 4 and 3 under them turned by
 # 180 degrees, so each hop runs either across a gap between two stages (ph0/ph4 on top,
 # ph2/ph6 below) or round a U at an end (ph1/ph5 right, ph3/ph7 left). Each node's wire is an
-# m4 line at the same two heights of the channel (outp nodes at track 20, outn nodes at
-# 18); the gap is as wide as a U is long, so the eight wires have one length. The idle
-# stage xdm stands left of the left U, turned as stage 4, its injection inputs on ph3/ph7.
-# A varactor array sits on every node's wire; the code lines run on m4 between the rows and
-# rise to the arrays on m3. rp_codedrv sits under the bottom row.
+# m4 line at one of two heights on the stages' port bars (outp nodes, outn nodes); the gap is
+# as wide as a U is long, and an m4 tail brings every wire to the longest one's length (the
+# left U, which also reaches the idle stage). The idle stage xdm stands left of the left U,
+# turned as stage 4, its injection inputs on ph3/ph7. A varactor array sits on every node's
+# wire; the code lines run on m4 between the rows and rise to the arrays on m3. rp_codedrv
+# sits under the bottom row.
 
 set here [file dirname [file normalize [info script]]]
 source $here/rp_dstage.tcl
@@ -46,12 +47,12 @@ proc rp_dline_draw {} {
     set nb $rp_st(nbot)
     set ct $rp_st(ch_top)
     set Ws [expr {$Rb - $Lb}]
-    set shared $rp_st(shared)
-    foreach net $shared {set jx($net) $rp_st(jx,$net)}
+    foreach net $rp_st(ports) {set jx($net) $rp_st(jx,$net)}
+    lassign $rp_st(bar) b0 b1
     proc ty {k} "return \[expr {$ct - 0.15 - 0.6 * \$k}\]"
-    # the hop wires' heights: inside every join they cross (a join spans tracks 8+k to 20+k)
-    set yP [ty 20]
-    set yN [ty 18]
+    # the hop wires' heights: on the ports' bars (they span tracks b0 to b1)
+    set yP [ty [expr {$b0 + 6.5}]]
+    set yN [ty [expr {$b0 + 4.5}]]
     # rows: the U arrays and the code bus between them
     set V 14.0
     set T4y [expr {2 * ($nb - 0.115) - $V}]
@@ -134,8 +135,7 @@ proc rp_dline_draw {} {
         set ties {sel vss seln vdd}
         if {$inst eq "xdm"} {lappend ties inp vss inn vdd}
         foreach {net rail} $ties {
-            set k [lsearch $shared $net]
-            if {$rail eq "vss"} {set y0 [ty [expr {20 + $k}]]; set y1 $nb} else {set y0 [ty [expr {8 + $k}]]; set y1 0.0}
+            if {$rail eq "vss"} {set y0 [ty $b1]; set y1 $nb} else {set y0 [ty $b0]; set y1 0.0}
             set sgn [expr {$rot == 0 ? 1 : -1}]
             set x [expr {$tx + $sgn * $jx($net)}]
             set ya [expr {$ty0 + $sgn * $y0}]
@@ -197,8 +197,8 @@ proc rp_dline_draw {} {
     }
     # stage 1's select and reference inputs: m4 out to the block's left edge, labelled there
     set xpl [expr {min($xg0 + $rp_va(left), $Tdx - $Rb) - 1.0}]
-    foreach {net k} {injp 10 injn 13 sel 22.5 seln 25} {
-        set y [ty $k]
+    foreach {net k} {injp 0.5 injn 2.5 sel 8.5 seln 10.5} {
+        set y [ty [expr {$b0 + $k}]]
         rp_m4 $xpl $y $jx($net) $y
         rp_via3 $jx($net) $y
         rp_label $net metal4 [expr {$xpl - 0.15}] [expr {$y - 0.15}] [expr {$xpl + 0.15}] [expr {$y + 0.15}]
@@ -214,8 +214,9 @@ proc rp_dline_draw {} {
     # along each row, the rows joined on m3 at the far left
     set xbias [expr {$xpl - 2.0}]
     set k 0
-    # (the x lines' vias at x = -0.1, clear of the other two's)
-    foreach {net t dy xs} {pbias 0 0.4 -0.8 pbiasx 1 -0.4 -0.1 nbiasx 38 0.4 -0.1 nbias 39 -0.4 -0.8} {
+    foreach {net dy} {pbias 0.4 pbiasx -0.4 nbiasx 0.4 nbias -0.4} {
+        set t $rp_st(trk,$net)
+        set xs $rp_st(bx,$net)
         set xv [expr {$xbias - 0.8 * $k}]
         incr k
         set ytop [expr {[ty $t] + $dy}]

@@ -138,7 +138,9 @@ proc rp_dstage_draw {} {
     global rp_risers
     set rp_risers {}
     # p row, left to right: the injection pass gates and holds, half a, the starves and the
-    # cross-coupled pair in the middle, half b mirrored; the n row below in the same order.
+    # cross-coupled pair in the middle, half b mirrored; the n row below in columns under it,
+    # ordered so that a column's two devices share what nets they can (an n device's gate or
+    # drain on its p partner's net rises straight through the channel to it).
     # name type w(finger) l nf gate source drain
     set prow {
         MHPa  p 1     0.15 1 sel    vdd  gpa
@@ -161,38 +163,34 @@ proc rp_dstage_draw {} {
         MP3b  p 5     0.15 2 gpb    x2b  outn
     }
     set nrow {
-        MHNa  n 0.5   0.15 1 seln   vss  gna
         MTPna n 4     0.15 1 sel    injp gpa
         MTNna n 2     0.15 1 sel    injp gna
-        MHNb  n 0.5   0.15 1 seln   vss  gnb
+        MHNa  n 0.5   0.15 1 seln   vss  gna
         MTPnb n 4     0.15 1 sel    injn gpb
         MTNnb n 2     0.15 1 sel    injn gnb
+        MHNb  n 0.5   0.15 1 seln   vss  gnb
         MN3a  n 2.5   0.15 2 gna    y2a  outp
-        MN4a  n 10    0.15 4 sel    vn   y2a
-        MN1a  n 2.5   0.15 2 inp    y1a  outp
         MN2a  n 10    0.15 4 seln   vn   y1a
+        MN1a  n 2.5   0.15 2 inp    y1a  outp
+        MN4a  n 10    0.15 4 sel    vn   y2a
         MNS   n 10.5  0.3  2 nbias  vss  vn
         MNXa  n 2.5   0.15 1 outn   vnx  outp
         MNSX  n 5.25  0.3  2 nbiasx vss  vnx
         MNXb  n 2.5   0.15 1 outp   vnx  outn
-        MN2b  n 10    0.15 4 seln   vn   y1b
-        MN1b  n 2.5   0.15 2 inn    y1b  outn
         MN4b  n 10    0.15 4 sel    vn   y2b
+        MN1b  n 2.5   0.15 2 inn    y1b  outn
+        MN2b  n 10    0.15 4 seln   vn   y1b
         MN3b  n 2.5   0.15 2 gnb    y2b  outn
     }
-    # channel tracks, top (p side) to bottom (n side), 0.6 um pitch. A net that both rows
-    # reach has two tracks, one in each half, joined at the cell's edge, so that no p riser
-    # enters the n half and no n riser the p half. Ring nets and quiet ones alternate (sel,
-    # seln and the injection gates gpa..gnb are held in stages 2..4), so that no two ring
-    # nets run side by side (complementary neighbours doubled their coupling)
-    set shared {injp gpa injn gpb inp sel inn seln outp gna outn gnb}
+    # channel tracks, top (p side) to bottom (n side), 0.6 um pitch: the p row's own nets, the
+    # nets both rows reach, the n row's own. A p riser stops at its track and an n riser at its,
+    # so in a column the shared tracks are ordered with the p device's net above the n
+    # device's (seln over sel, gpa over gna, gpb over gnb). Ring nets and held nets alternate
+    # (sel, seln and the injection gates are held in stages 2..4).
+    set shared {injp gpa injn gpb inp seln inn sel outp gna outn gnb}
     set ptracks {pbias pbiasx vp vpx x1a x2a x1b x2b}
     set ntracks {y1a y2a y1b y2b vnx vn nbiasx nbias}
-    set tracks {}
-    foreach net $ptracks {lappend tracks $net}
-    foreach net $shared {lappend tracks $net.p}
-    foreach net $shared {lappend tracks $net.n}
-    foreach net $ntracks {lappend tracks $net}
+    set tracks [concat $ptracks $shared $ntracks]
     set ytop 0.0
     set ygap 0.5
     set pbot 1e9
@@ -204,6 +202,7 @@ proc rp_dstage_draw {} {
         set pbot [expr {min($pbot, [lindex $geo 1] - [lindex $geo 3])}]
         set x [expr {[lindex $geo 0] + [lindex $geo 2] + $ygap}]
         lappend pdevs $nm $geo $w $l $nf $g $s $d
+        lappend pxc [lindex $geo 0]
     }
     # every p device down onto the channel's edge (short risers); its guard ring's top side
     # goes up to the vdd rail on an m1 strap (under 3 um wide: the wide-metal spacing)
@@ -218,26 +217,33 @@ proc rp_dstage_draw {} {
             set hp [expr {min($hw - 0.03, 1.0)}]
             rp_r metal1 [expr {$xc - $hp}] [expr {$yc + $hh - 0.115}] [expr {$xc + $hp}] [expr {$ytop + 0.115}]
         }
-        lappend pts p [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf] $g $s $d
+        lappend pts [list [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf] $g $s $d]
     }
-    set pright [expr {$x - $ygap}]
+    set right [expr {$x - $ygap}]
     # channel below the lowest p device, with 1.0 um clear on either side
     set ch_top [expr {$pbot - 1.0}]
-    set nt [llength $tracks]
     set i 0
     foreach net $tracks {
         set ty($net) [expr {$ch_top - 0.15 - 0.6 * $i}]
+        set trk($net) $i
         incr i
     }
-    set ch_bot [expr {$ch_top - 0.6 * $nt}]
+    set ch_bot [expr {$ch_top - 0.6 * [llength $tracks]}]
     set nbot [expr {$ch_bot - 1.0 - 2 * 6.035}]
-    set x 0.0
+    set i 0
     foreach {nm t w l nf g s d} $nrow {
-        set geo [rp_dev $nm $t $w $l $nf $x $nbot bottom]
-        set x [expr {[lindex $geo 0] + [lindex $geo 2] + $ygap}]
+        # centred under its p partner
+        set xc0 [lindex $pxc $i]
+        incr i
+        box 0 0 0 0
+        set geo [rp_dev $nm $t $w $l $nf 0.0 $nbot bottom]
+        lassign $geo xc yc hw hh
+        select cell $nm
+        move e [rp_um [expr {$xc0 - $xc}]]
+        select clear
+        set xc $xc0
         # every n device up onto the channel's edge; its guard ring's bottom side down to the
         # vss rail on an m1 strap
-        lassign $geo xc yc hw hh
         set dy [expr {$ch_bot - 1.0 - $yc - $hh}]
         if {$dy > 0.001} {
             select cell $nm
@@ -247,58 +253,66 @@ proc rp_dstage_draw {} {
             set hp [expr {min($hw - 0.03, 1.0)}]
             rp_r metal1 [expr {$xc - $hp}] [expr {$nbot - 0.115}] [expr {$xc + $hp}] [expr {$yc - $hh + 0.115}]
         }
-        lappend pts n [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf] $g $s $d
+        lappend nts [list [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf] $g $s $d]
     }
-    set nright [expr {$x - $ygap}]
-    set right [expr {max($pright, $nright)}]
-    # risers: to the rail for a device's own supply, else to its net's track
-    foreach {row tp g s d} $pts {
-        lassign $tp sx sy gx gy dx dy
-        foreach {xx yy net} [list $sx $sy $s $gx $gy $g $dx $dy $d] {
-            if {$net eq "vdd"} {
-                rp_riser $xx $yy $ytop vdd
-                rp_via1 $xx $ytop h h
-            } elseif {$net eq "vss"} {
-                rp_riser $xx $yy $nbot vss
-                rp_via1 $xx $nbot h h
-            } else {
-                set tn $net
-                if {$net in $shared} {set tn $net.$row}
-                rp_riser $xx $yy $ty($tn) $net
-                lappend span($tn) $xx
+    # risers, column by column: a terminal on its partner's net rises straight through the
+    # channel to it; others go to the rail (a device's own supply) or to their net's track
+    foreach pc $pts nc $nts {
+        lassign $pc ptp pg ps pd
+        lassign $nc ntp ng ns nd
+        lassign $ptp psx psy pgx pgy pdx pdy
+        lassign $ntp nsx nsy ngx ngy ndx ndy
+        foreach {xx py pn ny nn} [list $psx $psy $ps $nsy $ns $pgx $pgy $pg $ngy $ng $pdx $pdy $pd $ndy $nd] {
+            if {$pn eq $nn && $pn ni {vdd vss}} {
+                rp_riser $xx $py $ny $pn
+                rp_via2 $xx $ty($pn) h
+                lappend span($pn) $xx
+                continue
+            }
+            foreach {yy net rail} [list $py $pn $ytop $ny $nn $nbot] {
+                if {$net in {vdd vss}} {
+                    rp_riser $xx $yy $rail $net
+                    rp_via1 $xx $rail h h
+                } else {
+                    rp_riser $xx $yy $ty($net) $net
+                    lappend span($net) $xx
+                }
             }
         }
     }
-    # tracks: m2, each from its leftmost to its rightmost riser; the two halves of a shared net
-    # join on m3 beyond the left edge (inputs) or the right edge (outputs); ports are labelled
-    # there on m3
+    # ports: each input's track runs on to an m3 bar beyond the left edge, each output's
+    # beyond the right; a bar spans all the shared tracks (the level above lands anywhere on
+    # it) and carries the port's label
+    set ports {injp injn inp inn sel seln outp outn}
     set k 0
+    set b0 $trk([lindex $shared 0])
+    set b1 $trk([lindex $shared end])
     foreach net $shared {
+        if {$net ni $ports} continue
         if {$net in {outp outn}} {
             set xj [expr {$right + 0.8 + 0.7 * [lsearch {outp outn} $net]}]
         } else {
             set xj [expr {-0.8 - 0.7 * $k}]
             incr k
         }
-        lappend span($net.p) $xj
-        lappend span($net.n) $xj
-        rp_riser $xj $ty($net.p) $ty($net.n) $net
-        rp_via2 $xj $ty($net.p) h
+        lappend span($net) $xj
+        rp_r metal3 [expr {$xj - 0.17}] [expr {$ty([lindex $shared end]) - 0.17}] [expr {$xj + 0.17}] [expr {$ty([lindex $shared 0]) + 0.17}]
+        rp_via2 $xj $ty($net) h
         set jx($net) $xj
+        set y [expr {($ty([lindex $shared 0]) + $ty([lindex $shared end])) / 2.0}]
+        rp_label $net metal3 [expr {$xj - 0.15}] [expr {$y - 0.15}] [expr {$xj + 0.15}] [expr {$y + 0.15}]
     }
-    foreach net {pbias pbiasx nbias nbiasx} {lappend span($net) -0.8}
+    # the bias tracks reach past the left edge for the level above's vias: pbias and nbias to
+    # x = -0.8, pbiasx and nbiasx to -1.5 (clear of each other's vias; the bars span only the
+    # shared tracks)
+    foreach {net xb} {pbias -0.8 nbias -0.8 pbiasx -1.5 nbiasx -1.5} {lappend span($net) $xb; set bx($net) $xb}
     foreach net $tracks {
         set xl [expr {[tcl::mathfunc::min {*}$span($net)] - 0.2}]
         set xr [expr {[tcl::mathfunc::max {*}$span($net)] + 0.2}]
         rp_r metal2 $xl [expr {$ty($net) - 0.15}] $xr [expr {$ty($net) + 0.15}]
     }
-    foreach net $shared {
-        if {$net in {gpa gpb gna gnb}} continue
-        set y [expr {($ty($net.p) + $ty($net.n)) / 2.0}]
-        rp_label $net metal3 [expr {$jx($net) - 0.15}] [expr {$y - 0.15}] [expr {$jx($net) + 0.15}] [expr {$y + 0.15}]
-    }
     foreach net {pbias pbiasx nbias nbiasx} {
-        rp_label $net metal2 -0.95 [expr {$ty($net) - 0.15}] -0.65 [expr {$ty($net) + 0.15}]
+        rp_label $net metal2 [expr {$bx($net) - 0.15}] [expr {$ty($net) - 0.15}] [expr {$bx($net) + 0.15}] [expr {$ty($net) + 0.15}]
     }
     set left [expr {-0.8 - 0.7 * $k - 0.3}]
     # supply rails on m1 over the guard rings' m1 sides
@@ -307,14 +321,17 @@ proc rp_dstage_draw {} {
     rp_label vdd metal1 $left [expr {$ytop - 0.115}] [expr {$left + 0.5}] [expr {$ytop + 0.115}]
     rp_label vss metal1 $left [expr {$nbot - 0.115}] [expr {$left + 0.5}] [expr {$nbot + 0.115}]
     puts "rp_dstage: [format %.2f [expr {$right + 2.0 - $left}]] x [format %.2f [expr {$ytop - $nbot}]] um, channel $ch_bot .. $ch_top"
-    # what the level above needs: edges, the channel's first track, the joins' places
+    # what the level above needs: edges, the channel's first track, the ports' bars (their
+    # places and their span in tracks), the bias tracks
     global rp_st
     set rp_st(left) $left
     set rp_st(rightb) [expr {$right + 2.0}]
     set rp_st(nbot) $nbot
     set rp_st(ch_top) $ch_top
-    foreach net $shared {set rp_st(jx,$net) $jx($net)}
-    set rp_st(shared) $shared
+    foreach net $ports {set rp_st(jx,$net) $jx($net)}
+    set rp_st(ports) $ports
+    set rp_st(bar) [list $b0 $b1]
+    foreach net {pbias pbiasx nbiasx nbias} {set rp_st(trk,$net) $trk($net); set rp_st(bx,$net) $bx($net)}
 }
 
 proc rp_dstage {} {
