@@ -106,11 +106,12 @@ def bench():
     return 0
 
 
-def compare(corner, rng, code, vctrl):
+def compare(corner, rng=None, code=None, vctrl=None):
     """Outside signoff: the extracted delay line (build/extracted/rp_dline.spice, from signoff
     extract) and the schematic ring (spice/rp_ring.spice on build/spice, its estimated wire loads
-    included), each with the same bias cell, taps and loads, at one band and vctrl; prints both
-    frequencies and their ratio. Runs in build/run/dline/CORNER."""
+    included), each with the same bias cell, taps and loads, at one band and vctrl (with none
+    given, the schematic ring's own 800 MHz band and vctrl, found as the spacing bench finds
+    them); prints both frequencies and their ratio. Runs in build/run/dline/CORNER."""
     root = sp.ROOT
     work = os.path.join(root, "build", "run", "dline", corner)
     os.makedirs(work, exist_ok=True)
@@ -130,9 +131,17 @@ def compare(corner, rng, code, vctrl):
         fh.write("\n".join(cells.values()) + "\n")
     with open(n_ext, "w") as fh:
         fh.write(open(ext).read() + "\n" + "\n".join(cells[c] for c in ["rp_vbias", "rp_ibias", "rp_spbuf"]) + "\n")
-    band = (rng, code)
-    f_sch = sp.Ring(header, n_sch, os.path.join(work), vdd)
-    f_s = f_sch.f(band, vctrl)
+    ring = sp.Ring(header, n_sch, work, vdd)
+    if rng is None:
+        band, f_mid = sp.find_band(ring, vdd)
+        vm = 0.5 * vdd
+        x1 = vm + (0.05 if f_mid < TARGET else -0.05) * vdd
+        vctrl, f_s = sp.secant(lambda x: ring.f(band, x), vm, f_mid, x1, sp.TOL_SEARCH, 0.0, vdd)
+        print(f"band = {band[0]} {band[1]}")
+        print(f"vctrl_v = {vctrl:.6g}")
+    else:
+        band = (rng, code)
+        f_s = ring.f(band, vctrl)
     f_e = Line(header, n_ext, work, vdd).f(band, vctrl)
     print(f"f_schematic_mhz = {f_s / 1e6:.6g}")
     print(f"f_extracted_mhz = {f_e / 1e6:.6g}")
@@ -143,6 +152,8 @@ def compare(corner, rng, code, vctrl):
 if __name__ == "__main__":
     if sys.argv[1:2] == ["compare"]:
         try:
+            if len(sys.argv) == 3:
+                sys.exit(compare(sys.argv[2]))
             c, r, k, v = sys.argv[2], int(sys.argv[3]), int(sys.argv[4]), float(sys.argv[5])
             sys.exit(compare(c, r, k, v))
         except (sp.BenchError, OscError, ms.MeasureError, OSError, IndexError, ValueError) as exc:

@@ -332,7 +332,6 @@ proc rp_dline_draw {} {
 }
 
 rp_dline_draw
-puts "rp_dline: geometry [array get rp_geo]"
 set cells {rp_dstage rp_vararray rp_dline}
 if {$have_codedrv} {set cells {rp_dstage rp_vararray rp_codedrv rp_dline}}
 foreach cell $cells {

@@ -6,7 +6,7 @@ MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR   := build/layout
 LAYOUT_CELLS := rp_dstage rp_vararray rp_codedrv
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot dline-compare
 
 layout: $(LAYOUT_DIR)/rp_dline.gds
 
@@ -28,3 +28,8 @@ $(LAYOUT_DIR)/rp_dline.gds: $(wildcard layout/*.tcl) mk/layout.mk
 PYTHON_EXE ?= python3
 layout-plot: $(LAYOUT_DIR)/rp_dline.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/layout.png
+
+# the extracted delay line against the schematic ring at tt, at the schematic's own 800 MHz
+# band and vctrl (needs make hdr and signoff extract signoff/rp_dline.toml rp_dline)
+dline-compare:
+	$(PYTHON) -m benches.dline compare tt
