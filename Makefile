@@ -17,7 +17,7 @@ test: netlist lockdet ctrl-cosim
 	$(PYTHON) -m pytest -q tests
 
 # The README's test command: the tests, then signoff on every configuration, whole.
-check: test
+check: test layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # The whole closed loop on transistors in one run at the typical corner, its figures and plot.

@@ -1,6 +1,4 @@
-# The delay line's layout: Magic in batch runs layout/rp_dline.tcl, which draws rp_dstage,
-# rp_vararray, rp_codedrv and the top and writes their .mag and the top's .gds into
-# build/layout/; a fresh Magic then writes each child's own .gds from its .mag.
+# The delay line's layout (Magic in batch), into build/layout/
 MAGIC        ?= magic
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR   := build/layout

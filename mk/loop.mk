@@ -12,7 +12,7 @@ loop-r24:
 loop-whole loop-dr3-early loop-dr3-late loop-r24-low loop-r24-high: loop-%: netlist lockdet ctrl-cosim
 	@test -s build/hdr/$(LOOP_CORNER).spice || { echo "$@: no build/hdr/$(LOOP_CORNER).spice: make hdr"; exit 1; }
 	@rm -rf $(LOOP_RUN)/$* && mkdir -p $(LOOP_RUN)/$*
-	@cat build/spice/*.spice >$(LOOP_RUN)/$*/cells.spice
+	@cat $(filter-out build/spice/rp_dline.spice,$(wildcard build/spice/*.spice)) >$(LOOP_RUN)/$*/cells.spice
 	SIGNOFF_HEADER=$(CURDIR)/build/hdr/$(LOOP_CORNER).spice SIGNOFF_NETLIST=$(LOOP_RUN)/$*/cells.spice \
 	  SIGNOFF_DIR=$(LOOP_RUN)/$* SIGNOFF_CORNER=$(LOOP_CORNER) \
 	  $(PYTHON) -m benches.loop $* >$(LOOP_RUN)/$*/run.log 2>&1 \
