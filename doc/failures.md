@@ -1,12 +1,13 @@
 # Rockphase: design failures
 
 Each entry: what failed, its cause, its fix (or that it is still open). Figures come from the
-schematic (no layout exists yet) and name the bench that showed them.
+schematic unless they say extracted (the drawn delay line's section), and name the bench that
+showed them.
 
 ## Rows still missed: the attempts' list
 
 Each specification row still missed, with its recorded design attempts (the entries below hold
-their figures and runs) and its best figure. Schematic throughout.
+their figures and runs) and its best figure. Schematic, but for dline_spacing (extracted).
 
 - **injected_error** (limit 25 ps; met at tt): 1. stage 1's injection gates behind pass gates and
   ref_t behind their copy (tt 9.7 ps, ss 209, ff 63.8; oscillator section); 2 to 4. an rp_dstage as
@@ -24,7 +25,7 @@ their figures and runs) and its best figure. Schematic throughout.
   step's cycles, a pull-in, the step read against the last cycle before it): 61.5 / 174 / 55.1 %;
   2. the R3-6 stage with the doubled pull-in: tt 32.4 %, ss 120 % (reverted). Two attempts; the
   cause is the circuit's (the injected edge partly follows the ring), not the model.
-- **bandwidth_low** (limit 0.8 MHz; met at tt and ff): 1. a 1 pF integrator sized from the measured
+- **bandwidth_low** (limit 0.8 MHz): 1. a 1 pF integrator sized from the measured
   gain; 2. the calibration's constants following rp_cp as built; 3. each half window read on its
   own (0.525 / 0.479 / 0.342 MHz, kept); 4. the gain read at the target's place and a 2 pF
   integrator (1.449 / 0.284 / 1.442 MHz, make fits; bandwidth_high, bandwidth_ref and
@@ -38,6 +39,40 @@ their figures and runs) and its best figure. Schematic throughout.
 - **phase_spacing** (limit 8 ps, 20 samples at tt): 1. a 9.4 fF tap with doubled repeaters (the
   ring left its range at ss); 2. a four-inverter taper (chain 4.14 ps, twice the CPU); 3. the
   two-inverter tap with its area on the input nfet, kept: worst 35.6 ps (51.9 before).
+- **dline_spacing** (rp_dline's row, limit 8 ps, extracted; not measured: the extracted ring
+  reaches 800 MHz in no band): 1. ring nets alternating with held nets in the stage's channel;
+  2. each device against the channel, so that risers are short; 3. columns with through-risers
+  and one track for each shared net. Range 3 code 8 at vmid, tt: 257, 262, 312, 334 MHz; fastest
+  band 472 MHz at tt (drawn delay line's section).
+
+## The drawn delay line (layout/, rp_dline)
+
+- **The extracted delay line is too slow to reach its 800 MHz band.** At the schematic ring's
+  800 MHz band (range 3, code 6, vctrl 0.925 V, tt) the extracted line ran at 0.36 of the
+  schematic's in the first drawing and at 0.45 (361.4 against 801.0 MHz) after three attempts
+  (make dline-compare, tt, extracted). Cause: 90 to 145 fF of wiring on each ring node against
+  the schematic's 5 fF estimate: each node crosses a 55 um wide stage twice on channel tracks; in
+  the first drawing complementary nodes on adjacent tracks doubled their coupling (25.7 fF) and
+  risers ran past 20 um tall p devices. Attempts (range 3 code 8 at vmid / range 3 code 0 at
+  vdd, tt): 1. ring nets alternating with held nets in the channel: 262 / 366 MHz (257 / 360
+  before; complement coupling 19.8 fF); 2. each device against the channel, short risers: 312 /
+  440 MHz, 100 to 118 fF a node; 3. the n row in columns under the p row, through-risers, one
+  track for each shared net: 334 / 472 MHz, 90 to 102 fF a node. Still open: a compact stage
+  (about 45 fF a node or less), or the ring re-centred on the extracted netlist.
+- **A second GDS written in one Magic session lost a layer.** The urpm layer (79/20) was dropped,
+  the xhigh_po resistor read back as generic poly, and rp_dline's LVS failed ("res_generic_po: 1
+  in the layout, 0 in the schematic"). Fix: Magic writes only the top's GDS; a fresh Magic writes
+  each child's (mk/layout.mk).
+- **Labels without paint became the substrate.** Top-cell labels over a child's metal only read
+  back from GDS on the substrate, and LVS reported vdd and vss shorted. Fix: each label's metal
+  is painted in the top cell.
+- **A bias via shorted ring nodes** (attempt 3): the top-level nbiasx via met a column's
+  through-riser on injp, shorting nbiasx, injp and ph3 to ph6 in LVS. Fix: the pbiasx and nbiasx
+  vias moved 1.4 um out.
+- **rp_codedrv, first drawing: DRC** (KLayout capm.2b_a 8, Magic capm.11 56; met1 area 66 and
+  198). Cause: each MIM's top-plate met3 pad sat 0.4 um from the bottom plate and 0.6 um from the
+  MIM, and the generator's unused gate contacts were under met1's minimum area. Fix: the pad moved
+  1.25 um from the plate and 1.45 um from the MIM; each unused contact grown by 0.185 um.
 
 ## The whole core and the loop bench (rp_core, benches/loop.py)
 
