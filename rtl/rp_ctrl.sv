@@ -164,12 +164,89 @@ module rp_ctrl #(
   // calibration sub-states
   localparam logic [2:0] K_LOW = 3'd0, K_LO = 3'd1, K_HIW = 3'd2, K_HI = 3'd3, K_CALC = 3'd4;
 
-  // products for the range preference and the nearer code
-  logic [23:0] pr_band, pr_ct2, pr_lo, pr_hi;
-  assign pr_band = 24'(c8) * 24'(fc_count);             // T nearer code 4 of r than of r - 1 if above ct2^2
-  assign pr_ct2  = 24'd1024 << {m, 1'b0};     // ct2 squared
-  assign pr_lo   = 24'(ct4 - c_lo) * 24'(c_hi);        // distance to code lo, in frequency (scaled)
-  assign pr_hi   = 24'(c_hi - ct4) * 24'(c_lo);        // distance to code hi
+  // The range preference and the nearer code compare products; each is read as a quotient that a
+  // restoring divider takes while the count runs, so that no multiplier sits between two
+  // registers at 100 MHz at the slow corner, and each decision still lands in the cycle after
+  // its count. A lane starts again when its operand or M moves and is ready 15 cycles later,
+  // well inside a count; a decision whose quotient is not ready waits for it.
+  //   lane 0: c8 fc_count <= ct2^2  <=>  fc_count <= ct2^2 / c8      (T nearer code 4 of r than of r - 1)
+  //   (ct4 - c_lo) c_hi < (c_hi - ct4) c_lo, code lo the nearer in frequency, <=>
+  //   ct4 (c_lo + c_hi) < 2 c_lo c_hi  <=>
+  //   lane 1: c_hi > ct4 c_lo / (2 c_lo - ct4), with 2 c_lo > ct4   (c_hi the newer count)
+  //   lane 2: c_lo > ct4 c_hi / (2 c_hi - ct4), with 2 c_hi > ct4   (c_lo the newer count)
+  logic [2:0][11:0] dv_op, dv_op_q, dv_quo, dv_low;
+  logic [2:0][1:0]  dv_m_q;
+  logic [2:0][20:0] dv_num;                    // below 2^21
+  logic [2:0][12:0] dv_den, dv_rem;            // the remainder stays below the divisor
+  logic [2:0][13:0] dv_try;
+  logic [2:0][3:0]  dv_n;
+  logic [2:0]       dv_pos, dv_sat, dv_valid;
+  logic             rd_pend;
+  logic             near_lo_1, near_lo_2, band_low;
+  assign dv_op[0] = c8;
+  assign dv_op[1] = c_lo;
+  assign dv_op[2] = c_hi;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dv_op_q <= '0;
+      dv_m_q  <= '0;
+      dv_num  <= '0;
+      dv_den  <= '0;
+      dv_rem  <= '0;
+      dv_low  <= '0;
+      dv_quo  <= '0;
+      dv_n    <= '0;
+      dv_pos  <= '0;
+      dv_sat  <= '0;
+    end else begin
+      for (int k = 0; k < 3; k++) begin
+        if (dv_op[k] != dv_op_q[k] || m != dv_m_q[k]) begin
+          dv_op_q[k] <= dv_op[k];              // operand moved: start again
+          dv_m_q[k]  <= m;
+          dv_n[k]    <= 4'd0;
+        end else if (dv_n[k] == 4'd0) begin
+          if (k == 0) begin
+            dv_num[k] <= 21'd1024 << {dv_m_q[k], 1'b0};
+            dv_den[k] <= {1'b0, dv_op_q[k]};
+            dv_pos[k] <= dv_op_q[k] != 12'd0;
+          end else begin
+            dv_num[k] <= 21'(dv_op_q[k]) << (6 + dv_m_q[k]);
+            dv_den[k] <= {dv_op_q[k], 1'b0} - (13'd64 << dv_m_q[k]);
+            dv_pos[k] <= {dv_op_q[k], 1'b0} > (13'd64 << dv_m_q[k]);
+          end
+          dv_n[k] <= 4'd1;
+        end else if (dv_n[k] == 4'd1) begin
+          dv_sat[k] <= 25'(dv_num[k]) >= {dv_den[k], 12'd0};
+          dv_rem[k] <= 13'(dv_num[k] >> 12);   // below the divisor unless saturated
+          dv_low[k] <= 12'(dv_num[k]);
+          dv_quo[k] <= '0;
+          dv_n[k]   <= 4'd2;
+        end else if (dv_n[k] != 4'd14) begin
+          if (dv_try[k] >= {1'b0, dv_den[k]}) begin
+            dv_rem[k] <= 13'(dv_try[k] - {1'b0, dv_den[k]});
+            dv_quo[k] <= (dv_quo[k] << 1) | 12'd1;
+          end else begin
+            dv_rem[k] <= 13'(dv_try[k]);
+            dv_quo[k] <= dv_quo[k] << 1;
+          end
+          dv_low[k] <= dv_low[k] << 1;
+          dv_n[k]   <= dv_n[k] + 4'd1;
+        end
+      end
+    end
+  end
+
+  // the remainder with the dividend's next bit; a lane's quotient stands for the operands as
+  // they are now
+  always_comb
+    for (int k = 0; k < 3; k++) begin
+      dv_try[k]   = {dv_rem[k], 1'(dv_low[k] >> 11)};
+      dv_valid[k] = (dv_n[k] == 4'd14) && dv_op[k] == dv_op_q[k] && m == dv_m_q[k];
+    end
+  assign band_low  = !dv_pos[0] || dv_sat[0] || fc_count <= dv_quo[0];
+  assign near_lo_1 = dv_pos[1] && !dv_sat[1] && c_hi > dv_quo[1];
+  assign near_lo_2 = dv_pos[2] && !dv_sat[2] && c_lo > dv_quo[2];
 
   // next bracket after a mid measurement
   logic        mid_fast;
@@ -199,6 +276,7 @@ module rp_ctrl #(
     slow_q   <= 1'b0;
     open_req <= 1'b1;
     range_limit <= 1'b0;
+    rd_pend  <= 1'b0;
   endtask
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -239,6 +317,7 @@ module rp_ctrl #(
       fc_wait     <= 1'b1;
       fc_periods  <= 6'd2;
       gc_start    <= 1'b0;
+      rd_pend     <= 1'b0;
     end else begin
       fc_go    <= 1'b0;
       gc_start <= 1'b0;
@@ -290,7 +369,7 @@ module rp_ctrl #(
           // range: the highest at code 8 not above 8 fref, or the one below where it puts
           // the target nearer code 4; each count starts a whole div128 period after the change,
           // so the range's step (30 to 40 %) does not bias it
-          S_RANGE: if (fc_done) begin
+          S_RANGE: if (fc_done || rd_pend) begin
             case (sub)
               R_A: begin
                 c_prev <= fc_count;
@@ -336,13 +415,16 @@ module rp_ctrl #(
                   cause <= CAUSE_SLOW;
                 end
               end
-              default: begin                    // R_D: range r - 1 at code 0
+              default: if (!dv_valid[0]) begin   // R_D: range r - 1 at code 0
+                rd_pend <= 1'b1;                // its quotient not ready: wait for it
+              end else begin
+                rd_pend <= 1'b0;
                 state <= S_CODE;
                 sub   <= C_MID;
                 lo    <= 4'd0;
                 hi    <= 4'd8;
                 code  <= 4'd4;
-                if (fc_count <= ct2 && pr_band <= pr_ct2) begin
+                if (fc_count <= ct2 && band_low) begin
                   rng  <= r_sel - 2'd1;
                   c_lo <= fc_count << 1;
                   v_lo <= 1'b1;
@@ -360,7 +442,7 @@ module rp_ctrl #(
 
           // code: binary over 0..8, then the nearer of the two bracketing codes
           S_CODE: begin
-            if (sub == C_DEC) begin
+            if (sub == C_DEC && (c_lo > ct4 || c_hi < ct4 || dv_valid[1] || dv_valid[2])) begin
               state  <= S_CAL;
               sub    <= K_LOW;
               tmr    <= '0;
@@ -373,9 +455,11 @@ module rp_ctrl #(
                 code  <= hi;
                 n_mid <= c_hi;
               end else begin
-                code  <= (pr_lo < pr_hi) ? lo : hi;
-                n_mid <= (pr_lo < pr_hi) ? c_lo : c_hi;   // the chosen code's count at vmid
+                code  <= (dv_valid[1] ? near_lo_1 : near_lo_2) ? lo : hi;
+                n_mid <= (dv_valid[1] ? near_lo_1 : near_lo_2) ? c_lo : c_hi;  // its count at vmid
               end
+            end else if (sub == C_DEC) begin
+              // neither quotient ready: wait for the one of the older count
             end else if (fc_done) begin
               case (sub)
                 C_MID: begin
