@@ -70,13 +70,24 @@ def drc_count(log_text, rpt_text):
     return last
 
 
+def checks_figures(text):
+    """The checks session's counts; the antenna count must agree with the checker's own line."""
+    c = report_lines(text, ["unrouted_nets", "antenna_nets", "cells", "area_um2"], "checks")
+    ant = re.findall(r"\[INFO ANT-0002\] Found (\d+) net violations\.", text)
+    if len(ant) != 1 or int(ant[0]) != c["antenna_nets"]:
+        raise FlowError(f"antenna check's own count {ant} against {c['antenna_nets']}")
+    return c
+
+
 def corner_slack(text):
-    """Setup, hold and the worse of the two from one corner's session."""
-    fig = report_lines(text, ["setup_ns", "hold_ns"], "slack")
-    for k, v in fig.items():
-        if abs(v) > 1000:
-            raise FlowError(f"{k} {v}: no constrained path")   # the timer's infinity
-    return fig["setup_ns"], fig["hold_ns"], min(fig["setup_ns"], fig["hold_ns"])
+    """Setup, hold, the worse of the two, and electrical violations from one corner's session."""
+    fig = report_lines(text, ["setup_ns", "hold_ns", "electrical"], "slack")
+    for k in ("setup_ns", "hold_ns"):
+        if abs(fig[k]) > 1000:
+            raise FlowError(f"{k} {fig[k]}: no constrained path")   # the timer's infinity
+    if fig["electrical"] < 0 or fig["electrical"] != int(fig["electrical"]):
+        raise FlowError("electrical violations not a count: " + str(fig["electrical"]))
+    return fig["setup_ns"], fig["hold_ns"], min(fig["setup_ns"], fig["hold_ns"]), int(fig["electrical"])
 
 
 def violations(drc, checks):
@@ -140,16 +151,17 @@ def results(env, flow_home, pdk):
     rcx = os.path.join(flow_home, "platforms", "sky130hd", "rcx_patterns.rules")
     text = run(["openroad", "-no_init", "-exit", tcl], os.path.join(WORK, "checks.log"),
                dict(base, RP_MODE="checks", RP_RCX=rcx, RP_ANT_RPT=os.path.join(WORK, "antenna.rpt")), WORK)
-    checks = report_lines(text, ["unrouted_nets", "antenna_nets", "cells", "area_um2"], "checks")
+    checks = checks_figures(text)
     need(spef)
 
     slack = {}
     for corner, lib in CORNERS.items():
         text = run(["openroad", "-no_init", "-exit", tcl], os.path.join(WORK, f"slack_{corner}.log"),
                    dict(base, RP_MODE="slack", RP_LIB=need(os.path.join(pdk, LIB_DIR, lib))), WORK)
-        setup, hold, slack[corner] = corner_slack(text)
+        setup, hold, slack[corner], electrical = corner_slack(text)
         print(f"setup_{corner}_ns = {setup:.4f}")
         print(f"hold_{corner}_ns = {hold:.4f}")
+        print(f"electrical_{corner} = {electrical}")
 
     print(f"drc = {drc}")
     print(f"antenna = {int(checks['antenna_nets'])}")

@@ -62,6 +62,10 @@ if {$mode eq "checks"} {
   }
   puts [format "rp_report setup_ns %.4f" [sta::time_sta_ui [sta::worst_slack_cmd max]]]
   puts [format "rp_report hold_ns %.4f" [sta::time_sta_ui [sta::worst_slack_cmd min]]]
+  # Liberty's and the SDC's slew, capacitance and fanout limits
+  set electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] \
+                        + [sta::max_fanout_violation_count]}]
+  puts "rp_report electrical $electrical"
 } else {
   puts "rp_report error unknown RP_MODE $mode"
   exit 1

@@ -28,6 +28,9 @@ set_input_delay -max 2.0 -clock ref_clk [get_ports $inputs]
 set_input_delay -min 0.0 -clock ref_clk [get_ports $inputs]
 set_output_delay -max 2.0 -clock ref_clk $outputs
 set_output_delay -min 0.0 -clock ref_clk $outputs
+# open_n leaves on the falling edge; rp_div8 sets rdy once open_n is high while ref_t is still low,
+# so it has to arrive before the next rising edge (ref_t lags ref): 1 ns for the wire and rdy's gate
+set_output_delay -max 1.0 -clock ref_clk [get_ports open_n]
 
 set_max_transition 1.5 [current_design]
 set_max_fanout 16 [current_design]

@@ -41,10 +41,16 @@ def test_drc_garbled_report_fails():
 
 
 def test_checks_known_report():
-    c = flow.report_lines(case("flow_checks.log"), ["unrouted_nets", "antenna_nets", "cells", "area_um2"],
-                          "checks")
+    c = flow.checks_figures(case("flow_checks.log"))
     assert c == {"unrouted_nets": 5, "antenna_nets": 3, "cells": 4812, "area_um2": 42346.9}
     assert flow.violations(2, c) == 10          # 2 DRC + 3 antenna + 5 unrouted, each once
+
+
+def test_antenna_count_must_match_the_checkers_line():
+    with pytest.raises(flow.FlowError):
+        flow.checks_figures(case("flow_checks.log").replace("Found 3 net", "Found 4 net"))
+    with pytest.raises(flow.FlowError):
+        flow.checks_figures(case("flow_checks.log").replace("[INFO ANT-0002] Found 3 net violations.\n", ""))
 
 
 def test_violations_refuse_a_non_count():
@@ -67,8 +73,14 @@ def test_checks_session_ended_as_another_mode_fails():
 
 
 def test_slack_is_the_worse_of_setup_and_hold_in_either_order():
-    assert flow.corner_slack(case("flow_slack_slow.log")) == (-0.25, 0.12, -0.25)    # setup worse
-    assert flow.corner_slack(case("flow_slack_fast.log")) == (3.1, -0.04, -0.04)     # hold worse
+    assert flow.corner_slack(case("flow_slack_slow.log")) == (-0.25, 0.12, -0.25, 3)    # setup worse
+    assert flow.corner_slack(case("flow_slack_fast.log")) == (3.1, -0.04, -0.04, 0)     # hold worse
+
+
+def test_electrical_count_that_is_not_a_count_fails():
+    text = case("flow_slack_fast.log").replace("electrical 0", "electrical 1.5")
+    with pytest.raises(flow.FlowError):
+        flow.corner_slack(text)
 
 
 def test_slack_missing_hold_section_fails():
