@@ -608,3 +608,19 @@ Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss
 - **Nine preset levels leave up to about 6 % of residual on the redesigned ring** (logic bench,
   residual_r1_c3p_tt and residual_r1_c7m_tt: +6.19 % and +6.15 % against 3 %): a half window now
   spans up to 35 % in frequency. Open: more levels, or a preset finished by the pump.
+- **rp_ctrl missed 100 MHz at the slow corner by 11 ns** (stock flow, STA of its floorplan at ss
+  100 C 1.60 V: -11.3 ns into rp_gaincal's ics, -8.9 into code and n_mid, -4.9 into c_lo and c_hi).
+  Cause: single-cycle multipliers between two registers (rp_gaincal's products and compares, a
+  21 ns path; rp_ctrl's 12 x 12 products of the range preference and the nearer code). Fix:
+  rp_gaincal takes its products by shift and add and its ratio by restoring division (done 24
+  cycles after start, 9 before; equal results on 40,000 cases, Icarus); rp_ctrl reads each
+  product comparison as a quotient that a divider lane takes while the count runs, so its
+  decisions land in the same cycles (20,000 cases against the products, Icarus). A first fix with
+  one shared multiplier delayed the decisions by 13 and 26 cycles and moved the logic bench
+  (cold_75mhz_ss failed, three listed misses passed); dropped. Flow bench after the fix (commit
+  586c678, routed, extracted): slow +0.499 ns, fast +0.156 ns, 0 violations.
+- **open_n missed its output budget at the slow corner** (flow bench: -0.066 ns with the shared
+  multiplier, -0.260 with the first divider lanes): it leaves on the falling edge through the
+  1.5 ns clock tree and a 1.15 ns clock-to-output, against the 2 ns output delay given to every
+  output. Cause: that budget, not rp_div8's need: rp_div8 sets rdy once open_n is high while
+  ref_t is still low. Fix: open_n's output delay 1 ns (wire and rdy's gate); slack +0.564 ns.

@@ -97,6 +97,10 @@ FWAIT, then CTRL = 0x03; the sequencer then runs 8 cycles with ring_en low, 4 of
 FWAIT + 1 of preset at the forced psel, 5 of align (open_n low for 4, released on a falling ref
 edge), and then raises inj_en, cp_en and slow and drops preset.
 
+Port timing (flow/rp_ctrl.sdc): inputs settle within 2 ns of a rising ref edge; outputs are due
+2 ns before the next one, open_n (launched on the falling edge) 1 ns before it; rp_gaincal's done
+comes 24 cycles after its start.
+
 Kit standard cells (sky130_fd_sc_hd, ports as in the kit's SPICE, with VGND VNB VPB VPWR) may sit
 inside a leaf cell; a deck that uses such a cell includes the kit's sky130_fd_sc_hd.spice.
 
