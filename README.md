@@ -34,8 +34,12 @@ as vctrl drifts.
 Status: the ring redesigned so that its fine path spans several coarse steps at every corner;
 rp_ctrl (the logic) built and co-simulated in the transistor loop; the per-reference-cycle model
 fitted at each corner from the model bench's own block simulations. Every analog block is
-transistors on the schematic (junction areas and estimated wire loads; nothing is drawn yet).
-signoff/pending lists every row that is not met or not built, with its reason.
+transistors on the schematic (junction areas and estimated wire loads). The delay line (rp_dline)
+is drawn in Magic and passes DRC and LVS, but its extracted ring is too slow to put back into the
+loop yet (below), so every rockphase row still reads the schematic. The datasheet,
+doc/datasheet.md, gives every row's figure at tt, ss and ff with its run and source, the pins,
+modes and register map. signoff/pending lists every row that is not met or not built, with its
+reason.
 
 Oscillator (osc bench, schematic). fine_span and band_overlap are read over every band whose fine
 range holds a frequency in 400 to 800 MHz at that corner, the bands the search can choose.
@@ -134,6 +138,29 @@ tap's and repeaters' mismatch against the ring's 8.2 mV/ps edge (pending). The p
 the clean-clone run of commit 3ca9203: vararray_reversed caught by coarse_step (90.4 % at ff),
 cp_integrator_small by peaking (7.0 dB at ff), holdoff_short by the logic bench (1 failure).
 
+Drawn delay line (signoff/rp_dline.toml, kind analog; `make layout` draws it with
+layout/rp_dline.tcl, which places the kit's devices and wires them by hand-chosen coordinates):
+rp_dline, the four stages with stage 1's injection mux, the idle stage on ph3/ph7, the eight
+varactor arrays and rp_codedrv, 271.9 x 162.2 um (44 088 um2; rp_dstage 2910 um2, rp_vararray
+246, rp_codedrv 6466). DRC: 0 errors in the kit's KLayout deck and in Magic's full rules; LVS:
+338 devices and 27 ports match (rp_dstage 36, rp_vararray 8, rp_codedrv 94, each checked alone
+too); pex (capacitance only) 4451 fF of wiring; the planted layout fault (a varactor unit on the
+wrong code line) is caught by LVS. The run: `signoff run signoff/rp_dline.toml` on commit
+62868f6, extracted. The row dline_spacing is not measured: the extracted ring reaches 800 MHz in
+no band (fastest band 471.7 MHz at tt, 387.1 at ss, 591.5 at ff; at the schematic's own 800 MHz
+band it runs at 361.4 MHz, 0.45 of the schematic's; make dline-compare, tt), because each ring
+node carries 90 to 102 fF of wiring against the schematic's 5 fF estimate (pending, design
+failures notes: three layout attempts). The layout plot is doc/plots/layout.png
+(layout/plot_layout.py, `make layout-plot`).
+
+Logic flow (flow bench, `make flow`: rp_ctrl through the stock OpenROAD flow on sky130hd to
+routing; slow ss 100 C 1.60 V and fast ff -40 C 1.95 V Liberty, each loaded alone, 5 % derate on
+cells and nets, parasitics extracted from the routed layout; commit 586c678): violations 0
+(routing DRC 0, antenna 0, unrouted nets 0), worst slack +0.499 ns at slow (setup), +0.156 ns at
+fast (hold); 5472 cells, 51 651 um2. The kit has no Liberty at the slow corner's 1.71 V and
+125 C, so the flow signs ss_100C_1v60 and ff_n40C_1v95, with the platform's one nominal
+extraction.
+
 Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, tuning_ss.png and
 tuning_ff.png, the ring's tuning curves (osc bench, schematic, the clean-clone `signoff run` of
 commit 3ca9203); lock_tt.png, the lock transient and
@@ -160,6 +187,9 @@ specification's aim of 30 minutes (pending, ci_time).
 - `make fits`: the model bench at each corner; its fits become tests/cases/fit_CORNER.json, the
   logic bench's plant.
 - `make logic-reset`, `make logic-bench`: the logic's Icarus reset test and its cocotb bench.
+- `make layout`, `make layout-plot`, `make dline-compare`: the drawn delay line (build/layout/),
+  its plot, and its extracted ring against the schematic ring at tt.
+- `make flow`: the stock OpenROAD flow on rp_ctrl and its figures (build/flow/).
 - `make hdr`: the corner headers (build/hdr/) that the block benches in benches/ include; then
   `make pump-bench`, `make spine-mc`, `make spine-crossings`, `make spacing-samples`,
   `make ring-vbias`, `make ring-cross`, `make loop-dr3`, `make loop-r24`, `make ibias-bench`,
@@ -170,7 +200,8 @@ the machine, not part of this repository; `signoff help` describes it). Only a r
 line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list, signoff/pending, which is the one list of what is not met or not built yet.
 
-Tools used: ngspice 45 (with d_cosim), xschem, Verilator, Icarus Verilog, Python 3 with numpy,
+Tools used: ngspice 45 (with d_cosim), xschem, Verilator, Icarus Verilog, Magic, KLayout and
+Netgen (through signoff), Yosys and OpenROAD-flow-scripts ($FLOW_HOME), Python 3 with numpy,
 scipy, matplotlib, pytest and cocotb; the SKY130 kit under $PDK_ROOT. `.ci/run` installs the
 Python packages into build/venv.
 
@@ -181,9 +212,11 @@ Python packages into build/venv.
 | cells/ | xschem leaf cells (one block a file; each device's size explained beside it) |
 | spice/ | hand-written levels: rp_ring, rp_spine, rp_core |
 | benches/ | ngspice decks of the block benches; the bench drivers (osc, loop and model, spacing, logic) and the measurement code (Python) |
+| layout/ | the delay line's Magic Tcl (rp_dline and its child cells) and the layout plot's script |
+| flow/ | the flow script, its ORFS config and the SDC of rp_ctrl |
 | rtl/ | SystemVerilog: rp_ctrl and its blocks, rp_lockdet, the d_cosim wrapper |
 | tb/ | the logic's Icarus reset test and cocotb bench |
 | model/ | the per-reference-cycle model: its fit, the plant, the loop transfer, the model bench |
 | signoff/ | the sign-off configuration, the locked limits copies, the pending list |
 | tests/ | unit tests; tests/cases holds the inputs the project writes itself (the model's fits among them, written by `make fits`); tests/faults the planted faults |
-| doc/ | interfaces, design review, failures, plots |
+| doc/ | datasheet, interfaces, design review, failures, crossings, plots |
