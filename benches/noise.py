@@ -32,7 +32,7 @@ VMID, VLO, VHI = 0.5, 0.3, 0.7
 # every KICK_EVERY periods, each a little later in the ring's cycle than the one before; then a
 # small step of current into each bias line in turn, and back to none
 T_EN = 1e-9
-T_SETTLE = 20e-9                 # from ring_en, vctrl and the bias at their lock point from the start
+T_SETTLE = 20e-9                 # from ring_en; vctrl and the bias at their lock point from t = 0
 N_KICK = 20
 KICK_EVERY = 4                   # periods: two to settle, two read before the next
 KICK_W = 20e-12                  # pulse width; its edges 5 ps
@@ -375,10 +375,11 @@ def chain_noise(workdir, deck_name, nodes, levels, rep, tag):
         dn = int(lvl)
         cmd.append(f"alter vin dc = {'$&vddv' if lvl else '0'}")
         for k in range(len(nodes)):
-            cmd += [f"alter rh{k} = 1e-3", "op", f"let ih = i(vs{k})", f'echo "{tag}_i {dn} {k} $&ih"',
-                    "destroy all"]
+            cmd += [f"alter rh{k} = 1e-3", "op", f"let ih = i(vs{k})",
+                    f'echo "{tag}_i {dn} {k} $&ih"', "destroy all"]
             cmd += noise_lines(f"v(hh{k})", f"{tag}_{d}_{k}.txt")
-            cmd += [f"ac lin 1 {F_WHITE:g} {F_WHITE:g}", f"let ch = imag(i(vs{k}))/(2*pi*{F_WHITE:g})",
+            cmd += [f"ac lin 1 {F_WHITE:g} {F_WHITE:g}",
+                    f"let ch = imag(i(vs{k}))/(2*pi*{F_WHITE:g})",
                     f'echo "{tag}_c {dn} {k} $&ch"', "destroy all", f"alter rh{k} = 1e12"]
     rep = dict(rep, **{"@HOLDS@": "\n".join(holds), "@RUNS@": "\n".join(cmd)})
     text = mb.ngspice(fill(deck_name, workdir, rep), workdir)
@@ -401,22 +402,30 @@ def chain_noise(workdir, deck_name, nodes, levels, rep, tag):
 
 # ---- the budget
 def ring_source(kick, f, s_p, s_n, T0):
-    """The ring's per-cycle increment PSD (two-sided, at rate f0, on nz.grid()) from the ISF of
-    ph1 and the noise currents of stage 2's outputs (outp at ph1's own phase, outn half a cycle
-    on): the white part sigma_w^2 T0 and the slow part T0^2 S_rate/2; also sigma_w^2 and S_rate."""
+    """The ring's per-cycle increments from the ISF of ph1 and the noise currents of stage 2's
+    outputs (outp at ph1's own phase, outn half a cycle on): their PSD as a function of
+    frequency (two-sided, at rate f0: the white part sigma_w^2 T0 and the slow part
+    T0^2 S_rate/2), and sigma_w^2."""
     _, h = nz.periodic(kick["phase"], kick["h"])
     ph = kick["snaps"]["phase"]
-    band = nz.grid()
-    sw, rate = 0.0, np.zeros_like(band)
+    halves = []
+    sw = 0.0
     for s, shift in ((s_p, 0.0), (s_n, 0.5)):
         white = np.array([np.interp(F_WHITE, f, row) for row in s])
         sw += nz.white_per_cycle(h, nz.periodic(ph + shift, white)[1], T0,
                                  nodes=nz.RING_NODES // 2)
-        low = np.array([np.maximum(nz.interp_log(f, row, band) - wk, 0.0)
-                        for row, wk in zip(s, white)])
-        low_g = np.array([nz.periodic(ph + shift, low[:, m])[1] for m in range(band.size)]).T
-        rate = rate + nz.drift_psd(h, low_g, nodes=nz.RING_NODES // 2)
-    return sw * T0 + T0 ** 2 * rate / 2, sw, rate
+        halves.append((s, white, ph + shift))
+
+    def rate(x):
+        out = np.zeros_like(x)
+        for s, white, p in halves:
+            low = np.array([np.maximum(nz.interp_log(f, row, x) - wk, 0.0)
+                            for row, wk in zip(s, white)])
+            low_g = np.array([nz.periodic(p, low[:, m])[1] for m in range(x.size)]).T
+            out = out + nz.drift_psd(h, low_g, nodes=nz.RING_NODES // 2)
+        return out
+
+    return (lambda x: sw * T0 + T0 ** 2 * rate(x) / 2), sw
 
 
 def edge_source(rows, weights, f, vdd, rate):
@@ -427,7 +436,8 @@ def edge_source(rows, weights, f, vdd, rate):
     for (s, i_d, c), wgt in zip(rows, weights):
         sw = float(np.interp(F_WHITE, f, s))
         var += wgt * nz.edge_variance(sw, c, i_d, vdd)
-        slow += wgt * nz.edge_drift_psd(np.maximum(nz.interp_log(f, s, band) - sw, 0.0), c, i_d, vdd)
+        low = np.maximum(nz.interp_log(f, s, band) - sw, 0.0)
+        slow += wgt * nz.edge_drift_psd(low, c, i_d, vdd)
     return var / rate + slow, var
 
 
@@ -481,11 +491,67 @@ def run(header, netlist, workdir):
     cpu = os.times()
     figs["cpu_ngspice_min"] = (cpu.children_user + cpu.children_system
                                - c0.children_user - c0.children_system) / 60
-    m = dict(vdd=vdd, bands=bands, band=band, v_lock=v_lock, tau=tau, ics=ics, psel=psel,
+    m = dict(corner=os.environ.get("SIGNOFF_CORNER", ""), vdd=vdd, bands=bands, band=band,
+             v_lock=v_lock, tau=tau, ics=ics, psel=psel,
              kick=kick, cell=(f_c, s_p, s_n), pump=(f_cp, s_on, s_off, cp), bias=(f_b, s_y),
              refbuf=(rb_rows, f_rb), spine=(sp_rows, f_sp))
+    with open(os.path.join(workdir, "noise_meas.json"), "w") as fh:
+        json.dump(to_json(m), fh)
     figs.update(figures(m, workdir))
     return figs
+
+
+def _lists(x):
+    if isinstance(x, dict):
+        return {str(k): _lists(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_lists(v) for v in x]
+    if isinstance(x, np.ndarray):
+        return x.tolist()
+    return float(x) if isinstance(x, np.floating) else x
+
+
+def to_json(m):
+    """The measurements as plain JSON (the bands' tables keyed 'range,code')."""
+    b = m["bands"]
+    d = {k: v for k, v in m.items() if k != "bands"}
+    d["f_mid"] = {f"{r},{c}": v for (r, c), v in b.f_mid.items()}
+    d["levels"] = {f"{r},{c}": {str(x): f for x, f in fl.items()}
+                   for (r, c), fl in b.levels.items()}
+    d["kick"] = dict(m["kick"], f_lines={str(k): v for k, v in m["kick"]["f_lines"].items()})
+    return _lists(d)
+
+
+def from_json(d):
+    """to_json's inverse, with every section checked; BenchError on a missing or garbled one."""
+    try:
+        arr = np.asarray
+        key = lambda s: tuple(int(x) for x in s.split(","))            # noqa: E731
+        bands = Bands(float(d["vdd"]), {key(k): float(v) for k, v in d["f_mid"].items()},
+                      {key(k): {float(x): float(f) for x, f in fl.items()}
+                       for k, fl in d["levels"].items()})
+        k = d["kick"]
+        kick = {"phase": arr(k["phase"], float), "h": arr(k["h"], float),
+                "f_run": float(k["f_run"]), "dlnf_di": {n: float(k["dlnf_di"][n]) for n in LINES},
+                "snaps": {n: arr(v, float) for n, v in k["snaps"].items()}}
+        rows = lambda r: {dd: [(arr(s, float), float(i), float(c)) for s, i, c in v]  # noqa: E731
+                          for dd, v in r.items()}
+        m = {"corner": str(d.get("corner", "")), "vdd": float(d["vdd"]), "bands": bands,
+             "band": tuple(int(x) for x in d["band"]),
+             "v_lock": float(d["v_lock"]), "tau": float(d["tau"]), "ics": int(d["ics"]),
+             "psel": int(d["psel"]), "kick": kick,
+             "cell": tuple(arr(x, float) for x in d["cell"]),
+             "pump": tuple(arr(x, float) for x in d["pump"][:3]) + (
+                 {n: float(v) for n, v in d["pump"][3].items()},),
+             "bias": tuple(arr(x, float) for x in d["bias"]),
+             "refbuf": (rows(d["refbuf"][0]), arr(d["refbuf"][1], float)),
+             "spine": (rows(d["spine"][0]), arr(d["spine"][1], float))}
+    except (KeyError, TypeError, ValueError, AttributeError, IndexError) as exc:
+        raise BenchError(f"not the noise bench's measurements ({exc!r})") from None
+    for name in ("phase", "h"):
+        if not np.all(np.isfinite(m["kick"][name])):
+            raise BenchError(f"kick {name}: not finite")
+    return m
 
 
 def figures(m, workdir):
@@ -501,8 +567,10 @@ def figures(m, workdir):
     T0 = 1 / f_run
     fref = f_run / loop.N_TAPS
     alpha = bands.alpha(r, c, v_lock)
-    p_ring, sw, rate = ring_source(kick, f_c, s_p, s_n, T0)
-    p_bias = T0 ** 2 * nz.interp_log(f_b, s_y, nz.grid()) / 2
+    p_ring, sw = ring_source(kick, f_c, s_p, s_n, T0)
+
+    def p_bias(x):
+        return T0 ** 2 * nz.interp_log(f_b, s_y, x) / 2
     p_pump, icp, t_on = pump_source(f_cp, s_on, s_off, cp, fref)
     g = alpha * icp / cp["cvc"] / fref
     a = loop.delay_shares(1 / fref, 0.0, m["tau"])
@@ -531,7 +599,7 @@ def figures(m, workdir):
     })
     for n in LINES:
         figs[f"dlnf_{n}_per_ua"] = kick["dlnf_di"][n] * 1e-6
-    save = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "f0_hz": f_run, "f_hz": list(f),
+    save = {"corner": m.get("corner", ""), "f0_hz": f_run, "f_hz": list(f),
             "psd_s2_per_hz": {k: list(v) for k, v in psd.items()},
             "rj_ps": {k: v * 1e12 for k, v in share.items()}, "total_ps": total * 1e12,
             "source": "schematic; estimate from simulated sensitivities (charge kicks) and device "
@@ -547,6 +615,18 @@ NOTE = ("noise: rj_ps is an estimate from simulated sensitivities (charge kicks 
 
 
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "figures":
+        # the figures again from a run's measurements (DIR/noise_meas.json), into DIR
+        try:
+            with open(os.path.join(sys.argv[2], "noise_meas.json")) as fh:
+                m = from_json(json.load(fh))
+            figs = figures(m, sys.argv[2])
+        except (BenchError, nz.NoiseError, ValueError, OSError) as exc:
+            print(f"noise: {exc}", file=sys.stderr)
+            return 1
+        for k, v in figs.items():
+            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+        return 0
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]

@@ -1,6 +1,7 @@
 # The noise bench at each corner (signoff sim) and its phase-noise plot at tt.
 NOISE_CORNERS ?= tt ss ff
-NOISE_RUN     := build/signoff/rockphase.sim.noise/spec/noise
+NOISE_CONFIG  ?= signoff/rockphase.toml
+NOISE_RUN      = build/signoff/$(basename $(notdir $(NOISE_CONFIG))).sim.noise/spec/noise
 
 .PHONY: noise noise-plot
 noise: netlist
@@ -8,13 +9,15 @@ noise: netlist
 	@set -e; for c in $(NOISE_CORNERS); do \
 	  echo "== noise bench at $$c"; \
 	  rm -f $(NOISE_RUN)/$$c/noise/noise_psd.json; \
-	  signoff sim signoff/rockphase.toml noise --corner $$c >build/noise/$$c.log 2>&1 || true; \
+	  signoff sim $(NOISE_CONFIG) noise --corner $$c >build/noise/$$c.log 2>&1 || true; \
 	  test -s $(NOISE_RUN)/$$c/noise/noise_psd.json \
 	    || { tail -20 build/noise/$$c.log; echo "noise: the bench wrote no budget at $$c"; exit 1; }; \
-	  grep -E '^ *(noise\.)?rj_[a-z]*_?ps' build/noise/$$c.log || true; \
+	  grep -E '^(noise |row jitter)' build/noise/$$c.log; \
+	  cp $(NOISE_RUN)/$$c/noise/noise_psd.json build/noise/noise_psd_$$c.json; \
 	done
 	@$(MAKE) --no-print-directory noise-plot
 
+# doc/plots/phase_noise_tt.png, drawn from the tt run's own output
 noise-plot:
-	@test -s $(NOISE_RUN)/tt/noise/noise_psd.json || { echo "noise-plot: run make noise first"; exit 1; }
-	$(PYTHON) -m benches.noise_plot $(NOISE_RUN)/tt/noise/noise_psd.json tt
+	@test -s build/noise/noise_psd_tt.json || { echo "noise-plot: run make noise first"; exit 1; }
+	$(PYTHON) -m benches.noise_plot build/noise/noise_psd_tt.json tt

@@ -101,19 +101,42 @@ def _ramp(w):
     return np.exp(-1j * np.outer(w, j)), j
 
 
-def ring_gain(f, f0, g, a):
-    """Per cycle increment of the ring (white or slow) to the output edges: the edges after it
-    in its reference cycle move with it, the injection replaces the next cycle's first edge, and
-    the loop's period correction (j/N of it on edge j) follows H of the fitted model."""
-    w = 2 * np.pi * np.asarray(f, float) / f0
+def _responses(w, g, a):
+    """Y_q(w), q = 1..N: the output edges' response (DTFT at rate f0) to one cycle's increment
+    of the ring at cycle q of a reference cycle: edges q..N-1 of that cycle move with it, the
+    injection replaces the next cycle's first edge, and the loop's period correction (j/N of it
+    on edge j) follows H of the fitted model; shape (N, len(w))."""
     ph, j = _ramp(w)
     H = loop.closed_loop(g, a, N * w)
     ramp = ph @ j
-    tot = 0.0
-    for q in range(1, N + 1):
-        y = ph[:, q:].sum(axis=1) - H / N * ramp
-        tot = tot + np.abs(y) ** 2
-    return tot / N
+    return np.array([ph[:, q:].sum(axis=1) - H / N * ramp for q in range(1, N + 1)])
+
+
+def _fold(f, f0):
+    x = np.abs(np.asarray(f, float)) % f0
+    return np.minimum(x, f0 - x)
+
+
+def ring_psd(f, f0, g, a, p_in):
+    """Time-averaged PSD of the output edges (two-sided, s^2/Hz) from the ring's per-cycle
+    increments, whose PSD p_in(f) (a function, two-sided at rate f0) may be white or slow: the
+    loop and the injection are periodic in N cycles, so the input at f - l f0/N reaches f with
+    A_l = (1/N) sum_q Y_q(w) exp(i (w - 2 pi l/N) q)."""
+    f = np.asarray(f, float)
+    w = 2 * np.pi * f / f0
+    Y = _responses(w, g, a)
+    q = np.arange(1, N + 1)[:, None]
+    out = np.zeros_like(f)
+    for l in range(N):
+        A = (Y * np.exp(1j * (w[None, :] - 2 * np.pi * l / N) * q)).sum(axis=0) / N
+        out += np.abs(A) ** 2 * np.asarray(p_in(_fold(f - l * f0 / N, f0)), float)
+    return out
+
+
+def ring_gain(f, f0, g, a):
+    """ring_psd per unit of white input PSD: (1/N) sum_q |Y_q|^2."""
+    w = 2 * np.pi * np.asarray(f, float) / f0
+    return (np.abs(_responses(w, g, a)) ** 2).mean(axis=0)
 
 
 def pump_gain(f, f0, g, a):
@@ -199,22 +222,31 @@ def worst(values):
 
 
 # ---- the budget
+def _checked(name, p, shape):
+    p = np.broadcast_to(np.asarray(p, float), shape)
+    if not np.all(np.isfinite(p)) or np.any(p < 0):
+        raise NoiseError(f"source {name}: its PSD is not finite and >= 0")
+    return p
+
+
 def budget(f0, g, a, sources, f=None):
     """Output timing PSDs (two-sided, s^2/Hz) by source, each source's rms over the band, and
-    the total. sources: name -> (kind, PSD at f) with kind 'ring' (per-cycle increments, input
-    PSD at rate f0), 'pump' or 'ref' (one a reference cycle, input PSD at rate f0/N), 'edge'
-    (added to each output edge, PSD at rate f0)."""
+    the total. sources: name -> (kind, input PSD) with kind 'ring' (per-cycle increments of the
+    ring: a function of frequency, two-sided at rate f0), 'pump' or 'ref' (one a reference cycle:
+    at f, rate f0/N), 'edge' (added to each output edge: at f, rate f0)."""
     f = grid() if f is None else np.asarray(f, float)
-    gain = {"ring": lambda: ring_gain(f, f0, g, a), "pump": lambda: pump_gain(f, f0, g, a),
-            "ref": lambda: ref_gain(f, f0, g, a), "edge": lambda: np.ones_like(f)}
+    gain = {"pump": lambda: pump_gain(f, f0, g, a), "ref": lambda: ref_gain(f, f0, g, a),
+            "edge": lambda: np.ones_like(f)}
     out, psd = {}, {}
     for name, (kind, p_in) in sources.items():
-        if kind not in gain:
+        if kind == "ring":
+            if not callable(p_in):
+                raise NoiseError(f"source {name}: a ring source's PSD is a function of f")
+            psd[name] = ring_psd(f, f0, g, a, lambda x, p=p_in, n=name: _checked(n, p(x), x.shape))
+        elif kind in gain:
+            psd[name] = _checked(name, p_in, f.shape) * gain[kind]()
+        else:
             raise NoiseError(f"source {name}: kind {kind!r}")
-        p_in = np.broadcast_to(np.asarray(p_in, float), f.shape)
-        if not np.all(np.isfinite(p_in)) or np.any(p_in < 0):
-            raise NoiseError(f"source {name}: its PSD is not finite and >= 0")
-        psd[name] = p_in * gain[kind]()
         out[name] = rms(f, psd[name])
     total = math.sqrt(sum(v ** 2 for v in out.values()))
     return f, psd, out, total

@@ -48,6 +48,39 @@ def test_ring_increment_gain_closed_form():
                                                                           rel=1e-5)
 
 
+def _edges_of_increments(u, g):
+    """The per-cycle loop in the time domain (no delay): edge j of reference cycle k is the
+    sum of the cycle's increments and its period correction up to j (edge 0 the injected one),
+    e_k the ring's error at the cycle's end, p_(k+1) = p_k - (g/8) e_k."""
+    n = u.size // 8
+    x, p = np.zeros(u.size), 0.0
+    for k in range(n):
+        acc = 0.0
+        for j in range(8):
+            x[8 * k + j] = acc
+            acc += u[8 * k + j] + p
+        p -= g / 8 * acc
+    return x
+
+
+def test_slow_ring_noise_follows_the_time_domain_loop():
+    # a slow sine of per-cycle increments: its output amplitude at that frequency is |A_0|
+    f0, g, fm = 800e6, 0.2, 2e6
+    n = 8 * 4000
+    i = np.arange(n)
+    w = 2 * np.pi * fm / f0
+    x = _edges_of_increments(np.cos(w * i), g)[8 * 1000:]
+    ii = i[8 * 1000:]
+    amp2 = np.abs(2 * np.mean(x * np.exp(-1j * w * ii))) ** 2
+    slow = nz.ring_psd([fm], f0, g, [1.0, 0, 0, 0], lambda f: (f < 10e6).astype(float))[0]
+    assert slow == pytest.approx(amp2, rel=2e-3)
+    # far below the loop's bandwidth the loop takes it out; white increments are not
+    lo = nz.ring_psd([1e4], f0, g, [1.0, 0, 0, 0], lambda f: (f < 10e6).astype(float))[0]
+    assert lo < 1e-3 * nz.ring_gain([1e4], f0, g, [1.0, 0, 0, 0])[0]
+    white = nz.ring_psd([1e4, 1e6], f0, g, [1.0, 0, 0, 0], lambda f: np.ones_like(f))
+    assert white == pytest.approx(nz.ring_gain([1e4, 1e6], f0, g, [1.0, 0, 0, 0]), rel=1e-9)
+
+
 def test_ring_high_passed_by_the_loop():
     f0, g, a = 800e6, 0.2, [1.0, 0, 0, 0]
     lo = nz.ring_gain([1e3], f0, g, a)[0]
@@ -189,3 +222,14 @@ def test_budget_rejects_unknown_kind_and_negative_psd():
         nz.budget(800e6, 0.1, [1.0], {"x": ("ghost", 1e-30)})
     with pytest.raises(nz.NoiseError):
         nz.budget(800e6, 0.1, [1.0], {"x": ("edge", -1e-30)})
+    with pytest.raises(nz.NoiseError):
+        nz.budget(800e6, 0.1, [1.0], {"x": ("ring", 1e-30)})      # not a function of f
+    with pytest.raises(nz.NoiseError):
+        nz.budget(800e6, 0.1, [1.0], {"x": ("ring", lambda x: np.full(x.shape, np.nan))})
+
+
+def test_measurements_garbled_or_missing_fail():
+    with pytest.raises(bn.BenchError):
+        bn.from_json({})
+    with pytest.raises(bn.BenchError):
+        bn.from_json({"vdd": "x"})
