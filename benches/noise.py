@@ -44,8 +44,9 @@ LINES = ("pbias", "nbias", "pbiasx", "nbiasx")
 LINE_SRC = {"pbias": "ipb", "nbias": "inb", "pbiasx": "ipx", "nbiasx": "inx"}
 TSTEP_KICK = 10e-12
 N_SNAP = 24                      # the cycle's bias points for the delay cell's .noise
-RING_VECS = ["v(ph0)", "v(ph1)", "v(ph4)", "v(ph5)", "v(vctrl)", "v(pbias)", "v(nbias)",
-             "v(pbiasx)", "v(nbiasx)"]
+NODES = tuple(f"ph{k}" for k in range(8))
+RING_VECS = [f"v({n})" for n in NODES] + ["v(vctrl)", "v(pbias)", "v(nbias)", "v(pbiasx)",
+                                          "v(nbiasx)"]
 
 
 class BenchError(RuntimeError):
@@ -246,7 +247,7 @@ def kick_read(path, kicks, lines, f0, vdd):
     ta, tb = r1[-2], r1[-1]
     f_run = 1 / (tb - ta)
     ts = ta + (np.arange(N_SNAP) + 0.5) / N_SNAP * (tb - ta)
-    snaps = {n: np.interp(ts, t, w[f"v({n})"]) for n in ("ph0", "ph1", "ph4", "ph5") + LINES}
+    snaps = {n: np.interp(ts, t, w[f"v({n})"]) for n in NODES + LINES}
     snaps["phase"] = (ts - ta) / (tb - ta)
     return {"phase": phase, "h": h, "dlnf_di": dlnf, "f_run": f_run, "snaps": snaps,
             "f_lines": f_win}
@@ -297,13 +298,12 @@ def noise_lines(out, wrfile):
             f"wrdata {wrfile} onoise_spectrum", "destroy all"]
 
 
-def cell_noise(workdir, snaps):
-    """The delay cell's noise current into outp (ph1) and outn (ph5) at each bias point:
-    (f, S_p[phase, f], S_n[phase, f]), A^2/Hz."""
-    cmd = []
+def cell_noise(workdir, snaps, band, vdd):
+    """The noise current of the devices on ph1 (stage 2's outp) and ph5 (its outn) into each, at
+    each bias point of the ring's cycle: (f, S_p[phase, f], S_n[phase, f]), A^2/Hz."""
+    cmd = band_sources(band[0], band[1], vdd)
     for k in range(N_SNAP):
-        cmd += [f"alter vinp dc = {snaps['ph4'][k]:.6g}", f"alter vinn dc = {snaps['ph0'][k]:.6g}",
-                f"alter vop dc = {snaps['ph1'][k]:.6g}", f"alter von dc = {snaps['ph5'][k]:.6g}"]
+        cmd += [f"alter vh{n} dc = {snaps[f'ph{n}'][k]:.6g}" for n in range(8)]
         cmd += [f"alter v{s} dc = {snaps[n][k]:.6g}" for s, n in
                 (("pb", "pbias"), ("nb", "nbias"), ("px", "pbiasx"), ("nx", "nbiasx"))]
         cmd += noise_lines("v(hp)", f"cell_p{k}.txt") + noise_lines("v(hn)", f"cell_n{k}.txt")
@@ -486,7 +486,7 @@ def run(header, netlist, workdir):
         bias = side.submit(bias_noise, workdir, vdd, band, v_lock, v_line, kick["dlnf_di"])
         rep = {f"@V_{n.upper()}@": f"{v_line[n]:.6g}" for n in LINES}
         rb_rows, f_rb = chain_noise(workdir, "noise_refbuf.sp", REFBUF_NODES, {"r": 1}, rep, "rb")
-        f_c, s_p, s_n = cell_noise(workdir, sn)
+        f_c, s_p, s_n = cell_noise(workdir, sn, band, vdd)
         f_b, s_y = bias.result()
     cpu = os.times()
     figs["cpu_ngspice_min"] = (cpu.children_user + cpu.children_system

@@ -33,7 +33,7 @@ def plot(path, out):
     d, f, psd, f0 = load(path)
     if not psd or any(p.shape != f.shape or not np.all(np.isfinite(p)) for p in psd.values()):
         raise SystemExit(f"noise_plot: {path}: a source's PSD does not match its frequencies")
-    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    fig, ax = plt.subplots(figsize=(8.0, 3.8))
     for k, p in psd.items():
         ax.semilogx(f, nz.phase_noise_dbc(p, f0), lw=1.2,
                     label=f"{LABELS.get(k, k)}: {d['rj_ps'][k]:.3g} ps rms")
@@ -42,7 +42,7 @@ def plot(path, out):
     ax.set_xlabel("offset from 800 MHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=7, loc="lower left")
+    ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     ax.set_title(f"Phase noise by source, {d.get('corner') or 'one corner'}, 10 kHz to 50 MHz\n"
                  "(noise bench, schematic; an estimate from kicks and .noise)", fontsize=9)
     fig.tight_layout()

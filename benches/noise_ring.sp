@@ -57,7 +57,7 @@ inx 0 nbiasx pwl(0 0 1n 0)
 set num_threads=1
 set wr_singlescale
 set numdgt=12
-save v(ph0) v(ph1) v(ph4) v(ph5) v(vctrl) v(pbias) v(nbias) v(pbiasx) v(nbiasx)
+save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(vctrl) v(pbias) v(nbias) v(pbiasx) v(nbiasx)
 @RUNS@
 quit 0
 .endc
