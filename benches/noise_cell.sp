@@ -66,7 +66,9 @@ vnx nbiasx 0 0
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k
 
-.option method=trap
+* source stepping first: with every ring node held, Newton and gmin stepping fail at ff, -40 C (the same
+* spectra, half the time)
+.option method=trap noopiter gminsteps=0
 .control
 set num_threads=1
 set wr_singlescale
