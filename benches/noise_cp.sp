@@ -98,9 +98,9 @@ let idn = -i(vsen)
 print idn
 destroy all
 * the pulses behind the PFD
-tran 10p 26n
-meas tran up_w trig v(up) val={vddv/2} rise=3 targ v(up) val={vddv/2} fall=3
-meas tran dn_w trig v(dn) val={vddv/2} rise=3 targ v(dn) val={vddv/2} fall=3
+tran 10p 17n
+meas tran up_w trig v(up) val={vddv/2} rise=2 targ v(up) val={vddv/2} fall=2
+meas tran dn_w trig v(dn) val={vddv/2} rise=2 targ v(dn) val={vddv/2} fall=2
 quit 0
 .endc
 .end
