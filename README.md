@@ -161,6 +161,21 @@ fast (hold); 5472 cells, 51 651 um2. The kit has no Liberty at the slow corner's
 125 C, so the flow signs ss_100C_1v60 and ff_n40C_1v95, with the platform's one nominal
 extraction.
 
+Random jitter (noise bench, schematic; an estimate from simulated sensitivities and device
+noise, as ngspice has no periodic noise analysis and its devices are silent in transient). At each
+corner: the 800 MHz band by the band search's rule; 20 charge kicks of 2 fC on ph1 in one
+transient give the ring's impulse sensitivity, and current steps into the four bias lines its
+response to them; `.noise` (sparse solver, not KLU) at 24 points of the ring's cycle with the ring
+held there gives the delay cells' noise, and `.noise` of rp_cp at the locked ics, rp_vbias with
+rp_ibias, a tap and rp_spine to lane 4, and rp_refbuf the rest; the injected loop's transfer comes
+from the model. Integrated from 10 kHz to 50 MHz at 800 MHz: noise.rj_ps 1.65 ps at tt, 1.71 at
+ss, 2.93 at ff (limit 8, stretch 6); shares ring 0.29 / 0.36 / 0.33, pump 0.26 / 0.32 / 0.40,
+bias 1.59 / 1.64 / 2.88, spine 0.085 / 0.109 / 0.110, refbuf 0.097 / 0.125 / 0.111 ps
+(`signoff sim` of the noise bench at each corner, commit 0a71023, outside CI; 5 to 7
+CPU-minutes a corner). What the estimate leaves out is listed in pending (noise_scope). Plot:
+doc/plots/phase_noise_tt.png, phase noise by source at tt (`make noise-plot`, from that run's
+noise_psd.json).
+
 Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, tuning_ss.png and
 tuning_ff.png, the ring's tuning curves (osc bench, schematic, the clean-clone `signoff run` of
 commit 3ca9203); lock_tt.png, the lock transient and
@@ -190,6 +205,7 @@ specification's aim of 30 minutes (pending, ci_time).
 - `make layout`, `make layout-plot`, `make dline-compare`: the drawn delay line (build/layout/),
   its plot, and its extracted ring against the schematic ring at tt.
 - `make flow`: the stock OpenROAD flow on rp_ctrl and its figures (build/flow/).
+- `make noise`, `make noise-plot`: the noise bench at each corner and the phase-noise plot.
 - `make hdr`: the corner headers (build/hdr/) that the block benches in benches/ include; then
   `make pump-bench`, `make spine-mc`, `make spine-crossings`, `make spacing-samples`,
   `make ring-vbias`, `make ring-cross`, `make loop-dr3`, `make loop-r24`, `make ibias-bench`,

@@ -624,3 +624,19 @@ Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss
   1.5 ns clock tree and a 1.15 ns clock-to-output, against the 2 ns output delay given to every
   output. Cause: that budget, not rp_div8's need: rp_div8 sets rdy once open_n is high while
   ref_t is still low. Fix: open_n's output delay 1 ns (wire and rdy's gate); slack +0.564 ns.
+
+## The noise budget (model/noise.py, benches/noise.py)
+
+- **Slow noise treated as independent from cycle to cycle** (first cut: the bias lines' and the
+  cells' slow noise through the white-noise transfer; rj_bias_ps 1.83, rj_ps 1.87 at tt, signoff
+  sim of commit 38559dc). Cause: slow noise is alike over a reference cycle and the loop removes
+  it below its bandwidth. Fix: the loop and the injection taken as periodic in eight cycles, so
+  that noise at f - l fref reaches f (ring_psd), checked against the per-cycle loop in the time
+  domain: rj_bias_ps 1.59, rj_ps 1.65 at tt (commit 6b138bb).
+- **The kick transient took 8.6 CPU-minutes at tt** (30 kicks every 5 periods at 5 ps steps).
+  Fix: 10 ps steps, 20 kicks every 4 periods, shorter bias-line windows: about 4 CPU-minutes; the
+  sensitivity agreed with the 5 ps run within about 50 s/C of its 770 s/C peaks. At 20 ps its rms
+  moved 7 % (333 against 358 s/C), so 10 ps stays.
+- **The held ring's operating point failed at ff** (every node held: Newton and gmin stepping
+  failed at every bias point; source stepping succeeded; 9.0 CPU-minutes). Fix: source stepping
+  first; the same spectra, 6.7 CPU-minutes at ff.
