@@ -21,6 +21,9 @@ Every figure names its run. Unless a row says otherwise it is **CI**.
 | S-66768a9 | `signoff sim` of the loop bench on commit 66768a9, a design since reverted (best figures of recorded attempts only) |
 | W-8123834 | the whole loop on transistors in one run (`make loop-dr3`, `make loop-r24`) at tt on the cells of commit 8123834, outside CI |
 | X-f43aeb6 | each block's shortest bench at the crossings, once, outside CI, on the schematic netlists of commit f43aeb6 |
+| F-586c678 | the flow bench (`make flow`): rp_ctrl routed by the stock OpenROAD flow, commit 586c678, outside CI |
+| N-0a71023 | `signoff sim` of the noise bench at each corner, commit 0a71023, schematic, outside CI |
+| L-62868f6 | `signoff run signoff/rp_dline.toml` (the drawn delay line, extracted), commit 62868f6, outside CI |
 
 <!-- fill: ci_run -->
 
@@ -349,18 +352,16 @@ to 0.592 at ff over the references and bands.
 |---|---|---|---|
 | logic_bench: failed checks of the self-checking cocotb bench around the model, calibration-failure case included | 0 | 0 failures: 36 cases, 205 checks, 9 listed misses (section 10), among them both calibration-failure cases | met, with the calibration-failure cases as listed misses |
 | logic_reset: outputs unknown after reset (Icarus) | 0 | 0 of 218 checks | met |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0; >= 0 ns; >= 0 ns | not measured: the flow is not in this datasheet's run (section 8) | not measured |
-
-<!-- fill: flow_rows -->
+| flow_violations: routing DRC, antenna and unrouted nets after the stock flow | 0 | 0 (F-586c678, routed) | met |
+| flow_slack_slow: worst setup or hold slack at the slow corner, 5 % derate | >= 0 ns | +0.499 ns, setup (F-586c678, routed, extracted parasitics) | met |
+| flow_slack_fast: the same at the fast corner | >= 0 ns | +0.156 ns, hold (F-586c678) | met |
 
 ### Random jitter
 
 | row | limit | figure | met |
 |---|---|---|---|
-| jitter: random jitter, 10 kHz to 50 MHz at 800 MHz, worst corner, an estimate | <= 8 ps rms | not measured: the noise budget is not in this datasheet's run (section 8) | not measured |
-| jitter_stretch (stretch) | <= 6 ps rms | not measured | not measured |
-
-<!-- fill: jitter_rows -->
+| jitter: random jitter, 10 kHz to 50 MHz at 800 MHz, worst corner, an estimate | <= 8 ps rms | 1.65 / 1.71 / 2.93 ps at tt / ss / ff, worst ff (N-0a71023, schematic, an estimate from simulated sensitivities and device noise) | met |
+| jitter_stretch (stretch) | <= 6 ps rms | 2.93 ps at ff (the same run) | met |
 
 ### Power
 
@@ -446,23 +447,45 @@ in this datasheet's run.
 
 ### Logic flow (cells, area, slack)
 
-rp_ctrl through the kit's stock OpenROAD flow (sky130hd, slow and fast corners with a 5 % derate)
-is not yet in this datasheet's run: its cell count, area, violations and slack are not measured.
-
-<!-- fill: flow -->
+rp_ctrl through the kit's stock OpenROAD flow (sky130hd) to routing, F-586c678: 5472 cells,
+51 651 um2 of cells (taps, fillers and decaps excluded) at 35 % utilisation; 0 routing DRC, 0
+antenna and 0 unrouted nets; worst slack +0.499 ns at the slow corner (setup, reg_addr to
+reg_rdata; hold +0.624) and +0.156 ns at the fast corner (hold; setup +2.351), each corner's
+Liberty loaded alone with parasitics extracted from the routed layout and a 5 % derate on cells
+and nets; 0 slew, capacitance and fanout violations. Clocks: ref_clk at 10 ns (100 MHz, the
+fastest reference) and div128 at 96 ns (about 1.3 GHz / 128, the ring's fastest band in the
+search), asynchronous to each other. The kit has no Liberty at the slow corner's 1.71 V and
+125 C: the flow signs ss_100C_1v60 (lower supply, cooler) and ff_n40C_1v95, both with the
+platform's one nominal extraction. The flow bench runs once in CI, with no process corners
+(about 24 CPU-minutes, 13.5 wall on two cores).
 
 ### Random jitter
 
-The random jitter is to be an estimate from simulated sensitivities and device noise: the ring's
-impulse sensitivity from small charge kicks, .noise at the cycle's bias points for the delay
-cell, pump, bias, spine and reference buffer, and the loop's transfer from the fitted model,
-integrated from 10 kHz to 50 MHz at 800 MHz. ngspice has no periodic noise analysis and its
-devices are silent in transient, so it cannot be anything but an estimate, and the jitter of a
-noiseless run is not random jitter. Not yet in this datasheet's run. The architecture's 3.3 ps rms
-(ring between injections about 2.4, pump and bias 1.5, spine 1, reference buffer 1) is a planned
-budget, not a figure.
+An estimate from simulated sensitivities and device noise (ngspice has no periodic noise analysis
+and its devices are silent in transient), N-0a71023, schematic. At each corner: the 800 MHz band
+by the band search's rule; 20 charge kicks of 2 fC on ph1 in one transient give the ring's impulse
+sensitivity, and current steps into the four bias lines its response to them; .noise (sparse
+solver) at 24 points of the ring's cycle with the ring held there gives the delay cells' noise,
+and .noise of rp_cp at the locked ics, rp_vbias with rp_ibias, a tap and rp_spine to lane 4, and
+rp_refbuf the rest; the injected loop's transfer comes from the fitted model. Integrated from
+10 kHz to 50 MHz at 800 MHz:
 
-<!-- fill: jitter -->
+| share (ps rms) | tt | ss | ff |
+|---|---|---|---|
+| total, noise.rj_ps (limit 8, stretch 6) | 1.65 | 1.71 | 2.93 |
+| delay cells | 0.293 | 0.356 | 0.327 |
+| pump | 0.262 | 0.324 | 0.396 |
+| bias (rp_vbias with rp_ibias) | 1.59 | 1.64 | 2.88 |
+| tap and spine to lane 4 | 0.085 | 0.109 | 0.110 |
+| reference buffer | 0.097 | 0.125 | 0.111 |
+| ring jitter a cycle | 194 fs | 244 fs | 223 fs |
+
+The bias network dominates, over the architecture's planned 1.5 ps for pump and bias together.
+Left out of the estimate: the pump's delay in the loop transfer, the bias lines' capacitance (the
+DC sensitivity is used to 50 MHz, which reads high), stage 1's difference from the other stages,
+correlations between nodes, code-line noise beyond its capacitive coupling, the timing noise of
+rp_pfd, rp_div8 and the taps, and the reference's own jitter. It reads the schematic ring, not the
+extracted delay line.
 
 ## 9. Plots
 
@@ -483,9 +506,10 @@ budget, not a figure.
 
 <!-- fill: plot_layout -->
 
-- Phase noise by source at tt (an estimate): plots/phase_noise_tt.png, not yet made.
+- Phase noise by source at tt (an estimate from simulated sensitivities and device noise;
+  schematic; N-0a71023's tt run, drawn by `make noise-plot`): [phase_noise_tt](plots/phase_noise_tt.png)
 
-<!-- fill: plot_phase_noise -->
+  ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
 - Reference-to-output jitter transfer for each of the eight output edges (the stretch row
   jitter_transfer; the design review's case DR-8 asks for this plot): not made yet.
