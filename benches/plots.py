@@ -74,11 +74,42 @@ def tuning(run_dir, corner="tt"):
     print(f"wrote {path}")
 
 
+
+def jtx(fit_path, corner="tt"):
+    """The reference-to-edge jitter transfer of the eight output edges at the operating point of
+    greatest peaking (the model, on a fit of the model bench)."""
+    from model import loop
+    from model.bench import FREFS
+    from model.fit import load_fit
+    fit = load_fit(fit_path)
+    pts = loop.operating_points(fit, FREFS)
+    fref, band, v, ics, g = max(pts, key=lambda p: loop.jtx_peaking_db(p[4], loop.shares(fit, p[0])))
+    a = loop.shares(fit, fref)
+    w = loop._grid()
+    z = np.exp(1j * w)
+    h = loop.closed_loop(g, a, w)
+    f = w / (2 * np.pi) * fref
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for j in range(1, loop.N_TAPS + 1):
+        ax.semilogx(f / 1e6, 20 * np.log10(np.abs(1 + (j / loop.N_TAPS) * (z - 1) * h)), lw=0.9,
+                    label=f"edge {j}")
+    ax.axhline(1, color="k", lw=0.5, ls="--")
+    ax.set_xlabel("jitter frequency (MHz)")
+    ax.set_ylabel("reference to edge (dB)")
+    ax.legend(fontsize=6, ncol=4)
+    ax.set_title(f"Jitter transfer, {corner}: {fref / 1e6:.0f} MHz, range {band[0]} code {band[1]}, "
+                 f"ics {ics}, g {g:.3f} (model)", fontsize=8)
+    fig.tight_layout()
+    os.makedirs(OUT, exist_ok=True)
+    path = os.path.join(OUT, f"jtx_{corner}.png")
+    fig.savefig(path, dpi=80)
+    print(f"wrote {path}")
+
 def main(argv):
-    if len(argv) < 3 or argv[1] not in ("lock", "tuning"):
+    if len(argv) < 3 or argv[1] not in ("lock", "tuning", "jtx"):
         raise SystemExit(__doc__)
     corner = argv[3] if len(argv) > 3 else "tt"
-    {"lock": lock, "tuning": tuning}[argv[1]](argv[2], corner)
+    {"lock": lock, "tuning": tuning, "jtx": jtx}[argv[1]](argv[2], corner)
 
 
 if __name__ == "__main__":
