@@ -183,14 +183,16 @@ the reference step (the whole transistor loop in one run, tt, schematic, a run o
 `make loop-whole` on the cells before the stage fix).
 
 CPU time of each bench a corner (one ngspice thread a run, on this machine under load): osc 18 to
-25 CPU-minutes (36 bands, each started from rest at 0 V and at vdd with three settled windows; four
-at a time, at a lower priority than the loop's decks); model 8 to 9 (its own ring deck at codes 0,
+33 CPU-minutes (36 bands, each started from rest at 0 V and at vdd with three settled windows; four
+at a time, at a lower priority than the loop's decks); model 8 to 10 (its own ring deck at codes 0,
 4 and 8 of every range, the pump, window and code-line decks, and the logic's cold start; two at a
-time); loop 17 to 22 (band search about 5, the settling run 3, the locked run 12 beside the band's
-fit); spacing 3 to 4.5 a run (three corners and 20 samples at tt); logic about 2 (no corners). The
-clean-clone `signoff run` of commit 3ca9203 took 38 minutes for the rows and 17 for the planted
-faults (osc and model at three corners again, the logic bench), 55 in all on 8 cores, against the
-specification's aim of 30 minutes (pending, ci_time).
+time); loop 17 to 24 (band search about 5, the settling run 3, the locked run 12 beside the band's
+fit); spacing 3 to 4.5 a run (three corners and 20 samples at tt); noise 5 to 7 (two at a time);
+logic about 2 and flow about 24 (13.5 wall on two cores), both with no corners; the drawn delay
+line's configuration about 12 (DRC, LVS and pex of four cells, its bench 2.5 to 3 a corner). The
+clean-clone `signoff run` of commit 7cf9a43 (before the flow, noise and delay-line benches) took 38
+minutes for the rows and 18 for the planted faults on 8 cores, against the specification's aim of
+30 minutes (pending, ci_time).
 
 ## Commands
 
