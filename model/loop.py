@@ -218,14 +218,18 @@ def step_response(fit, band, vctrl, ics, fref_hz, step_s, n_cycles):
     return np.array([p.step()["e_s"] - base for _ in range(n_cycles)])
 
 
-def with_step(fit, band, step_ln):
-    """A copy of the fit whose next code in band is step_ln away in ln f (slower, or faster at
-    the range's last code)."""
+def with_step(fit, band, step_ln, vctrl):
+    """A copy of the fit whose next code in band is step_ln away in ln f, in the direction that
+    rp_ctrl's re-centring steps from vctrl: above vmid (towards vc_hi) one code faster, so that
+    vctrl comes back down, else one slower; at a range's end code the one code there is."""
     import copy
     from model.fit import Fit
     r, c = band
     d = copy.deepcopy(fit.raw)
-    c1 = c + 1 if c < fit.codes[-1] else c - 1
+    if vctrl > fit.vmid:
+        c1 = c - 1 if c > fit.codes[0] else c + 1
+    else:
+        c1 = c + 1 if c < fit.codes[-1] else c - 1
     sign = -1 if c1 > c else 1
     d["band"]["f_hz"][r][c1] = [x * math.exp(sign * step_ln) for x in d["band"]["f_hz"][r][c]]
     return Fit(d), c1
@@ -234,7 +238,7 @@ def with_step(fit, band, step_ln):
 def recentre_error(fit, band, vctrl, ics, fref_hz, step_ln, n_cycles=None):
     """Largest |e| (s) while a code step of step_ln in ln f ramps in on the slow code lines, the
     loop locked in band at vctrl (static error taken off)."""
-    fs, c1 = with_step(fit, band, step_ln)
+    fs, c1 = with_step(fit, band, step_ln, vctrl)
     p = locked_plant(fs, band, vctrl, ics, fref_hz)
     base = p.step()["e_s"]
     p.apply(dict(th=(1 << c1) - 1, slow=1))
