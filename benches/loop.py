@@ -459,12 +459,8 @@ def compare(fit, band, vctrl, ics, e_step):
     """The model's response to the same reference step at the same corner, band, vctrl and ics."""
     from model import loop as mloop
     e_mod = np.asarray(mloop.step_response(fit, band, vctrl, ics, FREF, STEP_S, len(e_step)))
-    for name, e in (("transistors", e_step), ("model", e_mod)):
-        print(f"loop: step response, {name}, ps: {' '.join(f'{x * 1e12:.1f}' for x in e)}",
-              file=sys.stderr)
     return {"model_err_pct": 100 * ms.step_mismatch(e_step, e_mod, STEP_S),
-            "step_e1_ps": e_step[0] * 1e12, "model_e1_ps": e_mod[0] * 1e12,
-            "model_inj_follow": fit.inj_follow, "model_inj_pfd_gain": fit.inj_pfd_gain}
+            "step_e1_ps": e_step[0] * 1e12, "model_e1_ps": e_mod[0] * 1e12}
 
 
 # ---------------------------------------------------------------- figures
@@ -672,18 +668,9 @@ def band_fit(header, netlist, work, search, band, vdd):
     window["tau_preset_s"] = tau_preset
     d = {"format": mfit.FORMAT, "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"), "vdd": vdd,
          "generator": "benches.loop: the loop bench's fit of its own band",
-         "source": "schematic: the band search's osc runs, benches/fit_line.sp, fit_cp.sp, "
-                   "fit_win.sp, fit_inj.sp (this band, vctrl at its lock point)",
+         "source": "schematic: the band search's osc runs, benches/fit_line.sp, fit_cp.sp, fit_win.sp",
          "band": mfit.band_section(one, vdd), "bias": {"tau_s": tau, "start_s": 0.0},
          "code_line": line, "pump": pump, "window": window, "pfd": pfd}
-    # stage 1's injection at this band (the planned one stands in while its lock point is found)
-    from model import loop as mloop
-    f0 = mfit.Fit(dict(d, injection=mfit.planned(vdd)["injection"]))
-    v = mloop.lock_v(f0, (0, 0), FREF)
-    if v is None:
-        raise RuntimeError(f"band {band}: 800 MHz is outside its fine range: no injection fit")
-    d["injection"] = mbench.inj_fit(header, netlist, os.path.join(work, "inj"), vdd, band, v,
-                                    f0.f(0, 0, v))
     mfit.write_fit(os.path.join(work, "fit_band.json"), d)
     return mfit.Fit(d)
 

@@ -64,9 +64,8 @@ def kit_cells(netlist, out):
         fh.writelines(keep)
 
 
-def ngspice(deck, workdir, stops=0):
-    """Run a deck of benches/ (or a filled one, by its path) in workdir; its stdout. A deck whose
-    control stops its transient `stops` times prints that many interruptions, and no more."""
+def ngspice(deck, workdir):
+    """Run a deck of benches/ (or a filled one, by its path) in workdir; its stdout."""
     src = deck if os.path.isabs(deck) else os.path.join(ROOT, "benches", deck)
     name = os.path.basename(deck)[:-3]
     log = os.path.join(workdir, name + ".log")
@@ -75,14 +74,8 @@ def ngspice(deck, workdir, stops=0):
     with open(log, "w") as fh, open(err, "w") as fe:
         r = subprocess.run(["ngspice", "-b", src], stdout=fh, stderr=fe, cwd=workdir)
     text = open(log, errors="replace").read()
-    both = text + open(err, errors="replace").read()
-    n_stop = len(re.findall(r"(?im)^.*simulation interrupted.*$", both))
-    if stops:
-        if n_stop != stops:
-            raise BenchError(f"{deck}: {n_stop} interruptions of the transient, {stops} expected; "
-                             f"see {log}")
-        both = re.sub(r"(?im)^.*simulation interrupted.*$", "", both)
-    bad = re.search(r"(?im)^.*(error|simulation interrupted|timestep too small|aborted).*$", both)
+    bad = re.search(r"(?im)^.*(error|simulation interrupted|timestep too small|aborted).*$",
+                    text + open(err, errors="replace").read())
     if r.returncode != 0 or bad:
         why = bad.group(0).strip() if bad else f"exit {r.returncode}"
         raise BenchError(f"{deck}: ngspice failed ({why}); see {log}")
@@ -467,173 +460,6 @@ def win_fit(header, netlist, workdir, vdd):
     return window, info
 
 
-# ---- stage 1's injection (fit_inj.sp). The ring runs free at its locked band with vctrl held.
-# From INJ_TA the run's control times five injections, one every INJ_LAPS laps: at each it reads
-# the ring's last ph3 rise, expects the window's edge two laps on, opens the select 3/8 of a lap
-# either side of it (the architecture's window) and puts the reference where the PFD should read
-# no error, moved by INJ_MOVES. Where that is comes first from an early reference edge with the
-# select held on the ring, then from the PFD's error at the injection before (the open select
-# loads refp: at tt its tap runs about 100 ps later in an injection than in the early edge), so
-# the first injection only finds it. Read afterwards: for each of the other four, the reference
-# against the ring's expected edge (x, from the ph3 rises of the laps before), the ring's shift
-# (its ph3 rises of laps 2 to 4 after, against the expected edge) and the PFD's error (t3 against
-# ref_t); the slopes of shift and error against x.
-INJ_MOVES = (0.0, 50e-12, -50e-12, 25e-12, -25e-12)
-INJ_LAPS = 5                        # laps from one injection to the next
-INJ_TZ = 4e-9                       # the early reference edge
-INJ_TA = {0: 17e-9, 1: 13e-9, 2: 13e-9, 3: 13e-9}   # first decision: the bias settled (SETTLE)
-INJ_NL = 5                          # laps of the period read at the first decision
-INJ_FREF = 100e6                    # the band locked at 800 MHz
-
-
-def inj_control(vdd, ta, p_guess):
-    """fit_inj.sp's control lines: the transient to ta, then one decision an injection."""
-    vh = f"{vdd / 2:.6g}"
-    t_stop = ta + (3 + INJ_LAPS * len(INJ_MOVES)) * p_guess * 1.3
-    cmd = [f"stop when time > {ta:.6g}", f"tran 5p {t_stop:.6g} 0 20p",
-           f"meas tran tl when v(ph3)={vh} rise=last",
-           f"let tq = tl - {INJ_NL + 0.5} * {p_guess:.6g}",
-           f"meas tran tb when v(ph3)={vh} rise=1 td=$&tq",
-           f"let per = (tl - tb) / {INJ_NL}",
-           f"meas tran tz when v(ref)={vh} rise=1",
-           f"meas tran tzt when v(ref_t)={vh} rise=1",
-           "let tq = tl - 1.5 * per",
-           f"meas tran t3l when v(t3)={vh} rise=1 td=$&tq",
-           "let dz = (t3l - tl + per) - (tzt - tz)"]
-    for k, u in enumerate(INJ_MOVES):
-        if k:
-            # the PFD's error at the last injection moves where it should read none
-            cmd += [f"meas tran trk when v(ref_t)={vh} rise=1 td=$&rk",
-                    "let tq = ek - 0.5 * per",
-                    f"meas tran t3k when v(t3)={vh} rise=1 td=$&tq",
-                    f"let dz = dz + {INJ_MOVES[k - 1]:.6g} + (t3k - trk)",
-                    f"meas tran tl when v(ph3)={vh} rise=last"]
-        last = k == len(INJ_MOVES) - 1
-        cmd += ["let ek = tl + 2 * per",
-                f"let rk = ek + dz + {u:.6g} - 50p",     # 50 % of its 100 ps edge on ek + dz + u
-                "let so = ek - 0.375 * per - 40p",
-                "let sw = 0.75 * per - 80p",
-                "let rw = 2.5 * per",
-                f"let tn = ek + {INJ_LAPS - 1.4 if not last else INJ_LAPS - 0.4} * per",
-                "alter @vsel[pulse] = [ 0 $&vddv $&so 80p 80p $&sw 1 ]",
-                "alter @vseln[pulse] = [ $&vddv 0 $&so 80p 80p $&sw 1 ]",
-                "alter @vr[pulse] = [ 0 $&vddv $&rk 100p 100p $&rw 1 ]",
-                "delete all", "stop when time > $&tn", "resume"]
-    return cmd
-
-
-def inj_deck(band, vctrl, vdd, p_guess, out):
-    """fit_inj.sp for band (range, code) at vctrl, the ring's period about p_guess."""
-    r, c = band
-    sub = {"RNG0": vdd * (r & 1), "RNG1": vdd * (r >> 1 & 1), "VC": vctrl, "TZ": INJ_TZ,
-           "OUT": out, "CONTROL": "\n".join(inj_control(vdd, INJ_TA[r], p_guess))}
-    sub.update({f"TH{k}": vdd * (k < c) for k in range(8)})
-    with open(os.path.join(ROOT, "benches", "fit_inj.sp")) as fh:
-        deck = fh.read()
-    for k, v in sub.items():
-        deck = deck.replace(f"@{k}@", v if isinstance(v, str) else f"{v:.6g}")
-    left = re.findall(r"@[A-Z0-9]+@", deck)
-    if left:
-        raise BenchError(f"fit_inj.sp: placeholders left unfilled: {left}")
-    return deck
-
-
-def _laps(e, P, where):
-    """A of t = A + P n through ring edges e on consecutive laps n (P given)."""
-    if e.size < 2:
-        raise BenchError(f"injection: {e.size} ring edges {where}, two or more expected")
-    n = np.round((e - e[0]) / P)
-    if np.any(np.diff(n) != 1):
-        raise BenchError(f"injection: ring edges {where} are not one a lap")
-    return float(np.mean(e - P * n))
-
-
-def inj_points(ph3, t3, refs, ref_t, p_guess):
-    """(x, shift, e_pfd) of each injection at the reference edges refs: x the reference edge
-    against the ring's expected edge (its ph3 rises on the laps before, the period from the
-    free-running laps before the first), shift the ring's expected edge after the injection
-    against before (its ph3 rises from 1.5 laps after to half a lap before the next reference),
-    e_pfd the PFD's error (t3 against ref_t) in the injection's window."""
-    ph3, t3, refs, ref_t = (np.sort(np.asarray(a, dtype=float)) for a in (ph3, t3, refs, ref_t))
-    if refs.size < 2:
-        raise BenchError(f"injection: {refs.size} reference edges, two or more expected")
-    g = p_guess
-    if np.any(np.diff(refs) < 3.5 * g):
-        raise BenchError("injection: reference edges closer than 3.5 laps")
-    free = ph3[(ph3 > refs[0] - 7.5 * g) & (ph3 < refs[0] - 0.5 * g)]
-    if free.size < 4:
-        raise BenchError(f"injection: {free.size} free-running laps before the first, four expected")
-    n = np.round((free - free[0]) / g)
-    if np.any(np.diff(n) != 1):
-        raise BenchError("injection: the free-running ring's edges are not one a lap")
-    P = float(np.polyfit(n, free, 1)[0])
-    pts = []
-    for k, r in enumerate(refs):
-        lo = refs[k - 1] + 1.5 * P if k else r - 7.5 * P
-        a = _laps(ph3[(ph3 > lo) & (ph3 < r - 0.5 * P)], P, "before an injection")
-        e_exp = a + P * np.round((r - a) / P)
-        hi = refs[k + 1] - 0.5 * P if k + 1 < refs.size else r + 4.6 * P
-        b = _laps(ph3[(ph3 > r + 1.5 * P) & (ph3 < hi)], P, "after an injection")
-        e_new = b + P * np.round((r - b) / P)
-        rt = ref_t[ref_t > r]
-        if not rt.size or rt[0] - r > 0.5 * P:
-            raise BenchError("injection: no reference tap edge within half a lap of the reference")
-        if not t3.size or np.min(np.abs(t3 - rt[0])) > 0.5 * P:
-            raise BenchError("injection: no t3 edge within half a lap of the reference tap's")
-        near = t3[np.argmin(np.abs(t3 - rt[0]))]
-        pts.append((float(r - e_exp), float(e_new - e_exp), float(near - rt[0])))
-    return pts, P
-
-
-def inj_section(pts):
-    """The injection's fit from its points: follow, the slope of the ring's shift against x (1: the
-    reference sets the ring's phase whole), and pfd_gain, minus the slope of the PFD's error
-    against x (1: the PFD reads the offset as it is)."""
-    x = np.array([p[0] for p in pts])
-    if x.size < 3 or not x.max() - x.min() >= 40e-12:
-        raise BenchError(f"injection: offsets {np.round(x * 1e12, 1)} ps: three or more "
-                         "spanning 40 ps expected")
-    sh = np.array([p[1] for p in pts])
-    ep = np.array([p[2] for p in pts])
-    b, c = np.polyfit(x, sh, 1)
-    g, g0 = np.polyfit(x, ep, 1)
-    g = -g
-    if not 0 < b <= 1.5 or not 0.3 <= g <= 3:
-        raise BenchError(f"injection: follow {b:.3g}, PFD gain {g:.3g}: outside 0..1.5 and 0.3..3")
-    return {"follow": float(b), "pfd_gain": float(g), "shift_at_zero_s": float(c),
-            "pfd_at_zero_s": float(g0), "x_s": x.tolist(), "shift_s": sh.tolist(),
-            "pfd_err_s": ep.tolist(),
-            "fit_rms_s": float(max(np.std(sh - (b * x + c)), np.std(ep - (g0 - g * x))))}
-
-
-def inj_fit(header, netlist, workdir, vdd, band, vctrl, f_ring):
-    """The injection's fit at band (range, code) with vctrl held, the ring near f_ring."""
-    prepare(header, netlist, workdir)
-    shutil.copy(osc.RING, os.path.join(workdir, "ring.spice"))
-    path = os.path.join(workdir, "fit_inj_run.sp")
-    with open(path, "w") as fh:
-        fh.write(inj_deck(band, vctrl, vdd, 1 / f_ring, "fit_inj.txt"))
-    out = os.path.join(workdir, "fit_inj.txt")
-    if os.path.exists(out):
-        os.remove(out)
-    ngspice(path, workdir, stops=len(INJ_MOVES) + 1)
-    t, w = ms.load_wrdata(out, ["v(ph3)", "v(t3)", "v(ref)", "v(ref_t)", "v(sel)"])
-    h = vdd / 2
-    refs = ms.edges(t, w["v(ref)"], h)
-    if refs.size != 1 + len(INJ_MOVES):
-        raise BenchError(f"fit_inj: {refs.size} reference edges, {1 + len(INJ_MOVES)} expected")
-    sel = ms.edges(t, w["v(sel)"], h)
-    if sel.size != len(INJ_MOVES):
-        raise BenchError(f"fit_inj: the select opened {sel.size} times, {len(INJ_MOVES)} expected")
-    pts, P = inj_points(ms.edges(t, w["v(ph3)"], h), ms.edges(t, w["v(t3)"], h), refs[1:],
-                        ms.edges(t, w["v(ref_t)"], h), 1 / f_ring)
-    sec = inj_section(pts[1:])                # the first injection finds the PFD's zero
-    sec["finding_x_s"], sec["finding_pfd_err_s"] = pts[0][0], pts[0][2]
-    sec.update({"band": [int(band[0]), int(band[1])], "vctrl_v": float(vctrl),
-                "ring_period_s": P})
-    return sec
-
-
 # ---- the figures
 def model_figures(fit):
     pts = loop.operating_points(fit, FREFS)
@@ -704,19 +530,9 @@ def run(header, netlist, workdir):
          "generator": "model.bench (make fits): the model bench's fit at this corner",
          "source": "schematic block simulations of the model bench: benches/fit_ring.sp (codes 0, "
                    "4 and 8; code 4 at vmid and vhi, its vlo by the constant-step rule), "
-                   "benches/fit_line.sp, benches/fit_cp.sp, benches/fit_win.sp, benches/fit_inj.sp (at "
-                   "the band that the search picks for 800 MHz, vctrl at its lock point)",
+                   "benches/fit_line.sp, benches/fit_cp.sp, benches/fit_win.sp",
          "band": F.band_section(f, vdd), "bias": bias, "code_line": line, "pump": pump,
          "window": window, "pfd": pfd}
-    # the injection at the band the search picks for 800 MHz (the planned injection stands in
-    # for the search, which does not use it)
-    fit0 = F.Fit(dict(d, injection=F.planned(vdd)["injection"]))
-    band = loop.search_band(fit0, INJ_FREF)
-    v = loop.lock_v(fit0, band, INJ_FREF) if band else None
-    if v is None:
-        raise BenchError("no band that the search picks holds 800 MHz: no injection fit")
-    d["injection"] = timed("inj", inj_fit, header, netlist, os.path.join(workdir, "inj"), vdd,
-                           band, v, fit0.f(band[0], band[1], v))
     fit_path = os.path.join(workdir, "fit.json")
     F.write_fit(fit_path, d)
     fit = F.Fit(d)
@@ -732,9 +548,6 @@ def run(header, netlist, workdir):
     figs["icp_unit_ua"] = pump["icp_up_a"][0] * 1e6
     figs["pump_delay_ps"] = pump["delay_s"] * 1e12
     figs["line_slow_us"] = line["t_slow_s"] * 1e6
-    figs["inj_follow"] = d["injection"]["follow"]
-    figs["inj_pfd_gain"] = d["injection"]["pfd_gain"]
-    figs["inj_fit_rms_ps"] = d["injection"]["fit_rms_s"] * 1e12
     for name, m in cpu.items():
         figs[f"cpu_{name}_min"] = m
     return figs, d

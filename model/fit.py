@@ -7,7 +7,7 @@ import math
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-FORMAT = 3
+FORMAT = 2
 
 
 class FitError(ValueError):
@@ -122,10 +122,6 @@ class Fit:
         self.sel_frac = _num(q, "sel_frac", "pfd", 0.0, 0.5)
         self.win_frac = _num(q, "win_frac", "pfd", 0.0, 0.5)
 
-        j = _sect(d, "injection")
-        self.inj_follow = _num(j, "follow", "injection", 0.0, 1.5)     # the ring's shift / x
-        self.inj_pfd_gain = _num(j, "pfd_gain", "injection", 0.3, 3.0)  # the PFD's error / x
-
     # ---- the ring: f(range, code, vctrl) and alpha = d ln f / dV
     def _piece(self, rng, code, v):
         """(coefficients, u) of the piece that holds v, clamped to the swept points."""
@@ -231,7 +227,6 @@ def planned(vdd):
                    "lo_trip_v": 0.3 * vdd, "hi_trip_v": 0.7 * vdd, "hyst_v": 0.01,
                    "tau_preset_s": 20e-9},
         "pfd": {"near_s": 50e-12, "sel_frac": 0.375, "win_frac": 0.5},
-        "injection": {"follow": 1.0, "pfd_gain": 1.0},
     }
 
 

@@ -130,21 +130,20 @@ class Plant:
         kr = self.k if te - tk < self.T / 2 else self.k + 1
         tr = self.t_ref(kr)
         e = te - tr
-        ep = fit.inj_pfd_gain * e     # the PFD's error: the reference tap's delay moves with e
         tring = 1.0 / f
         w, s = fit.win_frac * tring, fit.sel_frac * tring
-        inwin = abs(ep) <= w
-        self.err[kr] = ep
+        inwin = abs(e) <= w
+        self.err[kr] = e
         if c["cp_en"]:
-            icp = fit.icp_up[c["ics"]] if ep > 0 else fit.icp_dn[c["ics"]]
-            width = max(-w, min(w, ep))
+            icp = fit.icp_up[c["ics"]] if e > 0 else fit.icp_dn[c["ics"]]
+            width = max(-w, min(w, e))
             t_mid = min(te, tr) + abs(width) / 2
             dv = (icp * width + fit.icp(c["ics"]) * fit.pump_offset_s) / fit.c_int
             self.charges.append((t_mid + fit.pump_delay_s, dv))
-        self.near_next.append((max(te, tr) + NEAR_DELAY, inwin and abs(ep) < fit.near_s))
+        self.near_next.append((max(te, tr) + NEAR_DELAY, inwin and abs(e) < fit.near_s))
         if c["inj_en"] and c["open_n"]:
             if abs(e) <= s:
-                self.phi += fit.inj_follow * e * f     # the ring follows the reference in part
+                self.phi += e * f
             elif e > s:
                 out["skip"] = True
             else:
@@ -157,8 +156,8 @@ class Plant:
     def step(self):
         """One reference cycle, from edge k to edge k + 1: div128 is a list of (time as a fraction
         of the cycle, level) for each of its edges; near, vc_lo, vc_hi as they stand at edge k + 1;
-        skip when an injection was skipped; e_s the error of the comparison at edge k as the PFD
-        reads it (nan when the ring is stopped); f_hz and vctrl at edge k + 1."""
+        skip when an injection was skipped; e_s the error of the comparison at edge k (nan when the
+        ring is stopped); f_hz and vctrl at edge k + 1."""
         fit = self.fit
         tk, tk1 = self.t_ref(self.k), self.t_ref(self.k + 1)
         out = {"div128": [], "skip": False}

@@ -21,7 +21,7 @@ def synthetic(alpha=0.3, f_mid=800e6, step=0.05, vpts=(0.54, 0.9, 1.26)):
             f0 = f_mid * math.exp((4 * (r - 2) - (c - 4)) * step)
             rows.append([f0 * math.exp(alpha * (v - 0.9)) for v in vpts])
         table.append(rows)
-    d = {"format": 3, "corner": "tt", "vdd": VDD, "generator": "tests", "source": "synthetic",
+    d = {"format": 2, "corner": "tt", "vdd": VDD, "generator": "tests", "source": "synthetic",
          "band": {"vctrl_v": list(vpts), "ranges": [0, 1, 2, 3], "codes": list(range(9)),
                   "f_hz": table}}
     d.update(planned(VDD))
@@ -274,73 +274,3 @@ def test_settle_tau_reads_the_period_settling():
     ph4 = vdd - ph0
     vc = np.where(t < t_step, 0.5 * vdd, 0.7 * vdd)
     assert bench.settle_tau(t, ph0, ph4, vc, vdd, "synthetic") == pytest.approx(tau, rel=0.1)
-
-
-# ---- the model bench's injection fit
-
-def injected_edges(follow, pfd_slope, xs, P=1.25e-9, tap=60e-12, ref_tap=150e-12):
-    """ph3, t3, reference and reference tap edges of a ring of period P injected every five laps,
-    whose phase moves by follow * x at each injection (x the reference against the expected edge;
-    its first lap after an injection 30 ps long), t3 ph3's tap, the reference tap ref_tap +
-    pfd_slope x after the reference."""
-    phase, n0, edges, refs, rts = 0.37e-9, 12, [], [], []
-    for n in range(n0):
-        edges.append(phase + n * P)
-    for k, x in enumerate(xs):
-        n_inj = n0 + 5 * k
-        e_exp = phase + n_inj * P
-        edges.append(e_exp)
-        refs.append(e_exp + x)
-        rts.append(e_exp + x + ref_tap + pfd_slope * x)
-        phase += follow * x
-        edges.append(phase + (n_inj + 1) * P + 30e-12)
-        edges += [phase + (n_inj + j) * P for j in range(2, 5)]
-    edges.append(phase + (n0 + 5 * len(xs)) * P)
-    ph3 = np.array(edges)
-    return ph3, ph3 + tap, np.array(refs), np.array(rts), P
-
-
-def test_injection_reader_known_answer():
-    from model import bench
-    xs = [50e-12, -45e-12, 30e-12, -35e-12]
-    for follow, slope in ((0.7, 0.4), (0.35, -0.2), (1.0, 0.0)):
-        ph3, t3, refs, rts, P = injected_edges(follow, slope, xs)
-        pts, per = bench.inj_points(ph3, t3, refs, rts, P * 1.03)
-        assert per == pytest.approx(P, rel=1e-9)
-        assert [p[0] for p in pts] == pytest.approx(xs, abs=0.2e-12)
-        sec = bench.inj_section(pts)
-        assert sec["follow"] == pytest.approx(follow, abs=0.01)
-        assert sec["pfd_gain"] == pytest.approx(1 + slope, abs=0.01)
-        assert sec["pfd_at_zero_s"] == pytest.approx(60e-12 - 150e-12, abs=0.5e-12)
-
-
-def test_injection_reader_refuses_missing_or_garbled_edges():
-    from model import bench
-    xs = [50e-12, -45e-12, 30e-12, -35e-12]
-    ph3, t3, refs, rts, P = injected_edges(0.7, 0.4, xs)
-    with pytest.raises(bench.BenchError):
-        bench.inj_points(ph3, t3, refs[:1], rts, P)            # one reference edge
-    with pytest.raises(bench.BenchError):
-        bench.inj_points(np.delete(ph3, [19, 20]), t3, refs, rts, P)   # laps missing
-    with pytest.raises(bench.BenchError):
-        bench.inj_points(ph3, t3, refs, rts[:2], P)            # no reference tap edge
-    ph3, t3, refs, rts, P = injected_edges(0.7, 0.4, [10e-12, -5e-12, 8e-12, -6e-12])
-    with pytest.raises(bench.BenchError):
-        bench.inj_section(bench.inj_points(ph3, t3, refs, rts, P)[0])   # offsets span 16 ps
-
-
-def test_plant_follows_the_injection_fit():
-    # a ring that follows the reference by half, read by a PFD that sees 1.4 times the offset:
-    # with the pump off, a reference step's first error is 1.4 of it and each next half the last
-    d = synthetic(alpha=0.3)
-    d["injection"] = {"follow": 0.5, "pfd_gain": 1.4}
-    f = Fit(d)
-    p = loop.locked_plant(f, (2, 4), 0.9, 3, 100e6)
-    p.apply(dict(cp_en=0))
-    base = p.step()["e_s"]
-    p.shift_reference(50e-12)
-    p.step()
-    e = [p.step()["e_s"] - base for _ in range(3)]
-    assert e[0] == pytest.approx(-1.4 * 50e-12, abs=0.5e-12)
-    assert e[1] == pytest.approx(0.5 * e[0], abs=0.5e-12)
-    assert e[2] == pytest.approx(0.25 * e[0], abs=0.5e-12)
