@@ -72,23 +72,28 @@ the current cells; the table is the clean-clone CI run of commit 7cf9a43):
 | bandwidth_high (<= 5 MHz) | 4.81 | 4.14 | 6.53 (unmet) |
 | bandwidth_ref (<= 0.1) | 0.096 | 0.083 | 0.131 (unmet) |
 | peaking (<= 1 dB) | 0 | 0 | 0 |
-| recentre_error (<= 25 ps) | 33.2 (unmet) | 321 (unmet; the case's code step, below) | 271 (unmet) |
+| recentre_error (<= 25 ps) | 33.2 (unmet) | 321 (unmet; the case's step beyond the band's fine span, below) | 13.0 (make fits of commit 61ed83d) |
 | lock_time at 50 MHz (<= 15 us, logic around the model) | 13.16 | 13.26 | 13.50 |
 | jitter_transfer (stretch, <= 1 dB) | 3.97 | 3.47 | 5.19 |
 
-The ss recentre figure comes from the bench's case stepping to the slower code from above vmid,
-where rp_ctrl steps to the faster one. A 2 pF integrator with the gain read at the target's place
-met bandwidth_high, bandwidth_ref and recentre_error at every corner and bandwidth_low at tt and ff
-(make fits), but the transistor loop at ff then did not lock, so it was taken back (design
-failures notes, the attempts' list).
+The re-centring case steps the code as rp_ctrl does from where vctrl sits (one code faster above
+vmid, one slower below; make fits of commit 61ed83d, model bench, schematic, the other model
+figures equal to the CI run's). At ss the least-gain band's slower code made 12.5 % slower reaches
+only 773 MHz, so vctrl rails (321 ps); with the band's own 4.3 % step the case reads 5.4 ps. A
+2 pF integrator with the gain read at the target's place met bandwidth_high, bandwidth_ref and
+recentre_error at every corner and bandwidth_low at tt and ff (make fits), but the transistor loop
+at ff then did not lock, so it was taken back (design failures notes, the attempts' list).
 
 Logic (logic bench, RTL around the model): logic_reset, 0 unknown outputs of 218 checks (Icarus);
-logic_bench, the cocotb cases of rp_ctrl closed around the model fits of `make fits` on the
-current cells with the listed misses of tb/misses.txt, each with its reason (the 45 and 110 MHz
-references lock instead of failing, rp_ctrl's only time base being the reference; preset residuals
-of 5.8 and 3.1 % in two code-boundary cases; lock lost in two drift cases; the skip case no longer
-skips; a near tie of codes at 75 MHz; ics 0 against the rule's 3 at 100 MHz): 36 cases, 205
-checks, 0 failures, 9 listed misses (`python3 -m benches.logic` on those fits, outside CI).
+logic_bench, the cocotb cases of rp_ctrl closed around the model fits of `make fits` of commit
+61ed83d (the current cells) with the listed misses of tb/misses.txt, each with its reason (the 45
+and 110 MHz references lock instead of failing, rp_ctrl's only time base being the reference;
+preset residuals of 5.81, 5.62 and -3.06 % in two code-boundary cases and the ff cold start at
+50 MHz; lock lost in two drift cases; the skip case no longer skips; a near tie of codes at
+75 MHz): 36 cases, 205 checks, 0 failures, 9 listed misses (`make logic-bench` on those fits with
+rp_ctrl after its flow changes, outside CI). rp_gaincal takes its products by shift and add and
+its ratio by division, and rp_ctrl its product comparisons as quotients, so that the logic routes
+at 100 MHz at the slow corner (design failures notes).
 
 Closed loop (loop bench, in the specification's two-run form; `signoff sim` of the loop bench at
 each corner on this design, outside CI, one run a corner). The band comes from the band search's
@@ -122,7 +127,9 @@ after the injection read 1235, 1279, 1247, 1248, 1250, 1248, 1248 and 1248 ps: t
 is 13 ps short and the next one 31 ps long (stage 1's select switches break-before-make, design
 failures notes). sel opens 434 ps before and closes 271 ps after the reference edge (DR-6);
 narrowest pulse 573 ps (DR-3). After the 60 ps step the first error reads -82.0 ps on
-transistors at tt against -60.0 ps in the model. At ss the locked run is not in lock in its
+transistors at tt against -60.0 ps in the model (a model with stage 1's injection fitted from a
+block deck read 106.7 % at tt and was taken back: the injection as built is not linear about the
+lock point). At ss the locked run is not in lock in its
 window: -145 ps of phase error with near high in 4 of 13 cycles, so the ss figures above are not
 the locked loop's (pending). The whole loop in one transistor run
 (from reset through the align step to lock and the step, about 48 CPU-minutes at tt) is

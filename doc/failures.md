@@ -21,10 +21,11 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   tt 27.5, ss 182, ff 56.2); 2 to 5. as injected_error's 2 to 5 (tt 32.0, 30.9, 28.6, 24.0 ps;
   reverted); 6 and 7. rp_div8's select drive made to cross together (ss 24.0 ps, tt 35.0; not
   merged). Best kept: 27.5 / 182 / 56.2 ps.
-- **model_agreement** (limit 20 %): 1. the locked run started settled (pump quiet for the align
-  step's cycles, a pull-in, the step read against the last cycle before it): 61.5 / 174 / 55.1 %;
-  2. the R3-6 stage with the doubled pull-in: tt 32.4 %, ss 120 % (reverted). Two attempts; the
-  cause is the circuit's (the injected edge partly follows the ring), not the model.
+- **model_agreement** (limit 20 %): 1. the locked run started settled: 61.5 / 174 / 55.1 %;
+  2. the R3-6 stage with the doubled pull-in: tt 32.4 %, ss 120 % (reverted); 3. on the model:
+  stage 1's injection fitted from a block deck: tt 106.7 %, ss 143.6 %, fit failed at ff (taken
+  back). Three attempts; best kept 51.2 / 151 / 49.7 %. The cause is in the injection as built:
+  the ring follows a late reference about 1.4 times and an early one about 0.1 times.
 - **bandwidth_low** (limit 0.8 MHz): 1. a 1 pF integrator sized from the measured
   gain; 2. the calibration's constants following rp_cp as built; 3. each half window read on its
   own (0.525 / 0.479 / 0.342 MHz, kept); 4. the gain read at the target's place and a 2 pF
@@ -33,9 +34,10 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   on the 2 pF pump.
 - **bandwidth_high, bandwidth_ref** (met at tt and ss): attempts 1 to 3 as bandwidth_low's; 4 met
   both at ff (3.725 MHz, 0.0610) and was taken back. Best kept: 6.54 MHz, 0.131 at ff.
-- **recentre_error** (limit 25 ps): 1. each half window read on its own (tt 5014 to 254 ps, then
-  33 on the redesigned ring); 2. the case's code step taken as rp_ctrl takes it, with attempt 4's
-  gain (13.96 / 12.11 / 23.93 ps), taken back with it. Best kept: 33 / 5020 / 249 ps.
+- **recentre_error** (limit 25 ps; met at ff): 1. each half window read on its own (tt 5014 to
+  254 ps, then 33); 2. the case's code step as rp_ctrl takes it, with attempt 4's gain (13.96 /
+  12.11 / 23.93 ps), taken back with it; 3. the same step on its own (33.2 / 321 / 13.0 ps, kept).
+  At ss the case's ln 9/8 step is beyond the least-gain band's fine range.
 - **phase_spacing** (limit 8 ps, 20 samples at tt): 1. a 9.4 fF tap with doubled repeaters (the
   ring left its range at ss); 2. a four-inverter taper (chain 4.14 ps, twice the CPU); 3. the
   two-inverter tap with its area on the input nfet, kept: worst 35.6 ps (51.9 before).
@@ -577,7 +579,33 @@ Schematic benches (benches/pfd_cp.sp, pfd_near.sp, vwin.sp, refbuf.sp) at tt, ss
   (benches/run_pump.sh preset, schematic). Cause: twice the charge through the cold mid-rail 2/4 um
   transmission gates. Fix: 8/16 um switches: 22.5 mV (tt 2.2 mV); C_int rose from 2.10 to 2.18 pF
   at tt. Taken back with the 2 pF pump.
-
+- **recentre_error, attempt 3: the case's code step in rp_ctrl's direction, on its own (kept)**
+  (model bench, signoff sim at each corner, schematic; before 33.2 / 321 / 271 ps, the clean-clone
+  CI run of 7cf9a43). The case steps one code faster above vmid and one slower below, as rp_ctrl's
+  tracking does on vc_hi and vc_lo; at a range's end code it takes the one code there is. After:
+  tt 33.2 ps (band 3,5 at 0.839 V is below vmid, so the step was already slower; the loop tracks
+  to 1.157 V with g 0.060 over the 15.5 us line move); ss 321 ps (band 3,1 at 0.799 V is below
+  vmid 0.855 V, and that code made 12.5 % slower reaches only 773 MHz even at vdd, so vctrl rails
+  and the loop slips); ff 13.0 ps, met (band 0,1 at 1.30 V, above vmid, now steps to code 0). The
+  case's step is the architecture's ln(9/8); with the bands' own steps (5.2 / 4.3 / 4.1 %) the
+  bench prints 14.2 / 5.4 / 12.2 ps. Not changed.
+- **model_agreement, attempt 3: stage 1's injection fitted from a block deck (taken back)** (loop
+  bench, locked run, schematic, signoff sim; before 51.2 % at tt, first error -82.0 ps against
+  -60.0). Tried: the ring at its locked band with vctrl held, rp_refbuf with the core's reference
+  tap, the nodes' taps, and the select driven from sources 3/8 of a lap either side of the ring's
+  edge (the architecture's window); five injections five laps apart with the reference moved 0,
+  +50, -50, +25 and -25 ps from the PFD's zero; the ring's shift per offset (follow) and the PFD's
+  gain went into the plant (tt 0.483 / 1.164, fit rms 3.0 ps, 0.32 CPU-minutes). After: tt
+  106.7 % (transistors -82.0, 38.8, 38.8, 33.9, 28.7, 24.6, 22.1 ps; model -69.8, -25.2, 2.9,
+  17.7, 22.6, 21.3, 16.9); ss 143.6 %; at ff the fit failed its check (follow -0.19, a V-shaped
+  response). Cause (two tt trials with the select opened about 250 ps before the edge, as rp_div8
+  opens it): the shift is 5, 6, 53, 88 and 106 ps at -383, -376, -297, -272 and -258 ps, about
+  0.1 early and 1.4 late, which by hand accounts for the transistors' -82 and +38.8 ps. Open: the
+  deck's select from rp_div8 (about 5 CPU-minutes at its cadence) and a slope on each side of the
+  lock point in the plant (a Python study with the trial's slopes read 81 %). Commits a471e8f
+  (tried) and 6570eda (taken back).
+- **On the regenerated fits a third preset residual misses** (logic bench, cold_50mhz_ff: -3.06 %
+  against 3 %; make fits of commit 61ed83d): the nine preset levels' reason above; listed.
 ## rp_ctrl (rtl/)
 
 - **Counts chained across a range change read 1.5 to 2 cycles low:** the ring's divider runs about
