@@ -333,11 +333,12 @@ read over references of 50 to 100 MHz and the bands they use.
 | bandwidth_high: greatest -3 dB bandwidth | <= 5 MHz | 4.14 | 4.81 | 6.53 | ff | missed at ff |
 | bandwidth_ref: greatest bandwidth over its reference | <= 0.1 | 0.0828 | 0.0962 | 0.1305 | ff | missed at ff |
 | peaking: of the closed-loop transfer, with the fitted bias and pump delays | <= 1 dB | 0 | 0 | 0 | | met |
-| recentre_error: worst injected-cycle error while a re-centring step ramps in | <= 25 ps | 33.2 | 33.2 | 321.2 | ss | missed at every corner (ff 270.7) |
+| recentre_error: worst injected-cycle error while a re-centring step ramps in | <= 25 ps | 13.0 | 33.2 | 321 | ss | missed at tt and ss; met at ff (make fits of commit 61ed83d, after the case's step took rp_ctrl's direction; CI 7cf9a43 read 270.7 at ff) |
 | lock_time: reset release to lock at 50 MHz, band search included (RTL closed around the model) | <= 15 us | 13.16 | 13.16 | 13.50 | ff | met |
 | jitter_transfer (stretch): peaking of the reference-to-output jitter transfer over the eight edges | <= 1 dB | 3.47 | 3.97 | 5.19 | ff | missed (stretch, gates nothing) |
 
-<!-- fill: model_rows -->
+The model's figures other than recentre_error are equal in `make fits` of commit 61ed83d (model
+bench at each corner, schematic) and in the CI run.
 
 peaking reads 0 dB at every corner: the loop is first order and sampled (the Rockphase
 architecture, Loop). The planted fault cp_integrator_small (the integrator at about a third of its
@@ -511,10 +512,12 @@ extracted delay line.
 
   ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-- Reference-to-output jitter transfer for each of the eight output edges (the stretch row
-  jitter_transfer; the design review's case DR-8 asks for this plot): not made yet.
+- Reference-to-output jitter transfer for each of the eight output edges at the operating point of
+  greatest peaking (the stretch row jitter_transfer; the design review's case DR-8), model, on the
+  tt fit of `make fits` of commit 61ed83d (`python3 -m benches.plots jtx tests/cases/fit_tt.json`):
+  [jtx_tt](plots/jtx_tt.png)
 
-<!-- fill: plot_jitter_transfer -->
+  ![Jitter transfer at tt](plots/jtx_tt.png)
 
 ## 10. Limitations and open items
 
@@ -536,10 +539,6 @@ Each item of the pending list, with its figure. CI unless said; schematic throug
   reference buffer's slow edge (257 ps 20-80 % on refp at tt against a ring node's 150, the same
   reruns with probes) slows stage 2. A select drive whose lines cross together met every locked
   row at ss (cycle 24.0 ps) but read 35.0 ps at tt, was not run at ff, and is not merged.
-- **model_agreement** (limit 20 %): 51.2 / 151.0 / 49.7 %. The first error after a 60 ps step
-  reads -82.0 ps on transistors against -60.0 in the model at tt: the injected edge partly follows
-  the ring (refp's delay moved +26 ps in the step cycle, the same reruns with probes), which the
-  model's injection does not have. Best 32.4 % at tt with the reverted stage.
 - **bandwidth_low** (limit 0.8 MHz): 0.497 / 0.631 / 0.261 MHz. The ring's fine gain spans about
   0.18 to 2.2 /V over bands and corners (at the 800 MHz band 0.19 /V at ss and 2.17 /V at ff, osc
   bench, CI), more than the pump's eight current levels can even out.
@@ -549,11 +548,16 @@ Each item of the pending list, with its figure. CI unless said; schematic throug
   gain at ff reaches 2.2 /V, beyond what ics 0 brings down.
 - **bandwidth_ref** (limit 0.1): met at tt and ss (0.096, 0.083), missed at ff (0.131), for the
   same reason.
-- **recentre_error** (limit 25 ps): 33.2 / 321.2 / 270.7 ps. The slow code line moves over in
-  10.3 us at tt (6.3 at ff, 21.7 at ss, 10 to 90 %) against the 25 us that the re-centring plan
-  sizes for, and the loop gain at the case's band is low (g 0.060, 0.071 and 0.028 a cycle at tt,
-  ss and ff); at ss the bench's case steps to the slower code from above vmid, where rp_ctrl steps
-  faster.
+- **recentre_error** (limit 25 ps): 33.2 / 321 / 13.0 ps (make fits of commit 61ed83d; met at
+  ff). At tt the loop lags behind the slow code line's 15.5 us move at g 0.060 a cycle; at ss the
+  case's step (ln 9/8, the architecture's largest) takes the least-gain band's slower code to at
+  most 773 MHz even at vdd, so vctrl rails; with the bands' own code steps the case reads 14.2 /
+  5.4 / 12.2 ps. Three recorded attempts.
+- **model_agreement** (limit 20 %): 51.2 / 151 / 49.7 %. The first error after a 60 ps step
+  reads -82.0 ps on transistors against -60.0 in the model at tt. The injection as built is not linear
+  about the lock point (the ring follows a late reference about 1.4 times and an early one about
+  0.1 times), which the model's whole reset does not hold; a model with the injection fitted from
+  a block deck read 106.7 % at tt and was taken back. Three recorded attempts.
 - **phase_spacing** (limit 8 ps, 20 samples at tt): worst 33.8 ps, all 20 samples from 10.9 to
   33.8 ps; nominal 4.23 / 3.66 / 6.24 ps. The pairs' sigmas are 6.8 to 12.6 ps (S-a1252a6), from
   the taps' and repeaters' mismatch against the ring's 8.2 mV/ps edge. Three recorded attempts; the
