@@ -29,7 +29,8 @@ Every figure names its run. Unless a row says otherwise it is **CI**.
 
 Source of a figure: **schematic** (ngspice on the leaf cells' netlists), **model** (the
 per-reference-cycle model, fitted at that corner to block simulations of the schematic made in the
-same bench run), **RTL** (the logic in Icarus or Verilator), **extracted** (none yet).
+same bench run), **RTL** (the logic in Icarus or Verilator), **extracted** (the drawn delay line's own figures in section 8; no row of sections 5 to 7 is
+extracted).
 
 ## 1. Description
 
@@ -379,7 +380,8 @@ at the forced sequence's levels), so the logic's power is not in it.
 
 The architecture's budget was about 14 mW (ring 2.5, spine about 9.5).
 
-<!-- fill: logic_power -->
+The logic's power is not estimated: the flow bench reports no power, and rp_ctrl is not on
+transistors in the loop bench.
 
 ### Lock time
 
@@ -409,42 +411,38 @@ Measured in the same CI run by the benches and decks named; schematic.
 | code line, slow (tracking), 10 to 90 %, on / off | 10.3 / 9.9 us | 21.7 / 19.5 us | 6.3 / 5.8 us | model bench, code-line deck |
 | bias settling time constant | 1.34 ns | 1.47 ns | 1.15 ns | model bench, ring deck |
 
-## 8. Parts not yet in this datasheet's run
+## 8. The drawn delay line, the logic flow and the random jitter
 
-These parts are being built at the same time as this datasheet. None of them is in the run
-behind it; each place below is left to be filled from their own runs.
+These parts were built after the CI run behind sections 1 to 7; each figure below names its own
+run.
 
 ### Drawn delay line (layout, area, extracted figures)
 
-The delay line (the four stages with stage 1's injection mux, the eight varactor arrays and their
-code-line drivers) is to be drawn in Magic and put back into the loop after extraction; every
-transistor row is then to be read from the extracted netlist, the slow corner included. Not yet
-in this datasheet's run: every figure above is schematic.
+The delay line rp_dline (the four stages with stage 1's injection mux, the idle stage that loads
+ph3 and ph7, the eight varactor arrays and rp_codedrv) is drawn in Magic by layout/rp_dline.tcl,
+which places the kit's devices at the schematic's sizes and wires them by hand-chosen
+coordinates: a folded ring (stages 1 and 2 on top, 4 and 3 below turned 180 degrees), each node an
+m4 wire of the same length (75.6 um) beside its complement, the arrays on the node wires, the code
+bus between the rows and rp_codedrv below. Figures from L-62868f6 (extracted):
 
-<!-- fill: dline_area -->
+| item | figure |
+|---|---|
+| area | rp_dline 44 088 um2 (271.9 x 162.2 um); rp_dstage 2910, rp_vararray 246, rp_codedrv 6466 um2 |
+| DRC (the kit's KLayout deck and Magic's full rules) | 0 errors in each of the four cells |
+| LVS | match: rp_dline 338 devices and 27 ports; rp_dstage 36 / 14, rp_vararray 8 / 11, rp_codedrv 94 / 19 |
+| pex (capacitance only), wiring | rp_dline 4451 fF; 90 to 102 fF on each ring node, against the schematic's 5 fF estimate |
+| planted layout fault (a varactor unit on the wrong code line) | caught by LVS of rp_vararray |
+| fastest band of the extracted ring (range 3, code 0, vctrl at vdd) | 471.7 MHz at tt, 387.1 at ss, 591.5 at ff (bench dline) |
+| at the schematic ring's 800 MHz band (range 3, code 6, vctrl 0.925 V, tt) | 361.4 MHz extracted against 801.0 schematic: 0.45 (`make dline-compare`) |
+| dline_spacing (limit 8 ps at tt, ss and ff) | not measured: the extracted ring reaches 800 MHz in no band |
 
-<!-- fill: dline_drc_lvs -->
-
-<!-- fill: dline_spacing -->
-
-Row dline_spacing (the delay line's own configuration): worst adjacent phase spacing error of the
-extracted delay line alone, run as a ring in its 800 MHz band with its real bias and tap loads,
-before trim; limit 8 ps at tt, ss and ff. Not measured yet.
-
-<!-- fill: dline_extracted_freq -->
-
-The frequency of the extracted ring against the schematic's at the same band and vctrl is not
-measured yet. Rings on this kit have run at 0.45 to 0.8 of their bare schematic's frequency once
-extracted (a note on the kit, not a figure of this design); this ring's schematic already carries
-estimated wire loads (about 5 fF a node), so how far it moves is open, and the rows with the least
-margin (range_high's 905 MHz and vmid_cover_high's 849 MHz at ss, against 800) may not hold once
-extracted.
-
-<!-- fill: extracted_rows -->
-
-Area: the delay line's area comes with its layout. The other analog blocks (bias, reference
-buffer, PFD, pump, window comparators, counter, spine) are not drawn, so no area for them exists
-in this datasheet's run.
+The extracted ring is too slow for its own row and for the loop: the node wiring is about twenty
+times the schematic's estimate. Three recorded layout attempts (design failures notes) took range
+3 code 8 at vmid from 257 to 334 MHz at tt. Every transistor row in sections 5 to 7 therefore
+still reads the schematic with estimated wire loads; the delay line is not put back into the loop,
+and the ring is not re-centred on its extracted netlist (pending). The other analog blocks (bias,
+reference buffer, PFD, pump, window comparators, counter, spine) are not drawn; an estimate of
+their area from their device areas is not made here.
 
 ### Logic flow (cells, area, slack)
 
@@ -503,9 +501,10 @@ extracted delay line.
 
   ![Lock at tt](plots/lock_tt.png)
 
-- Layout of the drawn delay line: plots/layout.png, not yet drawn.
+- Layout of the drawn delay line (L-62868f6's GDS, drawn by `make layout-plot` with KLayout's
+  Python module): [layout](plots/layout.png)
 
-<!-- fill: plot_layout -->
+  ![rp_dline layout](plots/layout.png)
 
 - Phase noise by source at tt (an estimate from simulated sensitivities and device noise;
   schematic; N-0a71023's tt run, drawn by `make noise-plot`): [phase_noise_tt](plots/phase_noise_tt.png)
@@ -627,8 +626,7 @@ Block decks, schematic, outside CI unless said.
   deck): its refn dummy is not loaded like refp's tap.
 - Spine chain delay sigma 5.94 ps rising, 4.50 falling against 1.0 ps (`make spine-mc`, 20 samples
   at tt, the ring's own edge rate).
-- Ring power near 800 MHz 2.86 / 3.03 / 2.77 mW at tt / ss / ff (osc bench, CI) against 2.5 mW;
-  the pending list gives 3.1, 3.3 and 3.9 mW without naming its run.
+- Ring power near 800 MHz 2.86 / 3.03 / 2.77 mW at tt / ss / ff (osc bench, CI) against 2.5 mW.
 - The slow code line's capacitance moves over in 10.3 us at tt (model bench, code-line deck, CI)
   against the 25 us of the re-centring plan.
 
@@ -641,7 +639,20 @@ Block decks, schematic, outside CI unless said.
   and 18 for the planted faults on 8 cores. CPU minutes a corner in CI: osc 27.8 / 26.9 /
   33.0, model 8.2 / 7.6 / 9.5, loop 17.7 / 17.3 / 24.2 at tt / ss / ff.
 
-<!-- fill: pending_rows -->
+### Open items found with the parts of section 8
+
+- The drawn delay line is not put back into the loop: its extracted ring runs at 0.45 of the
+  schematic's and reaches at most 472 MHz at tt; dline_spacing is not measured (section 8).
+- Clock-domain releases in rp_ctrl: loss of reference (div128's domain) clears rp_lockdet and
+  releases it asynchronously to the reference; rp_lor's clear releases div128-domain flops
+  asynchronously; rst_n has no synchroniser. The flow bounds these crossings at one reference
+  period without a hold check, which does not show the releases safe (F-586c678). Not mended.
+- The co-simulation gives rp_ctrl's outputs 100 ps after the clock, while the routed logic reaches
+  its pins 2.2 to 5.7 ns after the rising reference edge at the slow corner (open_n 3.24 ns after
+  the falling edge): the loop bench's timing of these edges is optimistic.
+- The bias network's noise (1.59 / 1.64 / 2.88 ps at tt / ss / ff, N-0a71023) is over the
+  architecture's 1.5 ps share for pump and bias together, though the total meets its row.
+- The jitter estimate's scope (section 8, Random jitter): what it leaves out is listed there.
 
 ## 11. Sources
 
