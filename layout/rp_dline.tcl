@@ -50,9 +50,11 @@ proc rp_dline_draw {} {
     foreach net $rp_st(ports) {set jx($net) $rp_st(jx,$net)}
     lassign $rp_st(bar) b0 b1
     proc ty {k} "return \[expr {$ct - 0.15 - 0.6 * \$k}\]"
-    # the hop wires' heights: on the ports' bars (they span tracks b0 to b1)
-    set yP [ty [expr {$b0 + 6.5}]]
-    set yN [ty [expr {$b0 + 4.5}]]
+    # the hop wires' heights: on the ports' bars (they span tracks b0 to b1), 4.5 um apart so
+    # that a node's wire and its complement's couple little; the lower one still lands on the
+    # gap array's node riser
+    set yP [ty [expr {$b0 + 11}]]
+    set yN [ty [expr {$b0 + 3.5}]]
     # rows: the U arrays and the code bus between them
     set V 14.0
     set T4y [expr {2 * ($nb - 0.115) - $V}]
@@ -195,10 +197,12 @@ proc rp_dline_draw {} {
             rp_via3 $x $yc($i)
         }
     }
-    # stage 1's select and reference inputs: m4 out to the block's left edge, labelled there
+    # stage 1's select and reference inputs: m4 out to the block's left edge, labelled there,
+    # above the bars (clear of the hop wires' heights); each bar goes up on m3 to its line
     set xpl [expr {min($xg0 + $rp_va(left), $Tdx - $Rb) - 1.0}]
-    foreach {net k} {injp 0.5 injn 2.5 sel 8.5 seln 10.5} {
+    foreach {net k} {injp -0.5 injn -2 sel -3.5 seln -5} {
         set y [ty [expr {$b0 + $k}]]
+        rp_m3 $jx($net) [ty $b0] $jx($net) $y
         rp_m4 $xpl $y $jx($net) $y
         rp_via3 $jx($net) $y
         rp_label $net metal4 [expr {$xpl - 0.15}] [expr {$y - 0.15}] [expr {$xpl + 0.15}] [expr {$y + 0.15}]
