@@ -68,8 +68,8 @@ proc rp_dev {name typ w l nf x0 yref align} {
 
 # Terminal points of a placed device: m2 straps over the stripes (source: even stripes, drain:
 # odd ones), the gate pads joined on m1, and a landing for each riser at xc-0.7 (s), xc (g),
-# xc+0.7 (d). Returns {sx sy gx gy dx dy}.
-proc rp_wire_dev {geo w l nf} {
+# xc+0.7 (d); with gm3 0 the gate stays on m2 (no via2 to a riser). Returns {sx sy gx gy dx dy}.
+proc rp_wire_dev {geo w l nf {gm3 1}} {
     lassign $geo xc yc hw hh
     if {$l < 0.26} {set p [expr {$nf == 1 ? 0.44 : 0.48}]} elseif {$l < 0.4} {set p 0.59} else {set p 0.79}
     set xs [expr {$xc - 0.7}]
@@ -90,7 +90,7 @@ proc rp_wire_dev {geo w l nf} {
         rp_r metal1 [expr {$xo - 0.2}] [expr {$yc + $ht + 0.205}] $xf0 [expr {$yc + $ht + 0.465}]
     }
     rp_via1 $xc [expr {$yc + $ht + 0.335}] h v
-    rp_via2 $xc [expr {$yc + $ht + 0.335}] v
+    if {$gm3} {rp_via2 $xc [expr {$yc + $ht + 0.335}] v}
     if {$nf == 1} {
         # one source stripe left, one drain stripe right: short m2 jogs out to the risers
         set sy $yc

@@ -24,15 +24,19 @@ proc rp_vararray_draw {} {
         set geo [rp_dev $nm p $w 0.5 1 $x 0.0 top]
         set pbot [expr {min($pbot, [lindex $geo 1] - [lindex $geo 3])}]
         set x [expr {[lindex $geo 0] + [lindex $geo 2] + 0.5}]
-        lappend pts [rp_wire_dev $geo $w 0.5 1] $c
+        lappend pts [rp_wire_dev $geo $w 0.5 1 [expr {$nm eq "MV4"}]] $c
     }
     set right [expr {$x - 0.5}]
+    # the node on an m2 line along the gate pads at the top, away from the code lines; only
+    # unit MV4's gate riser goes down, as the level above's landing (a riser between every
+    # unit's code risers coupled the node to all eight lines)
     set tracks {node c0 c1 c2 c3 c4 c5 c6 c7}
     set i 0
     foreach net $tracks {
         set ty($net) [expr {$pbot - 1.0 - 0.15 - 0.6 * $i}]
         incr i
     }
+    set k 0
     foreach {tp c} $pts {
         lassign $tp sx sy gx gy dx dy
         # the source riser goes on to the bottom edge: the code line's pin there on m3
@@ -40,12 +44,17 @@ proc rp_vararray_draw {} {
         rp_r metal3 [expr {$sx - 0.17}] [expr {$pbot - 1.0 - 0.6 * 9 - 1.0}] [expr {$sx + 0.17}] $ty($c)
         lappend sxs $sx
         rp_riser $dx $dy $ty($c) $c
-        rp_riser $gx $gy $ty(node) node
+        if {$k == 4} {
+            rp_r metal3 [expr {$gx - 0.17}] [expr {$ty(node) - 0.17}] [expr {$gx + 0.17}] $gy
+        }
+        incr k
         lappend gxs $gx
+        set ygate $gy
     }
     # edges 0.25 beyond the outer units: side by side, two arrays' wells merge
     set left -0.25
     set xr [expr {$right + 0.25}]
+    set ty(node) $ygate
     foreach net $tracks {
         if {$net eq "node"} {
             set a [expr {[lindex $gxs 0] - 0.2}]
