@@ -309,7 +309,8 @@ proc rp_dstage_draw {} {
     foreach net $tracks {
         set xl [expr {[tcl::mathfunc::min {*}$span($net)] - 0.2}]
         set xr [expr {[tcl::mathfunc::max {*}$span($net)] + 0.2}]
-        rp_r metal2 $xl [expr {$ty($net) - 0.15}] $xr [expr {$ty($net) + 0.15}]
+        # at m2's least width: more room to the neighbours, less area
+        rp_r metal2 $xl [expr {$ty($net) - 0.07}] $xr [expr {$ty($net) + 0.07}]
     }
     foreach net {pbias pbiasx nbias nbiasx} {
         rp_label $net metal2 [expr {$bx($net) - 0.15}] [expr {$ty($net) - 0.15}] [expr {$bx($net) + 0.15}] [expr {$ty($net) + 0.15}]
