@@ -68,12 +68,13 @@ proc rp_dev {name typ w l nf x0 yref align} {
 
 # Terminal points of a placed device: m2 straps over the stripes (source: even stripes, drain:
 # odd ones), the gate pads joined on m1, and a landing for each riser at xc-0.7 (s), xc (g),
-# xc+0.7 (d); with gm3 0 the gate stays on m2 (no via2 to a riser). Returns {sx sy gx gy dx dy}.
-proc rp_wire_dev {geo w l nf {gm3 1}} {
+# xc+0.7 (d), or at xc -+ off; with gm3 0 the gate stays on m2 (no via2 to a riser). Returns
+# {sx sy gx gy dx dy}.
+proc rp_wire_dev {geo w l nf {gm3 1} {off 0.7}} {
     lassign $geo xc yc hw hh
     if {$l < 0.26} {set p [expr {$nf == 1 ? 0.44 : 0.48}]} elseif {$l < 0.4} {set p 0.59} else {set p 0.79}
-    set xs [expr {$xc - 0.7}]
-    set xd [expr {$xc + 0.7}]
+    set xs [expr {$xc - $off}]
+    set xd [expr {$xc + $off}]
     set ht [expr {$w / 2.0}]
     # gate: m1 strap over the top pads, from x = xc to the outer fingers
     set gy [expr {$yc + $ht + 0.335}]
@@ -193,16 +194,23 @@ proc rp_dstage_draw {} {
     set tracks [concat $ptracks $shared $ntracks]
     set ytop 0.0
     set ygap 0.5
+    # columns whose gate and drain are both ring nodes (the ring inputs, the cross-coupled
+    # pair): source and drain risers 1.2 from the gate's, not 0.7, and 0.5 more room each side,
+    # so that a node's riser runs far from the next node's (and from its complement's)
+    set spread {MP1a MPXa MPXb MP1b}
     set pbot 1e9
     set x 0.0
     set pts {}
     set pdevs {}
     foreach {nm t w l nf g s d} $prow {
+        set sp [expr {$nm in $spread}]
+        set x [expr {$x + 0.5 * $sp}]
         set geo [rp_dev $nm $t $w $l $nf $x 0.0 top]
         set pbot [expr {min($pbot, [lindex $geo 1] - [lindex $geo 3])}]
-        set x [expr {[lindex $geo 0] + [lindex $geo 2] + $ygap}]
+        set x [expr {[lindex $geo 0] + [lindex $geo 2] + $ygap + 0.5 * $sp}]
         lappend pdevs $nm $geo $w $l $nf $g $s $d
         lappend pxc [lindex $geo 0]
+        lappend poff [expr {$sp ? 1.2 : 0.7}]
     }
     # every p device down onto the channel's edge (short risers); its guard ring's top side
     # goes up to the vdd rail on an m1 strap (under 3 um wide: the wide-metal spacing)
@@ -217,9 +225,12 @@ proc rp_dstage_draw {} {
             set hp [expr {min($hw - 0.03, 1.0)}]
             rp_r metal1 [expr {$xc - $hp}] [expr {$yc + $hh - 0.115}] [expr {$xc + $hp}] [expr {$ytop + 0.115}]
         }
-        lappend pts [list [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf] $g $s $d]
+        lappend pts [list [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf 1 [expr {$nm in $spread ? 1.2 : 0.7}]] $g $s $d]
     }
     set right [expr {$x - $ygap}]
+    # one n-well over the p row (all bodies on vdd): the spread columns' gaps are under the
+    # wells' least spacing
+    rp_r nwell 0.0 [expr {$pbot - 0.265}] $right 0.0
     # channel below the lowest p device, with 1.0 um clear on either side
     set ch_top [expr {$pbot - 1.0}]
     set i 0
@@ -234,6 +245,7 @@ proc rp_dstage_draw {} {
     foreach {nm t w l nf g s d} $nrow {
         # centred under its p partner
         set xc0 [lindex $pxc $i]
+        set off [lindex $poff $i]
         incr i
         box 0 0 0 0
         set geo [rp_dev $nm $t $w $l $nf 0.0 $nbot bottom]
@@ -253,7 +265,7 @@ proc rp_dstage_draw {} {
             set hp [expr {min($hw - 0.03, 1.0)}]
             rp_r metal1 [expr {$xc - $hp}] [expr {$nbot - 0.115}] [expr {$xc + $hp}] [expr {$yc - $hh + 0.115}]
         }
-        lappend nts [list [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf] $g $s $d]
+        lappend nts [list [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf 1 $off] $g $s $d]
     }
     # risers, column by column: a terminal on its partner's net rises straight through the
     # channel to it; others go to the rail (a device's own supply) or to their net's track
