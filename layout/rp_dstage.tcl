@@ -186,9 +186,11 @@ proc rp_dstage_draw {} {
     # channel tracks, top (p side) to bottom (n side), 0.6 um pitch: the p row's own nets, the
     # nets both rows reach, the n row's own. A p riser stops at its track and an n riser at its,
     # so in a column the shared tracks are ordered with the p device's net above the n
-    # device's (seln over sel, gpa over gna, gpb over gnb). Ring nets and held nets alternate
-    # (sel, seln and the injection gates are held in stages 2..4).
-    set shared {injp gpa injn gpb inp seln inn sel outp gna outn gnb}
+    # device's (seln over sel, gpa over gna, gpb over gnb). The held nets (sel, seln and the
+    # injection gates, held in stages 2..4) at the group's ends; every ring net's track has an
+    # empty track each side; two ring nets that never overlap in x share one (inp left, outn
+    # right; injn left, outp right).
+    set shared {seln gpb gpa - inn - inp/outn - injn/outp - injp - gna gnb sel}
     set ptracks {pbias pbiasx vp vpx x1a x2a x1b x2b}
     set ntracks {y1a y2a y1b y2b vnx vn nbiasx nbias}
     set tracks [concat $ptracks $shared $ntracks]
@@ -234,9 +236,14 @@ proc rp_dstage_draw {} {
     # channel below the lowest p device, with 1.0 um clear on either side
     set ch_top [expr {$pbot - 1.0}]
     set i 0
-    foreach net $tracks {
-        set ty($net) [expr {$ch_top - 0.15 - 0.6 * $i}]
-        set trk($net) $i
+    set nets {}
+    foreach slot $tracks {
+        foreach net [split $slot /] {
+            if {$net eq "-"} continue
+            set ty($net) [expr {$ch_top - 0.15 - 0.6 * $i}]
+            set trk($net) $i
+            lappend nets $net
+        }
         incr i
     }
     set ch_bot [expr {$ch_top - 0.6 * [llength $tracks]}]
@@ -295,12 +302,13 @@ proc rp_dstage_draw {} {
     # ports: each input's track runs on to an m3 bar beyond the left edge, each output's
     # beyond the right; a bar spans all the shared tracks (the level above lands anywhere on
     # it) and carries the port's label
+    # (the inputs' bars left to right: a node's two bars side by side, seln between the two
+    # nodes)
     set ports {injp injn inp inn sel seln outp outn}
     set k 0
     set b0 $trk([lindex $shared 0])
     set b1 $trk([lindex $shared end])
-    foreach net $shared {
-        if {$net ni $ports} continue
+    foreach net {injp inp seln inn injn sel outp outn} {
         if {$net in {outp outn}} {
             set xj [expr {$right + 0.8 + 0.7 * [lsearch {outp outn} $net]}]
         } else {
@@ -314,11 +322,13 @@ proc rp_dstage_draw {} {
         set y [expr {($ty([lindex $shared 0]) + $ty([lindex $shared end])) / 2.0}]
         rp_label $net metal3 [expr {$xj - 0.15}] [expr {$y - 0.15}] [expr {$xj + 0.15}] [expr {$y + 0.15}]
     }
-    # the bias tracks reach past the left edge for the level above's vias: pbias and nbias to
-    # x = -0.8, pbiasx and nbiasx to -1.5 (clear of each other's vias; the bars span only the
-    # shared tracks)
-    foreach {net xb} {pbias -0.8 nbias -0.8 pbiasx -1.5 nbiasx -1.5} {lappend span($net) $xb; set bx($net) $xb}
-    foreach net $tracks {
+    # the bias tracks reach past the bars for the level above's vias: pbias and nbias 0.7
+    # beyond the last bar, pbiasx and nbiasx 1.4 (clear of each other's vias, and of the ties
+    # that the level above runs from the bars to the rails)
+    set xb1 [expr {-0.8 - 0.7 * $k}]
+    set xb2 [expr {$xb1 - 0.7}]
+    foreach {net xb} [list pbias $xb1 nbias $xb1 pbiasx $xb2 nbiasx $xb2] {lappend span($net) $xb; set bx($net) $xb}
+    foreach net $nets {
         set xl [expr {[tcl::mathfunc::min {*}$span($net)] - 0.2}]
         set xr [expr {[tcl::mathfunc::max {*}$span($net)] + 0.2}]
         # at m2's least width: more room to the neighbours, less area
@@ -327,7 +337,7 @@ proc rp_dstage_draw {} {
     foreach net {pbias pbiasx nbias nbiasx} {
         rp_label $net metal2 [expr {$bx($net) - 0.15}] [expr {$ty($net) - 0.15}] [expr {$bx($net) + 0.15}] [expr {$ty($net) + 0.15}]
     }
-    set left [expr {-0.8 - 0.7 * $k - 0.3}]
+    set left [expr {$xb2 - 0.3}]
     # supply rails on m1 over the guard rings' m1 sides
     rp_r metal1 $left [expr {$ytop - 0.115}] [expr {$right + 2.0}] [expr {$ytop + 0.115}]
     rp_r metal1 $left [expr {$nbot - 0.115}] [expr {$right + 2.0}] [expr {$nbot + 0.115}]
