@@ -50,11 +50,11 @@ proc rp_dline_draw {} {
     foreach net $rp_st(ports) {set jx($net) $rp_st(jx,$net)}
     lassign $rp_st(bar) b0 b1
     proc ty {k} "return \[expr {$ct - 0.15 - 0.6 * \$k}\]"
-    # the hop wires' heights: on the ports' bars (they span tracks b0 to b1), 4.5 um apart so
-    # that a node's wire and its complement's couple little; the lower one still lands on the
-    # gap array's node riser
-    set yP [ty [expr {$b0 + 11}]]
-    set yN [ty [expr {$b0 + 3.5}]]
+    # the hop wires' heights: on the ports' bars (they span tracks b0 to b1), 4.2 um apart so
+    # that a node's wire and its complement's couple little (the lower one still lands on the
+    # gap array's node riser), at the bars' lower end (the U between the rows the shorter)
+    set yP [ty $b1]
+    set yN [ty [expr {$b1 - 7}]]
     # rows: the U arrays and the code bus between them
     set V 14.0
     set T4y [expr {2 * ($nb - 0.115) - $V}]
