@@ -200,13 +200,16 @@ proc rp_dstage_draw {} {
     # pair): source and drain risers 1.2 from the gate's, not 0.7, and 0.5 more room each side,
     # so that a node's riser runs far from the next node's (and from its complement's)
     set spread {MP1a MPXa MPXb MP1b}
+    # the injection columns 0.6 further apart: a column's source riser (a ring node in stages
+    # 2..4) ran 0.34 from the next column's drain riser (gpa, gpb, gna, gnb) through the channel
+    set apart {MTPpa MTNpa MHPb MTPpb MTNpb}
     set pbot 1e9
     set x 0.0
     set pts {}
     set pdevs {}
     foreach {nm t w l nf g s d} $prow {
         set sp [expr {$nm in $spread}]
-        set x [expr {$x + 0.5 * $sp}]
+        set x [expr {$x + 0.5 * $sp + 0.6 * ($nm in $apart)}]
         set geo [rp_dev $nm $t $w $l $nf $x 0.0 top]
         set pbot [expr {min($pbot, [lindex $geo 1] - [lindex $geo 3])}]
         set x [expr {[lindex $geo 0] + [lindex $geo 2] + $ygap + 0.5 * $sp}]
