@@ -61,9 +61,8 @@ proc rp_dline_draw {} {
     # a U's length (right U, outn node): top leg + upright + bottom leg; the gap's hop
     # (G + 2.2) is made as long
     set xu5off 0.6
-    set R0 [expr {$Rb - 2.0}]
-    set Ulen [expr {($Rb + $xu5off - $R0 - 1.5) + (2 * $yN - $T4y) + ($xu5off - $Lb + $jx(injp))}]
-    set G [expr {round(($Ulen - ($Rb - $Lb - $R0 - 0.8 + $jx(inn))) / 0.005) * 0.005}]
+    set Ulen [expr {($Rb + $xu5off - $jx(outn)) + (2 * $yN - $T4y) + ($xu5off - $Lb + $jx(injp))}]
+    set G [expr {round(($Ulen - ($Rb - $Lb - $jx(outp) + $jx(inn))) / 0.005) * 0.005}]
     set X2 [expr {$Ws + $G}]
     set T4x [expr {$Lb + $Rb}]
     set T3x [expr {$T4x + $X2}]
@@ -77,11 +76,11 @@ proc rp_dline_draw {} {
 
     # node wires: {x list with vias} and a y; U wires add their m3 uprights
     # top gap (st1 -> st2)
-    set w(ph0) [list $yP [expr {$R0 + 0.8}] [expr {$X2 + $jx(injn)}] [expr {$X2 + $jx(inn)}]]
-    set w(ph4) [list $yN [expr {$R0 + 1.5}] [expr {$X2 + $jx(injp)}] [expr {$X2 + $jx(inp)}]]
+    set w(ph0) [list $yP [expr {$jx(outp)}] [expr {$X2 + $jx(injn)}] [expr {$X2 + $jx(inn)}]]
+    set w(ph4) [list $yN [expr {$jx(outn)}] [expr {$X2 + $jx(injp)}] [expr {$X2 + $jx(inp)}]]
     # bottom gap (st3 -> st4), turned
-    set w(ph2) [list [expr {$T4y - $yP}] [expr {$T3x - $R0 - 0.8}] [expr {$T4x - $jx(injn)}] [expr {$T4x - $jx(inn)}]]
-    set w(ph6) [list [expr {$T4y - $yN}] [expr {$T3x - $R0 - 1.5}] [expr {$T4x - $jx(injp)}] [expr {$T4x - $jx(inp)}]]
+    set w(ph2) [list [expr {$T4y - $yP}] [expr {$T3x - $jx(outp)}] [expr {$T4x - $jx(injn)}] [expr {$T4x - $jx(inn)}]]
+    set w(ph6) [list [expr {$T4y - $yN}] [expr {$T3x - $jx(outn)}] [expr {$T4x - $jx(injp)}] [expr {$T4x - $jx(inp)}]]
     set len {}
     foreach n {ph0 ph4 ph2 ph6} {
         set y [lindex $w($n) 0]
@@ -93,13 +92,13 @@ proc rp_dline_draw {} {
     # right U (st2 -> st3): ph5 inside, ph1 outside it by the legs' spacing
     set xu5 [expr {$X2 + $Rb + $xu5off}]
     set xu1 [expr {$xu5 + ($yN - $yP)}]
-    set u(ph1) [list $xu1 $yP [expr {$X2 + $R0 + 0.8}] [expr {$T4y - $yP}] [list [expr {$T3x - $jx(inn)}] [expr {$T3x - $jx(injn)}]]]
-    set u(ph5) [list $xu5 $yN [expr {$X2 + $R0 + 1.5}] [expr {$T4y - $yN}] [list [expr {$T3x - $jx(inp)}] [expr {$T3x - $jx(injp)}]]]
+    set u(ph1) [list $xu1 $yP [expr {$X2 + $jx(outp)}] [expr {$T4y - $yP}] [list [expr {$T3x - $jx(inn)}] [expr {$T3x - $jx(injn)}]]]
+    set u(ph5) [list $xu5 $yN [expr {$X2 + $jx(outn)}] [expr {$T4y - $yN}] [list [expr {$T3x - $jx(inp)}] [expr {$T3x - $jx(injp)}]]]
     # left U (st4 -> st1 and the idle stage's injection inputs)
     set xl3 [expr {$Lb - 0.6 - ($yN - $yP) - 0.7}]
     set xl7 [expr {$xl3 + ($yN - $yP) + 0.3}]
-    set u(ph3) [list $xl3 $yP $jx(inp) [expr {$T4y - $yP}] [list [expr {$T4x - $R0 - 0.8}] [expr {$Tdx - $jx(injp)}]]]
-    set u(ph7) [list $xl7 $yN $jx(inn) [expr {$T4y - $yN}] [list [expr {$T4x - $R0 - 1.5}] [expr {$Tdx - $jx(injn)}]]]
+    set u(ph3) [list $xl3 $yP $jx(inp) [expr {$T4y - $yP}] [list [expr {$T4x - $jx(outp)}] [expr {$Tdx - $jx(injp)}]]]
+    set u(ph7) [list $xl7 $yN $jx(inn) [expr {$T4y - $yN}] [list [expr {$T4x - $jx(outn)}] [expr {$Tdx - $jx(injn)}]]]
     foreach n {ph1 ph5 ph3 ph7} {
         lassign $u($n) xu yt xt yb xbs
         rp_m4 $xt $yt $xu $yt

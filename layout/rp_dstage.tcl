@@ -313,7 +313,7 @@ proc rp_dstage_draw {} {
     set b1 $trk([lindex $shared end])
     foreach net {injp inp seln inn injn sel outp outn} {
         if {$net in {outp outn}} {
-            set xj [expr {$right + 0.8 + 0.7 * [lsearch {outp outn} $net]}]
+            set xj [expr {$right + 0.8 + 1.4 * [lsearch {outp outn} $net]}]
         } else {
             set xj [expr {-0.8 - 0.7 * $k}]
             incr k
@@ -342,16 +342,16 @@ proc rp_dstage_draw {} {
     }
     set left [expr {$xb2 - 0.3}]
     # supply rails on m1 over the guard rings' m1 sides
-    rp_r metal1 $left [expr {$ytop - 0.115}] [expr {$right + 2.0}] [expr {$ytop + 0.115}]
-    rp_r metal1 $left [expr {$nbot - 0.115}] [expr {$right + 2.0}] [expr {$nbot + 0.115}]
+    rp_r metal1 $left [expr {$ytop - 0.115}] [expr {$right + 2.7}] [expr {$ytop + 0.115}]
+    rp_r metal1 $left [expr {$nbot - 0.115}] [expr {$right + 2.7}] [expr {$nbot + 0.115}]
     rp_label vdd metal1 $left [expr {$ytop - 0.115}] [expr {$left + 0.5}] [expr {$ytop + 0.115}]
     rp_label vss metal1 $left [expr {$nbot - 0.115}] [expr {$left + 0.5}] [expr {$nbot + 0.115}]
-    puts "rp_dstage: [format %.2f [expr {$right + 2.0 - $left}]] x [format %.2f [expr {$ytop - $nbot}]] um, channel $ch_bot .. $ch_top"
+    puts "rp_dstage: [format %.2f [expr {$right + 2.7 - $left}]] x [format %.2f [expr {$ytop - $nbot}]] um, channel $ch_bot .. $ch_top"
     # what the level above needs: edges, the channel's first track, the ports' bars (their
     # places and their span in tracks), the bias tracks
     global rp_st
     set rp_st(left) $left
-    set rp_st(rightb) [expr {$right + 2.0}]
+    set rp_st(rightb) [expr {$right + 2.7}]
     set rp_st(nbot) $nbot
     set rp_st(ch_top) $ch_top
     foreach net $ports {set rp_st(jx,$net) $jx($net)}
