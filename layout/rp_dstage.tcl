@@ -68,12 +68,13 @@ proc rp_dev {name typ w l nf x0 yref align} {
 
 # Terminal points of a placed device: m2 straps over the stripes (source: even stripes, drain:
 # odd ones), the gate pads joined on m1, and a landing for each riser at xc-0.7 (s), xc (g),
-# xc+0.7 (d). Returns {sx sy gx gy dx dy}.
-proc rp_wire_dev {geo w l nf} {
+# xc+0.7 (d), or at xc -+ off; with gm3 0 the gate stays on m2 (no via2 to a riser). Returns
+# {sx sy gx gy dx dy}.
+proc rp_wire_dev {geo w l nf {gm3 1} {off 0.7}} {
     lassign $geo xc yc hw hh
     if {$l < 0.26} {set p [expr {$nf == 1 ? 0.44 : 0.48}]} elseif {$l < 0.4} {set p 0.59} else {set p 0.79}
-    set xs [expr {$xc - 0.7}]
-    set xd [expr {$xc + 0.7}]
+    set xs [expr {$xc - $off}]
+    set xd [expr {$xc + $off}]
     set ht [expr {$w / 2.0}]
     # gate: m1 strap over the top pads, from x = xc to the outer fingers
     set gy [expr {$yc + $ht + 0.335}]
@@ -90,7 +91,7 @@ proc rp_wire_dev {geo w l nf} {
         rp_r metal1 [expr {$xo - 0.2}] [expr {$yc + $ht + 0.205}] $xf0 [expr {$yc + $ht + 0.465}]
     }
     rp_via1 $xc [expr {$yc + $ht + 0.335}] h v
-    rp_via2 $xc [expr {$yc + $ht + 0.335}] v
+    if {$gm3} {rp_via2 $xc [expr {$yc + $ht + 0.335}] v}
     if {$nf == 1} {
         # one source stripe left, one drain stripe right: short m2 jogs out to the risers
         set sy $yc
@@ -185,24 +186,36 @@ proc rp_dstage_draw {} {
     # channel tracks, top (p side) to bottom (n side), 0.6 um pitch: the p row's own nets, the
     # nets both rows reach, the n row's own. A p riser stops at its track and an n riser at its,
     # so in a column the shared tracks are ordered with the p device's net above the n
-    # device's (seln over sel, gpa over gna, gpb over gnb). Ring nets and held nets alternate
-    # (sel, seln and the injection gates are held in stages 2..4).
-    set shared {injp gpa injn gpb inp seln inn sel outp gna outn gnb}
+    # device's (seln over sel, gpa over gna, gpb over gnb). The held nets (sel, seln and the
+    # injection gates, held in stages 2..4) at the group's ends; every ring net's track has an
+    # empty track each side; two ring nets that never overlap in x share one (inp left, outn
+    # right; injn left, outp right).
+    set shared {seln gpb gpa - inn - inp/outn - injn/outp - injp - gna gnb sel}
     set ptracks {pbias pbiasx vp vpx x1a x2a x1b x2b}
     set ntracks {y1a y2a y1b y2b vnx vn nbiasx nbias}
     set tracks [concat $ptracks $shared $ntracks]
     set ytop 0.0
     set ygap 0.5
+    # columns whose gate and drain are both ring nodes (the ring inputs, the cross-coupled
+    # pair): source and drain risers 1.2 from the gate's, not 0.7, and 0.5 more room each side,
+    # so that a node's riser runs far from the next node's (and from its complement's)
+    set spread {MP1a MPXa MPXb MP1b}
+    # the injection columns 0.6 further apart: a column's source riser (a ring node in stages
+    # 2..4) ran 0.34 from the next column's drain riser (gpa, gpb, gna, gnb) through the channel
+    set apart {MTPpa MTNpa MHPb MTPpb MTNpb}
     set pbot 1e9
     set x 0.0
     set pts {}
     set pdevs {}
     foreach {nm t w l nf g s d} $prow {
+        set sp [expr {$nm in $spread}]
+        set x [expr {$x + 0.5 * $sp + 0.6 * ($nm in $apart)}]
         set geo [rp_dev $nm $t $w $l $nf $x 0.0 top]
         set pbot [expr {min($pbot, [lindex $geo 1] - [lindex $geo 3])}]
-        set x [expr {[lindex $geo 0] + [lindex $geo 2] + $ygap}]
+        set x [expr {[lindex $geo 0] + [lindex $geo 2] + $ygap + 0.5 * $sp}]
         lappend pdevs $nm $geo $w $l $nf $g $s $d
         lappend pxc [lindex $geo 0]
+        lappend poff [expr {$sp ? 1.2 : 0.7}]
     }
     # every p device down onto the channel's edge (short risers); its guard ring's top side
     # goes up to the vdd rail on an m1 strap (under 3 um wide: the wide-metal spacing)
@@ -217,15 +230,23 @@ proc rp_dstage_draw {} {
             set hp [expr {min($hw - 0.03, 1.0)}]
             rp_r metal1 [expr {$xc - $hp}] [expr {$yc + $hh - 0.115}] [expr {$xc + $hp}] [expr {$ytop + 0.115}]
         }
-        lappend pts [list [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf] $g $s $d]
+        lappend pts [list [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf 1 [expr {$nm in $spread ? 1.2 : 0.7}]] $g $s $d]
     }
     set right [expr {$x - $ygap}]
+    # one n-well over the p row (all bodies on vdd): the spread columns' gaps are under the
+    # wells' least spacing
+    rp_r nwell 0.0 [expr {$pbot - 0.265}] $right 0.0
     # channel below the lowest p device, with 1.0 um clear on either side
     set ch_top [expr {$pbot - 1.0}]
     set i 0
-    foreach net $tracks {
-        set ty($net) [expr {$ch_top - 0.15 - 0.6 * $i}]
-        set trk($net) $i
+    set nets {}
+    foreach slot $tracks {
+        foreach net [split $slot /] {
+            if {$net eq "-"} continue
+            set ty($net) [expr {$ch_top - 0.15 - 0.6 * $i}]
+            set trk($net) $i
+            lappend nets $net
+        }
         incr i
     }
     set ch_bot [expr {$ch_top - 0.6 * [llength $tracks]}]
@@ -234,6 +255,7 @@ proc rp_dstage_draw {} {
     foreach {nm t w l nf g s d} $nrow {
         # centred under its p partner
         set xc0 [lindex $pxc $i]
+        set off [lindex $poff $i]
         incr i
         box 0 0 0 0
         set geo [rp_dev $nm $t $w $l $nf 0.0 $nbot bottom]
@@ -253,7 +275,7 @@ proc rp_dstage_draw {} {
             set hp [expr {min($hw - 0.03, 1.0)}]
             rp_r metal1 [expr {$xc - $hp}] [expr {$nbot - 0.115}] [expr {$xc + $hp}] [expr {$yc - $hh + 0.115}]
         }
-        lappend nts [list [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf] $g $s $d]
+        lappend nts [list [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf 1 $off] $g $s $d]
     }
     # risers, column by column: a terminal on its partner's net rises straight through the
     # channel to it; others go to the rail (a device's own supply) or to their net's track
@@ -283,14 +305,15 @@ proc rp_dstage_draw {} {
     # ports: each input's track runs on to an m3 bar beyond the left edge, each output's
     # beyond the right; a bar spans all the shared tracks (the level above lands anywhere on
     # it) and carries the port's label
+    # (the inputs' bars left to right: a node's two bars side by side, seln between the two
+    # nodes)
     set ports {injp injn inp inn sel seln outp outn}
     set k 0
     set b0 $trk([lindex $shared 0])
     set b1 $trk([lindex $shared end])
-    foreach net $shared {
-        if {$net ni $ports} continue
+    foreach net {injp inp seln inn injn sel outp outn} {
         if {$net in {outp outn}} {
-            set xj [expr {$right + 0.8 + 0.7 * [lsearch {outp outn} $net]}]
+            set xj [expr {$right + 0.8 + 1.4 * [lsearch {outp outn} $net]}]
         } else {
             set xj [expr {-0.8 - 0.7 * $k}]
             incr k
@@ -302,30 +325,33 @@ proc rp_dstage_draw {} {
         set y [expr {($ty([lindex $shared 0]) + $ty([lindex $shared end])) / 2.0}]
         rp_label $net metal3 [expr {$xj - 0.15}] [expr {$y - 0.15}] [expr {$xj + 0.15}] [expr {$y + 0.15}]
     }
-    # the bias tracks reach past the left edge for the level above's vias: pbias and nbias to
-    # x = -0.8, pbiasx and nbiasx to -1.5 (clear of each other's vias; the bars span only the
-    # shared tracks)
-    foreach {net xb} {pbias -0.8 nbias -0.8 pbiasx -1.5 nbiasx -1.5} {lappend span($net) $xb; set bx($net) $xb}
-    foreach net $tracks {
+    # the bias tracks reach past the bars for the level above's vias: pbias and nbias 0.7
+    # beyond the last bar, pbiasx and nbiasx 1.4 (clear of each other's vias, and of the ties
+    # that the level above runs from the bars to the rails)
+    set xb1 [expr {-0.8 - 0.7 * $k}]
+    set xb2 [expr {$xb1 - 0.7}]
+    foreach {net xb} [list pbias $xb1 nbias $xb1 pbiasx $xb2 nbiasx $xb2] {lappend span($net) $xb; set bx($net) $xb}
+    foreach net $nets {
         set xl [expr {[tcl::mathfunc::min {*}$span($net)] - 0.2}]
         set xr [expr {[tcl::mathfunc::max {*}$span($net)] + 0.2}]
-        rp_r metal2 $xl [expr {$ty($net) - 0.15}] $xr [expr {$ty($net) + 0.15}]
+        # at m2's least width: more room to the neighbours, less area
+        rp_r metal2 $xl [expr {$ty($net) - 0.07}] $xr [expr {$ty($net) + 0.07}]
     }
     foreach net {pbias pbiasx nbias nbiasx} {
         rp_label $net metal2 [expr {$bx($net) - 0.15}] [expr {$ty($net) - 0.15}] [expr {$bx($net) + 0.15}] [expr {$ty($net) + 0.15}]
     }
-    set left [expr {-0.8 - 0.7 * $k - 0.3}]
+    set left [expr {$xb2 - 0.3}]
     # supply rails on m1 over the guard rings' m1 sides
-    rp_r metal1 $left [expr {$ytop - 0.115}] [expr {$right + 2.0}] [expr {$ytop + 0.115}]
-    rp_r metal1 $left [expr {$nbot - 0.115}] [expr {$right + 2.0}] [expr {$nbot + 0.115}]
+    rp_r metal1 $left [expr {$ytop - 0.115}] [expr {$right + 2.7}] [expr {$ytop + 0.115}]
+    rp_r metal1 $left [expr {$nbot - 0.115}] [expr {$right + 2.7}] [expr {$nbot + 0.115}]
     rp_label vdd metal1 $left [expr {$ytop - 0.115}] [expr {$left + 0.5}] [expr {$ytop + 0.115}]
     rp_label vss metal1 $left [expr {$nbot - 0.115}] [expr {$left + 0.5}] [expr {$nbot + 0.115}]
-    puts "rp_dstage: [format %.2f [expr {$right + 2.0 - $left}]] x [format %.2f [expr {$ytop - $nbot}]] um, channel $ch_bot .. $ch_top"
+    puts "rp_dstage: [format %.2f [expr {$right + 2.7 - $left}]] x [format %.2f [expr {$ytop - $nbot}]] um, channel $ch_bot .. $ch_top"
     # what the level above needs: edges, the channel's first track, the ports' bars (their
     # places and their span in tracks), the bias tracks
     global rp_st
     set rp_st(left) $left
-    set rp_st(rightb) [expr {$right + 2.0}]
+    set rp_st(rightb) [expr {$right + 2.7}]
     set rp_st(nbot) $nbot
     set rp_st(ch_top) $ch_top
     foreach net $ports {set rp_st(jx,$net) $jx($net)}
