@@ -148,17 +148,18 @@ cp_integrator_small by peaking (7.0 dB at ff), holdoff_short by the logic bench 
 Drawn delay line (signoff/rp_dline.toml, kind analog; `make layout` draws it with
 layout/rp_dline.tcl, which places the kit's devices and wires them by hand-chosen coordinates):
 rp_dline, the four stages with stage 1's injection mux, the idle stage on ph3/ph7, the eight
-varactor arrays and rp_codedrv, 271.9 x 162.2 um (44 088 um2; rp_dstage 2910 um2, rp_vararray
+varactor arrays and rp_codedrv, 299.3 x 165.8 um (49 608 um2; rp_dstage 3469 um2, rp_vararray
 246, rp_codedrv 6466). DRC: 0 errors in the kit's KLayout deck and in Magic's full rules; LVS:
 338 devices and 27 ports match (rp_dstage 36, rp_vararray 8, rp_codedrv 94, each checked alone
-too); pex (capacitance only) 4451 fF of wiring; the planted layout fault (a varactor unit on the
+too); pex (capacitance only) 4640 fF of wiring; the planted layout fault (a varactor unit on the
 wrong code line) is caught by LVS. The run: `signoff run signoff/rp_dline.toml` on commit
-62868f6, extracted. The row dline_spacing is not measured: the extracted ring reaches 800 MHz in
-no band (fastest band 471.7 MHz at tt, 387.1 at ss, 591.5 at ff; at the schematic's own 800 MHz
-band it runs at 361.4 MHz, 0.45 of the schematic's; make dline-compare, tt), because each ring
-node carries 90 to 102 fF of wiring against the schematic's 5 fF estimate (pending, design
-failures notes: three layout attempts). The layout plot is doc/plots/layout.png
-(layout/plot_layout.py, `make layout-plot`).
+b63b6f7 (drc, lvs, pex and faults again on 1a48d0e), extracted. The row dline_spacing is not
+measured: the extracted ring reaches 800 MHz in no band (fastest band 554.7 MHz at tt, 452.8 at
+ss, 698.7 at ff; at the schematic's own 800 MHz band it runs at 424.6 MHz, 0.530 of the
+schematic's, make dline-compare's comparison at tt), because each ring node carries 71 to 79 fF
+of wiring and device geometry against the schematic's 5 fF estimate (pending, design failures
+notes: four layout attempts). The layout plot is doc/plots/layout.png (layout/plot_layout.py,
+`make layout-plot`).
 
 Logic flow (flow bench, `make flow`: rp_ctrl through the stock OpenROAD flow on sky130hd to
 routing; slow ss 100 C 1.60 V and fast ff -40 C 1.95 V Liberty, each loaded alone, 5 % derate on

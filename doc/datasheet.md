@@ -23,7 +23,7 @@ Every figure names its run. Unless a row says otherwise it is **CI**.
 | X-f43aeb6 | each block's shortest bench at the crossings, once, outside CI, on the schematic netlists of commit f43aeb6 |
 | F-586c678 | the flow bench (`make flow`): rp_ctrl routed by the stock OpenROAD flow, commit 586c678, outside CI |
 | N-0a71023 | `signoff sim` of the noise bench at each corner, commit 0a71023, schematic, outside CI |
-| L-62868f6 | `signoff run signoff/rp_dline.toml` (the drawn delay line, extracted), commit 62868f6, outside CI |
+| L-b63b6f7 | `signoff run signoff/rp_dline.toml` (the drawn delay line, extracted), commit b63b6f7, outside CI; drc, lvs, pex and faults again on 1a48d0e, the layout as merged |
 
 <!-- fill: ci_run -->
 
@@ -423,22 +423,24 @@ ph3 and ph7, the eight varactor arrays and rp_codedrv) is drawn in Magic by layo
 which places the kit's devices at the schematic's sizes and wires them by hand-chosen
 coordinates: a folded ring (stages 1 and 2 on top, 4 and 3 below turned 180 degrees), each node an
 m4 wire of the same length (75.6 um) beside its complement, the arrays on the node wires, the code
-bus between the rows and rp_codedrv below. Figures from L-62868f6 (extracted):
+bus between the rows and rp_codedrv below. Figures from L-b63b6f7 (extracted):
 
 | item | figure |
 |---|---|
-| area | rp_dline 44 088 um2 (271.9 x 162.2 um); rp_dstage 2910, rp_vararray 246, rp_codedrv 6466 um2 |
+| area | rp_dline 49 608 um2 (299.3 x 165.8 um); rp_dstage 3469, rp_vararray 246, rp_codedrv 6466 um2 |
 | DRC (the kit's KLayout deck and Magic's full rules) | 0 errors in each of the four cells |
 | LVS | match: rp_dline 338 devices and 27 ports; rp_dstage 36 / 14, rp_vararray 8 / 11, rp_codedrv 94 / 19 |
-| pex (capacitance only), wiring | rp_dline 4451 fF; 90 to 102 fF on each ring node, against the schematic's 5 fF estimate |
+| pex (capacitance only), wiring | rp_dline 4640 fF; 71 to 79 fF on each ring node, against the schematic's 5 fF estimate |
 | planted layout fault (a varactor unit on the wrong code line) | caught by LVS of rp_vararray |
-| fastest band of the extracted ring (range 3, code 0, vctrl at vdd) | 471.7 MHz at tt, 387.1 at ss, 591.5 at ff (bench dline) |
-| at the schematic ring's 800 MHz band (range 3, code 6, vctrl 0.925 V, tt) | 361.4 MHz extracted against 801.0 schematic: 0.45 (`make dline-compare`) |
+| fastest band of the extracted ring (range 3, code 0, vctrl at vdd) | 554.7 MHz at tt, 452.8 at ss, 698.7 at ff (bench dline) |
+| at the schematic ring's 800 MHz band (range 3, code 6, vctrl 0.925 V, tt) | 424.6 MHz extracted against 800.8 schematic: 0.530 (make dline-compare's comparison, commit 1a48d0e) |
 | dline_spacing (limit 8 ps at tt, ss and ff) | not measured: the extracted ring reaches 800 MHz in no band |
 
-The extracted ring is too slow for its own row and for the loop: the node wiring is about twenty
-times the schematic's estimate. Three recorded layout attempts (design failures notes) took range
-3 code 8 at vmid from 257 to 334 MHz at tt. Every transistor row in sections 5 to 7 therefore
+The extracted ring is too slow for its own row and for the loop: a ring node carries about
+fifteen times the schematic's wire estimate, most of it now the devices' own geometry and
+ground. Four recorded layout attempts (design failures notes) took the schematic's 800 MHz band
+from 257 MHz in the first drawing to 425 MHz at tt; the rest needs fewer or smaller devices on
+each node, or the ring re-centred on the extracted loads. Every transistor row in sections 5 to 7 therefore
 still reads the schematic with estimated wire loads; the delay line is not put back into the loop,
 and the ring is not re-centred on its extracted netlist (pending). The other analog blocks (bias,
 reference buffer, PFD, pump, window comparators, counter, spine) are not drawn; an estimate of
@@ -501,7 +503,7 @@ extracted delay line.
 
   ![Lock at tt](plots/lock_tt.png)
 
-- Layout of the drawn delay line (L-62868f6's GDS, drawn by `make layout-plot` with KLayout's
+- Layout of the drawn delay line (the GDS of commit 1a48d0e, drawn by `make layout-plot` with KLayout's
   Python module): [layout](plots/layout.png)
 
   ![rp_dline layout](plots/layout.png)
@@ -641,8 +643,8 @@ Block decks, schematic, outside CI unless said.
 
 ### Open items found with the parts of section 8
 
-- The drawn delay line is not put back into the loop: its extracted ring runs at 0.45 of the
-  schematic's and reaches at most 472 MHz at tt; dline_spacing is not measured (section 8).
+- The drawn delay line is not put back into the loop: its extracted ring runs at 0.53 of the
+  schematic's and reaches at most 555 MHz at tt; dline_spacing is not measured (section 8).
 - Clock-domain releases in rp_ctrl: loss of reference (div128's domain) clears rp_lockdet and
   releases it asynchronously to the reference; rp_lor's clear releases div128-domain flops
   asynchronously; rst_n has no synchroniser. The flow bounds these crossings at one reference

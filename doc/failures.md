@@ -44,9 +44,10 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
 - **dline_spacing** (rp_dline's row, limit 8 ps, extracted; not measured: the extracted ring
   reaches 800 MHz in no band): 1. ring nets alternating with held nets in the stage's channel;
   2. each device against the channel, so that risers are short; 3. columns with through-risers
-  and one track for each shared net. Range 3 code 8 at vmid, tt: 257, 262, 312, 334 MHz; fastest
-  band 472 MHz at tt (drawn delay line's section).
-
+  and one track for each shared net; 4. the node wiring cut step by step (hop wires apart, the
+  array's node on one m2 line, least-width tracks, risers spread, track order). At the schematic's
+  800 MHz band, tt: 361 MHz after attempt 3, 425 after 4 (0.53); fastest band 555 / 453 / 699
+  MHz at tt / ss / ff. Out of reach by layout alone (drawn delay line's section).
 ## The drawn delay line (layout/, rp_dline)
 
 - **The extracted delay line is too slow to reach its 800 MHz band.** At the schematic ring's
@@ -59,8 +60,25 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   vdd, tt): 1. ring nets alternating with held nets in the channel: 262 / 366 MHz (257 / 360
   before; complement coupling 19.8 fF); 2. each device against the channel, short risers: 312 /
   440 MHz, 100 to 118 fF a node; 3. the n row in columns under the p row, through-risers, one
-  track for each shared net: 334 / 472 MHz, 90 to 102 fF a node. Still open: a compact stage
-  (about 45 fF a node or less), or the ring re-centred on the extracted netlist.
+  track for each shared net: 334 / 472 MHz, 90 to 102 fF a node.
+- **Attempt 4: the stage's node wiring** (layout of rp_dstage, rp_vararray, rp_dline; extracted,
+  tt; each step DRC clean and LVS matched, measured with the delay-line comparison at the
+  schematic's 800 MHz band; node fF / MHz). Before: 90.5 to 102.0 fF (12.3 to 15.9 to the
+  complement), 361.3 MHz against 800.8. Hop wires 4.2 um apart (88.1-99.8 / 373.1); the varactor
+  node on one m2 line along the gate pads with one landing riser (79.4-91.3, code coupling 13.5 to
+  5.9 fF / 394.0); channel tracks at m2's least width (77.3-87.5 / 402.2); source and drain
+  risers 1.2 um from the gate in the ring-input and cross-coupled columns (73.6-84.5 / 417.8);
+  held nets at the channel's ends and empty tracks beside ring tracks (73.0-81.3 / 419.7); hop
+  wires low on the bars (72.7-81.1 / 420.3); injection columns apart (71.5-79.6 / 422.8); output
+  bars apart (71.3-79.4 / 424.6, 0.530; commit 1a48d0e). Not kept: risers spread on the
+  injection columns (420.6 against 419.7); the ring columns regrouped by the input bars (421.7
+  against 422.8). Fastest band 554.7 / 452.8 / 698.7 MHz at tt / ss / ff (dline bench, signoff
+  run, commit b63b6f7). rp_dline grew to 49 608 um2. Cause left: most of a node's capacitance is
+  now the devices' own geometry (in rp_dstage alone outp has 12.5 fF to its devices' other
+  terminals and 5.5 to outn; injn 18.6 fF from the held injection pass gates) plus 27 to 33 fF to
+  ground (Magic ties the substrate to vss); the ring needs about 45 fF effective and gets 81 to
+  89. Not mended: fewer or smaller devices on each node, or the ring re-centred on the extracted
+  loads (schematic changes).
 - **A second GDS written in one Magic session lost a layer.** The urpm layer (79/20) was dropped,
   the xhigh_po resistor read back as generic poly, and rp_dline's LVS failed ("res_generic_po: 1
   in the layout, 0 in the schematic"). Fix: Magic writes only the top's GDS; a fresh Magic writes
