@@ -68,8 +68,9 @@ vmid and vhi are high-impedance ladder taps (about 190 kohm): gates only.
 
 ## rp_ctrl (rtl/rp_ctrl.sv)
 
-Clocked by ref; the loss-of-reference detector runs on div128. Inputs ref, rst_n, div128, near,
-vc_lo, vc_hi, skip (held until the next ref rising edge), reg_we, reg_addr[3:0], reg_wdata[7:0];
+Clocked by ref_clk (the reference, ref at the core); the loss-of-reference detector runs on
+div128. Inputs ref_clk, rst_n, div128, near, vc_lo, vc_hi, skip (held until the next ref rising
+edge), reg_we, reg_addr[3:0], reg_wdata[7:0];
 outputs ring_en, rng[1:0], th[7:0], slow, open_n, inj_en, cp_en, preset, psel[3:0], ics[2:0],
 lock, cal_fail, lor, ring_stop, range_limit, reg_rdata[7:0]. The d_cosim wrapper rp_ctrl_cosim has
 in[19:0] = {reg_wdata[7:0], reg_addr[3:0], reg_we, skip, vc_hi, vc_lo, near, div128, rst_n, ref}
