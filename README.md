@@ -31,7 +31,10 @@ as vctrl drifts.
 
 ## Results
 
-Status: the ring redesigned so that its fine path spans several coarse steps at every corner;
+Status (the clean-clone CI run of commit 2325d9d, 77.5 minutes: SIGNOFF OPEN on both
+configurations, every failure on the pending list; rockphase spec 20 of 29 items, its three
+planted faults caught; rp_dline DRC, LVS, pex and its layout fault pass, dline_spacing not
+measured): the ring redesigned so that its fine path spans several coarse steps at every corner;
 rp_ctrl (the logic) built and co-simulated in the transistor loop; the per-reference-cycle model
 fitted at each corner from the model bench's own block simulations. Every analog block is
 transistors on the schematic (junction areas and estimated wire loads). The delay line (rp_dline)
@@ -64,7 +67,9 @@ plan, except range 0 at vlo, which the former plan read before it had settled (0
 
 Model (model bench, fitted to the schematic's block simulations at each corner: the ring's own
 deck benches/fit_ring.sp, the pump, window and code-line decks; then the model; `make fits` on
-the current cells; the table is the clean-clone CI run of commit 7cf9a43):
+the current cells; the table is the clean-clone CI run of commit 7cf9a43, with recentre_error and
+lock_time from the clean-clone CI run of commit 2325d9d, whose other model figures are equal;
+lock_time rose 0.3 us with rp_gaincal's later done):
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
@@ -72,8 +77,8 @@ the current cells; the table is the clean-clone CI run of commit 7cf9a43):
 | bandwidth_high (<= 5 MHz) | 4.81 | 4.14 | 6.53 (unmet) |
 | bandwidth_ref (<= 0.1) | 0.096 | 0.083 | 0.131 (unmet) |
 | peaking (<= 1 dB) | 0 | 0 | 0 |
-| recentre_error (<= 25 ps) | 33.2 (unmet) | 321 (unmet; the case's step beyond the band's fine span, below) | 13.0 (make fits of commit 61ed83d) |
-| lock_time at 50 MHz (<= 15 us, logic around the model) | 13.16 | 13.26 | 13.50 |
+| recentre_error (<= 25 ps) | 33.2 (unmet) | 321 (unmet; the case's step beyond the band's fine span, below) | 12.9 |
+| lock_time at 50 MHz (<= 15 us, logic around the model) | 13.46 | 13.56 | 13.80 |
 | jitter_transfer (stretch, <= 1 dB) | 3.97 | 3.47 | 5.19 |
 
 The re-centring case steps the code as rp_ctrl does from where vctrl sits (one code faster above
@@ -116,13 +121,14 @@ corrects it (correction_ok).
 | band, psel, ics | range 3 code 6, 5, 3 | range 3 code 1, 4, 1 | range 2 code 6, 4, 2 |
 | lock_typical, lock (1) | 1 (settling run locks 255 ns after the align step) | 1 (355 ns; the locked run's window not settled, below) | 1 (205 ns) |
 | power (< 20 mW, tt) | 13.6 mW | 12.0 | 14.3 |
-| injected_error (< 25 ps) | 16.5 | 177 (unmet) | 59.0 (unmet) |
-| phase_spacing_locked (< 8 ps) | 3.32 | 23.3 (unmet) | 8.10 (unmet) |
-| cycle_error (project row, < 25 ps) | 28.6 (unmet) | 154 (unmet) | 51.9 (unmet) |
-| model_agreement (< 20 %) | 51.2 (unmet) | 151 (unmet) | 49.7 (unmet) |
+| injected_error (< 25 ps) | 16.4 | 178 (unmet) | 60.1 (unmet) |
+| phase_spacing_locked (< 8 ps) | 3.33 | 23.4 (unmet) | 8.04 (unmet) |
+| cycle_error (project row, < 25 ps) | 28.5 (unmet) | 155 (unmet) | 52.9 (unmet) |
+| model_agreement (< 20 %) | 51.8 (unmet) | 151 (unmet) | 45.8 (unmet) |
 | CPU-minutes | 17.7 | 17.3 | 24.2 |
 
-Figures from the clean-clone CI run of commit 7cf9a43 (its `signoff run`). At tt the periods
+Figures from the clean-clone CI run of commit 2325d9d (its `signoff run`; 7cf9a43's read within
+1.3 ps and 4 % of these). At tt the periods
 after the injection read 1235, 1279, 1247, 1248, 1250, 1248, 1248 and 1248 ps: the injected cycle
 is 13 ps short and the next one 31 ps long (stage 1's select switches break-before-make, design
 failures notes). sel opens 434 ps before and closes 271 ps after the reference edge (DR-6);
@@ -198,9 +204,9 @@ time); loop 17 to 24 (band search about 5, the settling run 3, the locked run 12
 fit); spacing 3 to 4.5 a run (three corners and 20 samples at tt); noise 5 to 7 (two at a time);
 logic about 2 and flow about 24 (13.5 wall on two cores), both with no corners; the drawn delay
 line's configuration about 12 (DRC, LVS and pex of four cells, its bench 2.5 to 3 a corner). The
-clean-clone `signoff run` of commit 7cf9a43 (before the flow, noise and delay-line benches) took 38
-minutes for the rows and 18 for the planted faults on 8 cores, against the specification's aim of
-30 minutes (pending, ci_time).
+clean-clone CI run of commit 2325d9d took 77.5 minutes on 8 cores (54 for the rockphase rows, 18.5
+for its planted faults, 4.5 for the drawn delay line's configuration), against the
+specification's aim of 30 minutes (pending, ci_time).
 
 ## Commands
 
