@@ -128,7 +128,7 @@ corrects it (correction_ok).
 | CPU-minutes | 17.7 | 17.3 | 24.2 |
 
 Figures from the clean-clone CI run of commit 2325d9d (its `signoff run`; 7cf9a43's read within
-1.3 ps and 4 % of these). At tt the periods
+1.3 ps and 4 % of these at tt and ss, and at ff within 1.1 ps and 4 points). At tt the periods
 after the injection read 1235, 1279, 1247, 1248, 1250, 1248, 1248 and 1248 ps: the injected cycle
 is 13 ps short and the next one 31 ps long (stage 1's select switches break-before-make, design
 failures notes). sel opens 434 ps before and closes 271 ps after the reference edge (DR-6);

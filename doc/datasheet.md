@@ -27,11 +27,13 @@ Every figure names its run. Unless a row says otherwise it is **CI**.
 
 A later clean-clone CI run, of commit 2325d9d (77.5 minutes, SIGNOFF OPEN on both configurations,
 every failure on the pending list; rockphase spec 20 of 29 items, its three planted faults caught),
-holds every part of this datasheet, the flow and the noise bench among them. Its figures equal
-the 7cf9a43 run's within 1.3 ps and 4 % in the loop rows, and exactly in the oscillator, spacing
-and model rows, except: recentre_error 33.2 / 321 / 12.9 ps (the case's step in rp_ctrl's
-direction), lock_time 13.46 / 13.56 / 13.80 us (rp_gaincal's later done), and the locked loop at ff
-(injected_error 60.1 ps, phase_spacing_locked 8.04, cycle_error 52.9, model_agreement 45.8 %).
+holds every part of this datasheet, the flow and the noise bench among them. Against the 7cf9a43
+run its figures read: the ring's frequencies (range, vmid cover) within 0.1 %; coarse_step 3.43 /
+1.86 / 4.26 % and fine_span 7.09 / 4.66 / 9.15 steps; spacing within 0.01 ps; the model's
+bandwidths within 0.5 %; recentre_error 33.2 / 321 / 12.9 ps (the case's step in rp_ctrl's
+direction); lock_time 13.46 / 13.56 / 13.80 us (rp_gaincal's later done); and the locked loop
+within 1.3 ps and 4 % at tt and ss, at ff injected_error 60.1 ps, phase_spacing_locked 8.04,
+cycle_error 52.9, model_agreement 45.8 %. The tables below keep the 7cf9a43 figures.
 
 Source of a figure: **schematic** (ngspice on the leaf cells' netlists), **model** (the
 per-reference-cycle model, fitted at that corner to block simulations of the schematic made in the
