@@ -54,24 +54,13 @@ def deck(header, netlist, band, vctrl, t_stop, out, tmax):
     return "\n".join(L) + "\n", probes
 
 
-class Line:
+class Line(sp.Ring):
     """Short runs of the delay line: frequency at a band and vctrl (spacing.find_band's ring)."""
 
-    def __init__(self, header, netlist, work, vdd):
-        self.h, self.n, self.w, self.vdd = header, netlist, work, vdd
-        self.k = 0
-        self.log = []
+    prefix, stop, window = "line", SEARCH_STOP, MEAS_SEARCH
 
-    def f(self, band, vctrl):
-        self.k += 1
-        out = os.path.join(self.w, f"line_{self.k}.dat")
-        text, probes = deck(self.h, self.n, band, vctrl, SEARCH_STOP, out, 10e-12)
-        sp.run(text, os.path.join(self.w, f"line_{self.k}.sp"), out)
-        t, v = ms.load_wrdata(out, probes)
-        w = t >= SEARCH_STOP - MEAS_SEARCH
-        f = ms.frequency(t[w], v["v(ph0)"][w], self.vdd / 2, skip_edges=0)
-        self.log.append((band, vctrl, f))
-        return f
+    def deck(self, band, vctrl, out):
+        return deck(self.h, self.n, band, vctrl, self.stop, out, 10e-12)
 
 
 def bench():

@@ -138,13 +138,18 @@ class Ring:
         self.k = 0
         self.log = []
 
+    prefix, stop, window = "search", SEARCH_STOP, MEAS_SEARCH
+
+    def deck(self, band, vctrl, out):
+        return deck(self.h, self.n, band, vctrl, self.stop, False, out)
+
     def f(self, band, vctrl):
         self.k += 1
-        out = os.path.join(self.w, f"search_{self.k}.dat")
-        text, probes = deck(self.h, self.n, band, vctrl, SEARCH_STOP, False, out)
-        run(text, os.path.join(self.w, f"search_{self.k}.sp"), out)
+        out = os.path.join(self.w, f"{self.prefix}_{self.k}.dat")
+        text, probes = self.deck(band, vctrl, out)
+        run(text, os.path.join(self.w, f"{self.prefix}_{self.k}.sp"), out)
         t, v = ms.load_wrdata(out, probes)
-        w = t >= SEARCH_STOP - MEAS_SEARCH
+        w = t >= self.stop - self.window
         f = ms.frequency(t[w], v["v(ph0)"][w], self.vdd / 2, skip_edges=0)
         self.log.append((band, vctrl, f))
         return f
