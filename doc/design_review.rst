@@ -89,7 +89,8 @@ will cover it and stands in the pending list (signoff/pending) until then.
        timing; the per-edge jitter transfer is a stretch row and a datasheet plot.
      - tests/test_model.py: a first-order loop's bandwidth and 0 dB peaking; a whole cycle of delay
        at g = 0.6 (5.863 dB); the per-edge transfer at g = 0.1 and 0.24 (0.869 and 2.095 dB). Rows
-       peaking and jitter_transfer (stretch) from the model bench.
+       peaking and jitter_transfer (stretch) from the model bench; the datasheet's plot of the
+       eight edges' transfer (doc/plots/jtx_tt.png, `python3 -m benches.plots jtx`, model, tt fit).
    * - DR-9
      - Coverage and fine span assume f follows I, which a lightly starved stage does not give.
      - serious
