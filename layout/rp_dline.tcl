@@ -1,28 +1,14 @@
-# rp_dline: the drawn delay line. Sources the children's drawings, draws each child, then the
-# top; writes every cell's .mag and .gds into the folder Magic runs in.
-#
-# Floor plan, a folded ring: stages 1 and 2 in the top row, 4 and 3 under them turned by
-# 180 degrees, so each hop runs either across a gap between two stages (ph0/ph4 on top,
-# ph2/ph6 below) or round a U at an end (ph1/ph5 right, ph3/ph7 left). Each node's wire is an
-# m4 line at one of two heights on the stages' port bars (outp nodes, outn nodes); the gap is
-# as wide as a U is long, and an m4 tail brings every wire to the longest one's length (the
-# left U, which also reaches the idle stage). The idle stage xdm stands left of the left U,
-# turned as stage 4, its injection inputs on ph3/ph7. A varactor array sits on every node's
-# wire; the code lines run on m4 between the rows and rise to the arrays on m3. rp_codedrv
-# sits under the bottom row.
+# rp_dline: the drawn delay line (its children's drawings, then the top), folded ring.
 
 set here [file dirname [file normalize [info script]]]
 source $here/rp_dstage.tcl
 source $here/rp_vararray.tcl
 if {![file exists $here/rp_codedrv.tcl]} {error "rp_dline: no rp_codedrv.tcl beside this script"}
-set have_codedrv 1
 
 rp_dstage
 rp_vararray
-if {$have_codedrv} {
-    set layout_dir [pwd]
-    source $here/rp_codedrv.tcl
-}
+set layout_dir [pwd]
+source $here/rp_codedrv.tcl
 
 proc rp_m4 {x1 y1 x2 y2} {
     rp_r metal4 [expr {min($x1, $x2) - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {max($y1, $y2) + 0.15}]
@@ -38,8 +24,17 @@ proc rp_place {cell inst orient x y} {
     select clear
 }
 
+# floor plan, a folded ring: stages 1 and 2 in the top row, 4 and 3 under them turned by
+# 180 degrees, so each hop runs either across a gap between two stages (ph0/ph4 on top,
+# ph2/ph6 below) or round a U at an end (ph1/ph5 right, ph3/ph7 left). Each node's wire is an
+# m4 line at one of two heights on the stages' port bars (outp nodes, outn nodes); the gap is
+# as wide as a U is long, and an m4 tail brings every wire to the longest one's length (the
+# left U, which also reaches the idle stage). The idle stage xdm stands left of the left U,
+# turned as stage 4, its injection inputs on ph3/ph7. A varactor array sits on every node's
+# wire; the code lines run on m4 between the rows and rise to the arrays on m3. rp_codedrv
+# sits under the bottom row.
 proc rp_dline_draw {} {
-    global rp_st rp_va have_codedrv
+    global rp_st rp_va
     load rp_dline -silent
     snap internal
     set Lb $rp_st(left)
@@ -283,50 +278,48 @@ proc rp_dline_draw {} {
     # code lines: the bus runs on to the far left, down on m3 past the bottom row, and along
     # m4 over rp_codedrv to its outputs c0..c7 on its top edge
     set ycdt [expr {$T4y - 0.115 - 9.0}]
-    if {$have_codedrv} {
-        set cdw [expr {[lindex [cellname property rp_codedrv FIXED_BBOX] 2] * 0.005}]
-        set cdh [expr {[lindex [cellname property rp_codedrv FIXED_BBOX] 3] * 0.005}]
-        set xcd [expr {$Tdx - $Rb}]
-        set ycd [expr {$ycdt - $cdh}]
-        rp_place rp_codedrv xcd 0 $xcd $ycd
-        # its pins, read from the labels of the cell that rp_codedrv.tcl saved here
-        set f [open rp_codedrv.mag]
-        foreach line [split [read $f] "\n"] {
-            if {[regexp {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> lay a b c e p]} {
-                set pb($p) [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$e * 0.005}]]
-            }
+    set cdw [expr {[lindex [cellname property rp_codedrv FIXED_BBOX] 2] * 0.005}]
+    set cdh [expr {[lindex [cellname property rp_codedrv FIXED_BBOX] 3] * 0.005}]
+    set xcd [expr {$Tdx - $Rb}]
+    set ycd [expr {$ycdt - $cdh}]
+    rp_place rp_codedrv xcd 0 $xcd $ycd
+    # its pins, read from the labels of the cell that rp_codedrv.tcl saved here
+    set f [open rp_codedrv.mag]
+    foreach line [split [read $f] "\n"] {
+        if {[regexp {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> lay a b c e p]} {
+            set pb($p) [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$e * 0.005}]]
         }
-        close $f
-        foreach p {c0 c1 c2 c3 c4 c5 c6 c7 th0 th1 th2 th3 th4 th5 th6 th7 slow vdd vss} {
-            if {![info exists pb($p)]} {error "rp_codedrv: no pin $p"}
-        }
-        for {set i 0} {$i < 8} {incr i} {
-            lassign $pb(c$i) x1 y1 x2 y2
-            set xc [expr {$xcd + ($x1 + $x2) / 2.0}]
-            set yl [expr {$ycdt + 1.0 + 0.8 * $i}]
-            set xf [expr {$xleft - 1.0 - 0.8 * $i}]
-            rp_via2 $xc [expr {$ycd + $y2 - 0.2}] v
-            rp_m3 $xc [expr {$ycd + $y2 - 0.2}] $xc $yl
-            rp_via3 $xc $yl
-            rp_m4 $xf $yl $xc $yl
-            rp_via3 $xf $yl
-            rp_m3 $xf $yl $xf $yc($i)
-            rp_via3 $xf $yc($i)
-            rp_m4 $xf $yc($i) $xbl $yc($i)
-        }
-        foreach p {th0 th1 th2 th3 th4 th5 th6 th7 slow} {
-            lassign $pb($p) x1 y1 x2 y2
-            rp_label $p metal2 [expr {$xcd + $x1}] [expr {$ycd + $y1}] [expr {$xcd + $x2}] [expr {$ycd + $y2}]
-        }
-        # its rails to the supplies' uprights
-        foreach {p x} [list vdd $xpv vss $xps] {
-            lassign $pb($p) x1 y1 x2 y2
-            set y [expr {$ycd + ($y1 + $y2) / 2.0}]
-            rp_r metal1 [expr {$xcd + $cdw - 0.5}] [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}]
-            rp_m3 $x $y $x [expr {$p eq "vdd" ? $ybv : $ybs}]
-            rp_via2 $x $y h
-            rp_via1 $x $y h h
-        }
+    }
+    close $f
+    foreach p {c0 c1 c2 c3 c4 c5 c6 c7 th0 th1 th2 th3 th4 th5 th6 th7 slow vdd vss} {
+        if {![info exists pb($p)]} {error "rp_codedrv: no pin $p"}
+    }
+    for {set i 0} {$i < 8} {incr i} {
+        lassign $pb(c$i) x1 y1 x2 y2
+        set xc [expr {$xcd + ($x1 + $x2) / 2.0}]
+        set yl [expr {$ycdt + 1.0 + 0.8 * $i}]
+        set xf [expr {$xleft - 1.0 - 0.8 * $i}]
+        rp_via2 $xc [expr {$ycd + $y2 - 0.2}] v
+        rp_m3 $xc [expr {$ycd + $y2 - 0.2}] $xc $yl
+        rp_via3 $xc $yl
+        rp_m4 $xf $yl $xc $yl
+        rp_via3 $xf $yl
+        rp_m3 $xf $yl $xf $yc($i)
+        rp_via3 $xf $yc($i)
+        rp_m4 $xf $yc($i) $xbl $yc($i)
+    }
+    foreach p {th0 th1 th2 th3 th4 th5 th6 th7 slow} {
+        lassign $pb($p) x1 y1 x2 y2
+        rp_label $p metal2 [expr {$xcd + $x1}] [expr {$ycd + $y1}] [expr {$xcd + $x2}] [expr {$ycd + $y2}]
+    }
+    # its rails to the supplies' uprights
+    foreach {p x} [list vdd $xpv vss $xps] {
+        lassign $pb($p) x1 y1 x2 y2
+        set y [expr {$ycd + ($y1 + $y2) / 2.0}]
+        rp_r metal1 [expr {$xcd + $cdw - 0.5}] [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}]
+        rp_m3 $x $y $x [expr {$p eq "vdd" ? $ybv : $ybs}]
+        rp_via2 $x $y h
+        rp_via1 $x $y h h
     }
     global rp_geo
     array set rp_geo [list yP $yP yN $yN T4y $T4y X2 $X2 T3x $T3x T4x $T4x Tdx $Tdx G $G V $V \
@@ -335,8 +328,7 @@ proc rp_dline_draw {} {
 }
 
 rp_dline_draw
-set cells {rp_dstage rp_vararray rp_dline}
-if {$have_codedrv} {set cells {rp_dstage rp_vararray rp_codedrv rp_dline}}
+set cells {rp_dstage rp_vararray rp_codedrv rp_dline}
 foreach cell $cells {
     load $cell
     select top cell
