@@ -482,7 +482,7 @@ def model_figures(fit):
     figs["recentre_g"] = g
     # the same band's own step to its next code, for comparison
     r, c = band
-    c1 = loop.with_step(fit, band, RECENTRE_STEP, v)[1]
+    c1 = loop.recentre_code(fit, band, v)
     own = abs(fit.ln_f(r, c, v) - fit.ln_f(r, c1, v))
     figs["recentre_own_step_pct"] = own * 100
     figs["recentre_own_err_ps"] = loop.recentre_error(fit, band, v, ics, fref, own) * 1e12

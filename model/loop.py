@@ -218,18 +218,23 @@ def step_response(fit, band, vctrl, ics, fref_hz, step_s, n_cycles):
     return np.array([p.step()["e_s"] - base for _ in range(n_cycles)])
 
 
+def recentre_code(fit, band, vctrl):
+    """The code rp_ctrl's re-centring steps to from vctrl: above vmid (towards vc_hi) one code
+    faster, so that vctrl comes back down, else one slower; at a range's end code the one code
+    there is."""
+    c = band[1]
+    if vctrl > fit.vmid:
+        return c - 1 if c > fit.codes[0] else c + 1
+    return c + 1 if c < fit.codes[-1] else c - 1
+
+
 def with_step(fit, band, step_ln, vctrl):
-    """A copy of the fit whose next code in band is step_ln away in ln f, in the direction that
-    rp_ctrl's re-centring steps from vctrl: above vmid (towards vc_hi) one code faster, so that
-    vctrl comes back down, else one slower; at a range's end code the one code there is."""
+    """A copy of the fit whose re-centring code (recentre_code) is step_ln away in ln f."""
     import copy
     from model.fit import Fit
     r, c = band
     d = copy.deepcopy(fit.raw)
-    if vctrl > fit.vmid:
-        c1 = c - 1 if c > fit.codes[0] else c + 1
-    else:
-        c1 = c + 1 if c < fit.codes[-1] else c - 1
+    c1 = recentre_code(fit, band, vctrl)
     sign = -1 if c1 > c else 1
     d["band"]["f_hz"][r][c1] = [x * math.exp(sign * step_ln) for x in d["band"]["f_hz"][r][c]]
     return Fit(d), c1
