@@ -40,7 +40,9 @@ def deck(header, netlist, band, vctrl, t_stop, out, tmax):
           f"vvc vctrl_s 0 {vctrl:.6f}", "rvc vctrl_s vctrl 1k",
           sp.inst("xibias", "rp_ibias", sp.ports(netlist, "rp_ibias"),
                   {"iref_vb": "iref", "iref_cp": "iref_cp", "vss": "0"}),
-          "rcp vdd iref_cp 50k",
+          "* rp_ibias's pump output into the pump's mirror input, as in the core",
+          "xcpd iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 "
+          "nrs=0.0242 nrd=0.0242 sa=0 sb=0 sd=0 mult=1 m=1",
           sp.inst("xvb", "rp_vbias", vb, {"vss": "0"}),
           sp.inst("xdl", "rp_dline", dl, {"injp": "refp", "injn": "refn", "vss": "0"}),
           "vinjp refp_s 0 0", "rinjp refp_s refp 1k", "vinjn refn_s 0 {vdd}", "rinjn refn_s refn 1k",

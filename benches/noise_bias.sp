@@ -4,8 +4,8 @@
 .include cells.spice
 vdd vdd 0 {vdd}
 xib iref iref_cp vdd 0 rp_ibias
-* the pump's mirror input on the other output, as in the core
-xcpd iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* the pump's mirror input (rp_cp M0, 12/2 um diode) on the other output, as in the core
+xcpd iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrs=0.0242 nrd=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
 xvb vctrl rng0 rng1 ring_en iref pbias nbias pbiasx nbiasx vdd 0 rp_vbias
 * vctrl at the lock point (the pump's noise on it is counted with the pump); logic through 1 kohm
 vvc vctrl 0 @VLOCK@
