@@ -347,6 +347,36 @@ def spacing_error(edges_by_phase):
     return float(np.max(np.abs(err))), err
 
 
+def edge_slopes(t, v, lo, hi):
+    """(rising, falling) edge slopes of v in V/s, one a crossing of (lo + hi)/2: each the largest
+    |dv/dt| between successive samples over the part of its edge whose samples' mean lies in
+    [lo, hi] (the segment across the middle level always counts)."""
+    t, v = _wave(t, v)
+    lo, hi = float(lo), float(hi)
+    if not (np.isfinite(lo) and np.isfinite(hi)) or not lo < hi:
+        raise MeasureError(f"band [{lo:g}, {hi:g}] V is not an interval")
+    mid = (lo + hi) / 2
+    s = np.diff(v) / np.diff(t)
+    m = (v[:-1] + v[1:]) / 2
+    inband = (m >= lo) & (m <= hi)
+    up = v >= mid
+    out = []
+    for rising in (True, False):
+        idx = np.flatnonzero(~up[:-1] & up[1:]) if rising else np.flatnonzero(up[:-1] & ~up[1:])
+        if idx.size == 0:
+            raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {mid:g} V")
+        sl = []
+        for k in idx:
+            a = b = k
+            while a > 0 and inband[a - 1]:
+                a -= 1
+            while b < s.size - 1 and inband[b + 1]:
+                b += 1
+            sl.append(np.max(s[a:b + 1] if rising else -s[a:b + 1]))
+        out.append(np.array(sl))
+    return out[0], out[1]
+
+
 # ---------------------------------------------------------------- power and runts
 
 def avg_power(t, i_supply, vdd, t0, t1):

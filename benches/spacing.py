@@ -20,6 +20,7 @@ MEAS_SEARCH = 8e-9
 TOL_SEARCH = 0.003
 TOL_BAND = 0.01             # the row's 800 MHz +-1%
 TMAX_WHOLE = 6.25e-12       # 200 steps a cycle, as for jitter
+SLOPE_BAND = (0.4, 0.6)     # mid-swing: the share of each node's own swing where its edges are read
 # Secondary tap loads (fF): t0 none; t1 a 2 um gate; t2 seven dfrbp_1 clocks, a nand3_4 input and
 # a 2 um gate; t3 an and2_1 and a nand3_4 input, a 4 um gate and the PFD's two dfrtp_1 clocks;
 # t4 two and2_1 and a nand2_1 input; t5 a 4 um gate; t6 a nand3_4 input and a 2 um gate; t7 a
@@ -251,6 +252,13 @@ def bench():
         err, e = ms.spacing_error(lane)
         err_n, _ = ms.spacing_error([x[x >= tw[0] + T] for x in node])
         p_sp = ms.avg_power(tw, v["i(vsp)"][w], vdd, tw[0], tw[-1])
+        slopes = {}
+        for j in range(8):
+            x = v[f"v(ph{j})"][w]
+            lo, hi = (x.min() + b * (x.max() - x.min()) for b in SLOPE_BAND)
+            rise, fall = ms.edge_slopes(tw, x, lo, hi)
+            slopes[f"slope_rise_ph{j}_mv_ps"] = float(np.mean(rise)) * 1e-9
+            slopes[f"slope_fall_ph{j}_mv_ps"] = float(np.mean(fall)) * 1e-9
     except (BenchError, OscError, ms.MeasureError, OSError) as exc:
         print(f"spacing: {exc}", file=sys.stderr)
         return 1
@@ -258,6 +266,8 @@ def bench():
     figs.update({f"e{k}_ps": e[k] * 1e12 for k in range(8)})
     figs.update({"f_mhz": f / 1e6, "vctrl_v": vc, "rng": band[0], "code": band[1],
                  "err_node_ps": err_n * 1e12, "spine_mw": p_sp * 1e3, "search_runs": ring.k})
+    figs.update(slopes)
+    figs["node_slope_mv_ps"] = min(slopes.values())
     for k, x in figs.items():
         print(f"{k} = {x:.6g}" if isinstance(x, float) else f"{k} = {x}")
     return 0
