@@ -65,6 +65,14 @@ settled plan (vctrl from 0 V to vmid, vhi, then vlo; the start at vdd a second t
 rest). On the cells before the stage fix that plan read every band within 0.2 % of the former
 plan, except range 0 at vlo, which the former plan read before it had settled (0.3 to 2.8 % high).
 
+Code steps (steps bench, schematic: range 3, the range whose codes hold 800 MHz at tt, codes 0 to
+8 at vmid, each a deck of the osc bench's vmid plan with iref from rp_ibias; `signoff sim` of the
+steps bench at each corner on commit 14b37c8, outside CI): coarse_step_800 (<= 25 %) 1.84 % at
+tt, 1.65 at ss, 1.49 at ff; mean step 41.0 / 34.3 / 51.6 MHz, code 0 at 1031 / 849 / 1290 MHz and
+code 8 at 703 / 575 / 877 MHz. The planted fault vararray_reversed fails this row: 81.2 % at tt
+and at ff on a patched copy of that commit (`signoff sim` of the steps bench at each of the two
+corners; `signoff run`'s faults check itself not run on it).
+
 Model (model bench, fitted to the schematic's block simulations at each corner: the ring's own
 deck benches/fit_ring.sp, the pump, window and code-line decks; then the model; `make fits` on
 the current cells; the table is the clean-clone CI run of commit 7cf9a43, with recentre_error and
@@ -147,9 +155,15 @@ the spine, lane 4; `signoff sim` of the spacing bench on commit a1252a6, one run
 nominal corners and one for the 20 samples): phase_spacing_corners, nominal devices, 4.23 ps at
 tt, 3.66 at ss, 6.23 at ff (limit 8 ps); phase_spacing, worst of the 20 fixed-seed samples at tt
 35.6 ps (unmet; 51.9 ps with the first-cut tap): the pairs' sigmas are 6.8 to 12.6 ps, the spine
-tap's and repeaters' mismatch against the ring's 8.2 mV/ps edge (pending). The planted faults in
-the clean-clone run of commit 3ca9203: vararray_reversed caught by coarse_step (90.4 % at ff),
-cp_integrator_small by peaking (7.0 dB at ff), holdoff_short by the logic bench (1 failure).
+tap's and repeaters' mismatch against the ring's 8.2 mV/ps edge (pending). node_slope (design
+review R4-3, >= 10 mV/ps at tt), the least edge slope at a ring node in the bench's 800 MHz run,
+each node's rising and falling edge read as the largest dv/dt between 40 and 60 % of its swing
+and averaged over the window's edges: 9.22 mV/ps (ph4 rising; nodes 9.22 to 9.57 rising, 9.44 to
+9.88 falling; unmet, pending), `signoff sim` of the spacing bench at tt on commit 3f9e1a7
+(nominal devices; phase_spacing_corners 4.23 ps there, range 3 code 6 at 801.3 MHz). The planted
+faults in the clean-clone run of commit 3ca9203: vararray_reversed caught by coarse_step (90.4 %
+at ff; it now fails coarse_step_800 on the steps bench, above), cp_integrator_small by peaking
+(7.0 dB at ff), holdoff_short by the logic bench (1 failure).
 
 Drawn delay line (signoff/rp_dline.toml, kind analog; `make layout` draws it with
 layout/rp_dline.tcl, which places the kit's devices and wires them by hand-chosen coordinates):
@@ -196,17 +210,27 @@ commit 3ca9203); lock_tt.png, the lock transient and
 the reference step (the whole transistor loop in one run, tt, schematic, a run of what is now
 `make loop-whole` on the cells before the stage fix).
 
-CPU time of each bench a corner (one ngspice thread a run, on this machine under load): osc 18 to
-33 CPU-minutes (36 bands, each started from rest at 0 V and at vdd with three settled windows; four
-at a time, at a lower priority than the loop's decks); model 8 to 10 (its own ring deck at codes 0,
-4 and 8 of every range, the pump, window and code-line decks, and the logic's cold start; two at a
-time); loop 17 to 24 (band search about 5, the settling run 3, the locked run 12 beside the band's
-fit); spacing 3 to 4.5 a run (three corners and 20 samples at tt); noise 5 to 7 (two at a time);
-logic about 2 and flow about 24 (13.5 wall on two cores), both with no corners; the drawn delay
-line's configuration about 12 (DRC, LVS and pex of four cells, its bench 2.5 to 3 a corner). The
-clean-clone CI run of commit 2325d9d took 77.5 minutes on 8 cores (54 for the rockphase rows, 18.5
-for its planted faults, 4.5 for the drawn delay line's configuration), against the
-specification's aim of 30 minutes (pending, ci_time).
+CPU time of each bench a corner, one ngspice thread a run, on this machine under load (the runs
+of this table's own commits read user + system of the bench and its simulators):
+
+| bench | CPU-minutes (tt / ss / ff) | run |
+|---|---|---|
+| osc | 27.8 / 26.9 / 33.0 | the clean-clone CI run of commit 7cf9a43 (36 bands from rest at 0 V and vdd, three settled windows; four at a time) |
+| steps | 3.8 / 3.4 / 5.1 | `signoff sim` at each corner, commit 14b37c8 (nine vmid decks, two at a time) |
+| model | 8.2 / 7.6 / 9.5 | the clean-clone CI run of commit 7cf9a43 (two at a time) |
+| loop | 17.7 / 17.3 / 24.2 | the clean-clone CI run of commit 7cf9a43 (band search about 5, settling run 3, locked run 12) |
+| spacing | 7.25 at tt, nominal devices | `signoff sim --samples 0` at tt, commit 3f9e1a7 (seven search decks and the whole deck); 3 to 4.5 a run in the clean-clone run of commit 3ca9203 (three corners and 20 samples at tt) |
+| noise | 5.1 / 5.7 / 6.7 | `signoff sim` at each corner, commit 0a71023 (two at a time) |
+| logic | 3.0, no corners | `signoff sim` of the logic bench, commit 3f9e1a7 (Icarus and cocotb) |
+| flow | about 24, no corners | `make flow`, commit 586c678 (13.5 minutes wall on two cores) |
+| dline (rp_dline's configuration) | its bench 2.5 to 3 a corner; DRC, LVS and pex of four cells about 12 in all | no run recorded with these figures; the drawn delay line's figures above are from `signoff run signoff/rp_dline.toml` of commit b63b6f7 |
+
+A planted fault reruns its row's bench at every corner: vararray_reversed now costs the steps
+bench's three corners, about 13 CPU-minutes (4.1 at tt and 5.7 at ff on the patched copy, ss taken
+as the clean 3.4), where it cost the osc bench's 87.7 (the run of 7cf9a43); cp_integrator_small
+reruns the model bench. The clean-clone CI run of commit 2325d9d took 77.5 minutes on 8 cores (54
+for the rockphase rows, 18.5 for its planted faults, 4.5 for the drawn delay line's
+configuration), against the specification's aim of 30 minutes (pending, ci_time).
 
 ## Commands
 
