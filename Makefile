@@ -3,7 +3,8 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the folder holding the sky130A kit)
 endif
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-PYTHON     ?= python3
+# the project's venv (bash .ci/run builds it) when it is there
+PYTHON     ?= $(if $(wildcard $(CURDIR)/build/venv/bin/python3),$(CURDIR)/build/venv/bin/python3,python3)
 SCH        := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/spice/%.spice,$(SCH))
 

@@ -29,6 +29,20 @@ as vctrl drifts.
                            8 primary taps --[rp_spbuf repeaters, two cells each]-- 4 x 150 um --> lanes 1..4
 ```
 
+## Quick start
+
+On a machine with the tools listed under Commands and the SKY130 kit under $PDK_ROOT, two commands
+do all the set-up:
+
+```
+bash .ci/run     # the tests: builds build/venv with the Python packages, then make check
+make lock        # the main job: the whole closed loop on transistors at tt and its lock plot
+```
+
+The Makefile runs Python from build/venv when it is there, so `make lock` needs no other step after
+`bash .ci/run`; it takes about 48 CPU-minutes (one ngspice thread) and writes
+build/run/loop/tt/whole/ and doc/plots/lock_tt.png.
+
 ## Results
 
 Status (the clean-clone CI run of commit 2325d9d, 77.5 minutes: SIGNOFF OPEN on both
@@ -213,8 +227,10 @@ specification's aim of 30 minutes (pending, ci_time).
 - `make check`: the tests. Builds the netlists (xschem), rp_lockdet and rp_ctrl for d_cosim
   (Verilator), runs the unit tests of the project's own code (pytest), then `signoff run` on each
   configuration in signoff/.
-- `make lock`: the closed loop on transistors at the typical corner
-  (`signoff sim signoff/rockphase.toml loop --corner tt`) and its lock plot.
+- `make lock`: the whole closed loop on transistors in one run at the typical corner (`make
+  loop-whole` at tt: from reset through the align step to lock and a 60 ps reference step, rp_ctrl
+  co-simulated) and its lock plot, doc/plots/lock_tt.png. The loop bench's two-run form at one
+  corner is `signoff sim signoff/rockphase.toml loop --corner tt`.
 - `make fits`: the model bench at each corner; its fits become tests/cases/fit_CORNER.json, the
   logic bench's plant.
 - `make logic-reset`, `make logic-bench`: the logic's Icarus reset test and its cocotb bench.
