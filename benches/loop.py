@@ -30,6 +30,8 @@ N_PULL_B = 3                 # then cycles at the largest pump current
 N_SETTLE_B = 12              # locked run: cycles after the release before the window
 N_WIN_B = 4                  # locked run: the figures' window
 T_INJ_LAG = 25e-12           # settling run: the behavioural ring's restart after the ref edge
+# rp_core's supplies by block group (its ports vdd_GROUP), each read through its own 0 V source
+SUPPLIES = ("ring", "bias", "div", "refbuf", "spine")
 
 
 def env(name):
@@ -149,6 +151,7 @@ def gain_cal(f_lo, f_mid, f_hi, target, vdd):
 PROBES = (["v(open_n)", "v(ref)", "v(xcore.ref_t)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.t3)",
            "v(xcore.sel)", "v(xcore.seln)", "v(xcore.win)", "v(xcore.vctrl)", "v(near)",
            "v(lock)", "v(xcore.up)", "v(xcore.dn)", "v(skip)", "v(div128)", "i(vdd)"]
+          + [f"i(vs_{g})" for g in SUPPLIES]
           + [f"v(xcore.ph{j})" for j in range(8)] + [f"v(l4_{j})" for j in range(8)])
 
 
@@ -216,11 +219,14 @@ def core_lines(title, includes, root, ref, logic, extra):
     lines = [title] + [f".include {p}" for p in includes[:3]]
     lines += [f".include {root}/spice/rp_ring.spice", f".include {root}/spice/rp_spine.spice",
               f".include {root}/spice/rp_core.spice"] + [f".include {p}" for p in includes[3:]]
-    lines += ["vdd vdd 0 {vdd}", "* reference: 100 MHz, 100 ps edges, 50 ohm source"] + ref
+    lines += ["vdd vdd 0 {vdd}", "* each block group's supply through its own 0 V source (its current)"]
+    lines += [f"vs_{g} vdd vdd_{g} 0" for g in SUPPLIES]
+    lines += ["* reference: 100 MHz, 100 ps edges, 50 ohm source"] + ref
     lines += ["rref refs ref 50"] + logic
     lines += [
         "xcore ref ring_en rng0 rng1 th0 th1 th2 th3 th4 th5 th6 th7 slow open_n inj_en cp_en preset",
-        f"+ psel0 psel1 psel2 psel3 ics0 ics1 ics2 near vc_lo vc_hi div128 skip {lanes} vdd 0 rp_core",
+        f"+ psel0 psel1 psel2 psel3 ics0 ics1 ics2 near vc_lo vc_hi div128 skip {lanes}",
+        f"+ {' '.join(f'vdd_{g}' for g in SUPPLIES)} 0 rp_core",
     ] + extra
     lines += [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale",
               "set numdgt=12"]
@@ -471,6 +477,9 @@ def window_figures(t, w, vdd, t0, t1):
     p = {}
     ref_all = ms.edges(t, w["v(xcore.ref_t)"], half)
     p["power_mw"] = ms.avg_power(t, w["i(vdd)"], vdd, t0, t1) * 1e3
+    for g in SUPPLIES:
+        p[f"power_{g}_mw"] = ms.avg_power(t, w[f"i(vs_{g})"], vdd, t0, t1) * 1e3
+    p["power_parts_mw"] = sum(p[f"power_{g}_mw"] for g in SUPPLIES)
     ref_e = ref_all[(ref_all > t0) & (ref_all < t1)]
     m = (t > t0) & (t < t1)
     p["vctrl_lock_v"] = float(np.mean(w["v(xcore.vctrl)"][m]))

@@ -60,7 +60,12 @@ Levels above the leaf cells (hand-written SPICE):
 |---|---|
 | rp_ring | ph0..ph7 injp injn sel seln th0..th7 slow vctrl rng0 rng1 ring_en iref pbias nbias pbiasx nbiasx vdd vss |
 | rp_spine | a0..a7, l1_0..l4_7 (lane k, phase n), vdd vss |
-| rp_core | ref ring_en rng0 rng1 th0..th7 slow open_n inj_en cp_en preset psel0..psel3 ics0..ics2 near vc_lo vc_hi div128 skip l1_0..l4_7 vdd vss |
+| rp_core | ref ring_en rng0 rng1 th0..th7 slow open_n inj_en cp_en preset psel0..psel3 ics0..ics2 near vc_lo vc_hi div128 skip l1_0..l4_7 vdd_ring vdd_bias vdd_div vdd_refbuf vdd_spine vss |
+
+rp_core's supplies by block group, vss common: vdd_ring (rp_ring: stages, arrays, code drivers,
+replica bias), vdd_bias (rp_ibias, rp_cp, rp_vwin), vdd_div (rp_div8, rp_pfd, the 16 ring taps and
+the reference copies with their taps), vdd_refbuf (rp_refbuf), vdd_spine (rp_spine). The loop bench
+ties each to the corner's supply through its own 0 V source and prints each group's power.
 
 rp_cp: Icp = (ics + 1) iref each way; while preset is high vctrl is driven to
 vlo + k (vhi - vlo) / 8 for psel = k (k = 0 vlo, 4 vmid, 8 vhi; 9 to 15 act as 8). rp_vwin's vlo,
