@@ -110,7 +110,7 @@ through d_cosim, each logic output reaching the core through 1 kohm.
 | ring_stop | out | ref | the ring's watchdog (section 5) |
 | range_limit | out | ref | tracking has reached the end code of its range and the fine path carries on alone |
 | l1_0 .. l4_7 | out | 400 to 800 MHz | lane k, phase n (phase n+1 lags phase n by 45 degrees; lane 4 is the farthest, 600 um); each loaded with 20 fF in every bench |
-| vdd_ring, vdd_bias, vdd_div, vdd_refbuf, vdd_spine; vss | supply | | 1.8 V (1.71 to 1.89 V), one pin a block group (the ring; bias, pump and window comparators; counter, PFD and taps; reference buffer; spine), and the common ground |
+| vdd_ring, vdd_bias, vdd_div, vdd_refbuf, vdd_spine, vss | supply | | 1.8 V (1.71 to 1.89 V) and ground. rp_core takes its supply in one pin a block group (the ring; bias, pump and window comparators; counter, PFD and taps; reference buffer; spine), all at the same 1.8 V, with vss common; rp_ctrl's cells run on the same 1.8 V |
 
 ### Between rp_core and rp_ctrl
 
