@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 the requirements and the plan; they worked concrete cases by hand and short calculations, and
 nothing was simulated in the review itself. A second set of cases (R2-1 to R2-5) came from a
 later reading of the plan and the specification, also without simulation, and a third (R3-1 to
-R3-6) from a review of the revised tuning after the first closed loop. Each row gives the
+R3-6) from a review of the revised tuning after the first closed loop, and a fourth (R4-1 to
+R4-7) from a review of the core's second cut after the first drawing (the architecture, section
+Second cut), by hand against the budgets, nothing simulated. Each row gives the
 failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 "Covered by" names a bench or run that exists in the project; "not built yet" names the work that
 will cover it and stands in the pending list (signoff/pending) until then.
@@ -170,10 +172,12 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - One pair ratio for every range drives range 0 towards the stall, and a stalled ring stays
        stalled.
      - serious
-     - Fix as built differs from the plan: the pair keeps one ratio (0.5) on its own bias lines
-       and vctrl trims the main current alone (the pair's starve proved a weak lever, failures
-       notes); every band must start from rest with vctrl at 0 V and at vdd; ring_stop watchdog;
-       a loss of lock while tracking presets vctrl and reruns the search.
+     - Fix as built differs from the third round's plan: the pair keeps one ratio (0.5) on its
+       own bias lines and vctrl trims the main current alone (the pair's starve proved a weak
+       lever, failures notes); the fourth round took the pair at a fixed share into the plan
+       (the architecture, section Second cut). Every band must start from rest with vctrl at
+       0 V and at vdd; ring_stop watchdog; a loss of lock while tracking presets vctrl and reruns
+       the search.
      - Project row osc_start (osc bench, every band, vctrl at 0 V and at vdd, every corner);
        logic bench cases ring_stalled and lock_lost_while_tracking. The start at the fast-cold
        crossing is not run yet.
@@ -212,3 +216,76 @@ will cover it and stands in the pending list (signoff/pending) until then.
        injected_error at every corner (met at tt, unmet at ss and ff). Stage 1 now receives refp
        and refn through its injection pass gates, and ref_t is tapped behind a copy of them
        (rp_core).
+   * - R4-1
+     - The select window can't sit at +-3T/8 from a fixed logic delay: the first cut's select path
+       lagged its ring event by 199 ps at tt and 329 ps at ss (about 130 at ff), wider than the
+       156 ps slot at 800 MHz; keyed a stage earlier for ss it opens 183 ps early at ff and
+       400 MHz.
+     - serious
+     - The counter arms the window a cycle ahead; both edges of sel come from ring nodes through a
+       starved stage on pbias/nbias loaded like a ring node, so they track the ring's own delay.
+     - Not built yet (pending, r4_1_select_window): sel still comes from rp_div8's logic. The loop
+       bench prints sel's open and close against the reference tap (sel_open_ps, sel_close_ps),
+       not at stage 1's gates against the ring input; the ff 400 MHz locked run and the DR-3 run
+       at ff come with the ring-timed select.
+   * - R4-2
+     - The gain is calibrated at one point but the loop roams the window: with a 2:1 slope over
+       the window, ics lands a step off and g reaches 0.047 (0.76 MHz) at 100 MHz or 5.4 MHz at
+       50 MHz.
+     - serious
+     - d ln f / dV within 1.7:1 over vlo..vhi; fine span three to five coarse steps; ics from the
+       vlo and vhi counts already taken; the bandwidth rows and peaking read over vctrl from vc_lo
+       to vc_hi in every band.
+     - The osc bench's slope ratio row (each band's slope ratio over vlo..vhi), with the
+       redesigned ring: not built yet (pending, r4_2_slope_ratio); nor are the model rows over
+       vc_lo..vc_hi or the logic bench's ics at both slope extremes.
+   * - R4-3
+     - Chains of 1.4 ps leave the spacing row to chance: 2.26 ps a pair puts the median worst of
+       28 pairs in 20 samples at 8.3 ps; a third of seeds pass.
+     - serious
+     - Pair sigma <= 1.9 ps at tt (chains <= 1.1 ps); edges >= 10 mV/ps at a ring node; a tap
+       that reads outp against outn, its input capacitance inside the node's device budget.
+     - The spacing bench's node slope row (each node's edge slope beside each pair's sigma in the
+       20 samples): not built yet (pending, r4_3_node_slope). The first cut's edge is 8.2 mV/ps
+       and its pair sigmas 6.8 to 12.6 ps (row phase_spacing).
+   * - R4-4
+     - The ring would be sized on a node the layout is budgeted not to have: sized on 50 + 75 fF
+       and drawn to 80 fF the codes span 1.70x, the steps run +15 % to -13 % and the fine span
+       falls to 2.7 steps.
+     - serious
+     - One number for the node: stage and array drawn first, C_0 read from the extraction, units,
+       range ratios, fine slope and pump levels sized from the extracted sweep; the schematic's
+       estimate on a node is the drawn figure.
+     - The osc bench on the extracted line (step_dev_pct, fine_steps) at each corner, with each
+       node's extracted capacitance printed: not built yet (pending, r4_4_extracted_node; the first
+       drawing's line is too slow for it, pending layout).
+   * - R4-5
+     - The pump's static offset is its reset width times its mismatch: a 185 to 208 ps reset at
+       ss with up and down 15 % apart gives the first cut's -30 ps; even 5 % gives 20 to 35 ps
+       against the 5 ps share of the injected-cycle budget.
+     - serious
+     - Up matched to down within 2.5 % at every vctrl from vlo to vhi (the up current servoed to
+       the down current at the present vctrl), and the reset as short as a clean pulse allows.
+     - Not built yet (pending, r4_5_pump_offset; the present offset is budget_pump_offset's): the
+       pump bench's mismatch at vlo, vmid and vhi, the PFD bench's reset width at each corner and
+       the loop bench's static offset beside inj_err_ps come with the servoed pump.
+   * - R4-6
+     - The counter, PFD and taps take more than 1 mW: 16 taps at 800 MHz switching 25 fF each take
+       1.04 mW alone, 1.5 to 2 mW with the counter, prescaler and short-circuit current.
+     - minor
+     - 2 mW for them in the power budget (the architecture, section Budgets); dummy loads on the
+       secondary taps no larger than what they match.
+     - loop.power_mw split by block: rp_core has one supply port a block group, the loop bench
+       ties each to the supply through its own 0 V source and prints power_ring_mw,
+       power_bias_mw, power_div_mw, power_refbuf_mw and power_spine_mw beside the total. The
+       secondary taps' loads were not changed.
+   * - R4-7
+     - A locked run of 3/g cycles is longer than the whole loop it stands for: 90 to 190 reference
+       cycles, over 60 minutes a corner.
+     - minor
+     - About twelve cycles started in lock (vctrl by a bisection of the band's own osc deck,
+       corrected by the static offset); three twin runs side by side (no step, +30 ps, -30 ps),
+       each response the difference between a stepped run and the twin.
+     - Not built yet (pending, r4_7_locked_run): the locked run is still 25 reference cycles from
+       the settling run's vctrl with a pull-in at the largest current and one 60 ps step; the
+       loop bench prints its CPU minutes (cpu_min).
