@@ -3,11 +3,16 @@
 Multiplying DLL IP for SKY130 at 1.8 V: a 50 to 100 MHz reference in, eight phases 45 degrees
 apart at eight times the reference (400 to 800 MHz) out, to four receive lanes.
 
-**Status: not signed off.** The sign-off run behind this datasheet ends SIGNOFF OPEN: 16 of the 29
-items of its spec check pass, and every row that is missed or not yet measured is on the project's
-pending list (section 10). Nothing is drawn yet, so no figure in this datasheet is extracted:
-each one comes from the schematic (the leaf cells as transistors with junction areas and estimated
-wire loads) or from the per-reference-cycle model fitted to the schematic's block simulations.
+**Status: not signed off.** The latest clean-clone CI run, of commit 2325d9d (77.5 minutes),
+ends SIGNOFF OPEN on both configurations: 20 of the 29 items of rockphase's spec check pass, its
+three planted faults are caught, and every row that is missed or not yet measured is on the
+project's pending list (section 10); the drawn delay line's configuration passes DRC, LVS, pex and
+its planted layout fault, and its row dline_spacing is not measured. The delay line (rp_dline) is
+drawn in Magic and passes DRC and LVS (section 8), but its extracted ring is too slow to put back
+into the loop yet, so every row of sections 5 to 7 comes from the schematic (the leaf cells as
+transistors with junction areas and estimated wire loads) or from the per-reference-cycle model
+fitted to the schematic's block simulations; the extracted figures are the delay line's own, in
+section 8. The tables keep the figures of the 7cf9a43 run (below).
 
 ## Runs
 
@@ -386,7 +391,11 @@ at the forced sequence's levels), so the logic's power is not in it.
 | spine with its lane loads, free-running ring at 800 MHz (spacing bench) | 7.56 mW | 6.95 mW | 8.26 mW | CI, schematic |
 | the rest (bias, reference buffer, taps, counter, PFD, pump, comparators), by difference | about 3.2 mW | | | CI; a difference between benches whose boundaries need not match, not a measurement |
 
-The architecture's budget was about 14 mW (ring 2.5, spine about 9.5).
+The architecture's budget of the second cut is about 17 mW: ring 5 (on the drawn loads),
+bias, pump and comparators 0.6, counter, PFD and taps 2.0, reference buffer 0.4, spine about 9
+(the first cut's was about 14: ring 2.5, spine about 9.5). The loop bench now prints the locked
+run's power by block group (rp_core's supply ports; design review R4-6); its split is not in the
+CI run behind these tables.
 
 The logic's power is not estimated: the flow bench reports no power, and rp_ctrl is not on
 transistors in the loop bench.
@@ -530,7 +539,7 @@ extracted delay line.
 
 ## 10. Limitations and open items
 
-Each item of the pending list, with its figure. CI unless said; schematic throughout.
+Each item of the pending list, with its figure. CI unless said; schematic unless said.
 
 ### Rows not met
 
@@ -573,9 +582,10 @@ Each item of the pending list, with its figure. CI unless said; schematic throug
   architecture's 1.0 ps chain needs about 50 fF a tap, out of reach at this load: it needs steeper
   ring edges, a much larger tap with the ring re-centred, or the specification's later spacing
   trim.
-- **flow_violations, flow_slack_slow, flow_slack_fast**: rp_ctrl is built; its OpenROAD flow is
-  not in this run.
-- **jitter**: the noise budget is not in this run.
+- **flow_violations, flow_slack_slow, flow_slack_fast** and **jitter**: not in the 7cf9a43 run;
+  the later clean-clone CI run of commit 2325d9d holds the flow bench and the noise bench, and
+  none of their rows is on its pending list. Their figures are F-586c678's and N-0a71023's
+  (section 7), all met.
 
 ### Stretch rows (printed, gate nothing)
 
@@ -584,32 +594,51 @@ Each item of the pending list, with its figure. CI unless said; schematic throug
   with the loop gain (the architecture's figures: about 0.86 dB at g = 0.1 and 2.1 dB at g = 0.24
   on the last edge); the greatest g here is 0.455, 0.398 and 0.592 at tt, ss and ff.
 - **phase_spacing_stretch** (<= 5 ps): missed, worst sample 33.8 ps (phase_spacing's reason).
-- **jitter_stretch** (<= 6 ps): not measured (the noise budget).
+- **jitter_stretch** (<= 6 ps): not in the 7cf9a43 run; 2.93 ps at ff (N-0a71023), met.
 
 ### Behaviour and parts not built
 
-- **Layout**: the delay line is not drawn yet; every row is on the schematic. Its planted layout
-  fault comes with it. The three planted faults that exist are caught (CI): vararray_reversed by
-  coarse_step (90.4 % at ff), cp_integrator_small by peaking (7.0 dB at ff), holdoff_short by the
-  logic bench (1 failure).
+- **Layout** (layout): the delay line is drawn and passes DRC, LVS and pex, and its planted
+  layout fault is caught by LVS (L-b63b6f7, section 8), but its extracted ring runs at 0.53 of the
+  schematic ring at tt and reaches at most 555 MHz, so it is not put back into the loop and every
+  row of sections 5 to 7 reads the schematic cells with estimated wire loads. rockphase's three
+  planted faults are caught (CI): vararray_reversed by coarse_step (90.4 % at ff),
+  cp_integrator_small by peaking (7.0 dB at ff), holdoff_short by the logic bench (1 failure).
 - **Reference outside the range** (ref_out_of_range): a 45 MHz and a 110 MHz reference lock
   instead of ending in cal_fail (the logic bench's listed misses fail_45mhz_tt and
   fail_110mhz_tt); rp_ctrl's only time base is the reference (section 5). The specification asks
   for a flagged failure. These two are the logic bench's only cases where calibration can't
   succeed, so the row logic_bench reads 0 failures with no such case passing.
-- **The logic bench's listed misses** (9 of 36 cases; on fits made before the spine tap's
-  rebalance and not regenerated since): preset residuals of +5.81 and -3.12 % in two
-  code-boundary cases against 3 % (nine preset levels over the ring's wide window); lock lost
-  when the ring drifts 10 % past vc_lo's trip, and at a range's end before range_limit (not
-  diagnosed); the skip case no longer skips (its offset needs to grow); the 45 and 110 MHz
-  references; at 75 MHz the search picks the other code of a near tie; at 100 MHz ics 0 where the
-  calibration rule gives 3 (not confirmed why).
-- **Fine path as built** (r3_2_fine_path): the cross-coupled pair keeps a fixed share (0.5) of
-  the main current and vctrl trims the main current alone, which differs from the architecture's
-  plan; this change has had no design review.
+- **The logic bench's listed misses** (logic_misses; 9 of 36 cases, 205 checks, 0 failures;
+  `make logic-bench` on the fits of `make fits` of commit 61ed83d, the current cells, with rp_ctrl
+  after its flow changes, outside CI): preset residuals of 5.81 and 5.62 % in two code-boundary
+  cases and -3.06 % in the ff cold start at 50 MHz, against 3 % (nine preset levels over the
+  ring's wide window); lock lost in two drift cases, when the ring drifts 10 % past vc_lo's trip
+  and at a range's end before range_limit (not diagnosed); the skip case no longer skips (its
+  offset needs to grow); the 45 and 110 MHz references lock; at 75 MHz the search picks the other
+  code of a near tie.
 - **Reference buffer as the reference's last stage** (r3_6_refbuf_bias): built and reverted (met
   injected_error at tt, 3.4 ps; ss 51.3 ps; the ff locked run did not lock); rp_refbuf keeps its
   first-cut ports.
+
+### Design review, fourth round: not built
+
+The fourth round (the design review, R4-1 to R4-7) reviewed the core's second cut; its fixes come
+with the redesigned core. Built: R4-6, the loop bench's power by block group. Not built, each on
+the pending list:
+
+- **Select window timed by the ring** (r4_1_select_window, R4-1): sel still comes from rp_div8's
+  logic delay.
+- **Slope ratio** (r4_2_slope_ratio, R4-2): the osc bench's slope ratio row comes with the
+  redesigned ring; the first cut's ff lock band runs 343 / 785 / 941 MHz at vlo / vmid / vhi.
+- **Node slope** (r4_3_node_slope, R4-3): the spacing bench's node slope row comes with the
+  redesigned ring; the first cut's ring edge is 8.2 mV/ps.
+- **The node from the drawing** (r4_4_extracted_node, R4-4): the osc bench on the extracted line,
+  with each node's extracted capacitance.
+- **Pump offset** (r4_5_pump_offset, R4-5): up servoed to down; the present offset is -30.5 ps at
+  tt and -28.2 ps at ss (budget_pump_offset).
+- **Locked run length** (r4_7_locked_run, R4-7): the locked run is still 25 reference cycles with
+  one step, not twelve cycles of three twin runs.
 
 ### Crossings (X-f43aeb6, once, outside CI)
 
@@ -636,7 +665,9 @@ Block decks, schematic, outside CI unless said.
   deck): its refn dummy is not loaded like refp's tap.
 - Spine chain delay sigma 5.94 ps rising, 4.50 falling against 1.0 ps (`make spine-mc`, 20 samples
   at tt, the ring's own edge rate).
-- Ring power near 800 MHz 2.86 / 3.03 / 2.77 mW at tt / ss / ff (osc bench, CI) against 2.5 mW.
+- Ring power (budget_ring_power): the second cut's budget is 5 mW at tt on the drawn loads; the
+  present 2.86 / 3.03 / 2.77 mW near 800 MHz at tt / ss / ff (osc bench, CI) is the first-cut ring
+  on the schematic's estimated wire loads, so the budget is not yet measured on what it is for.
 - The slow code line's capacitance moves over in 10.3 us at tt (model bench, code-line deck, CI)
   against the 25 us of the re-centring plan.
 
@@ -645,8 +676,10 @@ Block decks, schematic, outside CI unless said.
 - The osc bench and the model bench read the same ring with settling plans of their own.
 - The loop bench's settling run taps the reference on refp directly, while rp_core taps it behind
   a copy of stage 1's pass gate (about 32 ps later at tt): a constant offset in the behavioural run.
-- CI time: the specification aims at 30 minutes; CI's `signoff run` took 38 minutes for the rows
-  and 18 for the planted faults on 8 cores. CPU minutes a corner in CI: osc 27.8 / 26.9 /
+- CI time (ci_time): the specification aims at 30 minutes; CI's `signoff run` took 38 minutes for
+  the rows and 18 for the planted faults on 8 cores, and the later clean-clone CI run of commit
+  2325d9d took 77.5 minutes (54 for the rockphase rows, 18.5 for its planted faults, 4.5 for the
+  drawn delay line's configuration). CPU minutes a corner in CI: osc 27.8 / 26.9 /
   33.0, model 8.2 / 7.6 / 9.5, loop 17.7 / 17.3 / 24.2 at tt / ss / ff.
 
 ### Open items found with the parts of section 8
