@@ -225,6 +225,12 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   pump offset); ff not run. Not merged: run on the 2 pF pump only, and worse at tt. Open: 16 to
   20 um pull-downs for the stage's real load, separate p and n select lines in rp_dstage for the
   n half, and the held injection gates held at the reference's level before the edge.
+- **make loop-whole stopped in the model comparison after lock** ("fit_win.sp: unknown subckt
+  sky130_fd_sc_hd__inv_1"). Cause: the make target's netlist was the cells' netlists alone, while
+  signoff's netlist carries the kit cells that they use; the window comparators' deck includes the
+  netlist alone, and rp_vwin's output inverters are kit cells. Fix: the make target puts the kit
+  cells that the cells use ahead of them (benches/loop.py's kit_cells), as signoff does; the
+  window, code-line and pump fits then ran on that netlist at tt.
 
 ## Oscillator (rp_dstage, rp_vararray, rp_codedrv, rp_vbias, rp_ring, osc bench)
 
