@@ -40,8 +40,9 @@ make lock        # the main job: the whole closed loop on transistors at tt and 
 ```
 
 The Makefile runs Python from build/venv when it is there, so `make lock` needs no other step after
-`bash .ci/run`; it takes about 48 CPU-minutes (one ngspice thread) and writes
-build/run/loop/tt/whole/ and doc/plots/lock_tt.png.
+`bash .ci/run`. It writes build/run/loop/tt/whole/ and doc/plots/lock_tt.png; in a clean clone
+of commit aff4bc4 on this machine (beside other runs) it took 85.5 minutes, 84.4 CPU-minutes on
+one ngspice thread, and ended with its figures and the plot (below).
 
 ## Results
 
@@ -152,8 +153,13 @@ block deck read 106.7 % at tt and was taken back: the injection as built is not 
 lock point). At ss the locked run is not in lock in its
 window: -145 ps of phase error with near high in 4 of 13 cycles, so the ss figures above are not
 the locked loop's (pending). The whole loop in one transistor run
-(from reset through the align step to lock and the step, about 48 CPU-minutes at tt) is
-`make loop-whole`; the review's cases DR-3 and R2-4 ran on it at tt (doc/crossings.md, with the
+(from reset through the align step to lock and the step) is `make loop-whole`, and `make lock`
+runs it at tt with its plot: in a clean clone of commit aff4bc4 (84.4 CPU-minutes, schematic) it
+locked 335 ns after the align step and held lock through the 60 ps step; over its window power
+13.57 mW, injected error 42.2 ps, cycle error 36.9 ps (periods after the injection 1213, 1286,
+1249, 1250, 1252, 1251, 1250 and 1250 ps), spacing at lane 4 5.00 ps, sel open / close -407 /
++301 ps; the first error after the step -91.1 ps against -60.0 in the model (model_err_pct
+51.9). The review's cases DR-3 and R2-4 ran on it at tt (doc/crossings.md, with the
 crossings of each block: the ring misses its range at ss -40 C and ff 125 C, listed).
 
 Spacing (spacing bench, schematic: the free-running ring at 800 MHz with the core's loads and
@@ -207,8 +213,8 @@ noise_psd.json).
 Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, tuning_ss.png and
 tuning_ff.png, the ring's tuning curves (osc bench, schematic, the clean-clone `signoff run` of
 commit 3ca9203); lock_tt.png, the lock transient and
-the reference step (the whole transistor loop in one run, tt, schematic, a run of what is now
-`make loop-whole` on the cells before the stage fix).
+the reference step (the whole transistor loop in one run, tt, schematic, rp_ctrl co-simulated:
+`make lock` in a clean clone of commit aff4bc4).
 
 CPU time of each bench a corner (one ngspice thread a run, on this machine under load): osc 18 to
 33 CPU-minutes (36 bands, each started from rest at 0 V and at vdd with three settled windows; four

@@ -515,8 +515,8 @@ extracted delay line.
   ![Ring tuning at tt](plots/tuning_tt.png)
 
 - Lock and a 60 ps reference step at 800 MHz, tt: the whole transistor loop in one run with
-  rp_ctrl co-simulated (schematic; a run of what is now `make loop-whole`, on the cells before the
-  stage fix, so not the design of the CI run): [lock_tt](plots/lock_tt.png)
+  rp_ctrl co-simulated (schematic; `make lock` in a clean clone of commit aff4bc4, whose cells are
+  those of the 2325d9d CI run; it locked 335 ns after the align step): [lock_tt](plots/lock_tt.png)
 
   ![Lock at tt](plots/lock_tt.png)
 
