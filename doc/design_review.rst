@@ -277,8 +277,9 @@ will cover it and stands in the pending list (signoff/pending) until then.
        secondary taps no larger than what they match.
      - loop.power_mw split by block: rp_core has one supply port a block group, the loop bench
        ties each to the supply through its own 0 V source and prints power_ring_mw,
-       power_bias_mw, power_div_mw, power_refbuf_mw and power_spine_mw beside the total. The
-       secondary taps' loads were not changed.
+       power_bias_mw, power_div_mw, power_refbuf_mw and power_spine_mw beside the total (signoff
+       sim of the loop bench at tt on commit a523fba, schematic: 3.85, 0.33, 1.78, 0.068 and
+       7.56 mW, summing to power_mw's 13.59). The secondary taps' loads were not changed.
    * - R4-7
      - A locked run of 3/g cycles is longer than the whole loop it stands for: 90 to 190 reference
        cycles, over 60 minutes a corner.

@@ -394,8 +394,23 @@ at the forced sequence's levels), so the logic's power is not in it.
 The architecture's budget of the second cut is about 17 mW: ring 5 (on the drawn loads),
 bias, pump and comparators 0.6, counter, PFD and taps 2.0, reference buffer 0.4, spine about 9
 (the first cut's was about 14: ring 2.5, spine about 9.5). The loop bench now prints the locked
-run's power by block group (rp_core's supply ports; design review R4-6); its split is not in the
-CI run behind these tables.
+run's power by block group, each of rp_core's supply ports read through its own 0 V source in the
+bench (design review R4-6). Its split is not in the CI run behind these tables; `signoff sim` of
+the loop bench at tt on commit a523fba (schematic, outside CI; its other locked figures within
+0.1 ps and 0.5 points of the CI run's, power_mw 13.59 mW) reads:
+
+| block group (rp_core's supply port) | tt | budget |
+|---|---|---|
+| ring: stages, arrays, code drivers, replica bias (vdd_ring) | 3.85 mW | 5 (on the drawn loads) |
+| bias, pump, window comparators (vdd_bias) | 0.33 mW | 0.6 |
+| counter, PFD, the 16 taps and the reference copies (vdd_div) | 1.78 mW | 2.0 |
+| reference buffer (vdd_refbuf) | 0.068 mW | 0.4 |
+| spine with its lane loads (vdd_spine) | 7.56 mW | about 9 |
+| sum (equal to power_mw) | 13.59 mW | about 17 |
+
+The ring's group in the loop reads more than the ring in the osc bench (2.86 mW near 800 MHz,
+table above); the two benches' boundaries and operating points differ, and the difference is not
+broken down here.
 
 The logic's power is not estimated: the flow bench reports no power, and rp_ctrl is not on
 transistors in the loop bench.
