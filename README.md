@@ -154,9 +154,9 @@ lock point). At ss the locked run is not in lock in its
 window: -145 ps of phase error with near high in 4 of 13 cycles, so the ss figures above are not
 the locked loop's (pending). Power by block group (rp_core's five supply ports, each through
 its own 0 V source in the bench; `signoff sim` of the loop bench at tt on commit a523fba, outside
-CI, 28.0 CPU-minutes, its other locked figures within 0.1 ps and 0.5 points of the CI runs'): ring 3.85 mW, bias, pump and
-comparators 0.33, counter, PFD and taps 1.78, reference buffer 0.068, spine 7.56; their sum
-13.59 mW equals power_mw. The whole loop in one transistor run
+CI, 28.0 CPU-minutes, its other locked figures within 0.1 ps and 0.5 points of the CI runs'):
+ring 3.85 mW, bias, pump and comparators 0.33, counter, PFD and taps 1.78, reference buffer
+0.068, spine 7.56; their sum, 13.59 mW, equals power_mw. The whole loop in one transistor run
 (from reset through the align step to lock and the step) is `make loop-whole`, and `make lock`
 runs it at tt with its plot: in a clean clone of commit aff4bc4 (84.4 CPU-minutes, schematic) it
 locked 335 ns after the align step and held lock through the 60 ps step; over its window power
