@@ -29,6 +29,21 @@ as vctrl drifts.
                            8 primary taps --[rp_spbuf repeaters, two cells each]-- 4 x 150 um --> lanes 1..4
 ```
 
+## Quick start
+
+On a machine with the tools listed under Commands and the SKY130 kit under $PDK_ROOT, two commands
+do all the set-up:
+
+```
+bash .ci/run     # the tests: builds build/venv with the Python packages, then make check
+make lock        # the main job: the whole closed loop on transistors at tt and its lock plot
+```
+
+The Makefile runs Python from build/venv when it is there, so `make lock` needs no other step after
+`bash .ci/run`. It writes build/run/loop/tt/whole/ and doc/plots/lock_tt.png; in a clean clone
+of commit aff4bc4 on this machine (beside other runs) it took 85.5 minutes, 84.4 CPU-minutes on
+one ngspice thread, and ended with its figures and the plot (below).
+
 ## Results
 
 Status (the clean-clone CI run of commit 2325d9d, 77.5 minutes: SIGNOFF OPEN on both
@@ -145,9 +160,18 @@ transistors at tt against -60.0 ps in the model (a model with stage 1's injectio
 block deck read 106.7 % at tt and was taken back: the injection as built is not linear about the
 lock point). At ss the locked run is not in lock in its
 window: -145 ps of phase error with near high in 4 of 13 cycles, so the ss figures above are not
-the locked loop's (pending). The whole loop in one transistor run
-(from reset through the align step to lock and the step, about 48 CPU-minutes at tt) is
-`make loop-whole`; the review's cases DR-3 and R2-4 ran on it at tt (doc/crossings.md, with the
+the locked loop's (pending). Power by block group (rp_core's five supply ports, each through
+its own 0 V source in the bench; `signoff sim` of the loop bench at tt on commit a523fba, outside
+CI, 28.0 CPU-minutes, its other locked figures within 0.1 ps and 0.5 points of the CI runs'):
+ring 3.85 mW, bias, pump and comparators 0.33, counter, PFD and taps 1.78, reference buffer
+0.068, spine 7.56; their sum, 13.59 mW, equals power_mw. The whole loop in one transistor run
+(from reset through the align step to lock and the step) is `make loop-whole`, and `make lock`
+runs it at tt with its plot: in a clean clone of commit aff4bc4 (84.4 CPU-minutes, schematic) it
+locked 335 ns after the align step and held lock through the 60 ps step; over its window power
+13.57 mW, injected error 42.2 ps, cycle error 36.9 ps (periods after the injection 1213, 1286,
+1249, 1250, 1252, 1251, 1250 and 1250 ps), spacing at lane 4 5.00 ps, sel open / close -407 /
++301 ps; the first error after the step -91.1 ps against -60.0 in the model (model_err_pct
+51.9). The review's cases DR-3 and R2-4 ran on it at tt (doc/crossings.md, with the
 crossings of each block: the ring misses its range at ss -40 C and ff 125 C, listed).
 
 Spacing (spacing bench, schematic: the free-running ring at 800 MHz with the core's loads and
@@ -207,8 +231,8 @@ noise_psd.json).
 Plots (doc/plots/, drawn by `python3 -m benches.plots`): tuning_tt.png, tuning_ss.png and
 tuning_ff.png, the ring's tuning curves (osc bench, schematic, the clean-clone `signoff run` of
 commit 3ca9203); lock_tt.png, the lock transient and
-the reference step (the whole transistor loop in one run, tt, schematic, a run of what is now
-`make loop-whole` on the cells before the stage fix).
+the reference step (the whole transistor loop in one run, tt, schematic, rp_ctrl co-simulated:
+`make lock` in a clean clone of commit aff4bc4).
 
 CPU time of each bench a corner, one ngspice thread a run, on this machine under load (the runs
 of this table's own commits read user + system of the bench and its simulators):
@@ -237,8 +261,10 @@ configuration), against the specification's aim of 30 minutes (pending, ci_time)
 - `make check`: the tests. Builds the netlists (xschem), rp_lockdet and rp_ctrl for d_cosim
   (Verilator), runs the unit tests of the project's own code (pytest), then `signoff run` on each
   configuration in signoff/.
-- `make lock`: the closed loop on transistors at the typical corner
-  (`signoff sim signoff/rockphase.toml loop --corner tt`) and its lock plot.
+- `make lock`: the whole closed loop on transistors in one run at the typical corner (`make
+  loop-whole` at tt: from reset through the align step to lock and a 60 ps reference step, rp_ctrl
+  co-simulated) and its lock plot, doc/plots/lock_tt.png. The loop bench's two-run form at one
+  corner is `signoff sim signoff/rockphase.toml loop --corner tt`.
 - `make fits`: the model bench at each corner; its fits become tests/cases/fit_CORNER.json, the
   logic bench's plant.
 - `make logic-reset`, `make logic-bench`: the logic's Icarus reset test and its cocotb bench.
