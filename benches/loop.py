@@ -645,7 +645,7 @@ def r24(t, w, vdd, t_ev):
 
 def run_model(header, netlist, work):
     """The model bench (block benches, fit, model, the logic's cold start): its figures and fit."""
-    from model import bench as mbench
+    from benches import fits as mbench
     from model import fit as mfit
     figs, d = mbench.run(header, netlist, os.path.join(work, "model"))
     show(figs)
@@ -656,7 +656,7 @@ def band_fit(header, netlist, work, search, band, vdd):
     """The model's fit for the loop's own band: its f(vctrl) from the search's osc runs, the
     bias lag read from those runs, and the pump, window and code-line decks of the model bench.
     The band is filed as range 0, code 0 (the one band the step response uses)."""
-    from model import bench as mbench
+    from benches import fits as mbench
     from model import fit as mfit
     r, c = band
     one = {(0, 0, x): search.f[(r, c, x)] for x in (0.3, 0.5, 0.7)}
@@ -680,7 +680,7 @@ def run_two(header, netlist, work, search, band, psel, ics, curve, vdd):
     take over 30 minutes a corner): the settling run with the ring and dividers behavioural,
     from the align step to lock, and the locked run on transistors, started in lock."""
     from concurrent.futures import ThreadPoolExecutor
-    from model import bench as mbench
+    from benches import fits as mbench
     root = os.getcwd()
     kit = kit_cells(netlist, work)
     r, c = band

@@ -245,6 +245,24 @@ def fine_gain(f_a, f_b, dv):
     return float(np.log(f_b / f_a) / dv)
 
 
+def slope_ratio(f, v):
+    """The larger over the smaller of a band's fine slopes d ln f / dV over the lower half
+    (f[0] at v[0] to f[1] at v[1]) and the upper half (f[1] at v[1] to f[2] at v[2]) of its
+    window."""
+    try:
+        f, v = [float(x) for x in f], [float(x) for x in v]
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"f and v: three numbers each ({exc})") from None
+    if len(f) != 3 or len(v) != 3:
+        raise MeasureError(f"{len(f)} frequencies and {len(v)} voltages: three of each needed")
+    if not (v[0] < v[1] < v[2]):
+        raise MeasureError(f"v {v}: not increasing")
+    s = [fine_gain(f[k], f[k + 1], v[k + 1] - v[k]) for k in (0, 1)]
+    if not min(s) > 0:
+        raise MeasureError(f"slopes {s[0]:.4g} and {s[1]:.4g} /V: f does not rise across the window")
+    return max(s) / min(s)
+
+
 def mode_correlation(a, b):
     """Correlation of two waveforms about their own means (-1: opposite, the differential mode)."""
     a = _vec(a, "a", 3)

@@ -13,8 +13,9 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from benches import measure as ms
+from benches import fits as mb
 from benches import osc
-from model import bench as mb
+from benches import ringplan
 from model import loop
 from model import noise as nz
 
@@ -113,14 +114,10 @@ class Bands:
 
 
 def search_commands(rng, code, vdd, out):
-    _, _, w0, w1 = mb.ring_plan(rng, code)[0]
-    t_end = w1 + 0.1137e-9
-    return band_sources(rng, code, vdd) + [
-        f"alter @ven[pwl] = {_vec([(0, 0), (T_EN, 0), (T_EN + 0.1e-9, vdd), (2 * t_end, vdd)])}",
-        f"alter @vvc[pwl] = {_vec([(0, VMID * vdd), (2 * t_end, VMID * vdd)])}",
-        f"tran {mb.RING_TSTEP:.4g} {t_end:.6g}",
-        f"wrdata {out} v(ph0) v(ph4) v(vctrl)",
-        "destroy all"], (w0, w1)
+    """The ring plan's main transient of band (rng, code) to its vmid window, and that window."""
+    _, w0, w1 = ringplan.windows(rng, code, (VMID,))[VMID]
+    return ringplan.commands(rng, code, vdd, [(out, ["v(ph0)", "v(ph4)", "v(vctrl)"])], (VMID,)) \
+        + ["destroy all"], (w0, w1)
 
 
 def run_parallel(workdir, groups):
@@ -163,7 +160,8 @@ def band_levels(workdir, bands, band, vdd):
     point, the bias's lag and rp_ctrl's gain calibration (ics) at 800 MHz."""
     r, c = band
     out = "band.dat"
-    ring_deck(workdir, "band", mb.ring_commands(r, c, vdd, False, out))
+    ring_deck(workdir, "band", ringplan.commands(r, c, vdd, [(out, ["v(ph0)", "v(ph4)", "v(vctrl)"])])
+              + ["destroy all"])
     if os.path.exists(os.path.join(workdir, out)):
         os.remove(os.path.join(workdir, out))
     mb.ngspice(os.path.join(workdir, "band.sp"), workdir)

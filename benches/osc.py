@@ -10,92 +10,16 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches import measure
+from benches import ringplan as plan
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "benches", "osc.sp")
 RING = os.path.join(ROOT, "spice", "rp_ring.spice")
 RING_BENCH = os.path.join(ROOT, "benches", "ring_bench.inc")
 
-VCTRLS = (0.3, 0.5, 0.7)          # vlo, vmid, vhi as fractions of vdd
-RANGES = (0, 1, 2, 3)
-CODES = tuple(range(9))
+VCTRLS, RANGES, CODES = plan.VCTRLS, plan.RANGES, plan.CODES
 JOBS = int(os.environ.get("OSC_JOBS", "4"))   # ngspice processes at once, one thread each
 F_MIN, F_MAX = 400e6, 800e6        # the output range
-
-# Transient plan (s), from the operating point with the ring at rest and vctrl = 0 V: ring_en
-# rises at T_EN (start from rest at 0 V, checked at the end of the range's start segment);
-# vctrl then steps to vmid, vhi and vlo (vmid alone for a vmid-only sweep), each held for its
-# settling time and a window of NPER periods of the band, and read in that window. A second
-# transient, from the operating point with the ring at rest and vctrl = vdd, raises ring_en at
-# T_EN (start from rest at vdd) and checks it at its end.
-T_EN = 0.2e-9
-# start from rest: (segment, check window at its end) after ring_en rises; the check window
-# holds 1.5 periods at the slowest corner. At 0 V the check passed from 17.3 ns after ring_en in
-# range 0 (tt, code 8), 12.1 ns in range 1, 9.1 ns in range 2 and 6.2 ns in range 3; at vdd
-# from 5.9, 5.2, 4.4 and 3.1 ns (tt, ss and ff, codes 0, 4 and 8 sampled).
-START = {0: (20e-9, 10e-9), 1: (14e-9, 7e-9), 2: (10.5e-9, 5e-9), 3: (7.5e-9, 3.5e-9)}    # 0 V
-START_VDD = {0: (8.5e-9, 4e-9), 1: (7e-9, 3.5e-9), 2: (5.5e-9, 3e-9), 3: (5e-9, 2.5e-9)}   # vdd
-ORDER = (0.5, 0.7, 0.3)            # vhi after vmid: the bias's lag is read on that step
-# Settling after each step, worst of tt, ss and ff over the codes sampled (0, 4 and 8), with
-# about 10 % more: from then on a window of two periods reads within 0.05 % of the period after
-# 50 ns (range 0: vmid 19.4 ns at tt, vhi 7.8 ns at ss; range 1: 11.0, 7.1 ns at ss; range 2:
-# 11.8, 6.9, 17.3 ns at ss; range 3: 13.2, 7.3, 20.7 ns at ss), and within 0.1 % at vlo in
-# ranges 0 and 1 (21.5 ns at tt, 0.05 % at 26.0 ns at ff; 14.6 ns at ss, 0.05 % at 22.9 ns).
-# Stepping from 0 V straight to vlo took 45 ns in range 0 at tt, and more at ff; a ring started
-# from rest at vlo, 50 to 60 ns.
-SETTLE = {0: {0.5: 21e-9, 0.7: 8.5e-9, 0.3: 22e-9},
-          1: {0.5: 12.5e-9, 0.7: 8e-9, 0.3: 17.5e-9},
-          2: {0.5: 13e-9, 0.7: 8e-9, 0.3: 19e-9},
-          3: {0.5: 14.5e-9, 0.7: 8e-9, 0.3: 22e-9}}
-# The vhi segment is also where model.bench.bias_tau reads the bias's lag (the period's settling
-# after the step from vmid, its final value from the segment's last 4 ns): cut to 10 ns its tau
-# read 5 to 6 % short in range 3 at tt, at 14 ns within 1 % of a 29 ns segment's.
-SEG_HI = 14e-9
-# NPER periods hold a whole period of ph0 or ph4 where they cross half a period apart; where
-# they do not (range 0 code 4 at vlo, ff), window_start reads the band's last whole period
-NPER = 1.5
-# the band's longest period at codes 0 and 8 over tt, ss and ff, vlo, vmid and vhi; between them
-# the frequency is taken as linear in the code
-P_WIN = {0: {0.3: (4.6e-9, 7.1e-9), 0.5: (2.2e-9, 3.2e-9), 0.7: (1.7e-9, 2.5e-9)},
-         1: {0.3: (3.1e-9, 4.7e-9), 0.5: (1.7e-9, 2.5e-9), 0.7: (1.4e-9, 2.1e-9)},
-         2: {0.3: (2.3e-9, 3.3e-9), 0.5: (1.4e-9, 2.1e-9), 0.7: (1.3e-9, 1.9e-9)},
-         3: {0.3: (1.5e-9, 2.2e-9), 0.5: (1.25e-9, 1.8e-9), 0.7: (1.15e-9, 1.65e-9)}}
-# TSTEP caps the step, and is the step of the whole run: at 30 ps the fastest band read 0.26 %
-# slow at vmid and 0.36 % at vhi; reltol 2e-3, vntol 1e-5 or abstol 1e-10 left every frequency
-# as it was and the iterations within 2 %, and bypass moved the fastest band by 1.5 to 38 %.
-TSTEP = 20e-12
-EDGE = 0.2e-9
-GRID = 0.1e-9                      # the plan's corners
-
-
-def _grid(t):
-    return float(f"{round(t / GRID) * GRID:.6g}")          # as the deck prints it
-
-
-def meas(rng, code, x):
-    """The measuring window of band (rng, code) at vctrl fraction x."""
-    p0, p8 = P_WIN[rng][x]
-    f = 1 / p0 + (1 / p8 - 1 / p0) * code / 8
-    return _grid(NPER / f + GRID / 2)
-
-
-def seg_ends(rng, code, vctrls=VCTRLS):
-    """{vctrl fraction: end of its segment}, in the order run, for a full sweep or a vmid-only
-    one."""
-    order = (0.5,) if set(vctrls) == {0.5} else ORDER
-    t = T_EN + START[rng][0]
-    ends = {}
-    for x in order:
-        seg = SETTLE[rng][x] + meas(rng, code, x)
-        t = _grid(t + (max(seg, SEG_HI) if x == 0.7 else seg))
-        ends[x] = t
-    return ends
-
-
-def t_hi(rng, code):
-    """The vctrl step into vhi (from vmid) in a full sweep of band (rng, code), for readers of
-    the bias's settling."""
-    return seg_ends(rng, code)[0.5]
 
 
 class BenchError(RuntimeError):
@@ -118,49 +42,21 @@ BIAS_VECS = ["v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)", "i(vmeas)"]
 VDD_VECS = ["v(ph0)", "v(ph4)", "v(vctrl)"]
 
 
-def _pwl(points):
-    return " ".join(f"{t:.6g} {v}" for t, v in points)
-
-
-def plan(rng, code, vctrls=VCTRLS):
-    """(t_end, ring_en pwl, vctrl pwl) of the first transient of band (rng, code)."""
-    ends = seg_ends(rng, code, vctrls)
-    t = T_EN + START[rng][0]
-    en = [(0, 0), (T_EN, 0), (T_EN + EDGE / 2, "{vdd}")]
-    vc = [(0, 0), (t, 0)]
-    for x, t1 in ends.items():
-        vc += [(t + EDGE, f"{{{x}*vdd}}"), (t1, f"{{{x}*vdd}}")]
-        t = t1
-    return t, _pwl(en), _pwl(vc)
-
-
-def vdd_run(out, vdd, rng):
-    """The control lines of the second transient (start from rest at vdd), or none."""
-    t_end = T_EN + START_VDD[rng][0]
-    return "\n".join([
-        f"alter @vvc[pwl] = [ 0 {vdd} {t_end:.6g} {vdd} ]",
-        f"alter @ven[pwl] = [ 0 0 {T_EN:.6g} 0 {T_EN + EDGE / 2:.6g} {vdd} ]",
-        f"tran {TSTEP:.4g} {t_end:.6g}",
-        f"wrdata {out} {' '.join(VDD_VECS)}"])
-
-
-def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
-    """Write the filled osc deck for one (range, code); returns (deck path, wrdata path)."""
-    out = os.path.join(workdir, f"osc_{tag}.dat")
-    th = []
-    for k in range(8):
-        lvl = "{vdd}" if k < code else "0"          # thermometer: code k = th[k-1:0] high
-        th.append(f"vth{k} th{k}_s 0 {lvl}\nrth{k} th{k}_s th{k} 1k")
-    t_end, en, vc = plan(rng, code, vctrls)
-    full = set(vctrls) != {0.5}
+def build_deck(header, netlist, workdir, tag, bands, start_vdd=True):
+    """Write one osc deck that runs bands [(rng, code, vctrl fractions)] one after the other (the
+    kit's models loaded once); returns (deck path, {(rng, code): its wrdata path})."""
+    vdd = corner_vdd(header)
+    outs, runs = {}, []
+    for r, c, vctrls in bands:
+        out = os.path.join(workdir, f"osc_r{r}c{c}.dat")
+        runs += plan.commands(r, c, vdd, [(out, RING_VECS), (out[:-4] + "_bias.dat", BIAS_VECS)],
+                              vctrls, (out[:-4] + "_vdd.dat", VDD_VECS) if start_vdd else None)
+        runs.append("destroy all")
+        outs[(r, c)] = out
     rep = {
         "@HEADER@": os.path.abspath(header), "@NETLIST@": os.path.abspath(netlist), "@RING@": RING,
-        "@RINGBENCH@": RING_BENCH,
-        "@RNG0@": str(rng & 1), "@RNG1@": str((rng >> 1) & 1), "@THSRC@": "\n".join(th),
-        "@EN_PWL@": en, "@VC_PWL@": vc, "@T_END@": f"{t_end:.6g}", "@TSTEP@": f"{TSTEP:.4g}",
-        "@OUT@": out, "@OUTB@": out[:-4] + "_bias.dat",
-        "@RINGV@": " ".join(RING_VECS), "@BIASV@": " ".join(BIAS_VECS),
-        "@VDD_RUN@": vdd_run(out[:-4] + "_vdd.dat", corner_vdd(header), rng) if full else "",
+        "@RINGBENCH@": RING_BENCH, "@SAVE@": " ".join(RING_VECS + BIAS_VECS),
+        "@RUNS@": "\n".join(runs),
     }
     with open(TEMPLATE) as fh:
         deck = fh.read()
@@ -171,13 +67,15 @@ def build_deck(header, netlist, workdir, rng, code, tag, vctrls=VCTRLS):
     path = os.path.join(workdir, f"osc_{tag}.sp")
     with open(path, "w") as fh:
         fh.write(deck)
-    return path, out
+    return path, outs
 
 
-def run_deck(path, out):
-    """Run one deck with ngspice -b; BenchError on any failure."""
+def run_deck(path, outs, start_vdd=True):
+    """Run one deck with ngspice -b; BenchError on any failure or a waveform file missing."""
     log = path[:-3] + ".log"
-    for old in (out, out[:-4] + "_bias.dat", out[:-4] + "_vdd.dat"):
+    files = [f for out in outs for f in (out, out[:-4] + "_bias.dat")
+             + ((out[:-4] + "_vdd.dat",) if start_vdd else ())]
+    for old in files:
         if os.path.exists(old):
             os.remove(old)
     with open(log, "w") as fh:
@@ -187,10 +85,11 @@ def run_deck(path, out):
                            stderr=subprocess.STDOUT, cwd=os.path.dirname(path))
     text = open(log, errors="replace").read()
     bad = re.search(r"(?im)^.*(error|simulation interrupted|timestep too small|aborted).*$", text)
-    if r.returncode != 0 or bad or not os.path.exists(out):
-        why = bad.group(0) if bad else f"exit {r.returncode}"
+    missing = [f for f in files if not os.path.exists(f)]
+    if r.returncode != 0 or bad or missing:
+        why = bad.group(0) if bad else (f"exit {r.returncode}" if r.returncode else
+                                        f"no {os.path.basename(missing[0])}")
         raise BenchError(f"{path}: ngspice failed ({why.strip()}); see {log}")
-    return out
 
 
 def running(t, a, b, vdd, t0, t1):
@@ -213,16 +112,17 @@ def running(t, a, b, vdd, t0, t1):
 
 def window_start(t, a, b, vdd, t0, t1, t_min):
     """t0, or, where [t0, t1] holds fewer than two rising crossings of both a and b (a band
-    slower than P_WIN), the time just before the last whole period of a or b, not before t_min."""
+    slower than the plan's windows), the time just before the last whole period of a or b, not
+    before t_min."""
     e = [measure.edges(t[(t >= t_min) & (t <= t1)], x[(t >= t_min) & (t <= t1)], vdd / 2)
          for x in (a, b)]
     if max(np.count_nonzero(x >= t0) for x in e) >= 2:
         return t0
     last = [x[-2] for x in e if x.size >= 2]
-    return max(last) - 2 * TSTEP if last else t0
+    return max(last) - 2 * plan.TSTEP if last else t0
 
 
-def measure_run(out, vdd, rng, code, vctrls=VCTRLS):
+def measure_run(out, vdd, rng, code, vctrls=VCTRLS, start_vdd=True):
     """Frequencies at the asked vctrl fractions, the starts from rest, bias drift, power at vmid."""
     t, v = measure.load_wrdata(out, RING_VECS)
     tb, vb = measure.load_wrdata(out[:-4] + "_bias.dat", BIAS_VECS)
@@ -230,17 +130,12 @@ def measure_run(out, vdd, rng, code, vctrls=VCTRLS):
         raise measure.MeasureError(f"{out}: the bias file's time points differ from the ring's")
     v.update(vb)
     ph0, ph4 = v["v(ph0)"], v["v(ph4)"]
-    ends = seg_ends(rng, code, vctrls)
-    t_v0, check0 = T_EN + START[rng][0], START[rng][1]
-    res = {}
+    wins = plan.windows(rng, code, vctrls)
+    res = {"widened": 0}
     drift = 0.0
-    res["widened"] = 0
-    t_seg = T_EN + START[rng][0]
-    for x in ends:
-        t1 = ends[x]
-        t0 = window_start(t, ph0, ph4, vdd, t1 - meas(rng, code, x), t1, t_seg)
-        res["widened"] += t0 < t1 - meas(rng, code, x)
-        t_seg = t1
+    for x, (t_seg, w0, t1) in wins.items():
+        t0 = window_start(t, ph0, ph4, vdd, w0, t1, t_seg)
+        res["widened"] += t0 < w0
         ok, why = running(t, ph0, ph4, vdd, t0, t1)
         if not ok:
             raise measure.MeasureError(f"{out}: not running at vctrl {x} vdd: {why}")
@@ -248,63 +143,78 @@ def measure_run(out, vdd, rng, code, vctrls=VCTRLS):
         res[x] = measure.frequency_pair(t[w], ph0[w], ph4[w], vdd / 2)
         for line in ("v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)"):
             drift = max(drift, measure.window_drift(t, v[line], t0, t1))
+        if x == 0.5:
+            res["p_mid_w"] = measure.avg_power(t, v["i(vddr)"], vdd, t0, t1)
+            res["iref_ua"] = float(np.mean(np.abs(v["i(vmeas)"][w]))) * 1e6
     res["bias_drift_mv"] = drift * 1e3
-    res["start0"], res["start0_why"] = running(t, ph0, ph4, vdd, t_v0 - check0, t_v0)
-    if set(vctrls) != {0.5}:
+    t_v0, c0 = plan.start_check(rng)
+    res["start0"], res["start0_why"] = running(t, ph0, ph4, vdd, c0, t_v0)
+    if start_vdd:
         t2, v2 = measure.load_wrdata(out[:-4] + "_vdd.dat", VDD_VECS)
-        t_end = T_EN + START_VDD[rng][0]
-        if abs(t2[-1] - t_end) > TSTEP or np.min(v2["v(vctrl)"]) < 0.99 * vdd:
+        t_end, c1 = plan.vdd_check(rng)
+        if abs(t2[-1] - t_end) > plan.TSTEP or np.min(v2["v(vctrl)"]) < 0.99 * vdd:
             raise measure.MeasureError(f"{out[:-4]}_vdd.dat: not the start at vdd to {t_end:g} s")
-        res["start1"], res["start1_why"] = running(t2, v2["v(ph0)"], v2["v(ph4)"], vdd,
-                                                   t_end - START_VDD[rng][1], t_end)
+        res["start1"], res["start1_why"] = running(t2, v2["v(ph0)"], v2["v(ph4)"], vdd, c1, t_end)
     e = measure.edges(t, ph0, vdd / 2, rising=True)
-    e = e[e > T_EN]
-    res["start_ns"] = float(e[0] - T_EN) * 1e9 if e.size else float("nan")
-    if 0.5 in ends:
-        t1 = ends[0.5]
-        t0 = window_start(t, ph0, ph4, vdd, t1 - meas(rng, code, 0.5), t1, T_EN + START[rng][0])
-        w = (t >= t0) & (t <= t1)
-        res["p_mid_w"] = measure.avg_power(t, v["i(vddr)"], vdd, t0, t1)
-        res["iref_ua"] = float(np.mean(np.abs(v["i(vmeas)"][w]))) * 1e6
+    e = e[e > plan.T_EN]
+    res["start_ns"] = float(e[0] - plan.T_EN) * 1e9 if e.size else float("nan")
     return res
+
+
+def run_bands(header, netlist, workdir, bands, start_vdd=True, jobs=None):
+    """The plan's transients of bands [(rng, code, vctrl fractions)], jobs (JOBS) at once, decks and
+    waveforms in workdir (osc_rXcY.dat, _bias.dat and, with start_vdd, _vdd.dat): {(rng, code):
+    measure_run's readings}. Raises BenchError or measure.MeasureError."""
+    workdir = os.path.abspath(workdir)
+    os.makedirs(workdir, exist_ok=True)
+    vdd = corner_vdd(header)
+    for _, _, vctrls in bands:
+        try:
+            plan.levels_of(vctrls)
+        except ValueError as exc:
+            raise BenchError(str(exc)) from None
+
+    # the bands shared out over the processes by their simulated time, longest first
+    n = max(1, min(jobs or JOBS, len(bands)))
+    length = {b: plan.length(b[0], b[1], b[2], start_vdd) for b in bands}
+    share = [[] for _ in range(n)]
+    for b in sorted(bands, key=lambda b: -length[b]):
+        min(share, key=lambda s: sum(length[j] for j in s)).append(b)
+
+    def one(k):
+        path, outs = build_deck(header, netlist, workdir, f"{k}" if n > 1 else
+                                f"r{share[k][0][0]}c{share[k][0][1]}", share[k], start_vdd)
+        run_deck(path, outs.values(), start_vdd)
+        return [((r, c), measure_run(outs[(r, c)], vdd, r, c, vctrls, start_vdd))
+                for r, c, vctrls in share[k]]
+
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(n) as ex:
+        results = dict(x for part in ex.map(one, range(n)) for x in part)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
+    print(f"osc: {len(bands)} transients, {cpu / 60:.1f} CPU-minutes of ngspice", file=sys.stderr)
+    return results
 
 
 def sweep(header, netlist, workdir, ranges=RANGES, codes=CODES, vctrls=VCTRLS, extra=None):
     """Tuning curves of the product's ring at the corner of `header`: {(rng, code, vctrl): Hz},
-    vctrl as a fraction of vdd (any of 0.3, 0.5, 0.7; vmid alone runs a shorter transient).
+    vctrl as a fraction of vdd (any of 0.3, 0.5, 0.7), by the ring plan (benches.ringplan).
 
-    One deck per (rng, code), JOBS at once, decks and waveforms in workdir: a transient from rest
-    at 0 V through the vctrl points (vmid, vhi and vlo, or vmid alone), and, for a full sweep, a
-    second from rest at vdd (osc_rXcY_vdd.dat). `extra`, if a dict, receives {(rng, code):
-    {"start_ns", "p_mid_w", "iref_ua", "bias_drift_mv", "start0", "start1" (full runs only),
-    "widened" (windows read over the last whole period), ...}}. Raises BenchError or
-    measure.MeasureError.
+    One deck per (rng, code), JOBS at once: the main transient from rest at 0 V through the asked
+    vctrl points and, unless vmid alone is asked, the start from rest at vdd. `extra`, if a dict,
+    receives {(rng, code): {"start_ns", "p_mid_w", "iref_ua" (vmid read), "bias_drift_mv",
+    "start0", "start1" (with the start at vdd), "widened" (windows read over the last whole
+    period), ...}}. Raises BenchError or measure.MeasureError.
     """
-    for x in vctrls:
-        if x not in VCTRLS:
-            raise BenchError(f"vctrl {x}: the bench runs only {VCTRLS} (fractions of vdd)")
-    workdir = os.path.abspath(workdir)
-    os.makedirs(workdir, exist_ok=True)
-    vdd = corner_vdd(header)
-    jobs = [(r, c) for r in ranges for c in codes]
-
-    def one(rc):
-        r, c = rc
-        path, out = build_deck(header, netlist, workdir, r, c, f"r{r}c{c}", vctrls)
-        run_deck(path, out)
-        return rc, measure_run(out, vdd, r, c, vctrls)
-
-    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with ThreadPoolExecutor(JOBS) as ex:
-        results = list(ex.map(one, jobs))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
-    print(f"osc: {len(jobs)} transients, {cpu / 60:.1f} CPU-minutes of ngspice", file=sys.stderr)
+    full = set(vctrls) != {0.5}
+    res = run_bands(header, netlist, workdir, [(r, c, vctrls) for r in ranges for c in codes],
+                    start_vdd=full)
     f = {}
-    for (r, c), res in results:
+    for (r, c), e in res.items():
         for x in vctrls:
-            f[(r, c, x)] = res[x]
+            f[(r, c, x)] = e[x]
         if extra is not None:
-            extra[(r, c)] = {k: v for k, v in res.items() if not isinstance(k, float)}
+            extra[(r, c)] = {k: v for k, v in e.items() if not isinstance(k, float)}
     return f
 
 
@@ -376,6 +286,12 @@ def figures(f, extra, vdd):
     out["startup_ns_max"] = max(e["start_ns"] for e in extra.values())
     out["bias_drift_mv_max"] = max(e["bias_drift_mv"] for e in extra.values())
     out["iref_ua"] = float(np.mean([e["iref_ua"] for e in extra.values()]))
+    # R4-2: each band's fine slope over vlo..vmid against vmid..vhi, over the bands read above
+    ratio = {k: measure.slope_ratio([f[(*k, x)] for x in VCTRLS], [x * vdd for x in VCTRLS])
+             for k in sorted(used)}
+    for (r, c), q in ratio.items():
+        out[f"slope_ratio_r{r}c{c}"] = q
+    out["slope_ratio_max"] = max(ratio.values())
     kv = [measure.fine_gain(*bands[k], win) for k in used]
     out["kvco_rel_min_per_v"] = min(kv)
     out["kvco_rel_max_per_v"] = max(kv)

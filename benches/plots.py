@@ -79,7 +79,7 @@ def jtx(fit_path, corner="tt"):
     """The reference-to-edge jitter transfer of the eight output edges at the operating point of
     greatest peaking (the model, on a fit of the model bench)."""
     from model import loop
-    from model.bench import FREFS
+    from benches.fits import FREFS
     from model.fit import load_fit
     fit = load_fit(fit_path)
     pts = loop.operating_points(fit, FREFS)

@@ -1,1 +1,1 @@
-"""Rockphase per-reference-cycle model: its fit, the plant, the loop transfer and the model bench."""
+"""Rockphase per-reference-cycle model: its fit, the plant and the loop transfer."""

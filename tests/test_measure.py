@@ -8,8 +8,8 @@ import pytest
 
 from benches.measure import (MeasureError, avg_power, band_overlap, bands_in, edges, f_range,
                            fine_gain, fine_steps, frequency, frequency_pair, injected_error, load_wrdata,
-                           min_pulse_width, mode_correlation, spacing_error, step_dev_pct,
-                           window_drift)
+                           min_pulse_width, mode_correlation, slope_ratio, spacing_error,
+                           step_dev_pct, window_drift)
 
 CASES = Path(__file__).parent / "cases"
 NAMES = ["v(a)", "v(b)", "i(vdd)"]
@@ -286,6 +286,36 @@ def test_fine_gain_known_value_and_sign():
     for bad in ((0, 5e8, 0.5), (5e8, 6e8, 0), (5e8, float("nan"), 0.5), (-1, 5e8, 1)):
         with pytest.raises(MeasureError):
             fine_gain(*bad)
+
+
+# vlo, vmid, vhi 0.36 V apart; ln f rises 0.72 over the lower half and 0.36 over the upper one
+V3 = (0.54, 0.9, 1.26)
+F3 = (400e6, 400e6 * np.exp(0.72), 400e6 * np.exp(1.08))
+
+
+def test_slope_ratio_known_answer_either_half_steeper():
+    assert slope_ratio(F3, V3) == pytest.approx(2.0)             # lower half steeper
+    f_up = (400e6, 400e6 * np.exp(0.36), 400e6 * np.exp(1.08))  # upper half steeper
+    assert slope_ratio(f_up, V3) == pytest.approx(2.0)
+    assert slope_ratio((4e8, 4e8 * np.exp(0.5), 4e8 * np.exp(1.0)), V3) == pytest.approx(1.0)
+    # unequal halves: the slopes are per volt
+    assert slope_ratio(F3, (0.5, 0.9, 1.7)) == pytest.approx((0.72 / 0.4) / (0.36 / 0.8))
+
+
+@pytest.mark.parametrize("f,v", [
+    (F3[:2], V3),                                    # a level missing
+    (F3, V3[:2]),
+    ((F3[0], float("nan"), F3[2]), V3),              # garbled readings
+    ((F3[0], "fast", F3[2]), V3),
+    ((0.0, F3[1], F3[2]), V3),
+    (F3, (0.54, 1.26, 0.9)),                         # levels out of order
+    ((F3[0], F3[2], F3[1]), V3),                     # f falls over the upper half
+    ((F3[0], F3[0], F3[2]), V3),                     # a flat half
+    (None, V3),
+])
+def test_slope_ratio_rejects(f, v):
+    with pytest.raises(MeasureError):
+        slope_ratio(f, v)
 
 
 def test_mode_correlation_opposite_and_even():

@@ -233,39 +233,48 @@ def test_recentre_lag_on_a_linear_ramp():
     assert loop.recentre_error(Fit(d), (2, 4), 0.9, 6, 100e6, step) == pytest.approx(2 * got, rel=0.05)
 
 
-# ---- the model bench's ring runs
+# ---- the ring plan (benches.ringplan), which the osc, model, loop and noise benches run
 
 def test_ring_plan_windows_follow_their_steps():
-    from model import bench
-    for rng in range(4):
-        plan = bench.ring_plan(rng)
-        assert [x for x, *_ in plan] == list(bench.LEVELS)
-        end = 0.0
-        for x, t0, w0, w1 in plan:
-            assert t0 >= end - 1e-15 and w0 - t0 >= min(bench.SETTLE[x].values()) - 1e-15
-            assert w1 - w0 >= bench.NPER * bench.P_SLOW[rng][x] - 1e-15
-        for x, t0, w0, w1 in bench.ring_plan(rng, 0):
-            assert w1 - w0 >= bench.NPER * bench.P_SLOW[rng][x] * 0.714 / 1.05 - 1e-15
-            assert x != 0.7 or w1 - w0 >= bench.NPER * bench.P_SLOW[rng][x] - 1e-15
-            end = w1
+    from benches import ringplan as plan
+    for rng in plan.RANGES:
+        for code in (0, 4, 8):
+            wins = plan.windows(rng, code)
+            assert list(wins) == list(plan.ORDER)
+            end = plan.start_check(rng)[0]
+            for x, (t0, w0, w1) in wins.items():
+                assert t0 == pytest.approx(end) and w0 - t0 >= plan.SETTLE[rng][x] - 1e-15
+                assert w1 - w0 >= plan.NPER * plan.P_WIN[rng][x][1] * 0.6 - 1e-15
+                end = w1
+            assert wins[0.7][2] - wins[0.7][0] >= plan.SEG_HI - 1e-15
+            # a vmid-only run is the full run cut after its vmid window
+            assert plan.windows(rng, code, (0.5,))[0.5] == wins[0.5]
+        # slower codes get longer windows
+        assert plan.window(rng, 8, 0.3) >= plan.window(rng, 0, 0.3)
+    with pytest.raises(ValueError):
+        plan.levels_of((0.4,))
+    assert plan.levels_of((0.3, 0.7, 0.5)) == plan.ORDER
 
 
-def test_ring_commands_set_the_band():
-    from model import bench
-    cmd = bench.ring_commands(2, 5, 1.8, False, "r2c5.dat")
+def test_ring_plan_commands_set_the_band():
+    from benches import ringplan as plan
+    cmd = plan.commands(2, 5, 1.8, [("r2c5.dat", ["v(ph0)"])], start_vdd=("v.dat", ["v(ph0)"]))
     assert "alter vrng0 dc = 0" in cmd and "alter vrng1 dc = 1.8" in cmd
     assert [c.split()[-1] for c in cmd if c.startswith("alter vth")] == ["1.8"] * 5 + ["0"] * 3
-    vc = next(c for c in cmd if c.startswith("alter @vvc"))
-    pts = [float(x) for x in vc.split("= [")[1].split("]")[0].split()]
+    vcs = [c for c in cmd if c.startswith("alter @vvc")]
+    pts = [float(x) for x in vcs[0].split("= [")[1].split("]")[0].split()]
     t, v = pts[0::2], pts[1::2]
     assert all(b > a for a, b in zip(t, t[1:]))
-    assert v[0] == pytest.approx(0.9) and v[-1] == pytest.approx(0.54)
-    st = bench.ring_commands(0, 8, 1.8, True, "s.dat")
-    assert "alter @vvc[pwl] = [ 0 0 1e-09 0" in " ".join(st)
+    assert v[0] == 0 and v[-1] == pytest.approx(0.54)
+    assert [x for x in v if x > 0][:1] == [pytest.approx(0.9)]
+    trans = [c for c in cmd if c.startswith("tran ")]
+    assert len(trans) == 2 and float(trans[0].split()[2]) == pytest.approx(t[-1])
+    assert vcs[1].startswith("alter @vvc[pwl] = [ 0 1.8 ")
+    assert cmd[-1] == "wrdata v.dat v(ph0)"
 
 
 def test_settle_tau_reads_the_period_settling():
-    from model import bench
+    from benches import fits as bench
     vdd, tau, p_inf, t_step = 1.8, 1.5e-9, 1.0e-9, 20e-9
     t = np.arange(0, 45e-9, 2e-12)
     period = np.where(t < t_step, 1.3e-9, p_inf + 0.3e-9 * np.exp(-(t - t_step) / tau))

@@ -7,12 +7,12 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from benches import measure as ms
 from benches import osc
+from benches import ringplan as plan
 from model import fit as F
 from model import loop
 
@@ -93,7 +93,7 @@ def points(text, tag, n):
     return out
 
 
-# ---- the ring: band table, start-up and the bias's settling (osc sweep)
+# ---- the bias's settling, read on the osc bench's waveforms
 # benches.osc's waveform columns (wrdata), by their number
 OSC_COLUMNS = {5: ["v(ph0)", "v(ph4)", "v(ph2)", "i(vddr)", "v(vctrl)"],
                9: ["v(ph0)", "v(ph4)", "i(vddr)", "v(vctrl)", "v(pbias)", "v(nbias)", "v(pbiasx)",
@@ -165,133 +165,32 @@ def settle_tau(t, ph0, ph4, vc, vdd, path):
     return -1 / slope
 
 
-# ---- the ring (fit_ring.sp). A band's run starts the ring from rest with vctrl at vmid, the bias
-# at its operating point there, then steps vctrl up to vhi (the bias's lag) and down to vlo; each
-# level is read over a window of NPER periods of the range's slowest band once the ring has
-# settled (vlo reached from vhi settles in a third of the time it takes from rest or from 0 V in
-# range 0). The start from rest with vctrl at 0 V (the fit's start time) is a run of its own at
-# code 8, the slowest code to start at every corner. The runs share JOBS ngspice processes, which
-# load the kit's models once each.
+# ---- the ring: the osc bench's deck and the ring plan (benches.ringplan) at codes 0, 4 and 8 of
+# every range, with no start at vdd; the start time is the slowest range's at code 8, the slowest
+# code to start at every corner
 FIT_CODES = (0, 4, 8)
-LEVELS = (0.5, 0.7, 0.3)             # vmid, vhi, vlo
 # code 4 is read at vmid and vhi alone: f is linear in code within 0.5 % at vlo (the osc bench's
 # nine codes at tt, ss and ff), and the model's figures moved by 0.33 % at most at tt
 MIDDLE_CODES = (4,)
 LEVELS_MIDDLE = (0.5, 0.7)
-T_EN = 1e-9                          # ring_en rises; the bias is at its operating point before
-# settling (s), from ring_en at vmid and from the step at vhi and vlo: the ring's period within
-# about 0.1 % of its final value at tt (range 0 code 8 at vlo: 0.43 % at 21 ns, 0.07 % at 27 ns)
-SETTLE = {0.5: {0: 23e-9, 1: 14e-9, 2: 13e-9, 3: 12e-9},
-          0.7: {0: 9e-9, 1: 9e-9, 2: 9e-9, 3: 9e-9},
-          0.3: {0: 25e-9, 1: 19e-9, 2: 18e-9, 3: 20e-9}}
-# windows of NPER periods of the range's slowest band (code 8), 1.5 holding two rising edges of
-# ph0 or ph4; P_SLOW is 1.05 times the longest such period of the osc bench at tt, ss and ff
-NPER = 1.5
-P_SLOW = {0: {0.3: 7.2e-9, 0.5: 3.4e-9, 0.7: 2.55e-9},
-          1: {0.3: 4.85e-9, 0.5: 2.6e-9, 0.7: 2.15e-9},
-          2: {0.3: 3.45e-9, 0.5: 2.2e-9, 0.7: 1.95e-9},
-          3: {0.3: 2.3e-9, 0.5: 1.9e-9, 0.7: 1.75e-9}}
-# the faster codes' windows at vmid and vlo: at code 0 the period is at most 0.714 of code 8's
-# (range 3 at vhi, ff), at code 4 at most 0.85 of it, at every corner of the osc bench; vhi keeps
-# the whole window, whose end gives the bias's lag its settled period (2 ns less moved it 6 %)
-P_CODE = {0: 0.75, 4: 0.88}
-T_EN_START = 6e-9                    # the osc bench's start from rest at 0 V
-START = {0: 24e-9, 1: 18e-9, 2: 14e-9, 3: 12e-9}   # its length after ring_en
 START_CODE = 8
-RING_TSTEP = 20e-12
-EDGE = 0.2007e-9
 
 
-def ring_plan(rng, code=None):
-    """[(vctrl fraction, its start, window start, window end)] of a band's run in range rng."""
-    t, out = T_EN, []
-    for x in (LEVELS_MIDDLE if code in MIDDLE_CODES else LEVELS):
-        w0 = round(t + SETTLE[x][rng], 11)
-        p = P_SLOW[rng][x] * (1.0 if x == 0.7 else P_CODE.get(code, 1.0))
-        w1 = math.ceil((w0 + NPER * p) * 1e11 - 1e-6) / 1e11
-        out.append((x, 0.0 if x == LEVELS[0] else t, w0, w1))
-        t = w1
-    return out
-
-
-def _vec(points):
-    return "[ " + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + " ]"
-
-
-def ring_commands(rng, code, vdd, start, out):
-    """fit_ring.sp's control lines of one run: its sources, its transient and its waveforms."""
-    cmd = [f"alter vrng0 dc = {vdd * (rng & 1):g}", f"alter vrng1 dc = {vdd * (rng >> 1 & 1):g}"]
-    cmd += [f"alter vth{k} dc = {vdd * (k < code):g}" for k in range(8)]  # thermometer
-    if start:
-        en, vc, t_end = T_EN_START, [(0, 0), (1e-9, 0)], T_EN_START + START[rng] + 0.1137e-9
-    else:
-        plan = ring_plan(rng, code)
-        # an end off the 10 ps grid: at some ends on it ngspice's last step shrinks to nothing
-        en, t_end = T_EN, plan[-1][3] + 0.1137e-9
-        # steps a little after their windows' ends, each by its own fraction of a ps: a step on
-        # the 10 ps grid of the plan can leave ngspice a last step too small to take
-        vc = [(0, plan[0][0] * vdd)]
-        for n, ((x0, _, _, _), (x, t0, _, _)) in enumerate(zip(plan, plan[1:]), 1):
-            t0 += n * 1.37e-12
-            vc += [(t0, x0 * vdd), (t0 + EDGE, x * vdd)]
-    # both sources hold their last level past the run's end
-    cmd += [f"alter @ven[pwl] = {_vec([(0, 0), (en, 0), (en + 0.1e-9, vdd), (2 * t_end, vdd)])}",
-            f"alter @vvc[pwl] = {_vec(vc + [(2 * t_end, vc[-1][1])])}",
-            f"tran {RING_TSTEP:.4g} {t_end:.6g}",
-            f"wrdata {out} v(ph0) v(ph4) v(vctrl)",
-            "destroy all"]
-    return cmd
-
-
-def ring_read(path, rng, code, vdd):
-    """({vctrl fraction: Hz}, bias lag s) from one band's waveforms."""
+def ring_read(path, rng, code, vdd, vctrls=plan.VCTRLS):
+    """({vctrl fraction: Hz}, bias lag s or None) from one band's main transient by the plan's
+    windows (v(ph0), v(ph4) and v(vctrl) in the file); the lag wants vmid and vhi."""
     t, w = ms.load_wrdata(path, ["v(ph0)", "v(ph4)", "v(vctrl)"])
     ph0, ph4 = w["v(ph0)"], w["v(ph4)"]
     f = {}
-    for x, _, w0, w1 in ring_plan(rng, code):
-        m = (t >= w0) & (t <= w1)
-        sw = ph0[m].max() - ph0[m].min() if m.any() else 0.0
-        if sw < 0.6 * vdd:
-            raise BenchError(f"{path}: swing {sw:.2f} V at vctrl {x} vdd")
-        if not ms.mode_correlation(ph0[m], ph4[m]) < -0.8:
-            raise BenchError(f"{path}: not the differential mode at vctrl {x} vdd")
+    for x, (t_seg, w0, w1) in plan.windows(rng, code, vctrls).items():
+        t0 = osc.window_start(t, ph0, ph4, vdd, w0, w1, t_seg)
+        ok, why = osc.running(t, ph0, ph4, vdd, t0, w1)
+        if not ok:
+            raise BenchError(f"{path}: not running at vctrl {x} vdd: {why}")
+        m = (t >= t0) & (t <= w1)
         f[x] = ms.frequency_pair(t[m], ph0[m], ph4[m], vdd / 2)
-    return f, settle_tau(t, ph0, ph4, w["v(vctrl)"], vdd, path)
-
-
-def start_read(path, vdd):
-    """The time from ring_en to ph0's first rising edge, from rest at vctrl = 0 V."""
-    t, w = ms.load_wrdata(path, ["v(ph0)", "v(ph4)", "v(vctrl)"])
-    e = ms.edges(t, w["v(ph0)"], vdd / 2)
-    e = e[e > T_EN_START]
-    if e.size < 2:
-        raise BenchError(f"{path}: the ring did not start from rest at vctrl = 0 V")
-    return float(e[0] - T_EN_START)
-
-
-def ring_runs(workdir, runs, vdd, jobs):
-    """Run fit_ring.sp over runs [(range, code, start)], shared out over `jobs` processes by
-    their simulated time; {run: waveform file}."""
-    with open(os.path.join(ROOT, "benches", "fit_ring.sp")) as fh:
-        template = fh.read()
-    length = {k: START[k[0]] if k[2] else ring_plan(k[0], k[1])[-1][3] for k in runs}
-    share = [[] for _ in range(min(jobs, len(runs)))]
-    for k in sorted(runs, key=lambda k: -length[k]):
-        min(share, key=lambda s: sum(length[j] for j in s)).append(k)
-    files = {k: f"r{k[0]}c{k[1]}{'_start' if k[2] else ''}.dat" for k in runs}
-    decks = []
-    for n, part in enumerate(share):
-        cmd = [c for k in part for c in ring_commands(k[0], k[1], vdd, k[2], files[k])]
-        deck = os.path.join(workdir, f"fit_ring_{n}.sp")
-        with open(deck, "w") as fh:
-            fh.write(template.replace("@RUNS@", "\n".join(cmd)))
-        for k in part:
-            if os.path.exists(os.path.join(workdir, files[k])):
-                os.remove(os.path.join(workdir, files[k]))
-        decks.append(deck)
-    with ThreadPoolExecutor(len(decks)) as ex:
-        list(ex.map(lambda d: ngspice(d, workdir), decks))
-    return {k: os.path.join(workdir, v) for k, v in files.items()}
+    tau = settle_tau(t, ph0, ph4, w["v(vctrl)"], vdd, path) if {0.5, 0.7} <= set(f) else None
+    return f, tau
 
 
 def ring_fit(header, netlist, workdir, vdd, codes=FIT_CODES):
@@ -299,30 +198,20 @@ def ring_fit(header, netlist, workdir, vdd, codes=FIT_CODES):
     code 8) and the bias's lag (the largest over the bands whose fine range holds 400 to
     800 MHz)."""
     jobs = int(os.environ.get("MODEL_JOBS") or osc.JOBS)    # ngspice processes at once
-    prepare(header, netlist, workdir)
-    shutil.copy(osc.RING, os.path.join(workdir, "ring.spice"))
-    shutil.copy(osc.RING_BENCH, os.path.join(workdir, "ring_bench.inc"))
-    runs = [(r, c, False) for r in osc.RANGES for c in codes] + \
-           [(r, START_CODE, True) for r in osc.RANGES]
-    files = ring_runs(workdir, runs, vdd, jobs)
-    f, taus, start = {}, {}, 0.0
-    for (r, c, s), path in files.items():
-        if s:
-            start = max(start, start_read(path, vdd))
-            continue
-        fb, tau = ring_read(path, r, c, vdd)
-        f.update({(r, c, x): fx for x, fx in fb.items()})
-        taus[(r, c)] = tau
-    for r in osc.RANGES:
+    bands = [(r, c, LEVELS_MIDDLE if c in MIDDLE_CODES else plan.VCTRLS)
+             for r in plan.RANGES for c in codes]
+    res = osc.run_bands(header, netlist, workdir, bands, start_vdd=False, jobs=jobs)
+    f = {(r, c, x): e[x] for (r, c), e in res.items() for x in plan.VCTRLS if x in e}
+    starts = [e["start_ns"] for (r, c), e in res.items() if c == START_CODE]
+    if not starts or not all(np.isfinite(starts)):
+        raise BenchError(f"the ring did not start from rest at vctrl = 0 V at code {START_CODE}")
+    for r in plan.RANGES:
         for c in MIDDLE_CODES:     # vlo by the constant-step rule from the codes either side
             lo = max(k for k in codes if k < c)
             hi = min(k for k in codes if k > c)
             f[(r, c, 0.3)] = f[(r, lo, 0.3)] + (c - lo) / (hi - lo) * (f[(r, hi, 0.3)] - f[(r, lo, 0.3)])
-    taus = {(r, c): tau for (r, c), tau in taus.items()
-            if f[(r, c, 0.7)] >= 400e6 and f[(r, c, 0.3)] <= 800e6}
-    if not taus:
-        raise BenchError("no band holds 400 to 800 MHz: no bias settling read")
-    return f, {"tau_s": max(taus.values()), "start_s": start}, taus
+    tau, taus = bias_tau(workdir, f, vdd)
+    return f, {"tau_s": tau, "start_s": max(starts) * 1e-9}, taus
 
 
 # ---- the code lines (fit_line.sp)
@@ -527,9 +416,10 @@ def run(header, netlist, workdir):
     window, win_info = timed("win", win_fit, header, netlist, os.path.join(workdir, "win"), vdd)
     window["tau_preset_s"] = tau_preset
     d = {"format": F.FORMAT, "corner": corner or "unnamed", "vdd": vdd,
-         "generator": "model.bench (make fits): the model bench's fit at this corner",
-         "source": "schematic block simulations of the model bench: benches/fit_ring.sp (codes 0, "
-                   "4 and 8; code 4 at vmid and vhi, its vlo by the constant-step rule), "
+         "generator": "benches.fits (make fits): the model bench's fit at this corner",
+         "source": "schematic block simulations of the model bench: benches/osc.sp by the ring "
+                   "plan (codes 0, 4 and 8; code 4 at vmid and vhi, its vlo by the constant-step "
+                   "rule), "
                    "benches/fit_line.sp, benches/fit_cp.sp, benches/fit_win.sp",
          "band": F.band_section(f, vdd), "bias": bias, "code_line": line, "pump": pump,
          "window": window, "pfd": pfd}

@@ -243,12 +243,12 @@ Python packages into build/venv.
 |---|---|
 | cells/ | xschem leaf cells (one block a file; each device's size explained beside it) |
 | spice/ | hand-written levels: rp_ring, rp_spine, rp_core |
-| benches/ | ngspice decks of the block benches; the bench drivers (osc, loop and model, spacing, logic) and the measurement code (Python) |
+| benches/ | ngspice decks of the block benches; the bench drivers (osc, loop, fits for the model bench, spacing, noise, logic), the ring's settling plan (ringplan) and the measurement code (Python) |
 | layout/ | the delay line's Magic Tcl (rp_dline and its child cells) and the layout plot's script |
 | flow/ | the flow script, its ORFS config and the SDC of rp_ctrl |
 | rtl/ | SystemVerilog: rp_ctrl and its blocks, rp_lockdet, the d_cosim wrapper |
 | tb/ | the logic's Icarus reset test and cocotb bench |
-| model/ | the per-reference-cycle model: its fit, the plant, the loop transfer, the model bench |
+| model/ | the per-reference-cycle model: its fit, the plant, the loop transfer |
 | signoff/ | the sign-off configuration, the locked limits copies, the pending list |
 | tests/ | unit tests; tests/cases holds the inputs the project writes itself (the model's fits among them, written by `make fits`); tests/faults the planted faults |
 | doc/ | datasheet, interfaces, design review, failures, crossings, plots |
