@@ -146,11 +146,6 @@ def measure_run(out, vdd, rng, code, vctrls=VCTRLS, start_vdd=True):
         if x == 0.5:
             res["p_mid_w"] = measure.avg_power(t, v["i(vddr)"], vdd, t0, t1)
             res["iref_ua"] = float(np.mean(np.abs(v["i(vmeas)"][w]))) * 1e6
-    step = plan.tstep(rng, code)
-    f_top = max(res[x] for x in wins)
-    if step > plan.TSTEP and f_top * step > 1.0 / plan.STEPS:
-        raise measure.MeasureError(f"{out}: {f_top / 1e6:.1f} MHz at a {step * 1e12:.0f} ps step, "
-                                   f"under {plan.STEPS} steps a cycle: the plan's F_HI_MAX is low")
     res["bias_drift_mv"] = drift * 1e3
     t_v0, c0 = plan.start_check(rng)
     res["start0"], res["start0_why"] = running(t, ph0, ph4, vdd, c0, t_v0)

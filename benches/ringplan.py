@@ -49,12 +49,6 @@ P_WIN = {0: {0.3: (4.6e-9, 7.1e-9), 0.5: (2.2e-9, 3.2e-9), 0.7: (1.7e-9, 2.5e-9)
 # reltol 2e-3, vntol 1e-5 or abstol 1e-10 left every frequency as it was and the iterations
 # within 2 %, and bypass moved the fastest band by 1.5 to 38 %.
 TSTEP = 20e-12
-# A slower band's main transient takes the step of STEPS a cycle at its fastest, vhi at the
-# fastest corner: F_HI_MAX, codes 0 and 8 (linear in the code between), is 1.05 times the highest
-# vhi frequency of the model's fits at tt, ss and ff (the cells of commit 61ed83d). The start
-# from rest at vdd keeps TSTEP.
-STEPS = 50
-F_HI_MAX = {0: (880e6, 595e6), 1: (1139e6, 760e6), 2: (1305e6, 881e6), 3: (1485e6, 1041e6)}
 EDGE = 0.2e-9
 GRID = 0.1e-9                      # the plan's corners
 
@@ -116,14 +110,6 @@ def vdd_check(rng):
     return t, t - START_VDD[rng][1]
 
 
-def tstep(rng, code):
-    """The step cap of band (rng, code)'s main transient: TSTEP, or STEPS a cycle of its fastest
-    vhi where that is longer, on a 1 ps grid."""
-    f0, f8 = F_HI_MAX[rng]
-    f = f0 + (f8 - f0) * code / 8
-    return max(TSTEP, int(1e12 / (STEPS * f)) * 1e-12)
-
-
 def main_sources(rng, code, vctrls=VCTRLS):
     """(t_end, ring_en points, vctrl points as fractions of vdd) of the main transient."""
     ends = seg_ends(rng, code, vctrls)
@@ -158,7 +144,7 @@ def commands(rng, code, vdd, writes, vctrls=VCTRLS, start_vdd=None):
     cmd = band_sources(rng, code, vdd) + [
         f"alter @ven[pwl] = {_vec(en, vdd)}",
         f"alter @vvc[pwl] = {_vec(vc, vdd)}",
-        f"tran {tstep(rng, code):.4g} {t_end:.6g}"]
+        f"tran {TSTEP:.4g} {t_end:.6g}"]
     cmd += [f"wrdata {out} {' '.join(vecs)}" for out, vecs in writes]
     if start_vdd:
         t_vdd = vdd_check(rng)[0]

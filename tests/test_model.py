@@ -256,19 +256,6 @@ def test_ring_plan_windows_follow_their_steps():
     assert plan.levels_of((0.3, 0.7, 0.5)) == plan.ORDER
 
 
-def test_ring_plan_step_holds_fifty_a_cycle_at_the_fastest_vhi():
-    from benches import ringplan as plan
-    for rng in plan.RANGES:
-        for code in plan.CODES:
-            step = plan.tstep(rng, code)
-            f0, f8 = plan.F_HI_MAX[rng]
-            f = f0 + (f8 - f0) * code / 8
-            assert step >= plan.TSTEP
-            assert step == plan.TSTEP or step * f <= 1 / plan.STEPS
-    assert plan.tstep(3, 0) == plan.TSTEP
-    assert plan.tstep(0, 8) == pytest.approx(33e-12)
-
-
 def test_ring_plan_commands_set_the_band():
     from benches import ringplan as plan
     cmd = plan.commands(2, 5, 1.8, [("r2c5.dat", ["v(ph0)"])], start_vdd=("v.dat", ["v(ph0)"]))
