@@ -1,8 +1,5 @@
 """The ring's settling plan: how a band is started, stepped through vctrl and read."""
 
-# One plan for every bench that reads the ring's bands (osc, model and loop's band search, noise):
-# its transients, settling times, windows and vctrl sequence, and the commands that run them.
-
 VCTRLS = (0.3, 0.5, 0.7)          # vlo, vmid, vhi as fractions of vdd
 ORDER = (0.5, 0.7, 0.3)            # vhi after vmid: the bias's lag is read on that step
 RANGES = (0, 1, 2, 3)
