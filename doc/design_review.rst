@@ -236,18 +236,20 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - d ln f / dV within 1.7:1 over vlo..vhi; fine span three to five coarse steps; ics from the
        vlo and vhi counts already taken; the bandwidth rows and peaking read over vctrl from vc_lo
        to vc_hi in every band.
-     - The osc bench's slope ratio row (each band's slope ratio over vlo..vhi), with the
-       redesigned ring: not built yet (pending, r4_2_slope_ratio); nor are the model rows over
-       vc_lo..vc_hi or the logic bench's ics at both slope extremes.
+     - The osc bench's row fine_slope_ratio (each band's slope ratio over vlo..vhi, the worst of
+       the bands that hold 400 to 800 MHz); unmet on the first cut's ring (pending,
+       rockphase:spec:fine_slope_ratio). Not built: the model rows over vc_lo..vc_hi and the
+       logic bench's ics at both slope extremes.
    * - R4-3
      - Chains of 1.4 ps leave the spacing row to chance: 2.26 ps a pair puts the median worst of
        28 pairs in 20 samples at 8.3 ps; a third of seeds pass.
      - serious
      - Pair sigma <= 1.9 ps at tt (chains <= 1.1 ps); edges >= 10 mV/ps at a ring node; a tap
        that reads outp against outn, its input capacitance inside the node's device budget.
-     - The spacing bench's node slope row (each node's edge slope beside each pair's sigma in the
-       20 samples): not built yet (pending, r4_3_node_slope). The first cut's edge is 8.2 mV/ps
-       and its pair sigmas 6.8 to 12.6 ps (row phase_spacing).
+     - The spacing bench's row node_slope (each node's rising and falling edge slope at 800 MHz,
+       the least of them, tt); unmet on the first cut's ring (pending, rockphase:spec:node_slope).
+       Not built: the tap that reads outp against outn (pending, r4_3_differential_tap). The first
+       cut's pair sigmas are 6.8 to 12.6 ps (row phase_spacing).
    * - R4-4
      - The ring would be sized on a node the layout is budgeted not to have: sized on 50 + 75 fF
        and drawn to 80 fF the codes span 1.70x, the steps run +15 % to -13 % and the fine span
