@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -13,10 +14,21 @@ from benches.osc import BenchError as OscError, corner_vdd
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TARGET = 800e6
 T = 1.0 / TARGET
-SETTLE = 20e-9              # ring from rest and bias settled (osc bench: start-up within 9 ns)
-CYCLES = 16                 # cycles measured after SETTLE
-SEARCH_STOP = 22e-9         # short deck: frequency over its last MEAS_SEARCH
+SETTLE = 20e-9              # the delay-line bench's long run: ring from rest and bias settled
+# The whole deck: 10 ns from rest, then 4 cycles (the first of 5.5 dropped). Against 20 ns and 16
+# cycles on one deck (tt, sample 1): err_ps and e0..e7 within 0.005 ps, f_mhz within 0.01 %,
+# spine_mw within 0.1 %, err_node_ps within 0.02 ps; the node slopes within their 6.25 ps grid's
+# own spread (+-0.1 mV/ps from edge to edge)
+WHOLE_SETTLE = 10e-9
+CYCLES = 4
+SEARCH_STOP = 22e-9         # Ring's runs (the delay-line comparison; a band too slow for the short deck)
 MEAS_SEARCH = 8e-9
+# The short deck: 14 ns from rest, frequency over its last 5 ns (3 or more rising edges above
+# 600 MHz), 25 ps cap (50 steps a cycle, as for frequency): at tt 0.13 to 0.17 % below the 22 ns,
+# 8 ns, 10 ps deck at codes 8, 6 and 6 near 800 MHz (0.02 % of it the shorter settling)
+SHORT_STOP = 14e-9
+MEAS_SHORT = 5e-9
+TMAX_SEARCH = 25e-12
 TOL_SEARCH = 0.003
 TOL_BAND = 0.01             # the row's 800 MHz +-1%
 TMAX_WHOLE = 6.25e-12       # 200 steps a cycle, as for jitter
@@ -26,6 +38,10 @@ SLOPE_BAND = (0.4, 0.6)     # mid-swing: the share of each node's own swing wher
 # t4 two and2_1 and a nand2_1 input; t5 a 4 um gate; t6 a nand3_4 input and a 2 um gate; t7 a
 # dlxbn_1 gate, a nand3_4 input and a 4 um gate. Each plus 3 fF of wire.
 SEC_LOAD_FF = (3.0, 5.5, 26.8, 21.8, 8.3, 8.0, 14.2, 18.5)
+# First guesses for the search at each corner (the search still decides): the code step as a share
+# of the code-8 frequency, (f(0) / f(8) - 1) / 8 at vmid, and the fine gain d ln f / d vctrl at
+# vmid, from the 22 ns search decks of the bench before these guesses (range 3)
+GUESS = {"tt": (0.0585, 0.477)}
 
 
 class BenchError(RuntimeError):
@@ -56,7 +72,7 @@ def inst(label, cell, plist, nets):
     return f"{label} {' '.join(nets.get(p, p) for p in plist)} {cell}"
 
 
-def deck(header, netlist, band, vctrl, t_stop, whole, out):
+def deck(header, netlist, band, vctrl, t_stop, whole, out, tmax=10e-12):
     """Deck text: the whole core's ring-node loads and spine (whole), or the ring and taps alone."""
     rng, code = band
     ring = os.path.join(ROOT, "spice", "rp_ring.spice")
@@ -110,7 +126,7 @@ def deck(header, netlist, band, vctrl, t_stop, whole, out):
     if whole:
         probes += [f"v(l4_{j})" for j in range(8)] + ["i(vsp)"]
     L += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set numdgt=12",
-          f"tran 2p {t_stop:.4e} 0 {TMAX_WHOLE if whole else 10e-12:.3e}",
+          f"tran 2p {t_stop:.4e} 0 {TMAX_WHOLE if whole else tmax:.3e}",
           f"wrdata {out} {' '.join(probes)}", "quit 0", ".endc", ".end"]
     return "\n".join(x for x in L if x != "") + "\n", probes
 
@@ -156,9 +172,39 @@ class Ring:
         return f
 
 
-def find_band(ring, vdd):
+class Search(Ring):
+    """The bench's own short runs (SHORT_STOP, MEAS_SHORT, TMAX_SEARCH); a band whose window holds
+    fewer than 3 rising edges is run again as Ring runs it. Each point is run once."""
+
+    prefix = "short"
+
+    def __init__(self, *args):
+        super().__init__(*args)
+        self.seen = {}
+
+    def f(self, band, vctrl):
+        key = (band, round(vctrl, 9))
+        if key in self.seen:
+            return self.seen[key]
+        self.k += 1
+        out = os.path.join(self.w, f"{self.prefix}_{self.k}.dat")
+        text, probes = deck(self.h, self.n, band, vctrl, SHORT_STOP, False, out, TMAX_SEARCH)
+        run(text, os.path.join(self.w, f"{self.prefix}_{self.k}.sp"), out)
+        t, v = ms.load_wrdata(out, probes)
+        w = t >= SHORT_STOP - MEAS_SHORT
+        if ms.edges(t[w], v["v(ph0)"][w], self.vdd / 2, True).size >= 3:
+            f = ms.frequency(t[w], v["v(ph0)"][w], self.vdd / 2, skip_edges=0)
+            self.log.append((band, vctrl, f))
+        else:
+            f = Ring.f(self, band, vctrl)
+        self.seen[key] = f
+        return f
+
+
+def find_band(ring, vdd, step=None):
     """The band search's rule at vmid: the highest range whose code 8 is not above the target,
-    then the code nearest it (code 0 fastest)."""
+    then the code nearest it (code 0 fastest). With step (the code step as a share of f(8)) the
+    codes either side of the target are guessed from f(8) and walked to; else bisection."""
     vm = 0.5 * vdd
     r_pick = None
     for r in (3, 2, 1, 0):
@@ -169,6 +215,22 @@ def find_band(ring, vdd):
         raise ms.MeasureError("every range runs above 800 MHz at code 8")
     lo, hi = 0, 8                  # f(code hi) <= target; find the last code above target
     f_hi = ring.log[-1][2]
+    if step:
+        lo = min(7, max(0, int(np.floor(8 - (TARGET / f_hi - 1) / step))))
+        while True:
+            f_lo = ring.f((r_pick, lo), vm)
+            if f_lo <= TARGET:
+                if lo == 0:
+                    return (r_pick, 0), f_lo
+                lo -= 1
+                continue
+            f_hi = ring.f((r_pick, lo + 1), vm)
+            if f_hi > TARGET:
+                lo += 1
+                continue
+            hi = lo + 1
+            break
+        return ((r_pick, lo), f_lo) if f_lo - TARGET < TARGET - f_hi else ((r_pick, hi), f_hi)
     f0 = ring.f((r_pick, 0), vm)
     if f0 <= TARGET:
         return (r_pick, 0), f0
@@ -201,11 +263,13 @@ def secant(fun, x0, f0, x1, tol, lo, hi, n_max=5):
 
 
 def bench():
+    cpu0 = time.process_time()
     try:
         header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
         work = os.path.abspath(work)
         vdd = corner_vdd(header)
-        ring = Ring(header, netlist, work, vdd)
+        ring = Search(header, netlist, work, vdd)
+        step, gain = GUESS.get(os.environ.get("SIGNOFF_CORNER", ""), (None, None))
         start = os.environ.get("SPACING_START")
         if start:
             # a starting band and vctrl for runs outside signoff ("range,code,vctrl"); the
@@ -217,18 +281,23 @@ def bench():
             vc = x0 if abs(f0 / TARGET - 1) <= TOL_SEARCH else \
                 secant(lambda x: ring.f(band, x), x0, f0, x1, TOL_SEARCH, 0.0, vdd)[0]
         else:
-            band, f_mid = find_band(ring, vdd)
+            band, f_mid = find_band(ring, vdd, step)
             vm = 0.5 * vdd
-            x1 = vm + (0.05 if f_mid < TARGET else -0.05) * vdd
-            vc, _ = secant(lambda x: ring.f(band, x), vm, f_mid, x1, TOL_SEARCH, 0.0, vdd)
-        t_stop = SETTLE + (CYCLES + 1.5) * T
+            if abs(f_mid / TARGET - 1) <= TOL_SEARCH:
+                vc = vm
+            else:
+                x1 = vm + (np.log(TARGET / f_mid) / gain if gain else
+                           (0.05 if f_mid < TARGET else -0.05) * vdd)
+                vc, _ = secant(lambda x: ring.f(band, x), vm, f_mid, min(vdd, max(0.0, x1)),
+                               TOL_SEARCH, 0.0, vdd)
+        t_stop = WHOLE_SETTLE + (CYCLES + 1.5) * T
 
         def whole(x, k):
             out = os.path.join(work, f"spacing_{k}.dat")
             text, probes = deck(header, netlist, band, x, t_stop, True, out)
             run(text, os.path.join(work, f"spacing_{k}.sp"), out)
             t, v = ms.load_wrdata(out, probes)
-            w = t >= SETTLE
+            w = t >= WHOLE_SETTLE
             f = ms.frequency(t[w], v["v(ph0)"][w], vdd / 2, skip_edges=0)
             return f, t, v
 
@@ -243,7 +312,7 @@ def bench():
             f, t, v = whole(vc, 2)
         if abs(f / TARGET - 1) > TOL_BAND:
             raise ms.MeasureError(f"the whole deck runs at {f / 1e6:.1f} MHz, outside 800 MHz +-1%")
-        w = t >= SETTLE
+        w = t >= WHOLE_SETTLE
         tw = t[w]
         lane = [ms.edges(tw, v[f"v(l4_{j})"][w], vdd / 2, True) for j in range(8)]
         node = [ms.edges(tw, v[f"v(ph{j})"][w], vdd / 2, True) for j in range(8)]
@@ -270,6 +339,8 @@ def bench():
     figs["node_slope_mv_ps"] = min(slopes.values())
     for k, x in figs.items():
         print(f"{k} = {x:.6g}" if isinstance(x, float) else f"{k} = {x}")
+    ch = os.times()
+    print(f"cpu_min = {(time.process_time() - cpu0 + ch.children_user + ch.children_system) / 60:.2f}")
     return 0
 
 
@@ -300,7 +371,8 @@ def samples(first, last, jobs):
         with open(h, "w") as fh:
             fh.write(re.sub(r"\.option seed=1\b", f".option seed={k}",
                             hdr.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1")))
-        e = dict(os.environ, SIGNOFF_HEADER=h, SIGNOFF_NETLIST=net, SIGNOFF_DIR=d, SIGNOFF_SEED=str(k))
+        e = dict(os.environ, SIGNOFF_HEADER=h, SIGNOFF_NETLIST=net, SIGNOFF_DIR=d, SIGNOFF_SEED=str(k),
+                 SIGNOFF_CORNER="tt")
         r = subprocess.run([sys.executable, "-m", "benches.spacing"], cwd=ROOT, env=e,
                            capture_output=True, text=True)
         with open(os.path.join(d, "bench.log"), "w") as fh:
