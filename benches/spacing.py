@@ -23,11 +23,12 @@ WHOLE_SETTLE = 10e-9
 CYCLES = 4
 SEARCH_STOP = 22e-9         # Ring's runs (the delay-line comparison; a band too slow for the short deck)
 MEAS_SEARCH = 8e-9
-# The short deck: 14 ns from rest, frequency over its last 5 ns (3 or more rising edges above
-# 600 MHz), 25 ps cap (50 steps a cycle, as for frequency): at tt 0.13 to 0.17 % below the 22 ns,
-# 8 ns, 10 ps deck at codes 8, 6 and 6 near 800 MHz (0.02 % of it the shorter settling)
+# The short deck: 14 ns from rest, frequency over its last 6 ns (3 or more rising edges above
+# 500 MHz; range 3 code 8 reads 575 MHz at ss), 25 ps cap (50 steps a cycle, as for frequency):
+# at tt 0.12 to 0.15 % below the 22 ns, 8 ns, 10 ps deck at codes 8, 6 and 6 near 800 MHz (the
+# shorter settling alone reads 0.02 % above it)
 SHORT_STOP = 14e-9
-MEAS_SHORT = 5e-9
+MEAS_SHORT = 6e-9
 TMAX_SEARCH = 25e-12
 TOL_SEARCH = 0.003
 TOL_BAND = 0.01             # the row's 800 MHz +-1%
