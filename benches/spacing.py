@@ -41,7 +41,8 @@ SLOPE_BAND = (0.4, 0.6)     # mid-swing: the share of each node's own swing wher
 SEC_LOAD_FF = (3.0, 5.5, 26.8, 21.8, 8.3, 8.0, 14.2, 18.5)
 # First guesses for the search at each corner (the search still decides): the code step as a share
 # of the code-8 frequency, (f(0) / f(8) - 1) / 8 at vmid, and the fine gain d ln f / d vctrl at
-# vmid, from the 22 ns search decks of the bench before these guesses (range 3 at tt and ss, 2 at ff)
+# vmid, from the 22 ns search decks of the bench on commit 75ad973 at each corner (range 3 at tt and
+# ss, 2 at ff; signoff's headers, nominal devices)
 GUESS = {"tt": (0.0585, 0.477), "ss": (0.0598, 0.396), "ff": (0.0622, 0.903)}
 
 
