@@ -15,10 +15,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TARGET = 800e6
 T = 1.0 / TARGET
 SETTLE = 20e-9              # the delay-line bench's long run: ring from rest and bias settled
-# The whole deck: 10 ns from rest, then 4 cycles (the first of 5.5 dropped). Against 20 ns and 16
-# cycles on one deck (tt, sample 1): err_ps and e0..e7 within 0.005 ps, f_mhz within 0.01 %,
-# spine_mw within 0.1 %, err_node_ps within 0.02 ps; the node slopes within their 6.25 ps grid's
-# own spread (+-0.1 mV/ps from edge to edge)
+# The whole deck: from rest to 10 ns at a 25 ps cap, then 5.5 cycles at 6.25 ps from that run's
+# last node voltages, the first cycle dropped. 10 ns and 4 cycles against 20 ns and 16 on one
+# 6.25 ps deck (the bench on commit 75ad973, tt and sample 1): err_ps within 0.002 ps, e0..e7
+# 0.014 ps, f_mhz 0.006 %, spine_mw 0.06 %, err_node_ps 0.016 ps. The settling run and restart
+# against one 6.25 ps run at the same vctrl (tt): err_ps within 0.003 ps, e0..e7 0.011 ps, f_mhz
+# and err_node_ps equal, spine_mw 0.03 %. The node slopes move within their 6.25 ps grid's own
+# spread (+-0.1 mV/ps from edge to edge as the grid's phase drifts)
 WHOLE_SETTLE = 10e-9
 CYCLES = 4
 SEARCH_STOP = 22e-9         # Ring's runs (the delay-line comparison; a band too slow for the short deck)
@@ -33,6 +36,7 @@ TMAX_SEARCH = 25e-12
 TOL_SEARCH = 0.003
 TOL_BAND = 0.01             # the row's 800 MHz +-1%
 TMAX_WHOLE = 6.25e-12       # 200 steps a cycle, as for jitter
+TMAX_SETTLE = 25e-12        # the whole deck's settling run (its figures are read after it)
 SLOPE_BAND = (0.4, 0.6)     # mid-swing: the share of each node's own swing where its edges are read
 # Secondary tap loads (fF): t0 none; t1 a 2 um gate; t2 seven dfrbp_1 clocks, a nand3_4 input and
 # a 2 um gate; t3 an and2_1 and a nand3_4 input, a 4 um gate and the PFD's two dfrtp_1 clocks;
@@ -74,8 +78,10 @@ def inst(label, cell, plist, nets):
     return f"{label} {' '.join(nets.get(p, p) for p in plist)} {cell}"
 
 
-def deck(header, netlist, band, vctrl, t_stop, whole, out, tmax=10e-12):
-    """Deck text: the whole core's ring-node loads and spine (whole), or the ring and taps alone."""
+def deck(header, netlist, band, vctrl, t_stop, whole, out, tmax=10e-12, state=None, ic=None):
+    """Deck text: the whole core's ring-node loads and spine (whole), or the ring and taps alone.
+    With state, a run from rest that writes its last point's node voltages there; with ic (those
+    voltages), a run that starts from them with ring_en held high."""
     rng, code = band
     ring = os.path.join(ROOT, "spice", "rp_ring.spice")
     spine = os.path.join(ROOT, "spice", "rp_spine.spice")
@@ -94,7 +100,8 @@ def deck(header, netlist, band, vctrl, t_stop, whole, out, tmax=10e-12):
     lv.update({f"th{n}": int(n < code) for n in range(8)})
     for n, b in lv.items():
         L += [f"v{n} {n}_s 0 {'{vdd}' if b else 0}", f"r{n} {n}_s {n} 1k"]
-    L += ["ven ring_en_s 0 pwl(0 0 0.2n 0 0.3n {vdd})", "ren ring_en_s ring_en 1k",
+    L += ["ven ring_en_s 0 {vdd}" if ic else "ven ring_en_s 0 pwl(0 0 0.2n 0 0.3n {vdd})",
+          "ren ring_en_s ring_en 1k",
           "* stage 1's select held on the ring (free run: no injection)",
           "vsel sel_s 0 0", "rsel sel_s sel 1k", "vseln seln_s 0 {vdd}", "rseln seln_s seln 1k",
           "* vctrl: the pump's integrator holds it; here a source through 1 kohm",
@@ -127,9 +134,16 @@ def deck(header, netlist, band, vctrl, t_stop, whole, out, tmax=10e-12):
     probes = [f"v(ph{j})" for j in range(8)]
     if whole:
         probes += [f"v(l4_{j})" for j in range(8)] + ["i(vsp)"]
-    L += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set numdgt=12",
-          f"tran 2p {t_stop:.4e} 0 {TMAX_WHOLE if whole else tmax:.3e}",
-          f"wrdata {out} {' '.join(probes)}", "quit 0", ".endc", ".end"]
+    if ic:
+        L.append("* the settling run's last point")
+        L += [f".ic v({n})={x:.12g}" for n, x in ic.items()]
+    L += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set numdgt=12"]
+    if state:
+        L += ["set filetype=ascii", f"tran 2p {t_stop:.4e} {t_stop - 2 * tmax:.4e} {tmax:.3e}",
+              f"write {state}", "quit 0", ".endc", ".end"]
+    else:
+        L += [f"tran 2p {t_stop:.4e} 0 {TMAX_WHOLE if whole else tmax:.3e}",
+              f"wrdata {out} {' '.join(probes)}", "quit 0", ".endc", ".end"]
     return "\n".join(x for x in L if x != "") + "\n", probes
 
 
@@ -147,6 +161,30 @@ def run(text, path, out):
     if r.returncode != 0 or bad or not os.path.exists(out):
         why = bad.group(0).strip() if bad else f"exit {r.returncode}"
         raise BenchError(f"{path}: ngspice failed ({why}); see {log}")
+
+
+def last_point(path):
+    """Node voltages at the last point of an ASCII raw file (device-internal nodes left out)."""
+    with open(path) as fh:
+        text = fh.read()
+    m = re.search(r"^No\. Variables:\s*(\d+)$", text, re.M)
+    head, sep, body = text.partition("\nValues:\n")
+    if not m or not sep:
+        raise BenchError(f"{path}: not an ngspice ASCII raw file")
+    names = re.findall(r"^\t\d+\t(\S+)\t\S+$", head, re.M)
+    vals = body.split()
+    n = int(m.group(1))
+    if len(names) != n or len(vals) < n + 1 or len(vals) % (n + 1):
+        raise BenchError(f"{path}: {len(names)} names and {len(vals)} values for {n} variables")
+    last = [float(x) for x in vals[-n:]]
+    out = {}
+    for name, x in zip(names, last):
+        m = re.fullmatch(r"v\((.+)\)", name)
+        if m and "#" not in m.group(1):
+            out[m.group(1)] = x
+    if not out:
+        raise BenchError(f"{path}: no node voltages")
+    return out
 
 
 class Ring:
@@ -292,14 +330,17 @@ def bench():
                            (0.05 if f_mid < TARGET else -0.05) * vdd)
                 vc, _ = secant(lambda x: ring.f(band, x), vm, f_mid, min(vdd, max(0.0, x1)),
                                TOL_SEARCH, 0.0, vdd)
-        t_stop = WHOLE_SETTLE + (CYCLES + 1.5) * T
 
         def whole(x, k):
+            # from rest to WHOLE_SETTLE at the settling cap; the window's run starts from its last point
+            st = os.path.join(work, f"settle_{k}.raw")
+            text, _ = deck(header, netlist, band, x, WHOLE_SETTLE, True, None, TMAX_SETTLE, state=st)
+            run(text, os.path.join(work, f"settle_{k}.sp"), st)
             out = os.path.join(work, f"spacing_{k}.dat")
-            text, probes = deck(header, netlist, band, x, t_stop, True, out)
+            text, probes = deck(header, netlist, band, x, (CYCLES + 1.5) * T, True, out, ic=last_point(st))
             run(text, os.path.join(work, f"spacing_{k}.sp"), out)
             t, v = ms.load_wrdata(out, probes)
-            w = t >= WHOLE_SETTLE
+            w = t >= T
             f = ms.frequency(t[w], v["v(ph0)"][w], vdd / 2, skip_edges=0)
             return f, t, v
 
@@ -314,15 +355,15 @@ def bench():
             f, t, v = whole(vc, 2)
         if abs(f / TARGET - 1) > TOL_BAND:
             raise ms.MeasureError(f"the whole deck runs at {f / 1e6:.1f} MHz, outside 800 MHz +-1%")
-        w = t >= WHOLE_SETTLE
+        # the window's first cycle dropped throughout
+        w = t >= T
         tw = t[w]
         lane = [ms.edges(tw, v[f"v(l4_{j})"][w], vdd / 2, True) for j in range(8)]
         node = [ms.edges(tw, v[f"v(ph{j})"][w], vdd / 2, True) for j in range(8)]
         # phase order: ph0, ph1, ph2, ph3, ph4, ... lag by one stage each (ph(k+1) lags ph(k))
-        lane = [x[x >= tw[0] + T] for x in lane]
         err, e = ms.spacing_error(lane)
-        err_n, _ = ms.spacing_error([x[x >= tw[0] + T] for x in node])
-        p_sp = ms.avg_power(tw, v["i(vsp)"][w], vdd, tw[0], tw[-1])
+        err_n, _ = ms.spacing_error(node)
+        p_sp = ms.avg_power(tw, v["i(vsp)"][w], vdd, node[0][0], node[0][-1])    # whole cycles
         slopes = {}
         for j in range(8):
             x = v[f"v(ph{j})"][w]
