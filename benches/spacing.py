@@ -78,10 +78,12 @@ def inst(label, cell, plist, nets):
     return f"{label} {' '.join(nets.get(p, p) for p in plist)} {cell}"
 
 
-def deck(header, netlist, band, vctrl, t_stop, whole, out, tmax=10e-12, state=None, ic=None):
+def deck(header, netlist, band, vctrl, t_stop, whole, out, tmax=10e-12, state=None, ic=None,
+         piped=False):
     """Deck text: the whole core's ring-node loads and spine (whole), or the ring and taps alone.
     With state, a run from rest that writes its last point's node voltages there; with ic (those
-    voltages), a run that starts from them with ring_en held high."""
+    voltages), a run that starts from them with ring_en held high. Piped: no analysis; the runs
+    come on ngspice's input."""
     rng, code = band
     ring = os.path.join(ROOT, "spice", "rp_ring.spice")
     spine = os.path.join(ROOT, "spice", "rp_spine.spice")
@@ -138,7 +140,9 @@ def deck(header, netlist, band, vctrl, t_stop, whole, out, tmax=10e-12, state=No
         L.append("* the settling run's last point")
         L += [f".ic v({n})={x:.12g}" for n, x in ic.items()]
     L += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set numdgt=12"]
-    if state:
+    if piped:
+        L += [".endc", ".end"]
+    elif state:
         L += ["set filetype=ascii", f"tran 2p {t_stop:.4e} {t_stop - 2 * tmax:.4e} {tmax:.3e}",
               f"write {state}", "quit 0", ".endc", ".end"]
     else:
@@ -213,24 +217,72 @@ class Ring:
 
 
 class Search(Ring):
-    """The bench's own short runs (SHORT_STOP, MEAS_SHORT, TMAX_SEARCH); a band whose window holds
-    fewer than 3 rising edges is run again as Ring runs it. Each point is run once."""
+    """The bench's own short runs (SHORT_STOP, MEAS_SHORT, TMAX_SEARCH), one after another in one
+    ngspice that reads the deck once: each point's levels altered, then a run from rest. A band
+    whose window holds fewer than 3 rising edges is run again as Ring runs it. Each point is run
+    once; close() ends the ngspice."""
 
     prefix = "short"
 
     def __init__(self, *args):
         super().__init__(*args)
         self.seen = {}
+        self.sim = None
+
+    def start(self, band, vctrl):
+        path = os.path.join(self.w, f"{self.prefix}.sp")
+        text, self.probes = deck(self.h, self.n, band, vctrl, SHORT_STOP, False, None, piped=True)
+        with open(path, "w") as fh:
+            fh.write(text)
+        self.logf = open(path[:-3] + ".log", "w")
+        self.sim = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", path], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                    stderr=subprocess.STDOUT, text=True, cwd=self.w)
+
+    def send(self, lines, mark):
+        """Commands to the ngspice, then its output up to the echoed mark; any error fails the bench."""
+        self.sim.stdin.write("\n".join(lines + [f"echo @@ {mark}"]) + "\n")
+        self.sim.stdin.flush()
+        got = []
+        for line in self.sim.stdout:
+            self.logf.write(line)
+            if line.strip() == f"@@ {mark}":
+                break
+            got.append(line)
+        else:
+            raise BenchError(f"ngspice ended before {mark}; see {self.logf.name}")
+        txt = "".join(got)
+        bad = re.search(r"(?im)^.*(error|simulation interrupted|timestep too small|aborted|"
+                        r"no such command).*$", txt)
+        if bad:
+            raise BenchError(f"ngspice failed at {mark} ({bad.group(0).strip()}); see {self.logf.name}")
+
+    def close(self):
+        if self.sim:
+            self.sim.stdin.write("quit\n")
+            self.sim.stdin.close()
+            for line in self.sim.stdout:
+                self.logf.write(line)
+            self.sim.wait()
+            self.logf.close()
+            self.sim = None
 
     def f(self, band, vctrl):
         key = (band, round(vctrl, 9))
         if key in self.seen:
             return self.seen[key]
+        if not self.sim:
+            self.start(band, vctrl)
         self.k += 1
+        rng, code = band
+        lv = {"rng0": rng & 1, "rng1": (rng >> 1) & 1}
+        lv.update({f"th{n}": int(n < code) for n in range(8)})
         out = os.path.join(self.w, f"{self.prefix}_{self.k}.dat")
-        text, probes = deck(self.h, self.n, band, vctrl, SHORT_STOP, False, out, TMAX_SEARCH)
-        run(text, os.path.join(self.w, f"{self.prefix}_{self.k}.sp"), out)
-        t, v = ms.load_wrdata(out, probes)
+        if os.path.exists(out):
+            os.remove(out)
+        self.send([f"alter v{n} dc={self.vdd if b else 0}" for n, b in lv.items()]
+                  + [f"alter vvc dc={vctrl:.6f}", f"tran 2p {SHORT_STOP:.4e} 0 {TMAX_SEARCH:.3e}",
+                     f"wrdata {out} {' '.join(self.probes)}", "destroy all"], f"run {self.k}")
+        t, v = ms.load_wrdata(out, self.probes)
         w = t >= SHORT_STOP - MEAS_SHORT
         if ms.edges(t[w], v["v(ph0)"][w], self.vdd / 2, True).size >= 3:
             f = ms.frequency(t[w], v["v(ph0)"][w], self.vdd / 2, skip_edges=0)
@@ -304,6 +356,7 @@ def secant(fun, x0, f0, x1, tol, lo, hi, n_max=5):
 
 def bench():
     cpu0 = time.process_time()
+    ring = None
     try:
         header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
         work = os.path.abspath(work)
@@ -374,6 +427,9 @@ def bench():
     except (BenchError, OscError, ms.MeasureError, OSError) as exc:
         print(f"spacing: {exc}", file=sys.stderr)
         return 1
+    finally:
+        if ring:
+            ring.close()
     figs = {"err_ps": err * 1e12}
     figs.update({f"e{k}_ps": e[k] * 1e12 for k in range(8)})
     figs.update({"f_mhz": f / 1e6, "vctrl_v": vc, "rng": band[0], "code": band[1],
