@@ -330,7 +330,8 @@ commit 75ad973 at tt, ss and ff (nominal devices) and on samples 1, 2 and 20 it 
 most 0.02 ps, e0..e7 by at most 0.03 ps, err_node_ps by at most 0.02 ps and spine_mw by at most
 0.2 %, with the same band everywhere and f_mhz 0.6 MHz lower to 1.5 MHz higher (its coarser search
 lands vctrl about 0.15 % faster); tt by `signoff sim`, the others by the bench's own runs with
-signoff's headers, schematic, outside CI.
+signoff's headers, schematic, outside CI. Commit 5aa396a runs the search in one ngspice and reads the
+same figures at each of those six.
 
 | row | limit | min | typ | max | worst at | met |
 |---|---|---|---|---|---|---|
