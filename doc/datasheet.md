@@ -327,9 +327,10 @@ lane 4's edges over 16 cycles after 20 ns from rest in the runs below. Since com
 reads 4 cycles after 10 ns (the 10 ns at a 25 ps step cap, the cycles at 6.25 ps from that run's last
 node voltages) and searches its band and vctrl on 14 ns decks at a 25 ps cap. Against the bench of
 commit 75ad973 at tt, ss and ff (nominal devices) and on samples 1, 2 and 20 it moves err_ps by at
-most 0.02 ps, e0..e7 by at most 0.03 ps, err_node_ps by at most 0.02 ps and spine_mw by at most
-0.2 %, with the same band everywhere and f_mhz 0.6 MHz lower to 1.5 MHz higher (its coarser search
-lands vctrl about 0.15 % faster); tt by `signoff sim`, the others by the bench's own runs with
+most 0.02 ps, e0..e7 by at most 0.03 ps, err_node_ps by at most 0.02 ps, spine_mw by at most
+0.2 % and node_slope_mv_ps by at most 0.04 mV/ps, with the same band everywhere and f_mhz 0.6 MHz
+lower to 1.5 MHz higher (the search stops anywhere within its 0.3 %, and its 25 ps decks read about
+0.15 % slow); tt by `signoff sim`, the others by the bench's own runs with
 signoff's headers, schematic, outside CI. Commit 5aa396a runs the search in one ngspice and reads the
 same figures at each of those six.
 
