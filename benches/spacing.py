@@ -19,7 +19,8 @@ SETTLE = 20e-9              # the delay-line bench's long run: ring from rest an
 # last node voltages, the first cycle dropped. 10 ns and 4 cycles against 20 ns and 16 on one
 # 6.25 ps deck (the bench on commit 75ad973, tt and sample 1): err_ps within 0.002 ps, e0..e7
 # 0.014 ps, f_mhz 0.006 %, spine_mw 0.06 %, err_node_ps 0.016 ps. The settling run and restart
-# against one 6.25 ps run at the same vctrl (tt): err_ps within 0.003 ps, e0..e7 0.011 ps, f_mhz
+# against one 6.25 ps run at the same vctrl (signoff sim at tt, commits 609159e and faf05bc): err_ps
+# within 0.003 ps, e0..e7 0.011 ps, f_mhz
 # 0.002 %, err_node_ps equal, spine_mw 0.03 %. The node slopes move within their 6.25 ps grid's own
 # spread (+-0.1 mV/ps from edge to edge as the grid's phase drifts)
 WHOLE_SETTLE = 10e-9
@@ -29,7 +30,8 @@ MEAS_SEARCH = 8e-9
 # The short deck: 14 ns from rest, frequency over its last 6 ns (3 or more rising edges above
 # 500 MHz; range 3 code 8 reads 575 MHz at ss), 25 ps cap (50 steps a cycle, as for frequency):
 # at tt 0.12 to 0.15 % below the 22 ns, 8 ns, 10 ps deck at codes 8, 6 and 6 near 800 MHz (the
-# shorter settling alone reads 0.02 % above it)
+# decks of the bench on commit 75ad973 run again with each cap and stop; the shorter settling alone
+# reads 0.02 % above it)
 SHORT_STOP = 14e-9
 MEAS_SHORT = 6e-9
 TMAX_SEARCH = 25e-12
