@@ -19,10 +19,10 @@ SETTLE = 20e-9              # the delay-line bench's long run: ring from rest an
 # last node voltages, the first cycle dropped. 10 ns and 4 cycles against 20 ns and 16 on one
 # 6.25 ps deck (the bench on commit 75ad973, tt and sample 1): err_ps within 0.002 ps, e0..e7
 # 0.014 ps, f_mhz 0.006 %, spine_mw 0.06 %, err_node_ps 0.016 ps. The settling run and restart
-# against one 6.25 ps run at the same vctrl (signoff sim at tt, commits 609159e and faf05bc): err_ps
-# within 0.003 ps, e0..e7 0.011 ps, f_mhz
-# 0.002 %, err_node_ps equal, spine_mw 0.03 %. The node slopes move within their 6.25 ps grid's own
-# spread (+-0.1 mV/ps from edge to edge as the grid's phase drifts)
+# against one 6.25 ps run at the same vctrl (signoff sim at tt, commits 0af4240 and faf05bc):
+# err_ps within 0.003 ps, e0..e7 0.011 ps, f_mhz 0.002 %, err_node_ps equal, spine_mw 0.03 %. The
+# node slopes move within their 6.25 ps grid's own spread (+-0.1 mV/ps from edge to edge as the
+# grid's phase drifts)
 WHOLE_SETTLE = 10e-9
 CYCLES = 4
 SEARCH_STOP = 22e-9         # Ring's runs (the delay-line comparison; a band too slow for the short deck)
