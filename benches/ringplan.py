@@ -57,7 +57,9 @@ TSTEP = 20e-12
 # TSTEP_MAX: range 1 code 4 (29.2 ps) read within 0.3 % of a 10 ps cap's at tt, as against 0.5 %
 # at 20 ps; range 0 code 8 moved 0.2 % at most from its 20 ps readings (43.5 ps at tt and ss,
 # 30 ps at ff) and started from rest at the same time. At 43.5 ps Newton failed at ff: 12
-# iterations a step, not 4.5.
+# iterations a step, not 4.5. With the vlo holds above, the tt sweep read every band within
+# 0.18 % of the former plan's and its rows within 0.2 %, but step_dev_pct (3.43 to 3.31 %; range
+# 3 1.84 to 2.27, steps read to 0.05 % of f) in 0.69 of the former CPU (signoff sim at tt).
 FASTEST = (3, 0)
 TSTEP_MAX = 30e-12
 EDGE = 0.2e-9
