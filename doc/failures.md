@@ -365,8 +365,9 @@ Schematic runs at tt unless said; the ring figures come from the osc bench (benc
   and read 1300.9 MHz at vmid, 1426.1 at vhi in a deck of its own (20 ps cap), and held 1.707 V
   and read 1290.4 and 1414.8 after seventeen other bands (the same cap and holds; signoff sim at ff
   of commit 57f76fa). At tt that commit's sweep read every band within 0.18 % of the former
-  plan's, whose decks hold the bands in another order. Still open: every band's operating point
-  from the same start (an ngspice reset between bands, not yet tried), checked at tt, ss and ff.
+  plan's, whose decks hold the bands in another order. Open: after range 0 code 8 or range 3 code
+  2 alone, range 3 code 0 read as in its own deck, with or without an ngspice reset between the
+  two, so the one band before is not the cause; the whole deck's order, at tt, ss and ff, is next.
 
 ## Phase detector, charge pump, window comparators, reference buffer
 
