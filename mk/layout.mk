@@ -31,3 +31,8 @@ layout-plot: $(LAYOUT_DIR)/rp_dline.gds
 # band and vctrl (needs make hdr and signoff extract signoff/rp_dline.toml rp_dline)
 dline-compare:
 	$(PYTHON) -m benches.dline compare tt
+
+# area estimate of the blocks not drawn: their devices' footprint scaled by the drawn line's
+.PHONY: area
+area: netlist
+	$(PYTHON) -m benches.area

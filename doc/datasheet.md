@@ -484,8 +484,30 @@ from 257 MHz in the first drawing to 425 MHz at tt; the rest needs fewer or smal
 each node, or the ring re-centred on the extracted loads. Every transistor row in sections 5 to 7 therefore
 still reads the schematic with estimated wire loads; the delay line is not put back into the loop,
 and the ring is not re-centred on its extracted netlist (pending). The other analog blocks (bias,
-reference buffer, PFD, pump, window comparators, counter, spine) are not drawn; an estimate of
-their area from their device areas is not made here.
+reference buffer, PFD, pump, window comparators, counter, spine) are not drawn. Their area is
+estimated from their devices (`make area`, benches/area.py, on the schematic netlists of commit
+924e54e): each transistor's footprint (its fingers' diffusion with contacted source and drain and a
+0.5 um frame), scaled by the drawn delay line's own ratio of area to transistor footprint (6.84:
+49 608 um2 drawn, 3 624 um2 of it MIM capacitors and resistors counted as drawn), MIM capacitors and
+resistors at their plates and bars, kit cells at their LEF size over 70 % placement, the spine's
+eight shielded met3 phases at 1.2 um pitch over 600 um. An estimate, not a drawing:
+
+| block | copies | estimate, um2 |
+|---|---|---|
+| rp_vbias | 1 | 3 923 |
+| rp_ibias | 1 | 10 829 |
+| rp_refbuf | 1 | 1 021 |
+| rp_pfd | 1 | 1 564 |
+| rp_cp (1.14 pF MIM integrator) | 1 | 14 092 |
+| rp_vwin | 1 | 2 804 |
+| rp_div8 | 1 | 3 498 |
+| rp_spbuf (16 ring taps, 3 reference taps, 64 spine repeaters) | 83 | 15 601 |
+| spine wires (met3) | 8 phases | 5 760 |
+| undrawn blocks | | about 59 000 |
+| with the drawn delay line | | about 109 000 |
+
+rp_ctrl's cells are apart (next section). The scale is the first drawing's; the second cut's
+compact floor plan (not in this build) would lower it.
 
 ### Logic flow (cells, area, slack)
 
