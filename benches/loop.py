@@ -22,12 +22,18 @@ C_INT = 1.14e-12             # and its design constants (rp_gaincal)
 I_UNIT = 10.2e-6
 F_WAIT = 4                   # reference cycles for the preset to settle (register 3)
 T_LOCK_MAX = 720e-9          # no lock by then: the run ends unlocked (release near 220 ns)
-TMAX_STEP = 20e-12           # 62 steps a ring cycle
+TMAX_STEP = 20e-12           # 62 steps a ring cycle; at 25 ps the locked run had 13 % fewer
+                             # points in as much CPU time, inj_err 1.7 ps lower, spacing 0.5 ps
+                             # higher (tt: one locked deck at 20 and at 25 ps, side by side)
 N_ALIGN_B = 2                # locked run: reference rises with open_n low before the release
-N_QUIET_B = 6                # locked run: cycles after the release with the pump off (the
-                             # align step's first five cycles are irregular, whole deck too)
+N_QUIET_B = 4                # locked run: cycles after the release with the pump off: its first
+                             # four comparisons are irregular at tt, ss and ff (the clean-clone CI
+                             # run of commit 75ad973), whole deck too; the pump-off cycles after
+                             # them only drift (six there: at tt the window read inj_err 16.4 ps,
+                             # cycle_err 28.5, spacing 3.32, model_err 51.7 %; with four and
+                             # N_SETTLE_B 10 on its settling run's vctrl 14.9, 28.1, 3.46, 53.7 %)
 N_PULL_B = 3                 # then cycles at the largest pump current
-N_SETTLE_B = 12              # locked run: cycles after the release before the window
+N_SETTLE_B = 10              # locked run: cycles after the release before the window
 N_WIN_B = 4                  # locked run: the figures' window
 T_INJ_LAG = 25e-12           # settling run: the behavioural ring's restart after the ref edge
 # rp_core's supplies by block group (its ports vdd_GROUP), each read through its own 0 V source
@@ -125,8 +131,10 @@ class Search:
         return lo if abs(flo - self.target) <= abs(fhi - self.target) else hi
 
     def calibrate(self, r, c):
-        """The chosen band at vlo, vmid and vhi (the calibration's counts and the search's)."""
-        self.f.update(osc.sweep(self.h, self.n, self.dir, ranges=(r,), codes=(c,)))
+        """The chosen band at vlo, vmid and vhi (the calibration's counts and the search's), with
+        no start at vdd (the osc bench's check; the loop reads none of it)."""
+        res = osc.run_bands(self.h, self.n, self.dir, [(r, c, osc.VCTRLS)], start_vdd=False)
+        self.f.update({(r, c, x): res[(r, c)][x] for x in osc.VCTRLS})
         self.runs += 1
         return self.f[(r, c, 0.3)], self.f[(r, c, 0.5)], self.f[(r, c, 0.7)]
 
@@ -337,7 +345,8 @@ def settle_deck(header, netlist, kit, vdd, ctrl_lines, ctrl_inc, curve, tau, out
         f"bwin win 0 v={vdd}*min(1, {gate('xa', 7.5, 8.5)} + {gate('xb', 7.5, 8.5)})"
         f"*{st.format(f'v(open_n)-{0.5 * vdd:.4f}')}",
         "vskip skip 0 0",
-        ".options method=trap",
+        "* KLU: vctrl at lock 0.06 mV and the lock time 1 ps from Sparse's, in 14 % less CPU (tt)",
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -713,7 +722,8 @@ def run_two(header, netlist, work, search, band, psel, ics, curve, vdd):
     t_cp = t_rel + N_QUIET_B * T_REF                          # half a cycle after a comparison
     t_ics = t_cp + N_PULL_B * T_REF
     t_step = T_REF0 + (N_ALIGN_B + N_SETTLE_B + N_WIN_B) * T_REF - 0.25 * T_REF
-    t_stop = t_step + (N_RESP + 0.5) * T_REF
+    t_stop = t_step + (N_RESP - 0.5) * T_REF     # 1.25 T after the last step edge read; the count
+                                                 # then holds 11 cycles (10 needed; was 12)
     out_b = os.path.join(work, "locked.dat")
     deck_b = os.path.join(work, "locked.sp")
     logic = logic_held(vdd, band, psel, ics, t_rel, t_cp, t_ics)
