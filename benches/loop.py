@@ -26,14 +26,12 @@ TMAX_STEP = 20e-12           # 62 steps a ring cycle; at 25 ps the locked run ha
                              # points in as much CPU time, inj_err 1.7 ps lower, spacing 0.5 ps
                              # higher (tt: one locked deck at 20 and at 25 ps, side by side)
 N_ALIGN_B = 2                # locked run: reference rises with open_n low before the release
-N_QUIET_B = 4                # locked run: cycles after the release with the pump off: its first
-                             # four comparisons are irregular at tt, ss and ff (the clean-clone CI
-                             # run of commit 75ad973), whole deck too; the pump-off cycles after
-                             # them only drift (six there: at tt the window read inj_err 16.4 ps,
-                             # cycle_err 28.5, spacing 3.32, model_err 51.7 %; with four and
-                             # N_SETTLE_B 10 on its settling run's vctrl 14.9, 28.1, 3.46, 53.7 %)
+N_QUIET_B = 6                # locked run: cycles after the release with the pump off (the
+                             # align step's first five cycles are irregular, whole deck too; at
+                             # four the pump took ff's fifth comparison and the window read
+                             # 26 ps off lock, inj_err 23.9 ps against 59.7: signoff sim at ff)
 N_PULL_B = 3                 # then cycles at the largest pump current
-N_SETTLE_B = 10              # locked run: cycles after the release before the window
+N_SETTLE_B = 12              # locked run: cycles after the release before the window
 N_WIN_B = 4                  # locked run: the figures' window
 T_INJ_LAG = 25e-12           # settling run: the behavioural ring's restart after the ref edge
 # rp_core's supplies by block group (its ports vdd_GROUP), each read through its own 0 V source

@@ -130,11 +130,11 @@ settle_*) has rp_ctrl co-simulated through d_cosim with its forced-band register
 PFD, window comparators, bias and reference buffer on transistors, and the ring and its dividers
 behavioural, fitted to the band's osc runs at that corner (f(vctrl) through vlo, vmid and vhi
 after the bias's fitted lag; each injection restarts the ring's timer); it runs from reset to
-rp_lockdet's lock. The locked run (every other figure) is the whole rp_core on transistors for 25
-reference cycles, started in lock: vctrl from the settling run, rp_ctrl's outputs held at the
-forced sequence's levels with the align step, the pump off for the align step's first six
+rp_lockdet's lock. The locked run (every other figure) is the whole rp_core on transistors for
+25.75 reference cycles, started in lock: vctrl from the settling run, rp_ctrl's outputs held at
+the forced sequence's levels with the align step, the pump off for the align step's first six
 (irregular) cycles, three cycles at the largest pump current to pull in, then the calibrated
-current for three cycles, a four-cycle window, and a 60 ps reference step read for eight cycles.
+current for three cycles, a four-cycle window, and a 60 ps reference step read for seven cycles.
 locked = 1 when the settling run locks, every reference period of the locked run from the window
 on holds eight ring periods (count_ok) and vctrl's first move after the step has the sign that
 corrects it (correction_ok).

@@ -137,6 +137,17 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   specification's two-run form: a settling run with the ring and its dividers behavioural (about 3
   CPU-minutes at tt) and a locked run of about 25 reference cycles on transistors (about 12). The
   whole deck stays as `make loop-whole` (and the DR-3 and R2-4 cases) outside CI.
+- **Locked run two pump-off cycles shorter read ss and ff off lock (taken back)** (loop bench,
+  `signoff sim` at tt, ss and ff on the cells of commit 75ad973: the pump on from the fifth
+  comparison after the release, 23.75 reference cycles). At tt the window read within 1.5 ps of
+  the 26.75-cycle run (inj_err 14.96 against 16.44 ps, cycle_err 28.16 / 28.54, spacing 3.46 /
+  3.32, model_err 53.6 / 51.7 %) and the locked run took 14.1 CPU-minutes against 16.2; but at ff
+  the pump took the fifth comparison (-37 ps, the align step still settling) the wrong way and the
+  window read 26 ps off lock, injected_error 23.9 ps against 59.7, and at ss 82 against 179 ps:
+  figures of the bench, not of the circuit. Cause: at tt and ss the window is taken while the
+  error still moves, so any change before it moves them. Fix: the six pump-off cycles stay; the
+  run ends 1.25 cycles after the last step comparison it reads (25.75 cycles, the same figures).
+  A 25 ps step cap gave 13 % fewer points in as much CPU time and was not taken.
 - **Settling run: the behavioural ring 1 ns late** (tt: vctrl pumped to 1.05 V, no lock). Cause:
   XSPICE's adc_bridge has a 1 ns default delay, so each injection restarted the ring's timer 1 ns
   after the reference edge. Fix: 1 ps delays in the bridge.
