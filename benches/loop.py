@@ -343,8 +343,9 @@ def settle_deck(header, netlist, kit, vdd, ctrl_lines, ctrl_inc, curve, tau, out
         f"bwin win 0 v={vdd}*min(1, {gate('xa', 7.5, 8.5)} + {gate('xb', 7.5, 8.5)})"
         f"*{st.format(f'v(open_n)-{0.5 * vdd:.4f}')}",
         "vskip skip 0 0",
-        "* KLU: vctrl at lock 0.06 mV and the lock time 1 ps from Sparse's, in 14 % less CPU (tt)",
-        ".options method=trap klu",
+        "* Sparse: KLU took 14 % less CPU at tt, but its lock vctrl (0.06 to 0.14 mV off) moved ff's",
+        "* step response up to 7 ps in the locked run (model_err 35.8 against 47.5 %)",
+        ".options method=trap",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -242,7 +242,7 @@ of this table's own commits read user + system of the bench and its simulators):
 | osc | 27.8 / 26.9 / 33.0 | the clean-clone CI run of commit 7cf9a43 (36 bands from rest at 0 V and vdd, three settled windows; four at a time) |
 | steps | 3.8 / 3.4 / 5.1 | `signoff sim` at each corner, commit 14b37c8 (nine vmid decks, two at a time) |
 | model | 8.2 / 7.6 / 9.5 | the clean-clone CI run of commit 7cf9a43 (two at a time) |
-| loop | 25.7 / 24.1 / 32.9 | the clean-clone CI run of commit 75ad973 (at tt band search 2.8, settling run about 4, the fits 3.2, locked run about 16); since then the settling run on KLU (3.6 against 4.2 at tt, its deck re-run both ways) and the locked run one cycle shorter (13286 points against 13801 at tt, 17.2 CPU-minutes alone under load against 16.2 for the longer deck an hour before: within this machine's spread); no whole run of the bench since |
+| loop | 25.7 / 24.1 / 32.9 | the clean-clone CI run of commit 75ad973 (at tt band search 2.8, settling run about 4, the fits 3.2, locked run about 16); since then the locked run one cycle shorter (13286 points against 13801 at tt, 17.2 CPU-minutes alone under load against 16.2 for the longer deck an hour before: within this machine's spread); no whole run of the bench since |
 | spacing | 7.25 at tt, nominal devices | `signoff sim --samples 0` at tt, commit 3f9e1a7 (seven search decks and the whole deck); 3 to 4.5 a run in the clean-clone run of commit 3ca9203 (three corners and 20 samples at tt) |
 | noise | 5.1 / 5.7 / 6.7 | `signoff sim` at each corner, commit 0a71023 (two at a time) |
 | logic | 3.0, no corners | `signoff sim` of the logic bench, commit 3f9e1a7 (Icarus and cocotb) |

@@ -147,7 +147,9 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   figures of the bench, not of the circuit. Cause: at tt and ss the window is taken while the
   error still moves, so any change before it moves them. Fix: the six pump-off cycles stay; the
   run ends 1.25 cycles after the last step comparison it reads (25.75 cycles, the same figures).
-  A 25 ps step cap gave 13 % fewer points in as much CPU time and was not taken.
+  A 25 ps step cap gave 13 % fewer points in as much CPU time and was not taken; KLU in the
+  settling run (14 % less CPU at tt) handed over vctrl 0.06 to 0.14 mV off Sparse's and moved ff's
+  step response up to 7 ps (model_err 35.8 against 47.5 %), and was not taken either.
 - **Settling run: the behavioural ring 1 ns late** (tt: vctrl pumped to 1.05 V, no lock). Cause:
   XSPICE's adc_bridge has a 1 ns default delay, so each injection restarted the ring's timer 1 ns
   after the reference edge. Fix: 1 ps delays in the bridge.
