@@ -130,11 +130,11 @@ settle_*) has rp_ctrl co-simulated through d_cosim with its forced-band register
 PFD, window comparators, bias and reference buffer on transistors, and the ring and its dividers
 behavioural, fitted to the band's osc runs at that corner (f(vctrl) through vlo, vmid and vhi
 after the bias's fitted lag; each injection restarts the ring's timer); it runs from reset to
-rp_lockdet's lock. The locked run (every other figure) is the whole rp_core on transistors for 25
-reference cycles, started in lock: vctrl from the settling run, rp_ctrl's outputs held at the
-forced sequence's levels with the align step, the pump off for the align step's first six
+rp_lockdet's lock. The locked run (every other figure) is the whole rp_core on transistors for
+25.75 reference cycles, started in lock: vctrl from the settling run, rp_ctrl's outputs held at
+the forced sequence's levels with the align step, the pump off for the align step's first six
 (irregular) cycles, three cycles at the largest pump current to pull in, then the calibrated
-current for three cycles, a four-cycle window, and a 60 ps reference step read for eight cycles.
+current for three cycles, a four-cycle window, and a 60 ps reference step read for seven cycles.
 locked = 1 when the settling run locks, every reference period of the locked run from the window
 on holds eight ring periods (count_ok) and vctrl's first move after the step has the sign that
 corrects it (correction_ok).
@@ -242,7 +242,7 @@ of this table's own commits read user + system of the bench and its simulators):
 | osc | 27.8 / 26.9 / 33.0 | the clean-clone CI run of commit 7cf9a43 (36 bands from rest at 0 V and vdd, three settled windows; four at a time) |
 | steps | 3.8 / 3.4 / 5.1 | `signoff sim` at each corner, commit 14b37c8 (nine vmid decks, two at a time) |
 | model | 8.2 / 7.6 / 9.5 | the clean-clone CI run of commit 7cf9a43 (two at a time) |
-| loop | 17.7 / 17.3 / 24.2 | the clean-clone CI run of commit 7cf9a43 (band search about 5, settling run 3, locked run 12) |
+| loop | 25.7 / 24.1 / 32.9 | the clean-clone CI run of commit 75ad973 (at tt band search 2.8, settling run about 4, the fits 3.2, locked run about 16); since then the locked run one cycle shorter (13286 points against 13801 at tt, 17.2 CPU-minutes alone under load against 16.2 for the longer deck an hour before: within this machine's spread); no whole run of the bench since |
 | spacing | 7.25 at tt, nominal devices | `signoff sim --samples 0` at tt, commit 3f9e1a7 (seven search decks and the whole deck); 3 to 4.5 a run in the clean-clone run of commit 3ca9203 (three corners and 20 samples at tt) |
 | noise | 5.1 / 5.7 / 6.7 | `signoff sim` at each corner, commit 0a71023 (two at a time) |
 | logic | 3.0, no corners | `signoff sim` of the logic bench, commit 3f9e1a7 (Icarus and cocotb) |
