@@ -44,7 +44,10 @@ LINE_PERIODS = 6
 LINES = ("pbias", "nbias", "pbiasx", "nbiasx")
 LINE_SRC = {"pbias": "ipb", "nbias": "inb", "pbiasx": "ipx", "nbiasx": "inx"}
 TSTEP_KICK = 10e-12
-N_SNAP = 24                      # the cycle's bias points for the delay cell's .noise
+# the cycle's bias points for the delay cell's .noise: 12 in place of 24 (every other point of
+# the 24 of the noise bench at tt, commit 75ad973) moved ring_cycle_jitter_fs by +0.75 %,
+# rj_ring_ps by +0.12 % and rj_ps by less than 0.01 %
+N_SNAP = 12
 NODES = tuple(f"ph{k}" for k in range(8))
 RING_VECS = [f"v({n})" for n in NODES] + ["v(vctrl)", "v(pbias)", "v(nbias)", "v(pbiasx)",
                                           "v(nbiasx)"]
@@ -253,7 +256,9 @@ def kick_read(path, kicks, lines, f0, vdd):
 
 # ---- .noise decks
 F_WHITE = 1e9                    # the white level of a noise current is read here
-NOISE_SWEEP = "dec 10 1e4 4e9"
+# five points a decade in place of ten (every other point of the spectra of the noise bench at
+# tt, commit 75ad973): rj_ps +0.06 %, every source within 0.06 %
+NOISE_SWEEP = "dec 5 1e4 4e9"
 
 
 def fill(name, workdir, rep, out=None):
