@@ -20,7 +20,6 @@ from model import loop
 from model import noise as nz
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-JOBS = 2                         # ngspice processes at once, one thread each
 TARGET = 800e6
 FREF = TARGET / loop.N_TAPS
 # the rule looks at the two highest ranges whose code 8 is not above 800 MHz at vmid, so range 0
@@ -123,24 +122,17 @@ def search_commands(rng, code, vdd, out):
         + ["destroy all"], (w0, w1)
 
 
-def run_parallel(workdir, groups):
-    """groups: [(deck name, [commands])]; the decks shared out over JOBS ngspice processes."""
-    decks = [ring_deck(workdir, name, cmd) for name, cmd in groups]
-    with ThreadPoolExecutor(min(JOBS, len(decks))) as ex:
-        list(ex.map(lambda d: mb.ngspice(d, workdir), decks))
-
-
-def search(workdir, vdd):
-    """The band search's choice at 800 MHz, from codes 0 and 8 of SEARCH_RANGES at vmid."""
-    runs = [(r, c) for r in SEARCH_RANGES for c in SEARCH_CODES]
-    cmds, wins = [[], []], {}
-    for n, (r, c) in enumerate(runs):
+def read_mid(workdir, runs, vdd, deck):
+    """{(range, code): Hz at vmid} of runs [(range, code)], one deck after the other in one
+    ngspice process."""
+    cmds, wins = [], {}
+    for r, c in runs:
         out = f"search_r{r}c{c}.dat"
         cmd, wins[(r, c)] = search_commands(r, c, vdd, out)
-        cmds[n % 2] += cmd
+        cmds += cmd
         if os.path.exists(os.path.join(workdir, out)):
             os.remove(os.path.join(workdir, out))
-    run_parallel(workdir, [("search_a", cmds[0]), ("search_b", cmds[1])])
+    mb.ngspice(ring_deck(workdir, deck, cmds), workdir)
     f_mid = {}
     for (r, c), (w0, w1) in wins.items():
         t, w = ms.load_wrdata(os.path.join(workdir, f"search_r{r}c{c}.dat"),
@@ -149,13 +141,31 @@ def search(workdir, vdd):
         if not ms.mode_correlation(w["v(ph0)"][m], w["v(ph4)"][m]) < -0.8:
             raise BenchError(f"band {(r, c)}: not the differential mode at vmid")
         f_mid[(r, c)] = ms.frequency_pair(t[m], w["v(ph0)"][m], w["v(ph4)"][m], vdd / 2)
+    return f_mid
+
+
+def search(workdir, vdd, beside=None):
+    """The band search's choice at 800 MHz, from codes 0 and 8 of SEARCH_RANGES at vmid: code 8
+    of the two highest ranges first; where both are at or below 800 MHz the rule looks at those
+    two alone, so the range below them is not run; then code 0 of the ranges the rule can choose.
+    beside(), if given, runs in a second thread beside the first deck."""
+    c0, c8 = SEARCH_CODES
+    top = SEARCH_RANGES[-2:]
+    with ThreadPoolExecutor(1) as side:
+        job = side.submit(beside) if beside else None
+        f_mid = read_mid(workdir, [(r, c8) for r in top], vdd, "search_a")
+        other = job.result() if job else None
+    ok = [r for r in top if f_mid[(r, c8)] <= TARGET]
+    more = [] if len(ok) == 2 else [(r, c8) for r in SEARCH_RANGES[:-2]]
+    low = sorted(set(ok) | {r for r, _ in more})
+    f_mid.update(read_mid(workdir, more + [(r, c0) for r in low], vdd, "search_b"))
     bands = Bands(vdd, f_mid)
     band = loop.search_band(bands, FREF)
     if band is None:
         raise BenchError("the band search finds no band for 800 MHz")
-    if sum(f_mid[(r, 8)] <= TARGET for r in SEARCH_RANGES) < 2:
+    if sum(f_mid[(r, c8)] <= TARGET for r in SEARCH_RANGES if (r, c8) in f_mid) < 2:
         raise BenchError(f"the band search would look below range {SEARCH_RANGES[0]}")
-    return bands, band
+    return bands, band, other
 
 
 def band_levels(workdir, bands, band, vdd):
@@ -468,12 +478,10 @@ def run(header, netlist, workdir):
     shutil.copy(os.path.join(ROOT, "spice", "rp_spine.spice"), os.path.join(workdir, "spine.spice"))
     figs = {}
     c0 = os.times()
-    bands, band = search(workdir, vdd)
-    with ThreadPoolExecutor(1) as side:
-        spine = side.submit(chain_noise, workdir, "noise_spine.sp", SPINE_NODES,
-                            {"r": 1, "f": 0}, {}, "sp")
-        v_lock, tau, ics, psel = band_levels(workdir, bands, band, vdd)
-        sp_rows, f_sp = spine.result()
+    bands, band, (sp_rows, f_sp) = search(
+        workdir, vdd, lambda: chain_noise(workdir, "noise_spine.sp", SPINE_NODES,
+                                          {"r": 1, "f": 0}, {}, "sp"))
+    v_lock, tau, ics, psel = band_levels(workdir, bands, band, vdd)
     r, c = band
     f0 = bands.f(r, c, v_lock)
     cmd, kicks, lines = kick_commands(r, c, vdd, v_lock, f0, "kick.dat")
