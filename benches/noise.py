@@ -43,9 +43,9 @@ LINE_PERIODS = 6
 LINES = ("pbias", "nbias", "pbiasx", "nbiasx")
 LINE_SRC = {"pbias": "ipb", "nbias": "inb", "pbiasx": "ipx", "nbiasx": "inx"}
 TSTEP_KICK = 10e-12
-# the cycle's bias points for the delay cell's .noise: 12 in place of 24 (every other point of
-# the 24 of the noise bench at tt, commit 75ad973) moved ring_cycle_jitter_fs by +0.75 %,
-# rj_ring_ps by +0.12 % and rj_ps by less than 0.01 %
+# the cycle's bias points for the delay cell's .noise: 12 in place of 24 moved
+# ring_cycle_jitter_fs by -1.7 %, rj_ring_ps by -0.9 % and rj_ps by -0.03 % (noise bench at tt,
+# signoff sim of commit 27d7dc6 against 75ad973, with five noise points a decade)
 N_SNAP = 12
 NODES = tuple(f"ph{k}" for k in range(8))
 RING_VECS = [f"v({n})" for n in NODES] + ["v(vctrl)", "v(pbias)", "v(nbias)", "v(pbiasx)",
@@ -266,8 +266,8 @@ def kick_read(path, kicks, lines, f0, vdd):
 
 # ---- .noise decks
 F_WHITE = 1e9                    # the white level of a noise current is read here
-# five points a decade in place of ten (every other point of the spectra of the noise bench at
-# tt, commit 75ad973): rj_ps +0.06 %, every source within 0.06 %
+# five points a decade in place of ten: rj_ps +0.06 %, every source within 0.06 % (every other
+# point of the spectra of the noise bench at tt, commit 75ad973)
 NOISE_SWEEP = "dec 5 1e4 4e9"
 
 
