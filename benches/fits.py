@@ -168,9 +168,9 @@ def settle_tau(t, ph0, ph4, vc, vdd, path):
 # ---- the ring: the osc bench's deck and the ring plan (benches.ringplan) at codes 0, 4 and 8 of
 # every range, with no start at vdd; the start time is the slowest range's at code 8, the slowest
 # code to start at every corner
-# codes 0 and 8 alone (code 4 by the same rule) would save a third of the ring's time but moved
-# bw_min_mhz by -4.0 %, g_min by -3.8 % and recentre_err_ps by +1.3 % at tt (the model's figures
-# from the tables of the model bench's run of commit 75ad973, code 4 left out)
+# codes 0 and 8 alone (code 4 by the same rule) would save a quarter of the ring's simulated
+# time but moved bw_min_mhz by -4.0 %, g_min by -3.8 % and recentre_err_ps by +1.3 % at tt (the
+# model's figures from the tables of the model bench's run of commit 75ad973, code 4 left out)
 FIT_CODES = (0, 4, 8)
 # code 4 is read at vmid and vhi alone: f is linear in code within 0.5 % at vlo (the osc bench's
 # nine codes at tt, ss and ff), and the model's figures moved by 0.33 % at most at tt
