@@ -224,7 +224,10 @@ from the model. Integrated from 10 kHz to 50 MHz at 800 MHz: noise.rj_ps 1.65 ps
 ss, 2.93 at ff (limit 8, stretch 6); shares ring 0.29 / 0.36 / 0.33, pump 0.26 / 0.32 / 0.40,
 bias 1.59 / 1.64 / 2.88, spine 0.085 / 0.109 / 0.110, refbuf 0.097 / 0.125 / 0.111 ps
 (`signoff sim` of the noise bench at each corner, commit 0a71023, outside CI; 5 to 7
-CPU-minutes a corner). What the estimate leaves out is listed in pending (noise_scope). Plot:
+CPU-minutes a corner). The bench now reads 12 points of the cycle and five noise points a
+decade: 1.64 / 1.72 / 2.95 ps at tt / ss / ff, 9.7 / 8.8 / 12.4 CPU-minutes of ngspice under load
+(`signoff sim`, commits c14a23b at tt and 3cfd8a1 at ss and ff, schematic). What the estimate
+leaves out is listed in pending (noise_scope). Plot:
 doc/plots/phase_noise_tt.png, phase noise by source at tt (`make noise-plot`, from that run's
 noise_psd.json).
 

@@ -498,7 +498,8 @@ An estimate from simulated sensitivities and device noise (ngspice has no period
 and its devices are silent in transient), N-0a71023, schematic. At each corner: the 800 MHz band
 by the band search's rule; 20 charge kicks of 2 fC on ph1 in one transient give the ring's impulse
 sensitivity, and current steps into the four bias lines its response to them; .noise (sparse
-solver) at 24 points of the ring's cycle with the ring held there gives the delay cells' noise,
+solver) at 24 points of the ring's cycle (12 in the bench since) with the ring held there gives
+the delay cells' noise,
 and .noise of rp_cp at the locked ics, rp_vbias with rp_ibias, a tap and rp_spine to lane 4, and
 rp_refbuf the rest; the injected loop's transfer comes from the fitted model. Integrated from
 10 kHz to 50 MHz at 800 MHz:
@@ -512,6 +513,11 @@ rp_refbuf the rest; the injected loop's transfer comes from the fitted model. In
 | tap and spine to lane 4 | 0.085 | 0.109 | 0.110 |
 | reference buffer | 0.097 | 0.125 | 0.111 |
 | ring jitter a cycle | 194 fs | 244 fs | 223 fs |
+
+The bench since reads 12 points of the cycle and five noise points a decade: noise.rj_ps 1.64 /
+1.72 / 2.95 ps at tt / ss / ff, delay cells 0.290 / 0.357 / 0.322 ps, ring jitter a cycle 191 / 244 /
+215 fs, the other shares as above to 0.02 ps (`signoff sim` of the noise bench, commits c14a23b at
+tt and 3cfd8a1 at ss and ff, schematic, an estimate).
 
 The bias network dominates, over the architecture's planned 1.5 ps for pump and bias together.
 Left out of the estimate: the pump's delay in the loop transfer, the bias lines' capacitance (the
