@@ -45,9 +45,10 @@ vcl cl 0 dc 0
 set num_threads=1
 set wr_singlescale
 set numdgt=8
-* steps of at most 40 ns (10 ns before): line_slow_us +0.07 %, the 10-90 % times -0.1 %,
-* recentre_err_ps -0.002 %, the fast line and every other model figure the same (model bench
-* at tt, signoff sim of commit c14a23b against 75ad973)
+* steps of at most 40 ns (10 ns before): line_slow_us +0.07 / -0.06 / +0.19 % at tt / ss / ff,
+* the 10-90 % times within 0.3 %, recentre_err_ps -0.002 / 0 / -0.21 %, the fast line and every
+* other model figure the same (model bench, signoff sim of commits c14a23b at tt and 3cfd8a1 at ss
+* and ff, against this deck with 10 ns steps on the same fits)
 tran 40n 121u 0 40n
 wrdata fit_line_tran.txt v(c0) v(c7) v(th0) v(th7)
 setplot const
