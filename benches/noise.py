@@ -44,8 +44,9 @@ LINES = ("pbias", "nbias", "pbiasx", "nbiasx")
 LINE_SRC = {"pbias": "ipb", "nbias": "inb", "pbiasx": "ipx", "nbiasx": "inx"}
 TSTEP_KICK = 10e-12
 # the cycle's bias points for the delay cell's .noise: 12 in place of 24 moved
-# ring_cycle_jitter_fs by -1.7 %, rj_ring_ps by -0.9 % and rj_ps by -0.03 % (noise bench at tt,
-# signoff sim of commit 27d7dc6 against 75ad973, with five noise points a decade)
+# ring_cycle_jitter_fs by -1.7 % at tt and -0.4 % at ss, rj_ring_ps by -0.9 % and -0.1 %, rj_ps
+# by -0.03 % and -0.005 % (noise bench, signoff sim of commits c14a23b at tt and 3cfd8a1 at ss
+# against 75ad973, with five noise points a decade)
 N_SNAP = 12
 NODES = tuple(f"ph{k}" for k in range(8))
 RING_VECS = [f"v({n})" for n in NODES] + ["v(vctrl)", "v(pbias)", "v(nbias)", "v(pbiasx)",
