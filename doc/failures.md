@@ -94,6 +94,23 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   MIM, and the generator's unused gate contacts were under met1's minimum area. Fix: the pad moved
   1.25 um from the plate and 1.45 um from the MIM; each unused contact grown by 0.185 um.
 
+- **The second cut on its drawn node (not in this build; branch second-cut, its own notes).** The
+  stage resized and the line redrawn in a compact floor plan (33.7 to 35.6 fF of wiring a node,
+  extracted; DRC clean, LVS matched) reached 346 to 1086 MHz at tt (osc bench, extracted line) but
+  missed fine_span (0.55 coarse steps) and band_overlap (0.086), and at ss no band held 400 to
+  800 MHz in the loop bench. Cause: the current-starved stage on that node is switch-limited in
+  the upper ranges (range 3 moves ln 0.02 over the window where the bias moves its current ln
+  0.22); four attempts on the starves and switches (the branch's notes). Short decks since (the
+  branch's schematic stage with 35 fF a node, range 3, vmid): one supply node for the four
+  stages' p side did not help while the range currents keep its starves in triode (the node at
+  1.63 to 1.75 V); with the node held by a source, code 0 ran 576, 897 and 1242 MHz at 1.3, 1.5
+  and 1.7 V at tt; with the starves removed and the node fed by a current, code 0 ran 625, 896 and
+  1180 MHz at 1.0, 1.6 and 2.4 mA at tt and 644, 885 and 1123 MHz at ss (a slope of 0.7 to 0.8 in
+  ln f against ln I, ss within 3 % of tt at the same current), and fed by one 160/0.3 um device on
+  the branch's pbias line range 3 spanned 3.2 coarse steps at tt. Open: the current-fed ring (the
+  feed's range ratios, a decoupled ring supply node, its start from rest, taps for its reduced
+  swing) is the next cut's direction; not built.
+
 ## The whole core and the loop bench (rp_core, benches/loop.py)
 
 - **Whole-core deck spent 50 s parsing before the first time step.** Cause: the deck included the
