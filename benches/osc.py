@@ -119,7 +119,7 @@ def window_start(t, a, b, vdd, t0, t1, t_min):
     if max(np.count_nonzero(x >= t0) for x in e) >= 2:
         return t0
     last = [x[-2] for x in e if x.size >= 2]
-    return t[max(np.searchsorted(t, max(last)) - 2, 0)] if last else t0
+    return max(last) - 2 * plan.TSTEP if last else t0
 
 
 def measure_run(out, vdd, rng, code, vctrls=VCTRLS, start_vdd=True):

@@ -21,18 +21,14 @@ START_VDD = {0: (8.5e-9, 4e-9), 1: (7e-9, 3.5e-9), 2: (5.5e-9, 3e-9), 3: (5e-9, 
 # Settling after each step, worst of tt, ss and ff over the codes sampled (0, 4 and 8), with
 # about 10 % more: from then on a window of two periods reads within 0.05 % of the period after
 # 50 ns (range 0: vmid 19.4 ns at tt, vhi 7.8 ns at ss; range 1: 11.0, 7.1 ns at ss; range 2:
-# 11.8, 6.9 ns at ss; range 3: 13.2, 7.3 ns at ss). vlo is held 1.5 ns past the time from which a
-# window reads within 0.1 % of its reading after the former 22 ns (17.5 ns in range 1, 19 in
-# range 2): range 0 16.0 ns at tt, 12.5 at ss, 7.5 at ff; range 1 14.5 at tt; range 2 15.0 at
-# tt; range 3 17.0 at tt, 16.5 at ss, 15.5 at ff (the osc bench's transients, codes 0 to 8 at
-# tt, code 8 or 0 at ss and ff). Read that much earlier, the tt sweep's bands moved by 0.06 % at
-# most and its rows by 0.1 % (slope ratio; fine_steps 0.04 %, band overlap 0.02 %).
+# 11.8, 6.9, 17.3 ns at ss; range 3: 13.2, 7.3, 20.7 ns at ss), and within 0.1 % at vlo in
+# ranges 0 and 1 (21.5 ns at tt, 0.05 % at 26.0 ns at ff; 14.6 ns at ss, 0.05 % at 22.9 ns).
 # Stepping from 0 V straight to vlo took 45 ns in range 0 at tt, and more at ff; a ring started
 # from rest at vlo, 50 to 60 ns.
-SETTLE = {0: {0.5: 21e-9, 0.7: 8.5e-9, 0.3: 17.5e-9},
-          1: {0.5: 12.5e-9, 0.7: 8e-9, 0.3: 16e-9},
-          2: {0.5: 13e-9, 0.7: 8e-9, 0.3: 16.5e-9},
-          3: {0.5: 14.5e-9, 0.7: 8e-9, 0.3: 18.5e-9}}
+SETTLE = {0: {0.5: 21e-9, 0.7: 8.5e-9, 0.3: 22e-9},
+          1: {0.5: 12.5e-9, 0.7: 8e-9, 0.3: 17.5e-9},
+          2: {0.5: 13e-9, 0.7: 8e-9, 0.3: 19e-9},
+          3: {0.5: 14.5e-9, 0.7: 8e-9, 0.3: 22e-9}}
 # The vhi segment is also where benches.fits.settle_tau reads the bias's lag (the period's
 # settling after the step from vmid, its final value from the segment's last 4 ns): cut to 10 ns
 # its tau read 5 to 6 % short in range 3 at tt, at 14 ns within 1 % of a 29 ns segment's.
@@ -46,22 +42,10 @@ P_WIN = {0: {0.3: (4.6e-9, 7.1e-9), 0.5: (2.2e-9, 3.2e-9), 0.7: (1.7e-9, 2.5e-9)
          1: {0.3: (3.1e-9, 4.7e-9), 0.5: (1.7e-9, 2.5e-9), 0.7: (1.4e-9, 2.1e-9)},
          2: {0.3: (2.3e-9, 3.3e-9), 0.5: (1.4e-9, 2.1e-9), 0.7: (1.3e-9, 1.9e-9)},
          3: {0.3: (1.5e-9, 2.2e-9), 0.5: (1.25e-9, 1.8e-9), 0.7: (1.15e-9, 1.65e-9)}}
-# TSTEP caps the step of the fastest band (range 3 code 0; 45 steps a period at vhi at tt, 35 at
-# ff). Against a 10 ps cap it read 0.3 to 0.5 % slow at vmid and vhi, 0.1 to 0.4 % at vlo (tt and
-# ff); at 30 ps, 0.7 to 0.9 % slow at vmid and vhi at ff, for 7 % fewer Newton iterations.
+# TSTEP caps the step: at 30 ps the fastest band read 0.26 % slow at vmid and 0.36 % at vhi;
 # reltol 2e-3, vntol 1e-5 or abstol 1e-10 left every frequency as it was and the iterations
-# within 2 %; trtol 20 cut them by 7 % at ff and moved the band by 0.03 % (not taken); bypass
-# moved the fastest band by 1.5 to 38 %.
+# within 2 %, and bypass moved the fastest band by 1.5 to 38 %.
 TSTEP = 20e-12
-# Every other band's cap is TSTEP times its period at vhi over the fastest band's (P_WIN), up to
-# TSTEP_MAX: range 1 code 4 (29.2 ps) read within 0.3 % of a 10 ps cap's at tt, as against 0.5 %
-# at 20 ps; range 0 code 8 moved 0.2 % at most from its 20 ps readings (43.5 ps at tt and ss,
-# 30 ps at ff) and started from rest at the same time. At 43.5 ps Newton failed at ff: 12
-# iterations a step, not 4.5. With the vlo holds above, the tt sweep read every band within
-# 0.18 % of the former plan's and its rows within 0.2 %, but step_dev_pct (3.43 to 3.31 %; range
-# 3 1.84 to 2.27, steps read to 0.05 % of f) in 0.69 of the former CPU (signoff sim at tt).
-FASTEST = (3, 0)
-TSTEP_MAX = 30e-12
 EDGE = 0.2e-9
 GRID = 0.1e-9                      # the plan's corners
 
@@ -78,20 +62,11 @@ def levels_of(vctrls):
     return tuple(x for x in ORDER if x in vctrls)
 
 
-def period(rng, code, x):
-    """The plan's longest period of band (rng, code) at vctrl fraction x (P_WIN)."""
-    p0, p8 = P_WIN[rng][x]
-    return 1 / (1 / p0 + (1 / p8 - 1 / p0) * code / 8)
-
-
 def window(rng, code, x):
     """The measuring window of band (rng, code) at vctrl fraction x."""
-    return _grid(NPER * period(rng, code, x) + GRID / 2)
-
-
-def tstep(rng, code):
-    """The step cap of band (rng, code): TSTEP scaled by its period at vhi, at most TSTEP_MAX."""
-    return min(float(f"{TSTEP * period(rng, code, 0.7) / period(*FASTEST, 0.7):.3g}"), TSTEP_MAX)
+    p0, p8 = P_WIN[rng][x]
+    f = 1 / p0 + (1 / p8 - 1 / p0) * code / 8
+    return _grid(NPER / f + GRID / 2)
 
 
 def seg_ends(rng, code, vctrls=VCTRLS):
@@ -166,12 +141,12 @@ def commands(rng, code, vdd, writes, vctrls=VCTRLS, start_vdd=None):
     cmd = band_sources(rng, code, vdd) + [
         f"alter @ven[pwl] = {_vec(en, vdd)}",
         f"alter @vvc[pwl] = {_vec(vc, vdd)}",
-        f"tran {tstep(rng, code):.4g} {t_end:.6g}"]
+        f"tran {TSTEP:.4g} {t_end:.6g}"]
     cmd += [f"wrdata {out} {' '.join(vecs)}" for out, vecs in writes]
     if start_vdd:
         t_vdd = vdd_check(rng)[0]
         cmd += [f"alter @vvc[pwl] = {_vec([(0, 1), (t_vdd, 1)], vdd)}",
                 f"alter @ven[pwl] = {_vec(en, vdd)}",
-                f"tran {tstep(rng, code):.4g} {t_vdd:.6g}",
+                f"tran {TSTEP:.4g} {t_vdd:.6g}",
                 f"wrdata {start_vdd[0]} {' '.join(start_vdd[1])}"]
     return cmd

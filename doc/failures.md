@@ -390,14 +390,6 @@ Schematic runs at tt unless said; the ring figures come from the osc bench (benc
   gate 25.3 / 32.7 / 14.7 ps at tt / ss / ff (check deck, schematic). With ref_t on refp every
   injected cycle would come out that much long. Fix: ref_t taps refp behind a copy of the pass
   gate and its load (crossing 31.7 / 39.4 / 19.3 ps); refn carries the same copy and a dummy tap.
-- **A band's reading follows the bands run before it in the same osc deck.** Its operating point
-  with the ring at rest differs with what ran before: at ff, range 3 code 0 held ph0 at 1.762 V
-  and read 1300.9 MHz at vmid, 1426.1 at vhi in a deck of its own (20 ps cap), and held 1.707 V
-  and read 1290.4 and 1414.8 after seventeen other bands (the same cap and holds; signoff sim at ff
-  of commit 57f76fa). At tt that commit's sweep read every band within 0.18 % of the former
-  plan's, whose decks hold the bands in another order. Open: after range 0 code 8 or range 3 code
-  2 alone, range 3 code 0 read as in its own deck, with or without an ngspice reset between the
-  two, so the one band before is not the cause; the whole deck's order, at tt, ss and ff, is next.
 
 ## Phase detector, charge pump, window comparators, reference buffer
 
