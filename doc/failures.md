@@ -397,7 +397,7 @@ Schematic runs at tt unless said; the ring figures come from the osc bench (benc
   bench's band search and settling run handed the ff locked run a vctrl of 0.95904 V against
   0.95828, and that deck, one cycle shorter than before but otherwise the same, ran over 39
   minutes of wall time in the clean-clone CI run of commit c19bd2f (time-out) and over 51
-  CPU-minutes without ending in that of commit 9351f36, where the former plan's finished the
+  CPU-minutes and still running in that of commit 9351f36, where the former plan's finished the
   whole bench in 33 CPU-minutes (the run of commit 75ad973). Cause not found; the plan was taken
   back. Seen on the way, at ff: a band read 0.8 % differently as the 18th band of a deck than
   alone (range 3 code 0 at vmid, 1290.4 against 1300.9 MHz), its operating point at rest too;
