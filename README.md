@@ -245,7 +245,7 @@ of this table's own commits read user + system of the bench and its simulators):
 | osc | 27.8 / 26.9 / 33.0 | the clean-clone CI run of commit 7cf9a43 (36 bands from rest at 0 V and vdd, three settled windows; four at a time) |
 | steps | 3.8 / 3.4 / 5.1 | `signoff sim` at each corner, commit 14b37c8 (nine vmid decks, two at a time) |
 | model | 12.0 / 11.6 / 12.3 | `signoff sim` at tt of commit c14a23b and at ss and ff of commit 3cfd8a1, beside other runs (13.3 at tt before the code line's 40 ns step cap); 8.2 / 7.6 / 9.5 in the clean-clone CI run of commit 7cf9a43 (two at a time) |
-| loop | 25.7 / 24.1 / 32.9 | the clean-clone CI run of commit 75ad973 (at tt band search 2.8, settling run about 4, the fits 3.2, locked run about 16); since then the locked run one cycle shorter (13286 points against 13801 at tt, 17.2 CPU-minutes alone under load against 16.2 for the longer deck an hour before: within this machine's spread); no whole run of the bench since |
+| loop | 25.7 / 24.1 / 32.9 | the clean-clone CI run of commit 75ad973 (at tt band search 2.8, settling run about 4, the fits 3.2, locked run about 16); since then the locked run one cycle shorter (13286 points against 13801 at tt, 17.2 CPU-minutes alone under load against 16.2 for the longer deck an hour before: within this machine's spread); 26.7 / 24.4 / 34.1 in the clean-clone CI run of commit 22f08e1 |
 | spacing | 1.43 / 1.16 / 2.35 a run, 43.6 for the 23 runs (three corners and 20 samples at tt) | the clean-clone CI run of commit 9351f36 (the short searches in one ngspice, the whole deck 10 ns from rest and 4 cycles); 3 to 4.5 a run in the clean-clone run of commit 3ca9203 |
 | noise | 9.7 / 8.8 / 12.4 | `signoff sim` at tt of commit c14a23b and at ss and ff of commit 3cfd8a1, beside other runs (10.6 and 10.2 at tt and ss before its shorter band search and 12 bias points a cycle); 5.1 / 5.7 / 6.7 by `signoff sim` of commit 0a71023 on a quieter machine |
 | logic | 3.0, no corners | `signoff sim` of the logic bench, commit 3f9e1a7 (Icarus and cocotb) |
@@ -259,9 +259,9 @@ reruns the model bench. The clean-clone CI run of commit 2325d9d took 77.5 minut
 for the rockphase rows, 18.5 for its planted faults, 4.5 for the drawn delay line's
 configuration), against the specification's aim of 30 minutes (pending, ci_time).
 The clean-clone CI run of commit 75ad973 took 88.1 minutes of wall time and 509 CPU-minutes
-(its last lines); the benches' cuts since (the spacing bench about four times cheaper, the model
-and noise benches about a tenth, the loop's locked run a cycle shorter) are not yet measured by a
-whole CI run.
+(its last lines); with the benches' cuts since (the spacing bench about four times cheaper, the
+model and noise benches about a tenth, the loop's locked run a cycle shorter) the clean-clone CI
+run of commit 22f08e1 took 79.7 minutes and 463.4 CPU-minutes (pending, ci_time).
 
 ## Commands
 

@@ -390,7 +390,6 @@ Schematic runs at tt unless said; the ring figures come from the osc bench (benc
   gate 25.3 / 32.7 / 14.7 ps at tt / ss / ff (check deck, schematic). With ref_t on refp every
   injected cycle would come out that much long. Fix: ref_t taps refp behind a copy of the pass
   gate and its load (crossing 31.7 / 39.4 / 19.3 ps); refn carries the same copy and a dummy tap.
-
 - **A cheaper ring plan taken back.** A step cap scaled by each band's period (20 to 30 ps) and
   vlo holds 1.5 ns past where a window read within 0.1 % cut the osc bench from 34.5 to 23.8
   CPU-minutes at tt with every band within 0.18 % (signoff sim, commit 57f76fa). With it the loop
@@ -398,7 +397,8 @@ Schematic runs at tt unless said; the ring figures come from the osc bench (benc
   0.95828, and that deck, one cycle shorter than before but otherwise the same, ran over 39
   minutes of wall time in the clean-clone CI run of commit c19bd2f (time-out) and over 51
   CPU-minutes and still running in that of commit 9351f36, where the former plan's finished the
-  whole bench in 33 CPU-minutes (the run of commit 75ad973). Cause not found; the plan was taken
+  whole bench in 33 CPU-minutes (the run of commit 75ad973) and 34.1 in the clean-clone CI run of
+  commit 22f08e1. Cause not found; the plan was taken
   back. Seen on the way, at ff: a band read 0.8 % differently as the 18th band of a deck than
   alone (range 3 code 0 at vmid, 1290.4 against 1300.9 MHz), its operating point at rest too;
   not explained.
