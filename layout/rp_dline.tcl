@@ -54,7 +54,7 @@ proc rp_dline_draw {} {
     set Wa [expr {$rp_va(right) - $rp_va(left)}]
     set gx4 [lindex $rp_va(gx) 4]
     set V 6.0
-    set G [expr {2 * $Wa + 1.6}]
+    set G [expr {2 * $Wa + 3.8}]
     set X2 [expr {$R - $L + $G}]
     set T4x [expr {$L + $R}]
     set T3x [expr {$T4x + $X2}]
@@ -99,15 +99,16 @@ proc rp_dline_draw {} {
     set v(ph3) [list $o4a $yA2 $xl3 $yA2 $xl3 $yA $i1a $yA]
     set w(ph7) [list m4 $o4b $yB2 $xl7 $yB2 m3 $xl7 $yB2 $xl7 $yB m4 $xl7 $yB $i1b $yB]
     set v(ph7) [list $o4b $yB2 $xl7 $yB2 $xl7 $yB $i1b $yB]
-    # arrays: gap slots xs1 (ph0 up, ph2 turned) and xs2 (ph4 up, ph6 turned); right of ph5's
-    # upright ph1 (up) and ph5 (turned), left of ph7's ph3 and ph7; each lands at gx4 under (over)
-    # its line, a tail along the line from the upright for the side ones
-    # (the gap arrays 0.3 apart: each runs its code lines to its edges, at its own height)
-    set xs1 [expr {$R + 0.65 - $rp_va(left)}]
-    set xs2 [expr {$xs1 + $Wa + 0.3}]
+    # arrays: in the gap ph0 over its line and ph2 over its line (xs1), ph4 and ph6 under theirs
+    # (xs2), so that no gap line crosses its complement's array; right of ph5's upright ph1 (up)
+    # and ph5 (turned), left of ph7's ph3 and ph7; each lands at gx4 on its line, the side ones on
+    # a tail along the line from the upright. The gap arrays 1.3 apart (each runs its code lines
+    # to its edges, at its own height; their wells' corners), 1.25 from the stages (vr against vdd)
+    set xs1 [expr {$R + 1.25 - $rp_va(left)}]
+    set xs2 [expr {$xs1 + $Wa + 1.3}]
     set xsr [expr {$xu5 + 1.0 - $rp_va(left)}]
     set xsl [expr {$xl7 - 1.0 - $rp_va(right)}]
-    set arr [list ph0 $xs1 $yA 1 {} ph4 $xs2 $yB 1 {} ph2 $xs1 $yB2 0 {} ph6 $xs2 $yA2 0 {} \
+    set arr [list ph0 $xs1 $yA 0 {} ph4 $xs2 $yB 1 {} ph2 $xs1 $yB2 0 {} ph6 $xs2 $yA2 1 {} \
                   ph1 $xsr $yA 1 $xu1 ph5 $xsr $yA2 0 $xu5 ph3 $xsl $yA 1 $xl3 ph7 $xsl $yB2 0 $xl7]
     foreach {n x0 yw top xe} $arr {
         set xl [expr {$x0 + $gx4}]
@@ -152,11 +153,6 @@ proc rp_dline_draw {} {
             rp_place rp_vararray xva$i v $x0 [expr {$yw - 0.7}]
         }
     }
-    # the gap arrays' wells joined across the seam where both are (at least 1 um high)
-    set xm [expr {$xs2 + $rp_va(left) - 0.15}]
-    rp_r nwell [expr {$xm - 1.0}] [expr {$yA + 0.7 - 5.225}] [expr {$xm + 1.0}] [expr {$yB + 0.7 + 0.265}]
-    set ys [expr {$yB2 - 0.7 - 0.265}]
-    rp_r nwell [expr {$xm - 1.0}] $ys [expr {$xm + 1.0}] [expr {$ys + 1.0}]
     # node labels on their first m4 piece
     foreach n {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
         lassign [lrange $w($n) 1 4] x1 y1 x2 y2
@@ -175,11 +171,15 @@ proc rp_dline_draw {} {
     set xend [expr {$xsr + [lindex $rp_va(sx) 7] + 0.3}]
     set ybb {}
     for {set k 0} {$k < 8} {incr k} {lappend ybb [expr {$T4y - 0.9 - 0.45 * $k}]}
+    # (a source riser runs from 2.7 um inside its array, past its units, to its far edge)
     foreach {top botm} {ph3 ph7 ph0 ph2 ph4 ph6 ph1 ph5} {
-        lassign $va($top) x0 ywt
-        lassign $va($botm) x0b ywb
-        set yt [expr {$ywt + 0.7 - 12.36}]
-        set yb [expr {$ywb - 0.7 + 12.36}]
+        set ys {}
+        foreach n [list $top $botm] {
+            lassign $va($n) x0 yw up
+            if {$up} {lappend ys [expr {$yw + 0.7 - 2.7}] [expr {$yw + 0.7 - 12.36}]} else {lappend ys [expr {$yw - 0.7 + 2.7}] [expr {$yw - 0.7 + 12.36}]}
+        }
+        set yt [tcl::mathfunc::max {*}$ys]
+        set yb [tcl::mathfunc::min {*}$ys]
         for {set k 0} {$k < 8} {incr k} {
             set x [expr {$x0 + [lindex $rp_va(sx) $k]}]
             rp_m3 $x $yt $x $yb
@@ -209,22 +209,25 @@ proc rp_dline_draw {} {
 
     # vdd: m2 straps over the top row (above the arrays) and under the bottom row, each array's
     # rail up (down) to them on m1, a strap on m1 left of the trunk down to the drivers' rail
-    set yvt -12.95
+    set yvt -2.0
     set yvb [expr {$T4y - $yvt}]
     set xvd [expr {$xcd + 1.0}]
-    set xvr 102.7
+    set xvr [expr {$xsr + $rp_va(right) + 0.8}]
     set xmf [expr {$xvr + 1.3}]
     foreach {n x0 yw top xe} $arr {
-        set x [expr {$x0 + 1.0}]
-        if {$top} {
-            set yr [expr {$yw + 0.7}]
-            rp_r metal1 [expr {$x - 0.13}] [expr {$yr - 0.115}] [expr {$x + 0.13}] [expr {$yvt + 0.16}]
-            rp_via1 $x $yvt v h
+        set row [expr {$yw > $T4y / 2.0}]
+        set yr [expr {$top ? $yw + 0.7 : $yw - 0.7}]
+        set ys [expr {$row ? $yvt : $yvb}]
+        if {$row == $top} {
+            set x [expr {$x0 + 1.0}]
         } else {
-            set yr [expr {$yw - 0.7}]
-            rp_r metal1 [expr {$x - 0.13}] [expr {$yvb - 0.16}] [expr {$x + 0.13}] [expr {$yr + 0.115}]
-            rp_via1 $x $yvb v h
+            # the rail on the far side of the array from the strap: round its end
+            set xe [expr {$row ? $x0 + $rp_va(left) : $x0 + $rp_va(right)}]
+            set x [expr {$row ? $xe - 0.35 : $xe + 0.35}]
+            rp_r metal1 [expr {min($x, $xe) - 0.13}] [expr {$yr - 0.115}] [expr {max($x, $xe) + 0.13}] [expr {$yr + 0.115}]
         }
+        rp_r metal1 [expr {$x - 0.13}] [expr {min($yr, $ys) - 0.115}] [expr {$x + 0.13}] [expr {max($yr, $ys) + 0.115}]
+        rp_via1 $x $ys v h
     }
     rp_r metal2 [expr {$xvd - 0.2}] [expr {$yvt - 0.14}] [expr {$xmf + 23.2}] [expr {$yvt + 0.14}]
     rp_r metal2 [expr {$xvd - 0.2}] [expr {$yvb - 0.14}] [expr {$xsr + $rp_va(right)}] [expr {$yvb + 0.14}]
@@ -261,8 +264,8 @@ proc rp_dline_draw {} {
     set xr1 [expr {$xsr + $rp_va(right)}]
     rp_r metal1 $xl0 [expr {$yrl(ph7) - 0.23}] $xl1 [expr {$yrl(ph3) + 0.23}]
     rp_r metal1 $L [expr {$ysb - 0.45}] $R [expr {$ysa + 0.45}]
-    rp_r metal1 $xg0 [expr {$yrl(ph2) - 0.23}] $xg0r [expr {$yrl(ph0) + 0.23}]
-    rp_r metal1 $xg1 [expr {$yrl(ph6) - 0.23}] $xg2 [expr {$yrl(ph4) + 0.23}]
+    rp_r metal1 $xg0 [expr {$yrl(ph2) - 0.23}] $xg0r [expr {$ysa + 0.45}]
+    rp_r metal1 $xg1 [expr {$ysb - 0.45}] $xg2 [expr {$yrl(ph4) + 0.23}]
     rp_r metal1 $xg0r [expr {$yrl(ph2) - 0.23}] $xg1 [expr {$yrl(ph4) + 0.23}]
     rp_r metal1 [expr {$X2 + $L}] [expr {$ysb - 0.45}] [expr {$X2 + $R}] [expr {$ysa + 0.45}]
     rp_r metal1 $xr0 [expr {$yrl(ph5) - 0.23}] $xr1 [expr {$yrl(ph1) + 0.23}]
@@ -274,7 +277,16 @@ proc rp_dline_draw {} {
     set xsv [expr {$xcd - 0.5}]
     set ycds [expr {$ycd + 22.9}]
     rp_r metal1 [expr {$xsv - 0.2}] [expr {$ycds - 0.4}] [expr {$xcd + 0.3}] [expr {$ycds + 0.4}]
-    rp_r metal1 [expr {$xsv - 0.2}] [expr {$ycds - 0.4}] [expr {$xsv + 0.2}] $ym
+    rp_r metal1 [expr {$xsv - 0.2}] [expr {$ycds - 0.4}] [expr {$xsv + 0.2}] [expr {$yvt - 1.0}]
+    # ph0's and ph6's rails face away from the band: m2 straps inside the vdd straps
+    foreach n {ph0 ph6} y [list [expr {$yvt - 1.0}] [expr {$yvb + 1.0}]] {
+        lassign $va($n) x0
+        set x [expr {$x0 + 1.0}]
+        rp_r metal1 [expr {$x - 0.13}] [expr {min($y, $yrl($n)) - 0.115}] [expr {$x + 0.13}] [expr {max($y, $yrl($n)) + 0.115}]
+        rp_via1 $x $y v h
+        rp_via1 $xsv $y v h
+        rp_r metal2 [expr {$xsv - 0.2}] [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
+    }
     rp_via1 $xsv $ym v h
     rp_via1 [expr {$xl0 + 0.3}] $ym v h
     rp_r metal2 [expr {$xsv - 0.2}] [expr {$ym - 0.14}] [expr {$xl0 + 0.5}] [expr {$ym + 0.14}]
