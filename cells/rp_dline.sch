@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1920 -100 0 1 {name=l46 lab=ph7}
 C {devices/lab_pin.sym} 1800 -160 0 1 {name=l47 lab=vr}
 C {devices/lab_pin.sym} 1800 160 0 1 {name=l48 lab=vss}
 T {feed and decoupling of the ring supply vr} 2200 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 80 0 0 {name=MF L=0.3 W=40 nf=4 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 80 0 0 {name=MF L=0.3 W=40 nf=4 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2280 80 0 0 {name=l49 lab=pbias}
 C {devices/lab_pin.sym} 2320 50 0 1 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 2320 80 0 1 {name=l51 lab=vdd}

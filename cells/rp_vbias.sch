@@ -25,11 +25,11 @@ C {devices/lab_pin.sym} 120 130 0 1 {name=l3 lab=s1}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l4 lab=vss}
 T {MD1: lvt at low density (about 5 uA in 20/1 um) so Vgs stays near 0.4 V and the
 device conducts from below vlo (0.3 vdd) at every corner; I1 = (vctrl - Vgs)/R} 160 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 100 220 0 0 {name=RD W=0.35 L=15.1 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 100 220 0 0 {name=RD W=0.35 L=16.8 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 190 0 0 {name=l5 lab=s1}
 C {devices/lab_pin.sym} 100 250 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 80 220 0 0 {name=l7 lab=vss}
-T {RD: R, about 95 kohm (L 15.1 um): the fine slope and the current's scale; one unit,
+T {RD: R, about 105 kohm (L 16.8 um): the fine slope and the current's scale; one unit,
 the same as each of RD2a..c, so the ratio kr is set by matching} 160 200 0 0 0.15 0.15 {}
 T {fixed share: kr = 3 replicas of MD1 and RD at vmid} 800 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MD2 L=1 W=60 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -38,15 +38,15 @@ C {devices/lab_pin.sym} 920 70 0 1 {name=l9 lab=d1}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l10 lab=s2}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l11 lab=vss}
 T {MD2: three MD1 fingers (3 x 20/1 um), gate at vmid from the window ladder} 960 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 900 220 0 0 {name=RD2a W=0.35 L=15.1 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 900 220 0 0 {name=RD2a W=0.35 L=16.8 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 190 0 0 {name=l12 lab=s2}
 C {devices/lab_pin.sym} 900 250 0 0 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 880 220 0 0 {name=l14 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 1000 220 0 0 {name=RD2b W=0.35 L=15.1 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1000 220 0 0 {name=RD2b W=0.35 L=16.8 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 190 0 0 {name=l15 lab=s2}
 C {devices/lab_pin.sym} 1000 250 0 0 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 980 220 0 0 {name=l17 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 1100 220 0 0 {name=RD2c W=0.35 L=15.1 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1100 220 0 0 {name=RD2c W=0.35 L=16.8 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 190 0 0 {name=l18 lab=s2}
 C {devices/lab_pin.sym} 1100 250 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1080 220 0 0 {name=l20 lab=vss}
@@ -72,56 +72,58 @@ C {devices/lab_pin.sym} 520 -130 0 1 {name=l30 lab=sum}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l32 lab=vss}
 T {MNS: sum diode} 560 -140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MNL L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MNL L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l33 lab=sum}
 C {devices/lab_pin.sym} 920 -130 0 1 {name=l34 lab=pbias}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l36 lab=vss}
-T {MNL: the leg, 1:1: sinks I_f from the pbias diode} 960 -140 0 0 0.15 0.15 {}
+T {MNL: the leg, 4 x I_f (about 100 uA) from the pbias diode: the feed's gate (about 1 pF) settles in
+about 15 ns from ring_en (at 1 x it took 40 ns, osc bench at tt)} 960 -140 0 0 0.15 0.15 {}
 T {pbias diode and the range branches (rng = rng1 rng0)} 1600 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -250 0 0 {name=MB3 L=0.3 W=4.82 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -250 0 0 {name=MB3 L=0.3 W=19.28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -250 0 0 {name=l37 lab=pbias}
 C {devices/lab_pin.sym} 1720 -280 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1720 -220 0 1 {name=l39 lab=pbias}
 C {devices/lab_pin.sym} 1720 -250 0 1 {name=l40 lab=vdd}
-T {MB3: pbias diode, range 3: the feed (640 um) at 133x I_f; L 0.3 as the feed} 1760 -290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MBA L=0.3 W=1.73 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MB3: pbias diode, range 3: the feed (640 um) at 33x the leg (133x I_f); L 0.3 as the feed} 1760 -290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MBA L=0.3 W=9.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -100 0 0 {name=l41 lab=pbias}
-C {devices/lab_pin.sym} 1720 -130 0 1 {name=l42 lab=vdd}
-C {devices/lab_pin.sym} 1720 -70 0 1 {name=l43 lab=pba}
+C {devices/lab_pin.sym} 1720 -130 0 1 {name=l42 lab=pas}
+C {devices/lab_pin.sym} 1720 -70 0 1 {name=l43 lab=pbias}
 C {devices/lab_pin.sym} 1720 -100 0 1 {name=l44 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=MSA L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 -100 0 0 {name=l45 lab=rng0}
-C {devices/lab_pin.sym} 2120 -130 0 1 {name=l46 lab=pba}
-C {devices/lab_pin.sym} 2120 -70 0 1 {name=l47 lab=pbias}
+C {devices/lab_pin.sym} 2120 -130 0 1 {name=l46 lab=vdd}
+C {devices/lab_pin.sym} 2120 -70 0 1 {name=l47 lab=pas}
 C {devices/lab_pin.sym} 2120 -100 0 1 {name=l48 lab=vdd}
 T {MBA, MSA: added for rng0 = 0 (range 2: 1.4x the diode, set from the short decks' frequencies, 1.26 to 1.32 apart at tt);
-switches 12 um so that their drop does not shift the ratios} 2160 -140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 50 0 0 {name=MBB L=0.3 W=5.28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+switches at the sources, their gates a full vdd below vdd: on the drain side (gates 0.9 V
+below their sources) their drop at 4 x I_f pulled the ranges together (r3/r0 1.88 against 2.1, short decks)} 2160 -140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 50 0 0 {name=MBB L=0.3 W=25.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 50 0 0 {name=l49 lab=pbias}
-C {devices/lab_pin.sym} 1720 20 0 1 {name=l50 lab=vdd}
-C {devices/lab_pin.sym} 1720 80 0 1 {name=l51 lab=pbb}
+C {devices/lab_pin.sym} 1720 20 0 1 {name=l50 lab=pbs}
+C {devices/lab_pin.sym} 1720 80 0 1 {name=l51 lab=pbias}
 C {devices/lab_pin.sym} 1720 50 0 1 {name=l52 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 50 0 0 {name=MSB L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 50 0 0 {name=l53 lab=rng1}
-C {devices/lab_pin.sym} 2120 20 0 1 {name=l54 lab=pbb}
-C {devices/lab_pin.sym} 2120 80 0 1 {name=l55 lab=pbias}
+C {devices/lab_pin.sym} 2120 20 0 1 {name=l54 lab=vdd}
+C {devices/lab_pin.sym} 2120 80 0 1 {name=l55 lab=pbs}
 C {devices/lab_pin.sym} 2120 50 0 1 {name=l56 lab=vdd}
 T {MBB, MSB: added for rng1 = 0 (range 1: 2.1x the diode)} 2160 10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 200 0 0 {name=MBC L=0.3 W=1.07 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 200 0 0 {name=MBC L=0.3 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l57 lab=pbias}
-C {devices/lab_pin.sym} 1720 170 0 1 {name=l58 lab=vdd}
-C {devices/lab_pin.sym} 1720 230 0 1 {name=l59 lab=pbc}
+C {devices/lab_pin.sym} 1720 170 0 1 {name=l58 lab=pcs2}
+C {devices/lab_pin.sym} 1720 230 0 1 {name=l59 lab=pbias}
 C {devices/lab_pin.sym} 1720 200 0 1 {name=l60 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=MSC1 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 200 0 0 {name=l61 lab=rng0}
-C {devices/lab_pin.sym} 2120 170 0 1 {name=l62 lab=pbc}
-C {devices/lab_pin.sym} 2120 230 0 1 {name=l63 lab=pbc2}
+C {devices/lab_pin.sym} 2120 170 0 1 {name=l62 lab=vdd}
+C {devices/lab_pin.sym} 2120 230 0 1 {name=l63 lab=pcs1}
 C {devices/lab_pin.sym} 2120 200 0 1 {name=l64 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MSC2 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=l65 lab=rng1}
-C {devices/lab_pin.sym} 2420 170 0 1 {name=l66 lab=pbc2}
-C {devices/lab_pin.sym} 2420 230 0 1 {name=l67 lab=pbias}
+C {devices/lab_pin.sym} 2420 170 0 1 {name=l66 lab=pcs1}
+C {devices/lab_pin.sym} 2420 230 0 1 {name=l67 lab=pcs2}
 C {devices/lab_pin.sym} 2420 200 0 1 {name=l68 lab=vdd}
 T {MBC, MSC1, MSC2: added for rng = 0 (range 0: 2.7x the diode with MBA and MBB)} 2460 160 0 0 0.15 0.15 {}
 T {ring off} 1600 320 0 0 0.2 0.2 {}
