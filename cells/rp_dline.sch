@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 2280 240 0 0 {name=l53 lab=vr}
 C {devices/lab_pin.sym} 2320 210 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 2320 240 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 2320 270 0 1 {name=l56 lab=vss}
-T {vr's decoupling: nfet MOS capacitors in inversion, 240 um2 of gate (about 2 pF), beside the
+T {vr's decoupling: nfet MOS capacitors in inversion, 240 um2 of gate (1.8 pF at 1.5 V), beside the
 feed, so the stages' switching current closes locally and vr holds its level through a cycle} 2410 210 0 0 0.15 0.15 {}
 T {a varactor array on every ring node, all on the same code lines} -100 330 0 0 0.15 0.15 {}
 C {cells/rp_vararray.sym} 100 500 0 0 {name=xva0}
