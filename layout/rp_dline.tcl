@@ -77,15 +77,22 @@ proc rp_dline_draw {} {
     set xk1 [expr {$X2 - 0.37}]
     set xj [expr {$X2 + 0.53}]
     set xk2 [expr {$X2 + 1.43}]
-    # U uprights: right ph1 inner, ph5 outer; left ph3 inner, ph7 outer
+    # U uprights: right ph1 inner, ph5 outer; left ph3 inner, ph7 outer; each pair as far apart
+    # as the longest node's length allows (complements)
     set xu1 [expr {$X2 + $R + 0.6}]
-    set xu5 [expr {$xu1 + 3.0}]
+    set xu5 [expr {$xu1 + 5.2}]
     set xl3 [expr {$L - 0.6}]
-    set xl7 [expr {$xl3 - 3.0}]
+    set xl7 [expr {$xl3 - 7.5}]
+    # in the gap's first column ph4 and ph6 run 2 um further from their complements (2 um clear of
+    # the code bus on top, the same on the bottom)
+    set xa [expr {$R + 0.6}]
+    set xb [expr {$R + 1.25 + $Wa + 1.3 - 0.65}]
+    set dy 2.0
     # each node: {layer x1 y1 x2 y2} pieces, and its via3 points
     set w(ph0) [list m4 $o1a $yA $xj $yA m4 $xj $yA $xj $yB m4 $xj $yB $i2b $yB]
     set v(ph0) [list $o1a $yA $i2b $yB]
-    set w(ph4) [list m4 $o1b $yB $xk1 $yB m3 $xk1 $yB $xk2 $yB m3 $xk2 $yB $xk2 $yA m4 $xk2 $yA $i2a $yA]
+    set w(ph4) [list m4 $o1b $yB $xa $yB m4 $xa $yB $xa [expr {$yB - $dy}] m4 $xa [expr {$yB - $dy}] $xb [expr {$yB - $dy}] \
+                     m4 $xb [expr {$yB - $dy}] $xb $yB m4 $xb $yB $xk1 $yB m3 $xk1 $yB $xk2 $yB m3 $xk2 $yB $xk2 $yA m4 $xk2 $yA $i2a $yA]
     set v(ph4) [list $o1b $yB $xk1 $yB $xk2 $yA $i2a $yA]
     set w(ph1) [list m4 $o2a $yA $xu1 $yA m3 $xu1 $yA $xu1 $yB2 m4 $xu1 $yB2 $i3b $yB2]
     set v(ph1) [list $o2a $yA $xu1 $yA $xu1 $yB2 $i3b $yB2]
@@ -93,7 +100,8 @@ proc rp_dline_draw {} {
     set v(ph5) [list $o2b $yB $xu5 $yB $xu5 $yA2 $i3a $yA2]
     set w(ph2) [list m4 $o3a $yA2 $xj $yA2 m4 $xj $yA2 $xj $yB2 m4 $xj $yB2 $i4b $yB2]
     set v(ph2) [list $o3a $yA2 $i4b $yB2]
-    set w(ph6) [list m4 $o3b $yB2 $xk2 $yB2 m3 $xk2 $yB2 $xk1 $yB2 m3 $xk1 $yB2 $xk1 $yA2 m4 $xk1 $yA2 $i4a $yA2]
+    set w(ph6) [list m4 $o3b $yB2 $xk2 $yB2 m3 $xk2 $yB2 $xk1 $yB2 m3 $xk1 $yB2 $xk1 $yA2 m4 $xk1 $yA2 $xb $yA2 \
+                     m4 $xb $yA2 $xb [expr {$yA2 - $dy}] m4 $xb [expr {$yA2 - $dy}] $xa [expr {$yA2 - $dy}] m4 $xa [expr {$yA2 - $dy}] $xa $yA2 m4 $xa $yA2 $i4a $yA2]
     set v(ph6) [list $o3b $yB2 $xk2 $yB2 $xk1 $yA2 $i4a $yA2]
     set w(ph3) [list m4 $o4a $yA2 $xl3 $yA2 m3 $xl3 $yA2 $xl3 $yA m4 $xl3 $yA $i1a $yA]
     set v(ph3) [list $o4a $yA2 $xl3 $yA2 $xl3 $yA $i1a $yA]
@@ -127,6 +135,7 @@ proc rp_dline_draw {} {
     # and ph6 rise (fall) on m3 from their crossing over their stage's select half
     foreach n {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
         set d [expr {$lmax - [dict get $len $n]}]
+        if {$d < -0.05} {error "rp_dline: $n is longer than the longest gap node"}
         if {$d < 0.05} continue
         lassign $va($n) x0 yw top xl
         switch $n {
@@ -165,7 +174,7 @@ proc rp_dline_draw {} {
     # c0..c7 down to the bottom edge), each top array's code risers joined on m3 to the turned
     # array's under it; a trunk on m3 left of the arrays down to a bus on m2 over the drivers
     set yb4 {}
-    for {set k 0} {$k < 8} {incr k} {lappend yb4 [expr {-21.6 - 0.7 * $k}]}
+    for {set k 0} {$k < 8} {incr k} {lappend yb4 [expr {-22.4 - 0.7 * $k}]}
     set xT {}
     for {set k 0} {$k < 8} {incr k} {lappend xT [expr {$xsl + $rp_va(left) - 0.9 - 0.7 * $k}]}
     set xend [expr {$xsr + [lindex $rp_va(sx) 7] + 0.3}]
