@@ -29,19 +29,15 @@ proc rp_via13 {x y} {
     rp_via1 $x $y v v
     rp_via2 $x $y v
 }
-# m1 or m2 straight strap of width 2h along x (h) or y (v)
-proc rp_strap {layer x1 y1 x2 y2 h} {
-    rp_r $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-}
 
 # Floor plan, a folded ring: stages 1 and 2 in the top row, 4 and 3 under them turned by 180
 # degrees, their n rows facing across a band. Each node is an m4 line at the level of a slot
 # (top row: A = inp/outp, B = inn/outn; bottom row, turned: A' under B'). The ring crosses its
 # pairs from stage 1 to 2, 2 to 3 and 3 to 4 (the schematic's ring; 4 to 1 goes straight): in the
 # gaps the crossing lies over the free select half of stage 2 and 3 (one line jogs on m4, its
-# complement passes under on m3), on the right the two U's cross once. Each array hangs under
-# (over) its node; the side arrays sit outside the U's on a tail. A short stub brings every node
-# to the longest node's wire length.
+# complement passes under on m3), on the right the two U's cross once. Each array lands on its
+# node's line; the side arrays sit outside the U's on a tail. A short stub brings every node to
+# the longest node's wire length.
 proc rp_dline_draw {} {
     global rp_st rp_va
     load rp_dline -silent
@@ -170,9 +166,9 @@ proc rp_dline_draw {} {
         rp_label $n metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     }
 
-    # code bus: eight m4 lines across the lower part of the top arrays (their source risers carry
-    # c0..c7 down to the bottom edge), each top array's code risers joined on m3 to the turned
-    # array's under it; a trunk on m3 left of the arrays down to a bus on m2 over the drivers
+    # code bus: eight m4 lines across the lower part of the top row's arrays (their source risers
+    # carry c0..c7 down to the bottom edge), each column's two arrays joined riser to riser on m3;
+    # a trunk on m3 left of the arrays down to a bus on m2 over the drivers
     set yb4 {}
     for {set k 0} {$k < 8} {incr k} {lappend yb4 [expr {-22.4 - 0.7 * $k}]}
     set xT {}
