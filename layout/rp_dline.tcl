@@ -128,7 +128,7 @@ proc rp_dline_draw {} {
     }
     set lmax [tcl::mathfunc::max {*}[dict values $len]]
     # stubs to the longest node's length: the side nodes' tails run on past their landing, ph4
-    # and ph6 rise (fall) on m3 from their crossing over their stage's select half
+    # and ph6 rise (fall) on m4 from their crossing over their stage's select half
     foreach n {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
         set d [expr {$lmax - [dict get $len $n]}]
         if {$d < -0.05} {error "rp_dline: $n is longer than the longest gap node"}
@@ -137,8 +137,8 @@ proc rp_dline_draw {} {
         switch $n {
             ph1 - ph5 {lappend w($n) m4 $xl $yw [expr {$xl + $d}] $yw}
             ph3 - ph7 {lappend w($n) m4 $xl $yw [expr {$xl - $d}] $yw}
-            ph4 {lappend w($n) m3 $xk2 $yA $xk2 [expr {$yA + $d}]}
-            ph6 {lappend w($n) m3 $xk1 $yA2 $xk1 [expr {$yA2 - $d}]}
+            ph4 {lappend w($n) m4 $xk2 $yA $xk2 [expr {$yA + $d}]}
+            ph6 {lappend w($n) m4 $xk1 $yA2 $xk1 [expr {$yA2 - $d}]}
             default {error "rp_dline: no stub for $n ($d um)"}
         }
         dict set len $n [expr {[dict get $len $n] + $d}]
@@ -275,10 +275,11 @@ proc rp_dline_draw {} {
     rp_r metal1 [expr {$X2 + $L}] [expr {$ysb - 0.45}] [expr {$X2 + $R}] [expr {$ysa + 0.45}]
     rp_r metal1 $xr0 [expr {$yrl(ph5) - 0.23}] $xr1 [expr {$yrl(ph1) + 0.23}]
     set ym [expr {($ysa + $ysb) / 2.0}]
-    rp_r metal1 $xl1 [expr {$yrl(ph7) - 0.23}] $L [expr {$ysa + 0.45}]
+    # (the bridges under the U uprights 1 um high)
+    rp_r metal1 $xl1 [expr {$ym - 0.5}] $L [expr {$ym + 0.5}]
     rp_r metal1 $R [expr {$yrl(ph2) - 0.23}] $xg0 [expr {$ysa + 0.45}]
     rp_r metal1 $xg2 [expr {$ysb - 0.45}] [expr {$X2 + $L}] [expr {$yrl(ph4) + 0.23}]
-    rp_r metal1 [expr {$X2 + $R}] [expr {$ysb - 0.45}] $xr0 [expr {$ysa + 0.45}]
+    rp_r metal1 [expr {$X2 + $R}] [expr {$ym - 0.5}] $xr0 [expr {$ym + 0.5}]
     set xsv [expr {$xcd - 0.5}]
     set ycds [expr {$ycd + 22.9}]
     rp_r metal1 [expr {$xsv - 0.2}] [expr {$ycds - 0.4}] [expr {$xcd + 0.3}] [expr {$ycds + 0.4}]
