@@ -126,16 +126,19 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
 - **A gap line crossed its complement's array** (commit 11380b3): ph4's line ran over ph0's units
   and sixteen code risers, ph2's over ph6's (code coupling 6.2 fF on ph4). Fix: ph0 and ph2 hang
   over their lines, ph4 and ph6 under theirs (5.7 fF; commit 878e413).
-- **Node wiring at the 30 fF budget, not under it** (not mended). On commit 8ab209b each node
-  carries 29.5 to 30.4 fF of wiring and geometry (signoff run signoff/rp_dline.toml, pex,
-  extracted) and 89.7 to 90.6 fF in all against 60.5 to 60.7 fF of the schematic's devices (make
-  dline-cap, tt, nodes held at 0.75 V, vr at 1.57 V); 15 fF is the aim. Cause: the children's
+- **Node wiring at the 30 fF budget, not under it** (not mended). On commit 237ee9c each node
+  carries 29.5 to 30.3 fF of wiring and geometry, four of them 30.0 to 30.3 (signoff run
+  signoff/rp_dline.toml, pex, extracted), and 89.7 to 90.5 fF in all against 60.5 to 60.7 fF of
+  the schematic's devices (make dline-cap, tt, nodes held at 0.75 V, vr at 1.57 V); 15 fF is the
+  aim. Cause: the children's
   own geometry (rp_vararray's node 8.3 fF, 4.0 of it to its wells; rp_dstage's output 12.0 fF
   and input 2.6 fF, extracted alone) and 68.5 um of m4 on every node (about 0.076 fF/um, most of
   it fringe), stretched to the longest node (the gap hop with its crossing) so that all are equal.
   Complements apart at no extra length (the U uprights 5.2 and 7.5 um apart, ph4 and ph6 2 um
   further off over the gap's first column): complement coupling 2.9 to 2.4 fF from 3.2 to 2.6;
-  ph4 lowered 0.4 um from the code bus first raised its code coupling from 5.7 to 7.2 fF. Open:
+  ph4 lowered 0.4 um from the code bus first raised its code coupling from 5.7 to 7.2 fF. The
+  length stubs on m4 rather than m3 and the vss bridges under the U uprights 1 um high took 0.1
+  to 0.2 fF off. Open:
   shorter nodes need the side arrays off their 10 to 15 um tails and the gap arrays in one column
   (the gap hops 21 um shorter).
 - **rp_dline's netlist carried a stale child.** Its rule depended on cells/rp_dline.sch alone,
