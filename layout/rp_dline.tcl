@@ -84,6 +84,8 @@ proc rp_dline_draw {} {
     set xa [expr {$R + 0.6}]
     set xb [expr {$R + 1.25 + $Wa + 1.3 - 0.65}]
     set dy 2.0
+    # (ph6, with the bottom free, dips 4.5 um: its share of the length away from its complement)
+    set dy6 4.5
     # each node: {layer x1 y1 x2 y2} pieces, and its via3 points
     set w(ph0) [list m4 $o1a $yA $xj $yA m4 $xj $yA $xj $yB m4 $xj $yB $i2b $yB]
     set v(ph0) [list $o1a $yA $i2b $yB]
@@ -97,7 +99,7 @@ proc rp_dline_draw {} {
     set w(ph2) [list m4 $o3a $yA2 $xj $yA2 m4 $xj $yA2 $xj $yB2 m4 $xj $yB2 $i4b $yB2]
     set v(ph2) [list $o3a $yA2 $i4b $yB2]
     set w(ph6) [list m4 $o3b $yB2 $xk2 $yB2 m3 $xk2 $yB2 $xk1 $yB2 m3 $xk1 $yB2 $xk1 $yA2 m4 $xk1 $yA2 $xb $yA2 \
-                     m4 $xb $yA2 $xb [expr {$yA2 - $dy}] m4 $xb [expr {$yA2 - $dy}] $xa [expr {$yA2 - $dy}] m4 $xa [expr {$yA2 - $dy}] $xa $yA2 m4 $xa $yA2 $i4a $yA2]
+                     m4 $xb $yA2 $xb [expr {$yA2 - $dy6}] m4 $xb [expr {$yA2 - $dy6}] $xa [expr {$yA2 - $dy6}] m4 $xa [expr {$yA2 - $dy6}] $xa $yA2 m4 $xa $yA2 $i4a $yA2]
     set v(ph6) [list $o3b $yB2 $xk2 $yB2 $xk1 $yA2 $i4a $yA2]
     set w(ph3) [list m4 $o4a $yA2 $xl3 $yA2 m3 $xl3 $yA2 $xl3 $yA m4 $xl3 $yA $i1a $yA]
     set v(ph3) [list $o4a $yA2 $xl3 $yA2 $xl3 $yA $i1a $yA]
@@ -127,15 +129,17 @@ proc rp_dline_draw {} {
         dict set len $n $l
     }
     set lmax [tcl::mathfunc::max {*}[dict values $len]]
-    # stubs to the longest node's length: the side nodes' tails run on past their landing, ph4
-    # and ph6 rise (fall) on m4 from their crossing over their stage's select half
+    # stubs to the longest node's length: the side nodes' tails run on past their landing (ph5's
+    # down from it, where its array leaves the field free), ph4 and ph6 rise (fall) on m4 from
+    # their crossing over their stage's select half
     foreach n {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
         set d [expr {$lmax - [dict get $len $n]}]
         if {$d < -0.05} {error "rp_dline: $n is longer than the longest gap node"}
         if {$d < 0.05} continue
         lassign $va($n) x0 yw top xl
         switch $n {
-            ph1 - ph5 {lappend w($n) m4 $xl $yw [expr {$xl + $d}] $yw}
+            ph1 {lappend w($n) m4 $xl $yw [expr {$xl + $d}] $yw}
+            ph5 {lappend w($n) m4 $xl $yw $xl [expr {$yw - $d}]}
             ph3 - ph7 {lappend w($n) m4 $xl $yw [expr {$xl - $d}] $yw}
             ph4 {lappend w($n) m4 $xk2 $yA $xk2 [expr {$yA + $d}]}
             ph6 {lappend w($n) m4 $xk1 $yA2 $xk1 [expr {$yA2 - $d}]}
@@ -168,9 +172,15 @@ proc rp_dline_draw {} {
 
     # code bus: eight m4 lines across the lower part of the top row's arrays (their source risers
     # carry c0..c7 down to the bottom edge), each column's two arrays joined riser to riser on m3;
-    # a trunk on m3 left of the arrays down to a bus on m2 over the drivers
+    # ph0, over its line, on eight more m4 lines above the top row and ph6, under its line, on
+    # eight under the bottom row (their risers then pass under no ring line), ph2 up to the bus
+    # on its own; a trunk on m3 left of the arrays down to a bus on m2 over the drivers
     set yb4 {}
     for {set k 0} {$k < 8} {incr k} {lappend yb4 [expr {-22.4 - 0.7 * $k}]}
+    set yt4 {}
+    for {set k 0} {$k < 8} {incr k} {lappend yt4 [expr {-3.8 - 0.7 * $k}]}
+    set ybt4 {}
+    for {set k 0} {$k < 8} {incr k} {lappend ybt4 [expr {$T4y + 3.8 + 0.7 * $k}]}
     set xT {}
     for {set k 0} {$k < 8} {incr k} {lappend xT [expr {$xsl + $rp_va(left) - 0.9 - 0.7 * $k}]}
     set xend [expr {$xsr + [lindex $rp_va(sx) 7] + 0.3}]
@@ -185,6 +195,21 @@ proc rp_dline_draw {} {
         }
         set yt [tcl::mathfunc::max {*}$ys]
         set yb [tcl::mathfunc::min {*}$ys]
+        if {$top eq "ph4"} {
+            lassign $va(ph4) x4 yw4
+            set yb [expr {$yw4 + 0.7 - 12.36}]
+            for {set k 0} {$k < 8} {incr k} {
+                set xt [expr {[lindex $va(ph6) 0] + [lindex $rp_va(sx) $k]}]
+                rp_via3 $xt [lindex $ybt4 $k]
+            }
+        }
+        if {$top eq "ph0"} {
+            set yt [expr {[lindex $yb4 0] + 0.25}]
+            for {set k 0} {$k < 8} {incr k} {
+                set xt [expr {[lindex $va(ph0) 0] + [lindex $rp_va(sx) $k]}]
+                rp_via3 $xt [lindex $yt4 $k]
+            }
+        }
         for {set k 0} {$k < 8} {incr k} {
             set x [expr {$x0 + [lindex $rp_va(sx) $k]}]
             rp_m3 $x $yt $x $yb
@@ -204,7 +229,13 @@ proc rp_dline_draw {} {
         set xc [expr {$xcd + 28.85 + 23.0 * $k}]
         rp_m4 $x $y $xend $y
         rp_via3 $x $y
-        rp_m3 $x $y $x $yb
+        set yt [lindex $yt4 $k]
+        rp_m4 $x $yt [expr {[lindex $va(ph0) 0] + [lindex $rp_va(sx) 7] + 0.3}] $yt
+        rp_via3 $x $yt
+        set ybt [lindex $ybt4 $k]
+        rp_m4 $x $ybt [expr {[lindex $va(ph6) 0] + [lindex $rp_va(sx) 7] + 0.3}] $ybt
+        rp_via3 $x $ybt
+        rp_m3 $x $yt $x $yb
         rp_via2 $x $yb h
         rp_r metal2 [expr {$x - 0.2}] [expr {$yb - 0.14}] [expr {$xc + 0.2}] [expr {$yb + 0.14}]
         rp_via2 $xc [expr {$ycdt - 0.2}] v
