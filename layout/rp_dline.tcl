@@ -30,6 +30,21 @@ proc rp_via13 {x y} {
     rp_via2 $x $y v
 }
 
+# a U's upright on m4 (less capacitance than m3), on m3 under the lines that cross it: {pieces vias}
+proc rp_upright {x ytop ybot m3s} {
+    set pieces {}
+    set vias {}
+    set y $ytop
+    foreach sp [lsort -real -decreasing -index 0 $m3s] {
+        lassign $sp hi lo
+        lappend pieces m4 $x $y $x $hi m3 $x $hi $x $lo
+        lappend vias $x $hi $x $lo
+        set y $lo
+    }
+    lappend pieces m4 $x $y $x $ybot
+    return [list $pieces $vias]
+}
+
 # Floor plan, a folded ring: stages 1 and 2 in the top row, 4 and 3 under them turned by 180
 # degrees, their n rows facing across a band. Each node is an m4 line at the level of a slot
 # (top row: A = inp/outp, B = inn/outn; bottom row, turned: A' under B'). The ring crosses its
@@ -92,19 +107,28 @@ proc rp_dline_draw {} {
     set w(ph4) [list m4 $o1b $yB $xa $yB m4 $xa $yB $xa [expr {$yB - $dy}] m4 $xa [expr {$yB - $dy}] $xb [expr {$yB - $dy}] \
                      m4 $xb [expr {$yB - $dy}] $xb $yB m4 $xb $yB $xk1 $yB m3 $xk1 $yB $xk2 $yB m3 $xk2 $yB $xk2 $yA m4 $xk2 $yA $i2a $yA]
     set v(ph4) [list $o1b $yB $xk1 $yB $xk2 $yA $i2a $yA]
-    set w(ph1) [list m4 $o2a $yA $xu1 $yA m3 $xu1 $yA $xu1 $yB2 m4 $xu1 $yB2 $i3b $yB2]
-    set v(ph1) [list $o2a $yA $xu1 $yA $xu1 $yB2 $i3b $yB2]
-    set w(ph5) [list m4 $o2b $yB $xu5 $yB m3 $xu5 $yB $xu5 $yA2 m4 $xu5 $yA2 $i3a $yA2]
-    set v(ph5) [list $o2b $yB $xu5 $yB $xu5 $yA2 $i3a $yA2]
+    # the code bus's band (its eight m4 lines from ybus down) and the crossings the uprights pass under
+    set ybus -22.4
+    set band [list [expr {$ybus + 0.7}] [expr {$ybus - 4.9 - 0.7}]]
+    set cB [list [expr {$yB + 0.7}] [expr {$yB - 0.7}]]
+    set cB2 [list [expr {$yB2 + 0.7}] [expr {$yB2 - 0.7}]]
+    lassign [rp_upright $xu1 $yA $yB2 [list $cB $band]] up1 uv1
+    lassign [rp_upright $xu5 $yB $yA2 [list $band]] up5 uv5
+    lassign [rp_upright $xl3 $yA $yA2 [list $cB $band $cB2]] up3 uv3
+    lassign [rp_upright $xl7 $yB $yB2 [list $band]] up7 uv7
+    set w(ph1) [concat [list m4 $o2a $yA $xu1 $yA] $up1 [list m4 $xu1 $yB2 $i3b $yB2]]
+    set v(ph1) [concat [list $o2a $yA] $uv1 [list $i3b $yB2]]
+    set w(ph5) [concat [list m4 $o2b $yB $xu5 $yB] $up5 [list m4 $xu5 $yA2 $i3a $yA2]]
+    set v(ph5) [concat [list $o2b $yB] $uv5 [list $i3a $yA2]]
     set w(ph2) [list m4 $o3a $yA2 $xj $yA2 m4 $xj $yA2 $xj $yB2 m4 $xj $yB2 $i4b $yB2]
     set v(ph2) [list $o3a $yA2 $i4b $yB2]
     set w(ph6) [list m4 $o3b $yB2 $xk2 $yB2 m3 $xk2 $yB2 $xk1 $yB2 m3 $xk1 $yB2 $xk1 $yA2 m4 $xk1 $yA2 $xb $yA2 \
                      m4 $xb $yA2 $xb [expr {$yA2 - $dy6}] m4 $xb [expr {$yA2 - $dy6}] $xa [expr {$yA2 - $dy6}] m4 $xa [expr {$yA2 - $dy6}] $xa $yA2 m4 $xa $yA2 $i4a $yA2]
     set v(ph6) [list $o3b $yB2 $xk2 $yB2 $xk1 $yA2 $i4a $yA2]
-    set w(ph3) [list m4 $o4a $yA2 $xl3 $yA2 m3 $xl3 $yA2 $xl3 $yA m4 $xl3 $yA $i1a $yA]
-    set v(ph3) [list $o4a $yA2 $xl3 $yA2 $xl3 $yA $i1a $yA]
-    set w(ph7) [list m4 $o4b $yB2 $xl7 $yB2 m3 $xl7 $yB2 $xl7 $yB m4 $xl7 $yB $i1b $yB]
-    set v(ph7) [list $o4b $yB2 $xl7 $yB2 $xl7 $yB $i1b $yB]
+    set w(ph3) [concat [list m4 $o4a $yA2 $xl3 $yA2] $up3 [list m4 $xl3 $yA $i1a $yA]]
+    set v(ph3) [concat [list $o4a $yA2] $uv3 [list $i1a $yA]]
+    set w(ph7) [concat [list m4 $o4b $yB2 $xl7 $yB2] $up7 [list m4 $xl7 $yB $i1b $yB]]
+    set v(ph7) [concat [list $o4b $yB2] $uv7 [list $i1b $yB]]
     # arrays: in the gap ph0 over its line and ph2 over its line (xs1), ph4 and ph6 under theirs
     # (xs2), so that no gap line crosses its complement's array; right of ph5's upright ph1 (up)
     # and ph5 (turned), left of ph7's ph3 and ph7; each lands at gx4 on its line, the side ones on
@@ -176,7 +200,7 @@ proc rp_dline_draw {} {
     # eight under the bottom row (their risers then pass under no ring line), ph2 up to the bus
     # on its own; a trunk on m3 left of the arrays down to a bus on m2 over the drivers
     set yb4 {}
-    for {set k 0} {$k < 8} {incr k} {lappend yb4 [expr {-22.4 - 0.7 * $k}]}
+    for {set k 0} {$k < 8} {incr k} {lappend yb4 [expr {$ybus - 0.7 * $k}]}
     set yt4 {}
     for {set k 0} {$k < 8} {incr k} {lappend yt4 [expr {-3.8 - 0.7 * $k}]}
     set ybt4 {}
