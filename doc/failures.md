@@ -126,21 +126,22 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
 - **A gap line crossed its complement's array** (commit 11380b3): ph4's line ran over ph0's units
   and sixteen code risers, ph2's over ph6's (code coupling 6.2 fF on ph4). Fix: ph0 and ph2 hang
   over their lines, ph4 and ph6 under theirs (5.7 fF; commit 878e413).
-- **Node wiring at the 30 fF budget, not under it** (not mended). On commit 237ee9c each node
-  carries 29.5 to 30.3 fF of wiring and geometry, four of them 30.0 to 30.3 (signoff run
-  signoff/rp_dline.toml, pex, extracted), and 89.7 to 90.5 fF in all against 60.5 to 60.7 fF of
-  the schematic's devices (make dline-cap, tt, nodes held at 0.75 V, vr at 1.57 V); 15 fF is the
-  aim. Cause: the children's
-  own geometry (rp_vararray's node 8.3 fF, 4.0 of it to its wells; rp_dstage's output 12.0 fF
-  and input 2.6 fF, extracted alone) and 68.5 um of m4 on every node (about 0.076 fF/um, most of
-  it fringe), stretched to the longest node (the gap hop with its crossing) so that all are equal.
-  Complements apart at no extra length (the U uprights 5.2 and 7.5 um apart, ph4 and ph6 2 um
-  further off over the gap's first column): complement coupling 2.9 to 2.4 fF from 3.2 to 2.6;
-  ph4 lowered 0.4 um from the code bus first raised its code coupling from 5.7 to 7.2 fF. The
-  length stubs on m4 rather than m3 and the vss bridges under the U uprights 1 um high took 0.1
-  to 0.2 fF off. Open:
-  shorter nodes need the side arrays off their 10 to 15 um tails and the gap arrays in one column
-  (the gap hops 21 um shorter).
+- **Node wiring over the 30 fF budget** (wiring and geometry a node, signoff run
+  signoff/rp_dline.toml, pex, extracted). The first complete drawing carried 29.5 to 31.3 fF
+  (commit 11380b3). Cause: the children's own geometry (rp_vararray's node 8.3 fF, 4.0 of it to
+  its wells; rp_dstage's output 12.0 fF and input 2.6 fF, extracted alone) and 66 to 69 um of
+  wire on every node, stretched to the longest node (the gap hop with its crossing) so that all
+  are equal; m4 costs about 0.076 fF/um there, most of it fringe, m3 about 0.086. Fix, step by
+  step: complements apart at no extra length (the U uprights 5.2 and 7.5 um apart, ph4 and ph6
+  off their complements over the gap's first column; complement coupling 2.4 to 2.9 fF from 2.6
+  to 3.2); the length stubs on m4 and where the field is free; ph0's and ph6's arrays on code
+  lines of their own above and under the rows, so that no code riser passes under a ring line
+  (ph0 30.2 to 29.0 fF, ph6 30.3 to 29.4); the U uprights on m4, on m3 only under the lines that
+  cross them. Now 29.0 to 29.8 fF (commit ec6ce36), and 89.2 to 90.1 fF in all against 60.5 to
+  60.7 fF of the schematic's devices (make dline-cap, tt, nodes held at 0.75 V, vr at 1.57 V).
+  Not kept: ph4 lowered to 0.4 um from the code bus (its code coupling 5.7 to 7.2 fF). Open: the
+  15 fF aim needs the side arrays off their 10 to 15 um tails and the gap arrays in one column
+  (the gap hops 21 um shorter), or less geometry in the children.
 - **rp_dline's netlist carried a stale child.** Its rule depended on cells/rp_dline.sch alone,
   so a stage edit left the old rp_dstage subcircuit in it (the schematic's devices read 60.1 to
   60.2 fF a node with it, 60.5 to 60.7 fF fresh; LVS matched both). Fix: it depends on its
