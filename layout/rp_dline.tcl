@@ -29,9 +29,20 @@ proc rp_via13 {x y} {
     rp_via1 $x $y v v
     rp_via2 $x $y v
 }
-# m1 or m2 straight strap of width 2h along x (h) or y (v)
-proc rp_strap {layer x1 y1 x2 y2 h} {
-    rp_r $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+
+# a U's upright on m4 (less capacitance than m3), on m3 under the lines that cross it: {pieces vias}
+proc rp_upright {x ytop ybot m3s} {
+    set pieces {}
+    set vias {}
+    set y $ytop
+    foreach sp [lsort -real -decreasing -index 0 $m3s] {
+        lassign $sp hi lo
+        lappend pieces m4 $x $y $x $hi m3 $x $hi $x $lo
+        lappend vias $x $hi $x $lo
+        set y $lo
+    }
+    lappend pieces m4 $x $y $x $ybot
+    return [list $pieces $vias]
 }
 
 # Floor plan, a folded ring: stages 1 and 2 in the top row, 4 and 3 under them turned by 180
@@ -39,9 +50,9 @@ proc rp_strap {layer x1 y1 x2 y2 h} {
 # (top row: A = inp/outp, B = inn/outn; bottom row, turned: A' under B'). The ring crosses its
 # pairs from stage 1 to 2, 2 to 3 and 3 to 4 (the schematic's ring; 4 to 1 goes straight): in the
 # gaps the crossing lies over the free select half of stage 2 and 3 (one line jogs on m4, its
-# complement passes under on m3), on the right the two U's cross once. Each array hangs under
-# (over) its node; the side arrays sit outside the U's on a tail. A short stub brings every node
-# to the longest node's wire length.
+# complement passes under on m3), on the right the two U's cross once. Each array lands on its
+# node's line; the side arrays sit outside the U's on a tail. A short stub brings every node to
+# the longest node's wire length.
 proc rp_dline_draw {} {
     global rp_st rp_va
     load rp_dline -silent
@@ -77,28 +88,47 @@ proc rp_dline_draw {} {
     set xk1 [expr {$X2 - 0.37}]
     set xj [expr {$X2 + 0.53}]
     set xk2 [expr {$X2 + 1.43}]
-    # U uprights: right ph1 inner, ph5 outer; left ph3 inner, ph7 outer
+    # U uprights: right ph1 inner, ph5 outer; left ph3 inner, ph7 outer; each pair as far apart
+    # as the longest node's length allows (complements)
     set xu1 [expr {$X2 + $R + 0.6}]
-    set xu5 [expr {$xu1 + 3.0}]
+    set xu5 [expr {$xu1 + 5.2}]
     set xl3 [expr {$L - 0.6}]
-    set xl7 [expr {$xl3 - 3.0}]
+    set xl7 [expr {$xl3 - 7.5}]
+    # in the gap's first column ph4 and ph6 run 2 um further from their complements (2 um clear of
+    # the code bus on top, the same on the bottom)
+    set xa [expr {$R + 0.6}]
+    set xb [expr {$R + 1.25 + $Wa + 1.3 - 0.65}]
+    set dy 2.0
+    # (ph6, with the bottom free, dips 4.5 um: its share of the length away from its complement)
+    set dy6 4.5
     # each node: {layer x1 y1 x2 y2} pieces, and its via3 points
     set w(ph0) [list m4 $o1a $yA $xj $yA m4 $xj $yA $xj $yB m4 $xj $yB $i2b $yB]
     set v(ph0) [list $o1a $yA $i2b $yB]
-    set w(ph4) [list m4 $o1b $yB $xk1 $yB m3 $xk1 $yB $xk2 $yB m3 $xk2 $yB $xk2 $yA m4 $xk2 $yA $i2a $yA]
+    set w(ph4) [list m4 $o1b $yB $xa $yB m4 $xa $yB $xa [expr {$yB - $dy}] m4 $xa [expr {$yB - $dy}] $xb [expr {$yB - $dy}] \
+                     m4 $xb [expr {$yB - $dy}] $xb $yB m4 $xb $yB $xk1 $yB m3 $xk1 $yB $xk2 $yB m3 $xk2 $yB $xk2 $yA m4 $xk2 $yA $i2a $yA]
     set v(ph4) [list $o1b $yB $xk1 $yB $xk2 $yA $i2a $yA]
-    set w(ph1) [list m4 $o2a $yA $xu1 $yA m3 $xu1 $yA $xu1 $yB2 m4 $xu1 $yB2 $i3b $yB2]
-    set v(ph1) [list $o2a $yA $xu1 $yA $xu1 $yB2 $i3b $yB2]
-    set w(ph5) [list m4 $o2b $yB $xu5 $yB m3 $xu5 $yB $xu5 $yA2 m4 $xu5 $yA2 $i3a $yA2]
-    set v(ph5) [list $o2b $yB $xu5 $yB $xu5 $yA2 $i3a $yA2]
+    # the code bus's band (its eight m4 lines from ybus down) and the crossings the uprights pass under
+    set ybus -22.4
+    set band [list [expr {$ybus + 0.7}] [expr {$ybus - 4.9 - 0.7}]]
+    set cB [list [expr {$yB + 0.7}] [expr {$yB - 0.7}]]
+    set cB2 [list [expr {$yB2 + 0.7}] [expr {$yB2 - 0.7}]]
+    lassign [rp_upright $xu1 $yA $yB2 [list $cB $band]] up1 uv1
+    lassign [rp_upright $xu5 $yB $yA2 [list $band]] up5 uv5
+    lassign [rp_upright $xl3 $yA $yA2 [list $cB $band $cB2]] up3 uv3
+    lassign [rp_upright $xl7 $yB $yB2 [list $band]] up7 uv7
+    set w(ph1) [concat [list m4 $o2a $yA $xu1 $yA] $up1 [list m4 $xu1 $yB2 $i3b $yB2]]
+    set v(ph1) [concat [list $o2a $yA] $uv1 [list $i3b $yB2]]
+    set w(ph5) [concat [list m4 $o2b $yB $xu5 $yB] $up5 [list m4 $xu5 $yA2 $i3a $yA2]]
+    set v(ph5) [concat [list $o2b $yB] $uv5 [list $i3a $yA2]]
     set w(ph2) [list m4 $o3a $yA2 $xj $yA2 m4 $xj $yA2 $xj $yB2 m4 $xj $yB2 $i4b $yB2]
     set v(ph2) [list $o3a $yA2 $i4b $yB2]
-    set w(ph6) [list m4 $o3b $yB2 $xk2 $yB2 m3 $xk2 $yB2 $xk1 $yB2 m3 $xk1 $yB2 $xk1 $yA2 m4 $xk1 $yA2 $i4a $yA2]
+    set w(ph6) [list m4 $o3b $yB2 $xk2 $yB2 m3 $xk2 $yB2 $xk1 $yB2 m3 $xk1 $yB2 $xk1 $yA2 m4 $xk1 $yA2 $xb $yA2 \
+                     m4 $xb $yA2 $xb [expr {$yA2 - $dy6}] m4 $xb [expr {$yA2 - $dy6}] $xa [expr {$yA2 - $dy6}] m4 $xa [expr {$yA2 - $dy6}] $xa $yA2 m4 $xa $yA2 $i4a $yA2]
     set v(ph6) [list $o3b $yB2 $xk2 $yB2 $xk1 $yA2 $i4a $yA2]
-    set w(ph3) [list m4 $o4a $yA2 $xl3 $yA2 m3 $xl3 $yA2 $xl3 $yA m4 $xl3 $yA $i1a $yA]
-    set v(ph3) [list $o4a $yA2 $xl3 $yA2 $xl3 $yA $i1a $yA]
-    set w(ph7) [list m4 $o4b $yB2 $xl7 $yB2 m3 $xl7 $yB2 $xl7 $yB m4 $xl7 $yB $i1b $yB]
-    set v(ph7) [list $o4b $yB2 $xl7 $yB2 $xl7 $yB $i1b $yB]
+    set w(ph3) [concat [list m4 $o4a $yA2 $xl3 $yA2] $up3 [list m4 $xl3 $yA $i1a $yA]]
+    set v(ph3) [concat [list $o4a $yA2] $uv3 [list $i1a $yA]]
+    set w(ph7) [concat [list m4 $o4b $yB2 $xl7 $yB2] $up7 [list m4 $xl7 $yB $i1b $yB]]
+    set v(ph7) [concat [list $o4b $yB2] $uv7 [list $i1b $yB]]
     # arrays: in the gap ph0 over its line and ph2 over its line (xs1), ph4 and ph6 under theirs
     # (xs2), so that no gap line crosses its complement's array; right of ph5's upright ph1 (up)
     # and ph5 (turned), left of ph7's ph3 and ph7; each lands at gx4 on its line, the side ones on
@@ -123,17 +153,20 @@ proc rp_dline_draw {} {
         dict set len $n $l
     }
     set lmax [tcl::mathfunc::max {*}[dict values $len]]
-    # stubs to the longest node's length: the side nodes' tails run on past their landing, ph4
-    # and ph6 rise (fall) on m3 from their crossing over their stage's select half
+    # stubs to the longest node's length: the side nodes' tails run on past their landing (ph5's
+    # down from it, where its array leaves the field free), ph4 and ph6 rise (fall) on m4 from
+    # their crossing over their stage's select half
     foreach n {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
         set d [expr {$lmax - [dict get $len $n]}]
+        if {$d < -0.05} {error "rp_dline: $n is longer than the longest gap node"}
         if {$d < 0.05} continue
         lassign $va($n) x0 yw top xl
         switch $n {
-            ph1 - ph5 {lappend w($n) m4 $xl $yw [expr {$xl + $d}] $yw}
+            ph1 {lappend w($n) m4 $xl $yw [expr {$xl + $d}] $yw}
+            ph5 {lappend w($n) m4 $xl $yw $xl [expr {$yw - $d}]}
             ph3 - ph7 {lappend w($n) m4 $xl $yw [expr {$xl - $d}] $yw}
-            ph4 {lappend w($n) m3 $xk2 $yA $xk2 [expr {$yA + $d}]}
-            ph6 {lappend w($n) m3 $xk1 $yA2 $xk1 [expr {$yA2 - $d}]}
+            ph4 {lappend w($n) m4 $xk2 $yA $xk2 [expr {$yA + $d}]}
+            ph6 {lappend w($n) m4 $xk1 $yA2 $xk1 [expr {$yA2 - $d}]}
             default {error "rp_dline: no stub for $n ($d um)"}
         }
         dict set len $n [expr {[dict get $len $n] + $d}]
@@ -161,11 +194,17 @@ proc rp_dline_draw {} {
         rp_label $n metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     }
 
-    # code bus: eight m4 lines across the lower part of the top arrays (their source risers carry
-    # c0..c7 down to the bottom edge), each top array's code risers joined on m3 to the turned
-    # array's under it; a trunk on m3 left of the arrays down to a bus on m2 over the drivers
+    # code bus: eight m4 lines across the lower part of the top row's arrays (their source risers
+    # carry c0..c7 down to the bottom edge), each column's two arrays joined riser to riser on m3;
+    # ph0, over its line, on eight more m4 lines above the top row and ph6, under its line, on
+    # eight under the bottom row (their risers then pass under no ring line), ph2 up to the bus
+    # on its own; a trunk on m3 left of the arrays down to a bus on m2 over the drivers
     set yb4 {}
-    for {set k 0} {$k < 8} {incr k} {lappend yb4 [expr {-21.6 - 0.7 * $k}]}
+    for {set k 0} {$k < 8} {incr k} {lappend yb4 [expr {$ybus - 0.7 * $k}]}
+    set yt4 {}
+    for {set k 0} {$k < 8} {incr k} {lappend yt4 [expr {-3.8 - 0.7 * $k}]}
+    set ybt4 {}
+    for {set k 0} {$k < 8} {incr k} {lappend ybt4 [expr {$T4y + 3.8 + 0.7 * $k}]}
     set xT {}
     for {set k 0} {$k < 8} {incr k} {lappend xT [expr {$xsl + $rp_va(left) - 0.9 - 0.7 * $k}]}
     set xend [expr {$xsr + [lindex $rp_va(sx) 7] + 0.3}]
@@ -180,6 +219,21 @@ proc rp_dline_draw {} {
         }
         set yt [tcl::mathfunc::max {*}$ys]
         set yb [tcl::mathfunc::min {*}$ys]
+        if {$top eq "ph4"} {
+            lassign $va(ph4) x4 yw4
+            set yb [expr {$yw4 + 0.7 - 12.36}]
+            for {set k 0} {$k < 8} {incr k} {
+                set xt [expr {[lindex $va(ph6) 0] + [lindex $rp_va(sx) $k]}]
+                rp_via3 $xt [lindex $ybt4 $k]
+            }
+        }
+        if {$top eq "ph0"} {
+            set yt [expr {[lindex $yb4 0] + 0.25}]
+            for {set k 0} {$k < 8} {incr k} {
+                set xt [expr {[lindex $va(ph0) 0] + [lindex $rp_va(sx) $k]}]
+                rp_via3 $xt [lindex $yt4 $k]
+            }
+        }
         for {set k 0} {$k < 8} {incr k} {
             set x [expr {$x0 + [lindex $rp_va(sx) $k]}]
             rp_m3 $x $yt $x $yb
@@ -199,7 +253,13 @@ proc rp_dline_draw {} {
         set xc [expr {$xcd + 28.85 + 23.0 * $k}]
         rp_m4 $x $y $xend $y
         rp_via3 $x $y
-        rp_m3 $x $y $x $yb
+        set yt [lindex $yt4 $k]
+        rp_m4 $x $yt [expr {[lindex $va(ph0) 0] + [lindex $rp_va(sx) 7] + 0.3}] $yt
+        rp_via3 $x $yt
+        set ybt [lindex $ybt4 $k]
+        rp_m4 $x $ybt [expr {[lindex $va(ph6) 0] + [lindex $rp_va(sx) 7] + 0.3}] $ybt
+        rp_via3 $x $ybt
+        rp_m3 $x $yt $x $yb
         rp_via2 $x $yb h
         rp_r metal2 [expr {$x - 0.2}] [expr {$yb - 0.14}] [expr {$xc + 0.2}] [expr {$yb + 0.14}]
         rp_via2 $xc [expr {$ycdt - 0.2}] v
@@ -270,10 +330,11 @@ proc rp_dline_draw {} {
     rp_r metal1 [expr {$X2 + $L}] [expr {$ysb - 0.45}] [expr {$X2 + $R}] [expr {$ysa + 0.45}]
     rp_r metal1 $xr0 [expr {$yrl(ph5) - 0.23}] $xr1 [expr {$yrl(ph1) + 0.23}]
     set ym [expr {($ysa + $ysb) / 2.0}]
-    rp_r metal1 $xl1 [expr {$yrl(ph7) - 0.23}] $L [expr {$ysa + 0.45}]
+    # (the bridges under the U uprights 1 um high)
+    rp_r metal1 $xl1 [expr {$ym - 0.5}] $L [expr {$ym + 0.5}]
     rp_r metal1 $R [expr {$yrl(ph2) - 0.23}] $xg0 [expr {$ysa + 0.45}]
     rp_r metal1 $xg2 [expr {$ysb - 0.45}] [expr {$X2 + $L}] [expr {$yrl(ph4) + 0.23}]
-    rp_r metal1 [expr {$X2 + $R}] [expr {$ysb - 0.45}] $xr0 [expr {$ysa + 0.45}]
+    rp_r metal1 [expr {$X2 + $R}] [expr {$ym - 0.5}] $xr0 [expr {$ym + 0.5}]
     set xsv [expr {$xcd - 0.5}]
     set ycds [expr {$ycd + 22.9}]
     rp_r metal1 [expr {$xsv - 0.2}] [expr {$ycds - 0.4}] [expr {$xcd + 0.3}] [expr {$ycds + 0.4}]
