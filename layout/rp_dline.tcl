@@ -289,7 +289,7 @@ proc rp_dline_draw {} {
         rp_r metal1 [expr {$x - 0.13}] [expr {min($yr, $ys) - 0.115}] [expr {$x + 0.13}] [expr {max($yr, $ys) + 0.115}]
         rp_via1 $x $ys v h
     }
-    rp_r metal2 [expr {$xvd - 0.2}] [expr {$yvt - 0.14}] [expr {$xmf + 23.2}] [expr {$yvt + 0.14}]
+    rp_r metal2 [expr {$xvd - 0.2}] [expr {$yvt - 0.14}] [expr {$xmf + 48.8}] [expr {$yvt + 0.14}]
     rp_r metal2 [expr {$xvd - 0.2}] [expr {$yvb - 0.14}] [expr {$xsr + $rp_va(right)}] [expr {$yvb + 0.14}]
     set ycdv [expr {$ycd + 32.6}]
     rp_r metal1 [expr {$xvd - 0.2}] $ycdv [expr {$xvd + 0.2}] $yvt
@@ -382,16 +382,16 @@ proc rp_dline_draw {} {
     rp_label vr metal1 $L -0.45 [expr {$L + 0.2}] -0.05
     rp_label vss metal1 $L [expr {$rp_st(yvss) - 0.2}] [expr {$L + 0.2}] [expr {$rp_st(yvss) + 0.2}]
 
-    # the feed MF: 32 fingers of 10 um at L 0.3 on one diffusion (the schematic's 8 x 40 um,
+    # the feed MF: 64 fingers of 10 um at L 0.3 on one diffusion (the schematic's 16 x 40 um,
     # nf 4), sources up to its vdd rail over the n tap, drains on an m2 strap to vr, gates joined
     # (pbias); its well at vdd
     set y0 -11.0
-    lassign [rp_fet p 32 10.0 0.3 $xmf $y0 b] sx fx py xw
+    lassign [rp_fet p 64 10.0 0.3 $xmf $y0 b] sx fx py xw
     set xw1 [expr {$xmf + $xw}]
     rp_tap n $xmf $xw1 0.4
     rp_r nwell [expr {$xmf - 0.18}] [expr {$y0 - 0.18}] [expr {$xw1 + 0.18}] 0.785
     rp_r metal1 [expr {$xmf - 0.2}] 0.2 [expr {$xw1 + 0.8}] 0.6
-    rp_padjoin $fx 0 31 $py
+    rp_padjoin $fx 0 63 $py
     set k 0
     foreach x $sx {
         if {$k % 2 == 0} {
