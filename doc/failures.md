@@ -111,42 +111,6 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   feed's range ratios, a decoupled ring supply node, its start from rest, taps for its reduced
   swing) is the next cut's direction; not built.
 
-- **The second cut's floor plan did not draw the schematic's ring.** Every hop joined a stage's
-  outp to the next stage's inp, the slots' order, so the drawn ring had no crossing; the schematic
-  crosses its pairs from stage 1 to 2, 2 to 3 and 3 to 4. Fix: the gap hops cross over the next
-  stage's free select half (one line jogs on m4, its complement passes under on m3), the right
-  U's cross once, the left U stays straight; LVS matched (commit 11380b3).
-- **Code lines shorted at the gap arrays' seam** (LVS: 5 MIMs in the layout against 8, c0 on c5,
-  c1 on c6, c2 on c7). Each array runs its code lines on m2 to its edges so that arrays side by
-  side continue them, but the two gap arrays hang from lines 3.05 um apart in height. The same
-  seam gave nwell.1 (a 0.83 um sliver where the two wells overlapped; Magic and KLayout). Fix:
-  the gap arrays 1.3 um apart, clear of each other's wells too.
-- **met1.3a on the vss plane** (Magic, 4): bridges lower than the plane pieces they join left
-  notches beside wide metal. Fix: each bridge as high as the overlap of its two pieces.
-- **A gap line crossed its complement's array** (commit 11380b3): ph4's line ran over ph0's units
-  and sixteen code risers, ph2's over ph6's (code coupling 6.2 fF on ph4). Fix: ph0 and ph2 hang
-  over their lines, ph4 and ph6 under theirs (5.7 fF; commit 878e413).
-- **Node wiring over the 30 fF budget** (wiring and geometry a node, signoff run
-  signoff/rp_dline.toml, pex, extracted). The first complete drawing carried 29.5 to 31.3 fF
-  (commit 11380b3). Cause: the children's own geometry (rp_vararray's node 8.3 fF, 4.0 of it to
-  its wells; rp_dstage's output 12.0 fF and input 2.6 fF, extracted alone) and 66 to 69 um of
-  wire on every node, stretched to the longest node (the gap hop with its crossing) so that all
-  are equal; m4 costs about 0.076 fF/um there, most of it fringe, m3 about 0.086. Fix, step by
-  step: complements apart at no extra length (the U uprights 5.2 and 7.5 um apart, ph4 and ph6
-  off their complements over the gap's first column; complement coupling 2.4 to 2.9 fF from 2.6
-  to 3.2); the length stubs on m4 and where the field is free; ph0's and ph6's arrays on code
-  lines of their own above and under the rows, so that no code riser passes under a ring line
-  (ph0 30.2 to 29.0 fF, ph6 30.3 to 29.4); the U uprights on m4, on m3 only under the lines that
-  cross them. Now 29.0 to 29.8 fF (commit ec6ce36), and 89.2 to 90.1 fF in all against 60.5 to
-  60.7 fF of the schematic's devices (make dline-cap, tt, nodes held at 0.75 V, vr at 1.57 V).
-  Not kept: ph4 lowered to 0.4 um from the code bus (its code coupling 5.7 to 7.2 fF). Open: the
-  15 fF aim needs the side arrays off their 10 to 15 um tails and the gap arrays in one column
-  (the gap hops 21 um shorter), or less geometry in the children.
-- **rp_dline's netlist carried a stale child.** Its rule depended on cells/rp_dline.sch alone,
-  so a stage edit left the old rp_dstage subcircuit in it (the schematic's devices read 60.1 to
-  60.2 fF a node with it, 60.5 to 60.7 fF fresh; LVS matched both). Fix: it depends on its
-  children's schematics and symbols (commit d2ff04d); the checks above ran on the fresh one.
-
 ## The whole core and the loop bench (rp_core, benches/loop.py)
 
 - **Whole-core deck spent 50 s parsing before the first time step.** Cause: the deck included the
