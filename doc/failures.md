@@ -122,8 +122,14 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   800 MHz; missed: coarse_step 33.4 % (the first cut's varactor units on a new node; range 1
   reads 33.4 % on the schematic too, range 0 1.6 %) and fine_slope_ratio 2.46 (range 1 only,
   1.74 to 2.46; ranges 0 and 2 1.2 to 1.7 on the schematic); three bands read over their last
-  whole period (the plan's windows set for the first cut's bands). The first cut's extracted line
-  reached at most 555 MHz at tt. Not yet done: the units, range ratios and plan windows sized
+  whole period (the plan's windows set for the first cut's bands). At ff (same commit, extracted)
+  every osc row was met: range_low 295.6 MHz, range_high 1249.7, vmid_cover 354.5 to 1127.4,
+  coarse_step 15.7 %, fine_span 5.06, band_overlap 0.849, fine_slope_ratio 1.26, osc_start 1. At
+  ss the bench stopped ("f does not rise across the window") with most bands slower than the
+  plan's windows; read from its waveforms, range 3 code 0 ran 787 MHz at vlo and 890 at vhi and
+  range 0 code 8 266 at vlo, and the vmid readings sat below the vlo ones in ranges 1 and 2, so
+  the plan's settling times, set for the first cut's bias, do not hold for this one. The first
+  cut's extracted line reached at most 555 MHz at tt. Not yet done: the units, range ratios and plan windows sized
   from this sweep, ss and ff, the loop, model, steps, spacing, noise and dline benches on the new
   ports, the taps for a swing of 0 to vr (1.1 to 1.6 V).
 - **Current-fed ring: short decks before the drawing** (schematic, a 4-stage ring with the
