@@ -16,10 +16,8 @@ T_EN = 0.2e-9
 # holds 1.5 periods at the slowest corner. At 0 V the check passed from 17.3 ns after ring_en in
 # range 0 (tt, code 8), 12.1 ns in range 1, 9.1 ns in range 2 and 6.2 ns in range 3; at vdd
 # from 5.9, 5.2, 4.4 and 3.1 ns (tt, ss and ff, codes 0, 4 and 8 sampled).
-# Second cut: the feed's gate line (pbias, about 1.6 pF) settles about 20 ns after ring_en at tt
-# (rp_vbias's 2 ns budget not met yet), so each start segment is 20 ns longer (not yet re-measured).
-START = {0: (40e-9, 10e-9), 1: (34e-9, 7e-9), 2: (30.5e-9, 5e-9), 3: (27.5e-9, 3.5e-9)}    # 0 V
-START_VDD = {0: (28.5e-9, 4e-9), 1: (27e-9, 3.5e-9), 2: (25.5e-9, 3e-9), 3: (25e-9, 2.5e-9)}   # vdd
+START = {0: (20e-9, 10e-9), 1: (14e-9, 7e-9), 2: (10.5e-9, 5e-9), 3: (7.5e-9, 3.5e-9)}    # 0 V
+START_VDD = {0: (8.5e-9, 4e-9), 1: (7e-9, 3.5e-9), 2: (5.5e-9, 3e-9), 3: (5e-9, 2.5e-9)}   # vdd
 # Settling after each step, worst of tt, ss and ff over the codes sampled (0, 4 and 8), with
 # about 10 % more: from then on a window of two periods reads within 0.05 % of the period after
 # 50 ns (range 0: vmid 19.4 ns at tt, vhi 7.8 ns at ss; range 1: 11.0, 7.1 ns at ss; range 2:

@@ -134,3 +134,48 @@ C {devices/lab_pin.sym} 1720 450 0 1 {name=l71 lab=pbias}
 C {devices/lab_pin.sym} 1720 420 0 1 {name=l72 lab=vdd}
 T {MEN: ring_en low pulls pbias to vdd: the feed is off and vr falls, the ring stops} 1760 380 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -200 -100 0 1 {name=l73 lab=pbias}
+T {start kick: pbias pulled down while ring_en is high and its delayed inverse not yet low (about 1.5 ns)} 2800 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -250 0 0 {name=MKP0 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2880 -250 0 0 {name=l74 lab=ring_en}
+C {devices/lab_pin.sym} 2920 -280 0 1 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 2920 -220 0 1 {name=l76 lab=kd0}
+C {devices/lab_pin.sym} 2920 -250 0 1 {name=l77 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -100 0 0 {name=MKN0 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2880 -100 0 0 {name=l78 lab=ring_en}
+C {devices/lab_pin.sym} 2920 -130 0 1 {name=l79 lab=kd0}
+C {devices/lab_pin.sym} 2920 -70 0 1 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 2920 -100 0 1 {name=l81 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -250 0 0 {name=MKP1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3180 -250 0 0 {name=l82 lab=kd0}
+C {devices/lab_pin.sym} 3220 -280 0 1 {name=l83 lab=vdd}
+C {devices/lab_pin.sym} 3220 -220 0 1 {name=l84 lab=kd1}
+C {devices/lab_pin.sym} 3220 -250 0 1 {name=l85 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -100 0 0 {name=MKN1 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3180 -100 0 0 {name=l86 lab=kd0}
+C {devices/lab_pin.sym} 3220 -130 0 1 {name=l87 lab=kd1}
+C {devices/lab_pin.sym} 3220 -70 0 1 {name=l88 lab=vss}
+C {devices/lab_pin.sym} 3220 -100 0 1 {name=l89 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -250 0 0 {name=MKP2 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3480 -250 0 0 {name=l90 lab=kd1}
+C {devices/lab_pin.sym} 3520 -280 0 1 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 3520 -220 0 1 {name=l92 lab=kd2}
+C {devices/lab_pin.sym} 3520 -250 0 1 {name=l93 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -100 0 0 {name=MKN2 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3480 -100 0 0 {name=l94 lab=kd1}
+C {devices/lab_pin.sym} 3520 -130 0 1 {name=l95 lab=kd2}
+C {devices/lab_pin.sym} 3520 -70 0 1 {name=l96 lab=vss}
+C {devices/lab_pin.sym} 3520 -100 0 1 {name=l97 lab=vss}
+T {MKP0..2, MKN0..2: three slow inverters (L 1) delay ring_en's inverse by about 1.5 ns} 2880 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 150 0 0 {name=MK1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2880 150 0 0 {name=l98 lab=ring_en}
+C {devices/lab_pin.sym} 2920 120 0 1 {name=l99 lab=pbias}
+C {devices/lab_pin.sym} 2920 180 0 1 {name=l100 lab=kx}
+C {devices/lab_pin.sym} 2920 150 0 1 {name=l101 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 300 0 0 {name=MK2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2880 300 0 0 {name=l102 lab=kd2}
+C {devices/lab_pin.sym} 2920 270 0 1 {name=l103 lab=kx}
+C {devices/lab_pin.sym} 2920 330 0 1 {name=l104 lab=vss}
+C {devices/lab_pin.sym} 2920 300 0 1 {name=l105 lab=vss}
+T {MK1, MK2: the kick, about 1 mA for the delay: pbias from vdd to 0.4 to 0.6 V, settled within 0.02 V
+by 10 ns; the ring runs 3 to 7.5 ns after ring_en at tt, ss and ff (ranges 0 and 3, vctrl 0 and vdd)
+where without it 15 to 27 ns (short decks, 30 fF of wiring a node)} 2960 230 0 0 0.15 0.15 {}
