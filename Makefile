@@ -45,9 +45,6 @@ build/spice/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; cat build/spice/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
-# a parent's netlist carries its children's subcircuits
-build/spice/rp_dline.spice: $(foreach c,rp_dstage rp_vararray rp_codedrv,cells/$(c).sch cells/$(c).sym)
-
 -include mk/*.mk
 
 clean:

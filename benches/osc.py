@@ -37,7 +37,7 @@ def corner_vdd(header):
 
 # wrdata vectors of osc_rXcY.dat (the ring) and osc_rXcY_bias.dat (the bias lines)
 RING_VECS = ["v(ph0)", "v(ph4)", "v(ph2)", "i(vddr)", "v(vctrl)"]
-BIAS_VECS = ["v(pbias)", "v(vr)", "i(vmeas)"]
+BIAS_VECS = ["v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)", "i(vmeas)"]
 # and of osc_rXcY_vdd.dat (the start from rest at vdd)
 VDD_VECS = ["v(ph0)", "v(ph4)", "v(vctrl)"]
 
@@ -141,7 +141,7 @@ def measure_run(out, vdd, rng, code, vctrls=VCTRLS, start_vdd=True):
             raise measure.MeasureError(f"{out}: not running at vctrl {x} vdd: {why}")
         w = (t >= t0) & (t <= t1)
         res[x] = measure.frequency_pair(t[w], ph0[w], ph4[w], vdd / 2)
-        for line in ("v(pbias)",):
+        for line in ("v(pbias)", "v(nbias)", "v(pbiasx)", "v(nbiasx)"):
             drift = max(drift, measure.window_drift(t, v[line], t0, t1))
         if x == 0.5:
             res["p_mid_w"] = measure.avg_power(t, v["i(vddr)"], vdd, t0, t1)

@@ -2,8 +2,6 @@
 * reference current from the product's cell; vmeas reads it, the pump's output sees a diode
 xibias iref_m iref_cp vddb 0 rp_ibias
 vmeas iref iref_m 0
-* rp_vbias takes no iref since the second cut: a diode stands for a load on its output
-xcpv iref iref vddb vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xcpd iref_cp iref_cp vddb vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * reference buffer, idle (ref low), on stage 1's injection inputs
@@ -12,9 +10,7 @@ xtref refp ref_t vddb 0 rp_spbuf
 cref ref_t 0 5f
 
 xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 refp refn sel seln th0 th1 th2 th3 th4 th5 th6 th7 slow
-+ vctrl vmid rng0 rng1 ring_en pbias vr vddr 0 rp_ring
-* vmid from the product's window ladder
-xvwin vctrl vc_lo vc_hi vlo vmid vhi vddb 0 rp_vwin
++ vctrl rng0 rng1 ring_en iref pbias nbias pbiasx nbiasx vddr 0 rp_ring
 
 * two rp_spbuf taps on every node, as in the core; each output drives one more tap's input
 * and 5 fF of wire

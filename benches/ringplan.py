@@ -38,12 +38,10 @@ SEG_HI = 14e-9
 NPER = 1.5
 # the band's longest period at codes 0 and 8 over tt, ss and ff, vlo, vmid and vhi; between them
 # the frequency is taken as linear in the code
-# Second cut (current-fed ring, extracted line): the longest periods read at tt and ss (osc bench
-# of commit 03ea69e and its waveforms), with about 15 % more; ff is faster in every band
-P_WIN = {0: {0.3: (3.0e-9, 4.4e-9), 0.5: (2.8e-9, 4.0e-9), 0.7: (2.5e-9, 3.6e-9)},
-         1: {0.3: (2.3e-9, 3.3e-9), 0.5: (2.4e-9, 3.5e-9), 0.7: (2.0e-9, 2.8e-9)},
-         2: {0.3: (1.85e-9, 2.55e-9), 0.5: (1.85e-9, 2.55e-9), 0.7: (1.55e-9, 2.15e-9)},
-         3: {0.3: (1.45e-9, 2.0e-9), 0.5: (1.45e-9, 2.0e-9), 0.7: (1.3e-9, 1.75e-9)}}
+P_WIN = {0: {0.3: (4.6e-9, 7.1e-9), 0.5: (2.2e-9, 3.2e-9), 0.7: (1.7e-9, 2.5e-9)},
+         1: {0.3: (3.1e-9, 4.7e-9), 0.5: (1.7e-9, 2.5e-9), 0.7: (1.4e-9, 2.1e-9)},
+         2: {0.3: (2.3e-9, 3.3e-9), 0.5: (1.4e-9, 2.1e-9), 0.7: (1.3e-9, 1.9e-9)},
+         3: {0.3: (1.5e-9, 2.2e-9), 0.5: (1.25e-9, 1.8e-9), 0.7: (1.15e-9, 1.65e-9)}}
 # TSTEP caps the step: at 30 ps the fastest band read 0.26 % slow at vmid and 0.36 % at vhi;
 # reltol 2e-3, vntol 1e-5 or abstol 1e-10 left every frequency as it was and the iterations
 # within 2 %, and bypass moved the fastest band by 1.5 to 38 %.

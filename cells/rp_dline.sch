@@ -4,20 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {rp_dline: the drawn delay line: four current-fed rp_dstage in a ring with crossed feedback on one ring supply vr, its feed and
-decoupling, a varactor array on every node and the shared code-line drivers} -700 -520 0 0 0.3 0.3 {}
-C {devices/opin.sym} 2400 -440 0 0 {name=p1 lab=ph0}
-C {devices/opin.sym} 2400 -410 0 0 {name=p2 lab=ph1}
-C {devices/opin.sym} 2400 -380 0 0 {name=p3 lab=ph2}
-C {devices/opin.sym} 2400 -350 0 0 {name=p4 lab=ph3}
-C {devices/opin.sym} 2400 -320 0 0 {name=p5 lab=ph4}
-C {devices/opin.sym} 2400 -290 0 0 {name=p6 lab=ph5}
-C {devices/opin.sym} 2400 -260 0 0 {name=p7 lab=ph6}
-C {devices/opin.sym} 2400 -230 0 0 {name=p8 lab=ph7}
-C {devices/ipin.sym} -700 -440 0 0 {name=p9 lab=injp}
-C {devices/ipin.sym} -700 -410 0 0 {name=p10 lab=injn}
-C {devices/ipin.sym} -700 -380 0 0 {name=p11 lab=sel}
-C {devices/ipin.sym} -700 -350 0 0 {name=p12 lab=seln}
+T {rp_dline: the drawn delay line: four rp_dstage in a ring with crossed feedback, the idle stage xdm that loads ph3/ph7 as stage 1's injection inputs load refp/refn, a varactor array on every node and the shared code-line drivers} -700 -520 0 0 0.3 0.3 {}
+C {devices/opin.sym} 2800 -200 0 0 {name=p1 lab=ph0}
+C {devices/opin.sym} 2800 -170 0 0 {name=p2 lab=ph1}
+C {devices/opin.sym} 2800 -140 0 0 {name=p3 lab=ph2}
+C {devices/opin.sym} 2800 -110 0 0 {name=p4 lab=ph3}
+C {devices/opin.sym} 2800 -80 0 0 {name=p5 lab=ph4}
+C {devices/opin.sym} 2800 -50 0 0 {name=p6 lab=ph5}
+C {devices/opin.sym} 2800 -20 0 0 {name=p7 lab=ph6}
+C {devices/opin.sym} 2800 10 0 0 {name=p8 lab=ph7}
+C {devices/ipin.sym} -700 -60 0 0 {name=p9 lab=injp}
+C {devices/ipin.sym} -700 -40 0 0 {name=p10 lab=injn}
+C {devices/ipin.sym} -700 0 0 0 {name=p11 lab=sel}
+C {devices/ipin.sym} -700 20 0 0 {name=p12 lab=seln}
 C {devices/ipin.sym} -800 800 0 0 {name=p13 lab=th0}
 C {devices/ipin.sym} -800 820 0 0 {name=p14 lab=th1}
 C {devices/ipin.sym} -800 840 0 0 {name=p15 lab=th2}
@@ -27,81 +26,119 @@ C {devices/ipin.sym} -800 900 0 0 {name=p18 lab=th5}
 C {devices/ipin.sym} -800 920 0 0 {name=p19 lab=th6}
 C {devices/ipin.sym} -800 940 0 0 {name=p20 lab=th7}
 C {devices/ipin.sym} -800 980 0 0 {name=p21 lab=slow}
-C {devices/ipin.sym} -700 -320 0 0 {name=p22 lab=pbias}
-C {devices/iopin.sym} -700 -290 0 1 {name=p23 lab=vr}
-C {devices/iopin.sym} -700 -260 0 1 {name=p24 lab=vdd}
-C {devices/iopin.sym} -700 -230 0 1 {name=p25 lab=vss}
+C {devices/ipin.sym} -700 60 0 0 {name=p22 lab=pbias}
+C {devices/ipin.sym} -700 80 0 0 {name=p23 lab=nbias}
+C {devices/ipin.sym} -700 100 0 0 {name=p24 lab=pbiasx}
+C {devices/ipin.sym} -700 120 0 0 {name=p25 lab=nbiasx}
+C {devices/iopin.sym} -700 -240 0 1 {name=p26 lab=vdd}
+C {devices/iopin.sym} -700 -200 0 1 {name=p27 lab=vss}
 T {stage 1: crossed feedback (ph3, ph7) on its ring inputs; the reference (injp, injn) under sel/seln} -160 -230 0 0 0.15 0.15 {}
 C {cells/rp_dstage.sym} 0 0 0 0 {name=xst1}
-C {devices/lab_pin.sym} -120 -120 0 0 {name=l1 lab=ph3}
-C {devices/lab_pin.sym} -120 -100 0 0 {name=l2 lab=ph7}
-C {devices/lab_pin.sym} -120 -60 0 0 {name=l3 lab=injp}
-C {devices/lab_pin.sym} -120 -40 0 0 {name=l4 lab=injp}
-C {devices/lab_pin.sym} -120 -20 0 0 {name=l5 lab=injn}
-C {devices/lab_pin.sym} -120 0 0 0 {name=l6 lab=injn}
-C {devices/lab_pin.sym} -120 40 0 0 {name=l7 lab=sel}
-C {devices/lab_pin.sym} -120 60 0 0 {name=l8 lab=seln}
-C {devices/lab_pin.sym} 120 -120 0 1 {name=l9 lab=ph0}
-C {devices/lab_pin.sym} 120 -100 0 1 {name=l10 lab=ph4}
-C {devices/lab_pin.sym} 0 -160 0 1 {name=l11 lab=vr}
-C {devices/lab_pin.sym} 0 160 0 1 {name=l12 lab=vss}
-T {stages 2..4: ring path selected (sel at vss, seln at vdd), injection path held off (its p inputs at vr, n inputs at vss): every
-node carries the same drains and gates, and no injection gate hangs on a ring node} 460 -230 0 0 0.15 0.15 {}
+N -700 -60 -120 -60 {lab=injp}
+N -700 -40 -120 -40 {lab=injn}
+N -700 0 -120 0 {lab=sel}
+N -700 20 -120 20 {lab=seln}
+N -700 60 -120 60 {lab=pbias}
+N -700 80 -120 80 {lab=nbias}
+N -700 100 -120 100 {lab=pbiasx}
+N -700 120 -120 120 {lab=nbiasx}
+C {devices/lab_pin.sym} 0 -160 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 0 160 0 1 {name=l2 lab=vss}
+N 120 -120 300 -120 {lab=ph0}
+N 300 -120 300 -100 {lab=ph0}
+N 300 -100 480 -100 {lab=ph0}
+C {devices/lab_wire.sym} 200 -120 0 0 {name=l3 lab=ph0}
+N 120 -100 240 -100 {lab=ph4}
+N 240 -100 240 -140 {lab=ph4}
+N 240 -140 360 -140 {lab=ph4}
+N 360 -140 360 -120 {lab=ph4}
+N 360 -120 480 -120 {lab=ph4}
+C {devices/lab_wire.sym} 300 -140 0 0 {name=l4 lab=ph4}
+T {stages 2..4: ring path held (sel low), injection inputs tied to the ring inputs so every node sees the same gates} 460 -230 0 0 0.15 0.15 {}
 C {cells/rp_dstage.sym} 600 0 0 0 {name=xst2}
-C {devices/lab_pin.sym} 480 -120 0 0 {name=l13 lab=ph4}
-C {devices/lab_pin.sym} 480 -100 0 0 {name=l14 lab=ph0}
-C {devices/lab_pin.sym} 480 -60 0 0 {name=l15 lab=vr}
-C {devices/lab_pin.sym} 480 -40 0 0 {name=l16 lab=vss}
-C {devices/lab_pin.sym} 480 -20 0 0 {name=l17 lab=vr}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l18 lab=vss}
-C {devices/lab_pin.sym} 480 40 0 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 480 60 0 0 {name=l20 lab=vdd}
-C {devices/lab_pin.sym} 720 -120 0 1 {name=l21 lab=ph1}
-C {devices/lab_pin.sym} 720 -100 0 1 {name=l22 lab=ph5}
-C {devices/lab_pin.sym} 600 -160 0 1 {name=l23 lab=vr}
-C {devices/lab_pin.sym} 600 160 0 1 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 480 -60 0 0 {name=l5 lab=ph4}
+C {devices/lab_pin.sym} 480 -40 0 0 {name=l6 lab=ph0}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 480 20 0 0 {name=l8 lab=vdd}
+C {devices/lab_pin.sym} 480 60 0 0 {name=l9 lab=pbias}
+C {devices/lab_pin.sym} 480 80 0 0 {name=l10 lab=nbias}
+C {devices/lab_pin.sym} 480 100 0 0 {name=l11 lab=pbiasx}
+C {devices/lab_pin.sym} 480 120 0 0 {name=l12 lab=nbiasx}
+C {devices/lab_pin.sym} 600 -160 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 600 160 0 1 {name=l14 lab=vss}
+N 720 -120 900 -120 {lab=ph1}
+N 900 -120 900 -100 {lab=ph1}
+N 900 -100 1080 -100 {lab=ph1}
+C {devices/lab_wire.sym} 800 -120 0 0 {name=l15 lab=ph1}
+N 720 -100 840 -100 {lab=ph5}
+N 840 -100 840 -140 {lab=ph5}
+N 840 -140 960 -140 {lab=ph5}
+N 960 -140 960 -120 {lab=ph5}
+N 960 -120 1080 -120 {lab=ph5}
+C {devices/lab_wire.sym} 900 -140 0 0 {name=l16 lab=ph5}
 C {cells/rp_dstage.sym} 1200 0 0 0 {name=xst3}
-C {devices/lab_pin.sym} 1080 -120 0 0 {name=l25 lab=ph5}
-C {devices/lab_pin.sym} 1080 -100 0 0 {name=l26 lab=ph1}
-C {devices/lab_pin.sym} 1080 -60 0 0 {name=l27 lab=vr}
-C {devices/lab_pin.sym} 1080 -40 0 0 {name=l28 lab=vss}
-C {devices/lab_pin.sym} 1080 -20 0 0 {name=l29 lab=vr}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l30 lab=vss}
-C {devices/lab_pin.sym} 1080 40 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 1080 60 0 0 {name=l32 lab=vdd}
-C {devices/lab_pin.sym} 1320 -120 0 1 {name=l33 lab=ph2}
-C {devices/lab_pin.sym} 1320 -100 0 1 {name=l34 lab=ph6}
-C {devices/lab_pin.sym} 1200 -160 0 1 {name=l35 lab=vr}
-C {devices/lab_pin.sym} 1200 160 0 1 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 1080 -60 0 0 {name=l17 lab=ph5}
+C {devices/lab_pin.sym} 1080 -40 0 0 {name=l18 lab=ph1}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 1080 20 0 0 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 1080 60 0 0 {name=l21 lab=pbias}
+C {devices/lab_pin.sym} 1080 80 0 0 {name=l22 lab=nbias}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=l23 lab=pbiasx}
+C {devices/lab_pin.sym} 1080 120 0 0 {name=l24 lab=nbiasx}
+C {devices/lab_pin.sym} 1200 -160 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 1200 160 0 1 {name=l26 lab=vss}
+N 1320 -120 1500 -120 {lab=ph2}
+N 1500 -120 1500 -100 {lab=ph2}
+N 1500 -100 1680 -100 {lab=ph2}
+C {devices/lab_wire.sym} 1400 -120 0 0 {name=l27 lab=ph2}
+N 1320 -100 1440 -100 {lab=ph6}
+N 1440 -100 1440 -140 {lab=ph6}
+N 1440 -140 1560 -140 {lab=ph6}
+N 1560 -140 1560 -120 {lab=ph6}
+N 1560 -120 1680 -120 {lab=ph6}
+C {devices/lab_wire.sym} 1500 -140 0 0 {name=l28 lab=ph6}
 C {cells/rp_dstage.sym} 1800 0 0 0 {name=xst4}
-C {devices/lab_pin.sym} 1680 -120 0 0 {name=l37 lab=ph6}
-C {devices/lab_pin.sym} 1680 -100 0 0 {name=l38 lab=ph2}
-C {devices/lab_pin.sym} 1680 -60 0 0 {name=l39 lab=vr}
-C {devices/lab_pin.sym} 1680 -40 0 0 {name=l40 lab=vss}
-C {devices/lab_pin.sym} 1680 -20 0 0 {name=l41 lab=vr}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l42 lab=vss}
-C {devices/lab_pin.sym} 1680 40 0 0 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 1680 60 0 0 {name=l44 lab=vdd}
-C {devices/lab_pin.sym} 1920 -120 0 1 {name=l45 lab=ph3}
-C {devices/lab_pin.sym} 1920 -100 0 1 {name=l46 lab=ph7}
-C {devices/lab_pin.sym} 1800 -160 0 1 {name=l47 lab=vr}
-C {devices/lab_pin.sym} 1800 160 0 1 {name=l48 lab=vss}
-T {feed and decoupling of the ring supply vr} 2200 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 80 0 0 {name=MF L=0.3 W=40 nf=4 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2280 80 0 0 {name=l49 lab=pbias}
-C {devices/lab_pin.sym} 2320 50 0 1 {name=l50 lab=vdd}
-C {devices/lab_pin.sym} 2320 80 0 1 {name=l51 lab=vdd}
-C {devices/lab_pin.sym} 2320 110 0 1 {name=l52 lab=vr}
-T {the ring's one current source: 320 um at L 0.3 (8 x 40 um, nf 4: an instance above about
-100 um has no model bin), mirroring pbias; 1.3 mA with vr near 1.55 V at ss in the short decks;
-its well at vdd} 2410 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 240 0 0 {name=MC L=2 W=60 nf=12 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2280 240 0 0 {name=l53 lab=vr}
-C {devices/lab_pin.sym} 2320 210 0 1 {name=l54 lab=vss}
-C {devices/lab_pin.sym} 2320 240 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 2320 270 0 1 {name=l56 lab=vss}
-T {vr's decoupling: nfet MOS capacitors in inversion, 240 um2 of gate (1.8 pF at 1.5 V), beside the
-feed, so the stages' switching current closes locally and vr holds its level through a cycle} 2410 210 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1680 -60 0 0 {name=l29 lab=ph6}
+C {devices/lab_pin.sym} 1680 -40 0 0 {name=l30 lab=ph2}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 1680 20 0 0 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} 1680 60 0 0 {name=l33 lab=pbias}
+C {devices/lab_pin.sym} 1680 80 0 0 {name=l34 lab=nbias}
+C {devices/lab_pin.sym} 1680 100 0 0 {name=l35 lab=pbiasx}
+C {devices/lab_pin.sym} 1680 120 0 0 {name=l36 lab=nbiasx}
+C {devices/lab_pin.sym} 1800 -160 0 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 1800 160 0 1 {name=l38 lab=vss}
+T {feedback: stage 4's outputs back to stage 1's ring inputs, uncrossed (the crossing closes the ring)} 300 -360 0 0 0.15 0.15 {}
+N 1920 -120 2040 -120 {lab=ph3}
+N 2040 -120 2040 -60 {lab=ph3}
+N 2040 -60 2280 -60 {lab=ph3}
+N 2040 -120 2040 -320 {lab=ph3}
+N 2040 -320 -200 -320 {lab=ph3}
+N -200 -320 -200 -120 {lab=ph3}
+N -200 -120 -120 -120 {lab=ph3}
+C {devices/lab_wire.sym} 1000 -320 0 0 {name=l39 lab=ph3}
+N 1920 -100 2000 -100 {lab=ph7}
+N 2000 -100 2000 -40 {lab=ph7}
+N 2000 -40 2280 -40 {lab=ph7}
+N 2000 -100 2000 -300 {lab=ph7}
+N 2000 -300 -180 -300 {lab=ph7}
+N -180 -300 -180 -100 {lab=ph7}
+N -180 -100 -120 -100 {lab=ph7}
+C {devices/lab_wire.sym} 1000 -300 0 0 {name=l40 lab=ph7}
+T {idle stage xdm: its injection inputs load ph3/ph7 as stage 1's load refp/refn (deselected as in stages 2..4), ring inputs held} 2160 -230 0 0 0.15 0.15 {}
+C {cells/rp_dstage.sym} 2400 0 0 0 {name=xdm}
+C {devices/lab_pin.sym} 2280 -120 0 0 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 2280 -100 0 0 {name=l42 lab=vdd}
+C {devices/lab_pin.sym} 2280 0 0 0 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 2280 20 0 0 {name=l44 lab=vdd}
+C {devices/lab_pin.sym} 2280 60 0 0 {name=l45 lab=pbias}
+C {devices/lab_pin.sym} 2280 80 0 0 {name=l46 lab=nbias}
+C {devices/lab_pin.sym} 2280 100 0 0 {name=l47 lab=pbiasx}
+C {devices/lab_pin.sym} 2280 120 0 0 {name=l48 lab=nbiasx}
+C {devices/lab_pin.sym} 2520 -120 0 1 {name=l49 lab=dm_p}
+C {devices/lab_pin.sym} 2520 -100 0 1 {name=l50 lab=dm_n}
+C {devices/lab_pin.sym} 2400 -160 0 1 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 2400 160 0 1 {name=l52 lab=vss}
 T {a varactor array on every ring node, all on the same code lines} -100 330 0 0 0.15 0.15 {}
 C {cells/rp_vararray.sym} 100 500 0 0 {name=xva0}
 C {devices/lab_pin.sym} 100 420 0 1 {name=l60 lab=ph0}

@@ -24,410 +24,307 @@ proc rp_place {cell inst orient x y} {
     select clear
 }
 
-# a via stack from m1 up to m3 at (x, y)
-proc rp_via13 {x y} {
-    rp_via1 $x $y v v
-    rp_via2 $x $y v
-}
-
-# a U's upright on m4 (less capacitance than m3), on m3 under the lines that cross it: {pieces vias}
-proc rp_upright {x ytop ybot m3s} {
-    set pieces {}
-    set vias {}
-    set y $ytop
-    foreach sp [lsort -real -decreasing -index 0 $m3s] {
-        lassign $sp hi lo
-        lappend pieces m4 $x $y $x $hi m3 $x $hi $x $lo
-        lappend vias $x $hi $x $lo
-        set y $lo
-    }
-    lappend pieces m4 $x $y $x $ybot
-    return [list $pieces $vias]
-}
-
-# Floor plan, a folded ring: stages 1 and 2 in the top row, 4 and 3 under them turned by 180
-# degrees, their n rows facing across a band. Each node is an m4 line at the level of a slot
-# (top row: A = inp/outp, B = inn/outn; bottom row, turned: A' under B'). The ring crosses its
-# pairs from stage 1 to 2, 2 to 3 and 3 to 4 (the schematic's ring; 4 to 1 goes straight): in the
-# gaps the crossing lies over the free select half of stage 2 and 3 (one line jogs on m4, its
-# complement passes under on m3), on the right the two U's cross once. Each array lands on its
-# node's line; the side arrays sit outside the U's on a tail. A short stub brings every node to
-# the longest node's wire length.
+# floor plan, a folded ring: stages 1 and 2 in the top row, 4 and 3 under them turned by
+# 180 degrees, so each hop runs either across a gap between two stages (ph0/ph4 on top,
+# ph2/ph6 below) or round a U at an end (ph1/ph5 right, ph3/ph7 left). Each node's wire is an
+# m4 line at one of two heights on the stages' port bars (outp nodes, outn nodes); the gap is
+# as wide as a U is long, and an m4 tail brings every wire to the longest one's length (the
+# left U, which also reaches the idle stage). The idle stage xdm stands left of the left U,
+# turned as stage 4, its injection inputs on ph3/ph7. A varactor array sits on every node's
+# wire; the code lines run on m4 between the rows and rise to the arrays on m3. rp_codedrv
+# sits under the bottom row.
 proc rp_dline_draw {} {
     global rp_st rp_va
     load rp_dline -silent
     snap internal
-    set L $rp_st(left)
-    set R $rp_st(right)
-    set bot $rp_st(bot)
-    set yA $rp_st(ty,yA)
-    set yB $rp_st(ty,yB)
-    set Wa [expr {$rp_va(right) - $rp_va(left)}]
-    set gx4 [lindex $rp_va(gx) 4]
-    set V 6.0
-    set G [expr {2 * $Wa + 3.8}]
-    set X2 [expr {$R - $L + $G}]
-    set T4x [expr {$L + $R}]
+    set Lb $rp_st(left)
+    set Rb $rp_st(rightb)
+    set nb $rp_st(nbot)
+    set ct $rp_st(ch_top)
+    set Ws [expr {$Rb - $Lb}]
+    foreach net $rp_st(ports) {set jx($net) $rp_st(jx,$net)}
+    lassign $rp_st(bar) b0 b1
+    proc ty {k} "return \[expr {$ct - 0.15 - 0.6 * \$k}\]"
+    # the hop wires' heights: on the ports' bars (they span tracks b0 to b1), 4.2 um apart so
+    # that a node's wire and its complement's couple little (the lower one still lands on the
+    # gap array's node riser), at the bars' lower end (the U between the rows the shorter)
+    set yP [ty $b1]
+    set yN [ty [expr {$b1 - 7}]]
+    # rows: the U arrays and the code bus between them
+    set V 14.0
+    set T4y [expr {2 * ($nb - 0.115) - $V}]
+    # a U's length (right U, outn node): top leg + upright + bottom leg; the gap's hop
+    # (G + 2.2) is made as long
+    set xu5off 0.6
+    set Ulen [expr {($Rb + $xu5off - $jx(outn)) + (2 * $yN - $T4y) + ($xu5off - $Lb + $jx(injp))}]
+    set G [expr {round(($Ulen - ($Rb - $Lb - $jx(outp) + $jx(inn))) / 0.005) * 0.005}]
+    set X2 [expr {$Ws + $G}]
+    set T4x [expr {$Lb + $Rb}]
     set T3x [expr {$T4x + $X2}]
-    set T4y [expr {2 * $bot - $V}]
-    set yA2 [expr {$T4y - $yA}]
-    set yB2 [expr {$T4y - $yB}]
+    set Gd 8.0
+    set Tdx [expr {$T4x - $Ws - $Gd}]
     rp_place rp_dstage xst1 0 0.0 0.0
     rp_place rp_dstage xst2 0 $X2 0.0
     rp_place rp_dstage xst4 180 $T4x $T4y
     rp_place rp_dstage xst3 180 $T3x $T4y
-    set ia $rp_st(xin,a); set ib $rp_st(xin,b); set oa $rp_st(xout,a); set ob $rp_st(xout,b)
-    # slots: stage s's inputs i<s><a|b> and outputs o<s><a|b> (x)
-    foreach {s x0 sg} [list 1 0.0 1 2 $X2 1 3 $T3x -1 4 $T4x -1] {
-        foreach h {a b} {
-            set i$s$h [expr {$x0 + $sg * $rp_st(xin,$h)}]
-            set o$s$h [expr {$x0 + $sg * $rp_st(xout,$h)}]
-        }
-    }
-    # the crossings over the select halves of stages 2 and 3
-    set xk1 [expr {$X2 - 0.37}]
-    set xj [expr {$X2 + 0.53}]
-    set xk2 [expr {$X2 + 1.43}]
-    # U uprights: right ph1 inner, ph5 outer; left ph3 inner, ph7 outer; each pair as far apart
-    # as the longest node's length allows (complements)
-    set xu1 [expr {$X2 + $R + 0.6}]
-    set xu5 [expr {$xu1 + 5.2}]
-    set xl3 [expr {$L - 0.6}]
-    set xl7 [expr {$xl3 - 7.5}]
-    # in the gap's first column ph4 and ph6 run 2 um further from their complements (2 um clear of
-    # the code bus on top, the same on the bottom)
-    set xa [expr {$R + 0.6}]
-    set xb [expr {$R + 1.25 + $Wa + 1.3 - 0.65}]
-    set dy 2.0
-    # (ph6, with the bottom free, dips 4.5 um: its share of the length away from its complement)
-    set dy6 4.5
-    # each node: {layer x1 y1 x2 y2} pieces, and its via3 points
-    set w(ph0) [list m4 $o1a $yA $xj $yA m4 $xj $yA $xj $yB m4 $xj $yB $i2b $yB]
-    set v(ph0) [list $o1a $yA $i2b $yB]
-    set w(ph4) [list m4 $o1b $yB $xa $yB m4 $xa $yB $xa [expr {$yB - $dy}] m4 $xa [expr {$yB - $dy}] $xb [expr {$yB - $dy}] \
-                     m4 $xb [expr {$yB - $dy}] $xb $yB m4 $xb $yB $xk1 $yB m3 $xk1 $yB $xk2 $yB m3 $xk2 $yB $xk2 $yA m4 $xk2 $yA $i2a $yA]
-    set v(ph4) [list $o1b $yB $xk1 $yB $xk2 $yA $i2a $yA]
-    # the code bus's band (its eight m4 lines from ybus down) and the crossings the uprights pass under
-    set ybus -22.4
-    set band [list [expr {$ybus + 0.7}] [expr {$ybus - 4.9 - 0.7}]]
-    set cB [list [expr {$yB + 0.7}] [expr {$yB - 0.7}]]
-    set cB2 [list [expr {$yB2 + 0.7}] [expr {$yB2 - 0.7}]]
-    lassign [rp_upright $xu1 $yA $yB2 [list $cB $band]] up1 uv1
-    lassign [rp_upright $xu5 $yB $yA2 [list $band]] up5 uv5
-    lassign [rp_upright $xl3 $yA $yA2 [list $cB $band $cB2]] up3 uv3
-    lassign [rp_upright $xl7 $yB $yB2 [list $band]] up7 uv7
-    set w(ph1) [concat [list m4 $o2a $yA $xu1 $yA] $up1 [list m4 $xu1 $yB2 $i3b $yB2]]
-    set v(ph1) [concat [list $o2a $yA] $uv1 [list $i3b $yB2]]
-    set w(ph5) [concat [list m4 $o2b $yB $xu5 $yB] $up5 [list m4 $xu5 $yA2 $i3a $yA2]]
-    set v(ph5) [concat [list $o2b $yB] $uv5 [list $i3a $yA2]]
-    set w(ph2) [list m4 $o3a $yA2 $xj $yA2 m4 $xj $yA2 $xj $yB2 m4 $xj $yB2 $i4b $yB2]
-    set v(ph2) [list $o3a $yA2 $i4b $yB2]
-    set w(ph6) [list m4 $o3b $yB2 $xk2 $yB2 m3 $xk2 $yB2 $xk1 $yB2 m3 $xk1 $yB2 $xk1 $yA2 m4 $xk1 $yA2 $xb $yA2 \
-                     m4 $xb $yA2 $xb [expr {$yA2 - $dy6}] m4 $xb [expr {$yA2 - $dy6}] $xa [expr {$yA2 - $dy6}] m4 $xa [expr {$yA2 - $dy6}] $xa $yA2 m4 $xa $yA2 $i4a $yA2]
-    set v(ph6) [list $o3b $yB2 $xk2 $yB2 $xk1 $yA2 $i4a $yA2]
-    set w(ph3) [concat [list m4 $o4a $yA2 $xl3 $yA2] $up3 [list m4 $xl3 $yA $i1a $yA]]
-    set v(ph3) [concat [list $o4a $yA2] $uv3 [list $i1a $yA]]
-    set w(ph7) [concat [list m4 $o4b $yB2 $xl7 $yB2] $up7 [list m4 $xl7 $yB $i1b $yB]]
-    set v(ph7) [concat [list $o4b $yB2] $uv7 [list $i1b $yB]]
-    # arrays: in the gap ph0 over its line and ph2 over its line (xs1), ph4 and ph6 under theirs
-    # (xs2), so that no gap line crosses its complement's array; right of ph5's upright ph1 (up)
-    # and ph5 (turned), left of ph7's ph3 and ph7; each lands at gx4 on its line, the side ones on
-    # a tail along the line from the upright. The gap arrays 1.3 apart (each runs its code lines
-    # to its edges, at its own height; their wells' corners), 1.25 from the stages (vr against vdd)
-    set xs1 [expr {$R + 1.25 - $rp_va(left)}]
-    set xs2 [expr {$xs1 + $Wa + 1.3}]
-    set xsr [expr {$xu5 + 1.0 - $rp_va(left)}]
-    set xsl [expr {$xl7 - 1.0 - $rp_va(right)}]
-    set arr [list ph0 $xs1 $yA 0 {} ph4 $xs2 $yB 1 {} ph2 $xs1 $yB2 0 {} ph6 $xs2 $yA2 1 {} \
-                  ph1 $xsr $yA 1 $xu1 ph5 $xsr $yA2 0 $xu5 ph3 $xsl $yA 1 $xl3 ph7 $xsl $yB2 0 $xl7]
-    foreach {n x0 yw top xe} $arr {
-        set xl [expr {$x0 + $gx4}]
-        if {$xe ne ""} {lappend w($n) m4 $xe $yw $xl $yw}
-        lappend v($n) $xl $yw
-        set va($n) [list $x0 $yw $top $xl]
-    }
+    rp_place rp_dstage xdm 180 $Tdx $T4y
+
+    # node wires: {x list with vias} and a y; U wires add their m3 uprights
+    # top gap (st1 -> st2)
+    set w(ph0) [list $yP [expr {$jx(outp)}] [expr {$X2 + $jx(injn)}] [expr {$X2 + $jx(inn)}]]
+    set w(ph4) [list $yN [expr {$jx(outn)}] [expr {$X2 + $jx(injp)}] [expr {$X2 + $jx(inp)}]]
+    # bottom gap (st3 -> st4), turned
+    set w(ph2) [list [expr {$T4y - $yP}] [expr {$T3x - $jx(outp)}] [expr {$T4x - $jx(injn)}] [expr {$T4x - $jx(inn)}]]
+    set w(ph6) [list [expr {$T4y - $yN}] [expr {$T3x - $jx(outn)}] [expr {$T4x - $jx(injp)}] [expr {$T4x - $jx(inp)}]]
     set len {}
-    foreach n {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
-        set l 0.0
-        foreach {ly x1 y1 x2 y2} $w($n) {set l [expr {$l + abs($x2 - $x1) + abs($y2 - $y1)}]}
-        dict set len $n $l
+    foreach n {ph0 ph4 ph2 ph6} {
+        set y [lindex $w($n) 0]
+        set xs [lrange $w($n) 1 end]
+        rp_m4 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+        foreach x $xs {rp_via3 $x $y}
+        dict set len $n [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
     }
+    # right U (st2 -> st3): ph5 inside, ph1 outside it by the legs' spacing
+    set xu5 [expr {$X2 + $Rb + $xu5off}]
+    set xu1 [expr {$xu5 + ($yN - $yP)}]
+    set u(ph1) [list $xu1 $yP [expr {$X2 + $jx(outp)}] [expr {$T4y - $yP}] [list [expr {$T3x - $jx(inn)}] [expr {$T3x - $jx(injn)}]]]
+    set u(ph5) [list $xu5 $yN [expr {$X2 + $jx(outn)}] [expr {$T4y - $yN}] [list [expr {$T3x - $jx(inp)}] [expr {$T3x - $jx(injp)}]]]
+    # left U (st4 -> st1 and the idle stage's injection inputs)
+    set xl3 [expr {$Lb - 0.6 - ($yN - $yP) - 0.7}]
+    set xl7 [expr {$xl3 + ($yN - $yP) + 0.3}]
+    set u(ph3) [list $xl3 $yP $jx(inp) [expr {$T4y - $yP}] [list [expr {$T4x - $jx(outp)}] [expr {$Tdx - $jx(injp)}]]]
+    set u(ph7) [list $xl7 $yN $jx(inn) [expr {$T4y - $yN}] [list [expr {$T4x - $jx(outn)}] [expr {$Tdx - $jx(injn)}]]]
+    foreach n {ph1 ph5 ph3 ph7} {
+        lassign $u($n) xu yt xt yb xbs
+        rp_m4 $xt $yt $xu $yt
+        rp_via3 $xt $yt
+        rp_via3 $xu $yt
+        rp_m3 $xu $yb $xu $yt
+        rp_via3 $xu $yb
+        set xall [concat $xbs $xu]
+        rp_m4 [tcl::mathfunc::min {*}$xall] $yb [tcl::mathfunc::max {*}$xall] $yb
+        foreach x $xbs {rp_via3 $x $yb}
+        dict set len $n [expr {abs($xu - $xt) + ($yt - $yb) + [tcl::mathfunc::max {*}$xall] - [tcl::mathfunc::min {*}$xall]}]
+    }
+    # every node's wire to the longest one's length: a dangling m4 tail beyond its last via,
+    # into the next stage (over nothing of m4)
     set lmax [tcl::mathfunc::max {*}[dict values $len]]
-    # stubs to the longest node's length: the side nodes' tails run on past their landing (ph5's
-    # down from it, where its array leaves the field free), ph4 and ph6 rise (fall) on m4 from
-    # their crossing over their stage's select half
-    foreach n {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
-        set d [expr {$lmax - [dict get $len $n]}]
-        if {$d < -0.05} {error "rp_dline: $n is longer than the longest gap node"}
-        if {$d < 0.05} continue
-        lassign $va($n) x0 yw top xl
-        switch $n {
-            ph1 {lappend w($n) m4 $xl $yw [expr {$xl + $d}] $yw}
-            ph5 {lappend w($n) m4 $xl $yw $xl [expr {$yw - $d}]}
-            ph3 - ph7 {lappend w($n) m4 $xl $yw [expr {$xl - $d}] $yw}
-            ph4 {lappend w($n) m4 $xk2 $yA $xk2 [expr {$yA + $d}]}
-            ph6 {lappend w($n) m4 $xk1 $yA2 $xk1 [expr {$yA2 - $d}]}
-            default {error "rp_dline: no stub for $n ($d um)"}
-        }
-        dict set len $n [expr {[dict get $len $n] + $d}]
+    foreach n {ph0 ph4} {
+        set y [lindex $w($n) 0]
+        set x [tcl::mathfunc::max {*}[lrange $w($n) 1 end]]
+        rp_m4 $x $y [expr {$x + $lmax - [dict get $len $n]}] $y
     }
-    foreach n {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
-        foreach {ly x1 y1 x2 y2} $w($n) {
-            if {$ly eq "m4"} {rp_m4 $x1 $y1 $x2 $y2} else {rp_m3 $x1 $y1 $x2 $y2}
-        }
-        foreach {x y} $v($n) {rp_via3 $x $y}
+    foreach n {ph2 ph6} {
+        set y [lindex $w($n) 0]
+        set x [tcl::mathfunc::min {*}[lrange $w($n) 1 end]]
+        rp_m4 $x $y [expr {$x - $lmax + [dict get $len $n]}] $y
     }
-    puts "rp_dline: gap $G um; node wires (um): [dict map {k l} $len {format %.1f $l}]"
-    foreach {n x0 yw top xe} $arr {
-        set i [string index $n 2]
-        if {$top} {
-            rp_place rp_vararray xva$i 0 $x0 [expr {$yw + 0.7}]
-        } else {
-            rp_place rp_vararray xva$i v $x0 [expr {$yw - 0.7}]
+    foreach n {ph1 ph5} {
+        lassign $u($n) xu yt xt
+        rp_m4 $xt $yt [expr {$xt - $lmax + [dict get $len $n]}] $yt
+    }
+    puts "rp_dline: gap $G um; node wires before the tails (um): [dict map {k v} $len {format %.1f $v}], all [format %.1f $lmax] after"
+
+    # stages 2..4 and the idle stage: sel to the vss rail, seln to the vdd rail (and the idle
+    # stage's ring inputs: inp to vss, inn to vdd) on m3 from their joins
+    foreach {inst tx ty0 rot} [list xst2 $X2 0.0 0 xst3 $T3x $T4y 180 xst4 $T4x $T4y 180 xdm $Tdx $T4y 180] {
+        set ties {sel vss seln vdd}
+        if {$inst eq "xdm"} {lappend ties inp vss inn vdd}
+        foreach {net rail} $ties {
+            if {$rail eq "vss"} {set y0 [ty $b1]; set y1 $nb} else {set y0 [ty $b0]; set y1 0.0}
+            set sgn [expr {$rot == 0 ? 1 : -1}]
+            set x [expr {$tx + $sgn * $jx($net)}]
+            set ya [expr {$ty0 + $sgn * $y0}]
+            set yb [expr {$ty0 + $sgn * $y1}]
+            rp_m3 $x $ya $x $yb
+            rp_via2 $x $yb h
+            rp_via1 $x $yb h h
         }
     }
-    # node labels on their first m4 piece
-    foreach n {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
-        lassign [lrange $w($n) 1 4] x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2.0}]
-        set y [expr {($y1 + $y2) / 2.0}]
+
+    # varactor arrays: a pair in each gap on the hop wires (the lower pair upside down), a
+    # pair in the band between the rows either side of each U's uprights
+    set Wa [expr {$rp_va(right) - $rp_va(left)}]
+    set gx4 [lindex $rp_va(gx) 4]
+    set xa0 [expr {$Rb + ($G - 2 * $Wa) / 2.0 - $rp_va(left)}]
+    set xb0 [expr {$xa0 + $Wa}]
+    set yo [expr {$yN + 1.5}]
+    set yo2 [expr {$T4y - $yN - 1.5}]
+    rp_place rp_vararray xva0 0 $xa0 $yo
+    rp_place rp_vararray xva4 0 $xb0 $yo
+    rp_place rp_vararray xva2 v $xa0 $yo2
+    rp_place rp_vararray xva6 v $xb0 $yo2
+    rp_via3 [expr {$xa0 + $gx4}] $yP
+    rp_via3 [expr {$xb0 + $gx4}] $yN
+    rp_via3 [expr {$xa0 + $gx4}] [expr {$T4y - $yP}]
+    rp_via3 [expr {$xb0 + $gx4}] [expr {$T4y - $yN}]
+    # the band: array tops 0.6 under the top row, the code bus through their lower halves
+    set yv [expr {$nb - 0.115 - 0.6}]
+    set yb [expr {$yv - 1.5}]
+    set d [expr {$gx4 + 1.0}]
+    set xe0 [expr {$xu1 + $d - $gx4}]
+    set xf0 [expr {$xu5 - $d - $gx4}]
+    set xh0 [expr {$xl7 + $d - $gx4}]
+    set xg0 [expr {$xl3 - $d - $gx4}]
+    rp_place rp_vararray xva1 0 $xe0 $yv
+    rp_place rp_vararray xva5 0 $xf0 $yv
+    rp_place rp_vararray xva7 0 $xh0 $yv
+    rp_place rp_vararray xva3 0 $xg0 $yv
+    foreach {xu x0} [list $xu1 $xe0 $xu5 $xf0 $xl7 $xh0 $xl3 $xg0] {
+        rp_via3 $xu $yb
+        rp_m4 $xu $yb [expr {$x0 + $gx4}] $yb
+        rp_via3 [expr {$x0 + $gx4}] $yb
+    }
+    # code bus: line i at yv - 6.3 - 0.8 i, from the left end to the right array
+    set xbl [expr {$xg0 + $rp_va(left) - 6.0}]
+    set xbr [expr {$xe0 + $rp_va(right)}]
+    for {set i 0} {$i < 8} {incr i} {
+        set yc($i) [expr {$yv - 6.3 - 0.8 * $i}]
+        rp_m4 $xbl $yc($i) $xbr $yc($i)
+        set sx [lindex $rp_va(sx) $i]
+        foreach x0 [list $xe0 $xf0 $xh0 $xg0] {rp_via3 [expr {$x0 + $sx}] $yc($i)}
+        # the gap pairs' code pins run on m3 to the bus
+        foreach x0 [list $xa0 $xb0] {
+            set x [expr {$x0 + $sx}]
+            rp_m3 $x [expr {$yo + $rp_va(ybot)}] $x $yc($i)
+            rp_m3 $x [expr {$yo2 - $rp_va(ybot)}] $x $yc($i)
+            rp_via3 $x $yc($i)
+        }
+    }
+    # stage 1's select and reference inputs: m4 out to the block's left edge, labelled there,
+    # above the bars (clear of the hop wires' heights); each bar goes up on m3 to its line
+    set xpl [expr {min($xg0 + $rp_va(left), $Tdx - $Rb) - 1.0}]
+    foreach {net k} {injp -0.5 injn -2 sel -3.5 seln -5} {
+        set y [ty [expr {$b0 + $k}]]
+        rp_m3 $jx($net) [ty $b0] $jx($net) $y
+        rp_m4 $xpl $y $jx($net) $y
+        rp_via3 $jx($net) $y
+        rp_label $net metal4 [expr {$xpl - 0.15}] [expr {$y - 0.15}] [expr {$xpl + 0.15}] [expr {$y + 0.15}]
+    }
+    # ring nodes labelled on their wires, at each driver's output join
+    foreach {n x y} [list ph0 [lindex $w(ph0) 1] $yP ph4 [lindex $w(ph4) 1] $yN \
+                          ph2 [lindex $w(ph2) 1] [lindex $w(ph2) 0] ph6 [lindex $w(ph6) 1] [lindex $w(ph6) 0] \
+                          ph1 [lindex $u(ph1) 2] $yP ph5 [lindex $u(ph5) 2] $yN \
+                          ph3 [lindex $u(ph3) 4 0] [lindex $u(ph3) 3] ph7 [lindex $u(ph7) 4 0] [lindex $u(ph7) 3]] {
         rp_label $n metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     }
-
-    # code bus: eight m4 lines across the lower part of the top row's arrays (their source risers
-    # carry c0..c7 down to the bottom edge), each column's two arrays joined riser to riser on m3;
-    # ph0, over its line, on eight more m4 lines above the top row and ph6, under its line, on
-    # eight under the bottom row (their risers then pass under no ring line), ph2 up to the bus
-    # on its own; a trunk on m3 left of the arrays down to a bus on m2 over the drivers
-    set yb4 {}
-    for {set k 0} {$k < 8} {incr k} {lappend yb4 [expr {$ybus - 0.7 * $k}]}
-    set yt4 {}
-    for {set k 0} {$k < 8} {incr k} {lappend yt4 [expr {-3.8 - 0.7 * $k}]}
-    set ybt4 {}
-    for {set k 0} {$k < 8} {incr k} {lappend ybt4 [expr {$T4y + 3.8 + 0.7 * $k}]}
-    set xT {}
-    for {set k 0} {$k < 8} {incr k} {lappend xT [expr {$xsl + $rp_va(left) - 0.9 - 0.7 * $k}]}
-    set xend [expr {$xsr + [lindex $rp_va(sx) 7] + 0.3}]
-    set ybb {}
-    for {set k 0} {$k < 8} {incr k} {lappend ybb [expr {$T4y - 0.9 - 0.45 * $k}]}
-    # (a source riser runs from 2.7 um inside its array, past its units, to its far edge)
-    foreach {top botm} {ph3 ph7 ph0 ph2 ph4 ph6 ph1 ph5} {
-        set ys {}
-        foreach n [list $top $botm] {
-            lassign $va($n) x0 yw up
-            if {$up} {lappend ys [expr {$yw + 0.7 - 2.7}] [expr {$yw + 0.7 - 12.36}]} else {lappend ys [expr {$yw - 0.7 + 2.7}] [expr {$yw - 0.7 + 12.36}]}
+    # bias lines: each stage's tracks 0, 1, 38, 39 (labelled at its x = -0.8) up to m4 lines
+    # along each row, the rows joined on m3 at the far left
+    set xbias [expr {$xpl - 2.0}]
+    set k 0
+    foreach {net dy} {pbias 0.4 pbiasx -0.4 nbiasx 0.4 nbias -0.4} {
+        set t $rp_st(trk,$net)
+        set xs $rp_st(bx,$net)
+        set xv [expr {$xbias - 0.8 * $k}]
+        incr k
+        set ytop [expr {[ty $t] + $dy}]
+        set ybot [expr {$T4y - [ty $t] - $dy}]
+        foreach {x y0 y1} [list $xs [ty $t] $ytop [expr {$X2 + $xs}] [ty $t] $ytop \
+                                [expr {$T4x - $xs}] [expr {$T4y - [ty $t]}] $ybot [expr {$T3x - $xs}] [expr {$T4y - [ty $t]}] $ybot \
+                                [expr {$Tdx - $xs}] [expr {$T4y - [ty $t]}] $ybot] {
+            rp_via2 $x $y0 h
+            rp_m3 $x $y0 $x $y1
+            rp_via3 $x $y1
         }
-        set yt [tcl::mathfunc::max {*}$ys]
-        set yb [tcl::mathfunc::min {*}$ys]
-        if {$top eq "ph4"} {
-            lassign $va(ph4) x4 yw4
-            set yb [expr {$yw4 + 0.7 - 12.36}]
-            for {set k 0} {$k < 8} {incr k} {
-                set xt [expr {[lindex $va(ph6) 0] + [lindex $rp_va(sx) $k]}]
-                rp_via3 $xt [lindex $ybt4 $k]
-            }
-        }
-        if {$top eq "ph0"} {
-            set yt [expr {[lindex $yb4 0] + 0.25}]
-            for {set k 0} {$k < 8} {incr k} {
-                set xt [expr {[lindex $va(ph0) 0] + [lindex $rp_va(sx) $k]}]
-                rp_via3 $xt [lindex $yt4 $k]
-            }
-        }
-        for {set k 0} {$k < 8} {incr k} {
-            set x [expr {$x0 + [lindex $rp_va(sx) $k]}]
-            rp_m3 $x $yt $x $yb
-            rp_via3 $x [lindex $yb4 $k]
-        }
+        rp_m4 $xv $ytop [expr {$X2 + $xs}] $ytop
+        rp_m4 $xv $ybot [expr {$T3x - $xs}] $ybot
+        rp_via3 $xv $ytop
+        rp_via3 $xv $ybot
+        rp_m3 $xv $ytop $xv $ybot
+        rp_label $net metal4 [expr {$xv - 0.15}] [expr {$ytop - 0.15}] [expr {$xv + 0.15}] [expr {$ytop + 0.15}]
     }
-    # the drivers under the ring, their code outputs up to the m2 bus
+    set xleft [expr {$xbias - 0.8 * 4}]
+
+    # supplies: the stages' rails bridged across the gaps, the arrays' rails on m3 to them, the
+    # rows and the band joined on m3 uprights at the right end
+    set ybv [expr {$T4y}]
+    set ybs [expr {$T4y - $nb}]
+    set xpv [expr {$xe0 + $rp_va(right) + 1.0}]
+    set xps [expr {$xpv + 1.0}]
+    set yav $yv
+    set yas [expr {$yv + $rp_va(ybot) + 0.115}]
+    foreach {y x1 x2} [list 0.0 $Rb [expr {$X2 + $Lb}] $nb $Rb [expr {$X2 + $Lb}] \
+                            0.0 [expr {$X2 + $Rb}] $xpv $nb [expr {$X2 + $Rb}] $xps \
+                            $ybv [expr {$Tdx - $Lb}] $Lb $ybs [expr {$Tdx - $Lb}] $Lb \
+                            $ybv $Rb [expr {$X2 + $Lb}] $ybs $Rb [expr {$X2 + $Lb}] \
+                            $ybv [expr {$X2 + $Rb}] $xpv $ybs [expr {$X2 + $Rb}] $xps \
+                            $yav [expr {$xg0 + $rp_va(left)}] $xpv $yas [expr {$xg0 + $rp_va(left)}] $xps] {
+        rp_r metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+    }
+    foreach {x y0 y1} [list $xpv 0.0 $ybv $xps $nb $ybs] {
+        rp_m3 $x $y0 $x $y1
+    }
+    foreach {x y} [list $xpv 0.0 $xpv $ybv $xpv $yav $xps $nb $xps $ybs $xps $yas] {
+        rp_via2 $x $y h
+        rp_via1 $x $y h h
+    }
+    # the gap pairs: vdd rail to the row's vdd rail, vss rail to the row's vss rail
+    set xs1 [expr {$xa0 + $rp_va(left) - 1.0}]
+    set xs2 [expr {$xs1 - 1.0}]
+    set ya_v $yo
+    set ya_s [expr {$yo + $rp_va(ybot) + 0.115}]
+    set yc_v $yo2
+    set yc_s [expr {$yo2 - $rp_va(ybot) - 0.115}]
+    foreach {y x1} [list $ya_v $xs1 $ya_s $xs2 $yc_v $xs1 $yc_s $xs2] {
+        rp_r metal1 [expr {$x1 - 0.2}] [expr {$y - 0.115}] [expr {$xa0 + $rp_va(left)}] [expr {$y + 0.115}]
+    }
+    foreach {x y0 y1} [list $xs1 $ya_v 0.0 $xs2 $ya_s $nb $xs1 $yc_v $ybv $xs2 $yc_s $ybs] {
+        rp_m3 $x $y0 $x $y1
+        foreach y [list $y0 $y1] {rp_via2 $x $y h; rp_via1 $x $y h h}
+    }
+    rp_label vdd metal1 $Lb -0.115 [expr {$Lb + 0.3}] 0.115
+    rp_label vss metal1 $Lb [expr {$nb - 0.115}] [expr {$Lb + 0.3}] [expr {$nb + 0.115}]
+
+    # code lines: the bus runs on to the far left, down on m3 past the bottom row, and along
+    # m4 over rp_codedrv to its outputs c0..c7 on its top edge
+    set ycdt [expr {$T4y - 0.115 - 9.0}]
+    set cdw [expr {[lindex [cellname property rp_codedrv FIXED_BBOX] 2] * 0.005}]
     set cdh [expr {[lindex [cellname property rp_codedrv FIXED_BBOX] 3] * 0.005}]
-    set xcd [expr {[lindex $xT 7] - 2.7}]
-    set ycdt [expr {[lindex $ybb 7] - 0.85}]
+    set xcd [expr {$Tdx - $Rb}]
     set ycd [expr {$ycdt - $cdh}]
     rp_place rp_codedrv xcd 0 $xcd $ycd
-    for {set k 0} {$k < 8} {incr k} {
-        set y [lindex $yb4 $k]
-        set x [lindex $xT $k]
-        set yb [lindex $ybb $k]
-        set xc [expr {$xcd + 28.85 + 23.0 * $k}]
-        rp_m4 $x $y $xend $y
-        rp_via3 $x $y
-        set yt [lindex $yt4 $k]
-        rp_m4 $x $yt [expr {[lindex $va(ph0) 0] + [lindex $rp_va(sx) 7] + 0.3}] $yt
-        rp_via3 $x $yt
-        set ybt [lindex $ybt4 $k]
-        rp_m4 $x $ybt [expr {[lindex $va(ph6) 0] + [lindex $rp_va(sx) 7] + 0.3}] $ybt
-        rp_via3 $x $ybt
-        rp_m3 $x $yt $x $yb
-        rp_via2 $x $yb h
-        rp_r metal2 [expr {$x - 0.2}] [expr {$yb - 0.14}] [expr {$xc + 0.2}] [expr {$yb + 0.14}]
-        rp_via2 $xc [expr {$ycdt - 0.2}] v
-        rp_m3 $xc [expr {$ycdt - 0.2}] $xc $yb
-        rp_via2 $xc $yb h
-    }
-
-    # vdd: m2 straps over the top row (above the arrays) and under the bottom row, each array's
-    # rail up (down) to them on m1, a strap on m1 left of the trunk down to the drivers' rail
-    set yvt -2.0
-    set yvb [expr {$T4y - $yvt}]
-    set xvd [expr {$xcd + 1.0}]
-    set xvr [expr {$xsr + $rp_va(right) + 0.8}]
-    set xmf [expr {$xvr + 1.3}]
-    foreach {n x0 yw top xe} $arr {
-        set row [expr {$yw > $T4y / 2.0}]
-        set yr [expr {$top ? $yw + 0.7 : $yw - 0.7}]
-        set ys [expr {$row ? $yvt : $yvb}]
-        if {$row == $top} {
-            set x [expr {$x0 + 1.0}]
-        } else {
-            # the rail on the far side of the array from the strap: round its end
-            set xe [expr {$row ? $x0 + $rp_va(left) : $x0 + $rp_va(right)}]
-            set x [expr {$row ? $xe - 0.35 : $xe + 0.35}]
-            rp_r metal1 [expr {min($x, $xe) - 0.13}] [expr {$yr - 0.115}] [expr {max($x, $xe) + 0.13}] [expr {$yr + 0.115}]
+    # its pins, read from the labels of the cell that rp_codedrv.tcl saved here
+    set f [open rp_codedrv.mag]
+    foreach line [split [read $f] "\n"] {
+        if {[regexp {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> lay a b c e p]} {
+            set pb($p) [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$e * 0.005}]]
         }
-        rp_r metal1 [expr {$x - 0.13}] [expr {min($yr, $ys) - 0.115}] [expr {$x + 0.13}] [expr {max($yr, $ys) + 0.115}]
-        rp_via1 $x $ys v h
     }
-    rp_r metal2 [expr {$xvd - 0.2}] [expr {$yvt - 0.14}] [expr {$xmf + 48.8}] [expr {$yvt + 0.14}]
-    rp_r metal2 [expr {$xvd - 0.2}] [expr {$yvb - 0.14}] [expr {$xsr + $rp_va(right)}] [expr {$yvb + 0.14}]
-    set ycdv [expr {$ycd + 32.6}]
-    rp_r metal1 [expr {$xvd - 0.2}] $ycdv [expr {$xvd + 0.2}] $yvt
-    rp_via1 $xvd $yvt v h
-    rp_via1 $xvd $yvb v h
-    rp_label vdd metal2 [expr {$xvd + 0.5}] [expr {$yvt - 0.14}] [expr {$xvd + 1.0}] [expr {$yvt + 0.14}]
-
-    # vr: the stages' rails joined along the top and the bottom, an m3 riser right of the arrays
-    # to the feed and the decoupling
-    set yrt -0.25
-    set yrb [expr {$T4y + 0.25}]
-    foreach y [list $yrt $yrb] {
-        rp_r metal1 $L [expr {$y - 0.2}] [expr {$xvr + 0.2}] [expr {$y + 0.2}]
-        rp_via13 $xvr $y
+    close $f
+    foreach p {c0 c1 c2 c3 c4 c5 c6 c7 th0 th1 th2 th3 th4 th5 th6 th7 slow vdd vss} {
+        if {![info exists pb($p)]} {error "rp_codedrv: no pin $p"}
     }
-    rp_m3 $xvr $yrt $xvr $yrb
-
-    # vss: an m1 plane across the band between the rows, over every stage's and array's rail
-    # there; a link on m2 to a strap left of the drivers, which meets their rail at its end
-    set ysa [expr {$bot + 0.05}]
-    set ysb [expr {$T4y - $bot - 0.05}]
-    foreach {n x0 yw top xe} $arr {
-        if {$top} {set yrl($n) [expr {$yw + 0.7 - 12.025}]} else {set yrl($n) [expr {$yw - 0.7 + 12.025}]}
+    for {set i 0} {$i < 8} {incr i} {
+        lassign $pb(c$i) x1 y1 x2 y2
+        set xc [expr {$xcd + ($x1 + $x2) / 2.0}]
+        set yl [expr {$ycdt + 1.0 + 0.8 * $i}]
+        set xf [expr {$xleft - 1.0 - 0.8 * $i}]
+        rp_via2 $xc [expr {$ycd + $y2 - 0.2}] v
+        rp_m3 $xc [expr {$ycd + $y2 - 0.2}] $xc $yl
+        rp_via3 $xc $yl
+        rp_m4 $xf $yl $xc $yl
+        rp_via3 $xf $yl
+        rp_m3 $xf $yl $xf $yc($i)
+        rp_via3 $xf $yc($i)
+        rp_m4 $xf $yc($i) $xbl $yc($i)
     }
-    set xl0 [expr {$xsl + $rp_va(left)}]
-    set xl1 [expr {$xsl + $rp_va(right)}]
-    set xg0 [expr {$xs1 + $rp_va(left)}]
-    set xg1 [expr {$xs2 + $rp_va(left)}]
-    set xg0r [expr {$xs1 + $rp_va(right)}]
-    set xg2 [expr {$xs2 + $rp_va(right)}]
-    set xr0 [expr {$xsr + $rp_va(left)}]
-    set xr1 [expr {$xsr + $rp_va(right)}]
-    rp_r metal1 $xl0 [expr {$yrl(ph7) - 0.23}] $xl1 [expr {$yrl(ph3) + 0.23}]
-    rp_r metal1 $L [expr {$ysb - 0.45}] $R [expr {$ysa + 0.45}]
-    rp_r metal1 $xg0 [expr {$yrl(ph2) - 0.23}] $xg0r [expr {$ysa + 0.45}]
-    rp_r metal1 $xg1 [expr {$ysb - 0.45}] $xg2 [expr {$yrl(ph4) + 0.23}]
-    rp_r metal1 $xg0r [expr {$yrl(ph2) - 0.23}] $xg1 [expr {$yrl(ph4) + 0.23}]
-    rp_r metal1 [expr {$X2 + $L}] [expr {$ysb - 0.45}] [expr {$X2 + $R}] [expr {$ysa + 0.45}]
-    rp_r metal1 $xr0 [expr {$yrl(ph5) - 0.23}] $xr1 [expr {$yrl(ph1) + 0.23}]
-    set ym [expr {($ysa + $ysb) / 2.0}]
-    # (the bridges under the U uprights 1 um high)
-    rp_r metal1 $xl1 [expr {$ym - 0.5}] $L [expr {$ym + 0.5}]
-    rp_r metal1 $R [expr {$yrl(ph2) - 0.23}] $xg0 [expr {$ysa + 0.45}]
-    rp_r metal1 $xg2 [expr {$ysb - 0.45}] [expr {$X2 + $L}] [expr {$yrl(ph4) + 0.23}]
-    rp_r metal1 [expr {$X2 + $R}] [expr {$ym - 0.5}] $xr0 [expr {$ym + 0.5}]
-    set xsv [expr {$xcd - 0.5}]
-    set ycds [expr {$ycd + 22.9}]
-    rp_r metal1 [expr {$xsv - 0.2}] [expr {$ycds - 0.4}] [expr {$xcd + 0.3}] [expr {$ycds + 0.4}]
-    rp_r metal1 [expr {$xsv - 0.2}] [expr {$ycds - 0.4}] [expr {$xsv + 0.2}] [expr {$yvt - 1.0}]
-    # ph0's and ph6's rails face away from the band: m2 straps inside the vdd straps
-    foreach n {ph0 ph6} y [list [expr {$yvt - 1.0}] [expr {$yvb + 1.0}]] {
-        lassign $va($n) x0
-        set x [expr {$x0 + 1.0}]
-        rp_r metal1 [expr {$x - 0.13}] [expr {min($y, $yrl($n)) - 0.115}] [expr {$x + 0.13}] [expr {max($y, $yrl($n)) + 0.115}]
-        rp_via1 $x $y v h
-        rp_via1 $xsv $y v h
-        rp_r metal2 [expr {$xsv - 0.2}] [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
+    foreach p {th0 th1 th2 th3 th4 th5 th6 th7 slow} {
+        lassign $pb($p) x1 y1 x2 y2
+        rp_label $p metal2 [expr {$xcd + $x1}] [expr {$ycd + $y1}] [expr {$xcd + $x2}] [expr {$ycd + $y2}]
     }
-    rp_via1 $xsv $ym v h
-    rp_via1 [expr {$xl0 + 0.3}] $ym v h
-    rp_r metal2 [expr {$xsv - 0.2}] [expr {$ym - 0.14}] [expr {$xl0 + 0.5}] [expr {$ym + 0.14}]
-
-    # held inputs of stages 2..4 at their outer margin: injap, injbp to vr, injan, injbn, sel
-    # to vss on m1; seln to vdd; stage 1's injection pairs joined (injp, injn)
-    foreach {x0 sg} [list $X2 1 $T3x -1 $T4x -1] {
-        set xt [expr {$x0 + $sg * ($L + 0.3)}]
-        set xs [expr {$x0 + $sg * ($L - 0.37)}]
-        set yy {}
-        foreach tr {t0a t0b t1 t4 t5a t5b} {set ty($tr) [expr {$sg > 0 ? $rp_st(ty,$tr) : $T4y - $rp_st(ty,$tr)}]}
-        set yrail [expr {$sg > 0 ? -0.25 : $T4y + 0.25}]
-        set yvs [expr {$sg > 0 ? $rp_st(yvss) : $T4y - $rp_st(yvss)}]
-        set yvdd [expr {$sg > 0 ? $yvt : $yvb}]
-        rp_r metal1 [expr {$xt - 0.115}] [expr {min($yrail, $ty(t0b))}] [expr {$xt + 0.115}] [expr {max($yrail, $ty(t0b))}]
-        rp_r metal1 [expr {$xt - 0.115}] [expr {min($yvs, $ty(t4))}] [expr {$xt + 0.115}] [expr {max($yvs, $ty(t4))}]
-        foreach tr {t0a t0b t4 t5a t5b} {rp_via1 $xt $ty($tr) v h}
-        rp_r metal2 [expr {min($xs, $x0 + $sg * $L) - 0.16}] [expr {$ty(t1) - 0.1}] [expr {max($xs, $x0 + $sg * $L) + 0.16}] [expr {$ty(t1) + 0.1}]
-        rp_via1 $xs $ty(t1) v h
-        rp_r metal1 [expr {$xs - 0.13}] [expr {min($ty(t1), $yvdd)}] [expr {$xs + 0.13}] [expr {max($ty(t1), $yvdd)}]
-        rp_via1 $xs $yvdd v h
+    # its rails to the supplies' uprights
+    foreach {p x} [list vdd $xpv vss $xps] {
+        lassign $pb($p) x1 y1 x2 y2
+        set y [expr {$ycd + ($y1 + $y2) / 2.0}]
+        rp_r metal1 [expr {$xcd + $cdw - 0.5}] [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}]
+        rp_m3 $x $y $x [expr {$p eq "vdd" ? $ybv : $ybs}]
+        rp_via2 $x $y h
+        rp_via1 $x $y h h
     }
-    foreach {xt a b} [list [expr {$L + 0.3}] t0a t5a [expr {$L + 0.8}] t0b t5b] {
-        rp_r metal1 [expr {$xt - 0.115}] $rp_st(ty,$b) [expr {$xt + 0.115}] $rp_st(ty,$a)
-        rp_via1 $xt $rp_st(ty,$a) v h
-        rp_via1 $xt $rp_st(ty,$b) v h
-    }
-    foreach {net tr} {sel t4 seln t1 injp t0a injn t0b} {
-        set y $rp_st(ty,$tr)
-        rp_label $net metal2 $L [expr {$y - 0.1}] [expr {$L + 0.2}] [expr {$y + 0.1}]
-    }
-    rp_label vr metal1 $L -0.45 [expr {$L + 0.2}] -0.05
-    rp_label vss metal1 $L [expr {$rp_st(yvss) - 0.2}] [expr {$L + 0.2}] [expr {$rp_st(yvss) + 0.2}]
-
-    # the feed MF: 64 fingers of 10 um at L 0.3 on one diffusion (the schematic's 16 x 40 um,
-    # nf 4), sources up to its vdd rail over the n tap, drains on an m2 strap to vr, gates joined
-    # (pbias); its well at vdd
-    set y0 -11.0
-    lassign [rp_fet p 64 10.0 0.3 $xmf $y0 b] sx fx py xw
-    set xw1 [expr {$xmf + $xw}]
-    rp_tap n $xmf $xw1 0.4
-    rp_r nwell [expr {$xmf - 0.18}] [expr {$y0 - 0.18}] [expr {$xw1 + 0.18}] 0.785
-    rp_r metal1 [expr {$xmf - 0.2}] 0.2 [expr {$xw1 + 0.8}] 0.6
-    rp_padjoin $fx 0 63 $py
-    set k 0
-    foreach x $sx {
-        if {$k % 2 == 0} {
-            rp_r metal1 [expr {$x - 0.115}] [expr {$y0 + 10.0 - 0.1}] [expr {$x + 0.115}] 0.3
-        } else {
-            rp_via1 $x -6.0 v h
-        }
-        incr k
-    }
-    rp_r metal2 [expr {$xvr - 0.2}] -6.13 [expr {[lindex $sx end-1] + 0.16}] -5.87
-    rp_via2 $xvr -6.0 h
-    rp_r metal1 [expr {$xw1 + 0.4}] [expr {$yvt - 0.16}] [expr {$xw1 + 0.8}] 0.6
-    rp_via1 [expr {$xw1 + 0.6}] $yvt v h
-    rp_label pbias metal1 [expr {[lindex $fx 0] - 0.1}] [expr {$py - 0.1}] [expr {[lindex $fx 0] + 0.1}] [expr {$py + 0.1}]
-    # the decoupling MC: two nfets of 12 fingers, 5 um at L 2, gates (vr) on top, every stripe
-    # down to a vss rail over a p tap
-    foreach yd {-30.0 -40.0} {
-        lassign [rp_fet n 12 5.0 2.0 $xmf $yd t] sx fx py xw
-        rp_padjoin $fx 0 11 $py
-        rp_tap p $xmf [expr {$xmf + $xw}] [expr {$yd - 1.0}]
-        rp_r metal1 [expr {$xvr + 0.5}] [expr {$yd - 1.2}] [expr {$xmf + $xw}] [expr {$yd - 0.8}]
-        foreach x $sx {rp_r metal1 [expr {$x - 0.115}] [expr {$yd - 1.0}] [expr {$x + 0.115}] [expr {$yd + 0.1}]}
-        set xp [lindex $fx 0]
-        rp_via1 $xp $py v h
-        rp_r metal2 [expr {$xvr - 0.2}] [expr {$py - 0.14}] [expr {$xp + 0.16}] [expr {$py + 0.14}]
-        rp_via2 $xvr $py h
-    }
-    rp_r metal1 [expr {$xvr + 0.5}] -41.2 [expr {$xvr + 0.9}] [expr {$ym + 1.0}]
-    rp_r metal1 $xr1 [expr {$ym - 1.0}] [expr {$xvr + 0.9}] [expr {$ym + 1.0}]
-
-    # the drivers' inputs and the rails as ports on paint of their own
-    for {set k 0} {$k < 8} {incr k} {
-        set x [expr {$xcd + 10.0 + 23.0 * $k}]
-        rp_label th$k metal2 [expr {$x - 0.13}] $ycd [expr {$x + 0.13}] [expr {$ycd + 0.5}]
-    }
-    rp_label slow metal2 [expr {$xcd + 2.0 - 0.13}] $ycd [expr {$xcd + 2.0 + 0.13}] [expr {$ycd + 0.5}]
+    global rp_geo
+    array set rp_geo [list yP $yP yN $yN T4y $T4y X2 $X2 T3x $T3x T4x $T4x Tdx $Tdx G $G V $V \
+        xbl $xbl yv $yv xa0 $xa0 xb0 $xb0 yo $yo yo2 $yo2 xe0 $xe0 xf0 $xf0 xg0 $xg0 xh0 $xh0]
+    for {set i 0} {$i < 8} {incr i} {set rp_geo(yc$i) $yc($i)}
 }
 
 rp_dline_draw

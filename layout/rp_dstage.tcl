@@ -1,7 +1,7 @@
-# rp_dstage, the current-fed stage, drawn by hand: a p row (its tap and the vr rail above) over a
-# channel of gate links over an n row (its tap and the vss rail below); half b mirrors half a about
-# the cross-coupled pair in the middle. The rp_dev, rp_wire_dev and rp_riser helpers place kit
-# generator devices for rp_vararray. Units: um, on the 5 nm grid.
+# rp_dstage drawn on the kit's device generators, sizes as in its schematic.
+# A p row (tops on the vdd rail) over a routing channel over an n row (bottoms on the vss rail).
+# Inside a device: m1 stripes and gate pads (the generator's), m2 straps over the stripes;
+# every terminal rises on m3 to its own m2 track in the channel. Units: um, on the 5 nm grid.
 
 # every coordinate on the 5 nm grid (a finer one would make Magic rescale its own)
 proc rp_um {v} {
@@ -135,253 +135,229 @@ proc rp_riser {x y0 y1 {net ""}} {
     rp_via2 $x $y1 h
 }
 
-# The stage's sizes (um): finger widths and finger counts; the schematic holds the same.
-array set rp_sz {
-    psel_wf 12   psel_nf 4
-    pin_wf  6    pin_nf  2
-    px_wf   4.5
-    nsel_wf 6    nsel_nf 4
-    nin_wf  3    nin_nf  2
-    nx_wf   2.5
-    l       0.15
-}
-
-# One device drawn by hand: nf fingers of length l on a diffusion from (x0, y0) to y0 + wf, gate
-# pads in one row below it (side b) or above it (side t), every stripe contacted up to m1. Pads at
-# 0.54 pitch (0.33 poly pads 0.21 apart). Returns {stripe x} {finger x} pad_y width.
-proc rp_fet {t nf wf l x0 y0 side} {
-    set pitch [expr {max($l + 0.39, 0.54)}]
-    set xw [expr {0.62 + $nf * $l + ($nf - 1) * ($pitch - $l)}]
-    set y1 [expr {$y0 + $wf}]
-    if {$t eq "p"} {set dl pdiffusion; set cl pdiffc} else {set dl ndiffusion; set cl ndiffc}
-    rp_r $dl $x0 $y0 [expr {$x0 + $xw}] $y1
-    if {$side eq "b"} {set e $y0; set s -1; set yfar [expr {$y1 + 0.13}]} else {set e $y1; set s 1; set yfar [expr {$y0 - 0.13}]}
-    set py [expr {$e + $s * 0.32}]
-    set fx {}
-    for {set k 0} {$k < $nf} {incr k} {
-        set xg [expr {$x0 + 0.31 + $k * $pitch}]
-        set xc [expr {$xg + $l / 2.0}]
-        lappend fx $xc
-        rp_r polysilicon $xg $yfar [expr {$xg + $l}] [expr {$e + $s * 0.2}]
-        rp_r polysilicon [expr {$xc - 0.165}] [expr {$e + $s * 0.155}] [expr {$xc + 0.165}] [expr {$e + $s * 0.485}]
-        rp_r locali [expr {$xc - 0.165}] [expr {$py - 0.085}] [expr {$xc + 0.165}] [expr {$py + 0.085}]
-        rp_r polycont [expr {$xc - 0.085}] [expr {$py - 0.085}] [expr {$xc + 0.085}] [expr {$py + 0.085}]
-        rp_r viali [expr {$xc - 0.085}] [expr {$py - 0.085}] [expr {$xc + 0.085}] [expr {$py + 0.085}]
-        rp_r metal1 [expr {$xc - 0.145}] [expr {$py - 0.145}] [expr {$xc + 0.145}] [expr {$py + 0.145}]
-    }
-    set sx [list [expr {$x0 + 0.145}]]
-    for {set k 1} {$k < $nf} {incr k} {lappend sx [expr {$x0 + 0.31 + $k * $pitch - ($pitch - $l) / 2.0}]}
-    lappend sx [expr {$x0 + $xw - 0.145}]
-    foreach x $sx {
-        rp_r locali [expr {$x - 0.085}] [expr {$y0 - 0.02}] [expr {$x + 0.085}] [expr {$y1 + 0.02}]
-        rp_r $cl [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y1 - 0.06}]
-        rp_r viali [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y1 - 0.06}]
-        rp_r metal1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
-    }
-    return [list $sx $fx $py $xw]
-}
-
-# gate pads k0..k1 of a device joined on li and m1
-proc rp_padjoin {fx k0 k1 py} {
-    set xa [expr {[lindex $fx $k0] - 0.165}]
-    set xb [expr {[lindex $fx $k1] + 0.165}]
-    for {set k $k0} {$k < $k1} {incr k} {
-        rp_r locali [expr {[lindex $fx $k] + 0.085}] [expr {$py - 0.085}] [expr {[lindex $fx [expr {$k + 1}]] - 0.085}] [expr {$py + 0.085}]
-    }
-    rp_r metal1 [expr {$xa + 0.02}] [expr {$py - 0.145}] [expr {$xb - 0.02}] [expr {$py + 0.145}]
-}
-
-# a horizontal tap strip from x1 to x2 centred on y (n: in the well, p: on the substrate)
-proc rp_tap {t x1 x2 y} {
-    if {$t eq "n"} {set dl nsubdiff; set cl nsubdiffcont} else {set dl psubdiff; set cl psubdiffcont}
-    rp_r $dl $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    rp_r locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    rp_r $cl [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rp_r viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-}
-
 proc rp_dstage_draw {} {
-    global rp_sz rp_st
-    set l $rp_sz(l)
-    # x of the half-a devices (diffusion's left edge); half b mirrors about the pair's centre
-    set gap 0.4
-    set xw_psel [expr {0.62 + 2 * $rp_sz(psel_nf) * 0.54 - 0.39}]
-    set xw_pin [expr {0.62 + 2 * $rp_sz(pin_nf) * 0.54 - 0.39}]
-    set xw_x [expr {0.62 + 2 * 0.54 - 0.39}]
-    set x_psel 0.0
-    set x_pin [expr {$xw_psel + $gap}]
-    set x_x [expr {$x_pin + $xw_pin + $gap}]
-    set W [expr {2 * $x_x + $xw_x}]
-    proc mx {h x} "expr {\$h eq {a} ? \$x : $W - \$x}"
-    # rows: the vr rail and its n tap on top, p diffusion from 0.8 under it down to yp0; the n row's
-    # diffusion tops at yn1, the vss rail and its p tap 0.27 under the n selects
-    set yp0 [expr {-0.8 - $rp_sz(psel_wf)}]
-    set pady_p [expr {$yp0 - 0.32}]
-    # channel tracks (m2), top to bottom, and the two slots where the level above lands the ring
-    # inputs (yA: inp, yB: inn)
-    set y0 [expr {$yp0 - 0.95}]
-    foreach {n dy} {t0a 0 t0b 0.55 yA 1.25 t3 1.95 t1 2.5 t4 3.05 t2 3.6 yB 4.3 t5a 5.0 t5b 5.55} {
-        set ty($n) [expr {$y0 - $dy}]
+    global rp_risers
+    set rp_risers {}
+    # p row, left to right: the injection pass gates and holds, half a, the starves and the
+    # cross-coupled pair in the middle, half b mirrored; the n row below in columns under it,
+    # ordered so that a column's two devices share what nets they can (an n device's gate or
+    # drain on its p partner's net rises straight through the channel to it).
+    # name type w(finger) l nf gate source drain
+    set prow {
+        MHPa  p 1     0.15 1 sel    vdd  gpa
+        MTPpa p 8     0.15 1 seln   injp gpa
+        MTNpa p 4     0.15 1 seln   injp gna
+        MHPb  p 1     0.15 1 sel    vdd  gpb
+        MTPpb p 8     0.15 1 seln   injn gpb
+        MTNpb p 4     0.15 1 seln   injn gnb
+        MP3a  p 5     0.15 2 gpa    x2a  outp
+        MP4a  p 20    0.15 4 seln   vp   x2a
+        MP1a  p 5     0.15 2 inp    x1a  outp
+        MP2a  p 20    0.15 4 sel    vp   x1a
+        MPS   p 15.75 0.3  4 pbias  vdd  vp
+        MPXa  p 5     0.15 1 outn   vpx  outp
+        MPSX  p 15.75 0.3  2 pbiasx vdd  vpx
+        MPXb  p 5     0.15 1 outp   vpx  outn
+        MP2b  p 20    0.15 4 sel    vp   x1b
+        MP1b  p 5     0.15 2 inn    x1b  outn
+        MP4b  p 20    0.15 4 seln   vp   x2b
+        MP3b  p 5     0.15 2 gpb    x2b  outn
     }
-    set pady_n [expr {$ty(t5b) - 0.5}]
-    set yn1 [expr {$pady_n - 0.32}]
-    set yvss [expr {$yn1 - $rp_sz(nsel_wf) - 0.475}]
-
-    # devices: half a and its mirror
-    foreach h {a b} {
-        set d(psel,$h) [rp_fet p [expr {2 * $rp_sz(psel_nf)}] $rp_sz(psel_wf) $l [expr {$h eq "a" ? $x_psel : $W - $x_psel - $xw_psel}] $yp0 b]
-        set d(pin,$h) [rp_fet p [expr {2 * $rp_sz(pin_nf)}] $rp_sz(pin_wf) $l [expr {$h eq "a" ? $x_pin : $W - $x_pin - $xw_pin}] $yp0 b]
-        set d(nsel,$h) [rp_fet n [expr {2 * $rp_sz(nsel_nf)}] $rp_sz(nsel_wf) $l [expr {$h eq "a" ? $x_psel : $W - $x_psel - $xw_psel}] [expr {$yn1 - $rp_sz(nsel_wf)}] t]
-        set d(nin,$h) [rp_fet n [expr {2 * $rp_sz(nin_nf)}] $rp_sz(nin_wf) $l [expr {$h eq "a" ? $x_pin : $W - $x_pin - $xw_pin}] [expr {$yn1 - $rp_sz(nin_wf)}] t]
+    set nrow {
+        MTPna n 4     0.15 1 sel    injp gpa
+        MTNna n 2     0.15 1 sel    injp gna
+        MHNa  n 0.5   0.15 1 seln   vss  gna
+        MTPnb n 4     0.15 1 sel    injn gpb
+        MTNnb n 2     0.15 1 sel    injn gnb
+        MHNb  n 0.5   0.15 1 seln   vss  gnb
+        MN3a  n 2.5   0.15 2 gna    y2a  outp
+        MN2a  n 10    0.15 4 seln   vn   y1a
+        MN1a  n 2.5   0.15 2 inp    y1a  outp
+        MN4a  n 10    0.15 4 sel    vn   y2a
+        MNS   n 10.5  0.3  2 nbias  vss  vn
+        MNXa  n 2.5   0.15 1 outn   vnx  outp
+        MNSX  n 5.25  0.3  2 nbiasx vss  vnx
+        MNXb  n 2.5   0.15 1 outp   vnx  outn
+        MN4b  n 10    0.15 4 sel    vn   y2b
+        MN1b  n 2.5   0.15 2 inn    y1b  outn
+        MN2b  n 10    0.15 4 seln   vn   y1b
+        MN3b  n 2.5   0.15 2 gnb    y2b  outn
     }
-    # the cross-coupled pairs: MPXa and MPXb on one diffusion sharing their vr source, MNXa and
-    # MNXb sharing vss
-    set d(px) [rp_fet p 2 $rp_sz(px_wf) $l $x_x $yp0 b]
-    set d(nx) [rp_fet n 2 $rp_sz(nx_wf) $l $x_x [expr {$yn1 - $rp_sz(nx_wf)}] t]
-    # half a's coordinates (stripes s, fingers f); half b's are their mirrors
-    foreach k {psel pin nsel nin} {
-        set s($k) [lindex $d($k,a) 0]
-        set f($k) [lindex $d($k,a) 1]
+    # channel tracks, top (p side) to bottom (n side), 0.6 um pitch: the p row's own nets, the
+    # nets both rows reach, the n row's own. A p riser stops at its track and an n riser at its,
+    # so in a column the shared tracks are ordered with the p device's net above the n
+    # device's (seln over sel, gpa over gna, gpb over gnb). The held nets (sel, seln and the
+    # injection gates, held in stages 2..4) at the group's ends; every ring net's track has an
+    # empty track each side; two ring nets that never overlap in x share one (inp left, outn
+    # right; injn left, outp right).
+    set shared {seln gpb gpa - inn - inp/outn - injn/outp - injp - gna gnb sel}
+    set ptracks {pbias pbiasx vp vpx x1a x2a x1b x2b}
+    set ntracks {y1a y2a y1b y2b vnx vn nbiasx nbias}
+    set tracks [concat $ptracks $shared $ntracks]
+    set ytop 0.0
+    set ygap 0.5
+    # columns whose gate and drain are both ring nodes (the ring inputs, the cross-coupled
+    # pair): source and drain risers 1.2 from the gate's, not 0.7, and 0.5 more room each side,
+    # so that a node's riser runs far from the next node's (and from its complement's)
+    set spread {MP1a MPXa MPXb MP1b}
+    # the injection columns 0.6 further apart: a column's source riser (a ring node in stages
+    # 2..4) ran 0.34 from the next column's drain riser (gpa, gpb, gna, gnb) through the channel
+    set apart {MTPpa MTNpa MHPb MTPpb MTNpb}
+    set pbot 1e9
+    set x 0.0
+    set pts {}
+    set pdevs {}
+    foreach {nm t w l nf g s d} $prow {
+        set sp [expr {$nm in $spread}]
+        set x [expr {$x + 0.5 * $sp + 0.6 * ($nm in $apart)}]
+        set geo [rp_dev $nm $t $w $l $nf $x 0.0 top]
+        set pbot [expr {min($pbot, [lindex $geo 1] - [lindex $geo 3])}]
+        set x [expr {[lindex $geo 0] + [lindex $geo 2] + $ygap + 0.5 * $sp}]
+        lappend pdevs $nm $geo $w $l $nf $g $s $d
+        lappend pxc [lindex $geo 0]
+        lappend poff [expr {$sp ? 1.2 : 0.7}]
     }
-    lassign $d(px) sxp fxp
-    lassign $d(nx) sxn fxn
-    set nps [expr {2 * $rp_sz(psel_nf)}]
-    set nh $rp_sz(psel_nf)
-
-    # rails, taps and well
-    set xL -2.0
-    set xR [expr {$W + 0.3}]
-    rp_tap n 0.0 $W -0.25
-    rp_r metal1 $xL -0.45 $xR -0.05
-    rp_tap p 0.0 $W [expr {$yvss - 0.2}]
-    rp_r metal1 $xL [expr {$yvss - 0.4}] $xR $yvss
-    rp_r nwell -0.18 [expr {$yp0 - 0.18}] [expr {$W + 0.18}] 0.135
-
-    foreach h {a b} {
-        # p selects: vr stripes (even) up to the rail; sel fingers 0..nh-1, seln the rest
-        for {set k 0} {$k <= $nps} {incr k 2} {
-            set x [mx $h [lindex $s(psel) $k]]
-            rp_r metal1 [expr {$x - 0.115}] [expr {$yp0 + 0.1}] [expr {$x + 0.115}] -0.2
+    # every p device down onto the channel's edge (short risers); its guard ring's top side
+    # goes up to the vdd rail on an m1 strap (under 3 um wide: the wide-metal spacing)
+    foreach {nm geo w l nf g s d} $pdevs {
+        lassign $geo xc yc hw hh
+        set dy [expr {$yc - $hh - $pbot}]
+        if {$dy > 0.001} {
+            select cell $nm
+            move s [rp_um $dy]
+            select clear
+            set yc [expr {$yc - $dy}]
+            set hp [expr {min($hw - 0.03, 1.0)}]
+            rp_r metal1 [expr {$xc - $hp}] [expr {$yc + $hh - 0.115}] [expr {$xc + $hp}] [expr {$ytop + 0.115}]
         }
-        for {set k 0} {$k <= $nps} {incr k 2} {
-            set x [mx $h [lindex $s(nsel) $k]]
-            rp_r metal1 [expr {$x - 0.115}] [expr {$yvss - 0.1}] [expr {$x + 0.115}] [expr {$yn1 - 0.1}]
+        lappend pts [list [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf 1 [expr {$nm in $spread ? 1.2 : 0.7}]] $g $s $d]
+    }
+    set right [expr {$x - $ygap}]
+    # one n-well over the p row (all bodies on vdd): the spread columns' gaps are under the
+    # wells' least spacing
+    rp_r nwell 0.0 [expr {$pbot - 0.265}] $right 0.0
+    # channel below the lowest p device, with 1.0 um clear on either side
+    set ch_top [expr {$pbot - 1.0}]
+    set i 0
+    set nets {}
+    foreach slot $tracks {
+        foreach net [split $slot /] {
+            if {$net eq "-"} continue
+            set ty($net) [expr {$ch_top - 0.15 - 0.6 * $i}]
+            set trk($net) $i
+            lappend nets $net
         }
-        foreach k0 [list 0 $nh] k1 [list [expr {$nh - 1}] [expr {$nps - 1}]] {
-            if {$h eq "a"} {
-                rp_padjoin $f(psel) $k0 $k1 $pady_p
-                rp_padjoin $f(nsel) $k0 $k1 $pady_n
-            } else {
-                rp_padjoin [lindex $d(psel,b) 1] [expr {$nps - 1 - $k1}] [expr {$nps - 1 - $k0}] $pady_p
-                rp_padjoin [lindex $d(nsel,b) 1] [expr {$nps - 1 - $k1}] [expr {$nps - 1 - $k0}] $pady_n
+        incr i
+    }
+    set ch_bot [expr {$ch_top - 0.6 * [llength $tracks]}]
+    set nbot [expr {$ch_bot - 1.0 - 2 * 6.035}]
+    set i 0
+    foreach {nm t w l nf g s d} $nrow {
+        # centred under its p partner
+        set xc0 [lindex $pxc $i]
+        set off [lindex $poff $i]
+        incr i
+        box 0 0 0 0
+        set geo [rp_dev $nm $t $w $l $nf 0.0 $nbot bottom]
+        lassign $geo xc yc hw hh
+        select cell $nm
+        move e [rp_um [expr {$xc0 - $xc}]]
+        select clear
+        set xc $xc0
+        # every n device up onto the channel's edge; its guard ring's bottom side down to the
+        # vss rail on an m1 strap
+        set dy [expr {$ch_bot - 1.0 - $yc - $hh}]
+        if {$dy > 0.001} {
+            select cell $nm
+            move n [rp_um $dy]
+            select clear
+            set yc [expr {$yc + $dy}]
+            set hp [expr {min($hw - 0.03, 1.0)}]
+            rp_r metal1 [expr {$xc - $hp}] [expr {$nbot - 0.115}] [expr {$xc + $hp}] [expr {$yc - $hh + 0.115}]
+        }
+        lappend nts [list [rp_wire_dev [list $xc $yc $hw $hh] $w $l $nf 1 $off] $g $s $d]
+    }
+    # risers, column by column: a terminal on its partner's net rises straight through the
+    # channel to it; others go to the rail (a device's own supply) or to their net's track
+    foreach pc $pts nc $nts {
+        lassign $pc ptp pg ps pd
+        lassign $nc ntp ng ns nd
+        lassign $ptp psx psy pgx pgy pdx pdy
+        lassign $ntp nsx nsy ngx ngy ndx ndy
+        foreach {xx py pn ny nn} [list $psx $psy $ps $nsy $ns $pgx $pgy $pg $ngy $ng $pdx $pdy $pd $ndy $nd] {
+            if {$pn eq $nn && $pn ni {vdd vss}} {
+                rp_riser $xx $py $ny $pn
+                rp_via2 $xx $ty($pn) h
+                lappend span($pn) $xx
+                continue
+            }
+            foreach {yy net rail} [list $py $pn $ytop $ny $nn $nbot] {
+                if {$net in {vdd vss}} {
+                    rp_riser $xx $yy $rail $net
+                    rp_via1 $xx $rail h h
+                } else {
+                    rp_riser $xx $yy $ty($net) $net
+                    lappend span($net) $xx
+                }
             }
         }
-        # the inputs' pads (fingers 1 and 2) joined; the injection fingers 0 and 3 each on their own
-        if {$h eq "a"} {
-            rp_padjoin $f(pin) 1 2 $pady_p
-            rp_padjoin $f(nin) 1 2 $pady_n
+    }
+    # ports: each input's track runs on to an m3 bar beyond the left edge, each output's
+    # beyond the right; a bar spans all the shared tracks (the level above lands anywhere on
+    # it) and carries the port's label
+    # (the inputs' bars left to right: a node's two bars side by side, seln between the two
+    # nodes)
+    set ports {injp injn inp inn sel seln outp outn}
+    set k 0
+    set b0 $trk([lindex $shared 0])
+    set b1 $trk([lindex $shared end])
+    foreach net {injp inp seln inn injn sel outp outn} {
+        if {$net in {outp outn}} {
+            set xj [expr {$right + 0.8 + 1.4 * [lsearch {outp outn} $net]}]
         } else {
-            rp_padjoin [lindex $d(pin,b) 1] 1 2 $pady_p
-            rp_padjoin [lindex $d(nin,b) 1] 1 2 $pady_n
+            set xj [expr {-0.8 - 0.7 * $k}]
+            incr k
         }
-        # links through the channel on m1: sel (select finger 1), seln (finger nh + 1), the input
-        foreach {x tr} [list [lindex $f(psel) 1] t4 [lindex $f(psel) [expr {$nh + 1}]] t1] {
-            set x [mx $h $x]
-            rp_r metal1 [expr {$x - 0.13}] $pady_n [expr {$x + 0.13}] $pady_p
-            rp_via1 $x $ty($tr) v h
-        }
-        # (half b lands on finger 2 and rises on stripe 1, so that in a row the line coming in
-        # at yB reaches its landing before the outgoing line's riser)
-        set x [mx $h [lindex $f(pin) [expr {$h eq "a" ? 1 : 2}]]]
-        rp_r metal1 [expr {$x - 0.13}] $pady_n [expr {$x + 0.13}] $pady_p
-        set yl [expr {$h eq "a" ? $ty(yA) : $ty(yB)}]
-        rp_via1 $x $yl v v
-        set xin($h) $x
-        # injection fingers: p pads down to t0a / t0b, n pads up to t5a / t5b
-        foreach k {0 3} {
-            set x [mx $h [lindex $f(pin) $k]]
-            set tp [expr {$h eq "a" ? "t0a" : "t0b"}]
-            set tn [expr {$h eq "a" ? "t5a" : "t5b"}]
-            rp_r metal1 [expr {$x - 0.13}] $ty($tp) [expr {$x + 0.13}] $pady_p
-            rp_via1 $x $ty($tp) v h
-            set x [mx $h [lindex $f(nin) $k]]
-            rp_r metal1 [expr {$x - 0.13}] $pady_n [expr {$x + 0.13}] $ty($tn)
-            rp_via1 $x $ty($tn) v h
-            lappend injx($tp) $x
-            lappend injx($tn) $x
-        }
-        # internal nodes on m2 straps across their stripes: p row out (input stripes 1, 3, the
-        # pair's outer stripe), x1a (select stripes 1, 3 and input stripe 2), x2a (select
-        # stripes 5, 7, input stripes 0, 4); n row likewise
-        set xo [mx $h [lindex [expr {$h eq "a" ? $sxp : $sxp}] [expr {$h eq "a" ? 0 : 0}]]]
-        set xpo [expr {$h eq "a" ? [lindex $sxp 0] : [lindex $sxp 2]}]
-        set xno [expr {$h eq "a" ? [lindex $sxn 0] : [lindex $sxn 2]}]
-        set straps [list \
-            [expr {$yp0 + 0.6}] [list [mx $h [lindex $s(pin) 1]] [mx $h [lindex $s(pin) 3]] $xpo] \
-            [expr {$yp0 + 2.1}] [list [mx $h [lindex $s(psel) 1]] [mx $h [lindex $s(psel) 3]] [mx $h [lindex $s(pin) 2]]] \
-            [expr {$yp0 + 3.6}] [list [mx $h [lindex $s(psel) 5]] [mx $h [lindex $s(psel) 7]] [mx $h [lindex $s(pin) 0]] [mx $h [lindex $s(pin) 4]]] \
-            [expr {$yn1 - 0.6}] [list [mx $h [lindex $s(nin) 1]] [mx $h [lindex $s(nin) 3]] $xno] \
-            [expr {$yn1 - 1.5}] [list [mx $h [lindex $s(nsel) 5]] [mx $h [lindex $s(nsel) 7]] [mx $h [lindex $s(nin) 2]]] \
-            [expr {$yn1 - 2.4}] [list [mx $h [lindex $s(nsel) 1]] [mx $h [lindex $s(nsel) 3]] [mx $h [lindex $s(nin) 0]] [mx $h [lindex $s(nin) 4]]]]
-        foreach {y xs} $straps {
-            foreach x $xs {rp_via1 $x $y v h}
-            rp_r metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.1}]
-        }
-        # the output: an m3 riser on input stripe 3 from the p strap to the n strap, through the
-        # channel; its cross track to the partner's pair gates
-        set xo [mx $h [lindex $s(pin) [expr {$h eq "a" ? 3 : 1}]]]
-        rp_r metal3 [expr {$xo - 0.17}] [expr {$yn1 - 0.6 - 0.17}] [expr {$xo + 0.17}] [expr {$yp0 + 0.6 + 0.17}]
-        rp_via2 $xo [expr {$yp0 + 0.6}] h
-        rp_via2 $xo [expr {$yn1 - 0.6}] h
-        set xout($h) $xo
+        lappend span($net) $xj
+        rp_r metal3 [expr {$xj - 0.17}] [expr {$ty([lindex $shared end]) - 0.17}] [expr {$xj + 0.17}] [expr {$ty([lindex $shared 0]) + 0.17}]
+        rp_via2 $xj $ty($net) h
+        set jx($net) $xj
+        set y [expr {($ty([lindex $shared 0]) + $ty([lindex $shared end])) / 2.0}]
+        rp_label $net metal3 [expr {$xj - 0.15}] [expr {$y - 0.15}] [expr {$xj + 0.15}] [expr {$y + 0.15}]
     }
-    # pair gates: finger 0 (MPXa, MNXa) on outn, finger 1 on outp, each an m1 link through the
-    # channel; outp's cross track t3 from its riser to finger 1, outn's t2 to finger 0
-    set xg0 [lindex $fxp 0]
-    set xg1 [lindex $fxp 1]
-    foreach {x tr xo} [list $xg0 t2 $xout(b) $xg1 t3 $xout(a)] {
-        rp_r metal1 [expr {$x - 0.13}] $pady_n [expr {$x + 0.13}] $pady_p
-        rp_via1 $x $ty($tr) v h
-        rp_via2 $xo $ty($tr) h
-        rp_r metal2 [expr {min($x, $xo) - 0.16}] [expr {$ty($tr) - 0.1}] [expr {max($x, $xo) + 0.16}] [expr {$ty($tr) + 0.1}]
+    # the bias tracks reach past the bars for the level above's vias: pbias and nbias 0.7
+    # beyond the last bar, pbiasx and nbiasx 1.4 (clear of each other's vias, and of the ties
+    # that the level above runs from the bars to the rails)
+    set xb1 [expr {-0.8 - 0.7 * $k}]
+    set xb2 [expr {$xb1 - 0.7}]
+    foreach {net xb} [list pbias $xb1 nbias $xb1 pbiasx $xb2 nbiasx $xb2] {lappend span($net) $xb; set bx($net) $xb}
+    foreach net $nets {
+        set xl [expr {[tcl::mathfunc::min {*}$span($net)] - 0.2}]
+        set xr [expr {[tcl::mathfunc::max {*}$span($net)] + 0.2}]
+        # at m2's least width: more room to the neighbours, less area
+        rp_r metal2 $xl [expr {$ty($net) - 0.07}] $xr [expr {$ty($net) + 0.07}]
     }
-    # pair sources: the shared stripe to its rail
-    set x [lindex $sxp 1]
-    rp_r metal1 [expr {$x - 0.115}] [expr {$yp0 + 0.1}] [expr {$x + 0.115}] -0.2
-    set x [lindex $sxn 1]
-    rp_r metal1 [expr {$x - 0.115}] [expr {$yvss - 0.1}] [expr {$x + 0.115}] [expr {$yn1 - 0.1}]
-    # select and injection tracks out to the left edge, labelled there
-    set xe [expr {$xL + 0.2}]
-    foreach {tr net} {t1 seln t4 sel t0a injap t0b injbp t5a injan t5b injbn} {
-        if {[info exists injx($tr)]} {set xm [tcl::mathfunc::max {*}$injx($tr)]} elseif {$tr eq "t1"} {
-            set xm [mx b [lindex $f(psel) [expr {$nh + 1}]]]
-        } else {
-            set xm [mx b [lindex $f(psel) 1]]
-        }
-        rp_r metal2 $xL [expr {$ty($tr) - 0.1}] [expr {$xm + 0.16}] [expr {$ty($tr) + 0.1}]
-        rp_label $net metal2 $xL [expr {$ty($tr) - 0.1}] [expr {$xL + 0.3}] [expr {$ty($tr) + 0.1}]
+    foreach net {pbias pbiasx nbias nbiasx} {
+        rp_label $net metal2 [expr {$bx($net) - 0.15}] [expr {$ty($net) - 0.15}] [expr {$bx($net) + 0.15}] [expr {$ty($net) + 0.15}]
     }
-    # the ring inputs' landings: an m2, m3 pad over each input link's via at its slot
-    foreach h {a b} yl [list $ty(yA) $ty(yB)] net {inp inn} {
-        rp_via2 $xin($h) $yl v
-        rp_r metal3 [expr {$xin($h) - 0.17}] [expr {$yl - 0.36}] [expr {$xin($h) + 0.17}] [expr {$yl + 0.36}]
-        rp_label $net metal1 [expr {$xin($h) - 0.1}] [expr {$pady_n + 0.2}] [expr {$xin($h) + 0.1}] [expr {$pady_n + 0.6}]
-    }
-    foreach h {a b} net {outp outn} {
-        rp_label $net metal3 [expr {$xout($h) - 0.15}] [expr {$ty(t1) - 0.15}] [expr {$xout($h) + 0.15}] [expr {$ty(t1) + 0.15}]
-    }
-    rp_label vr metal1 $xL -0.45 [expr {$xL + 0.3}] -0.05
-    rp_label vss metal1 $xL [expr {$yvss - 0.4}] [expr {$xL + 0.3}] $yvss
-    puts "rp_dstage: [format %.2f [expr {$xR - $xL}]] x [format %.2f [expr {0.135 - $yvss + 0.45}]] um"
-    # for the level above
-    set rp_st(left) $xL
-    set rp_st(right) $xR
-    set rp_st(top) 0.135
-    set rp_st(bot) [expr {$yvss - 0.45}]
-    set rp_st(yvss) [expr {$yvss - 0.2}]
-    set rp_st(W) $W
-    foreach n [array names ty] {set rp_st(ty,$n) $ty($n)}
-    foreach h {a b} {set rp_st(xin,$h) $xin($h); set rp_st(xout,$h) $xout($h)}
+    set left [expr {$xb2 - 0.3}]
+    # supply rails on m1 over the guard rings' m1 sides
+    rp_r metal1 $left [expr {$ytop - 0.115}] [expr {$right + 2.7}] [expr {$ytop + 0.115}]
+    rp_r metal1 $left [expr {$nbot - 0.115}] [expr {$right + 2.7}] [expr {$nbot + 0.115}]
+    rp_label vdd metal1 $left [expr {$ytop - 0.115}] [expr {$left + 0.5}] [expr {$ytop + 0.115}]
+    rp_label vss metal1 $left [expr {$nbot - 0.115}] [expr {$left + 0.5}] [expr {$nbot + 0.115}]
+    puts "rp_dstage: [format %.2f [expr {$right + 2.7 - $left}]] x [format %.2f [expr {$ytop - $nbot}]] um, channel $ch_bot .. $ch_top"
+    # what the level above needs: edges, the channel's first track, the ports' bars (their
+    # places and their span in tracks), the bias tracks
+    global rp_st
+    set rp_st(left) $left
+    set rp_st(rightb) [expr {$right + 2.7}]
+    set rp_st(nbot) $nbot
+    set rp_st(ch_top) $ch_top
+    foreach net $ports {set rp_st(jx,$net) $jx($net)}
+    set rp_st(ports) $ports
+    set rp_st(bar) [list $b0 $b1]
+    foreach net {pbias pbiasx nbiasx nbias} {set rp_st(trk,$net) $trk($net); set rp_st(bx,$net) $bx($net)}
 }
 
 proc rp_dstage {} {

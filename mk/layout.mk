@@ -36,21 +36,3 @@ dline-compare:
 .PHONY: area
 area: netlist
 	$(PYTHON) -m benches.area
-
-# each ring node's capacitance at code 0, tt, on the schematic line and on the extracted one
-# (needs make hdr and signoff extract signoff/rp_dline.toml rp_dline)
-NGSPICE       ?= ngspice
-DLINE_CAP_RUN := $(CURDIR)/build/run/dline_cap
-.PHONY: dline-cap
-dline-cap: build/spice/rp_dline.spice
-	@test -s build/hdr/tt.spice || { echo "dline-cap: no build/hdr/tt.spice (make hdr)"; exit 1; }
-	@test -s build/extracted/rp_dline.spice || { echo "dline-cap: no extracted line"; exit 1; }
-	@for v in schematic extracted; do \
-	  d=$(DLINE_CAP_RUN)/$$v; rm -rf $$d; mkdir -p $$d; cp build/hdr/tt.spice $$d/corner.spice; \
-	  if [ $$v = schematic ]; then cp build/spice/rp_dline.spice $$d/dline.spice; \
-	  else cp build/extracted/rp_dline.spice $$d/dline.spice; fi; \
-	  (cd $$d && $(NGSPICE) -b $(CURDIR)/benches/dline_cap.sp >dline_cap.log 2>&1) \
-	    || { cat $$d/dline_cap.log; echo "dline-cap: $$v failed"; exit 1; }; \
-	  test $$(grep -c '^ph[0-7] C_fF [0-9]' $$d/dline_cap.log) -eq 8 || { echo "dline-cap: $$v: not eight nodes"; exit 1; }; \
-	  echo "$$v:"; grep '^ph[0-7] C_fF' $$d/dline_cap.log; \
-	done

@@ -11,7 +11,7 @@ xibias iref_vb iref_cp vdd_bias vss rp_ibias
 
 * The ring: four stages, varactor arrays, code drivers and replica bias.
 xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 refp refn sel seln th0 th1 th2 th3 th4 th5 th6 th7 slow
-+ vctrl vmid rng0 rng1 ring_en pbias vr vdd_ring vss rp_ring
++ vctrl rng0 rng1 ring_en iref_vb pbias nbias pbiasx nbiasx vdd_ring vss rp_ring
 
 * Two identical taps on every ring node (DR-7): primary to the spine, secondary to the PFD,
 * the counter or nothing (its output still carries the counter's or the PFD's pin load).

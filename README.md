@@ -261,7 +261,9 @@ configuration), against the specification's aim of 30 minutes (pending, ci_time)
 The clean-clone CI run of commit 75ad973 took 88.1 minutes of wall time and 509 CPU-minutes
 (its last lines); with the benches' cuts since (the spacing bench about four times cheaper, the
 model and noise benches about a tenth, the loop's locked run a cycle shorter) the clean-clone CI
-run of commit 22f08e1 took 79.7 minutes and 463.4 CPU-minutes (pending, ci_time).
+run of commit 22f08e1 took 79.7 minutes and 463.4 CPU-minutes beside other work on the machine, and
+the run of commit e067cd7 (the same code, the machine otherwise idle) 33.8 minutes and 209.8
+CPU-minutes (pending, ci_time).
 
 ## Commands
 

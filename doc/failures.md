@@ -111,41 +111,80 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   feed's range ratios, a decoupled ring supply node, its start from rest, taps for its reduced
   swing) is the next cut's direction; not built.
 
-- **The second cut's floor plan did not draw the schematic's ring.** Every hop joined a stage's
-  outp to the next stage's inp, the slots' order, so the drawn ring had no crossing; the schematic
-  crosses its pairs from stage 1 to 2, 2 to 3 and 3 to 4. Fix: the gap hops cross over the next
-  stage's free select half (one line jogs on m4, its complement passes under on m3), the right
-  U's cross once, the left U stays straight; LVS matched (commit 11380b3).
-- **Code lines shorted at the gap arrays' seam** (LVS: 5 MIMs in the layout against 8, c0 on c5,
-  c1 on c6, c2 on c7). Each array runs its code lines on m2 to its edges so that arrays side by
-  side continue them, but the two gap arrays hang from lines 3.05 um apart in height. The same
-  seam gave nwell.1 (a 0.83 um sliver where the two wells overlapped; Magic and KLayout). Fix:
-  the gap arrays 1.3 um apart, clear of each other's wells too.
-- **met1.3a on the vss plane** (Magic, 4): bridges lower than the plane pieces they join left
-  notches beside wide metal. Fix: each bridge as high as the overlap of its two pieces.
-- **A gap line crossed its complement's array** (commit 11380b3): ph4's line ran over ph0's units
-  and sixteen code risers, ph2's over ph6's (code coupling 6.2 fF on ph4). Fix: ph0 and ph2 hang
-  over their lines, ph4 and ph6 under theirs (5.7 fF; commit 878e413).
-- **Node wiring over the 30 fF budget** (wiring and geometry a node, signoff run
-  signoff/rp_dline.toml, pex, extracted). The first complete drawing carried 29.5 to 31.3 fF
-  (commit 11380b3). Cause: the children's own geometry (rp_vararray's node 8.3 fF, 4.0 of it to
-  its wells; rp_dstage's output 12.0 fF and input 2.6 fF, extracted alone) and 66 to 69 um of
-  wire on every node, stretched to the longest node (the gap hop with its crossing) so that all
-  are equal; m4 costs about 0.076 fF/um there, most of it fringe, m3 about 0.086. Fix, step by
-  step: complements apart at no extra length (the U uprights 5.2 and 7.5 um apart, ph4 and ph6
-  off their complements over the gap's first column; complement coupling 2.4 to 2.9 fF from 2.6
-  to 3.2); the length stubs on m4 and where the field is free; ph0's and ph6's arrays on code
-  lines of their own above and under the rows, so that no code riser passes under a ring line
-  (ph0 30.2 to 29.0 fF, ph6 30.3 to 29.4); the U uprights on m4, on m3 only under the lines that
-  cross them. Now 29.0 to 29.8 fF (commit ec6ce36), and 89.2 to 90.1 fF in all against 60.5 to
-  60.7 fF of the schematic's devices (make dline-cap, tt, nodes held at 0.75 V, vr at 1.57 V).
-  Not kept: ph4 lowered to 0.4 um from the code bus (its code coupling 5.7 to 7.2 fF). Open: the
-  15 fF aim needs the side arrays off their 10 to 15 um tails and the gap arrays in one column
-  (the gap hops 21 um shorter), or less geometry in the children.
-- **rp_dline's netlist carried a stale child.** Its rule depended on cells/rp_dline.sch alone,
-  so a stage edit left the old rp_dstage subcircuit in it (the schematic's devices read 60.1 to
-  60.2 fF a node with it, 60.5 to 60.7 fF fresh; LVS matched both). Fix: it depends on its
-  children's schematics and symbols (commit d2ff04d); the checks above ran on the fresh one.
+- **The second cut, current-fed (not in this build: merge commit 2377000, taken back in
+  5cd8271).** The stage lost its starves: every p source sits on one ring supply vr, fed by one
+  pfet from vdd on the line pbias and decoupled by 1.8 pF of MOS capacitors; every pfet's well is
+  vr. Drawn and checked (signoff run signoff/rp_dline.toml --only drc,lvs,pex on commit bc36ff0:
+  DRC 0 in Magic and KLayout, LVS matched, 19 432 um2 against 49 608 for the first cut). The osc
+  bench on that line (signoff sim of commit 03ea69e at tt, rp_dline extracted, the rest
+  schematic): range_low 271.6 MHz, range_high 1042, vmid_cover 316.6 to 936.1, fine_span 4.30,
+  band_overlap 0.815, osc_start 1 (with start segments 20 ns longer), ring power 2.81 mW near
+  800 MHz; missed: coarse_step 33.4 % (the first cut's varactor units on a new node; range 1
+  reads 33.4 % on the schematic too, range 0 1.6 %) and fine_slope_ratio 2.46 (range 1 only,
+  1.74 to 2.46; ranges 0 and 2 1.2 to 1.7 on the schematic); three bands read over their last
+  whole period (the plan's windows set for the first cut's bands). At ff (same commit, extracted)
+  every osc row was met: range_low 295.6 MHz, range_high 1249.7, vmid_cover 354.5 to 1127.4,
+  coarse_step 15.7 %, fine_span 5.06, band_overlap 0.849, fine_slope_ratio 1.26, osc_start 1. At
+  ss the bench stopped ("f does not rise across the window") with most bands slower than the
+  plan's windows; read from its waveforms, range 3 code 0 ran 787 MHz at vlo and 890 at vhi and
+  range 0 code 8 266 at vlo, and the vmid readings sat below the vlo ones in ranges 1 and 2, so
+  the plan's settling times, set for the first cut's bias, do not hold for this one. The first
+  cut's extracted line reached at most 555 MHz at tt. Not yet done: the units, range ratios and plan windows sized
+  from this sweep, ss and ff, the loop, model, steps, spacing, noise and dline benches on the new
+  ports, the taps for a swing of 0 to vr (1.1 to 1.6 V).
+- **Current-fed ring: short decks before the drawing** (schematic, a 4-stage ring with the
+  stage's first sizes, 15 to 30 fF of wiring a node, two rp_spbuf-sized taps a node, ideal feed
+  current unless said; tt / ss / ff). At equal current the ring runs at 0.86 / 1 / 1.11 of tt's
+  frequency, code 8 at 1/1.40 to 1/1.52 of code 0, and ln f goes as 0.7 to 0.8 ln I. The node's
+  devices (drains, the next stage's inputs, the pair, the varactors at code 0, the taps) come to
+  about 81 fF from two wiring figures (941 and 729 MHz at ss, 5 and 30 fF); the drawn line's
+  own figure is 60.5 to 60.7 fF of schematic devices plus 29.0 to 29.8 of wiring (make
+  dline-cap). Fixes found on the way: the p wells on vr instead of vdd (+5 % at ss); the selects
+  at 4x the input width (48 / 24 um, +10 % at ss); a 320 um feed ran out of headroom at ss (vr
+  1.55 of 1.71 V: range 3's fine span fell to 2.6 coarse steps and its halves' slopes to 1.68
+  apart), 640 um kept it linear.
+- **The fine path's slope moved with the corner.** With the fixed share from rp_ibias (10.15 /
+  16.2 / 7.06 uA at tt / ss / ff) and the fine path from one lvt nfet and resistor (I = (vctrl -
+  Vgs)/R), d ln I / dV ran 0.57x at ss and 1.6x at ff of tt's, and range 3 at ss spanned 0.8
+  coarse steps. Fix: the fixed share from three replicas of the same device and resistor with
+  their gates at vmid, so d ln I / dV = 1/((1 + 3)(vmid - Vgs)) (0.065 to 0.080 per 0.18 V over
+  the corners, rp_vbias's DC deck). Tried first: an lvt pair with split tails and one
+  degeneration resistor (the tails out of headroom at vlo, sources at 0.08 V: the lower half 2x
+  the steeper); the single device into a 4 um p diode (bent over the last 0.18 V below vhi, its
+  drain too close to its gate); 16 um per unit kept it within 1.1:1.
+- **The feed's gate line settles slowly.** pbias carries the 640 um feed's gate (about 1.6 pF):
+  with the leg at I_f (about 25 uA) it took 40 ns from ring_en, at 4 x I_f about 20 ns (osc
+  bench, tt), against rp_vbias's 2 ns budget; the ring plan's start segments were made 20 ns
+  longer for the runs above. Open: a start kick or a smaller gate.
+- **A larger leg pulled the ranges together.** At 4 x I_f the range ratios read 1.20 to 1.26
+  where 1.28 to 1.32 were set (short decks, tt); the range switches moved to the diodes' sources
+  did not change it; the diode widths were re-set from the measured frequencies (range 0 then
+  read 395 MHz at vmid at ff, 1 % inside vmid_cover_low, and its added width was raised).
+- **The kit's combined models refuse some finger widths.** An nfet at L 0.15 with 3 um fingers
+  in nf=2 (W 6) stops ngspice at ff ("Pclm is not positive"), while one 3 um finger runs; 2 um
+  fingers failed at ss in the kit's .lib path. The input n devices use 2.5 um fingers.
+- **A 640 um feed left its far end off vdd** (LVS: a well and a source/drain unmatched): the vdd
+  strap ended at the 320 um feed's length. Fix: the strap runs over the whole feed.
+- **The second cut's floor plan did not draw the schematic's ring** (not in this build; commit
+  11380b3 and after). Every hop joined a stage's outp to the next stage's inp, so the drawn ring
+  had no crossing. Fix: the gap hops cross over the next stage's free select half, the right U's
+  cross once, the left U stays straight; LVS matched.
+- **Code lines shorted at the gap arrays' seam** (LVS: 5 MIMs against 8; nwell.1 at the same
+  seam): the two gap arrays hung from lines 3.05 um apart in height and continued each other's
+  m2 code lines. Fix: the gap arrays 1.3 um apart.
+- **met1.3a on the vss plane** (Magic, 4): bridges lower than the pieces they join. Fix: each
+  bridge as high as the overlap of its two pieces.
+- **A gap line crossed its complement's array** (ph4 over ph0's units, code coupling 6.2 fF).
+  Fix: ph0 and ph2 hang over their lines, ph4 and ph6 under theirs (5.7 fF; commit 878e413).
+- **Node wiring at its budget.** The first complete drawing carried 29.5 to 31.3 fF a node
+  (extracted, commit 11380b3): the children's own geometry (the array's node 8.3 fF, the stage's
+  output 12.0 and input 2.6) and 66 to 69 um of wire a node, all stretched to the longest hop.
+  Complements apart, the length stubs on m4, ph0's and ph6's arrays on code lines of their own:
+  29.0 to 29.8 fF (commit ec6ce36), 89.2 to 90.1 fF in all against 60.5 to 60.7 fF of the
+  schematic's devices (make dline-cap, tt). Open: the 15 fF aim needs the side arrays off their
+  tails and the gap arrays in one column, or less geometry in the children.
+- **rp_dline's netlist carried a stale child**: its make rule depended on its own schematic only.
+  Fix: on its children's schematics and symbols too (commit d2ff04d).
 
 ## The whole core and the loop bench (rp_core, benches/loop.py)
 
