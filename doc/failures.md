@@ -111,8 +111,8 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   feed's range ratios, a decoupled ring supply node, its start from rest, taps for its reduced
   swing) is the next cut's direction; not built.
 
-- **The second cut, current-fed (not in this build: merge commit 2377000, taken back in
-  5cd8271).** The stage lost its starves: every p source sits on one ring supply vr, fed by one
+- **The second cut, current-fed (not in this build: merge commits 2377000 and 96503e2, taken
+  back in 5cd8271 and 6463b0c; 96503e2's tree holds all of it).** The stage lost its starves: every p source sits on one ring supply vr, fed by one
   pfet from vdd on the line pbias and decoupled by 1.8 pF of MOS capacitors; every pfet's well is
   vr. Drawn and checked (signoff run signoff/rp_dline.toml --only drc,lvs,pex on commit bc36ff0:
   DRC 0 in Magic and KLayout, LVS matched, 19 432 um2 against 49 608 for the first cut). The osc
@@ -152,10 +152,19 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   degeneration resistor (the tails out of headroom at vlo, sources at 0.08 V: the lower half 2x
   the steeper); the single device into a 4 um p diode (bent over the last 0.18 V below vhi, its
   drain too close to its gate); 16 um per unit kept it within 1.1:1.
-- **The feed's gate line settles slowly.** pbias carries the 640 um feed's gate (about 1.6 pF):
+- **The feed's gate line settled slowly.** pbias carries the 640 um feed's gate (about 1.6 pF):
   with the leg at I_f (about 25 uA) it took 40 ns from ring_en, at 4 x I_f about 20 ns (osc
   bench, tt), against rp_vbias's 2 ns budget; the ring plan's start segments were made 20 ns
-  longer for the runs above. Open: a start kick or a smaller gate.
+  longer for the runs above. Fix (commit e35bc1b, in the tree of 96503e2, not in this build): a
+  kick, two nfets pulling pbias down while ring_en is high and its inverse, delayed about 1.5 ns
+  by three slow inverters, not yet low: pbias dips to 0.4 to 0.6 V and is within 0.02 V by
+  10 ns, the ring runs 3 to 7.5 ns after ring_en at tt, ss and ff (short decks) and 2.5 ns at
+  most in the osc bench at tt on the extracted line, with the first cut's start segments. With
+  it and the plan's windows re-set for the new bands (commit 7ca8504), that run met range_low
+  (271.8 MHz), range_high (1040.8), vmid_cover (316.9 to 934.8), fine_span (4.14), band_overlap
+  (0.814) and osc_start, and missed coarse_step (36.3 %: ranges 1 to 3 read 20 to 36 %, range 0
+  4.9 %; the units are the first cut's) and fine_slope_ratio (1.88, ranges 1 and 2); ring power
+  2.82 mW near 800 MHz.
 - **A larger leg pulled the ranges together.** At 4 x I_f the range ratios read 1.20 to 1.26
   where 1.28 to 1.32 were set (short decks, tt); the range switches moved to the diodes' sources
   did not change it; the diode widths were re-set from the measured frequencies (range 0 then
