@@ -112,8 +112,8 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   swing) is the next cut's direction; not built.
 
 - **The second cut, current-fed (not in this build: merge commits 2377000 and 96503e2, taken
-  back in 5cd8271 and 6463b0c; 96503e2's tree holds all of it).** The stage lost its starves: every p source sits on one ring supply vr, fed by one
-  pfet from vdd on the line pbias and decoupled by 1.8 pF of MOS capacitors; every pfet's well is
+  back in 5cd8271 and 6463b0c; 96503e2's tree holds all of it).** The stage lost its starves:
+  every p source sits on one ring supply vr, fed by one pfet from vdd on the line pbias and decoupled by 1.8 pF of MOS capacitors; every pfet's well is
   vr. Drawn and checked (signoff run signoff/rp_dline.toml --only drc,lvs,pex on commit bc36ff0:
   DRC 0 in Magic and KLayout, LVS matched, 19 432 um2 against 49 608 for the first cut). The osc
   bench on that line (signoff sim of commit 03ea69e at tt, rp_dline extracted, the rest
@@ -129,9 +129,10 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   plan's windows; read from its waveforms, range 3 code 0 ran 787 MHz at vlo and 890 at vhi and
   range 0 code 8 266 at vlo, and the vmid readings sat below the vlo ones in ranges 1 and 2, so
   the plan's settling times, set for the first cut's bias, do not hold for this one. The first
-  cut's extracted line reached at most 555 MHz at tt. Not yet done: the units, range ratios and plan windows sized
-  from this sweep, ss and ff, the loop, model, steps, spacing, noise and dline benches on the new
-  ports, the taps for a swing of 0 to vr (1.1 to 1.6 V).
+  cut's extracted line reached at most 555 MHz at tt. Not yet done: the units and range ratios
+  sized from this sweep, the plan's settling times (its windows were re-set later, below), ss
+  again, the loop, model, steps, spacing, noise and dline benches on the new ports, the taps for
+  a swing of 0 to vr (1.1 to 1.6 V).
 - **Current-fed ring: short decks before the drawing** (schematic, a 4-stage ring with the
   stage's first sizes, 15 to 30 fF of wiring a node, two rp_spbuf-sized taps a node, ideal feed
   current unless said; tt / ss / ff). At equal current the ring runs at 0.86 / 1 / 1.11 of tt's
@@ -150,8 +151,8 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   their gates at vmid, so d ln I / dV = 1/((1 + 3)(vmid - Vgs)) (0.065 to 0.080 per 0.18 V over
   the corners, rp_vbias's DC deck). Tried first: an lvt pair with split tails and one
   degeneration resistor (the tails out of headroom at vlo, sources at 0.08 V: the lower half 2x
-  the steeper); the single device into a 4 um p diode (bent over the last 0.18 V below vhi, its
-  drain too close to its gate); 16 um per unit kept it within 1.1:1.
+  the steeper); the single device into a 4 um p diode (its current bent over the last 0.18 V
+  below vhi; cause not measured); with the diode at 16 um per unit it stayed within 1.1:1.
 - **The feed's gate line settled slowly.** pbias carries the 640 um feed's gate (about 1.6 pF):
   with the leg at I_f (about 25 uA) it took 40 ns from ring_en, at 4 x I_f about 20 ns (osc
   bench, tt), against rp_vbias's 2 ns budget; the ring plan's start segments were made 20 ns
