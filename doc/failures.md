@@ -115,8 +115,8 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   back in 5cd8271 and 6463b0c; 96503e2's tree holds all of it).** The stage lost its starves:
   every p source sits on one ring supply vr, fed by one pfet from vdd on the line pbias and
   decoupled by 1.8 pF of MOS capacitors; every pfet's well is vr. Drawn and checked (signoff
-  run signoff/rp_dline.toml --only drc,lvs,pex on commit bc36ff0: DRC 0 in Magic and KLayout, LVS matched, 19 432 um2 against 49 608 for the first cut). The osc
-  bench on that line (signoff sim of commit 03ea69e at tt, rp_dline extracted, the rest
+  run signoff/rp_dline.toml --only drc,lvs,pex on commit bc36ff0: DRC 0 in Magic and
+  KLayout, LVS matched, 19 432 um2 against 49 608 for the first cut). The osc bench on that line (signoff sim of commit 03ea69e at tt, rp_dline extracted, the rest
   schematic): range_low 271.6 MHz, range_high 1042, vmid_cover 316.6 to 936.1, fine_span 4.30,
   band_overlap 0.815, osc_start 1 (with start segments 20 ns longer), ring power 2.81 mW near
   800 MHz; missed: coarse_step 33.4 % (the first cut's varactor units on a new node; range 1
