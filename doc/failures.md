@@ -111,28 +111,28 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   feed's range ratios, a decoupled ring supply node, its start from rest, taps for its reduced
   swing) is the next cut's direction; not built.
 
-- **The second cut, current-fed (not in this build: merge commits 2377000 and 96503e2, taken
-  back in 5cd8271 and 6463b0c; 96503e2's tree holds all of it).** The stage lost its starves:
-  every p source sits on one ring supply vr, fed by one pfet from vdd on the line pbias and
-  decoupled by 1.8 pF of MOS capacitors; every pfet's well is vr. Drawn and checked (signoff
-  run signoff/rp_dline.toml --only drc,lvs,pex on commit bc36ff0: DRC 0 in Magic and
-  KLayout, LVS matched, 19 432 um2 against 49 608 for the first cut). The osc bench on that line (signoff sim of commit 03ea69e at tt, rp_dline extracted, the rest
-  schematic): range_low 271.6 MHz, range_high 1042, vmid_cover 316.6 to 936.1, fine_span 4.30,
-  band_overlap 0.815, osc_start 1 (with start segments 20 ns longer), ring power 2.81 mW near
-  800 MHz; missed: coarse_step 33.4 % (the first cut's varactor units on a new node; range 1
-  reads 33.4 % on the schematic too, range 0 1.6 %) and fine_slope_ratio 2.46 (range 1 only,
-  1.74 to 2.46; ranges 0 and 2 1.2 to 1.7 on the schematic); three bands read over their last
-  whole period (the plan's windows set for the first cut's bands). At ff (same commit, extracted)
-  every osc row was met: range_low 295.6 MHz, range_high 1249.7, vmid_cover 354.5 to 1127.4,
-  coarse_step 15.7 %, fine_span 5.06, band_overlap 0.849, fine_slope_ratio 1.26, osc_start 1. At
-  ss the bench stopped ("f does not rise across the window") with most bands slower than the
-  plan's windows; read from its waveforms, range 3 code 0 ran 787 MHz at vlo and 890 at vhi and
-  range 0 code 8 266 at vlo, and the vmid readings sat below the vlo ones in ranges 1 and 2, so
-  the plan's settling times, set for the first cut's bias, do not hold for this one. The first
-  cut's extracted line reached at most 555 MHz at tt. Not yet done: the units and range ratios
-  sized from this sweep, the plan's settling times (its windows were re-set later, below), ss
-  again, the loop, model, steps, spacing, noise and dline benches on the new ports, the taps for
-  a swing of 0 to vr (1.1 to 1.6 V).
+- **The second cut, current-fed (not in this build: merge commits 2377000 and 96503e2, taken back
+  in 5cd8271 and 6463b0c; 96503e2's tree holds all of it).** The stage lost its starves: every p
+  source sits on one ring supply vr, fed by one pfet from vdd on the line pbias and decoupled by
+  1.8 pF of MOS capacitors; every pfet's well is vr. Drawn and checked (signoff run
+  signoff/rp_dline.toml --only drc,lvs,pex on commit bc36ff0: DRC 0 in Magic and KLayout, LVS
+  matched, 19 432 um2 against 49 608 for the first cut). The osc bench on that line (signoff sim
+  of commit 03ea69e at tt, rp_dline extracted, the rest schematic): range_low 271.6 MHz,
+  range_high 1042, vmid_cover 316.6 to 936.1, fine_span 4.30, band_overlap 0.815, osc_start 1
+  (with start segments 20 ns longer), ring power 2.81 mW near 800 MHz; missed: coarse_step 33.4 %
+  (the first cut's varactor units on a new node; range 1 reads 33.4 % on the schematic too, range
+  0 1.6 %) and fine_slope_ratio 2.46 (range 1 only, 1.74 to 2.46; ranges 0 and 2 1.2 to 1.7 on the
+  schematic); three bands read over their last whole period (the plan's windows set for the first
+  cut's bands). At ff (same commit, extracted) every osc row was met: range_low 295.6 MHz,
+  range_high 1249.7, vmid_cover 354.5 to 1127.4, coarse_step 15.7 %, fine_span 5.06, band_overlap
+  0.849, fine_slope_ratio 1.26, osc_start 1. At ss the bench stopped ("f does not rise across the
+  window") with most bands slower than the plan's windows; read from its waveforms, range 3 code 0
+  ran 787 MHz at vlo and 890 at vhi and range 0 code 8 266 at vlo, and the vmid readings sat below
+  the vlo ones in ranges 1 and 2, so the plan's settling times, set for the first cut's bias, do
+  not hold for this one. The first cut's extracted line reached at most 555 MHz at tt. Not yet
+  done: the units and range ratios sized from this sweep, the plan's settling times (its windows
+  were re-set later, below), ss again, the loop, model, steps, spacing, noise and dline benches on
+  the new ports, the taps for a swing of 0 to vr (1.1 to 1.6 V).
 - **Current-fed ring: short decks before the drawing** (schematic, a 4-stage ring with the
   stage's first sizes, 15 to 30 fF of wiring a node, two rp_spbuf-sized taps a node, ideal feed
   current unless said; tt / ss / ff). At equal current the ring runs at 0.86 / 1 / 1.11 of tt's
