@@ -65,7 +65,8 @@ range holds a frequency in 400 to 800 MHz at that corner, the bands the search c
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
 | range_low (<= 400 MHz) | 142 | 163 | 139 |
-| range_high (>= 800 MHz) | 1119 | 906 | 1416 |
+| range_high (>= 800 MHz), schematic ring | 1119 | 906 | 1416 |
+| range_high (>= 800 MHz), drawn delay line extracted (its fastest band; `signoff run signoff/rp_dline.toml`, commit b63b6f7) | 554.7 (missed) | 452.8 (missed) | 698.7 (missed) |
 | coarse_step (<= 25 %) | 3.4 | 1.8 | 4.7 |
 | fine_span (>= 3 steps) | 7.1 | 4.66 | 9.06 |
 | band_overlap (>= 1/3) | 0.73 | 0.68 | 0.82 |

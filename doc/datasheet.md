@@ -12,7 +12,10 @@ drawn in Magic and passes DRC and LVS (section 8), but its extracted ring is too
 into the loop yet, so every row of sections 5 to 7 comes from the schematic (the leaf cells as
 transistors with junction areas and estimated wire loads) or from the per-reference-cycle model
 fitted to the schematic's block simulations; the extracted figures are the delay line's own, in
-section 8. The tables keep the figures of the 7cf9a43 run (below).
+section 8. The tables keep the figures of the 7cf9a43 run (below). As drawn, the delay line
+reaches 800 MHz in no band at any corner (L-b63b6f7, extracted: fastest band 554.7 / 452.8 /
+698.7 MHz at tt / ss / ff), so the IP does not lock at 800 MHz, and a cold start ends in cal_fail,
+cause 2 (reference too fast), at a 100 MHz reference at every corner and at 75 MHz at tt and ss.
 
 ## Runs
 
@@ -275,7 +278,8 @@ unless the row says otherwise. Met means met at every corner the row holds.
 | row | limit | min | typ | max | worst at | met |
 |---|---|---|---|---|---|---|
 | range_low: lowest frequency reached (slowest band, vctrl at vlo) | <= 400 MHz | 138.8 | 141.8 | 163.0 | ss | met |
-| range_high: highest frequency reached (fastest band, vctrl at vhi) | >= 800 MHz | 905.0 | 1118.1 | 1414.6 | ss | met |
+| range_high: highest frequency reached (fastest band, vctrl at vhi), schematic ring | >= 800 MHz | 905.0 | 1118.1 | 1414.6 | ss | met on the schematic |
+| range_high on the drawn delay line (its fastest band, range 3 code 0, vctrl at vdd; L-b63b6f7, extracted) | >= 800 MHz | 452.8 | 554.7 | 698.7 | ss | missed at every corner |
 | band_overlap: worst overlap of adjacent bands, share of the lower band's fine range | >= 1/3 | 0.684 | 0.728 | 0.821 | ss | met |
 | coarse_step: worst deviation of a code step from its range's mean | <= 25 % | 1.86 | 3.30 | 4.50 | ff | met |
 | fine_span: fine range of the vctrl window in coarse steps, worst band | >= 3 | 4.67 | 7.10 | 9.08 | ss | met |
