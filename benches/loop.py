@@ -31,8 +31,11 @@ N_QUIET_B = 6                # locked run: cycles after the release with the pum
                              # four the pump took ff's fifth comparison and the window read
                              # 26 ps off lock, inj_err 23.9 ps against 59.7: signoff sim at ff)
 N_PULL_B = 3                 # then cycles at the largest pump current
-N_SETTLE_B = 12              # locked run: cycles after the release before the window
-N_WIN_B = 4                  # locked run: the figures' window
+N_STEP_B = 50                # locked run: cycles after the release before the phase step
+SETTLE_N = 5                 # locked run: the window starts where the injected-cycle error,
+SETTLE_PS = 1.0              # as a mean over SMOOTH_N cycles, spans < SETTLE_PS over every
+SMOOTH_N = 3                 # SETTLE_N cycles in a row up to the step (one cycle alone scatters
+                             # 1.2 to 1.5 ps over five at ff with vctrl flat)
 T_INJ_LAG = 25e-12           # settling run: the behavioural ring's restart after the ref edge
 # rp_core's supplies by block group (its ports vdd_GROUP), each read through its own 0 V source
 SUPPLIES = ("ring", "bias", "div", "refbuf", "spine")
@@ -565,25 +568,62 @@ def settle_figures(t, w, vdd):
     return p
 
 
-def locked_figures(t, w, vdd, t_rel, t_step):
-    """The locked run: the window's figures, the right count (eight ring periods in every
-    reference period from the window on, the ring edge nearest each reference edge within a
-    quarter ring period) and the correction's sign after the phase step (the ring edge now
-    early or late against the reference, vctrl moves the way that slows or speeds the ring);
-    the last error after the step and the cycles with near high are printed beside them."""
+def cycle_errors(t, w, vdd, t0, t1):
+    """Each reference edge of t0..t1 with its injected-cycle error (NaN where the ring is not yet
+    in step), t3 against ref_t and vctrl."""
     half = vdd / 2
-    t0 = t_rel + N_SETTLE_B * T_REF
+    ref = ms.edges(t, w["v(xcore.ref_t)"], half)
+    ref = ref[(ref > t0) & (ref < t1)]
+    inj = ms.edges(t, w["v(xcore.ph4)"], half)
+    e = []
+    for r in ref:
+        try:
+            e.append(ms.injected_error(inj, [r])[0])
+        except ms.MeasureError:
+            e.append(np.nan)
+    fb = ms.edge_offsets(t, w["v(xcore.t3)"], half, ref)
+    vc = np.interp(ref, t, w["v(xcore.vctrl)"])
+    return ref, np.array(e), fb, vc
+
+
+def locked_figures(t, w, vdd, t_rel, t_cp, t_step):
+    """The locked run: each cycle from the pump's start to the step printed, the window from
+    where the injected-cycle error has settled (measure.settled_from on its SMOOTH_N-cycle mean)
+    to the step, its figures, the right count (eight ring periods in every reference period from
+    the window on, the ring edge nearest each reference edge within a quarter ring period) and
+    the correction's sign after the phase step (the ring edge now early or late against the
+    reference, vctrl moves the way that slows or speeds the ring); the last error after the step
+    and the cycles with near high are printed beside them. Where the error has not settled
+    before the step, the last cycles of one settled stretch stand in and the window's own rows
+    (injected, cycle, spacing, model) are printed under unsettled_ names, not met."""
+    half = vdd / 2
+    ref, e, fb, vc = cycle_errors(t, w, vdd, t_cp, t_step)
+    for r, x, y, v in zip(ref, e, fb, vc):
+        print(f"loop: cycle {(r - t_rel) / T_REF:5.1f} after the release: injected {x * 1e12:8.2f} ps, "
+              f"t3 - ref_t {y * 1e12:8.2f} ps, vctrl {v:.4f} V")
+    e_mean = np.convolve(e, np.ones(SMOOTH_N) / SMOOTH_N, mode="valid")   # NaN stays NaN
+    k0 = ms.settled_from(e_mean, SETTLE_N, SETTLE_PS * 1e-12)
+    settled = k0 is not None
+    n_min = SETTLE_N + SMOOTH_N - 1                  # the cycles of one settled stretch
+    k_win = k0 if settled else len(ref) - n_min
+    t0 = ref[k_win] - T_REF / 4                  # whole reference periods to the step
     p, ref_e = window_figures(t, w, vdd, t0, t_step)
+    p["window_settled"] = int(settled)
+    p["window_start_cycles"] = round((ref[k_win] - t_rel) / T_REF - 0.5)
+    p["window_cycles"] = len(ref) - k_win
+    span = max(np.ptp(e_mean[k:k + SETTLE_N]) for k in range(k_win, len(e_mean) - SETTLE_N + 1))
+    if np.isfinite(span):
+        p["window_inj_span_ps"] = float(span) * 1e12        # the largest, SETTLE_N in a row
     ref_all = ms.edges(t, w["v(xcore.ref_t)"], half)
     ring = ms.edges(t, w["v(xcore.ph4)"], half)
     r = ref_all[ref_all > t0] + T_RING / 2       # counted from mid-cycle: no edge on a bound
     counts = [int(np.sum((ring > a) & (ring <= b))) for a, b in zip(r[:-1], r[1:])]
-    p["count_ok"] = int(len(counts) >= N_WIN_B + N_RESP - 2 and all(c == 8 for c in counts))
+    p["count_ok"] = int(len(counts) >= n_min + N_RESP - 2 and all(c == 8 for c in counts))
     e_step = step_errors(t, w, vdd, ref_e, t_step)
-    vc = w["v(xcore.vctrl)"]
-    v_before = float(np.interp(t_step, t, vc))
+    v_c = w["v(xcore.vctrl)"]
+    v_before = float(np.interp(t_step, t, v_c))
     r_s = ref_all[ref_all > t_step]
-    v_after = float(np.interp(r_s[0] + T_REF / 2, t, vc))       # after the first comparison
+    v_after = float(np.interp(r_s[0] + T_REF / 2, t, v_c))      # after the first comparison
     p["step_e1_sign"] = int(np.sign(e_step[0]))
     p["vctrl_move_mv"] = (v_after - v_before) * 1e3
     p["correction_ok"] = int(np.sign(v_after - v_before) == np.sign(e_step[0]))
@@ -591,7 +631,16 @@ def locked_figures(t, w, vdd, t_rel, t_step):
     near = w["v(near)"]
     p["near_cycles"] = int(sum(np.interp(x + T_REF / 2, t, near) > half for x in r))
     p["cycles_counted"] = len(r)
+    if not settled:
+        print(f"loop: the injected-cycle error has not settled before the step (its "
+              f"{SMOOTH_N}-cycle mean within {SETTLE_PS} ps over every {SETTLE_N} cycles in a row): "
+              "the window's rows are printed as unsettled_ and not met")
+        for k in WINDOW_ROWS:
+            p[f"unsettled_{k}"] = p.pop(k)
     return p, e_step
+
+
+WINDOW_ROWS = ("inj_err_ps", "cycle_err_ps", "spacing_ps")
 
 
 # ---------------------------------------------------------------- cases
@@ -720,9 +769,8 @@ def run_two(header, netlist, work, search, band, psel, ics, curve, vdd):
     t_rel = T_REF0 + (N_ALIGN_B - 0.5) * T_REF + 0.2e-9       # open_n on a falling edge
     t_cp = t_rel + N_QUIET_B * T_REF                          # half a cycle after a comparison
     t_ics = t_cp + N_PULL_B * T_REF
-    t_step = T_REF0 + (N_ALIGN_B + N_SETTLE_B + N_WIN_B) * T_REF - 0.25 * T_REF
-    t_stop = t_step + (N_RESP - 0.5) * T_REF     # 1.25 T after the last step edge read; the count
-                                                 # then holds 11 cycles (10 needed; was 12)
+    t_step = T_REF0 + (N_ALIGN_B + N_STEP_B) * T_REF - 0.25 * T_REF
+    t_stop = t_step + (N_RESP - 0.5) * T_REF     # 1.25 T after the last step edge read
     out_b = os.path.join(work, "locked.dat")
     deck_b = os.path.join(work, "locked.sp")
     logic = logic_held(vdd, band, psel, ics, t_rel, t_cp, t_ics)
@@ -735,10 +783,13 @@ def run_two(header, netlist, work, search, band, psel, ics, curve, vdd):
         job_b.result()
         fit = job_fit.result()
     t, w = ms.load_wrdata(out_b, LOCKED_PROBES)
-    pb, e_step = locked_figures(t, w, vdd, t_rel, t_step)
+    pb, e_step = locked_figures(t, w, vdd, t_rel, t_cp, t_step)
     pb["locked"] = int(pa["settle_locked"] and pb["count_ok"] and pb["correction_ok"])
     show(pb)
-    show(compare(fit, (0, 0), pb["vctrl_lock_v"], ics, e_step))
+    pc = compare(fit, (0, 0), pb["vctrl_lock_v"], ics, e_step)
+    if not pb["window_settled"]:
+        pc["unsettled_model_err_pct"] = pc.pop("model_err_pct")
+    show(pc)
     return pb
 
 

@@ -330,6 +330,22 @@ def injected_error(fb_edges, ref_edges, n=8):
     return np.array(out)
 
 
+def settled_from(errors, n, tol):
+    """Index of the first of n values in a row from which every n in a row, to the last, span
+    less than tol (NaN never does), or None: where a per-cycle error has settled."""
+    e = np.asarray(errors, dtype=float)
+    if e.ndim != 1 or n < 2:
+        raise MeasureError(f"settled_from needs a 1-D series and n >= 2 (n = {n})")
+    k0 = None
+    for k in range(e.size - n + 1):
+        run = e[k:k + n]
+        if np.all(np.isfinite(run)) and np.ptp(run) < tol:
+            k0 = k if k0 is None else k0
+        else:
+            k0 = None
+    return k0
+
+
 def spacing_error(edges_by_phase):
     """Worst |mean spacing_k - T/8| over the 8 phases of one lane, and the 8 signed mean errors
     (spacing_k = phase k+1's edge minus phase k's, phase 8 being the next phase-0 edge)."""

@@ -8,8 +8,8 @@ import pytest
 
 from benches.measure import (MeasureError, avg_power, band_overlap, bands_in, edges, f_range,
                            fine_gain, fine_steps, frequency, frequency_pair, injected_error, load_wrdata,
-                           min_pulse_width, mode_correlation, slope_ratio, spacing_error,
-                           step_dev_pct, window_drift)
+                           min_pulse_width, mode_correlation, settled_from, slope_ratio,
+                           spacing_error, step_dev_pct, window_drift)
 
 CASES = Path(__file__).parent / "cases"
 NAMES = ["v(a)", "v(b)", "i(vdd)"]
@@ -642,3 +642,27 @@ def test_pair_sigma_keeps_pair_order():
 def test_pair_sigma_rejects(bad):
     with pytest.raises(MeasureError):
         pair_sigma(bad)
+
+
+
+def test_settled_from_decay_and_tail():
+    e = [100.0 * 0.5 ** k for k in range(12)] + [0.05, -0.05, 0.1]
+    k0 = settled_from(e, 5, 1.0)
+    assert k0 == 7                                   # 0.78, 0.39, ...: the first five within 1
+    assert np.ptp(e[k0:k0 + 5]) < 1.0 and np.ptp(e[k0 - 1:k0 + 4]) >= 1.0
+
+
+def test_settled_from_a_late_swing_restarts_it():
+    e = [0.0] * 10 + [3.0] + [0.0] * 4
+    assert settled_from(e, 5, 1.0) is None           # the swing is in the last five
+    assert settled_from(e + [0.0], 5, 1.0) == 11
+
+
+def test_settled_from_nan_and_bad_input():
+    assert settled_from([0.0, np.nan, 0.0, 0.0, 0.0, 0.0], 5, 1.0) is None
+    assert settled_from([0.0, np.nan, 0.0, 0.0, 0.0, 0.0, 0.0], 5, 1.0) == 2
+    assert settled_from([1.0, 2.0], 5, 1.0) is None
+    with pytest.raises(MeasureError):
+        settled_from([[0.0]], 5, 1.0)
+    with pytest.raises(MeasureError):
+        settled_from([0.0, 0.0], 1, 1.0)
