@@ -213,7 +213,7 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - rp_refbuf takes the ring's four bias lines, loaded like a ring node.
      - Built as an rp_dstage last stage in rp_core and reverted (the ff locked run lost lock;
        design failures notes): rp_refbuf keeps its first-cut ports (pending, r3_6_refbuf_bias); row
-       injected_error at every corner (met at tt, unmet at ss and ff). Stage 1 now receives refp
+       injected_error at every corner (unmet at each). Stage 1 now receives refp
        and refn through its injection pass gates, and ref_t is tapped behind a copy of them
        (rp_core).
    * - R4-1
@@ -289,6 +289,6 @@ will cover it and stands in the pending list (signoff/pending) until then.
      - About twelve cycles started in lock (vctrl by a bisection of the band's own osc deck,
        corrected by the static offset); three twin runs side by side (no step, +30 ps, -30 ps),
        each response the difference between a stepped run and the twin.
-     - Not built yet (pending, r4_7_locked_run): the locked run is still 25 reference cycles from
-       the settling run's vctrl with a pull-in at the largest current and one 60 ps step; the
-       loop bench prints its CPU minutes (cpu_min).
+     - Not built yet (pending, r4_7_locked_run): the locked run is 59.75 reference cycles from
+       the settling run's vctrl, its window from where the injected-cycle error has settled (row
+       locked_settled), with one 60 ps step; the loop bench prints cpu_min.

@@ -46,8 +46,8 @@ one ngspice thread, and ended with its figures and the plot (below).
 
 ## Results
 
-Status (the clean-clone CI run of commit 2325d9d, 77.5 minutes: SIGNOFF OPEN on both
-configurations, every failure on the pending list; rockphase spec 20 of 29 items, its three
+Status (the clean-clone CI run of commit c9e24e1, 85.3 minutes: SIGNOFF OPEN on both
+configurations, every failure on the pending list; rockphase spec 22 of 33 items, its three
 planted faults caught; rp_dline DRC, LVS, pex and its layout fault pass, dline_spacing not
 measured): the ring redesigned so that its fine path spans several coarse steps at every corner;
 rp_ctrl (the logic) built and co-simulated in the transistor loop; the per-reference-cycle model
@@ -124,46 +124,47 @@ rp_ctrl after its flow changes, outside CI). rp_gaincal takes its products by sh
 its ratio by division, and rp_ctrl its product comparisons as quotients, so that the logic routes
 at 100 MHz at the slow corner (design failures notes).
 
-Closed loop (loop bench, in the specification's two-run form; `signoff sim` of the loop bench at
-each corner on this design, outside CI, one run a corner). The band comes from the band search's
-own osc runs at vmid and the gain calibration as rp_ctrl applies it. The settling run (figures
-settle_*) has rp_ctrl co-simulated through d_cosim with its forced-band register writes, the pump,
-PFD, window comparators, bias and reference buffer on transistors, and the ring and its dividers
-behavioural, fitted to the band's osc runs at that corner (f(vctrl) through vlo, vmid and vhi
-after the bias's fitted lag; each injection restarts the ring's timer); it runs from reset to
-rp_lockdet's lock. The locked run (every other figure) is the whole rp_core on transistors for
-25.75 reference cycles, started in lock: vctrl from the settling run, rp_ctrl's outputs held at
-the forced sequence's levels with the align step, the pump off for the align step's first six
-(irregular) cycles, three cycles at the largest pump current to pull in, then the calibrated
-current for three cycles, a four-cycle window, and a 60 ps reference step read for seven cycles.
-locked = 1 when the settling run locks, every reference period of the locked run from the window
-on holds eight ring periods (count_ok) and vctrl's first move after the step has the sign that
-corrects it (correction_ok).
+Closed loop (loop bench, in the specification's two-run form; the clean-clone CI run of commit
+c9e24e1). The band comes from the band search's own osc runs at vmid and the gain calibration as
+rp_ctrl applies it. The settling run (figures settle_*) has rp_ctrl co-simulated through d_cosim
+with its forced-band register writes, the pump, PFD, window comparators, bias and reference
+buffer on transistors, and the ring and its dividers behavioural, fitted to the band's osc runs
+at that corner (f(vctrl) through vlo, vmid and vhi after the bias's fitted lag; each injection
+restarts the ring's timer); it runs from reset to rp_lockdet's lock. The locked run (every other
+figure) is the whole rp_core on transistors for 59.75 reference cycles, started in lock: vctrl
+from the settling run, rp_ctrl's outputs held at the forced sequence's levels with the align
+step, the pump off for the align step's first six (irregular) cycles, three cycles at the
+largest pump current to pull in, then the calibrated current up to a 60 ps reference step 50
+cycles after the release, read for seven cycles. The bench prints every cycle's injected-cycle
+error, t3 against ref_t and vctrl, and reads its window from where that error has settled (its
+three-cycle mean within 1 ps over every five cycles in a row, up to the step; project row
+locked_settled) to the step; where it has not settled, the window's rows are not met. locked = 1
+when the settling run locks, every reference period of the locked run from the window on holds
+eight ring periods (count_ok) and vctrl's first move after the step has the sign that corrects
+it (correction_ok).
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
 | band, psel, ics | range 3 code 6, 5, 3 | range 3 code 1, 4, 1 | range 2 code 6, 4, 2 |
-| lock_typical, lock (1) | 1 (settling run locks 255 ns after the align step) | 1 (355 ns; the locked run's window not settled, below) | 1 (205 ns) |
-| power (< 20 mW, tt) | 13.6 mW | 12.0 | 14.3 |
-| injected_error (< 25 ps) | 16.4 | 178 (unmet) | 60.1 (unmet) |
-| phase_spacing_locked (< 8 ps) | 3.33 | 23.4 (unmet) | 8.04 (unmet) |
-| cycle_error (project row, < 25 ps) | 28.5 (unmet) | 155 (unmet) | 52.9 (unmet) |
-| model_agreement (< 20 %) | 51.8 (unmet) | 151 (unmet) | 45.8 (unmet) |
-| CPU-minutes | 17.7 | 17.3 | 24.2 |
+| lock_typical, lock (1) | 1 (settling run locks 255 ns after the align step) | 1 (355 ns) | 1 (205 ns) |
+| locked_settled (project row, 1): window from the release | 1: cycles 20 to 50 | 1: 42 to 50 | 1: 31 to 50 |
+| power (< 20 mW, tt) | 13.6 mW | 11.9 | 14.4 |
+| injected_error (< 25 ps) | 40.7 (unmet) | 44.4 (unmet) | 76.9 (unmet) |
+| phase_spacing_locked (< 8 ps) | 4.40 | 11.76 (unmet) | 8.76 (unmet) |
+| cycle_error (project row, < 25 ps) | 35.7 (unmet) | 50.6 (unmet) | 67.3 (unmet) |
+| model_agreement (< 20 %) | 49.8 (unmet) | 64.7 (unmet) | 29.4 (unmet) |
+| CPU-minutes of the bench | 46.7 | 43.1 | 61.3 |
 
-Figures from the clean-clone CI run of commit 2325d9d (its `signoff run`; 7cf9a43's read within
-1.3 ps and 4 % of these at tt and ss, and at ff within 1.1 ps and 4 points). At tt the periods
-after the injection read 1235, 1279, 1247, 1248, 1250, 1248, 1248 and 1248 ps: the injected cycle
-is 13 ps short and the next one 31 ps long (stage 1's select switches break-before-make, design
-failures notes). sel opens 434 ps before and closes 271 ps after the reference edge (DR-6);
-narrowest pulse 573 ps (DR-3). After the 60 ps step the first error reads -82.0 ps on
-transistors at tt against -60.0 ps in the model (a model with stage 1's injection fitted from a
-block deck read 106.7 % at tt and was taken back: the injection as built is not linear about the
-lock point). At ss the locked run is not in lock in its
-window: -145 ps of phase error with near high in 4 of 13 cycles, so the ss figures above are not
-the locked loop's (pending). Power by block group (rp_core's five supply ports, each through
-its own 0 V source in the bench; `signoff sim` of the loop bench at tt on commit a523fba, outside
-CI, 28.0 CPU-minutes, its other locked figures within 0.1 ps and 0.5 points of the CI runs'):
+In the settled window the periods after the injection read 1214, 1286, 1249, 1249, 1252, 1251,
+1250 and 1250 ps at tt: the injected cycle is 40.7 ps shorter than the other seven's mean and
+the next one 35 ps long (stage 1's select switches break-before-make, design failures notes);
+the PFD holds t3 25.8 ps after ref_t (budget_pump_offset). sel opens 404 ps before and closes
+302 ps after the reference edge (DR-6); narrowest pulse 556 ps (DR-3). After the 60 ps step the
+first error reads -89.9 ps on transistors at tt against -60.0 ps in the model (a model with
+stage 1's injection fitted from a block deck read 106.7 % at tt and was taken back: the
+injection as built is not linear about the lock point). Power by block group (rp_core's five
+supply ports, each through its own 0 V source in the bench; `signoff sim` of the loop bench at tt
+on commit a523fba, outside CI, with the earlier window):
 ring 3.85 mW, bias, pump and comparators 0.33, counter, PFD and taps 1.78, reference buffer
 0.068, spine 7.56; their sum, 13.59 mW, equals power_mw. The whole loop in one transistor run
 (from reset through the align step to lock and the step) is `make loop-whole`, and `make lock`
@@ -246,7 +247,7 @@ of this table's own commits read user + system of the bench and its simulators):
 | osc | 27.8 / 26.9 / 33.0 | the clean-clone CI run of commit 7cf9a43 (36 bands from rest at 0 V and vdd, three settled windows; four at a time) |
 | steps | 3.8 / 3.4 / 5.1 | `signoff sim` at each corner, commit 14b37c8 (nine vmid decks, two at a time) |
 | model | 12.0 / 11.6 / 12.3 | `signoff sim` at tt of commit c14a23b and at ss and ff of commit 3cfd8a1, beside other runs (13.3 at tt before the code line's 40 ns step cap); 8.2 / 7.6 / 9.5 in the clean-clone CI run of commit 7cf9a43 (two at a time) |
-| loop | 25.7 / 24.1 / 32.9 | the clean-clone CI run of commit 75ad973 (at tt band search 2.8, settling run about 4, the fits 3.2, locked run about 16); since then the locked run one cycle shorter (13286 points against 13801 at tt, 17.2 CPU-minutes alone under load against 16.2 for the longer deck an hour before: within this machine's spread); 26.7 / 24.4 / 34.1 in the clean-clone CI run of commit 22f08e1 |
+| loop | 46.7 / 43.1 / 61.3 | the clean-clone CI run of commit c9e24e1 (band search, settling run, fits and the locked run of 59.75 reference cycles); 26.7 / 24.4 / 34.1 in the clean-clone CI run of commit 22f08e1 with the former 25.75-cycle locked run |
 | spacing | 1.43 / 1.16 / 2.35 a run, 43.6 for the 23 runs (three corners and 20 samples at tt) | the clean-clone CI run of commit 9351f36 (the short searches in one ngspice, the whole deck 10 ns from rest and 4 cycles); 3 to 4.5 a run in the clean-clone run of commit 3ca9203 |
 | noise | 9.7 / 8.8 / 12.4 | `signoff sim` at tt of commit c14a23b and at ss and ff of commit 3cfd8a1, beside other runs (10.6 and 10.2 at tt and ss before its shorter band search and 12 bias points a cycle); 5.1 / 5.7 / 6.7 by `signoff sim` of commit 0a71023 on a quieter machine |
 | logic | 3.0, no corners | `signoff sim` of the logic bench, commit 3f9e1a7 (Icarus and cocotb) |
@@ -256,15 +257,13 @@ of this table's own commits read user + system of the bench and its simulators):
 A planted fault reruns its row's bench at every corner: vararray_reversed now costs the steps
 bench's three corners, about 13 CPU-minutes (4.1 at tt and 5.7 at ff on the patched copy, ss taken
 as the clean 3.4), where it cost the osc bench's 87.7 (the run of 7cf9a43); cp_integrator_small
-reruns the model bench. The clean-clone CI run of commit 2325d9d took 77.5 minutes on 8 cores (54
-for the rockphase rows, 18.5 for its planted faults, 4.5 for the drawn delay line's
-configuration), against the specification's aim of 30 minutes (pending, ci_time).
-The clean-clone CI run of commit 75ad973 took 88.1 minutes of wall time and 509 CPU-minutes
-(its last lines); with the benches' cuts since (the spacing bench about four times cheaper, the
-model and noise benches about a tenth, the loop's locked run a cycle shorter) the clean-clone CI
-run of commit 22f08e1 took 79.7 minutes and 463.4 CPU-minutes beside other work on the machine, and
-the run of commit e067cd7 (the same code, the machine otherwise idle) 33.8 minutes and 209.8
-CPU-minutes (pending, ci_time).
+reruns the model bench. The clean-clone CI run of commit c9e24e1, whose locked run goes on to 59.75
+reference cycles so that its window starts where the loop has settled, took 85.3 minutes of wall
+time and 511.0 CPU-minutes with the machine otherwise idle (61.6 minutes for the rockphase rows,
+16.5 for its planted faults, about 7 for the drawn delay line's configuration), against the
+specification's aim of 30 minutes and the 200 CPU-minutes that a two-core machine allows (pending,
+ci_time); the run of commit e067cd7, with the former 25.75-cycle locked run, took 33.8 minutes and
+209.8 CPU-minutes.
 
 ## Commands
 

@@ -3,19 +3,20 @@
 Multiplying DLL IP for SKY130 at 1.8 V: a 50 to 100 MHz reference in, eight phases 45 degrees
 apart at eight times the reference (400 to 800 MHz) out, to four receive lanes.
 
-**Status: not signed off.** The latest clean-clone CI run, of commit 2325d9d (77.5 minutes),
-ends SIGNOFF OPEN on both configurations: 20 of the 29 items of rockphase's spec check pass, its
-three planted faults are caught, and every row that is missed or not yet measured is on the
-project's pending list (section 10); the drawn delay line's configuration passes DRC, LVS, pex and
-its planted layout fault, and its row dline_spacing is not measured. The delay line (rp_dline) is
-drawn in Magic and passes DRC and LVS (section 8), but its extracted ring is too slow to put back
-into the loop yet, so every row of sections 5 to 7 comes from the schematic (the leaf cells as
+**Status: not signed off.** The latest clean-clone CI run, of commit c9e24e1 (85.3 minutes), ends
+SIGNOFF OPEN on both configurations: 22 of the 33 items of rockphase's spec check pass, its three
+planted faults are caught, and every row that is missed or not yet measured is on the project's
+pending list (section 10); the drawn delay line's configuration passes DRC, LVS, pex and its
+planted layout fault, and its row dline_spacing is not measured. The delay line (rp_dline) is drawn
+in Magic and passes DRC and LVS (section 8), but its extracted ring is too slow to put back into
+the loop yet, so every row of sections 5 to 7 comes from the schematic (the leaf cells as
 transistors with junction areas and estimated wire loads) or from the per-reference-cycle model
 fitted to the schematic's block simulations; the extracted figures are the delay line's own, in
-section 8. The tables keep the figures of the 7cf9a43 run (below). As drawn, the delay line
-reaches 800 MHz in no band at any corner (L-b63b6f7, extracted: fastest band 554.7 / 452.8 /
-698.7 MHz at tt / ss / ff), so the IP does not lock at 800 MHz, and a cold start ends in cal_fail,
-cause 2 (reference too fast), at a 100 MHz reference at every corner and at 75 MHz at tt and ss.
+section 8. The tables keep the figures of the 7cf9a43 run (below) but the locked loop's, which are
+C-c9e24e1's. As drawn, the delay line reaches 800 MHz in no band at any corner (L-b63b6f7,
+extracted: fastest band 554.7 / 452.8 / 698.7 MHz at tt / ss / ff), so the IP does not lock at 800
+MHz, and a cold start ends in cal_fail, cause 2 (reference too fast), at a 100 MHz reference at
+every corner and at 75 MHz at tt and ss.
 
 ## Runs
 
@@ -32,6 +33,7 @@ Every figure names its run. Unless a row says otherwise it is **CI**.
 | F-586c678 | the flow bench (`make flow`): rp_ctrl routed by the stock OpenROAD flow, commit 586c678, outside CI |
 | N-0a71023 | `signoff sim` of the noise bench at each corner, commit 0a71023, schematic, outside CI |
 | L-b63b6f7 | `signoff run signoff/rp_dline.toml` (the drawn delay line, extracted), commit b63b6f7, outside CI; drc, lvs, pex and faults again on 1a48d0e, the layout as merged |
+| C-c9e24e1 | the clean-clone CI run of commit c9e24e1: the locked loop's rows, read from the window where the injected-cycle error has settled |
 
 A later clean-clone CI run, of commit 2325d9d (77.5 minutes, SIGNOFF OPEN on both configurations,
 every failure on the pending list; rockphase spec 20 of 29 items, its three planted faults caught),
@@ -287,42 +289,44 @@ unless the row says otherwise. Met means met at every corner the row holds.
 | vmid_cover_low (project row): slowest band at vmid | <= 400 MHz | 311.9 | 337.0 | 387.7 | ff | met |
 | osc_start (project row): every band starts from rest at vctrl 0 V and vdd (1 = all) | >= 1 | 1 | 1 | 1 | | met |
 
-### Locked loop at 800 MHz (loop bench, schematic, CI)
+### Locked loop at 800 MHz (loop bench, schematic, C-c9e24e1)
 
 The loop bench runs in the specification's two-run form: a settling run from reset to
 rp_lockdet's lock with rp_ctrl co-simulated (forced band), the pump, PFD, window comparators,
 bias and reference buffer on transistors and the ring and its dividers behavioural, fitted to the
-band's osc runs at that corner; then a locked run of the whole rp_core on transistors for 25
-reference cycles, started in lock, with a 60 ps reference step.
+band's osc runs at that corner; then a locked run of the whole rp_core on transistors for 59.75
+reference cycles, started in lock, with a 60 ps reference step 50 cycles after the align step's
+release. The locked run's window starts where the injected-cycle error has settled (its
+three-cycle mean within 1 ps over every five cycles in a row, up to the step) and ends at the
+step; the rows below but lock and power are read from it.
 
 | row | limit | min | typ | max | worst at | met |
 |---|---|---|---|---|---|---|
 | lock_typical: reaches and holds lock (1 = locked), tt | >= 1 | | 1 | | | met |
-| lock: the same at every corner | >= 1 | 1 | 1 | 1 | | met (see below) |
-| injected_error: injected-cycle period error against the mean of the other seven | <= 25 ps | 16.5 | 16.5 | 177.2 | ss | missed at ss (177.2) and ff (59.0) |
-| cycle_error (project row): worst cycle against the mean period | <= 25 ps | 28.6 | 28.6 | 154.3 | ss | missed at every corner (ff 51.9) |
-| phase_spacing_locked: worst adjacent spacing error at lane 4, locked | <= 8 ps | 3.32 | 3.32 | 23.3 | ss | missed at ss (23.3) and ff (8.10) |
-| power: supply power locked at 800 MHz, spine and lanes included, tt | <= 20 mW | | 13.59 | | tt | met |
-| model_agreement: model against transistors on a reference phase step | <= 20 % | 49.7 | 51.2 | 151.0 | ss | missed at every corner (ff 49.7) |
+| lock: the same at every corner | >= 1 | 1 | 1 | 1 | | met |
+| locked_settled (project row): the window starts where the injected-cycle error has settled (1) | >= 1 | 1 | 1 | 1 | | met: from 20 / 42 / 31 cycles after the release at tt / ss / ff |
+| injected_error: injected-cycle period error against the mean of the other seven | <= 25 ps | 40.7 | 40.7 | 76.9 | ff | missed at every corner (ss 44.4) |
+| cycle_error (project row): worst cycle against the mean period | <= 25 ps | 35.7 | 35.7 | 67.3 | ff | missed at every corner (ss 50.6) |
+| phase_spacing_locked: worst adjacent spacing error at lane 4, locked | <= 8 ps | 4.40 | 4.40 | 11.76 | ss | missed at ss (11.76) and ff (8.76) |
+| power: supply power locked at 800 MHz, spine and lanes included, tt | <= 20 mW | | 13.60 | | tt | met |
+| model_agreement: model against transistors on a reference phase step | <= 20 % | 29.4 | 49.8 | 64.7 | ss | missed at every corner (ff 29.4) |
 
-lock reads 1 at ss because the settling run locks and the locked run's count and correction
-checks pass; the locked run at ss is not in lock in its window (phase error -145 ps, near high in
-4 of 13 cycles), so the ss figures of the other loop rows are not those of a settled loop.
-
-Operating points of the locked run (CI):
+Operating points of the locked run (C-c9e24e1):
 
 | | tt | ss | ff |
 |---|---|---|---|
 | band (range, code), from the search's rule | 3, 6 | 3, 1 | 2, 6 |
 | band at vlo / vmid / vhi (MHz) | 546 / 786 / 867 | 672 / 816 / 870 | 343 / 785 / 941 |
 | psel, ics (gain calibration) | 5, 3 | 4, 1 | 4, 2 |
-| vctrl in lock | 0.937 V | 0.850 V | 0.961 V |
+| vctrl in lock | 0.934 V | 0.830 V | 0.960 V |
 | settling run: lock after the align step | 255 ns | 355 ns | 205 ns |
-| periods after the injection (ps) | 1235, 1279, 1247, 1248, 1250, 1248, 1248, 1248 | 1405, 1245, 1224, 1225, 1226, 1227, 1227, 1227 | 1198, 1302, 1246, 1249, 1255, 1249, 1251, 1251 |
-| select opens / closes about the reference edge | -434 / +271 ps | -485 / +246 ps | -477 / +209 ps |
-| narrowest pulse on the ring nodes and select | 573 ps | 595 ps | 517 ps |
-| first error after the 60 ps step, transistors / model | -82.0 / -60.0 ps | -72.4 / -59.7 ps | -60.9 / -60.0 ps |
-| supply power (row at tt only) | 13.59 mW | 11.97 mW | 14.35 mW |
+| locked run: window, cycles after the release | 20 to 50 | 42 to 50 | 31 to 50 |
+| t3 after ref_t in the window (the PFD's static error) | 25.8 ps | 20.9 ps | 17.8 ps |
+| periods after the injection (ps) | 1214, 1286, 1249, 1249, 1252, 1251, 1250, 1250 | 1289, 1301, 1233, 1234, 1237, 1235, 1235, 1235 | 1183, 1310, 1247, 1250, 1256, 1250, 1252, 1252 |
+| select opens / closes about the reference edge | -404 / +302 ps | -325 / +410 ps | -461 / +225 ps |
+| narrowest pulse on the ring nodes and select | 556 ps | 604 ps | 504 ps |
+| first error after the 60 ps step, transistors / model | -89.9 / -60.0 ps | -63.8 / -59.7 ps | -66.1 / -60.0 ps |
+| supply power (row at tt only) | 13.60 mW | 11.94 mW | 14.37 mW |
 
 ### Phase spacing before trim (spacing bench, schematic, CI)
 
@@ -599,20 +603,24 @@ Each item of the pending list, with its figure. CI unless said; schematic unless
 
 ### Rows not met
 
-- **injected_error** (limit 25 ps): met at tt (16.5 ps), missed at ss (177.2) and ff (59.0).
-  Causes found and not mended: stage 1's select switches break-before-make on its p side, the
-  select window opens later than planned before ph3, and the held injection gates share charge
-  onto refp and refn as the pass gates open (reruns of the S-3ca9203 loop decks with extra probes).
-  Five recorded attempts; the best, an rp_dstage as the
-  reference's last stage, read 3.4 ps at tt and 51.3 at ss but lost lock at ff (S-66768a9) and
-  was reverted.
-- **phase_spacing_locked** (limit 8 ps): met at tt (3.32 ps), missed at ss (23.3) and ff (8.10);
-  best at ss 13.0 ps with the reverted stage (S-66768a9); causes as injected_error's.
-- **cycle_error** (project row, limit 25 ps): 28.6 / 154.3 / 51.9 ps at tt / ss / ff. The cycle
-  after the injection is long: stage 1's break-before-make select kicks its starve node, and the
-  reference buffer's slow edge (257 ps 20-80 % on refp at tt against a ring node's 150, the same
-  reruns with probes) slows stage 2. A select drive whose lines cross together met every locked
-  row at ss (cycle 24.0 ps) but read 35.0 ps at tt, was not run at ff, and is not merged.
+- **injected_error** (limit 25 ps): missed at every corner, 40.7 / 44.4 / 76.9 ps at tt / ss / ff
+  (C-c9e24e1, the settled window). The PFD's static error (t3 25.8 ps after ref_t at tt,
+  budget_pump_offset) is carried by the injected cycle. Causes found and not mended: stage 1's
+  select switches break-before-make on its p side, the select window opens later than planned before
+  ph3, and the held injection gates share charge onto refp and refn as the pass gates open (reruns
+  of the S-3ca9203 loop decks with extra probes). Five recorded attempts, each read in the locked
+  run's earlier window (12 to 16 cycles after the release, before the loop had settled); the best,
+  an rp_dstage as the reference's last stage, read 3.4 ps at tt and 51.3 at ss there but lost lock
+  at ff (S-66768a9) and was reverted.
+- **phase_spacing_locked** (limit 8 ps): met at tt (4.40 ps), missed at ss (11.76) and ff (8.76)
+  (C-c9e24e1); 13.0 ps at ss with the reverted stage in the earlier window (S-66768a9); causes as
+  injected_error's.
+- **cycle_error** (project row, limit 25 ps): 35.7 / 50.6 / 67.3 ps at tt / ss / ff
+  (C-c9e24e1). The cycle after the injection is long: stage 1's break-before-make select kicks
+  its starve node, and the reference buffer's slow edge (257 ps 20-80 % on refp at tt against a
+  ring node's 150, the same reruns with probes) slows stage 2. A select drive whose lines cross
+  together met every locked row at ss in the earlier window (cycle 24.0 ps) but read 35.0 ps at
+  tt, was not run at ff, and is not merged.
 - **bandwidth_low** (limit 0.8 MHz): 0.497 / 0.631 / 0.261 MHz. The ring's fine gain spans about
   0.18 to 2.2 /V over bands and corners (at the 800 MHz band 0.19 /V at ss and 2.17 /V at ff, osc
   bench, CI), more than the pump's eight current levels can even out.
@@ -627,11 +635,11 @@ Each item of the pending list, with its figure. CI unless said; schematic unless
   case's step (ln 9/8, the architecture's largest) takes the least-gain band's slower code to at
   most 773 MHz even at vdd, so vctrl rails; with the bands' own code steps the case reads 14.2 /
   5.4 / 12.2 ps. Three recorded attempts.
-- **model_agreement** (limit 20 %): 51.2 / 151 / 49.7 %. The first error after a 60 ps step
-  reads -82.0 ps on transistors against -60.0 in the model at tt. The injection as built is not linear
-  about the lock point (the ring follows a late reference about 1.4 times and an early one about
-  0.1 times), which the model's whole reset does not hold; a model with the injection fitted from
-  a block deck read 106.7 % at tt and was taken back. Three recorded attempts.
+- **model_agreement** (limit 20 %): 49.8 / 64.7 / 29.4 % (C-c9e24e1). The first error after a 60 ps
+  step reads -89.9 ps on transistors against -60.0 in the model at tt. The injection as built is not
+  linear about the lock point (the ring follows a late reference about 1.4 times and an early one
+  about 0.1 times), which the model's whole reset does not hold; a model with the injection fitted
+  from a block deck read 106.7 % at tt and was taken back. Three recorded attempts.
 - **phase_spacing** (limit 8 ps, 20 samples at tt): worst 33.8 ps, all 20 samples from 10.9 to
   33.8 ps; nominal 4.23 / 3.66 / 6.24 ps. The pairs' sigmas are 6.8 to 12.6 ps (S-a1252a6), from
   the taps' and repeaters' mismatch against the ring's 8.2 mV/ps edge. Three recorded attempts; the

@@ -7,25 +7,29 @@ showed them.
 ## Rows still missed: the attempts' list
 
 Each specification row still missed, with its recorded design attempts (the entries below hold
-their figures and runs) and its best figure. Schematic, but for dline_spacing (extracted).
+their figures and runs) and its best figure. Schematic, but for dline_spacing (extracted). The
+locked loop's attempts were read in the locked run's earlier window, 12 to 16 reference cycles
+after the release, before the loop had settled (the loop bench's entry on it); the kept design's
+figures on the settled window are the clean-clone CI run of commit c9e24e1's.
 
-- **injected_error** (limit 25 ps; met at tt): 1. stage 1's injection gates behind pass gates and
-  ref_t behind their copy (tt 9.7 ps, ss 209, ff 63.8; oscillator section); 2 to 4. an rp_dstage as
-  the reference's last stage on the ring's bias lines (R3-6) with three ways of tapping ref_t and
+- **injected_error** (limit 25 ps; the kept design on the settled window: 40.7 / 44.4 / 76.9 ps,
+  missed at every corner): 1. stage 1's injection gates behind pass gates and ref_t behind their
+  copy (tt 9.7 ps, ss 209, ff 63.8; oscillator section; kept); 2 to 4. an rp_dstage as the
+  reference's last stage on the ring's bias lines (R3-6) with three ways of tapping ref_t and
   presetting vctrl; 5. the same with the pull-in at twice the calibrated current (tt 3.4 ps, ss
-  51.3, ff not locked; reverted). Best kept: 9.7 / 209 / 63.8 ps.
-- **phase_spacing_locked** (limit 8 ps; met at tt): 1. the dummy injection load on ph3 and ph7;
-  2. the pass gates (tt 4.2, ss 26.4, ff 8.9); 3 to 6. as injected_error's 2 to 5 (best ss 13.0,
-  reverted). Best kept: 4.2 / 26.4 / 8.9 ps.
-- **cycle_error** (project row, limit 25 ps): 1. the pass gates (the fifth cycle's 39 ps kick gone;
-  tt 27.5, ss 182, ff 56.2); 2 to 5. as injected_error's 2 to 5 (tt 32.0, 30.9, 28.6, 24.0 ps;
-  reverted); 6 and 7. rp_div8's select drive made to cross together (ss 24.0 ps, tt 35.0; not
-  merged). Best kept: 27.5 / 182 / 56.2 ps.
-- **model_agreement** (limit 20 %): 1. the locked run started settled: 61.5 / 174 / 55.1 %;
-  2. the R3-6 stage with the doubled pull-in: tt 32.4 %, ss 120 % (reverted); 3. on the model:
-  stage 1's injection fitted from a block deck: tt 106.7 %, ss 143.6 %, fit failed at ff (taken
-  back). Three attempts; best kept 51.2 / 151 / 49.7 %. The cause is in the injection as built:
-  the ring follows a late reference about 1.4 times and an early one about 0.1 times.
+  51.3, ff not locked; reverted).
+- **phase_spacing_locked** (limit 8 ps; the kept design on the settled window: 4.40 / 11.76 / 8.76
+  ps, met at tt): 1. the dummy injection load on ph3 and ph7; 2. the pass gates (tt 4.2, ss 26.4, ff
+  8.9; kept); 3 to 6. as injected_error's 2 to 5 (best ss 13.0, reverted).
+- **cycle_error** (project row, limit 25 ps; the kept design on the settled window: 35.7 / 50.6 /
+  67.3 ps): 1. the pass gates (the fifth cycle's 39 ps kick gone; tt 27.5, ss 182, ff 56.2; kept); 2
+  to 5. as injected_error's 2 to 5 (tt 32.0, 30.9, 28.6, 24.0 ps; reverted); 6 and 7. rp_div8's
+  select drive made to cross together (ss 24.0 ps, tt 35.0; not merged).
+- **model_agreement** (limit 20 %; the kept design on the settled window: 49.8 / 64.7 / 29.4 %): 1.
+  the locked run started settled: 61.5 / 174 / 55.1 %; 2. the R3-6 stage with the doubled pull-in:
+  tt 32.4 %, ss 120 % (reverted); 3. on the model: stage 1's injection fitted from a block deck: tt
+  106.7 %, ss 143.6 %, fit failed at ff (taken back). Three attempts. The cause is in the injection
+  as built: the ring follows a late reference about 1.4 times and an early one about 0.1 times.
 - **bandwidth_low** (limit 0.8 MHz): 1. a 1 pF integrator sized from the measured
   gain; 2. the calibration's constants following rp_cp as built; 3. each half window read on its
   own (0.525 / 0.479 / 0.342 MHz, kept); 4. the gain read at the target's place and a 2 pF
@@ -272,7 +276,22 @@ their figures and runs) and its best figure. Schematic, but for dline_spacing (e
   injected-cycle error), the pull-in at ics 7 overshoots (vctrl rose 60 mV in four cycles and
   the error swung from +327 to -193 ps), and the calibrated ics 1 then takes about 15 % of the
   error a cycle. Open: a pull-in sized from the calibrated gain, or a settling run whose ring
-  carries the injected cycle's error.
+  carries the injected cycle's error. The locked run now goes on until the error has settled
+  (next entry); at ss it settles 42 cycles after the release.
+- **The locked run's window was read before the loop settled** (loop bench, locked run,
+  schematic; its waveforms at tt, ss and ff on this build, read cycle by cycle). The window sat
+  12 to 16 reference cycles after the release, three cycles after the pump took its calibrated
+  current, while the loop still moved: at tt the injected-cycle error ran from -10 ps at cycle 9
+  to -41 by cycle 21; at ss it swung to +188 ps at cycle 12, fell back to +42 by cycle 37 and
+  crept up to +45 by 49; at ff it wandered between -57 and -78 ps up to cycle 28. So the window
+  read 16.5 ps at tt where the settled loop holds 40.7, and injected_error was called met there.
+  Cause: a window placed by a fixed count with no check that the error had settled. Fix: the
+  run goes on to 50 cycles after the release before its phase step, prints every cycle's error,
+  t3 against ref_t and vctrl, and starts its window where the error's three-cycle mean stays
+  within 1 ps over every five cycles in a row up to the step (row locked_settled): 20, 42 and 31
+  cycles after the release at tt, ss and ff. The one-cycle form of that test never held at ff:
+  one cycle's error scatters 1.2 to 1.5 ps over five with vctrl flat at 0.9596 V. Cost: the
+  loop bench takes about twice its former CPU time (ci_time).
 - **Gain calibration sized the pump for a 3 pF integrator.** rp_gaincal, the model's calibration
   and the loop bench assumed C_int = 3 pF and I_unit = 15 uA while rp_cp has 1 pF (1.14 pF measured
   at tt with its wiring) and I_unit = iref (10.2 uA at tt): the calibration set the loop gain about
