@@ -644,7 +644,6 @@ def test_pair_sigma_rejects(bad):
         pair_sigma(bad)
 
 
-
 def test_settled_from_decay_and_tail():
     e = [100.0 * 0.5 ** k for k in range(12)] + [0.05, -0.05, 0.1]
     k0 = settled_from(e, 5, 1.0)
