@@ -158,7 +158,8 @@ it (correction_ok).
 In the settled window the periods after the injection read 1214, 1286, 1249, 1249, 1252, 1251,
 1250 and 1250 ps at tt: the injected cycle is 40.7 ps shorter than the other seven's mean and
 the next one 35 ps long (stage 1's select switches break-before-make, design failures notes);
-the PFD holds t3 25.8 ps after ref_t (budget_pump_offset). sel opens 404 ps before and closes
+t3 sits 25.8 ps after ref_t, the PFD's static error (budget_pump_offset lists the pump's; how
+much of the injected error it makes is not measured). sel opens 404 ps before and closes
 302 ps after the reference edge (DR-6); narrowest pulse 556 ps (DR-3). After the 60 ps step the
 first error reads -89.9 ps on transistors at tt against -60.0 ps in the model (a model with
 stage 1's injection fitted from a block deck read 106.7 % at tt and was taken back: the

@@ -604,14 +604,14 @@ Each item of the pending list, with its figure. CI unless said; schematic unless
 ### Rows not met
 
 - **injected_error** (limit 25 ps): missed at every corner, 40.7 / 44.4 / 76.9 ps at tt / ss / ff
-  (C-c9e24e1, the settled window). The PFD's static error (t3 25.8 ps after ref_t at tt,
-  budget_pump_offset) is carried by the injected cycle. Causes found and not mended: stage 1's
-  select switches break-before-make on its p side, the select window opens later than planned before
-  ph3, and the held injection gates share charge onto refp and refn as the pass gates open (reruns
-  of the S-3ca9203 loop decks with extra probes). Five recorded attempts, each read in the locked
-  run's earlier window (12 to 16 cycles after the release, before the loop had settled); the best,
-  an rp_dstage as the reference's last stage, read 3.4 ps at tt and 51.3 at ss there but lost lock
-  at ff (S-66768a9) and was reverted.
+  (C-c9e24e1, the settled window). Beside it t3 sits 25.8 ps after ref_t at tt, the PFD's static
+  error (budget_pump_offset); its share of the injected error is not measured. Causes found and not
+  mended: stage 1's select switches break-before-make on its p side, the select window opens later
+  than planned before ph3, and the held injection gates share charge onto refp and refn as the pass
+  gates open (reruns of the S-3ca9203 loop decks with extra probes). Five recorded attempts, each
+  read in the locked run's earlier window (12 to 16 cycles after the release, before the loop had
+  settled); the best, an rp_dstage as the reference's last stage, read 3.4 ps at tt and 51.3 at ss
+  there but lost lock at ff (S-66768a9) and was reverted.
 - **phase_spacing_locked** (limit 8 ps): met at tt (4.40 ps), missed at ss (11.76) and ff (8.76)
   (C-c9e24e1); 13.0 ps at ss with the reverted stage in the earlier window (S-66768a9); causes as
   injected_error's.
